@@ -1,0 +1,66 @@
+# jurat-lock build and check jobs
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/pll.toml
+
+LEAF_CELLS := dco_cell band_bank phase_buffer dac_unary dac_binary bias_gen sa_flop tspc_div2 out_buffer
+NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
+RTL := $(wildcard rtl/*.sv)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+.PHONY: all netlists rtl rtl-test measure-test test signoff loop loop-full bench block-bench clean
+
+all: netlists rtl
+
+# Leaf netlists from xschem
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Controller compiled for Icarus
+rtl: build/rtl/pll_ctrl.vvp
+
+build/rtl/pll_ctrl.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# Tests
+rtl-test: rtl
+	$(PYTHON) -m pytest -q tests/test_rtl.py
+
+measure-test:
+	$(PYTHON) -m pytest -q tests/test_measure.py
+
+test: netlists rtl
+	$(PYTHON) -m pytest -v tests
+	signoff run $(CONFIG)
+
+signoff: netlists rtl
+	signoff run $(CONFIG)
+
+# One sign-off bench at one corner (BENCH=loop CORNER=tt)
+bench: netlists rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# One block bench deck with plain ngspice (BENCH=stage_delay CORNER=tt)
+block-bench: netlists
+	$(PYTHON) benches/run_block.py benches/$(BENCH).sp --corner $(CORNER)
+
+# Closed loop at typical, with the lock-transient plot
+loop: netlists rtl
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m measure.plot build/signoff/pll.sim.loop/spec/loop/tt/settle_errors.csv doc/plots/lock_transient_tt.png
+
+# Whole transistor settling run (long, its result is recorded in doc/notes/loop-runs.md)
+loop-full: netlists rtl
+	LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+
+clean:
+	rm -rf build

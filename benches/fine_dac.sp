@@ -1,0 +1,207 @@
+Fine DAC transfer, code steps and glitch
+.include build/dev/header_tt.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/netlist/bias_gen.spice
+.include build/netlist/dac_unary.spice
+.include build/netlist/dac_binary.spice
+.include spice/fine_dac.spice
+.options method=trap
+.param vsupply={vdd}
+.csparam vsupply={vdd}
+
+* supplies, the analog side on one source to read its power
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* enable held high
+venable enable_in 0 0
+xenable enable_in 0 0 vddd vddd enable sky130_fd_sc_hd__inv_1
+xbias vdda 0 enable nbias bias_gen
+
+* Each input is a DC level for the sweep plus a step, scaled per bit, that moves the code at 10 ns in the transient.
+vstep step 0 pwl(0 0 10n 0 10.1n {vsupply})
+vlevel0 level0 toggle0 0
+etoggle0 toggle0 0 step 0 0
+vlevel1 level1 toggle1 0
+etoggle1 toggle1 0 step 0 0
+vlevel2 level2 toggle2 0
+etoggle2 toggle2 0 step 0 0
+vlevel3 level3 toggle3 0
+etoggle3 toggle3 0 step 0 0
+vlevel4 level4 toggle4 0
+etoggle4 toggle4 0 step 0 0
+vlevel5 level5 toggle5 0
+etoggle5 toggle5 0 step 0 0
+vlevel6 level6 toggle6 0
+etoggle6 toggle6 0 step 0 0
+vlevel7 level7 toggle7 0
+etoggle7 toggle7 0 step 0 0
+
+* input drivers, inverting
+xf0 level0 0 0 vddd vddd fine0 sky130_fd_sc_hd__inv_1
+xf1 level1 0 0 vddd vddd fine1 sky130_fd_sc_hd__inv_1
+xf2 level2 0 0 vddd vddd fine2 sky130_fd_sc_hd__inv_1
+xf3 level3 0 0 vddd vddd fine3 sky130_fd_sc_hd__inv_1
+xf4 level4 0 0 vddd vddd fine4 sky130_fd_sc_hd__inv_1
+xf5 level5 0 0 vddd vddd fine5 sky130_fd_sc_hd__inv_1
+xf6 level6 0 0 vddd vddd fine6 sky130_fd_sc_hd__inv_1
+xf7 level7 0 0 vddd vddd fine7 sky130_fd_sc_hd__inv_1
+
+xdac vdda 0 nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
+
+* ring estimate on the bias lines, 1 pF and eight starving devices each
+cload_p bias_p 0 1p
+cload_n bias_n 0 1p
+vring ring_mid 0 {vdd/2}
+vring_supply ring_supply 0 {vdd}
+xstarve_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xstarve_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+
+.control
+set num_threads=1
+let current = vector(256)
+let supply = vector(256)
+let headroom = vector(256)
+
+* sweep every code at DC
+echo "fine_dac: DC sweep of 256 codes"
+let code = 0
+while code < 256
+  let bit = 0
+  while bit < 8
+    let level = vsupply*(1 - (floor(code/2^bit) - 2*floor(code/2^(bit+1))))
+    alter vlevel$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  let current[code] = @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
+  let supply[code] = -i(vdda)
+  let headroom[code] = v(bias_p)
+  if code % 32 = 0
+    let now_ua = current[code]*1e6
+    echo "code $&code current_ua $&now_ua"
+  end
+  let code = code + 1
+end
+destroy all
+
+* transfer figures
+let lsb = (current[255] - current[0])/255
+let dnl_worst = 0
+let dnl_code = 0
+let inl_worst = 0
+let inl_code = 0
+let monotonic = 1
+let k = 1
+while k < 256
+  let dnl = (current[k] - current[k-1])/lsb - 1
+  let inl = (current[k] - current[0])/lsb - k
+  if abs(dnl) > abs(dnl_worst)
+    let dnl_worst = dnl
+    let dnl_code = k
+  end
+  if abs(inl) > abs(inl_worst)
+    let inl_worst = inl
+    let inl_code = k
+  end
+  if current[k] <= current[k-1]
+    let monotonic = 0
+  end
+  let k = k + 1
+end
+let i0_ua = current[0]*1e6
+let i127_ua = current[127]*1e6
+let i128_ua = current[128]*1e6
+let i255_ua = current[255]*1e6
+let lsb_na = lsb*1e9
+let power0_mw = supply[0]*vsupply*1e3
+let power255_mw = supply[255]*vsupply*1e3
+echo "result i0_ua        $&i0_ua"
+echo "result i127_ua      $&i127_ua"
+echo "result i128_ua      $&i128_ua"
+echo "result i255_ua      $&i255_ua"
+echo "result lsb_na       $&lsb_na"
+echo "result dnl_worst    $&dnl_worst at code $&dnl_code"
+echo "result inl_worst    $&inl_worst at code $&inl_code"
+echo "result monotonic    $&monotonic"
+let bias_p0 = headroom[0]
+let bias_p255 = headroom[255]
+echo "result bias_p_v     $&bias_p0 at code 0, $&bias_p255 at code 255"
+echo "result power0_mw    $&power0_mw"
+echo "result power255_mw  $&power255_mw"
+let current_ua = current*1e6
+wrdata fine_dac_sweep.txt current_ua
+
+* code steps, each from its own operating point
+echo "fine_dac: code-step transients"
+save v(bias_p) v(bias_n) v(nbias) @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
+let half_lsb = lsb/2
+compose start_codes values 127 128 0 255
+compose end_codes values 128 127 255 0
+let case = 0
+while case < 4
+  setplot const
+  let from_code = start_codes[case]
+  let to_code = end_codes[case]
+  let bit = 0
+  while bit < 8
+    let from_bit = floor(from_code/2^bit) - 2*floor(from_code/2^(bit+1))
+    let to_bit = floor(to_code/2^bit) - 2*floor(to_code/2^(bit+1))
+    let level = vsupply*(1 - from_bit)
+    let gain = from_bit - to_bit
+    alter vlevel$&bit dc = $&level
+    alter etoggle$&bit gain = $&gain
+    let bit = bit + 1
+  end
+  tran 20p 300n 0 100p
+  let idiode = @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
+
+  * settle to half an LSB of the value at 250 to 300 ns
+  meas tran before avg idiode from=5n to=10n
+  meas tran final avg idiode from=250n to=300n
+  meas tran peak_max max idiode from=10n to=300n
+  meas tran peak_min min idiode from=10n to=300n
+  meas tran nbias_max max v(nbias) from=10n to=300n
+  meas tran nbias_min min v(nbias) from=10n to=300n
+  let upper = final + half_lsb
+  let lower = final - half_lsb
+  let cross_upper = 10n
+  let cross_lower = 10n
+  if peak_max > upper
+    meas tran cross_upper when idiode=upper cross=last from=10n to=300n
+  end
+  if peak_min < lower
+    meas tran cross_lower when idiode=lower cross=last from=10n to=300n
+  end
+  let settle = cross_upper
+  if cross_lower > cross_upper
+    let settle = cross_lower
+  end
+  let settle_ns = (settle - 10n)*1e9
+  let before_ua = before*1e6
+  let final_ua = final*1e6
+  let overshoot = peak_max - max(before, final)
+  let undershoot = min(before, final) - peak_min
+  let glitch_lsb = max(overshoot, undershoot)/lsb
+  let nbias_mv = (nbias_max - nbias_min)*1e3
+  let residue_lsb = (final - current[to_code])/lsb
+  echo "result step $&from_code -> $&to_code: $&before_ua -> $&final_ua uA, settle_ns $&settle_ns, glitch_lsb $&glitch_lsb, nbias_pp_mv $&nbias_mv, off_dc_lsb_at_300ns $&residue_lsb"
+  setplot const
+  let case = case + 1
+end
+.endc
+.end

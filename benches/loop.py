@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+"""Closed-loop bench"""
+import csv
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path.cwd()
+LOOP = ROOT / "benches/loop"
+REF_HZ = 40.0e6
+NOMINAL_GAIN_HZ = 320.0e3
+SCALE_ONE = 64
+STEP_LSB = 24
+START_PHASE_LSB = 138.5
+SETTLE_REFS = 150
+CORE_REFS = 10
+TRAN_STEP = "25p"
+PHASE_LOAD = "56f"
+TAP_LEAD_S = 70e-12
+
+STD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BLOCKS = ["fine_dac", "dco_ring", "phase_sampler", "div16", "div2", "div4", "pll_core"]
+RTL_FILES = sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def bus(name, width):
+    return " ".join(f"{name}{bit}" for bit in range(width))
+
+
+def bus_msb(name, width):
+    return " ".join(f"{name}{bit}" for bit in reversed(range(width)))
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def half_supply():
+    return float(os.environ["SIGNOFF_VDD"]) / 2
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(run_dir, name, text):
+    return run_parallel(run_dir, {name: text})[name]
+
+
+def run_parallel(run_dir, decks):
+    """Run several decks at once, one ngspice thread each"""
+    start = cpu_seconds()
+    running = {}
+    for name, text in decks.items():
+        deck = run_dir / f"{name}.cir"
+        deck.write_text(text)
+        progress(f"ngspice {deck.name}")
+        log = open(run_dir / f"{name}.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir,
+                                          stdout=log, stderr=subprocess.STDOUT), log)
+    results = {}
+    for name, (process, log) in running.items():
+        process.wait()
+        log.close()
+        text = (run_dir / f"{name}.log").read_text()
+        reversal = worst_reversal(text)
+        if reversal > MAX_REVERSAL_S:
+            raise BenchError(f"{name}.cir: the logic was stepped back {reversal * 1e12:.1f} ps")
+        fatal = [line for line in text.splitlines()
+                 if re.search(r"\berror\b|failed|aborted|timestep too small|singular", line, re.I)
+                 and not REVERSAL.search(line)]
+        if process.returncode != 0 or fatal:
+            raise BenchError(f"{name}.cir: ngspice failed: {'; '.join(fatal[:3]) or process.returncode}")
+        results[name] = text
+    cpu = (cpu_seconds() - start) / max(1, len(decks))
+    return {name: (text, cpu) for name, text in results.items()}
+
+
+# ngspice can reject a step after Icarus has gone ahead; Icarus cannot go back, so
+# the inputs it sees arrive that much late. A few ps is harmless to logic that
+# samples on ref_clock, so it is bounded here rather than treated as a failure.
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+MAX_REVERSAL_S = 5e-12
+
+
+def worst_reversal(text):
+    steps = [float(ahead) - float(back) for ahead, back in REVERSAL.findall(text)]
+    return max(steps, default=0.0)
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def compile_cosim(run_dir, top, sources):
+    image = run_dir / top
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top] + [str(path) for path in RTL_FILES + sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {top}: {result.stderr.strip()}")
+    return image.name
+
+
+def header(env, blocks):
+    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {STD_CELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}"]
+    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in blocks]
+    lines += [".options method=trap reltol=1e-3 klu",
+              "vdda vdda 0 {vdd}", "vssa vssa 0 0", "vddd vddd 0 {vdd}", "vssd vssd 0 0"]
+    return "\n".join(lines)
+
+
+def reference_source(start_ns):
+    # Reference through a real source impedance with 300 ps edges
+    return "\n".join([
+        f"vref ref_source 0 pulse(0 {{vdd}} {start_ns}n 300p 300p 12.2n 25n)",
+        "rref ref_source ref 100"])
+
+
+def digital_driver(node, level_high):
+    # A static logic input through a kit inverter, as the logic would drive it
+    level = "0" if level_high else "{vdd}"
+    return (f"v{node}_in {node}_in 0 {level}\n"
+            f"x{node}_driver {node}_in vssd vssd vddd vddd {node} sky130_fd_sc_hd__inv_2")
+
+
+BRIDGES = """.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=40p t_fall=40p)
+.model phase_edge dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)"""
+
+
+def core_instance(inputs_prefix=""):
+    return "\n".join([
+        "xcore vdda vssa vddd vssd ref bias_enable ring_start divider_reset_n",
+        f"+ {bus('band', 4)} {bus('fine', 8)}",
+        f"+ {bus('phase', 16)} clk320 clk160",
+        f"+ {bus('code', 16)} {bus('count_sample', 6)} count3 ref_clock pll_core"])
+
+
+def output_loads():
+    lines = [f"cphase{k} phase{k} vssd 50f" for k in range(16)]
+    lines += ["cclk320 clk320 vssd 200f", "cclk160 clk160 vssd 200f"]
+    return "\n".join(lines)
+
+
+# DCO tuning at the corner: ring, bank, DAC, bias and loaded buffers, as in pll_core
+def dco_deck(env, band, code):
+    lines = [f"DCO tuning point band {band} code {code}", header(env, ["fine_dac", "dco_ring"]),
+             "xbias vdda vssa bias_enable nbias bias_gen",
+             f"xdac vdda vssa nbias {bus('fine', 8)} bias_p bias_n fine_dac",
+             f"xring vdda vssa bias_p bias_n {bus('band', 4)} ring_start {bus('ring', 16)} dco_ring"]
+    lines += [f"xbuffer{k} vddd vssd ring{k} phase{k} tap{k} phase_buffer" for k in range(16)]
+    lines += [f"cphase{k} phase{k} vssd {PHASE_LOAD}" for k in range(16)]
+    lines += [f"ctap{k} tap{k} vssd 20f" for k in range(16)]
+    lines += ["vbias_enable_in bias_enable_in 0 0",
+              "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
+              "vring_start_in ring_start_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+              "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2"]
+    for bit in range(4):
+        lines.append(digital_driver(f"band{bit}", band >> bit & 1))
+    for bit in range(8):
+        lines.append(digital_driver(f"fine{bit}", code >> bit & 1))
+    lines += [f".tran {TRAN_STEP} 28n",
+              ".control", "set num_threads=1", "run",
+              f"meas tran t_first when v(phase0)={half_supply()} rise=4",
+              f"meas tran t_last when v(phase0)={half_supply()} rise=16",
+              "let f_hz = 12/(t_last - t_first)",
+              "print f_hz", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def dco_points(env, run_dir, points):
+    """Frequency at each (band, code), and the CPU seconds spent"""
+    decks = {f"dco_b{band}_c{code}": dco_deck(env, band, code) for band, code in points}
+    results = run_parallel(run_dir, decks)
+    frequencies = {}
+    cpu = 0.0
+    for (band, code), name in zip(points, decks):
+        log, seconds = results[name]
+        value = figures(log).get("f_hz")
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{name}: no frequency measured")
+        progress(f"band {band} code {code}: {value / 1e6:.2f} MHz")
+        frequencies[(band, code)] = value
+        cpu += seconds
+    return frequencies, cpu
+
+
+def fit_dco(env, run_dir):
+    target = 16 * REF_HZ
+
+    # Find the band whose middle code lies nearest the target
+    measured, cpu = dco_points(env, run_dir, [(band, 128) for band in (6, 7, 8)])
+    while True:
+        bands = sorted(band for band, _ in measured)
+        slowest, fastest = bands[-1], bands[0]
+        if measured[(slowest, 128)] > target and slowest < 15:
+            more, seconds = dco_points(env, run_dir, [(slowest + 1, 128), (slowest + 2, 128)][:15 - slowest])
+        elif measured[(fastest, 128)] < target and fastest > 0:
+            more, seconds = dco_points(env, run_dir, [(fastest - 1, 128), (fastest - 2, 128)][:fastest])
+        else:
+            break
+        measured.update(more)
+        cpu += seconds
+    band = min(measured, key=lambda point: abs(measured[point] - target))[0]
+
+    # Fit the gain near the lock code, from a span of 15% of f
+    guess = round(128 + (target - measured[(band, 128)]) / (0.15 * target / 255))
+    codes = [max(0, min(223, guess - 16)), max(32, min(255, guess + 16))]
+    local, seconds = dco_points(env, run_dir, [(band, code) for code in codes])
+    cpu += seconds
+    (code_a, f_a), (code_b, f_b) = [(code, local[(band, code)]) for code in codes]
+    gain = (f_b - f_a) / (code_b - code_a)
+    if gain <= 0:
+        raise BenchError(f"DCO gain is not positive in band {band}: {local}")
+    f_code0 = f_a - gain * code_a
+    lock_code = round((target - f_code0) / gain)
+    if not 0 <= lock_code <= 255:
+        raise BenchError(f"band {band} cannot reach {target / 1e6:.0f} MHz: {local}")
+    return {"band": band, "gain_hz": gain, "f_code0_hz": f_code0, "lock_code": lock_code, "cpu_s": cpu}
+
+
+def cosim_model(name, image, args):
+    quoted = " ".join(f'"{arg}"' for arg in [image] + args)
+    return f'.model {name} d_cosim simulation="ivlng" delay=1e-12 sim_args=[{quoted}]'
+
+
+# Settling run: behavioural DCO and counter, transistor buffers and sampler, the RTL
+def settle_run(env, run_dir, fit, scale):
+    image = compile_cosim(run_dir, "settle_top",
+                          [LOOP / "settle_top.sv", LOOP / "register_writer.sv",
+                           LOOP / "dco_stand_in.sv", LOOP / "reference_log.sv"])
+    refs = SETTLE_REFS + 20
+    args = [f"+f_code0_hz={fit['f_code0_hz']:.6e}", f"+gain_hz={fit['gain_hz']:.6e}",
+            "+count_delay_s=150e-12", "+carry_delay_s=400e-12", f"+start_phase_lsb={START_PHASE_LSB}",
+            f"+band={fit['band']}", f"+fine={fit['lock_code']}", f"+scale={scale}",
+            f"+step={STEP_LSB}", "+settle_refs=4", f"+tap_lead_s={TAP_LEAD_S}"]
+    lines = ["Loop settling run with a behavioural DCO", header(env, ["phase_sampler"]),
+             BRIDGES, reference_source(5),
+             f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_sample', 6)}]"
+             f" [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)}] to_digital",
+             f"aloop [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)}]"
+             f" [{bus_msb('d_ring', 16)} d_tap10 {bus_msb('d_count', 6)}] null settle",
+             cosim_model("settle", image, args),
+             f"aring [{bus_msb('d_ring', 16)} d_tap10] [{bus_msb('phase', 16)} tap10] phase_edge",
+             f"acount [{bus_msb('d_count', 6)}] [{bus_msb('count', 6)}] to_analog"]
+
+    # The stand-in stands for the ring and its buffers, so its phases drive the sampler
+    lines += ["xsampler vddd vssd ref " + bus("phase", 16) + " tap10 " + bus("count", 6),
+              "+ " + bus("code", 16) + " " + bus("count_sample", 6) + " ref_clock phase_sampler",
+              f".tran {TRAN_STEP} {refs * 25 + 5}n",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata settle.dat v(ref_clock) v(phase2) v(ref)", ".endc", ".end"]
+    log, cpu = run_ngspice(run_dir, "settle", "\n".join(lines))
+    return cpu
+
+
+def writer_log(run_dir):
+    values = figures((run_dir / "register_writer.log").read_text())
+    for name in ("phase_word", "target", "closed_ns"):
+        if name not in values:
+            raise BenchError(f"register writer did not reach the loop closure ({name} missing)")
+    return values
+
+
+def measure_loop(run_dir, wrdata, errors_csv, model_csv=None, skip_refs=0, window=40):
+    command = [sys.executable, "-m", "measure.loop", str(run_dir / wrdata),
+               "--ref", "v(ref_clock)", "--dco", "v(phase2)", "--vdd", os.environ["SIGNOFF_VDD"],
+               "--errors-out", str(run_dir / errors_csv), "--window", str(window),
+               "--skip-refs", str(skip_refs)]
+    if model_csv:
+        command += ["--model-errors", str(run_dir / model_csv), "--step", str(STEP_LSB)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (run_dir / f"{errors_csv}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"measure.loop failed on {wrdata}: {result.stderr.strip().splitlines()[-1:]}")
+    return figures(result.stdout)
+
+
+def read_reference_log(run_dir):
+    rows = []
+    with open(run_dir / "reference.log") as handle:
+        next(handle)
+        for line in handle:
+            fields = line.split()
+            rows.append({"time_s": float(fields[0]), "code": int(fields[1], 16),
+                         "count_sample": int(fields[2]), "fine": int(fields[3])})
+    return rows
+
+
+# Transistor run: the whole analog core with the RTL, started near lock
+def core_run(env, run_dir, fit, scale):
+    image = compile_cosim(run_dir, "core_top",
+                          [LOOP / "core_top.sv", LOOP / "register_writer.sv", LOOP / "reference_log.sv"])
+    args = [f"+band={fit['band']}", f"+fine={fit['lock_code']}", f"+scale={scale}",
+            "+step=4", "+settle_refs=6"]
+    closing_refs = 5 + 6 + 6 + 3 + 2
+    refs = closing_refs + CORE_REFS + 2
+    outputs = f"{bus_msb('d_band', 4)} {bus_msb('d_fine', 8)} d_bias_enable d_ring_start d_divider_reset_n"
+    lines = ["Loop transistor run", header(env, BLOCKS), BRIDGES, reference_source(5),
+             core_instance(), output_loads(),
+             f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_sample', 6)} count3]"
+             f" [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)} d_count3] to_digital",
+             f"aloop [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)} d_count3]"
+             f" [{outputs}] null control",
+             cosim_model("control", image, args),
+             f"alogic_out [{outputs}] [{outputs.replace('d_', 'logic_')}] to_analog"]
+
+    # Logic outputs reach the core through kit buffers
+    for name in [f"band{bit}" for bit in range(4)] + [f"fine{bit}" for bit in range(8)] + \
+            ["ring_start", "divider_reset_n"]:
+        lines.append(f"x{name}_buffer logic_{name} vssd vssd vddd vddd {name} sky130_fd_sc_hd__buf_2")
+
+    # Bias starts from its preset operating point
+    lines += ["vbias_enable_in bias_enable_in 0 0",
+              "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
+              "rlogic_bias_enable logic_bias_enable 0 1meg",
+              f".tran {TRAN_STEP} {refs * 25 + 5}n",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata core.dat v(ref_clock) v(phase2) v(phase0) v(ref)", ".endc", ".end"]
+    log, cpu = run_ngspice(run_dir, "core", "\n".join(lines))
+    return cpu
+
+
+def fraction(code):
+    """Last phase high before ref, and whether the thermometer code is whole"""
+    bits = [code >> k & 1 for k in range(16)]
+    ends = [k for k in range(16) if bits[k] and not bits[(k + 1) % 16]]
+    if len(ends) != 1:
+        return None
+    return ends[0]
+
+
+def wrap(value, span):
+    return (value + span // 2) % span - span // 2
+
+
+def judge_core(run_dir, window):
+    rows = read_reference_log(run_dir)
+    writer = writer_log(run_dir)
+    wave = {}
+    with open(run_dir / "core_errors.csv") as handle:
+        for row in csv.DictReader(handle):
+            wave[int(row["index"])] = float(row["err_unwrapped_lsb"])
+
+    # Compare the detector's phase steps with the waveform's
+    words = {}
+    for index, row in enumerate(rows):
+        m = fraction(row["code"])
+        if m is not None:
+            words[index] = 16 * (row["count_sample"] - (m >= 10)) + m
+    checked = mismatches = 0
+    for index in sorted(words):
+        if index - 1 in words and index in wave and index - 1 in wave and row_time(rows, index) > writer["enabled_ns"] * 1e-9 + 150e-9:
+            detector_step = wrap(words[index] - words[index - 1] - 256, 1024)
+            wave_step = wave[index] - wave[index - 1]
+            checked += 1
+            if abs(detector_step - wave_step) > 1.5:
+                mismatches += 1
+                progress(f"reference {index}: detector step {detector_step}, waveform {wave_step:.2f} LSB")
+    print(f"core_steps_checked = {checked}")
+    print(f"core_count_errors = {mismatches}")
+
+    # The first correction after closure must oppose the phase error
+    closed = writer["closed_ns"] * 1e-9
+    preset = None
+    sign_ok = False
+    for index, row in enumerate(rows):
+        if row["time_s"] < closed:
+            preset = row["fine"]
+            continue
+        if preset is not None and row["fine"] != preset:
+            sample = index - 2
+            errors = [2 * wrap(words[k] - writer["target"], 256) + 1 for k in range(sample - 1, sample + 1) if k in words]
+            moved = row["fine"] - preset
+            sign_ok = bool(errors) and all(error * moved < 0 for error in errors)
+            print(f"core_first_error = {errors[-1] if errors else 0}")
+            print(f"core_first_correction = {moved}")
+            break
+    print(f"core_sign_ok = {int(sign_ok)}")
+    return checked >= window and mismatches == 0 and sign_ok
+
+
+def row_time(rows, index):
+    return rows[index]["time_s"]
+
+
+def main():
+    env = environment()
+    run_dir = Path(env["SIGNOFF_DIR"])
+    corner = env["SIGNOFF_CORNER"]
+    progress(f"corner {corner}, run folder {run_dir}")
+
+    # Fit the DCO at this corner
+    fit = fit_dco(env, run_dir)
+    scale = max(1, min(255, round(SCALE_ONE * NOMINAL_GAIN_HZ / fit["gain_hz"])))
+    print(f"band = {fit['band']}")
+    print(f"lock_code = {fit['lock_code']}")
+    print(f"gain_khz_per_code = {fit['gain_hz'] / 1e3:.2f}")
+    print(f"gain_scale = {scale}")
+    print(f"fit_cpu_s = {fit['cpu_s']:.0f}")
+
+    # Settle from the phase step with the behavioural DCO
+    settle_cpu = settle_run(env, run_dir, fit, scale)
+    print(f"settle_cpu_s = {settle_cpu:.0f}")
+    settle = measure_loop(run_dir, "settle.dat", "settle_errors.csv")
+    print(f"settle_locked = {settle['locked']:.0f}")
+    print(f"settle_phase_err_max_lsb = {settle['phase_err_max_lsb']:.3f}")
+    print(f"settle_freq_err_ppm = {settle['freq_err_ppm']:.1f}")
+
+    # Ten references on transistors
+    core_cpu = core_run(env, run_dir, fit, scale)
+    print(f"core_cpu_s = {core_cpu:.0f}")
+    measure_loop(run_dir, "core.dat", "core_errors.csv", window=CORE_REFS)
+    core_ok = judge_core(run_dir, CORE_REFS)
+
+    print(f"locked = {int(settle['locked'] == 1 and core_ok)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        progress(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,32 @@
+// Stand-in loop: controller, behavioural DCO, counter and sampler
+`timescale 1fs/1fs
+
+module behavioural_top (
+    input  wire        ref_in,
+    output wire [15:0] ring,
+    output wire        ref_clock
+);
+
+    wire [15:0] code;
+    wire [5:0]  count_sample;
+    wire [5:0]  count;
+
+    sampler_stand_in sampler (
+        .ref_in       (ref_in),
+        .phase        (ring),
+        .count        (count),
+        .code         (code),
+        .count_sample (count_sample),
+        .ref_clock    (ref_clock)
+    );
+
+    settle_top loop (
+        .ref_clock    (ref_clock),
+        .code         (code),
+        .count_sample (count_sample),
+        .ring         (ring),
+        .tap10        (),
+        .count        (count)
+    );
+
+endmodule

@@ -1,0 +1,59 @@
+// Transistor run: controller alone, the analog core in SPICE
+`timescale 1fs/1fs
+
+module core_top (
+    input  wire        ref_clock,
+    input  wire [15:0] code,
+    input  wire [5:0]  count_sample,
+    input  wire        count3,
+    output wire [3:0]  band,
+    output wire [7:0]  fine,
+    output wire        bias_enable,
+    output wire        ring_start,
+    output wire        divider_reset_n
+);
+
+    wire       reset_n;
+    wire [3:0] address;
+    wire [7:0] write_data;
+    wire       write;
+    wire [7:0] read_data;
+    wire       lock;
+    wire       fault;
+
+    register_writer writer (
+        .ref_clock  (ref_clock),
+        .reset_n    (reset_n),
+        .address    (address),
+        .write_data (write_data),
+        .write      (write),
+        .read_data  (read_data)
+    );
+
+    pll_ctrl control (
+        .ref_clock       (ref_clock),
+        .reset_n         (reset_n),
+        .code            (code),
+        .count_sample    (count_sample),
+        .count3          (count3),
+        .band            (band),
+        .fine            (fine),
+        .bias_enable     (bias_enable),
+        .ring_start      (ring_start),
+        .divider_reset_n (divider_reset_n),
+        .lock            (lock),
+        .fault           (fault),
+        .reg_address     (address),
+        .reg_write_data  (write_data),
+        .reg_write       (write),
+        .reg_read_data   (read_data)
+    );
+
+    reference_log log (
+        .ref_clock    (ref_clock),
+        .code         (code),
+        .count_sample (count_sample),
+        .fine         (fine)
+    );
+
+endmodule

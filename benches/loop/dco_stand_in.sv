@@ -1,0 +1,124 @@
+// Behavioural DCO and counter for the settling run
+`timescale 1fs/1fs
+
+module dco_stand_in (
+    input  wire        ref_clock,
+    input  wire        run,
+    input  wire [7:0]  fine,
+    output reg  [15:0] phase,
+    output reg         tap10,
+    output reg  [5:0]  count
+);
+
+    // Fitted at the corner from the transistor DCO, in the preset band
+    real f_code0_hz;
+    real gain_hz;
+    real count_delay_s;
+    real carry_delay_s;
+    real start_phase_lsb;
+    real tap_lead_s;
+
+    real f_hz;
+    real ref_period_s;
+    real last_ref_s;
+    real step_s;
+    real first_s;
+    real lead_lsb;
+    integer step;
+    integer started;
+    integer p_start;
+
+    initial begin
+        if (!$value$plusargs("f_code0_hz=%f", f_code0_hz)) $fatal(1, "f_code0_hz missing");
+        if (!$value$plusargs("gain_hz=%f", gain_hz)) $fatal(1, "gain_hz missing");
+        if (!$value$plusargs("count_delay_s=%f", count_delay_s)) $fatal(1, "count_delay_s missing");
+        if (!$value$plusargs("carry_delay_s=%f", carry_delay_s)) $fatal(1, "carry_delay_s missing");
+        if (!$value$plusargs("start_phase_lsb=%f", start_phase_lsb)) $fatal(1, "start_phase_lsb missing");
+        if (!$value$plusargs("tap_lead_s=%f", tap_lead_s)) tap_lead_s = 0.0;
+        phase = 16'h00ff;
+        tap10 = 1'b0;
+        count = 6'd0;
+        started = 0;
+        last_ref_s = -1.0;
+        ref_period_s = 0.0;
+    end
+
+    function real frequency(input [7:0] code);
+        frequency = f_code0_hz + gain_hz * code;
+    endfunction
+
+    // Measure the reference period
+    always @(posedge ref_clock) begin
+        if (last_ref_s >= 0.0)
+            ref_period_s = $realtime * 1.0e-15 - last_ref_s;
+        last_ref_s = $realtime * 1.0e-15;
+    end
+
+    // Start so that the next reference edge finds the ring at the start phase
+    always @(posedge ref_clock) begin
+        if (run && !started && ref_period_s > 0.0) begin
+            started = 1;
+            f_hz = frequency(fine);
+            lead_lsb = start_phase_lsb - 16.0 * f_hz * ref_period_s;
+            while (lead_lsb < 0.0) lead_lsb = lead_lsb + 1024.0;
+            p_start = $rtoi(lead_lsb);
+            step = p_start % 16;
+            count = (p_start / 16) % 64;
+            phase = set_pattern(step);
+            first_s = (1.0 - (lead_lsb - p_start)) / (16.0 * f_hz);
+            fork run_ring(first_s); join_none
+        end
+    end
+
+    // Thermometer pattern with phases step-7 .. step high
+    function [15:0] set_pattern(input integer last);
+        integer k;
+        begin
+            set_pattern = 16'd0;
+            for (k = 0; k < 8; k = k + 1)
+                set_pattern[(last - k + 16) % 16] = 1'b1;
+        end
+    endfunction
+
+    task run_ring(input real first_delay_s);
+        begin
+            #(first_delay_s * 1.0e15);
+            forever begin
+                step = (step + 1) % 16;
+                phase[step] = 1'b1;
+                phase[(step + 8) % 16] = 1'b0;
+                if (step == 0)
+                    fork advance_count(); join_none
+                f_hz = frequency(fine);
+                step_s = 1.0 / (16.0 * f_hz);
+                if (step == 9)
+                    fork tap_edge(1'b1, step_s - tap_lead_s); join_none
+                if (step == 1)
+                    fork tap_edge(1'b0, step_s - tap_lead_s); join_none
+                #(step_s * 1.0e15);
+            end
+        end
+    endtask
+
+    // Tap 10 leads phase 10 by the buffer's extra stages
+    task tap_edge(input level, input real delay_s);
+        begin
+            #(delay_s * 1.0e15);
+            tap10 = level;
+        end
+    endtask
+
+    task advance_count;
+        reg [5:0] next;
+        begin
+            next = count + 6'd1;
+            #(count_delay_s * 1.0e15);
+            count[3:0] = next[3:0];
+            if (next[3:0] == 4'd0) begin
+                #((carry_delay_s - count_delay_s) * 1.0e15);
+                count[5:4] = next[5:4];
+            end
+        end
+    endtask
+
+endmodule

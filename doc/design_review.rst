@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who had only the
+requirements and the plan. They worked concrete cases through it (headroom, range, stability and
+start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported
+the faults that they could show. A second reading of the plan and the specification added the cases
+R-1 to R-5, found by reading only, with nothing simulated.
+
+Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row
+whose part is not built yet says so and is also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A sample at edge n moves the DAC at n+2 and is first seen at n+3, but the loop figures were
+       computed for a z\ :sup:`-2` loop. The true bandwidth with the old gains was 1.21 MHz, and
+       1.58 MHz at +20% gain.
+     - Serious
+     - z\ :sup:`-3` in the model, Kp 3/4 and Ki 3/256.
+     - ``tests/rtl/test_latency.sv`` counts two reference edges from a code change to the fine-code
+       change. The model bench at gain 0.8 and 1.2 is not built yet (model part).
+   * - DR-2
+     - Band search at code 128 keeps a band whose fine range cannot reach the target, so a legal
+       reference raises ``band_fail`` at ss_hot.
+     - Serious
+     - A fifth measurement of the next band, the nearer one kept, and a shifted calibration window.
+     - Not built yet (band search, with the logic bench on the tt and ss_hot tuning tables).
+   * - DR-3
+     - A 4-bit count lets the frequency word alias, so a DCO at 32 times a 20 MHz reference reads
+       as a match and a stopped ring reads zero error.
+     - Serious
+     - count[5:0] is sampled and the frequency word spans ±512 LSB.
+     - The six count flops and the 10-bit frequency word are built (``tdc_decode``). The logic-bench
+       cases at 20 and 18 MHz and with the ring stopped are not built yet.
+   * - DR-4
+     - In lock the two flops of the pair under test agree often enough to force bang-bang mode on a
+       healthy part.
+     - Serious
+     - An agreeing pair at the thermometer boundary is a valid code.
+     - ``tdc_decode`` accepts it, checked in ``tests/rtl/test_latency.sv``. The sampler's ref sweep
+       across a crossing is in ``benches/phase_sampler.sp``. The mismatch sweep and the locked run
+       of 10\ :sup:`5` references are not built yet.
+   * - DR-5
+     - Phase 0 also clocks the dividers and phase 12 the retiming flop, which skews those two phases
+       beyond the spacing limit.
+     - Serious
+     - An identical tap on every ring node, two used and fourteen dummies.
+     - Built in ``phase_buffer`` and ``dco_ring``. The ``spacing`` bench is not built yet.
+   * - DR-6
+     - The kit's inverters give 0.64 of typical at ss_hot, so a ring sized for the old row misses
+       the top of the range there.
+     - Serious
+     - The stage is sized at ss_hot first, with the bank's off capacitance counted.
+     - ``benches/stage_delay.sp`` at ss_hot, recorded in ``doc/notes/dco-band-plan.md``. The
+       ``dco`` bench on the extracted ring is not built yet.
+   * - DR-7
+     - The fine span follows the DCO gain while the band step does not, so at 0.71 of nominal gain
+       the widest band pair no longer overlaps.
+     - Serious
+     - The fine span is sized for each band's own gain at every corner.
+     - The tt fine span against each band step is recorded in ``doc/notes/dco-band-plan.md``. The
+       ``band_overlap`` row at every corner is pending.
+   * - DR-8
+     - Count-only frequency words in bang-bang mode come in steps of 16 LSB, and a discard rule
+       threw each one away, so band search and calibration went blind.
+     - Serious
+     - Average as (p[N] − p[0])/N with no discard on count-only words.
+     - Not built yet (band search and calibration).
+   * - DR-9
+     - The TDC lock criterion has no valid error in bang-bang mode, and a count-based window long
+       enough for 100 ppm took the lock time to 28 µs.
+     - Serious
+     - Bang-bang lock on the count holding and the phase-2 flop toggling, the last correction over
+       64 references.
+     - Not built yet (lock detection and the model's lock time).
+   * - DR-10
+     - With the reference stopped, nothing updates and lock stays asserted.
+     - Serious
+     - A watchdog clocked by count[3].
+     - Not built yet (``ref_watchdog`` has its place in the module tree).
+   * - DR-11
+     - Some node switches every 12 ps, so 4 µs of whole transistor loop takes 60 to 120 CPU
+       minutes, past the 30 minutes a corner.
+     - Serious
+     - Time the deck at typical first and use the two-run form when it is over 30 minutes.
+     - The CPU time of each ``loop`` run is printed by the bench and recorded in the README.
+   * - DR-12
+     - With a mid-rise quantizer, \|e\| ≤ 1.5 LSB admits four levels, and a DCO 110 ppm off locked.
+     - Minor
+     - Lock only on the two levels either side of the lock point.
+     - Not built yet (lock detection).
+   * - DR-13
+     - An integer error centres the TDC lock half an LSB from the bang-bang flop's edge, so a mode
+       change moves the output by 49 ps.
+     - Minor
+     - e = 2(p − target) + 1.
+     - ``tdc_decode``, checked in ``tests/rtl/test_latency.sv``. The forced mode switch in lock is
+       not built yet.
+   * - DR-14
+     - The lock point sat a quarter period from the retiming phase, so the count flops' hold margin
+       was short at ss_hot.
+     - Minor
+     - Retime on tap 10 and lock at the phase 2 boundary.
+     - Built in ``phase_sampler`` and ``tdc_decode``. The sweep at ss_hot and ff_cold is not built
+       yet.
+   * - DR-15
+     - At the lock point the corrected count toggles every other reference, so a slip judged on the
+       count fires in lock.
+     - Minor
+     - Judge slips on p.
+     - Not built yet (lock detection).
+   * - DR-16
+     - The code settles before the logic's own clock arrives through its tree, so fraction and
+       count came from different edges.
+     - Minor
+     - Capture both on the falling edge of ref_clock.
+     - Built in ``pll_ctrl``. The flow's timing with the sampler's output delays is not built yet.
+   * - DR-17
+     - At half the nominal gain, manual mode at nominal gain drifted 104 ppm at 4 µs, so the loop
+       bench could call a healthy loop unlocked.
+     - Minor
+     - Manual mode takes the gain scale from the corner's own DCO measurement, and the step is
+       24 LSB.
+     - ``benches/loop.py`` measures the gain first and writes the scale into the registers.
+   * - DR-18
+     - Band 0 switches no capacitor on, so the band-weight fault could not move ``dco_high``.
+     - Minor
+     - The fault targets ``band_overlap``.
+     - Not built yet (faults come with the ``dco`` bench).
+   * - R-1
+     - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
+       reference. One good sample on each wrap of the phase word clears the bad count, so lock
+       never drops.
+     - Serious
+     - Clear the bad-reference count only after 16 consecutive good references.
+     - Not built yet (lock detection), with a logic case at a clamped code and a 2% slip.
+   * - R-2
+     - At ss_hot a carry into count[5:4] may not have settled when tap 10 samples it, so a
+       frequency word can be 256 LSB wrong.
+     - Serious
+     - Sample count[5:4] again four DCO periods later, and use that sample when count[3:0] is
+       below 8.
+     - Measured in ``benches/divider.sp`` and ``benches/phase_sampler.sp`` (see the pending
+       list for the state at ss_hot).
+   * - R-3
+     - The band is fixed after search, and a slow supply fall within ±5% moves the ring by more than
+       the fine range left, so lock is lost in the field.
+     - Serious
+     - A ring regulator, and a budget of the fine range left after search against supply and
+       temperature drift.
+     - Not built yet. A bench that holds the band across a supply ramp is on the pending list.
+   * - R-4
+     - Off band plates pulled to vdda swing to about 2.5 V, over the rating of the switches.
+     - Serious
+     - Pull the off plates to about half of vdda.
+     - ``band_bank``, with the worst terminal voltage at 1.89 V recorded in
+       ``doc/notes/dco-band-plan.md``.
+   * - R-5
+     - A 10 MHz reference aliases in the 6-bit count, band search keeps a band at 800 MHz with no
+       flag, and the loop locks there.
+     - Serious
+     - Set ``band_fail`` when more than three count[3] periods pass between reference edges
+       during band search, and end the search there.
+     - Not built yet (band search and the watchdog), with a logic case at 10 MHz.

@@ -1,0 +1,5 @@
+# Measurement errors
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the data it was given."""

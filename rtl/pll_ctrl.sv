@@ -1,0 +1,207 @@
+// PLL control logic
+`timescale 1ns / 1ps
+
+module pll_ctrl (
+    input  logic        ref_clock,
+    input  logic        reset_n,
+    input  logic [15:0] code,
+    input  logic [5:0]  count_sample,
+    input  logic        count3,
+    output logic [3:0]  band,
+    output logic [7:0]  fine,
+    output logic        bias_enable,
+    output logic        ring_start,
+    output logic        divider_reset_n,
+    output logic        lock,
+    output logic        fault,
+    input  logic [3:0]  reg_address,
+    input  logic [7:0]  reg_write_data,
+    input  logic        reg_write,
+    output logic [7:0]  reg_read_data
+);
+
+    logic [1:0]        reset_sync;
+    logic              reset_n_sync;
+
+    logic              enable;
+    logic [1:0]        mode;
+    logic              manual;
+    logic [3:0]        band_setting;
+    logic [7:0]        fine_setting;
+    logic [7:0]        target_setting;
+    logic [7:0]        scale_setting;
+    logic [7:0]        tdc_proportional;
+    logic [7:0]        tdc_integral;
+    logic [7:0]        bang_proportional;
+    logic [7:0]        bang_integral;
+    logic [7:0]        start_wait;
+
+    logic              valid;
+    logic              phase2;
+    logic [7:0]        phase_word;
+    logic signed [8:0] phase_error;
+    logic signed [9:0] frequency_word;
+    logic              frequency_valid;
+
+    logic              closed;
+    logic              search_start;
+    logic [7:0]        sequence_target;
+    logic [3:0]        search_band;
+    logic              search_done;
+    logic              band_fail;
+    logic [7:0]        calibrated_scale;
+    logic              cal_done;
+    logic              cal_fail;
+    logic              bang_bang;
+    logic              loss_of_lock;
+    logic              reference_lost;
+
+    logic [7:0]        target;
+    logic [7:0]        gain_scale;
+    logic [7:0]        preset;
+
+    // Synchronise reset release
+    always_ff @(posedge ref_clock or negedge reset_n)
+        if (!reset_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n_sync = reset_sync[1];
+
+    // Pick manual or sequenced settings
+    assign band       = manual ? band_setting : search_band;
+    assign target     = manual ? target_setting : sequence_target;
+    assign gain_scale = manual ? scale_setting : calibrated_scale;
+    assign preset     = fine_setting;
+    assign fault      = band_fail | cal_fail;
+
+    registers register_block (
+        .ref_clock         (ref_clock),
+        .reset_n           (reset_n_sync),
+        .address           (reg_address),
+        .write_data        (reg_write_data),
+        .write             (reg_write),
+        .read_data         (reg_read_data),
+        .enable            (enable),
+        .mode              (mode),
+        .manual            (manual),
+        .band_setting      (band_setting),
+        .fine_setting      (fine_setting),
+        .target_setting    (target_setting),
+        .scale_setting     (scale_setting),
+        .tdc_proportional  (tdc_proportional),
+        .tdc_integral      (tdc_integral),
+        .bang_proportional (bang_proportional),
+        .bang_integral     (bang_integral),
+        .start_wait        (start_wait),
+        .lock              (lock),
+        .loss_of_lock      (loss_of_lock),
+        .band_fail         (band_fail),
+        .cal_fail          (cal_fail),
+        .bang_bang         (bang_bang),
+        .closed            (closed),
+        .invalid_code      (closed && !valid),
+        .band_in_use       (band),
+        .fine_in_use       (fine),
+        .scale_in_use      (gain_scale),
+        .phase_word        (phase_word)
+    );
+
+    tdc_decode decode (
+        .ref_clock       (ref_clock),
+        .reset_n         (reset_n_sync),
+        .code            (code),
+        .count_sample    (count_sample),
+        .target          (target),
+        .valid           (valid),
+        .phase2          (phase2),
+        .phase_word      (phase_word),
+        .phase_error     (phase_error),
+        .frequency_word  (frequency_word),
+        .frequency_valid (frequency_valid)
+    );
+
+    loop_filter filter (
+        .ref_clock         (ref_clock),
+        .reset_n           (reset_n_sync),
+        .closed            (closed),
+        .bang_bang         (bang_bang),
+        .preset            (preset),
+        .phase_error       (phase_error),
+        .valid             (valid),
+        .phase2            (phase2),
+        .gain_scale        (gain_scale),
+        .tdc_proportional  (tdc_proportional),
+        .tdc_integral      (tdc_integral),
+        .bang_proportional (bang_proportional),
+        .bang_integral     (bang_integral),
+        .fine              (fine)
+    );
+
+    sequencer start_sequencer (
+        .ref_clock       (ref_clock),
+        .reset_n         (reset_n_sync),
+        .enable          (enable),
+        .manual          (manual),
+        .start_wait      (start_wait),
+        .bias_enable     (bias_enable),
+        .ring_start      (ring_start),
+        .divider_reset_n (divider_reset_n),
+        .search_start    (search_start),
+        .closed          (closed),
+        .target          (sequence_target)
+    );
+
+    band_search search (
+        .ref_clock       (ref_clock),
+        .reset_n         (reset_n_sync),
+        .start           (search_start),
+        .frequency_word  (frequency_word),
+        .frequency_valid (frequency_valid),
+        .band            (search_band),
+        .done            (search_done),
+        .band_fail       (band_fail)
+    );
+
+    gain_cal calibration (
+        .ref_clock       (ref_clock),
+        .reset_n         (reset_n_sync),
+        .start           (1'b0),
+        .frequency_word  (frequency_word),
+        .frequency_valid (frequency_valid),
+        .gain_scale      (calibrated_scale),
+        .done            (cal_done),
+        .cal_fail        (cal_fail)
+    );
+
+    mode_ctrl mode_control (
+        .ref_clock (ref_clock),
+        .reset_n   (reset_n_sync),
+        .mode      (mode),
+        .closed    (closed),
+        .valid     (valid),
+        .bang_bang (bang_bang)
+    );
+
+    lock_detect lock_detector (
+        .ref_clock    (ref_clock),
+        .reset_n      (reset_n_sync),
+        .closed       (closed),
+        .bang_bang    (bang_bang),
+        .phase_error  (phase_error),
+        .valid        (valid),
+        .phase_word   (phase_word),
+        .phase2       (phase2),
+        .lock         (lock),
+        .loss_of_lock (loss_of_lock)
+    );
+
+    ref_watchdog watchdog (
+        .count3         (count3),
+        .reset_n        (reset_n),
+        .ref_clock      (ref_clock),
+        .reference_lost (reference_lost)
+    );
+
+endmodule

@@ -1,0 +1,69 @@
+# jurat-lock
+
+jurat-lock is a clock-multiplier IP for the readout ASIC of a particle detector, on SKY130 at 1.8 V ±5% from −20 to 125 °C. It takes the 40 MHz bunch-crossing clock and delivers 640 MHz in 16 phases 97.7 ps apart for the serializer, with 320 and 160 MHz for the sampling ADC and the readout logic.
+
+It is an all-digital PLL whose phase detector is the oscillator itself. At each reference edge, sense-amplifier flops sample the 16 phases of an eight-stage differential ring and the ring's own counter, which gives the phase over a whole reference period in steps of one sixteenth of a DCO period. A proportional-integral filter in SystemVerilog drives an 8-bit current DAC that tunes the ring, after a band of a 4-bit capacitor bank has been chosen. If the sampled codes go bad, the logic reads one of the same flops as a bang-bang detector.
+
+```
+ ref ──┬──────────────────────────────────────────► phase_sampler ─ code[15:0], count_sample[5:0] ─► pll_ctrl
+       │                                             ▲ phase[15:0]   ▲ count[5:0]                     │ band[3:0], fine[7:0]
+       │  bias_gen ─► fine_dac ─ bias_p, bias_n ─► dco_ring ─ ring[15:0] ─► phase_buffer ×16 ─► phase[15:0]
+       │                                             ▲ band[3:0]    │ one tap on every node (2 used, 14 dummy)
+       │                                             └── pll_ctrl   ├─ tap 0 ─► div16 + 2 stages ─► count[5:0]
+       │                                                            ├─ tap 0 ─► div2 ─► out_buffer ─► clk320
+       │                                                            ├─ tap 0 ─► div4 ─► out_buffer ─► clk160
+       └────────────────────────────────────────────────────────────└─ tap 10 ─► retiming flop (in phase_sampler)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the machine's tools on `PATH` (ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys, Magic, Netgen) and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
+
+Set up the Python packages once:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+export PATH=$PWD/build/venv/bin:$PATH
+```
+
+Run the closed loop at typical, which prints the lock figures and writes the lock-transient plot:
+
+```
+make loop
+```
+
+Run the tests, which end in the sign-off run:
+
+```
+make test
+```
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each |
+| `spice/` | hand-written SPICE above the leaf cells, up to `pll_core` |
+| `rtl/` | `pll_ctrl` and its modules in SystemVerilog |
+| `benches/` | ngspice decks of the blocks and the loop bench |
+| `measure/` | waveform measurements (frequency, phase error, lock) |
+| `model/` | the sampled z-domain model of the loop |
+| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `doc/` | design review, register map and design notes |
+| `tests/` | pytest cases, with the inputs they read in `tests/cases/` |
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make netlists` | netlists the leaf cells from xschem into `build/netlist/` |
+| `make rtl` | compiles `pll_ctrl` in Icarus |
+| `make block-bench BENCH=stage_delay CORNER=ss_hot` | runs one block bench deck at one corner |
+| `make bench BENCH=loop CORNER=tt` | runs one sign-off bench at one corner |
+| `make loop` | the closed loop at typical, with the lock-transient plot |
+| `make loop-full` | the whole loop on transistors for the full settling time (long) |
+| `make test` | pytest, then `signoff run signoff/pll.toml` |
