@@ -49,18 +49,19 @@ signoff: netlists rtl
 bench: netlists rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# One block bench deck with plain ngspice (BENCH=stage_delay CORNER=tt)
-block-bench: netlists
-	$(PYTHON) benches/run_block.py benches/$(BENCH).sp --corner $(CORNER)
+# One block bench, a deck or a script, at one corner (BENCH=stage_delay CORNER=ss_hot)
+block-bench: netlists rtl
+	$(PYTHON) benches/run_block.py $(firstword $(wildcard benches/$(BENCH).sp benches/$(BENCH).py) benches/$(BENCH).sp) --corner $(CORNER)
 
 # Closed loop at typical, with the lock-transient plot
 loop: netlists rtl
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m measure.plot build/signoff/pll.sim.loop/spec/loop/tt/settle_errors.csv doc/plots/lock_transient_tt.png
+	@mkdir -p doc/plots
+	$(PYTHON) -m measure.plot build/signoff/pll.sim.loop/spec/loop/tt/settle/settle_errors.csv --out doc/plots/lock_transient_tt.png
 
 # Whole transistor settling run (long, its result is recorded in doc/notes/loop-runs.md)
 loop-full: netlists rtl
-	LOOP_FULL=1 signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_FULL=1 $(PYTHON) benches/run_block.py benches/loop.py --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -4,10 +4,8 @@ import csv
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path.cwd()
@@ -19,9 +17,11 @@ STEP_LSB = 24
 START_PHASE_LSB = 138.5
 SETTLE_REFS = 150
 CORE_REFS = 10
+CORE_STEP_LSB = 4
 TRAN_STEP = "25p"
 PHASE_LOAD = "56f"
-TAP_LEAD_S = 70e-12
+TAP_LEAD_S = 61e-12
+IDLE_STEP = "200p"
 
 STD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["fine_dac", "dco_ring", "phase_sampler", "div16", "div2", "div4", "pll_core"]
@@ -56,49 +56,53 @@ def half_supply():
     return float(os.environ["SIGNOFF_VDD"]) / 2
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_ngspice(run_dir, name, text):
     return run_parallel(run_dir, {name: text})[name]
 
 
 def run_parallel(run_dir, decks):
-    """Run several decks at once, one ngspice thread each"""
-    start = cpu_seconds()
+    """Run several decks at once, one ngspice thread each
+
+    A deck given as (folder, text) runs in its own folder, which keeps the
+    logs that its logic writes apart from the others'.
+    """
     running = {}
+    folders = {}
     for name, text in decks.items():
-        deck = run_dir / f"{name}.cir"
+        folder = run_dir
+        if isinstance(text, tuple):
+            folder, text = text
+        folders[name] = folder
+        deck = folder / f"{name}.cir"
         deck.write_text(text)
         progress(f"ngspice {deck.name}")
-        log = open(run_dir / f"{name}.log", "w")
-        running[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir,
+        log = open(folder / f"{name}.log", "w")
+        running[name] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                           stdout=log, stderr=subprocess.STDOUT), log)
     results = {}
     for name, (process, log) in running.items():
-        process.wait()
+        _, status, usage = os.wait4(process.pid, 0)
         log.close()
-        text = (run_dir / f"{name}.log").read_text()
+        cpu = usage.ru_utime + usage.ru_stime
+        text = (folders[name] / f"{name}.log").read_text()
         reversal = worst_reversal(text)
         if reversal > MAX_REVERSAL_S:
             raise BenchError(f"{name}.cir: the logic was stepped back {reversal * 1e12:.1f} ps")
         fatal = [line for line in text.splitlines()
                  if re.search(r"\berror\b|failed|aborted|timestep too small|singular", line, re.I)
                  and not REVERSAL.search(line)]
-        if process.returncode != 0 or fatal:
-            raise BenchError(f"{name}.cir: ngspice failed: {'; '.join(fatal[:3]) or process.returncode}")
-        results[name] = text
-    cpu = (cpu_seconds() - start) / max(1, len(decks))
-    return {name: (text, cpu) for name, text in results.items()}
+        if os.waitstatus_to_exitcode(status) != 0 or fatal:
+            raise BenchError(f"{name}.cir: ngspice failed: {'; '.join(fatal[:3]) or status}")
+        results[name] = (text, cpu)
+    return results
 
 
-# ngspice can reject a step after Icarus has gone ahead; Icarus cannot go back, so
-# the inputs it sees arrive that much late. A few ps is harmless to logic that
-# samples on ref_clock, so it is bounded here rather than treated as a failure.
+# ngspice can reject a step after Icarus has gone ahead, and Icarus cannot go back,
+# so an input reaches the logic up to one rejected step late. The logic samples on
+# ref_clock 25 ns apart and the stand-in's edges come from its own clock, so this is
+# bounded by the largest step (200 ps) and reported rather than failed.
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
-MAX_REVERSAL_S = 5e-12
+MAX_REVERSAL_S = 250e-12
 
 
 def worst_reversal(text):
@@ -128,7 +132,7 @@ def header(env, blocks):
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              f".include {STD_CELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}"]
     lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in blocks]
-    lines += [".options method=trap reltol=1e-3 klu",
+    lines += [".options method=trap reltol=1e-3 klu xtrtol=7",
               "vdda vdda 0 {vdd}", "vssa vssa 0 0", "vddd vddd 0 {vdd}", "vssd vssd 0 0"]
     return "\n".join(lines)
 
@@ -167,7 +171,7 @@ def output_loads():
 
 
 # DCO tuning at the corner: ring, bank, DAC, bias and loaded buffers, as in pll_core
-def dco_deck(env, band, code):
+def dco_deck(env, band, code, stop_ns=24):
     lines = [f"DCO tuning point band {band} code {code}", header(env, ["fine_dac", "dco_ring"]),
              "xbias vdda vssa bias_enable nbias bias_gen",
              f"xdac vdda vssa nbias {bus('fine', 8)} bias_p bias_n fine_dac",
@@ -183,18 +187,18 @@ def dco_deck(env, band, code):
         lines.append(digital_driver(f"band{bit}", band >> bit & 1))
     for bit in range(8):
         lines.append(digital_driver(f"fine{bit}", code >> bit & 1))
-    lines += [f".tran {TRAN_STEP} 28n",
+    lines += [".save v(phase0)", f".tran {TRAN_STEP} {stop_ns}n",
               ".control", "set num_threads=1", "run",
               f"meas tran t_first when v(phase0)={half_supply()} rise=4",
-              f"meas tran t_last when v(phase0)={half_supply()} rise=16",
-              "let f_hz = 12/(t_last - t_first)",
+              f"meas tran t_last when v(phase0)={half_supply()} rise=12",
+              "let f_hz = 8/(t_last - t_first)",
               "print f_hz", ".endc", ".end"]
     return "\n".join(lines)
 
 
-def dco_points(env, run_dir, points):
+def dco_points(env, run_dir, points, stop_ns=24):
     """Frequency at each (band, code), and the CPU seconds spent"""
-    decks = {f"dco_b{band}_c{code}": dco_deck(env, band, code) for band, code in points}
+    decks = {f"dco_b{band}_c{code}": dco_deck(env, band, code, stop_ns) for band, code in points}
     results = run_parallel(run_dir, decks)
     frequencies = {}
     cpu = 0.0
@@ -249,7 +253,7 @@ def cosim_model(name, image, args):
 
 
 # Settling run: behavioural DCO and counter, transistor buffers and sampler, the RTL
-def settle_run(env, run_dir, fit, scale):
+def settle_deck(env, run_dir, fit, scale):
     image = compile_cosim(run_dir, "settle_top",
                           [LOOP / "settle_top.sv", LOOP / "register_writer.sv",
                            LOOP / "dco_stand_in.sv", LOOP / "reference_log.sv"])
@@ -257,7 +261,8 @@ def settle_run(env, run_dir, fit, scale):
     args = [f"+f_code0_hz={fit['f_code0_hz']:.6e}", f"+gain_hz={fit['gain_hz']:.6e}",
             "+count_delay_s=150e-12", "+carry_delay_s=400e-12", f"+start_phase_lsb={START_PHASE_LSB}",
             f"+band={fit['band']}", f"+fine={fit['lock_code']}", f"+scale={scale}",
-            f"+step={STEP_LSB}", "+settle_refs=4", f"+tap_lead_s={TAP_LEAD_S}"]
+            f"+step={STEP_LSB}", "+settle_refs=4", f"+tap_lead_s={TAP_LEAD_S}",
+            "+windowed", "+edge_offset_s=26e-12"]
     lines = ["Loop settling run with a behavioural DCO", header(env, ["phase_sampler"]),
              BRIDGES, reference_source(5),
              f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_sample', 6)}]"
@@ -271,11 +276,10 @@ def settle_run(env, run_dir, fit, scale):
     # The stand-in stands for the ring and its buffers, so its phases drive the sampler
     lines += ["xsampler vddd vssd ref " + bus("phase", 16) + " tap10 " + bus("count", 6),
               "+ " + bus("code", 16) + " " + bus("count_sample", 6) + " ref_clock phase_sampler",
-              f".tran {TRAN_STEP} {refs * 25 + 5}n",
+              ".save v(ref_clock) v(ref)", f".tran {TRAN_STEP} {refs * 25 + 5}n 0 {IDLE_STEP}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata settle.dat v(ref_clock) v(phase2) v(ref)", ".endc", ".end"]
-    log, cpu = run_ngspice(run_dir, "settle", "\n".join(lines))
-    return cpu
+              "wrdata settle.dat v(ref_clock) v(ref)", ".endc", ".end"]
+    return "\n".join(lines)
 
 
 def writer_log(run_dir):
@@ -286,9 +290,10 @@ def writer_log(run_dir):
     return values
 
 
-def measure_loop(run_dir, wrdata, errors_csv, model_csv=None, skip_refs=0, window=40):
+def measure_loop(run_dir, wrdata, errors_csv, model_csv=None, skip_refs=0, window=40, dco_edges=None):
+    dco = ["--dco-edges", str(run_dir / dco_edges)] if dco_edges else ["--dco", "v(phase2)"]
     command = [sys.executable, "-m", "measure.loop", str(run_dir / wrdata),
-               "--ref", "v(ref_clock)", "--dco", "v(phase2)", "--vdd", os.environ["SIGNOFF_VDD"],
+               "--ref", "v(ref_clock)", *dco, "--vdd", os.environ["SIGNOFF_VDD"],
                "--errors-out", str(run_dir / errors_csv), "--window", str(window),
                "--skip-refs", str(skip_refs)]
     if model_csv:
@@ -312,13 +317,15 @@ def read_reference_log(run_dir):
 
 
 # Transistor run: the whole analog core with the RTL, started near lock
-def core_run(env, run_dir, fit, scale):
+def core_deck(env, run_dir, fit, scale, full=False):
     image = compile_cosim(run_dir, "core_top",
                           [LOOP / "core_top.sv", LOOP / "register_writer.sv", LOOP / "reference_log.sv"])
+    step = STEP_LSB if full else CORE_STEP_LSB
     args = [f"+band={fit['band']}", f"+fine={fit['lock_code']}", f"+scale={scale}",
-            "+step=4", "+settle_refs=6"]
-    closing_refs = 5 + 6 + 6 + 3 + 2
-    refs = closing_refs + CORE_REFS + 2
+            f"+step={step}", "+settle_refs=3"]
+
+    # Reset, writes, ring start and phase read take about 21 references
+    refs = 21 + (SETTLE_REFS if full else CORE_REFS) + 2
     outputs = f"{bus_msb('d_band', 4)} {bus_msb('d_fine', 8)} d_bias_enable d_ring_start d_divider_reset_n"
     lines = ["Loop transistor run", header(env, BLOCKS), BRIDGES, reference_source(5),
              core_instance(), output_loads(),
@@ -338,11 +345,10 @@ def core_run(env, run_dir, fit, scale):
     lines += ["vbias_enable_in bias_enable_in 0 0",
               "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
               "rlogic_bias_enable logic_bias_enable 0 1meg",
-              f".tran {TRAN_STEP} {refs * 25 + 5}n",
+              ".save v(ref_clock) v(phase2) v(phase0) v(ref)", f".tran {TRAN_STEP} {refs * 25 + 5}n 0 {IDLE_STEP}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata core.dat v(ref_clock) v(phase2) v(phase0) v(ref)", ".endc", ".end"]
-    log, cpu = run_ngspice(run_dir, "core", "\n".join(lines))
-    return cpu
+    return "\n".join(lines)
 
 
 def fraction(code):
@@ -408,6 +414,53 @@ def row_time(rows, index):
     return rows[index]["time_s"]
 
 
+def first_acted_sample(rows, writer):
+    """Index of the first sample the closed loop acts on: two edges before fine first moves"""
+    closed = writer["closed_ns"] * 1e-9
+    preset = None
+    for index, row in enumerate(rows):
+        if row["time_s"] < closed:
+            preset = row["fine"]
+        elif preset is not None and row["fine"] != preset:
+            return index - 2
+    raise BenchError("the fine code never moved after the loop closed")
+
+
+def model_comparison(settle_dir, fit, scale):
+    """Run the z-domain model from the settling run's first acted sample, and compare"""
+    sys.path.insert(0, str(ROOT))
+    from model import loop as model_loop
+
+    rows = read_reference_log(settle_dir)
+    first = first_acted_sample(rows, writer_log(settle_dir))
+    measured = {}
+    with open(settle_dir / "settle_errors.csv") as handle:
+        for row in csv.DictReader(handle):
+            measured[int(row["index"])] = float(row["err_unwrapped_lsb"])
+    if first not in measured:
+        raise BenchError(f"the settling run has no phase error at its first acted sample {first}")
+    last = max(measured)
+    run = model_loop.simulate(fit["f_code0_hz"], fit["gain_hz"], fit["lock_code"], last - first + 1,
+                              scale=scale, start_error_lsb=measured[first])
+    with open(settle_dir / "model_errors.csv", "w") as handle:
+        handle.write("index,err_unwrapped_lsb\n")
+        for index, error in zip(run.index, run.err_unwrapped_lsb):
+            handle.write(f"{int(index) + first},{error:.6f}\n")
+    print(f"model_first_ref = {first}")
+    print(f"model_start_error_lsb = {measured[first]:.2f}")
+
+
+def full_run(env, run_dir, fit, scale):
+    full_dir = run_dir / "full"
+    full_dir.mkdir(exist_ok=True)
+    text, cpu = run_ngspice(full_dir, "core", core_deck(env, full_dir, fit, scale, full=True))
+    print(f"full_cpu_s = {cpu:.0f}")
+    result = measure_loop(full_dir, "core.dat", "core_errors.csv")
+    print(f"full_locked = {result['locked']:.0f}")
+    print(f"full_phase_err_max_lsb = {result['phase_err_max_lsb']:.3f}")
+    print(f"full_freq_err_ppm = {result['freq_err_ppm']:.1f}")
+
+
 def main():
     env = environment()
     run_dir = Path(env["SIGNOFF_DIR"])
@@ -423,19 +476,34 @@ def main():
     print(f"gain_scale = {scale}")
     print(f"fit_cpu_s = {fit['cpu_s']:.0f}")
 
-    # Settle from the phase step with the behavioural DCO
-    settle_cpu = settle_run(env, run_dir, fit, scale)
-    print(f"settle_cpu_s = {settle_cpu:.0f}")
-    settle = measure_loop(run_dir, "settle.dat", "settle_errors.csv")
+    # Whole transistor settling run, kept out of sign-off for its run time
+    if os.environ.get("LOOP_FULL"):
+        full_run(env, run_dir, fit, scale)
+        return
+
+    # Settle from the phase step with the behavioural DCO, and run ten references on transistors
+    settle_dir = run_dir / "settle"
+    core_dir = run_dir / "core"
+    settle_dir.mkdir(exist_ok=True)
+    core_dir.mkdir(exist_ok=True)
+    results = run_parallel(run_dir, {"settle": (settle_dir, settle_deck(env, settle_dir, fit, scale)),
+                                     "core": (core_dir, core_deck(env, core_dir, fit, scale))})
+    print(f"settle_cpu_s = {results['settle'][1]:.0f}")
+    print(f"core_cpu_s = {results['core'][1]:.0f}")
+
+    # Judge the settling run, and hold the model to it
+    settle = measure_loop(settle_dir, "settle.dat", "settle_errors.csv", dco_edges="dco_edges.log")
     print(f"settle_locked = {settle['locked']:.0f}")
     print(f"settle_phase_err_max_lsb = {settle['phase_err_max_lsb']:.3f}")
     print(f"settle_freq_err_ppm = {settle['freq_err_ppm']:.1f}")
+    model_comparison(settle_dir, fit, scale)
+    agreement = measure_loop(settle_dir, "settle.dat", "settle_errors.csv", dco_edges="dco_edges.log",
+                             model_csv="model_errors.csv")
+    print(f"model_err_pct = {agreement['model_err_pct']:.1f}")
 
-    # Ten references on transistors
-    core_cpu = core_run(env, run_dir, fit, scale)
-    print(f"core_cpu_s = {core_cpu:.0f}")
-    measure_loop(run_dir, "core.dat", "core_errors.csv", window=CORE_REFS)
-    core_ok = judge_core(run_dir, CORE_REFS)
+    # Judge the transistor run
+    measure_loop(core_dir, "core.dat", "core_errors.csv", window=CORE_REFS)
+    core_ok = judge_core(core_dir, CORE_REFS)
 
     print(f"locked = {int(settle['locked'] == 1 and core_ok)}")
 

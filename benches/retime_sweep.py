@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop  # noqa: E402
 from loop import LOOP, bus, bus_msb  # noqa: E402
 
-DCO_HZ = 16 * loop.REF_HZ * (1 + 0.5 / 256)
+DCO_HZ = 16 * loop.REF_HZ * (1 + 0.25 / 256)
 
 
 def deck(image, start_lsb, refs):
@@ -30,6 +30,7 @@ def deck(image, start_lsb, refs):
     lines += [f"ctap{k} tap{k} vssd 20f" for k in range(16) if k != 10]
     lines += ["xsampler vddd vssd ref " + bus("phase", 16) + " tap10 " + bus("count", 6),
               "+ " + bus("code", 16) + " " + bus("count_sample", 6) + " ref_clock phase_sampler",
+              ".save v(ref_clock) v(xsampler.ref_branch2) v(phase10) v(tap10) v(xsampler.ref_retimed)",
               f".tran {loop.TRAN_STEP} {refs * 25 + 5}n",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata sweep.dat v(ref_clock) v(xsampler.ref_branch2) v(phase10) v(tap10) v(xsampler.ref_retimed)",
@@ -49,8 +50,8 @@ def decode(run_dir):
 
 def main():
     parser = argparse.ArgumentParser(description="Sweep ref across the retiming point")
-    parser.add_argument("--start-lsb", type=float, default=327.25)
-    parser.add_argument("--refs", type=int, default=16)
+    parser.add_argument("--start-lsb", type=float, default=331.0)
+    parser.add_argument("--refs", type=int, default=13)
     args = parser.parse_args()
 
     env = loop.environment()

@@ -45,6 +45,21 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
+def run_script(script, run, corner):
+    """Run a bench script with the environment a sign-off command bench gets"""
+    cells = sorted((ROOT / "build/netlist").glob("*.spice"))
+    if not cells:
+        sys.exit("no leaf netlists in build/netlist (make netlists)")
+    (run / "cells.spice").write_text("".join(cell.read_text() for cell in cells))
+    env = dict(os.environ, SIGNOFF_HEADER=str(run / "header.spice"), SIGNOFF_NETLIST=str(run / "cells.spice"),
+               SIGNOFF_DIR=str(run), SIGNOFF_CORNER=corner["name"], SIGNOFF_VDD=str(corner["vdd"]),
+               SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_PROCESS=corner["process"])
+    print(f"running {script.name} at {corner['name']} in {run}", flush=True)
+    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=env)
+    if result.returncode != 0:
+        sys.exit(f"{script.name} failed at {corner['name']}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a block bench deck at one corner")
     parser.add_argument("deck")
@@ -63,6 +78,9 @@ def main():
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     (run / "header.spice").write_text(header(corners[args.corner]))
+    if deck.suffix == ".py":
+        run_script(deck, run, corners[args.corner])
+        return
     text = deck.read_text()
     text = re.sub(r"build/dev/header_\w+\.spice", str(run / "header.spice"), text)
     text = re.sub(r"(\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{ROOT / m.group(2)}", text)

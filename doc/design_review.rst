@@ -59,15 +59,16 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        the top of the range there.
      - Serious
      - The stage is sized at ss_hot first, with the bank's off capacitance counted.
-     - ``benches/stage_delay.sp`` at ss_hot, recorded in ``doc/notes/dco-band-plan.md``. The
-       ``dco`` bench on the extracted ring is not built yet.
+     - ``benches/stage_delay.sp`` gives 76.4 ps at ss_hot, and the ring reaches 801.6 MHz there
+       against the 830 MHz planned before extraction (``doc/notes/dco-band-plan.md``, schematic,
+       on the pending list). The ``dco`` bench runs on the schematic until the ring is drawn.
    * - DR-7
      - The fine span follows the DCO gain while the band step does not, so at 0.71 of nominal gain
        the widest band pair no longer overlaps.
      - Serious
      - The fine span is sized for each band's own gain at every corner.
      - The tt fine span against each band step is recorded in ``doc/notes/dco-band-plan.md``. The
-       ``band_overlap`` row at every corner is pending.
+       ``dco`` bench gives 23.9% at ss_hot for bands 3 and 4, so ``band_overlap`` is pending.
    * - DR-8
      - Count-only frequency words in bang-bang mode come in steps of 16 LSB, and a discard rule
        threw each one away, so band search and calibration went blind.
@@ -91,7 +92,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        minutes, past the 30 minutes a corner.
      - Serious
      - Time the deck at typical first and use the two-run form when it is over 30 minutes.
-     - The CPU time of each ``loop`` run is printed by the bench and recorded in the README.
+     - The CPU time of each ``loop`` run is printed by the bench and recorded in the README. The
+       whole transistor deck runs at about 3.5 CPU seconds a nanosecond at tt, so sign-off uses the
+       two-run form (``doc/notes/loop-run-time.md``).
    * - DR-12
      - With a mid-rise quantizer, \|e\| ≤ 1.5 LSB admits four levels, and a DCO 110 ppm off locked.
      - Minor
@@ -109,8 +112,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        was short at ss_hot.
      - Minor
      - Retime on tap 10 and lock at the phase 2 boundary.
-     - Built in ``phase_sampler`` and ``tdc_decode``. The sweep at ss_hot and ff_cold is not built
-       yet.
+     - Built in ``phase_sampler`` and ``tdc_decode``. ``benches/retime_sweep.py`` steps ref across
+       the retiming point in quarter-LSB steps at tt. The sweep at ss_hot and ff_cold has not been
+       run.
    * - DR-15
      - At the lock point the corrected count toggles every other reference, so a slip judged on the
        count fires in lock.
@@ -129,7 +133,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Minor
      - Manual mode takes the gain scale from the corner's own DCO measurement, and the step is
        24 LSB.
-     - ``benches/loop.py`` measures the gain first and writes the scale into the registers.
+     - ``benches/loop.py`` measures the gain first and writes the scale into the registers. The
+       model version at gains 0.5 to 1.4 is not built yet.
    * - DR-18
      - Band 0 switches no capacitor on, so the band-weight fault could not move ``dco_high``.
      - Minor
@@ -141,32 +146,37 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        never drops.
      - Serious
      - Clear the bad-reference count only after 16 consecutive good references.
-     - Not built yet (lock detection), with a logic case at a clamped code and a 2% slip.
+     - Held for the plan, not built yet (lock detection). The rule and a logic case at a clamped
+       code with a 2% slip are on the pending list.
    * - R-2
      - At ss_hot a carry into count[5:4] may not have settled when tap 10 samples it, so a
        frequency word can be 256 LSB wrong.
      - Serious
      - Sample count[5:4] again four DCO periods later, and use that sample when count[3:0] is
        below 8.
-     - Measured in ``benches/divider.sp`` and ``benches/phase_sampler.sp`` (see the pending
-       list for the state at ss_hot).
+     - Held, and fixed in ``div16`` rather than with a second sample: the two upper flops are clocked
+       from the second TSPC stage with count[3:2] as enables, so count[5:4] settles 0.86 ns after
+       the tap 0 edge at ss_hot, ahead of the retimed sample (``benches/divider.sp``, schematic).
    * - R-3
      - The band is fixed after search, and a slow supply fall within ±5% moves the ring by more than
        the fine range left, so lock is lost in the field.
      - Serious
      - A ring regulator, and a budget of the fine range left after search against supply and
        temperature drift.
-     - Not built yet. A bench that holds the band across a supply ramp is on the pending list.
+     - Held for the plan, not built yet. A bench that holds the band across a supply ramp is on
+       the pending list.
    * - R-4
      - Off band plates pulled to vdda swing to about 2.5 V, over the rating of the switches.
      - Serious
      - Pull the off plates to about half of vdda.
-     - ``band_bank``, with the worst terminal voltage at 1.89 V recorded in
-       ``doc/notes/dco-band-plan.md``.
+     - Held. ``band_bank`` pulls its off plates to vdda/2, and the settled worst voltage across a
+       bank device is 1.87 V at ff_cold and 1.89 V (``benches/dco_ring.sp``, schematic). For a few
+       nanoseconds after each start it still reaches 2.46 V, which is on the pending list.
    * - R-5
      - A 10 MHz reference aliases in the 6-bit count, band search keeps a band at 800 MHz with no
        flag, and the loop locks there.
      - Serious
      - Set ``band_fail`` when more than three count[3] periods pass between reference edges
        during band search, and end the search there.
-     - Not built yet (band search and the watchdog), with a logic case at 10 MHz.
+     - Held for the plan, not built yet (band search and the watchdog). The rule and a logic case
+       at 10 MHz are on the pending list.

@@ -12,6 +12,21 @@ from .table import read_errors, write_errors
 from .wrdata import read_wrdata
 
 
+def read_edge_list(path):
+    """Read edge times, one a line, which must rise strictly."""
+    try:
+        lines = open(path).read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        edges = np.array([float(line) for line in lines])
+    except ValueError:
+        raise MeasureError(f"{path}: a line is not a time") from None
+    if len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{path}: needs two or more finite, rising edge times")
+    return edges
+
+
 def usable_refs(ref_edges, dco_edges, end_time):
     """Return the indices of the reference edges that lie between DCO edges.
 
@@ -42,7 +57,10 @@ def main(argv=None):
                     "reference in the file.")
     parser.add_argument("wrdata")
     parser.add_argument("--ref", required=True, help="reference column, e.g. v(ref)")
-    parser.add_argument("--dco", required=True, help="DCO phase column, e.g. v(phase2)")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--dco", help="DCO phase column, e.g. v(phase2)")
+    source.add_argument("--dco-edges", help="text file of the DCO phase's rising edge times (s), one a line, "
+                                            "as a behavioural DCO writes them")
     parser.add_argument("--skip-refs", type=int, default=0, help="reference edges to leave out at the start")
     parser.add_argument("--window", type=int, default=40, help="reference periods judged for lock")
     parser.add_argument("--vdd", type=float, help="supply (V), threshold at vdd/2")
@@ -54,12 +72,16 @@ def main(argv=None):
     def measure():
         # Read the waveform
         cli.progress("loop", f"reading {args.wrdata}")
-        time, columns = read_wrdata(args.wrdata, [args.ref, args.dco])
+        names = [args.ref] + ([args.dco] if args.dco else [])
+        time, columns = read_wrdata(args.wrdata, names)
         cli.progress("loop", f"{len(time)} points to {time[-1]:.6g} s")
 
         # Find rising edges
         ref_edges = edge_times(time, columns[args.ref], vdd=args.vdd)
-        dco_edges = edge_times(time, columns[args.dco], vdd=args.vdd)
+        if args.dco:
+            dco_edges = edge_times(time, columns[args.dco], vdd=args.vdd)
+        else:
+            dco_edges = read_edge_list(args.dco_edges)
         cli.progress("loop", f"{len(ref_edges)} reference edges, {len(dco_edges)} DCO edges")
 
         # Keep reference edges that can be measured

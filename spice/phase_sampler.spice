@@ -68,13 +68,13 @@ xref_logic ref_root vssd vssd vddd vddd ref_clock sky130_fd_sc_hd__clkbuf_4
 cref_clock ref_clock vssd 10f
 
 * ref for the retiming flop
-* The leaf matches the phase flops' clock, and the two inverters add about the
-* aperture of the retiming flop less the lead of tap10 on phase10, so the count
-* moves on at the same ref position as flop 10 does.
+* A leaf like the phase flops' clock, then two fast inverters, the first of
+* which gives the complement. With the retiming flop's aperture this puts its
+* decision near the ref position where flop 10 makes its own, despite the lead
+* of tap10 on phase10 (retiming sweep, tt).
 xref_retime ref_root vssd vssd vddd vddd ref_retime sky130_fd_sc_hd__clkbuf_4
-xretime_delay0 ref_retime vssd vssd vddd vddd ref_retime_bar0 sky130_fd_sc_hd__inv_1
-xretime_delay1 ref_retime_bar0 vssd vssd vddd vddd ref_true sky130_fd_sc_hd__inv_1
-xretime_invert ref_true vssd vssd vddd vddd ref_bar sky130_fd_sc_hd__inv_1
+xretime_delay0 ref_retime vssd vssd vddd vddd ref_bar sky130_fd_sc_hd__inv_4
+xretime_delay1 ref_bar vssd vssd vddd vddd ref_true sky130_fd_sc_hd__inv_4
 cref_retime ref_retime vssd 8f
 
 * retiming flop on tap10

@@ -273,6 +273,30 @@ def test_loop_cli_too_few_refs_fails(tmp_path, rng):
     assert "locked" not in figures
 
 
+def test_loop_cli_edge_list_matches_waveform(tmp_path, rng):
+    ref, dco = locked_edges(rng, refs=50)
+    path = loop_file(tmp_path / "lock.txt", ref, dco, ref[-1] + 3e-9, rng)
+    edges = tmp_path / "edges.txt"
+    np.savetxt(edges, dco, fmt="%.15e")
+    print("running measure.loop on the waveform and on the edge list")
+    _, from_wave = run_cli("measure.loop", path, "--ref", "v(ref)", "--dco", "v(phase2)", "--vdd", VDD)
+    result, from_list = run_cli("measure.loop", path, "--ref", "v(ref)", "--dco-edges", edges, "--vdd", VDD)
+    assert result.returncode == 0, result.stderr
+    assert from_list["locked"] == from_wave["locked"] == 1
+    assert from_list["phase_err_max_lsb"] == pytest.approx(from_wave["phase_err_max_lsb"], abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["1e-9\n2e-9\nnoise\n", "2e-9\n1e-9\n", ""])
+def test_loop_cli_bad_edge_list_fails(tmp_path, rng, text):
+    ref, dco = locked_edges(rng, refs=45)
+    path = loop_file(tmp_path / "lock.txt", ref, dco, ref[-1] + 3e-9, rng)
+    edges = tmp_path / "edges.txt"
+    edges.write_text(text)
+    result, figures = run_cli("measure.loop", path, "--ref", "v(ref)", "--dco-edges", edges)
+    assert result.returncode != 0
+    assert "locked" not in figures
+
+
 # Model agreement
 
 @pytest.mark.parametrize("swap", [False, True])

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""DCO range and band overlap"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop  # noqa: E402
+
+BANDS = range(16)
+PARALLEL = 4
+
+# Twelve periods of the slowest band at ss_hot (about 280 MHz) and the start
+STOP_NS = 46
+
+
+def overlap_pct(faster, slower):
+    """Intersection of two adjacent bands' intervals, as a share of the wider span"""
+    low = max(faster[0], slower[0])
+    high = min(faster[1], slower[1])
+    span = max(faster[1] - faster[0], slower[1] - slower[0])
+    return 100.0 * (high - low) / span
+
+
+def main():
+    env = loop.environment()
+    run_dir = Path(env["SIGNOFF_DIR"])
+    loop.progress(f"corner {env['SIGNOFF_CORNER']}, run folder {run_dir}")
+
+    # Measure every band at both ends of the fine range
+    points = [(band, code) for band in BANDS for code in (0, 255)]
+    measured = {}
+    cpu = 0.0
+    for start in range(0, len(points), PARALLEL):
+        batch, seconds = loop.dco_points(env, run_dir, points[start:start + PARALLEL], stop_ns=STOP_NS)
+        measured.update(batch)
+        cpu += seconds
+
+    # Judge range and overlap
+    intervals = {band: (measured[(band, 0)], measured[(band, 255)]) for band in BANDS}
+    for band, (low, high) in intervals.items():
+        if high <= low:
+            raise loop.BenchError(f"band {band} does not rise with the fine code: {low:.4g} to {high:.4g} Hz")
+        print(f"band{band}_mhz_code0 = {low / 1e6:.2f}")
+        print(f"band{band}_mhz_code255 = {high / 1e6:.2f}")
+    overlaps = [overlap_pct(intervals[band], intervals[band + 1]) for band in BANDS if band < 15]
+    print(f"f_min_mhz = {min(low for low, _ in intervals.values()) / 1e6:.2f}")
+    print(f"f_max_mhz = {max(high for _, high in intervals.values()) / 1e6:.2f}")
+    print(f"overlap_min_pct = {min(overlaps):.1f}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except loop.BenchError as error:
+        loop.progress(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,12 @@
+# Loop bench run time
+
+The whole `pll_core` on transistors (about 1,500 devices with the ring, bank, DAC, bias, 16 loaded buffers, sampler and dividers) runs at about 3.4 to 3.9 CPU seconds for each nanosecond at tt, on one ngspice thread with KLU and a 25 ps largest step (a 20 ns slice with the ring running, schematic). The 4 µs that a 24 LSB step needs to settle and then show 40 locked references would take about four hours, far over the 30 minutes a corner that CI allows (DR-11). Sign-off therefore uses the two-run form, and `make loop-full` keeps the whole settling run on transistors as a target of its own. It has not been run to the end yet.
+
+Four changes brought the two runs within reach:
+
+- Every deck saves only the vectors it writes (`.save`). Without it the transistor run held every node's waveform and grew past 1.7 GB.
+- ngspice lowers TRTOL to 1 when XSPICE devices are present, which multiplies the time points of the transistor run. The decks set `xtrtol=7`, the usual SPICE value, which took a reference period with the ring running from about four minutes to about two on a loaded machine.
+- The largest step is 200 ps, so the idle parts of a reference period, before the ring starts and between reference edges in the settling run, cost little.
+- In the settling run the behavioural DCO moves its outputs only in windows around each reference edge (the phases from 0.9 ns before it to 0.4 ns after, tap 10 from 2 ns before to 2.3 ns after, the count from 0.3 ns before to 2.3 ns after). The transistor sampler sees every edge that it samples, and the simulator no longer follows 32 ring edges a DCO period. Its phase error is then measured from the edge times the behavioural DCO writes, against the transistor ref_clock.
+
+ngspice can reject a time step after Icarus has already run ahead, and Icarus cannot go back, so it prints a time reversal. The bench accepts reversals up to one largest step (200 ps) and fails above it, because the logic samples its inputs on ref_clock, 25 ns apart, and the behavioural DCO times its edges from its own clock.
