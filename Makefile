@@ -11,7 +11,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all netlists rtl rtl-test measure-test test signoff loop loop-full bench block-bench clean
+.PHONY: all netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench clean
 
 all: netlists rtl
 
@@ -58,6 +58,14 @@ loop: netlists rtl
 	signoff sim $(CONFIG) loop --corner tt
 	@mkdir -p doc/plots
 	$(PYTHON) -m measure.plot build/signoff/pll.sim.loop/spec/loop/tt/settle/settle_errors.csv --out doc/plots/lock_transient_tt.png
+
+# Loop on behavioural stand-ins, the first closure of the controller
+stand-in-loop: rtl
+	@mkdir -p build/stand_in
+	iverilog -g2012 -o build/stand_in/behavioural -s behavioural_top $(RTL) \
+	    $(addprefix benches/loop/,behavioural_top.sv sampler_stand_in.sv settle_top.sv register_writer.sv dco_stand_in.sv reference_log.sv)
+	cd build/stand_in && ngspice -b ../../benches/loop/stand_in_loop.sp > stand_in.log
+	$(PYTHON) -m measure.loop build/stand_in/stand_in.dat --ref 'v(ref)' --dco 'v(phase2)' --vdd 1.8
 
 # Whole transistor settling run (long, its result is recorded in doc/notes/loop-runs.md)
 loop-full: netlists rtl

@@ -18,6 +18,7 @@ START_PHASE_LSB = 138.5
 SETTLE_REFS = 150
 CORE_REFS = 10
 CORE_STEP_LSB = 4
+SEARCH_STOP_NS = 36
 TRAN_STEP = "25p"
 PHASE_LOAD = "56f"
 TAP_LEAD_S = 61e-12
@@ -217,14 +218,17 @@ def fit_dco(env, run_dir):
     target = 16 * REF_HZ
 
     # Find the band whose middle code lies nearest the target
-    measured, cpu = dco_points(env, run_dir, [(band, 128) for band in (6, 7, 8)])
+    # A slow band at ss_hot needs the longer run to show twelve periods
+    measured, cpu = dco_points(env, run_dir, [(band, 128) for band in (6, 7, 8)], stop_ns=SEARCH_STOP_NS)
     while True:
         bands = sorted(band for band, _ in measured)
         slowest, fastest = bands[-1], bands[0]
         if measured[(slowest, 128)] > target and slowest < 15:
-            more, seconds = dco_points(env, run_dir, [(slowest + 1, 128), (slowest + 2, 128)][:15 - slowest])
+            more, seconds = dco_points(env, run_dir, [(slowest + 1, 128), (slowest + 2, 128)][:15 - slowest],
+                                       stop_ns=SEARCH_STOP_NS)
         elif measured[(fastest, 128)] < target and fastest > 0:
-            more, seconds = dco_points(env, run_dir, [(fastest - 1, 128), (fastest - 2, 128)][:fastest])
+            more, seconds = dco_points(env, run_dir, [(fastest - 1, 128), (fastest - 2, 128)][:fastest],
+                                       stop_ns=SEARCH_STOP_NS)
         else:
             break
         measured.update(more)

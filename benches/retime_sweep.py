@@ -63,7 +63,8 @@ def main():
     print("index true_p decoded_p fraction code")
     errors = 0
     for index, (time_s, count, step, code, count_sample) in enumerate(decode(run_dir)):
-        if "x" in count + step:
+        # The ring starts on the second reference edge, so skip what came before
+        if index < 2 or "x" in count + step:
             continue
         true_p = 16 * int(count) + int(step)
         fraction = loop.fraction(code)

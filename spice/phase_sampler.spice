@@ -70,8 +70,8 @@ cref_clock ref_clock vssd 10f
 * ref for the retiming flop
 * A leaf like the phase flops' clock, then two fast inverters, the first of
 * which gives the complement. With the retiming flop's aperture this puts its
-* decision near the ref position where flop 10 makes its own, despite the lead
-* of tap10 on phase10 (retiming sweep, tt).
+* decision near the ref position where flop 10 makes its own, despite tap10
+* leading phase10 (retiming sweep, tt).
 xref_retime ref_root vssd vssd vddd vddd ref_retime sky130_fd_sc_hd__clkbuf_4
 xretime_delay0 ref_retime vssd vssd vddd vddd ref_bar sky130_fd_sc_hd__inv_4
 xretime_delay1 ref_bar vssd vssd vddd vddd ref_true sky130_fd_sc_hd__inv_4

@@ -19,7 +19,38 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 Every figure below is from the schematic (the ring is not drawn yet) and names the run that made it. The sign-off rows and their limits are in `signoff/pll.limits.toml`, and what is not met or not built yet is listed in `signoff/pending`.
 
-RESULTS_TABLE
+### Closed loop at typical
+
+| figure | value | run | source |
+|---|---|---|---|
+LOOP_ROWS
+
+### Blocks
+
+| figure | tt | ss_hot | ff_cold | run | source |
+|---|---|---|---|---|---|
+| DCO lowest, band 15 at code 0 (MHz) | 379.7 | 281.1 | 526.3 | `benches/dco_ring.sp` (tt, ff_cold, bench current bias), `dco` (ss_hot) | schematic |
+| DCO highest, band 0 at code 255 (MHz) | 1023.3 | 790.6 | 1296.7 | the same | schematic |
+| worst overlap of adjacent bands (%) | 39 | 23.9 (misses 25) | not run | `benches/dco_ring.sp` (tt), `dco` (ss_hot) | schematic |
+| stage delay, band 0, code 255 (ps) | 57.4 | 76.4 | 43.9 | `benches/stage_delay.sp` | schematic |
+| fine DAC current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | `benches/fine_dac.sp` | schematic |
+| fine DAC worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | `benches/fine_dac.sp` | schematic |
+| fine DAC settling, code 127 to 128 (ns) | 7.3 | 13.0 | 11.6 | `benches/fine_dac.sp` | schematic |
+| bias current / start-up to 1% (µA / µs) | 19.9 / 0.74 | 21.7 / 1.04 | 21.6 / 0.54 | `benches/bias_gen.sp` | schematic |
+| sa_flop clock-to-q, full swing, q rising / falling (ps) | 111 / 159 | 146 / 214 | 90 / 125 | `benches/sa_flop.sp` | schematic |
+| sa_flop aperture after the clock midpoint (ps) | 79 | 110 | 63 | `benches/sa_flop.sp` | schematic |
+| count[5:0] settled after the tap 0 edge (ns) | 0.68 | 0.89 | 0.54 | `benches/divider.sp` | schematic |
+| highest clock div16 counts (MHz) | ≥ 3003 | 2299 | ≥ 3003 | `benches/divider.sp` | schematic |
+| clk320 into 200 fF, rise / fall (ps) | 138 / 92 | 160 / 124 | 117 / 75 | `benches/out_buffer.sp` | schematic |
+
+### Loop model
+
+| figure | value | run | source |
+|---|---|---|---|
+| bandwidth / peaking at K = 0.128 LSB per code, reset gains | 0.971 MHz / 1.04 dB | `tests/test_model.py` | model |
+| bandwidth at −20% / +20% gain | 0.742 / 1.241 MHz | `tests/test_model.py` | model |
+
+The bank's worst pair at ss_hot (bands 3 and 4) misses the overlap row, and the top of the ring's range at ss_hot (790 to 802 MHz) leaves less than the 15% planned for extraction. Both are on the pending list with the rest of the specification that is not built yet: the power, spacing, model, logic and flow benches, the lock detection, band search and calibration, the layout and the datasheet.
 
 ### How the loop is judged
 
