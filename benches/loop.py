@@ -15,7 +15,7 @@ NOMINAL_GAIN_HZ = 320.0e3
 SCALE_ONE = 64
 STEP_LSB = 24
 START_PHASE_LSB = 138.5
-SETTLE_REFS = 150
+SETTLE_REFS = 230
 CORE_REFS = 10
 CORE_STEP_LSB = 4
 SEARCH_STOP_NS = 36
@@ -90,8 +90,7 @@ def run_parallel(run_dir, decks):
         if reversal > MAX_REVERSAL_S:
             raise BenchError(f"{name}.cir: the logic was stepped back {reversal * 1e12:.1f} ps")
         fatal = [line for line in text.splitlines()
-                 if re.search(r"\berror\b|failed|aborted|timestep too small|singular", line, re.I)
-                 and not REVERSAL.search(line)]
+                 if FATAL.search(line) and not REVERSAL.search(line) and not line.startswith("Warning")]
         if os.waitstatus_to_exitcode(status) != 0 or fatal:
             raise BenchError(f"{name}.cir: ngspice failed: {'; '.join(fatal[:3]) or status}")
         results[name] = (text, cpu)
@@ -104,6 +103,10 @@ def run_parallel(run_dir, decks):
 # bounded by the largest step (200 ps) and reported rather than failed.
 REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
 MAX_REVERSAL_S = 250e-12
+
+# A warning that one way to the operating point failed is not a failure, so
+# only errors and failed measurements count
+FATAL = re.compile(r"\berror\b|failed|aborted|timestep too small|singular", re.I)
 
 
 def worst_reversal(text):
