@@ -3,7 +3,6 @@
 import argparse
 import itertools
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -12,15 +11,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/dco_ring.sp"
+sys.path.insert(0, str(ROOT / "benches"))
+import run_block  # noqa: E402
 
 
 def run_point(work, corner, band, code):
     # write the deck for one corner, band and code
     folder = work / f"{corner}_b{band}_c{code}"
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "build/dev/spiceinit", folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(run_block.SPICEINIT)
+    (folder / "header.spice").write_text(run_block.header(run_block.corner_table()[corner]))
     text = DECK.read_text()
-    text = text.replace("build/dev/header_tt.spice", f"build/dev/header_{corner}.spice")
+    text = text.replace("build/dev/header_tt.spice", str(folder / "header.spice"))
+    text = re.sub(r"(\.include\s+)(build/\S+|spice/\S+)", lambda m: f"{m.group(1)}{ROOT / m.group(2)}", text)
     text = re.sub(r"^\.param band=\d+ code=\d+", f".param band={band} code={code}", text, flags=re.M)
     (folder / "dco_ring.sp").write_text(text)
 
