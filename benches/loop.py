@@ -297,10 +297,11 @@ def writer_log(run_dir):
     return values
 
 
-def measure_loop(run_dir, wrdata, errors_csv, model_csv=None, skip_refs=0, window=40, dco_edges=None):
+def measure_loop(run_dir, wrdata, errors_csv, model_csv=None, skip_refs=0, window=40, dco_edges=None,
+                 ref_delay_s=0.0):
     dco = ["--dco-edges", str(run_dir / dco_edges)] if dco_edges else ["--dco", "v(phase2)"]
     command = [sys.executable, "-m", "measure.loop", str(run_dir / wrdata),
-               "--ref", "v(ref_clock)", *dco, "--vdd", os.environ["SIGNOFF_VDD"],
+               "--ref", "v(ref_clock)", *dco, "--vdd", os.environ["SIGNOFF_VDD"], "--ref-delay", str(ref_delay_s),
                "--errors-out", str(run_dir / errors_csv), "--window", str(window),
                "--skip-refs", str(skip_refs)]
     if model_csv:
@@ -329,10 +330,12 @@ def core_deck(env, run_dir, fit, scale, full=False):
                           [LOOP / "core_top.sv", LOOP / "register_writer.sv", LOOP / "reference_log.sv"])
     step = STEP_LSB if full else CORE_STEP_LSB
     args = [f"+band={fit['band']}", f"+fine={fit['lock_code']}", f"+scale={scale}",
-            f"+step={step}", "+settle_refs=3"]
+            f"+step={step}", "+settle_refs=5"]
 
-    # Reset, writes, ring start and phase read take about 21 references
-    refs = 21 + (SETTLE_REFS if full else CORE_REFS) + 2
+    # Reset, writes, ring start and phase read take about 23 references
+    # The phase is read once the divider has counted a whole reference, because
+    # a read while it still sits in reset gives a stale count.
+    refs = 23 + (SETTLE_REFS if full else CORE_REFS) + 2
     outputs = f"{bus_msb('d_band', 4)} {bus_msb('d_fine', 8)} d_bias_enable d_ring_start d_divider_reset_n"
     lines = ["Loop transistor run", header(env, BLOCKS), BRIDGES, reference_source(5),
              core_instance(), output_loads(),
@@ -421,6 +424,41 @@ def row_time(rows, index):
     return rows[index]["time_s"]
 
 
+def sampling_offset_lsb(run_dir, errors_csv):
+    """Delay of the sampler's own sampling instant after ref_clock, in LSB
+
+    A valid code pins the DCO phase at the sampling instant to one LSB,
+    from p - target to p - target + 1, while the waveform gives the phase at
+    ref_clock. The offset is the value that the most references agree with.
+    """
+    rows = read_reference_log(run_dir)
+    target = writer_log(run_dir)["target"]
+    measured = {}
+    with open(run_dir / errors_csv) as handle:
+        for row in csv.DictReader(handle):
+            measured[int(row["index"])] = float(row["err_lsb"])
+    pins = []
+    for index, row in enumerate(rows):
+        m = fraction(row["code"])
+        if m is None or index not in measured:
+            continue
+        difference = wrap(16 * (row["count_sample"] - (m >= 10)) + m - int(target), 256)
+        if abs(difference) <= 4:
+            pins.append((difference - measured[index], difference + 1 - measured[index]))
+    if len(pins) < 40:
+        raise BenchError(f"only {len(pins)} references near lock to find the sampling instant")
+
+    # Count the references each candidate offset agrees with
+    candidates = [step / 100 for step in range(-300, 301)]
+    agree = [sum(low <= offset < high for low, high in pins) for offset in candidates]
+    best = max(agree)
+    # References that disagree are detector errors, which the bench prints rather than hides
+    if best < 0.8 * len(pins):
+        raise BenchError(f"no sampling instant agrees with 80% of {len(pins)} references (best {best})")
+    chosen = [offset for offset, count in zip(candidates, agree) if count == best]
+    return (chosen[0] + chosen[-1]) / 2, len(pins), best
+
+
 def first_acted_sample(rows, writer):
     """Index of the first sample the closed loop acts on: two edges before fine first moves"""
     closed = writer["closed_ns"] * 1e-9
@@ -498,14 +536,24 @@ def main():
     print(f"settle_cpu_s = {results['settle'][1]:.0f}")
     print(f"core_cpu_s = {results['core'][1]:.0f}")
 
-    # Judge the settling run, and hold the model to it
-    settle = measure_loop(settle_dir, "settle.dat", "settle_errors.csv", dco_edges="dco_edges.log")
+    # Find the sampler's own sampling instant, where the loop's phase error lives
+    measure_loop(settle_dir, "settle.dat", "ref_clock_errors.csv", dco_edges="dco_edges.log")
+    offset, pinned, agreeing = sampling_offset_lsb(settle_dir, "ref_clock_errors.csv")
+    delay_s = offset / (16 * 16 * REF_HZ)
+    print(f"sampling_offset_lsb = {offset:.2f}")
+    print(f"sampling_offset_ps = {delay_s * 1e12:.1f}")
+    print(f"sampling_refs_pinned = {pinned}")
+    print(f"sampling_refs_agreeing = {agreeing}")
+
+    # Judge the settling run at that instant, and hold the model to it
+    settle = measure_loop(settle_dir, "settle.dat", "settle_errors.csv", dco_edges="dco_edges.log",
+                          ref_delay_s=delay_s)
     print(f"settle_locked = {settle['locked']:.0f}")
     print(f"settle_phase_err_max_lsb = {settle['phase_err_max_lsb']:.3f}")
     print(f"settle_freq_err_ppm = {settle['freq_err_ppm']:.1f}")
     model_comparison(settle_dir, fit, scale)
     agreement = measure_loop(settle_dir, "settle.dat", "settle_errors.csv", dco_edges="dco_edges.log",
-                             model_csv="model_errors.csv")
+                             model_csv="model_errors.csv", ref_delay_s=delay_s)
     print(f"model_err_pct = {agreement['model_err_pct']:.1f}")
 
     # Judge the transistor run

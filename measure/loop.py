@@ -64,6 +64,8 @@ def main(argv=None):
     parser.add_argument("--skip-refs", type=int, default=0, help="reference edges to leave out at the start")
     parser.add_argument("--window", type=int, default=40, help="reference periods judged for lock")
     parser.add_argument("--vdd", type=float, help="supply (V), threshold at vdd/2")
+    parser.add_argument("--ref-delay", type=float, default=0.0,
+                        help="seconds added to every reference edge, to judge at a later sampling instant")
     parser.add_argument("--errors-out", help="CSV of the phase error at each reference edge")
     parser.add_argument("--model-errors", help="model CSV (index, err_unwrapped_lsb) to compare with")
     parser.add_argument("--step", type=float, default=24.0, help="phase step (LSB) for model_err_pct")
@@ -77,7 +79,7 @@ def main(argv=None):
         cli.progress("loop", f"{len(time)} points to {time[-1]:.6g} s")
 
         # Find rising edges
-        ref_edges = edge_times(time, columns[args.ref], vdd=args.vdd)
+        ref_edges = edge_times(time, columns[args.ref], vdd=args.vdd) + args.ref_delay
         if args.dco:
             dco_edges = edge_times(time, columns[args.dco], vdd=args.vdd)
         else:

@@ -297,6 +297,20 @@ def test_loop_cli_bad_edge_list_fails(tmp_path, rng, text):
     assert "locked" not in figures
 
 
+def test_loop_cli_ref_delay_moves_error(tmp_path, rng):
+    ref, dco = locked_edges(rng, refs=50, jitter=0)
+    path = loop_file(tmp_path / "lock.txt", ref, dco, ref[-1] + 3e-9, rng)
+    table = tmp_path / "errors.csv"
+    delayed = tmp_path / "delayed.csv"
+    print("running measure.loop with and without a 2 LSB reference delay")
+    run_cli("measure.loop", path, "--ref", "v(ref)", "--dco", "v(phase2)", "--errors-out", table)
+    result, _ = run_cli("measure.loop", path, "--ref", "v(ref)", "--dco", "v(phase2)",
+                        "--ref-delay", 2 * LSB, "--errors-out", delayed)
+    assert result.returncode == 0, result.stderr
+    shift = read_errors(delayed)["err_unwrapped_lsb"] - read_errors(table)["err_unwrapped_lsb"]
+    assert np.allclose(shift, 2.0, atol=0.01)
+
+
 # Model agreement
 
 @pytest.mark.parametrize("swap", [False, True])

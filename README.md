@@ -29,9 +29,10 @@ LOOP_ROWS
 
 | figure | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|
-| DCO lowest, band 15 at code 0 (MHz) | 379.7 | 281.1 | 526.3 | `benches/dco_ring.sp` (tt, ff_cold, bench current bias), `dco` (ss_hot) | schematic |
-| DCO highest, band 0 at code 255 (MHz) | 1023.3 | 790.6 | 1296.7 | the same | schematic |
-| worst overlap of adjacent bands (%) | 39 | 23.9 (misses 25) | not run | `benches/dco_ring.sp` (tt), `dco` (ss_hot) | schematic |
+| DCO lowest, band 15 at code 0 (MHz) | 385.5 | 281.1 | 574.9 | `dco` (sign-off run) | schematic |
+| DCO highest, band 0 at code 255 (MHz) | 1019.4 | 790.6 | 1334.3 | `dco` (sign-off run) | schematic |
+| worst overlap of adjacent bands, as a share of the wider span (%) | 37.7 | 23.9 (misses 25) | 44.9 | `dco` (sign-off run) | schematic |
+| DCO CPU time, 32 runs (s) | 3161 | 2310 | 5004 | `dco` (sign-off run) | schematic |
 | stage delay, band 0, code 255 (ps) | 57.4 | 76.4 | 43.9 | `benches/stage_delay.sp` | schematic |
 | fine DAC current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | `benches/fine_dac.sp` | schematic |
 | fine DAC worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | `benches/fine_dac.sp` | schematic |
@@ -50,7 +51,7 @@ LOOP_ROWS
 | bandwidth / peaking at K = 0.128 LSB per code, reset gains | 0.971 MHz / 1.04 dB | `tests/test_model.py` | model |
 | bandwidth at −20% / +20% gain | 0.742 / 1.241 MHz | `tests/test_model.py` | model |
 
-The bank's worst pair at ss_hot (bands 3 and 4) misses the overlap row, and the top of the ring's range at ss_hot (790 to 802 MHz) leaves less than the 15% planned for extraction. Both are on the pending list with the rest of the specification that is not built yet: the power, spacing, model, logic and flow benches, the lock detection, band search and calibration, the layout and the datasheet.
+The bank's worst pair at ss_hot (bands 3 and 4) misses the overlap row. The bottom of the range at ff_cold (574.9 MHz) meets its 576 MHz limit by 1.1 MHz, and the top at ss_hot (790.6 MHz) leaves less than the 15% planned for extraction. The overlap and the top of the range are on the pending list with the rest of the specification that is not built yet: the power, spacing, model, logic and flow benches, the lock detection, band search and calibration, the layout and the datasheet.
 
 ### How the loop is judged
 
