@@ -23,7 +23,16 @@ Every figure below is from the schematic (the ring is not drawn yet) and names t
 
 | figure | value | run | source |
 |---|---|---|---|
-LOOP_ROWS
+| `loop.locked`, the sign-off figure | 1 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
+| band and lock code chosen by the DCO fit | band 7, code 145 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
+| DCO gain near the lock code (kHz per code) and gain scale written | 332.13 and 62 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 0.523, 51.0 | `loop` at tt (`make bench BENCH=loop CORNER=tt`), behavioural DCO and counter with the transistor sampler | schematic |
+| sampling instant after ref_clock (ps) | 106.0 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
+| largest model difference over the 24 LSB step (% of the step) | 6.6 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) against the z-domain model | model and schematic |
+| transistor run: reference steps checked, count errors, first error and correction | 18, 0, e = 1.0 then -1 codes | `loop` at tt (`make bench BENCH=loop CORNER=tt`), whole `pll_core` on transistors | schematic |
+| CPU time: DCO fit, settling run, transistor run (s) | 277, 995, 2337 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
+
+![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
 ### Blocks
 
