@@ -54,7 +54,7 @@ def main():
     parser.add_argument("--bands", default="0-15")
     parser.add_argument("--codes", default="0,128,255")
     parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--work", default=str(ROOT / "build/work/dco_sweep"))
+    parser.add_argument("--work", default=str(ROOT / "build/dco_sweep"))
     args = parser.parse_args()
 
     # expand the sweep lists
