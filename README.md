@@ -64,7 +64,7 @@ The bank's worst pair at ss_hot (bands 3 and 4) misses the overlap row. The bott
 
 ### How the loop is judged
 
-The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) at a few codes, picks the band whose middle code lies nearest 640 MHz, fits the gain near the lock code and sets the gain scale to 320 kHz over that gain. The settling run then closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The transistor run closes the same controller around the whole `pll_core` on transistors, near lock, for ten references after the loop acts. The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run shows the count that its waveform shows at every reference and a first correction against the sign of the phase error.
+The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) at a few codes, picks the band whose middle code lies nearest 640 MHz, fits the gain near the lock code and sets the gain scale to 320 kHz over that gain. The settling run then closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The behavioural DCO stands for the ring and its buffers, so its phases drive the sampler's inputs directly with 50 ps edges. The transistor run closes the same controller around the whole `pll_core` on transistors, near lock, for ten references after the loop acts. Its bias generator starts from its settled operating point, driven enabled by the bench rather than by the controller, because its own start-up takes about a microsecond. The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run shows the count that its waveform shows at every reference and a first correction against the sign of the phase error.
 
 The whole loop on transistors for the full settling time takes hours of CPU at typical (see `doc/notes/loop-run-time.md`), so sign-off uses the two-run form and `make loop-full` runs the whole deck on its own.
 
