@@ -72,12 +72,7 @@ The whole loop on transistors for the full settling time takes hours of CPU at t
 
 You need the machine's tools on `PATH` (ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys, Magic, Netgen) and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
 
-Set up the Python packages once:
-
-```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-export PATH=$PWD/build/venv/bin:$PATH
-```
+Two commands do the whole set-up. Each makes the Python packages of `requirements.txt` into `build/venv` on its first run, netlists the leaf cells from xschem and compiles the controller.
 
 Run the closed loop at typical, which prints the lock figures and writes the lock-transient plot:
 
@@ -109,6 +104,7 @@ make test
 
 | target | what it does |
 |---|---|
+| `make venv` | makes the Python packages of `requirements.txt` into `build/venv` |
 | `make netlists` | netlists the leaf cells from xschem into `build/netlist/` |
 | `make rtl` | compiles `pll_ctrl` in Icarus |
 | `make block-bench BENCH=stage_delay CORNER=ss_hot` | runs one block bench deck at one corner |
