@@ -19,18 +19,23 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 Every figure below is from the schematic (the ring is not drawn yet) and names the run that made it. The sign-off rows and their limits are in `signoff/pll.limits.toml`, and what is not met or not built yet is listed in `signoff/pending`.
 
-### Closed loop at typical
+### Closed loop
 
-| figure | value | run | source |
-|---|---|---|---|
-| `loop.locked`, the sign-off figure | 1 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
-| band and lock code chosen by the DCO fit | band 7, code 145 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
-| DCO gain near the lock code (kHz per code) and gain scale written | 332.13 and 62 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
-| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 0.523, 51.0 | `loop` at tt (`make bench BENCH=loop CORNER=tt`), behavioural DCO and counter with the transistor sampler | schematic |
-| sampling instant after ref_clock (ps) | 106.0 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
-| largest model difference over the 24 LSB step (% of the step) | 6.6 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) against the z-domain model | model and schematic |
-| transistor run: reference steps checked, count errors, first error and correction | 18, 0, e = 1.0 then -1 codes | `loop` at tt (`make bench BENCH=loop CORNER=tt`), whole `pll_core` on transistors | schematic |
-| CPU time: DCO fit, settling run, transistor run (s) | 277, 995, 2337 | `loop` at tt (`make bench BENCH=loop CORNER=tt`) | schematic |
+The figures below are from the `loop` bench in the sign-off run of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`). `loop.locked` is met at tt, which is the row `lock_typical`; at ss_hot and ff_cold it is 0, and the row `lock_every_corner` is on the pending list with the reasons below.
+
+| figure | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| `loop.locked`, the sign-off figure | 1 | 0 | 0 | schematic |
+| band and lock code chosen by the DCO fit | 7, 145 | 3, 195 | 15, 128 | schematic |
+| DCO gain near the lock code (kHz per code) and gain scale written | 332.13, 62 | 238.91, 86 | 375.91, 54 | schematic |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 0.523, 51.0 | 1, 0.786, 64.9 | 0, 4.587, 473.7 | schematic sampler, behavioural DCO and counter |
+| sampling instant after ref_clock (ps) | 106.0 | 137.2 | 87.9 | schematic |
+| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 6.6 | 10.3 | 19.2 | model against the settling run |
+| transistor run: reference steps checked, count errors | 18, 0 | 18, 4 | 18, 0 | schematic, whole `pll_core` |
+| transistor run: first error (LSB) and first correction (codes) | 1.0, −1 | −11.0, 5 | 9.0, −3 | schematic, whole `pll_core` |
+| CPU time: DCO fit, settling run, transistor run (s) | 285, 1402, 2704 | 433, 1308, 2349 | 1138, 1465, 3553 | eight cores shared by both benches at three corners |
+
+At ss_hot the settling run locks, but the transistor run reads the count one DCO period (16 LSB) wrong at 4 of its 18 reference steps, with the waveform's phase error within 0.81 LSB at each: the count correction is a race between flop 10 and the retiming flop (`doc/notes/phase_sampler-retiming.md`), aligned so far at tt only. At ff_cold, where 640 MHz falls in band 15, the settling run does not settle within ±2 LSB. `make loop` repeats the tt column on its own and writes the plot below.
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
@@ -38,10 +43,10 @@ Every figure below is from the schematic (the ring is not drawn yet) and names t
 
 | figure | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|
-| DCO lowest, band 15 at code 0 (MHz) | 385.5 | 281.1 | 574.9 | `dco` (sign-off run) | schematic |
-| DCO highest, band 0 at code 255 (MHz) | 1019.4 | 790.6 | 1334.3 | `dco` (sign-off run) | schematic |
-| worst overlap of adjacent bands, as a share of the wider span (%) | 37.7 | 23.9 (misses 25) | 44.9 | `dco` (sign-off run) | schematic |
-| DCO CPU time, 32 runs (s) | 3161 | 2310 | 5004 | `dco` (sign-off run) | schematic |
+| DCO lowest, band 15 at code 0 (MHz) | 385.5 | 281.1 | 574.9 | `dco` (sign-off run of `.ci/run`) | schematic |
+| DCO highest, band 0 at code 255 (MHz) | 1019.4 | 790.6 | 1334.3 | `dco` (sign-off run of `.ci/run`) | schematic |
+| worst overlap of adjacent bands, as a share of the wider span (%) | 37.7 | 23.9 (misses 25) | 44.9 | `dco` (sign-off run of `.ci/run`) | schematic |
+| DCO CPU time, 32 runs (s) | 3033 | 2203 | 4905 | `dco` (sign-off run of `.ci/run`) | schematic |
 | stage delay, band 0, code 255 (ps) | 57.4 | 76.4 | 43.9 | `benches/stage_delay.sp` | schematic |
 | fine DAC current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | `benches/fine_dac.sp` | schematic |
 | fine DAC worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | `benches/fine_dac.sp` | schematic |

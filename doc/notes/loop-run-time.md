@@ -10,3 +10,7 @@ Four changes brought the two runs within reach:
 - In the settling run the behavioural DCO moves its outputs only in windows around each reference edge (the phases from 0.9 ns before it to 0.4 ns after, tap 10 from 2 ns before to 2.3 ns after, the count from 0.3 ns before to 2.3 ns after). The transistor sampler sees every edge that it samples, and the simulator no longer follows 32 ring edges a DCO period. Its phase error is then measured from the edge times the behavioural DCO writes, against the transistor ref_clock.
 
 ngspice can reject a time step after Icarus has already run ahead, and Icarus cannot go back, so it prints a time reversal. The bench accepts reversals up to one largest step (200 ps) and fails above it, because the logic samples its inputs on ref_clock, 25 ns apart, and the behavioural DCO times its edges from its own clock.
+
+## CI time
+
+`.ci/run` on a clean clone with an empty HOME took 89 minutes on eight cores, 85 of them in `signoff run`, which runs the `dco` and `loop` benches at three corners at once. The CPU times are in the README's results. The `loop` bench at each corner takes 60 to 100 CPU minutes, most of it the ten transistor references, and `dco` takes 37 to 82, against the 25 minutes of CI that the architecture plans. The transistor references of the loop bench set the wall time, because each is one ngspice thread.
