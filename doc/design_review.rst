@@ -157,6 +157,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Held, and fixed in ``div16`` rather than with a second sample: the two upper flops are clocked
        from the second TSPC stage with count[3:2] as enables, so count[5:4] settles 0.86 ns after
        the tap 0 edge at ss_hot, ahead of the retimed sample (``benches/divider.sp``, schematic).
+       The ``divider`` sign-off bench keeps the case as the project's rows ``count_settle`` (count
+       settled before the tap 10 edge, 977 ps after tap 0), ``count_sequence`` and ``count_rate``
+       at every corner.
    * - R-3
      - The band is fixed after search, and a slow supply fall within ±5% moves the ring by more than
        the fine range left, so lock is lost in the field.

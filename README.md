@@ -17,7 +17,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet) and names the run that made it. The sign-off rows and their limits are in `signoff/pll.limits.toml`, and what is not met or not built yet is listed in `signoff/pending`.
+Every figure below is from the schematic (the ring is not drawn yet) and names the run that made it. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows (the counter's, from the second review of the plan) in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`.
 
 ### Closed loop
 
@@ -54,8 +54,9 @@ At ss_hot the settling run locks, but the transistor run reads the count one DCO
 | bias current / start-up to 1% (µA / µs) | 19.9 / 0.74 | 21.7 / 1.04 | 21.6 / 0.54 | `benches/bias_gen.sp` | schematic |
 | sa_flop clock-to-q, full swing, q rising / falling (ps) | 111 / 159 | 146 / 214 | 90 / 125 | `benches/sa_flop.sp` | schematic |
 | sa_flop aperture after the clock midpoint (ps) | 79 | 110 | 63 | `benches/sa_flop.sp` | schematic |
-| count[5:0] settled after the tap 0 edge (ns) | 0.68 | 0.89 | 0.54 | `benches/divider.sp` | schematic |
-| highest clock div16 counts (MHz) | ≥ 3003 | 2299 | ≥ 3003 | `benches/divider.sp` | schematic |
+| count[5:0] settled after the tap 0 edge, over every count at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.679 | 0.886 | 0.539 | `divider` (`signoff sim signoff/pll.toml divider`) | schematic |
+| counts out of sequence or read wrong 1.1 ns after the edge, row `count_sequence` | 0 | 0 | 0 | `divider` (`signoff sim signoff/pll.toml divider`) | schematic |
+| highest clock div16 counts (MHz), row `count_rate` (at least 1400) | ≥ 3003 | 2299 | ≥ 3003 | `divider` (`signoff sim signoff/pll.toml divider`) | schematic |
 | clk320 into 200 fF, rise / fall (ps) | 138 / 92 | 160 / 124 | 117 / 75 | `benches/out_buffer.sp` | schematic |
 
 ### Loop model
