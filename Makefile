@@ -80,7 +80,7 @@ stand-in-loop: venv rtl
 	cd build/stand_in && ngspice -b ../../benches/loop/stand_in_loop.sp > stand_in.log
 	$(PYTHON) -m measure.loop build/stand_in/stand_in.dat --ref 'v(ref)' --dco 'v(phase2)' --vdd 1.8
 
-# Whole transistor settling run (long, its result is recorded in doc/notes/loop-runs.md)
+# Whole transistor settling run (long; doc/notes/loop-run-time.md records how far it has been run)
 loop-full: venv netlists rtl
 	LOOP_FULL=1 $(PYTHON) benches/run_block.py benches/loop.py --corner $(CORNER)
 
