@@ -21,7 +21,7 @@ Every figure below is from the schematic (the ring is not drawn yet) and names t
 
 ### Closed loop
 
-The figures below are from the `loop` bench in the sign-off run of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`). `loop.locked` is met at tt, which is the row `lock_typical`; at ss_hot and ff_cold it is 0, and the row `lock_every_corner` is on the pending list with the reasons below.
+The figures below are from the `loop` bench in the sign-off run of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`). Two such runs on successive commits printed the same figures; the CPU times are the later run's. `loop.locked` is met at tt, which is the row `lock_typical`; at ss_hot and ff_cold it is 0, and the row `lock_every_corner` is on the pending list with the reasons below.
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ The figures below are from the `loop` bench in the sign-off run of `.ci/run` on 
 | largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 6.6 | 10.3 | 19.2 | model against the settling run |
 | transistor run: reference steps checked, count errors | 18, 0 | 18, 4 | 18, 0 | schematic, whole `pll_core` |
 | transistor run: first error (LSB) and first correction (codes) | 1.0, −1 | −11.0, 5 | 9.0, −3 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run (s) | 285, 1402, 2704 | 433, 1308, 2349 | 1138, 1465, 3553 | eight cores shared by both benches at three corners |
+| CPU time: DCO fit, settling run, transistor run (s) | 334, 1783, 3018 | 536, 1578, 2564 | 1431, 1735, 3837 | eight cores shared by every bench at three corners |
 
 At ss_hot the settling run locks, but the transistor run reads the count one DCO period (16 LSB) wrong at 4 of its 18 reference steps, with the waveform's phase error within 0.81 LSB at each: the count correction is a race between flop 10 and the retiming flop (`doc/notes/phase_sampler-retiming.md`), aligned so far at tt only. At ff_cold, where 640 MHz falls in band 15, the settling run does not settle within ±2 LSB. `make loop` repeats the tt column on its own and writes the plot below.
 
@@ -46,7 +46,7 @@ At ss_hot the settling run locks, but the transistor run reads the count one DCO
 | DCO lowest, band 15 at code 0 (MHz) | 385.5 | 281.1 | 574.9 | `dco` (sign-off run of `.ci/run`) | schematic |
 | DCO highest, band 0 at code 255 (MHz) | 1019.4 | 790.6 | 1334.3 | `dco` (sign-off run of `.ci/run`) | schematic |
 | worst overlap of adjacent bands, as a share of the wider span (%) | 37.7 | 23.9 (misses 25) | 44.9 | `dco` (sign-off run of `.ci/run`) | schematic |
-| DCO CPU time, 32 runs (s) | 3033 | 2203 | 4905 | `dco` (sign-off run of `.ci/run`) | schematic |
+| DCO CPU time, 32 runs (s) | 3673 | 2737 | 5782 | `dco` (sign-off run of `.ci/run`) | schematic |
 | stage delay, band 0, code 255 (ps) | 57.4 | 76.4 | 43.9 | `benches/stage_delay.sp` | schematic |
 | fine DAC current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | `benches/fine_dac.sp` | schematic |
 | fine DAC worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | `benches/fine_dac.sp` | schematic |

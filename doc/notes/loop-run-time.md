@@ -13,4 +13,4 @@ ngspice can reject a time step after Icarus has already run ahead, and Icarus ca
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME took 89 minutes on eight cores, 85 of them in `signoff run`, which runs the `dco` and `loop` benches at three corners at once. The CPU times are in the README's results. The `loop` bench at each corner takes 60 to 100 CPU minutes, most of it the ten transistor references, and `dco` takes 37 to 82, against the 25 minutes of CI that the architecture plans. The transistor references of the loop bench set the wall time, because each is one ngspice thread.
+`.ci/run` on a clean clone with an empty HOME took 105 minutes on eight cores, 102 of them in `signoff run`, which runs the `dco`, `divider` and `loop` benches at three corners at once (89 minutes before the `divider` bench was added). The CPU times are in the README's results. The `loop` bench at each corner takes 78 to 117 CPU minutes on the loaded machine, most of it the ten transistor references, `dco` takes 46 to 96 and `divider` 11 to 21 (run alone), against the 25 minutes of CI that the architecture plans. The transistor references of the loop bench set the wall time, because each is one ngspice thread.
