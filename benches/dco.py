@@ -50,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except loop.BenchError as error:
-        loop.progress(f"error: {error}")
-        sys.exit(1)
+    loop.run_main(main)

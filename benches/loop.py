@@ -563,9 +563,14 @@ def main():
     print(f"locked = {int(settle['locked'] == 1 and core_ok)}")
 
 
-if __name__ == "__main__":
+def run_main(bench_main):
+    """Run a bench's main; a BenchError is printed and ends the run with status 1"""
     try:
-        main()
+        bench_main()
     except BenchError as error:
         progress(f"error: {error}")
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_main(main)
