@@ -4,7 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import dco_point  # noqa: E402
+import simulation  # noqa: E402
 
 BANDS = range(16)
 PARALLEL = 4
@@ -22,16 +23,16 @@ def overlap_pct(faster, slower):
 
 
 def main():
-    env = loop.environment()
+    env = simulation.environment()
     run_dir = Path(env["SIGNOFF_DIR"])
-    loop.progress(f"corner {env['SIGNOFF_CORNER']}, run folder {run_dir}")
+    simulation.progress(f"corner {env['SIGNOFF_CORNER']}, run folder {run_dir}")
 
     # Measure every band at both ends of the fine range
     points = [(band, code) for band in BANDS for code in (0, 255)]
     measured = {}
     cpu = 0.0
     for start in range(0, len(points), PARALLEL):
-        batch, seconds = loop.dco_points(env, run_dir, points[start:start + PARALLEL], stop_ns=STOP_NS)
+        batch, seconds = dco_point.dco_points(env, run_dir, points[start:start + PARALLEL], stop_ns=STOP_NS)
         measured.update(batch)
         cpu += seconds
 
@@ -39,7 +40,7 @@ def main():
     intervals = {band: (measured[(band, 0)], measured[(band, 255)]) for band in BANDS}
     for band, (low, high) in intervals.items():
         if high <= low:
-            raise loop.BenchError(f"band {band} does not rise with the fine code: {low:.4g} to {high:.4g} Hz")
+            raise simulation.BenchError(f"band {band} does not rise with the fine code: {low:.4g} to {high:.4g} Hz")
         print(f"band{band}_mhz_code0 = {low / 1e6:.2f}")
         print(f"band{band}_mhz_code255 = {high / 1e6:.2f}")
     overlaps = [overlap_pct(intervals[band], intervals[band + 1]) for band in BANDS if band < 15]
@@ -50,4 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    loop.run_main(main)
+    simulation.run_main(main)

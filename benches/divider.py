@@ -18,10 +18,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import simulation  # noqa: E402
 import run_block  # noqa: E402
 
-DECK = loop.ROOT / "benches/divider.sp"
+DECK = simulation.ROOT / "benches/divider.sp"
 RESULT = re.compile(r"^RESULT (.*)$", re.M)
 
 
@@ -32,11 +32,11 @@ def deck_text(env):
                             text, flags=re.M)
     text, cells = re.subn(r"^\.include build/netlist/\w+\.spice\n", "", text, flags=re.M)
     if headers != 1 or cells == 0:
-        raise loop.BenchError(f"{DECK.name}: expected one header include and the leaf netlist includes")
+        raise simulation.BenchError(f"{DECK.name}: expected one header include and the leaf netlist includes")
     text = text.replace(f".include {env['SIGNOFF_HEADER']}",
                         f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}")
     text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
-    text = re.sub(r"^(\.include\s+)(spice/\S+)$", lambda m: f"{m.group(1)}{loop.ROOT / m.group(2)}", text, flags=re.M)
+    text = re.sub(r"^(\.include\s+)(spice/\S+)$", lambda m: f"{m.group(1)}{simulation.ROOT / m.group(2)}", text, flags=re.M)
     return text
 
 
@@ -54,27 +54,27 @@ def results(text):
 
 
 def main():
-    env = loop.environment()
+    env = simulation.environment()
     run_dir = Path(env["SIGNOFF_DIR"])
-    loop.progress(f"divider at {env['SIGNOFF_CORNER']}, run folder {run_dir}")
+    simulation.progress(f"divider at {env['SIGNOFF_CORNER']}, run folder {run_dir}")
     (run_dir / ".spiceinit").write_text(run_block.SPICEINIT)
     (run_dir / "divider.cir").write_text(deck_text(env))
     with open(run_dir / "divider.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "divider.cir"], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
     text = (run_dir / "divider.log").read_text()
-    fatal = [line for line in text.splitlines() if loop.FATAL.search(line) and not line.startswith("Warning")]
+    fatal = [line for line in text.splitlines() if simulation.FATAL.search(line) and not line.startswith("Warning")]
     if status != 0 or fatal:
-        raise loop.BenchError(f"divider.cir: ngspice failed: {'; '.join(fatal[:3]) or status}")
+        raise simulation.BenchError(f"divider.cir: ngspice failed: {'; '.join(fatal[:3]) or status}")
 
     values = results(text)
     needed = ["bad_sequence", "bad_sample_1p1ns", "bad_align", "settle_low_s", "settle_high_s", "wraps",
               "max_clock_mhz"]
     missing = [name for name in needed if name not in values]
     if missing:
-        raise loop.BenchError(f"divider.log has no {', '.join(missing)}")
+        raise simulation.BenchError(f"divider.log has no {', '.join(missing)}")
     if values["wraps"] < 1:
-        raise loop.BenchError("the count never wrapped, so count[5:4] was not timed across its carry")
+        raise simulation.BenchError("the count never wrapped, so count[5:4] was not timed across its carry")
 
     settle_ns = 1e9 * max(values["settle_low_s"], values["settle_high_s"])
     errors = values["bad_sequence"] + values["bad_sample_1p1ns"] + values["bad_align"]
@@ -86,4 +86,4 @@ def main():
 
 
 if __name__ == "__main__":
-    loop.run_main(main)
+    simulation.run_main(main)

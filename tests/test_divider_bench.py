@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
-import loop  # noqa: E402
+import simulation  # noqa: E402
 
 ENV = {"SIGNOFF_HEADER": "/run/header.spice", "SIGNOFF_NETLIST": "/run/cells.spice"}
 
@@ -40,7 +40,7 @@ def test_a_deck_that_is_not_the_divider_bench_fails(monkeypatch, tmp_path):
     deck = tmp_path / "other.sp"
     deck.write_text("title\n.include somewhere.spice\n.end\n")
     monkeypatch.setattr(divider, "DECK", deck)
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(simulation.BenchError):
         divider.deck_text(ENV)
 
 
@@ -69,7 +69,7 @@ FULL_LOG = ("RESULT first_counted_edge 7 wraps 1\n"
 
 def test_figures_of_a_whole_log(monkeypatch, tmp_path, capsys):
     run_main_on_log(monkeypatch, tmp_path, FULL_LOG)
-    printed = loop.figures(capsys.readouterr().out)
+    printed = simulation.figures(capsys.readouterr().out)
     assert printed["count_settle_ns"] == pytest.approx(0.99)
     assert printed["count_errors"] == 1
     assert printed["count_max_mhz"] == 3003
@@ -82,5 +82,5 @@ def test_figures_of_a_whole_log(monkeypatch, tmp_path, capsys):
     FULL_LOG + "Error: measure settle failed\n",
 ])
 def test_an_incomplete_or_failed_run_fails(monkeypatch, tmp_path, log):
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(simulation.BenchError):
         run_main_on_log(monkeypatch, tmp_path, log)

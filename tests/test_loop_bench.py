@@ -8,7 +8,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+import core_run  # noqa: E402
+import loop_logs  # noqa: E402
+import simulation  # noqa: E402
 
 TARGET = 114
 
@@ -44,52 +46,52 @@ def ramp(count, start=TARGET + 4.5):
 
 @pytest.mark.parametrize("last", range(16))
 def test_fraction_of_each_position(last):
-    assert loop.fraction(thermometer(last)) == last
+    assert loop_logs.fraction(thermometer(last)) == last
 
 
 def test_fraction_rejects_broken_codes():
-    assert loop.fraction(0b0000_0000_1111_0111) is None
-    assert loop.fraction(0) is None
+    assert loop_logs.fraction(0b0000_0000_1111_0111) is None
+    assert loop_logs.fraction(0) is None
 
 
 def test_fraction_accepts_agreeing_pair():
-    assert loop.fraction(0b0000_0001_1111_1111) == 8
+    assert loop_logs.fraction(0b0000_0001_1111_1111) == 8
 
 
 def test_right_count_and_sign_pass(tmp_path):
     fines = [145] * 7 + [140] * 14
     write_run(tmp_path, ramp(21), fines)
     print("judging a run whose count and correction are right")
-    assert loop.judge_core(tmp_path, window=10)
+    assert core_run.judge_core(tmp_path, window=10)
 
 
 def test_count_off_by_sixteen_fails(tmp_path):
     fines = [145] * 7 + [140] * 14
     write_run(tmp_path, ramp(21), fines, count_slip=12)
-    assert not loop.judge_core(tmp_path, window=10)
+    assert not core_run.judge_core(tmp_path, window=10)
 
 
 def test_correction_of_wrong_sign_fails(tmp_path):
     fines = [145] * 7 + [150] * 14
     write_run(tmp_path, ramp(21), fines)
-    assert not loop.judge_core(tmp_path, window=10)
+    assert not core_run.judge_core(tmp_path, window=10)
 
 
 def test_too_few_references_fail(tmp_path):
     fines = [145] * 7 + [140] * 3
     write_run(tmp_path, ramp(10), fines)
-    assert not loop.judge_core(tmp_path, window=10)
+    assert not core_run.judge_core(tmp_path, window=10)
 
 
 def test_missing_waveform_table_raises(tmp_path):
     write_run(tmp_path, ramp(21), [145] * 21)
     (tmp_path / "core_errors.csv").unlink()
     with pytest.raises(FileNotFoundError):
-        loop.judge_core(tmp_path, window=10)
+        core_run.judge_core(tmp_path, window=10)
 
 
 def test_writer_that_never_closed_raises(tmp_path):
     write_run(tmp_path, ramp(21), [145] * 21)
     (tmp_path / "register_writer.log").write_text("enabled_ns = 0\n")
-    with pytest.raises(loop.BenchError):
-        loop.judge_core(tmp_path, window=10)
+    with pytest.raises(simulation.BenchError):
+        core_run.judge_core(tmp_path, window=10)

@@ -1,0 +1,56 @@
+"""Logs of the loop bench's runs: register writer, reference log, phase errors"""
+import os
+import subprocess
+import sys
+
+from simulation import BenchError, ROOT, figures
+
+STEP_LSB = 24
+
+
+def writer_log(run_dir):
+    values = figures((run_dir / "register_writer.log").read_text())
+    for name in ("phase_word", "target", "closed_ns"):
+        if name not in values:
+            raise BenchError(f"register writer did not reach the loop closure ({name} missing)")
+    return values
+
+
+def measure_loop(run_dir, wrdata, errors_csv, model_csv=None, skip_refs=0, window=40, dco_edges=None,
+                 ref_delay_s=0.0):
+    dco = ["--dco-edges", str(run_dir / dco_edges)] if dco_edges else ["--dco", "v(phase2)"]
+    command = [sys.executable, "-m", "measure.loop", str(run_dir / wrdata),
+               "--ref", "v(ref_clock)", *dco, "--vdd", os.environ["SIGNOFF_VDD"], "--ref-delay", str(ref_delay_s),
+               "--errors-out", str(run_dir / errors_csv), "--window", str(window),
+               "--skip-refs", str(skip_refs)]
+    if model_csv:
+        command += ["--model-errors", str(run_dir / model_csv), "--step", str(STEP_LSB)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (run_dir / f"{errors_csv}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"measure.loop failed on {wrdata}: {result.stderr.strip().splitlines()[-1:]}")
+    return figures(result.stdout)
+
+
+def read_reference_log(run_dir):
+    rows = []
+    with open(run_dir / "reference.log") as handle:
+        next(handle)
+        for line in handle:
+            fields = line.split()
+            rows.append({"time_s": float(fields[0]), "code": int(fields[1], 16),
+                         "count_sample": int(fields[2]), "fine": int(fields[3])})
+    return rows
+
+
+def fraction(code):
+    """Last phase high before ref, and whether the thermometer code is whole"""
+    bits = [code >> k & 1 for k in range(16)]
+    ends = [k for k in range(16) if bits[k] and not bits[(k + 1) % 16]]
+    if len(ends) != 1:
+        return None
+    return ends[0]
+
+
+def wrap(value, span):
+    return (value + span // 2) % span - span // 2
