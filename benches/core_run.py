@@ -2,7 +2,7 @@
 import csv
 
 from dco_point import TRAN_STEP
-from loop_logs import STEP_LSB, fraction, measure_loop, read_reference_log, wrap, writer_log
+from loop_logs import STEP_LSB, measure_loop, phase_word, read_reference_log, wrap, writer_log
 from simulation import (BRIDGES, ROOT, bus_msb, compile_cosim, core_instance, cosim_model, header,
                         output_loads, progress, reference_source, run_ngspice)
 
@@ -29,9 +29,9 @@ def core_deck(env, run_dir, fit, scale, full=False):
     outputs = f"{bus_msb('d_band', 4)} {bus_msb('d_fine', 8)} d_bias_enable d_ring_start d_divider_reset_n"
     lines = ["Loop transistor run", header(env, BLOCKS), BRIDGES, reference_source(5),
              core_instance(), output_loads(),
-             f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_sample', 6)} count3]"
-             f" [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)} d_count3] to_digital",
-             f"aloop [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)} d_count3]"
+             f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_early', 6)} {bus_msb('count_late', 6)} count3]"
+             f" [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_early', 6)} {bus_msb('d_count_late', 6)} d_count3] to_digital",
+             f"aloop [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_early', 6)} {bus_msb('d_count_late', 6)} d_count3]"
              f" [{outputs}] null control",
              cosim_model("control", image, args),
              f"alogic_out [{outputs}] [{outputs.replace('d_', 'logic_')}] to_analog"]
@@ -62,9 +62,9 @@ def judge_core(run_dir, window):
     # Compare the detector's phase steps with the waveform's
     words = {}
     for index, row in enumerate(rows):
-        m = fraction(row["code"])
-        if m is not None:
-            words[index] = 16 * (row["count_sample"] - (m >= 10)) + m
+        word = phase_word(row)
+        if word is not None:
+            words[index] = word
     checked = mismatches = 0
     for index in sorted(words):
         if index - 1 in words and index in wave and index - 1 in wave and row_time(rows, index) > writer["enabled_ns"] * 1e-9 + 150e-9:

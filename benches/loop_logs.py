@@ -39,7 +39,7 @@ def read_reference_log(run_dir):
         for line in handle:
             fields = line.split()
             rows.append({"time_s": float(fields[0]), "code": int(fields[1], 16),
-                         "count_sample": int(fields[2]), "fine": int(fields[3])})
+                         "count_early": int(fields[2]), "count_late": int(fields[3]), "fine": int(fields[4])})
     return rows
 
 
@@ -54,3 +54,15 @@ def fraction(code):
 
 def wrap(value, span):
     return (value + span // 2) % span - span // 2
+
+
+def phase_word(row):
+    """Phase word of one reference as the logic forms it, or None for an invalid code
+
+    From fraction 8 on the tap 6 capture is used, one count high; below it the tap 10 capture.
+    """
+    m = fraction(row["code"])
+    if m is None:
+        return None
+    count = row["count_early"] - 1 if m >= 8 else row["count_late"]
+    return 16 * count + m

@@ -3,7 +3,7 @@ import csv
 import sys
 
 from dco_point import TRAN_STEP
-from loop_logs import STEP_LSB, fraction, read_reference_log, wrap, writer_log
+from loop_logs import STEP_LSB, phase_word, read_reference_log, wrap, writer_log
 from simulation import (BenchError, BRIDGES, ROOT, bus, bus_msb, compile_cosim, cosim_model, header,
                         reference_source)
 
@@ -27,17 +27,17 @@ def settle_deck(env, run_dir, fit, scale):
             "+windowed", "+edge_offset_s=26e-12"]
     lines = ["Loop settling run with a behavioural DCO", header(env, ["phase_sampler"]),
              BRIDGES, reference_source(5),
-             f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_sample', 6)}]"
-             f" [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)}] to_digital",
-             f"aloop [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_sample', 6)}]"
-             f" [{bus_msb('d_ring', 16)} d_tap10 {bus_msb('d_count', 6)}] null settle",
+             f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_early', 6)} {bus_msb('count_late', 6)}]"
+             f" [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_early', 6)} {bus_msb('d_count_late', 6)}] to_digital",
+             f"aloop [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_early', 6)} {bus_msb('d_count_late', 6)}]"
+             f" [{bus_msb('d_ring', 16)} d_tap6 d_tap10 {bus_msb('d_count', 6)}] null settle",
              cosim_model("settle", image, args),
-             f"aring [{bus_msb('d_ring', 16)} d_tap10] [{bus_msb('phase', 16)} tap10] phase_edge",
+             f"aring [{bus_msb('d_ring', 16)} d_tap6 d_tap10] [{bus_msb('phase', 16)} tap6 tap10] phase_edge",
              f"acount [{bus_msb('d_count', 6)}] [{bus_msb('count', 6)}] to_analog"]
 
     # The stand-in stands for the ring and its buffers, so its phases drive the sampler
-    lines += ["xsampler vddd vssd ref " + bus("phase", 16) + " tap10 " + bus("count", 6),
-              "+ " + bus("code", 16) + " " + bus("count_sample", 6) + " ref_clock phase_sampler",
+    lines += ["xsampler vddd vssd ref " + bus("phase", 16) + " tap6 tap10 " + bus("count", 6),
+              "+ " + bus("code", 16) + " " + bus("count_early", 6) + " " + bus("count_late", 6) + " ref_clock phase_sampler",
               ".save v(ref_clock) v(ref)", f".tran {TRAN_STEP} {refs * 25 + 5}n 0 {IDLE_STEP}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata settle.dat v(ref_clock) v(ref)", ".endc", ".end"]
@@ -59,10 +59,10 @@ def sampling_offset_lsb(run_dir, errors_csv):
             measured[int(row["index"])] = float(row["err_lsb"])
     pins = []
     for index, row in enumerate(rows):
-        m = fraction(row["code"])
-        if m is None or index not in measured:
+        word = phase_word(row)
+        if word is None or index not in measured:
             continue
-        difference = wrap(16 * (row["count_sample"] - (m >= 10)) + m - int(target), 256)
+        difference = wrap(word - int(target), 256)
         if abs(difference) <= 4:
             pins.append((difference - measured[index], difference + 1 - measured[index]))
     if len(pins) < 40:

@@ -150,7 +150,7 @@ def core_instance(inputs_prefix=""):
         "xcore vdda vssa vddd vssd ref bias_enable ring_start divider_reset_n",
         f"+ {bus('band', 4)} {bus('fine', 8)}",
         f"+ {bus('phase', 16)} clk320 clk160",
-        f"+ {bus('code', 16)} {bus('count_sample', 6)} count3 ref_clock pll_core"])
+        f"+ {bus('code', 16)} {bus('count_early', 6)} {bus('count_late', 6)} count3 ref_clock pll_core"])
 
 
 def output_loads():

@@ -5,7 +5,8 @@ module tdc_decode (
     input  logic              ref_clock,
     input  logic              reset_n,
     input  logic [15:0]       code,
-    input  logic [5:0]        count_sample,
+    input  logic [5:0]        count_early,
+    input  logic [5:0]        count_late,
     input  logic [7:0]        target,
     output logic              valid,
     output logic              phase2,
@@ -16,7 +17,8 @@ module tdc_decode (
 );
 
     logic [15:0] code_held;
-    logic [5:0]  count_held;
+    logic [5:0]  early_held;
+    logic [5:0]  late_held;
     logic [3:0]  fraction;
     logic        code_valid;
     logic [5:0]  count_corrected;
@@ -30,10 +32,12 @@ module tdc_decode (
     always_ff @(negedge ref_clock or negedge reset_n)
         if (!reset_n) begin
             code_held  <= '0;
-            count_held <= '0;
+            early_held <= '0;
+            late_held  <= '0;
         end else begin
             code_held  <= code;
-            count_held <= count_sample;
+            early_held <= count_early;
+            late_held  <= count_late;
         end
 
     // Find the top of the run of ones and check the pattern
@@ -57,9 +61,10 @@ module tdc_decode (
         code_valid = (run_ends == 5'd1) && (agreeing_pairs <= 5'd1);
     end
 
-    // Undo the late count capture
-    // The count is taken on the next tap 10 edge, which comes after phase 0 when the fraction is 10 or more.
-    assign count_corrected = count_held - {5'd0, fraction >= 4'd10};
+    // Pick the capture away from its race
+    // Each capture races the phase flop of its own tap, so the fraction picks the tap farther from ref.
+    // From fraction 8 on, the next tap 6 edge follows the next phase 0 edge, so that count is one high.
+    assign count_corrected = fraction[3] ? early_held - 6'd1 : late_held;
     assign word            = {count_corrected, fraction};
     assign difference      = word[7:0] - target;
 

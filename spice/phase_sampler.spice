@@ -3,14 +3,15 @@
 .subckt phase_sampler vddd vssd ref
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
-+ tap10 count0 count1 count2 count3 count4 count5
++ tap6 tap10 count0 count1 count2 count3 count4 count5
 + code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 code10 code11 code12 code13 code14 code15
-+ count_sample0 count_sample1 count_sample2 count_sample3 count_sample4 count_sample5
++ count_early0 count_early1 count_early2 count_early3 count_early4 count_early5
++ count_late0 count_late1 count_late2 count_late3 count_late4 count_late5
 + ref_clock
 
 * ref tree, one root and four equal branches of four flops
-* clkbuf_4 root sharpens the 300 ps input edge and drives four branches and the retiming inverter
+* clkbuf_4 root sharpens the 300 ps input edge and drives four branches, the logic clock and the two retiming leaves
 * clkbuf_4 branches drive four flop clocks (34 fF) and wire with edges near 50 ps
 xref_root ref vssd vssd vddd vddd ref_root sky130_fd_sc_hd__clkbuf_4
 xref_branch0 ref_root vssd vssd vddd vddd ref_branch0 sky130_fd_sc_hd__clkbuf_4
@@ -67,32 +68,49 @@ cphase15 phase15 vssd 4f
 xref_logic ref_root vssd vssd vddd vddd ref_clock sky130_fd_sc_hd__clkbuf_4
 cref_clock ref_clock vssd 10f
 
-* ref for the retiming flop
+* ref for the retiming flops
 * A leaf like the phase flops' clock, then two fast inverters, the first of
 * which gives the complement. With the retiming flop's aperture this puts its
-* decision near the ref position where flop 10 makes its own, despite tap10
-* leading phase10 (retiming sweep, tt).
-xref_retime ref_root vssd vssd vddd vddd ref_retime sky130_fd_sc_hd__clkbuf_4
-xretime_delay0 ref_retime vssd vssd vddd vddd ref_bar sky130_fd_sc_hd__inv_4
-xretime_delay1 ref_bar vssd vssd vddd vddd ref_true sky130_fd_sc_hd__inv_4
-cref_retime ref_retime vssd 8f
+* decision near the ref position where the phase flop of the same tap makes
+* its own, despite the tap leading its phase (retiming sweep, tt).
+xref_retime6 ref_root vssd vssd vddd vddd ref_retime6 sky130_fd_sc_hd__clkbuf_4
+xretime6_delay0 ref_retime6 vssd vssd vddd vddd ref_bar6 sky130_fd_sc_hd__inv_4
+xretime6_delay1 ref_bar6 vssd vssd vddd vddd ref_true6 sky130_fd_sc_hd__inv_4
+cref_retime6 ref_retime6 vssd 8f
+xref_retime10 ref_root vssd vssd vddd vddd ref_retime10 sky130_fd_sc_hd__clkbuf_4
+xretime10_delay0 ref_retime10 vssd vssd vddd vddd ref_bar10 sky130_fd_sc_hd__inv_4
+xretime10_delay1 ref_bar10 vssd vssd vddd vddd ref_true10 sky130_fd_sc_hd__inv_4
+cref_retime10 ref_retime10 vssd 8f
 
-* retiming flop on tap10
-xretime vddd vssd tap10 ref_true ref_bar retime_q retime_q_n sa_flop
-xref_retimed retime_q vssd vssd vddd vddd ref_retimed sky130_fd_sc_hd__clkbuf_4
+* retiming flops on tap6 and tap10
+xretime6 vddd vssd tap6 ref_true6 ref_bar6 retime6_q retime6_q_n sa_flop
+xref_retimed6 retime6_q vssd vssd vddd vddd ref_retimed6 sky130_fd_sc_hd__clkbuf_4
+xretime10 vddd vssd tap10 ref_true10 ref_bar10 retime10_q retime10_q_n sa_flop
+xref_retimed10 retime10_q vssd vssd vddd vddd ref_retimed10 sky130_fd_sc_hd__clkbuf_4
 
 * wire estimate
+ctap6 tap6 vssd 2f
 ctap10 tap10 vssd 2f
-cref_retimed ref_retimed vssd 10f
+cref_retimed6 ref_retimed6 vssd 10f
+cref_retimed10 ref_retimed10 vssd 10f
 
-* count flops on the retimed edge
-* dfxtp_1, the smallest kit flop, since the count is settled long before this edge
-xcount0 ref_retimed count0 vssd vssd vddd vddd count_sample0 sky130_fd_sc_hd__dfxtp_1
-xcount1 ref_retimed count1 vssd vssd vddd vddd count_sample1 sky130_fd_sc_hd__dfxtp_1
-xcount2 ref_retimed count2 vssd vssd vddd vddd count_sample2 sky130_fd_sc_hd__dfxtp_1
-xcount3 ref_retimed count3 vssd vssd vddd vddd count_sample3 sky130_fd_sc_hd__dfxtp_1
-xcount4 ref_retimed count4 vssd vssd vddd vddd count_sample4 sky130_fd_sc_hd__dfxtp_1
-xcount5 ref_retimed count5 vssd vssd vddd vddd count_sample5 sky130_fd_sc_hd__dfxtp_1
+* count flops on the two retimed edges
+* dfxtp_1, the smallest kit flop, since the count is settled long before either edge
+* The logic uses the early capture (tap 6) when ref lies in the second half of the
+* DCO period and the late one (tap 10) otherwise, so the capture in use is always
+* at least two LSB from its own race with the phase flop of the same tap.
+xcount_early0 ref_retimed6 count0 vssd vssd vddd vddd count_early0 sky130_fd_sc_hd__dfxtp_1
+xcount_early1 ref_retimed6 count1 vssd vssd vddd vddd count_early1 sky130_fd_sc_hd__dfxtp_1
+xcount_early2 ref_retimed6 count2 vssd vssd vddd vddd count_early2 sky130_fd_sc_hd__dfxtp_1
+xcount_early3 ref_retimed6 count3 vssd vssd vddd vddd count_early3 sky130_fd_sc_hd__dfxtp_1
+xcount_early4 ref_retimed6 count4 vssd vssd vddd vddd count_early4 sky130_fd_sc_hd__dfxtp_1
+xcount_early5 ref_retimed6 count5 vssd vssd vddd vddd count_early5 sky130_fd_sc_hd__dfxtp_1
+xcount_late0 ref_retimed10 count0 vssd vssd vddd vddd count_late0 sky130_fd_sc_hd__dfxtp_1
+xcount_late1 ref_retimed10 count1 vssd vssd vddd vddd count_late1 sky130_fd_sc_hd__dfxtp_1
+xcount_late2 ref_retimed10 count2 vssd vssd vddd vddd count_late2 sky130_fd_sc_hd__dfxtp_1
+xcount_late3 ref_retimed10 count3 vssd vssd vddd vddd count_late3 sky130_fd_sc_hd__dfxtp_1
+xcount_late4 ref_retimed10 count4 vssd vssd vddd vddd count_late4 sky130_fd_sc_hd__dfxtp_1
+xcount_late5 ref_retimed10 count5 vssd vssd vddd vddd count_late5 sky130_fd_sc_hd__dfxtp_1
 
 * wire estimate
 ccount0 count0 vssd 2f

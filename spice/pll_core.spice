@@ -7,7 +7,8 @@
 + clk320 clk160
 + code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 code10 code11 code12 code13 code14 code15
-+ count_sample0 count_sample1 count_sample2 count_sample3 count_sample4 count_sample5
++ count_early0 count_early1 count_early2 count_early3 count_early4 count_early5
++ count_late0 count_late1 count_late2 count_late3 count_late4 count_late5
 + count3 ref_clock
 
 * bias and fine tuning
@@ -43,7 +44,6 @@ ctap2 tap2 vssd 20f
 ctap3 tap3 vssd 20f
 ctap4 tap4 vssd 20f
 ctap5 tap5 vssd 20f
-ctap6 tap6 vssd 20f
 ctap7 tap7 vssd 20f
 ctap8 tap8 vssd 20f
 ctap9 tap9 vssd 20f
@@ -56,11 +56,12 @@ ctap15 tap15 vssd 20f
 * detector
 xsampler vddd vssd ref
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
-+ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 tap10
++ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 tap6 tap10
 + count0 count1 count2 count3 count4 count5
 + code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 code10 code11 code12 code13 code14 code15
-+ count_sample0 count_sample1 count_sample2 count_sample3 count_sample4 count_sample5
++ count_early0 count_early1 count_early2 count_early3 count_early4 count_early5
++ count_late0 count_late1 count_late2 count_late3 count_late4 count_late5
 + ref_clock phase_sampler
 
 * counter and output dividers, all on tap 0
@@ -72,6 +73,7 @@ xout160 vddd vssd clk160_div clk160 out_buffer
 
 * wire estimates
 cw_tap0 tap0 vssd 4f
+cw_tap6 tap6 vssd 18f
 cw_tap10 tap10 vssd 18f
 cw_nbias nbias vssa 5f
 cw_bias_p bias_p vssa 10f

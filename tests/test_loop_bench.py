@@ -22,16 +22,17 @@ def thermometer(last):
 
 def write_run(folder, phases, fines, closed_index=4, count_slip=None):
     """Write the logs of a transistor run whose DCO phase (LSB) at each reference is given"""
-    rows = ["time_s code count_sample fine"]
+    rows = ["time_s code count_early count_late fine"]
     errors = ["index,time_s,err_lsb,err_unwrapped_lsb"]
     for index, (phase, fine) in enumerate(zip(phases, fines)):
         p = int(phase // 1)
         fraction = p % 16
-        count = (p // 16 + (fraction >= 10)) % 64
+        early = (p // 16 + (fraction >= 6)) % 64
+        late = (p // 16 + (fraction >= 10)) % 64
         if index == count_slip:
-            count = (count + 1) % 64
+            early, late = (early + 1) % 64, (late + 1) % 64
         time_s = 17.5e-9 + 25e-9 * index
-        rows.append(f"{time_s:e} {thermometer(fraction):04x} {count} {fine}")
+        rows.append(f"{time_s:e} {thermometer(fraction):04x} {early} {late} {fine}")
         unwrapped = phase - TARGET - 256 * index
         errors.append(f"{index},{time_s - 12.5e-9:e},{unwrapped},{unwrapped}")
     (folder / "reference.log").write_text("\n".join(rows) + "\n")
@@ -95,3 +96,16 @@ def test_writer_that_never_closed_raises(tmp_path):
     (tmp_path / "register_writer.log").write_text("enabled_ns = 0\n")
     with pytest.raises(simulation.BenchError):
         core_run.judge_core(tmp_path, window=10)
+
+
+def test_phase_word_takes_the_capture_away_from_its_race():
+    row = {"code": thermometer(7), "count_early": 9, "count_late": 5}
+    assert loop_logs.phase_word(row) == 16 * 5 + 7
+    row = {"code": thermometer(8), "count_early": 9, "count_late": 5}
+    assert loop_logs.phase_word(row) == 16 * 8 + 8
+    row = {"code": thermometer(0), "count_early": 0, "count_late": 3}
+    assert loop_logs.phase_word(row) == 16 * 3
+
+
+def test_phase_word_of_a_broken_code_is_none():
+    assert loop_logs.phase_word({"code": 0, "count_early": 1, "count_late": 1}) is None

@@ -8,7 +8,8 @@ module behavioural_top (
 );
 
     wire [15:0] code;
-    wire [5:0]  count_sample;
+    wire [5:0]  count_early;
+    wire [5:0]  count_late;
     wire [5:0]  count;
 
     sampler_stand_in sampler (
@@ -16,15 +17,18 @@ module behavioural_top (
         .phase        (ring),
         .count        (count),
         .code         (code),
-        .count_sample (count_sample),
+        .count_early  (count_early),
+        .count_late   (count_late),
         .ref_clock    (ref_clock)
     );
 
     settle_top loop (
         .ref_clock    (ref_clock),
         .code         (code),
-        .count_sample (count_sample),
+        .count_early  (count_early),
+        .count_late   (count_late),
         .ring         (ring),
+        .tap6         (),
         .tap10        (),
         .count        (count)
     );

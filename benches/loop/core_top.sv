@@ -4,7 +4,8 @@
 module core_top (
     input  wire        ref_clock,
     input  wire [15:0] code,
-    input  wire [5:0]  count_sample,
+    input  wire [5:0]  count_early,
+    input  wire [5:0]  count_late,
     input  wire        count3,
     output wire [3:0]  band,
     output wire [7:0]  fine,
@@ -34,7 +35,8 @@ module core_top (
         .ref_clock       (ref_clock),
         .reset_n         (reset_n),
         .code            (code),
-        .count_sample    (count_sample),
+        .count_early     (count_early),
+        .count_late      (count_late),
         .count3          (count3),
         .band            (band),
         .fine            (fine),
@@ -52,7 +54,8 @@ module core_top (
     reference_log log (
         .ref_clock    (ref_clock),
         .code         (code),
-        .count_sample (count_sample),
+        .count_early  (count_early),
+        .count_late   (count_late),
         .fine         (fine)
     );
 

@@ -6,6 +6,7 @@ module dco_stand_in (
     input  wire        run,
     input  wire [7:0]  fine,
     output reg  [15:0] phase,
+    output reg         tap6,
     output reg         tap10,
     output reg  [5:0]  count
 );
@@ -33,6 +34,7 @@ module dco_stand_in (
     reg [15:0] ring_state;
     reg [5:0]  count_state;
     reg        tap_state;
+    reg        tap6_state;
     reg        open_phase;
     reg        open_tap;
     reg        open_count;
@@ -50,10 +52,12 @@ module dco_stand_in (
         ring_state = 16'h00ff;
         count_state = 6'd0;
         tap_state = 1'b0;
+        tap6_state = 1'b0;
         open_phase = !windowed;
         open_tap = !windowed;
         open_count = !windowed;
         phase = ring_state;
+        tap6 = tap6_state;
         tap10 = tap_state;
         count = count_state;
         started = 0;
@@ -74,7 +78,10 @@ module dco_stand_in (
     task show;
         begin
             if (open_phase) phase = ring_state;
-            if (open_tap) tap10 = tap_state;
+            if (open_tap) begin
+                tap6 = tap6_state;
+                tap10 = tap_state;
+            end
             if (open_count) count = count_state;
         end
     endtask
@@ -133,6 +140,7 @@ module dco_stand_in (
             count_state = (p_start / 16) % 64;
             ring_state = set_pattern(step);
             tap_state = step >= 10 || step < 2;
+            tap6_state = step >= 6 && step < 14;
             show();
             first_s = (1.0 - (lead_lsb - p_start)) / (16.0 * f_hz);
             fork run_ring(first_s); join_none
@@ -172,16 +180,28 @@ module dco_stand_in (
                     fork tap_edge(1'b1, step_s - tap_lead_s); join_none
                 if (step == 1)
                     fork tap_edge(1'b0, step_s - tap_lead_s); join_none
+                if (step == 5)
+                    fork tap6_edge(1'b1, step_s - tap_lead_s); join_none
+                if (step == 13)
+                    fork tap6_edge(1'b0, step_s - tap_lead_s); join_none
                 #(step_s * 1.0e15);
             end
         end
     endtask
 
-    // Tap 10 leads phase 10 by the buffer's extra stages
+    // Taps lead their phases by the buffer's extra stages
     task tap_edge(input level, input real delay_s);
         begin
             #(delay_s * 1.0e15);
             tap_state = level;
+            show();
+        end
+    endtask
+
+    task tap6_edge(input level, input real delay_s);
+        begin
+            #(delay_s * 1.0e15);
+            tap6_state = level;
             show();
         end
     endtask

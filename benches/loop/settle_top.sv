@@ -4,8 +4,10 @@
 module settle_top (
     input  wire        ref_clock,
     input  wire [15:0] code,
-    input  wire [5:0]  count_sample,
+    input  wire [5:0]  count_early,
+    input  wire [5:0]  count_late,
     output wire [15:0] ring,
+    output wire        tap6,
     output wire        tap10,
     output wire [5:0]  count
 );
@@ -36,7 +38,8 @@ module settle_top (
         .ref_clock       (ref_clock),
         .reset_n         (reset_n),
         .code            (code),
-        .count_sample    (count_sample),
+        .count_early     (count_early),
+        .count_late      (count_late),
         .count3          (count[3]),
         .band            (band),
         .fine            (fine),
@@ -56,6 +59,7 @@ module settle_top (
         .run       (ring_start),
         .fine      (fine),
         .phase     (ring),
+        .tap6      (tap6),
         .tap10     (tap10),
         .count     (count)
     );
@@ -63,7 +67,8 @@ module settle_top (
     reference_log log (
         .ref_clock    (ref_clock),
         .code         (code),
-        .count_sample (count_sample),
+        .count_early  (count_early),
+        .count_late   (count_late),
         .fine         (fine)
     );
 

@@ -8,7 +8,8 @@ module loop_closure_bench;
     logic        ref_clock      = 1'b0;
     logic        reset_n        = 1'b0;
     logic [15:0] code           = '0;
-    logic [5:0]  count_sample   = '0;
+    logic [5:0]  count_early    = '0;
+    logic [5:0]  count_late     = '0;
     logic        count3         = 1'b0;
     logic [3:0]  reg_address    = '0;
     logic [7:0]  reg_write_data = '0;
@@ -39,7 +40,8 @@ module loop_closure_bench;
         .ref_clock       (ref_clock),
         .reset_n         (reset_n),
         .code            (code),
-        .count_sample    (count_sample),
+        .count_early     (count_early),
+        .count_late      (count_late),
         .count3          (count3),
         .band            (band),
         .fine            (fine),
@@ -64,7 +66,7 @@ module loop_closure_bench;
     endtask
 
     // Sampler outputs for a DCO phase relative to the lock point
-    // The count is one ahead from fraction 10, as the tap 10 retiming gives it.
+    // Each capture is one ahead once ref has passed its own tap.
     task automatic present(input real error);
         longint word;
         int     fraction;
@@ -76,7 +78,8 @@ module loop_closure_bench;
         cycles   = int'(word / 16);
         for (int k = 0; k < 16; k++)
             code[k] = ((fraction - k + 16) % 16) < 8;
-        count_sample = 6'((cycles + (fraction >= 10)) % 64);
+        count_early = 6'((cycles + (fraction >= 6)) % 64);
+        count_late  = 6'((cycles + (fraction >= 10)) % 64);
     endtask
 
     initial begin

@@ -23,7 +23,8 @@ module test_latency;
     logic        ref_clock      = 1'b0;
     logic        reset_n;
     logic [15:0] code           = '0;
-    logic [5:0]  count_sample   = '0;
+    logic [5:0]  count_early    = '0;
+    logic [5:0]  count_late     = '0;
     logic        count3         = 1'b0;
     logic [3:0]  reg_address    = '0;
     logic [7:0]  reg_write_data = '0;
@@ -39,7 +40,8 @@ module test_latency;
     logic [7:0]  reg_read_data;
 
     logic [15:0]       decoder_code   = '0;
-    logic [5:0]        decoder_count  = '0;
+    logic [5:0]        decoder_early  = '0;
+    logic [5:0]        decoder_late   = '0;
     logic [7:0]        decoder_target = 8'h32;
     logic              decoder_valid;
     logic              decoder_phase2;
@@ -62,7 +64,8 @@ module test_latency;
         .ref_clock       (ref_clock),
         .reset_n         (reset_n),
         .code            (code),
-        .count_sample    (count_sample),
+        .count_early     (count_early),
+        .count_late      (count_late),
         .count3          (count3),
         .band            (band),
         .fine            (fine),
@@ -81,7 +84,8 @@ module test_latency;
         .ref_clock       (ref_clock),
         .reset_n         (reset_n),
         .code            (decoder_code),
-        .count_sample    (decoder_count),
+        .count_early     (decoder_early),
+        .count_late      (decoder_late),
         .target          (decoder_target),
         .valid           (decoder_valid),
         .phase2          (decoder_phase2),
@@ -114,11 +118,12 @@ module test_latency;
     endtask
 
     // Drive the lone decoder for one reference
-    task automatic decode(input logic [15:0] value, input logic [5:0] count);
+    task automatic decode(input logic [15:0] value, input logic [5:0] early, input logic [5:0] late);
         @(posedge ref_clock);
         #1;
         decoder_code  = value;
-        decoder_count = count;
+        decoder_early = early;
+        decoder_late  = late;
         @(posedge ref_clock);
         #1;
     endtask
@@ -144,11 +149,13 @@ module test_latency;
     endtask
 
     // Present a sample on its sampling edge
+    // count is the tap 10 capture; the tap 6 capture is one higher for fractions 8 and 9.
     task automatic sample(input logic [15:0] value, input logic [5:0] count);
         @(posedge ref_clock);
         #0.2;
-        code         = value;
-        count_sample = count;
+        code        = value;
+        count_late  = count;
+        count_early = count + 6'(value[8] && !value[10]);
     endtask
 
     // Count rising edges from a code change to the fine-code change
@@ -200,8 +207,8 @@ module test_latency;
         $display("latency: decode of the 16 thermometer positions");
         for (int m = 0; m < 16; m++) begin
             expected_code = thermometer(m);
-            decode(expected_code, 6'd5);
-            count = (m >= 10) ? 4 : 5;
+            decode(expected_code, 6'd5, 6'd5);
+            count = (m >= 8) ? 4 : 5;
             check($sformatf("fraction %0d valid", m), decoder_valid == 1'b1);
             check($sformatf("fraction %0d phase word", m), decoder_phase == 8'(16 * count + m));
             check($sformatf("fraction %0d phase 2 flop", m), decoder_phase2 == expected_code[2]);
@@ -210,11 +217,11 @@ module test_latency;
         // Accept one agreeing pair at the boundary
         $display("latency: boundary codes with one agreeing pair");
         for (int m = 0; m < 16; m++) begin
-            decode(thermometer(m) | bit_at(m + 1), 6'd5);
+            decode(thermometer(m) | bit_at(m + 1), 6'd5, 6'd5);
             fraction = (m + 1) % 16;
             check($sformatf("nine ones after %0d valid", m), decoder_valid == 1'b1);
             check($sformatf("nine ones after %0d fraction", m), decoder_phase[3:0] == 4'(fraction));
-            decode(thermometer(m) & ~bit_at(m - 7), 6'd5);
+            decode(thermometer(m) & ~bit_at(m - 7), 6'd5, 6'd5);
             check($sformatf("seven ones to %0d valid", m), decoder_valid == 1'b1);
             check($sformatf("seven ones to %0d fraction", m), decoder_phase[3:0] == 4'(m));
         end
@@ -222,62 +229,62 @@ module test_latency;
         // Reject broken codes
         $display("latency: invalid codes");
         for (int m = 0; m < 16; m++) begin
-            decode(thermometer(m) | bit_at(m + 1) | bit_at(m + 2), 6'd5);
+            decode(thermometer(m) | bit_at(m + 1) | bit_at(m + 2), 6'd5, 6'd5);
             check($sformatf("two agreeing ones pairs at %0d invalid", m), decoder_valid == 1'b0);
-            decode(thermometer(m) & ~bit_at(m - 7) & ~bit_at(m - 6), 6'd5);
+            decode(thermometer(m) & ~bit_at(m - 7) & ~bit_at(m - 6), 6'd5, 6'd5);
             check($sformatf("two agreeing zeros pairs at %0d invalid", m), decoder_valid == 1'b0);
-            decode(thermometer(m) ^ bit_at(m - 3) ^ bit_at(m + 5), 6'd5);
+            decode(thermometer(m) ^ bit_at(m - 3) ^ bit_at(m + 5), 6'd5, 6'd5);
             check($sformatf("broken run at %0d invalid", m), decoder_valid == 1'b0);
         end
-        decode(16'h0000, 6'd5);
+        decode(16'h0000, 6'd5, 6'd5);
         check("all zeros invalid", decoder_valid == 1'b0);
-        decode(16'hFFFF, 6'd5);
+        decode(16'hFFFF, 6'd5, 6'd5);
         check("all ones invalid", decoder_valid == 1'b0);
-        decode((thermometer(4) | bit_at(5)) & ~bit_at(-2), 6'd5);
+        decode((thermometer(4) | bit_at(5)) & ~bit_at(-2), 6'd5, 6'd5);
         check("ones pair and zeros pair invalid", decoder_valid == 1'b0);
 
-        // Correct the late count
-        $display("latency: count correction");
-        decode(thermometer(9), 6'd7);
-        check("fraction 9 keeps count", decoder_phase == 8'h79);
-        decode(thermometer(10), 6'd8);
-        check("fraction 10 subtracts one", decoder_phase == 8'h7A);
-        decode(thermometer(15), 6'd8);
-        check("fraction 15 subtracts one", decoder_phase == 8'h7F);
-        decode(thermometer(0), 6'd8);
-        check("fraction 0 keeps count", decoder_phase == 8'h80);
-        decode(thermometer(12), 6'd0);
+        // Pick the capture by the fraction
+        $display("latency: count capture choice");
+        decode(thermometer(7), 6'd9, 6'd7);
+        check("fraction 7 takes the tap 10 capture", decoder_phase == 8'h77);
+        decode(thermometer(8), 6'd8, 6'd3);
+        check("fraction 8 takes the tap 6 capture less one", decoder_phase == 8'h78);
+        decode(thermometer(15), 6'd8, 6'd2);
+        check("fraction 15 takes the tap 6 capture less one", decoder_phase == 8'h7F);
+        decode(thermometer(0), 6'd1, 6'd8);
+        check("fraction 0 takes the tap 10 capture", decoder_phase == 8'h80);
+        decode(thermometer(12), 6'd0, 6'd5);
         check("count wraps below zero", decoder_phase == 8'hFC);
 
         // Difference successive words
         $display("latency: frequency word");
-        decode(thermometer(3), 6'd5);
-        decode(thermometer(3), 6'd5);
+        decode(thermometer(3), 6'd5, 6'd5);
+        decode(thermometer(3), 6'd5, 6'd5);
         check("stopped ring reads -256", decoder_frequency == -10'sd256 && decoder_frequency_valid);
-        decode(thermometer(3), 6'd21);
+        decode(thermometer(3), 6'd21, 6'd21);
         check("matched ring reads 0", decoder_frequency == 10'sd0);
-        decode(thermometer(6), 6'd37);
+        decode(thermometer(6), 6'd37, 6'd37);
         check("fast ring reads +3", decoder_frequency == 10'sd3);
-        decode(thermometer(1), 6'd37);
+        decode(thermometer(1), 6'd37, 6'd37);
         check("slow ring reads -261", decoder_frequency == -10'sd261);
-        decode(thermometer(1), 6'd21);
+        decode(thermometer(1), 6'd21, 6'd21);
         check("ring at three times wraps to -512", decoder_frequency == -10'sd512);
-        decode(16'h0000, 6'd5);
+        decode(16'h0000, 6'd5, 6'd5);
         check("invalid code clears frequency valid", decoder_frequency_valid == 1'b0);
 
         // Form the odd phase error
         $display("latency: phase error");
         decoder_target = 8'h32;
-        decode(thermometer(2), 6'd3);
+        decode(thermometer(2), 6'd3, 6'd3);
         check("on the boundary, late side reads +1", decoder_error == 9'sd1);
-        decode(thermometer(1), 6'd3);
+        decode(thermometer(1), 6'd3, 6'd3);
         check("on the boundary, early side reads -1", decoder_error == -9'sd1);
-        decode(thermometer(7), 6'd3);
+        decode(thermometer(7), 6'd3, 6'd3);
         check("5 LSB late reads +11", decoder_error == 9'sd11);
-        decode(thermometer(13), 6'd3);
+        decode(thermometer(13), 6'd3, 6'd3);
         check("5 LSB early reads -9", decoder_error == -9'sd9);
         decoder_target = 8'h02;
-        decode(thermometer(2), 6'd15);
+        decode(thermometer(2), 6'd15, 6'd15);
         check("error wraps at 8 bits", decoder_error == -9'sd31);
 
         // Configure manual mode with an integer gain
