@@ -110,3 +110,12 @@ def full_run(env, run_dir, fit, scale):
     print(f"full_locked = {result['locked']:.0f}")
     print(f"full_phase_err_max_lsb = {result['phase_err_max_lsb']:.3f}")
     print(f"full_freq_err_ppm = {result['freq_err_ppm']:.1f}")
+
+
+def run_core(env, core_dir, fit, scale):
+    """Transistor run near lock; True when the count and the first correction are right"""
+    core_dir.mkdir(exist_ok=True)
+    _, cpu = run_ngspice(core_dir, "core", core_deck(env, core_dir, fit, scale))
+    print(f"core_cpu_s = {cpu:.0f}")
+    measure_loop(core_dir, "core.dat", "core_errors.csv", window=CORE_REFS)
+    return judge_core(core_dir, CORE_REFS)

@@ -3,9 +3,9 @@ import csv
 import sys
 
 from dco_point import TRAN_STEP
-from loop_logs import STEP_LSB, phase_word, read_reference_log, wrap, writer_log
-from simulation import (BenchError, BRIDGES, ROOT, bus, bus_msb, compile_cosim, cosim_model, header,
-                        reference_source)
+from loop_logs import STEP_LSB, measure_loop, phase_word, read_reference_log, wrap, writer_log
+from simulation import (BenchError, BRIDGES, REF_HZ, ROOT, bus, bus_msb, compile_cosim, cosim_model, header,
+                        reference_source, run_ngspice)
 
 LOOP = ROOT / "benches/loop"
 START_PHASE_LSB = 138.5
@@ -113,3 +113,31 @@ def model_comparison(settle_dir, fit, scale):
             handle.write(f"{int(index) + first},{error:.6f}\n")
     print(f"model_first_ref = {first}")
     print(f"model_start_error_lsb = {measured[first]:.2f}")
+
+
+def run_settle(env, settle_dir, fit, scale):
+    """Settling run, judged at the sampler's own sampling instant; True when it holds lock"""
+    settle_dir.mkdir(exist_ok=True)
+    _, cpu = run_ngspice(settle_dir, "settle", settle_deck(env, settle_dir, fit, scale))
+    print(f"settle_cpu_s = {cpu:.0f}")
+
+    # Find the sampler's own sampling instant, where the loop's phase error lives
+    measure_loop(settle_dir, "settle.dat", "ref_clock_errors.csv", dco_edges="dco_edges.log")
+    offset, pinned, agreeing = sampling_offset_lsb(settle_dir, "ref_clock_errors.csv")
+    delay_s = offset / (16 * 16 * REF_HZ)
+    print(f"sampling_offset_lsb = {offset:.2f}")
+    print(f"sampling_offset_ps = {delay_s * 1e12:.1f}")
+    print(f"sampling_refs_pinned = {pinned}")
+    print(f"sampling_refs_agreeing = {agreeing}")
+
+    # Judge the settling run at that instant, and hold the model to it
+    settle = measure_loop(settle_dir, "settle.dat", "settle_errors.csv", dco_edges="dco_edges.log",
+                          ref_delay_s=delay_s)
+    print(f"settle_locked = {settle['locked']:.0f}")
+    print(f"settle_phase_err_max_lsb = {settle['phase_err_max_lsb']:.3f}")
+    print(f"settle_freq_err_ppm = {settle['freq_err_ppm']:.1f}")
+    model_comparison(settle_dir, fit, scale)
+    agreement = measure_loop(settle_dir, "settle.dat", "settle_errors.csv", dco_edges="dco_edges.log",
+                             model_csv="model_errors.csv", ref_delay_s=delay_s)
+    print(f"model_err_pct = {agreement['model_err_pct']:.1f}")
+    return settle["locked"] == 1
