@@ -16,7 +16,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench clean
+.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep clean
 
 all: venv netlists rtl
 
@@ -83,6 +83,10 @@ stand-in-loop: venv rtl
 # Whole transistor settling run (long; doc/notes/loop-run-time.md records how far it has been run)
 loop-full: venv netlists rtl
 	LOOP_FULL=1 $(PYTHON) benches/run_block.py benches/loop.py --corner $(CORNER)
+
+# Counter clock sweep at one corner, up to 3 GHz (doc/notes/dividers.md has the results)
+divider-sweep: venv netlists
+	DIVIDER_SWEEP=1 $(PYTHON) benches/run_block.py benches/divider.py --corner $(CORNER)
 
 clean:
 	rm -rf build
