@@ -110,9 +110,11 @@ rphase15 source15 drive15 1k
 xdriver15 drive15 vssd vssd vddd vddd buffer15 sky130_fd_sc_hd__inv_4
 cload15 buffer15 0 50f
 vmeter15 buffer15 phase15 0
-* tap10, a small copy of ring node 10
-rtap source10 tap_drive 1k
-xtap tap_drive vssd vssd vddd vddd tap10 sky130_fd_sc_hd__inv_2
+* tap6 and tap10, small copies of ring nodes 6 and 10
+rtap6 source6 tap_drive6 1k
+xtap6 tap_drive6 vssd vssd vddd vddd tap6 sky130_fd_sc_hd__inv_2
+rtap10 source10 tap_drive10 1k
+xtap10 tap_drive10 vssd vssd vddd vddd tap10 sky130_fd_sc_hd__inv_2
 
 * ref, 300 ps edges through 300 ohm; the control section places its edges
 vref ref_source 0 pulse(0 {vdd} 3n 300p 300p 3n 6.4n)
@@ -144,9 +146,10 @@ xnext5 count5 vssd vssd vddd vddd next5 sky130_fd_sc_hd__inv_1
 
 * sampler
 xsampler vddd vssd ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
-+ tap10 count0 count1 count2 count3 count4 count5
++ tap6 tap10 count0 count1 count2 count3 count4 count5
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 code12 code13 code14 code15
-+ count_sample0 count_sample1 count_sample2 count_sample3 count_sample4 count_sample5
++ count_early0 count_early1 count_early2 count_early3 count_early4 count_early5
++ count_late0 count_late1 count_late2 count_late3 count_late4 count_late5
 + ref_clock phase_sampler
 
 * next stage loads, the controller's input pins and its clock tree root
@@ -166,12 +169,18 @@ xcode_load12 code12 vssd vssd vddd vddd code_load12 sky130_fd_sc_hd__inv_1
 xcode_load13 code13 vssd vssd vddd vddd code_load13 sky130_fd_sc_hd__inv_1
 xcode_load14 code14 vssd vssd vddd vddd code_load14 sky130_fd_sc_hd__inv_1
 xcode_load15 code15 vssd vssd vddd vddd code_load15 sky130_fd_sc_hd__inv_1
-xcount_load0 count_sample0 vssd vssd vddd vddd count_load0 sky130_fd_sc_hd__inv_1
-xcount_load1 count_sample1 vssd vssd vddd vddd count_load1 sky130_fd_sc_hd__inv_1
-xcount_load2 count_sample2 vssd vssd vddd vddd count_load2 sky130_fd_sc_hd__inv_1
-xcount_load3 count_sample3 vssd vssd vddd vddd count_load3 sky130_fd_sc_hd__inv_1
-xcount_load4 count_sample4 vssd vssd vddd vddd count_load4 sky130_fd_sc_hd__inv_1
-xcount_load5 count_sample5 vssd vssd vddd vddd count_load5 sky130_fd_sc_hd__inv_1
+xearly_load0 count_early0 vssd vssd vddd vddd early_load0 sky130_fd_sc_hd__inv_1
+xearly_load1 count_early1 vssd vssd vddd vddd early_load1 sky130_fd_sc_hd__inv_1
+xearly_load2 count_early2 vssd vssd vddd vddd early_load2 sky130_fd_sc_hd__inv_1
+xearly_load3 count_early3 vssd vssd vddd vddd early_load3 sky130_fd_sc_hd__inv_1
+xearly_load4 count_early4 vssd vssd vddd vddd early_load4 sky130_fd_sc_hd__inv_1
+xearly_load5 count_early5 vssd vssd vddd vddd early_load5 sky130_fd_sc_hd__inv_1
+xlate_load0 count_late0 vssd vssd vddd vddd late_load0 sky130_fd_sc_hd__inv_1
+xlate_load1 count_late1 vssd vssd vddd vddd late_load1 sky130_fd_sc_hd__inv_1
+xlate_load2 count_late2 vssd vssd vddd vddd late_load2 sky130_fd_sc_hd__inv_1
+xlate_load3 count_late3 vssd vssd vddd vddd late_load3 sky130_fd_sc_hd__inv_1
+xlate_load4 count_late4 vssd vssd vddd vddd late_load4 sky130_fd_sc_hd__inv_1
+xlate_load5 count_late5 vssd vssd vddd vddd late_load5 sky130_fd_sc_hd__inv_1
 xclock_load ref_clock vssd vssd vddd vddd clock_load sky130_fd_sc_hd__clkbuf_4
 cclock_load ref_clock 0 20f
 
@@ -357,35 +366,49 @@ while n lt 17
   let position = (sample - phase0_edge)/step
   let position = position - 16*floor(position/16)
 
-  meas tran clock_edge when v(ref_clock)=$&half rise=1 td=$&sample
-  let tback = clock_edge - period
-  meas tran tap_edge when v(tap10)=$&half rise=1 td=$&tback
-  let retime = clock_edge - tap_edge
-  if retime lt retime_min
-    let retime_min = retime
-  end
-  if retime gt retime_max
-    let retime_max = retime
-  end
-  let edges = floor((tap_edge - phase0_edge)/period)
-  let expect_count = edges + 1
-  let expect_count = expect_count - 64*floor(expect_count/64)
-  let tread = clock_edge + 1n
-  let sampled = 0
-  let b = 0
-  while b lt 6
-    meas tran bit find v(count_sample$&b) at=$&tread
-    if bit gt half
-      let sampled = sampled + 2^b
-    end
-    let b = b + 1
-  end
+  * Check each capture against the count after the tap edge that clocked it
+  let sampled = 0*vector(2)
+  let expect_count = 0*vector(2)
   let flag = 0
-  if sampled ne expect_count
-    let count_errors = count_errors + 1
-    let flag = 1
+  let capture = 0
+  while capture lt 2
+    let tap = 6 + 4*capture
+    meas tran retimed_edge when v(xsampler.ref_retimed$&tap)=$&half rise=1 td=$&sample
+    let tback = retimed_edge - period
+    meas tran tap_edge when v(tap$&tap)=$&half rise=1 td=$&tback
+    let retime = retimed_edge - tap_edge
+    if retime lt retime_min
+      let retime_min = retime
+    end
+    if retime gt retime_max
+      let retime_max = retime
+    end
+    let edges = floor((tap_edge - phase0_edge)/period) + 1
+    let expect_count[capture] = edges - 64*floor(edges/64)
+    let tread = retimed_edge + 1n
+    let b = 0
+    while b lt 6
+      if capture eq 0
+        meas tran bit find v(count_early$&b) at=$&tread
+      else
+        meas tran bit find v(count_late$&b) at=$&tread
+      end
+      if bit gt half
+        let sampled[capture] = sampled[capture] + 2^b
+      end
+      let b = b + 1
+    end
+    if sampled[capture] ne expect_count[capture]
+      let count_errors = count_errors + 1
+      let flag = 1
+    end
+    let capture = capture + 1
   end
-  echo "ref $&n position $&position code $line expected $expect_line last high $&fraction count $&sampled expected $&expect_count miss $&flag"
+  let early = sampled[0]
+  let late = sampled[1]
+  let early_expected = expect_count[0]
+  let late_expected = expect_count[1]
+  echo "ref $&n position $&position code $line expected $expect_line last high $&fraction early $&early expected $&early_expected late $&late expected $&late_expected miss $&flag"
   let n = n + 1
 end
 print code_errors rotation_errors unstable count_errors retime_min retime_max

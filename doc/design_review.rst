@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the CPU time of the longest run) and reported
 the faults that they could show. A second reading of the plan and the specification added the cases
-R-1 to R-5, found by reading only, with nothing simulated.
+R-1 to R-5, found by reading only, with nothing simulated. The first closed loop on transistors was
+reviewed in the same way (DR-19 to DR-24), and so was the plan as it changed after that review
+(DR-25 to DR-29).
 
 Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row
 whose part is not built yet says so and is also listed in ``signoff/pending``.
@@ -112,9 +114,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        was short at ss_hot.
      - Minor
      - Retime on tap 10 and lock at the phase 2 boundary.
-     - Built in ``phase_sampler`` and ``tdc_decode``. ``benches/retime_sweep.py`` steps ref across
-       the retiming point in quarter-LSB steps at tt. The sweep at ss_hot and ff_cold has not been
-       run.
+     - Built in ``phase_sampler`` and ``tdc_decode``, with two captures since DR-20. The ``count``
+       bench steps ref across the whole DCO period in quarter-LSB steps at every corner.
    * - DR-15
      - At the lock point the corrected count toggles every other reference, so a slip judged on the
        count fires in lock.
@@ -140,6 +141,84 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Minor
      - The fault targets ``band_overlap``.
      - Not built yet (faults come with the ``dco`` bench).
+   * - DR-19
+     - CI took 105 of its 120 minutes with three benches in, most of it on runs that judged nothing
+       (23 references of reset and register writes, 46 ns a DCO point, a DCO fit in six serial
+       steps, the divider's rate sweep).
+     - Serious
+     - A CPU budget for every bench, the transistor run started near lock, DCO points that stop
+       after four measured periods, a fit in parallel steps, and the rate sweep as a make target.
+     - Every bench prints ``bench_cpu_s``, and the README records it from the CI run.
+   * - DR-20
+     - The retiming flop on tap 10 and phase flop 10 decide on the same edge with different
+       offsets, so a reference inside their race window reads the count 16 LSB wrong (4 of 18 at
+       ss_hot in the transistor run).
+     - Serious
+     - Two captures, on the retimed edges of taps 6 and 10, the fraction choosing the capture whose
+       tap is farther from ref, and the transistor run closed at the phase 2 boundary.
+     - The ``count`` bench and its row ``count_capture`` at every corner, at 640 and 775 MHz.
+   * - DR-21
+     - At ff_cold the settling run lost an output change of its behavioural DCO after ngspice
+       rejected a step that Icarus had passed, and the loop was judged on a stuck phase.
+     - Serious
+     - A settling run that cannot lose an output change, and a check of every sampled code and
+       count against the state of the behavioural DCO, failing as a tool fault.
+     - The ``loop`` bench at every corner (``doc/notes/loop-settle-lost-edge.md``).
+   * - DR-22
+     - With 2 fF of wire a node the ring reaches 790.6 MHz at ss_hot and comes down to 574.9 MHz at
+       ff_cold, which leaves no room for the layout's wiring, and the overlap misses at ss_hot.
+     - Serious
+     - Floorplan wire loads, targets of 775 MHz, 547 MHz and 30%, a bank ratio that grows with the
+       stage's drive, bits weighted by their measured step.
+     - Not built yet (the ring's second cut). ``band_overlap`` and ``ring_top_range`` are on the
+       pending list.
+   * - DR-23
+     - The fine range left after band search may not follow supply and temperature drift, and no
+       row starts anywhere but at a fixed supply and temperature.
+     - Serious
+     - A ring regulator in this version (see DR-27).
+     - Not built yet, on the pending list as ``ring_regulator``.
+   * - DR-24
+     - The band-weight fault reran the ``dco`` bench at every corner.
+     - Minor
+     - A ``bank`` bench of a few seconds measures each bit's step, and the fault fails its row.
+     - Not built yet (comes with the ring's second cut), on the pending list as
+       ``fault_band_weight``.
+   * - DR-25
+     - Taps 7 and 11 left the capture used in lock 28 to 78 ps from the count's change at ss_hot,
+       and none at 715 MHz.
+     - Serious
+     - Taps 6 and 10, tap 10 in lock, the counter's settling measured with twelve flops on it.
+     - The ``count`` bench prints each capture's setup and hold margin, and the ``divider`` bench
+       measures ``count_settle`` with twelve flops.
+   * - DR-26
+     - A reference below about 16 MHz locks at five times the target with no ``band_fail``,
+       because the wrapped frequency word reads five times as a match.
+     - Serious
+     - The watchdog's count of count[3] periods between reference edges reads too fast from three
+       times the target up.
+     - Not built yet (band search and the watchdog). Logic cases at 10 MHz (tt table) and 15 MHz
+       (ff_cold table) are on the pending list under ``logic_ref_watchdog``.
+   * - DR-27
+     - Locked at 1.80 V at tt, a slow fall to 1.71 V slows the ring 9% and clamps the fine code, and
+       a drift across the supply range moves it more than the whole fine span.
+     - Serious
+     - A ring regulator, the speed targets on its supply, own rows ``supply_drift`` and
+       ``drift_margin``.
+     - Not built yet, on the pending list as ``ring_regulator``.
+   * - DR-28
+     - Ki times the gain scale is about one unit of the integrator's 8-bit fraction, and
+       round-half-up steps +2 and −1 for e = ±1.
+     - Minor
+     - The integrator's fraction is widened so Ki stays within 5% and rounds alike for both signs.
+     - Not built yet (logic), on the pending list as ``integrator_rounding``.
+   * - DR-29
+     - A transistor run started at the lock point shows the same errors for an inverted tuning sign
+       as for a healthy one over its first eight references.
+     - Minor
+     - Start the transistor run 3 to 4 LSB from the phase 2 boundary.
+     - The ``loop`` bench's transistor run prints its first error and first correction and fails
+       on a wrong sign (``core_sign_ok``).
    * - R-1
      - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
        reference. One good sample on each wrap of the phase word clears the bad count, so lock

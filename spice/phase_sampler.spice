@@ -83,8 +83,13 @@ xretime10_delay1 ref_bar10 vssd vssd vddd vddd ref_true10 sky130_fd_sc_hd__inv_4
 cref_retime10 ref_retime10 vssd 8f
 
 * retiming flops on tap6 and tap10
+* Delay the tap 6 edge by a clkdlybuf4s25_1 and a clkbuf_1 (290 ps at ss_hot). Without them tap 6
+* and its retiming flop land 35 ps after count3 settles at 775 MHz and ss_hot, inside the count
+* flops' setup time. The delay follows the flop, so the race with phase flop 6 stays where it was.
 xretime6 vddd vssd tap6 ref_true6 ref_bar6 retime6_q retime6_q_n sa_flop
-xref_retimed6 retime6_q vssd vssd vddd vddd ref_retimed6 sky130_fd_sc_hd__clkbuf_4
+xretimed6_delay0 retime6_q vssd vssd vddd vddd retime6_delayed0 sky130_fd_sc_hd__clkdlybuf4s25_1
+xretimed6_delay1 retime6_delayed0 vssd vssd vddd vddd retime6_delayed1 sky130_fd_sc_hd__clkbuf_1
+xref_retimed6 retime6_delayed1 vssd vssd vddd vddd ref_retimed6 sky130_fd_sc_hd__clkbuf_4
 xretime10 vddd vssd tap10 ref_true10 ref_bar10 retime10_q retime10_q_n sa_flop
 xref_retimed10 retime10_q vssd vssd vddd vddd ref_retimed10 sky130_fd_sc_hd__clkbuf_4
 
@@ -95,7 +100,7 @@ cref_retimed6 ref_retimed6 vssd 10f
 cref_retimed10 ref_retimed10 vssd 10f
 
 * count flops on the two retimed edges
-* dfxtp_1, the smallest kit flop, since the count is settled long before either edge
+* dfxtp_1, the smallest kit flop; at ss_hot and 775 MHz setup is still 325 ps (count bench)
 * The logic uses the early capture (tap 6) when ref lies in the second half of the
 * DCO period and the late one (tap 10) otherwise, so the capture in use is always
 * at least two LSB from its own race with the phase flop of the same tap.

@@ -1,6 +1,6 @@
 # Phase sampler
 
-The phase sampler is the loop's phase detector. At each rising edge of ref, sixteen sense-amplifier flops compare every ring phase with its complement and give a thermometer code, and a retiming flop clocked by tap10 gives ref_clock, on whose rising edge six kit flip-flops capture the ring counter. The leaf cell is `sa_flop` (xschem), and `phase_sampler` is hand-written SPICE above it in `spice/phase_sampler.spice`. Every figure below is from the schematic.
+The phase sampler is the loop's phase detector. At each rising edge of ref, sixteen sense-amplifier flops compare every ring phase with its complement and give a thermometer code. Two retiming flops, clocked by tap6 and tap10, each give a retimed ref edge on which six kit flip-flops capture the ring counter, and a leaf of the ref tree gives the logic its ref_clock. The leaf cell is `sa_flop` (xschem), and `phase_sampler` is hand-written SPICE above it in `spice/phase_sampler.spice`. Every figure below is from the schematic.
 
 ## sa_flop
 
@@ -41,13 +41,14 @@ The 1 mV case at ff_cold is described in the note "sa_flop holds its state at 1 
 | vddd, vssd | supply | 1.8 V |
 | ref | in | 40 MHz reference, drives one clkbuf_4 |
 | phase0 ... phase15 | in | ring phases, phase<k> is in_p of flop k and in_n of flop k+8 |
-| tap10 | in | clock of the retiming flop (one sa_flop clock input and 2 fF wire estimate) |
-| count0 ... count5 | in | ring counter, one dfxtp_1 D input each |
+| tap6, tap10 | in | clocks of the two retiming flops (one sa_flop clock input and 2 fF wire estimate each) |
+| count0 ... count5 | in | ring counter, two dfxtp_1 D inputs each |
 | code0 ... code15 | out | code<k> = 1 when phase<k> was above phase<k+8> at the ref edge |
-| count_sample0 ... count_sample5 | out | count captured on the rising edge of ref_clock |
-| ref_clock | out | ref retimed to the first rising edge of tap10 |
+| count_early0 ... count_early5 | out | count captured on ref retimed to the first rising edge of tap6 |
+| count_late0 ... count_late5 | out | count captured on ref retimed to the first rising edge of tap10 |
+| ref_clock | out | ref through a leaf of the ref tree, the logic's clock |
 
-The ref tree is one clkbuf_4 root and four clkbuf_4 branches, each driving four flops and an 8 fF wire estimate. Flops k and k+8 sit on the same branch, so the two flops of a complementary pair always sample together. The retiming flop is a seventeenth sa_flop, clocked by tap10, whose inputs are ref and its complement, taken from the root through two inv_1. Its q drives a clkbuf_4, which is ref_clock and clocks the six count flops.
+The ref tree is one clkbuf_4 root and four clkbuf_4 branches, each driving four flops and an 8 fF wire estimate. Flops k and k+8 sit on the same branch, so the two flops of a complementary pair always sample together. Each retiming flop is an sa_flop clocked by its tap, whose inputs are ref and its complement, taken from a leaf of the root through two inv_4. Its q drives a clkbuf_4 that clocks six count flops. The tap 6 path has a clkdlybuf4s25_1 and a clkbuf_1 ahead of that clkbuf_4, so its edge waits for count[5:0] to settle (`doc/notes/phase_sampler-retiming.md`). The logic takes the tap 10 capture when the fraction is below 8 and the tap 6 capture less one otherwise, so the capture in use is always at least two LSB from the race between its retiming flop and the phase flop of the same tap. The tables below are from the first cut, which had one capture on tap10 and took ref_clock from the retiming flop.
 
 Results from `benches/phase_sampler.sp` (schematic). The phases come from pulse sources with 60 ps edges through 1 kΩ into a kit inv_4, with 50 fF on each phase node. Ref moves on by T/16 every reference (4T + T/16 apart), with the flop clock placed half a step after a phase edge less the aperture delay, so the effective sampling instant falls between two crossings.
 
