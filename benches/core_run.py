@@ -1,75 +1,165 @@
 """Transistor run of the loop bench: the whole pll_core with the RTL, started near lock"""
 import csv
+import re
 
 from dco_point import TRAN_STEP
-from loop_logs import STEP_LSB, measure_loop, phase_word, read_reference_log, wrap, writer_log
-from simulation import (BRIDGES, ROOT, bus_msb, compile_cosim, core_instance, cosim_model, header,
-                        output_loads, progress, reference_source, run_ngspice)
+from loop_logs import STEP_LSB, measure_loop, phase_word, read_reference_log, wrap
+from simulation import (BenchError, BRIDGES, REF_HZ, ROOT, bus_msb, compile_cosim, core_instance, cosim_model,
+                        figures, header, output_loads, progress, reference_source, run_ngspice)
 
 LOOP = ROOT / "benches/loop"
+BLOCKS = ["fine_dac", "dco_ring", "phase_sampler", "div16", "div2", "div4", "pll_core"]
 CORE_REFS = 10
-CORE_STEP_LSB = 4
+CORE_START_LSB = 4
 SETTLE_REFS = 230
 IDLE_STEP = "200p"
-BLOCKS = ["fine_dac", "dco_ring", "phase_sampler", "div16", "div2", "div4", "pll_core"]
+REF_NS = 1e9 / REF_HZ
+
+HANDOVER_NS = 0.1
+RING_START_NS = 0.2
+DIVIDER_RELEASE_NS = 0.5
+PROBE_REF_NS = 5.0
+RING_SETTLE_NS = 4.0
+RING_PERIODS = 8
+PLACE_AT_NS = 20.0
+LAST_CAPTURE_NS = 14.5
+PLACED = 1
+
+# The sampler decides about 1.1 LSB after ref_clock at tt and 1.4 LSB at ss_hot
+# (settling runs of the loop bench), and the placement aims between the two.
+SAMPLING_LAG_LSB = 1.2
+FIT_TOLERANCE = 0.05
+RESPONSE_MIN_LSB = 0.1
 
 
-# Transistor run: the whole analog core with the RTL, started near lock
-def core_deck(env, run_dir, fit, scale, full=False):
+def settings(prefix):
+    return f"{bus_msb(prefix + 'band', 4)} {bus_msb(prefix + 'fine', 8)}"
+
+
+def core_deck(env, run_dir, fit, scale, offset_lsb, stop_ns):
     image = compile_cosim(run_dir, "core_top",
-                          [LOOP / "core_top.sv", LOOP / "register_writer.sv", LOOP / "reference_log.sv"])
-    step = STEP_LSB if full else CORE_STEP_LSB
-    args = [f"+band={fit['band']}", f"+fine={fit['lock_code']}", f"+scale={scale}",
-            f"+step={step}", "+settle_refs=5"]
-
-    # Reset, writes, ring start and phase read take about 23 references
-    # The phase is read once the divider has counted a whole reference, because
-    # a read while it still sits in reset gives a stale count.
-    refs = 23 + (SETTLE_REFS if full else CORE_REFS) + 2
-    outputs = f"{bus_msb('d_band', 4)} {bus_msb('d_fine', 8)} d_bias_enable d_ring_start d_divider_reset_n"
-    lines = ["Loop transistor run", header(env, BLOCKS), BRIDGES, reference_source(5),
+                          [LOOP / "core_top.sv", LOOP / "core_preset.sv", LOOP / "reference_log.sv"])
+    args = [f"+band={fit['band']}", f"+fine={fit['lock_code']}", f"+scale={scale}", f"+offset={offset_lsb}"]
+    inputs = f"ref_clock {bus_msb('code', 16)} {bus_msb('count_early', 6)} {bus_msb('count_late', 6)} count3"
+    digital = " ".join(f"d_{node}" for node in inputs.split())
+    lines = ["Loop transistor run", header(env, BLOCKS), BRIDGES, reference_source(PROBE_REF_NS),
              core_instance(), output_loads(),
-             f"adigital_in [ref_clock {bus_msb('code', 16)} {bus_msb('count_early', 6)} {bus_msb('count_late', 6)} count3]"
-             f" [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_early', 6)} {bus_msb('d_count_late', 6)} d_count3] to_digital",
-             f"aloop [d_ref_clock {bus_msb('d_code', 16)} {bus_msb('d_count_early', 6)} {bus_msb('d_count_late', 6)} d_count3]"
-             f" [{outputs}] null control",
+             f"adigital_in [{inputs}] [{digital}] to_digital",
+             f"aloop [{digital}] [{settings('d_')}] null control",
              cosim_model("control", image, args),
-             f"alogic_out [{outputs}] [{outputs.replace('d_', 'logic_')}] to_analog"]
+             f"alogic_out [{settings('d_')}] [{settings('logic_')}] to_analog"]
 
-    # Logic outputs reach the core through kit buffers
-    for name in [f"band{bit}" for bit in range(4)] + [f"fine{bit}" for bit in range(8)] + \
-            ["ring_start", "divider_reset_n"]:
-        lines.append(f"x{name}_buffer logic_{name} vssd vssd vddd vddd {name} sky130_fd_sc_hd__buf_2")
+    # Hold band and fine at their preset levels until the logic drives them
+    # d_cosim gives zero on every output at the operating point, and a DAC that starts from
+    # code 0 kicks nbias for about 0.4 us, so the deck holds the preset through it.
+    preset = {f"band{bit}": fit["band"] >> bit & 1 for bit in range(4)}
+    preset.update({f"fine{bit}": fit["lock_code"] >> bit & 1 for bit in range(8)})
+    for node, level in preset.items():
+        high = "{vdd}" if level else "0"
+        lines += [f"bhold_{node} {node}_held 0 v = time < {HANDOVER_NS}e-9 ? {high} : v(logic_{node})",
+                  f"x{node}_buffer {node}_held vssd vssd vddd vddd {node} sky130_fd_sc_hd__buf_2"]
 
-    # Bias starts from its preset operating point
+    # Start the ring and release the divider from the deck
+    # The preset sequencer holds the same levels, and a fixed start keeps the ring's phase
+    # independent of the logic.
     lines += ["vbias_enable_in bias_enable_in 0 0",
               "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
-              "rlogic_bias_enable logic_bias_enable 0 1meg",
-              ".save v(ref_clock) v(phase2) v(phase0) v(ref)", f".tran {TRAN_STEP} {refs * 25 + 5}n 0 {IDLE_STEP}",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata core.dat v(ref_clock) v(phase2) v(phase0) v(ref)", ".endc", ".end"]
+              f"vring_start_in ring_start_in 0 pwl(0 {{vdd}} {RING_START_NS}n {{vdd}} {RING_START_NS + 0.05:g}n 0)",
+              "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2",
+              f"vdivider_in divider_in 0 pwl(0 {{vdd}} {DIVIDER_RELEASE_NS}n {{vdd}} {DIVIDER_RELEASE_NS + 0.05:g}n 0)",
+              "xdivider_release divider_in vssd vssd vddd vddd divider_reset_n sky130_fd_sc_hd__inv_2",
+              ".save v(ref_clock) v(phase2)", f".tran {TRAN_STEP} {stop_ns:.3f}n 0 {IDLE_STEP}"]
+    lines += placement_control(env, offset_lsb)
+    lines.append(".end")
     return "\n".join(lines)
+
+
+def placement_control(env, offset_lsb):
+    """Run to the first reference, then move the later ones so the sampler decides offset_lsb past phase 2
+
+    The first reference gives the delay from the source to ref_clock and the ring's period
+    over eight cycles. The source's delay is altered while it is low, so the first period
+    of the reference is longer or shorter by up to half a DCO period.
+    """
+    threshold = float(env["SIGNOFF_VDD"]) / 2
+    fields = re.search(r"pulse\(([^)]*)\)", reference_source(PROBE_REF_NS)).group(1).split()
+    fields = [field.replace("{vdd}", env["SIGNOFF_VDD"]) for field in fields]
+    fields[2] = "$&ref_delay"
+    ring_from = PROBE_REF_NS + RING_SETTLE_NS
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"stop when time > {PROBE_REF_NS + PLACE_AT_NS}n", "run",
+            f"meas tran clock_rise when v(ref_clock)={threshold} rise=1",
+            f"meas tran ring_first when v(phase2)={threshold} rise=1 td={ring_from}n",
+            f"meas tran ring_last when v(phase2)={threshold} rise={RING_PERIODS + 1} td={ring_from}n",
+            f"let ring_period = (ring_last - ring_first) / {RING_PERIODS}",
+            f"let lead = {(offset_lsb - SAMPLING_LAG_LSB) / 16} * ring_period",
+            f"let clock_next = clock_rise + {REF_NS}e-9",
+            "let turns = floor((clock_next - ring_last - lead) / ring_period + 0.5)",
+            "let ref_shift = ring_last + lead + turns * ring_period - clock_next",
+            f"let ref_delay = {PROBE_REF_NS}e-9 + ref_shift",
+            f"alter @vref[pulse] = [ {' '.join(fields)} ]",
+            "print clock_rise ring_period ref_shift",
+            "delete all", "resume",
+            "wrdata core.dat v(ref_clock) v(phase2)", ".endc"]
+
+
+def placement(fit, log_text):
+    values = figures(log_text)
+    missing = [name for name in ("clock_rise", "ring_period", "ref_shift") if name not in values]
+    if missing:
+        raise BenchError(f"the run did not place its references ({', '.join(missing)} missing)")
+    period = values["ring_period"]
+    expected = 1 / (fit["f_code0_hz"] + fit["gain_hz"] * fit["lock_code"])
+    print(f"core_start_period_ps = {period * 1e12:.1f}")
+    print(f"core_start_fit_err_pct = {100 * (expected / period - 1):.2f}")
+    print(f"core_ref_clock_delay_ps = {(values['clock_rise'] - PROBE_REF_NS * 1e-9) * 1e12:.1f}")
+    print(f"core_ref_shift_ps = {values['ref_shift'] * 1e12:.1f}")
+    if abs(period / expected - 1) > FIT_TOLERANCE:
+        raise BenchError(f"the ring ran at {period * 1e12:.1f} ps, the fit gives {expected * 1e12:.1f} ps")
+
+
+def preset_log(run_dir):
+    values = figures((run_dir / "preset.log").read_text())
+    if values.get("code_invalid"):
+        raise BenchError("the placed reference gave an invalid code, so the preset set no target")
+    for name in ("fine", "phase_word", "target", "closed_ns"):
+        if name not in values:
+            raise BenchError(f"the preset did not close the loop ({name} missing)")
+    return values
 
 
 def judge_core(run_dir, window):
     rows = read_reference_log(run_dir)
-    writer = writer_log(run_dir)
-    wave = {}
+    preset = preset_log(run_dir)
+    unwrapped = {}
+    wrapped = {}
     with open(run_dir / "core_errors.csv") as handle:
         for row in csv.DictReader(handle):
-            wave[int(row["index"])] = float(row["err_unwrapped_lsb"])
+            unwrapped[int(row["index"])] = float(row["err_unwrapped_lsb"])
+            wrapped[int(row["index"])] = float(row["err_lsb"])
+    words = {index: phase_word(row) for index, row in enumerate(rows)}
+    words = {index: word for index, word in words.items() if word is not None}
+    target = int(preset["target"])
+
+    def error(index):
+        return 2 * wrap(words[index] - target, 256) + 1
+
+    # Check where the placed reference found the ring
+    start_error = error(PLACED) if PLACED in words else 0
+    start_ok = 2 * CORE_START_LSB - 1 <= abs(start_error) <= 2 * CORE_START_LSB + 1
+    print(f"core_start_error = {start_error}")
+    if PLACED in wrapped:
+        print(f"core_start_phase_lsb = {wrapped[PLACED]:.2f}")
+    if not start_ok:
+        progress(f"placed reference: error {start_error}, the ring is not {CORE_START_LSB - 1} to "
+                 f"{CORE_START_LSB} LSB from the target")
 
     # Compare the detector's phase steps with the waveform's
-    words = {}
-    for index, row in enumerate(rows):
-        word = phase_word(row)
-        if word is not None:
-            words[index] = word
     checked = mismatches = 0
     for index in sorted(words):
-        if index - 1 in words and index in wave and index - 1 in wave and row_time(rows, index) > writer["enabled_ns"] * 1e-9 + 150e-9:
+        if index - 1 in words and index in unwrapped and index - 1 in unwrapped:
             detector_step = wrap(words[index] - words[index - 1] - 256, 1024)
-            wave_step = wave[index] - wave[index - 1]
+            wave_step = unwrapped[index] - unwrapped[index - 1]
             checked += 1
             if abs(detector_step - wave_step) > 1.5:
                 mismatches += 1
@@ -77,35 +167,43 @@ def judge_core(run_dir, window):
     print(f"core_steps_checked = {checked}")
     print(f"core_count_errors = {mismatches}")
 
-    # The first correction after closure must oppose the phase error
-    closed = writer["closed_ns"] * 1e-9
-    preset = None
-    sign_ok = False
+    # The first correction must oppose the error it acted on, two references earlier
+    sign_ok = response_ok = False
+    moved = acted = moved_at = 0
     for index, row in enumerate(rows):
-        if row["time_s"] < closed:
-            preset = row["fine"]
-            continue
-        if preset is not None and row["fine"] != preset:
-            sample = index - 2
-            errors = [2 * wrap(words[k] - writer["target"], 256) + 1 for k in range(sample - 1, sample + 1) if k in words]
-            moved = row["fine"] - preset
-            sign_ok = bool(errors) and all(error * moved < 0 for error in errors)
-            print(f"core_first_error = {errors[-1] if errors else 0}")
-            print(f"core_first_correction = {moved}")
+        if row["fine"] != preset["fine"]:
+            moved_at = index
+            moved = row["fine"] - int(preset["fine"])
+            acted = error(index - 2) if index - 2 in words else 0
+            sign_ok = index - 2 >= PLACED and acted * moved < 0
             break
+    if moved == 0:
+        progress("the fine code never moved")
+    print(f"core_first_error = {acted}")
+    print(f"core_first_correction = {moved}")
     print(f"core_sign_ok = {int(sign_ok)}")
-    return checked >= window and mismatches == 0 and sign_ok
 
-
-def row_time(rows, index):
-    return rows[index]["time_s"]
+    # The ring's phase steps must then turn against the error
+    # This is what shows the DCO's tuning sign, which the code's move alone does not.
+    if moved:
+        last = max(unwrapped)
+        if moved_at - 1 in unwrapped and last - 1 > moved_at - 1:
+            before = unwrapped[moved_at] - unwrapped[moved_at - 1]
+            after = unwrapped[last] - unwrapped[last - 1]
+            response_ok = (after - before) * acted < 0 and abs(after - before) >= RESPONSE_MIN_LSB
+            print(f"core_step_before_lsb = {before:.2f}")
+            print(f"core_step_after_lsb = {after:.2f}")
+    print(f"core_response_ok = {int(response_ok)}")
+    return checked >= window and mismatches == 0 and start_ok and sign_ok and response_ok
 
 
 def full_run(env, run_dir, fit, scale):
     full_dir = run_dir / "full"
     full_dir.mkdir(exist_ok=True)
-    text, cpu = run_ngspice(full_dir, "core", core_deck(env, full_dir, fit, scale, full=True))
+    stop_ns = PROBE_REF_NS + (SETTLE_REFS + 1) * REF_NS + LAST_CAPTURE_NS
+    text, cpu = run_ngspice(full_dir, "core", core_deck(env, full_dir, fit, scale, STEP_LSB, stop_ns))
     print(f"full_cpu_s = {cpu:.0f}")
+    placement(fit, text)
     result = measure_loop(full_dir, "core.dat", "core_errors.csv")
     print(f"full_locked = {result['locked']:.0f}")
     print(f"full_phase_err_max_lsb = {result['phase_err_max_lsb']:.3f}")
@@ -113,9 +211,11 @@ def full_run(env, run_dir, fit, scale):
 
 
 def run_core(env, core_dir, fit, scale):
-    """Transistor run near lock; True when the count and the first correction are right"""
+    """Transistor run near lock; True when the start, the count and the first correction are right"""
     core_dir.mkdir(exist_ok=True)
-    _, cpu = run_ngspice(core_dir, "core", core_deck(env, core_dir, fit, scale))
+    stop_ns = PROBE_REF_NS + CORE_REFS * REF_NS + LAST_CAPTURE_NS
+    text, cpu = run_ngspice(core_dir, "core", core_deck(env, core_dir, fit, scale, CORE_START_LSB, stop_ns))
     print(f"core_cpu_s = {cpu:.0f}")
+    placement(fit, text)
     measure_loop(core_dir, "core.dat", "core_errors.csv", window=CORE_REFS)
     return judge_core(core_dir, CORE_REFS)

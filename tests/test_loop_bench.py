@@ -1,18 +1,25 @@
 # Loop bench judgement tests
 
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
 import core_run  # noqa: E402
 import loop_logs  # noqa: E402
 import simulation  # noqa: E402
+from measure.edges import edge_times  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
 
 TARGET = 114
+FIT = {"band": 7, "lock_code": 145, "gain_hz": 332.13e3, "f_code0_hz": 640e6 - 332.13e3 * 145}
 
 
 def thermometer(last):
@@ -20,7 +27,7 @@ def thermometer(last):
     return sum(1 << ((last - k) % 16) for k in range(8))
 
 
-def write_run(folder, phases, fines, closed_index=4, count_slip=None):
+def write_run(folder, phases, fines, count_slip=None, target=TARGET):
     """Write the logs of a transistor run whose DCO phase (LSB) at each reference is given"""
     rows = ["time_s code count_early count_late fine"]
     errors = ["index,time_s,err_lsb,err_unwrapped_lsb"]
@@ -33,16 +40,33 @@ def write_run(folder, phases, fines, closed_index=4, count_slip=None):
             early, late = (early + 1) % 64, (late + 1) % 64
         time_s = 17.5e-9 + 25e-9 * index
         rows.append(f"{time_s:e} {thermometer(fraction):04x} {early} {late} {fine}")
-        unwrapped = phase - TARGET - 256 * index
-        errors.append(f"{index},{time_s - 12.5e-9:e},{unwrapped},{unwrapped}")
+        unwrapped = phase - target - 256 * index
+        wrapped = (unwrapped + 8) % 16 - 8
+        errors.append(f"{index},{time_s - 12.5e-9:e},{wrapped},{unwrapped}")
     (folder / "reference.log").write_text("\n".join(rows) + "\n")
     (folder / "core_errors.csv").write_text("\n".join(errors) + "\n")
-    (folder / "register_writer.log").write_text(
-        f"enabled_ns = 0\nphase_word = {TARGET + 4}\ntarget = {TARGET}\nclosed_ns = {closed_index * 25 + 20}\n")
+    (folder / "preset.log").write_text(
+        f"band = 7\nfine = 145\nscale = 62\nprobe_word = 90\nphase_word = {target + 3}\n"
+        f"target = {target}\nclosed_ns = 55.3\n")
 
 
-def ramp(count, start=TARGET + 4.5):
-    return [start + 256 * index for index in range(count)]
+def ramp(count, placed=TARGET + 3.5, turn=None):
+    """Phases at each reference, the probe 20 LSB off and the placed one at placed
+
+    From the fourth reference on, where the filter's first move takes effect, each step
+    changes by turn LSB, against the placed error unless given.
+    """
+    if turn is None:
+        turn = -0.3 if placed > TARGET else 0.3
+    phases = [placed - 256 - 20.3, placed]
+    for index in range(2, count):
+        phases.append(phases[-1] + 256 + turn * max(0, index - 3))
+    return phases
+
+
+def acting(first, later, count=11):
+    """Fine codes of a run whose filter first acts on the placed reference"""
+    return [first] * 3 + [later] * (count - 3)
 
 
 @pytest.mark.parametrize("last", range(16))
@@ -59,43 +83,129 @@ def test_fraction_accepts_agreeing_pair():
     assert loop_logs.fraction(0b0000_0001_1111_1111) == 8
 
 
-def test_right_count_and_sign_pass(tmp_path):
-    fines = [145] * 7 + [140] * 14
-    write_run(tmp_path, ramp(21), fines)
-    print("judging a run whose count and correction are right")
+def test_right_start_count_and_sign_pass(tmp_path, capsys):
+    write_run(tmp_path, ramp(11), acting(145, 142))
+    print("judging a run whose start, count and correction are right")
     assert core_run.judge_core(tmp_path, window=10)
+    values = simulation.figures(capsys.readouterr().out)
+    assert values["core_start_error"] == 7
+    assert values["core_first_error"] == 7
+    assert values["core_first_correction"] == -3
+    assert values["core_steps_checked"] == 10
+    assert values["core_step_before_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert values["core_step_after_lsb"] == pytest.approx(-2.1, abs=1e-9)
+
+
+def test_start_on_the_late_side_passes(tmp_path, capsys):
+    write_run(tmp_path, ramp(11, placed=TARGET - 3.5), acting(145, 148))
+    assert core_run.judge_core(tmp_path, window=10)
+    assert simulation.figures(capsys.readouterr().out)["core_start_error"] == -7
 
 
 def test_count_off_by_sixteen_fails(tmp_path):
-    fines = [145] * 7 + [140] * 14
-    write_run(tmp_path, ramp(21), fines, count_slip=12)
+    write_run(tmp_path, ramp(11), acting(145, 142), count_slip=6)
     assert not core_run.judge_core(tmp_path, window=10)
 
 
 def test_correction_of_wrong_sign_fails(tmp_path):
-    fines = [145] * 7 + [150] * 14
-    write_run(tmp_path, ramp(21), fines)
+    write_run(tmp_path, ramp(11), acting(145, 148))
+    assert not core_run.judge_core(tmp_path, window=10)
+
+
+def test_ring_that_turns_the_wrong_way_fails(tmp_path, capsys):
+    write_run(tmp_path, ramp(11, turn=0.3), acting(145, 142))
+    assert not core_run.judge_core(tmp_path, window=10)
+    values = simulation.figures(capsys.readouterr().out)
+    assert values["core_sign_ok"] == 1
+    assert values["core_response_ok"] == 0
+
+
+def test_ring_that_does_not_turn_fails(tmp_path):
+    write_run(tmp_path, ramp(11, turn=0.0), acting(145, 142))
+    assert not core_run.judge_core(tmp_path, window=10)
+
+
+def test_correction_on_the_probe_fails(tmp_path):
+    write_run(tmp_path, ramp(11), [145] * 2 + [142] * 9)
+    assert not core_run.judge_core(tmp_path, window=10)
+
+
+@pytest.mark.parametrize("placed", [TARGET + 1.5, TARGET + 6.5, TARGET - 1.5])
+def test_start_too_near_or_too_far_fails(tmp_path, placed):
+    write_run(tmp_path, ramp(11, placed=placed), acting(145, 142 if placed > TARGET else 148))
     assert not core_run.judge_core(tmp_path, window=10)
 
 
 def test_too_few_references_fail(tmp_path):
-    fines = [145] * 7 + [140] * 3
-    write_run(tmp_path, ramp(10), fines)
+    write_run(tmp_path, ramp(10), acting(145, 142, count=10))
     assert not core_run.judge_core(tmp_path, window=10)
 
 
 def test_missing_waveform_table_raises(tmp_path):
-    write_run(tmp_path, ramp(21), [145] * 21)
+    write_run(tmp_path, ramp(11), acting(145, 142))
     (tmp_path / "core_errors.csv").unlink()
     with pytest.raises(FileNotFoundError):
         core_run.judge_core(tmp_path, window=10)
 
 
-def test_writer_that_never_closed_raises(tmp_path):
-    write_run(tmp_path, ramp(21), [145] * 21)
-    (tmp_path / "register_writer.log").write_text("enabled_ns = 0\n")
+def test_preset_without_target_raises(tmp_path):
+    write_run(tmp_path, ramp(11), acting(145, 142))
+    (tmp_path / "preset.log").write_text("band = 7\nfine = 145\nscale = 62\nprobe_word = 90\n")
     with pytest.raises(simulation.BenchError):
         core_run.judge_core(tmp_path, window=10)
+
+
+def test_invalid_placed_code_raises(tmp_path):
+    write_run(tmp_path, ramp(11), acting(145, 142))
+    (tmp_path / "preset.log").write_text("band = 7\nfine = 145\nscale = 62\nprobe_word = 90\ncode_invalid = 1\n")
+    with pytest.raises(simulation.BenchError):
+        core_run.judge_core(tmp_path, window=10)
+
+
+def test_placement_reads_the_period_and_shift(capsys):
+    log = "clock_rise = 5.45e-09\nring_period = 1.5625e-09\nref_shift = -2.5e-10\n"
+    core_run.placement(FIT, log)
+    values = simulation.figures(capsys.readouterr().out)
+    assert values["core_start_period_ps"] == pytest.approx(1562.5)
+    assert values["core_start_fit_err_pct"] == pytest.approx(0.0, abs=0.01)
+    assert values["core_ref_clock_delay_ps"] == pytest.approx(450.0)
+    assert values["core_ref_shift_ps"] == pytest.approx(-250.0)
+
+
+def test_placement_rejects_a_ring_far_from_the_fit():
+    with pytest.raises(simulation.BenchError):
+        core_run.placement(FIT, "clock_rise = 5.45e-09\nring_period = 3.125e-09\nref_shift = 0\n")
+
+
+def test_placement_without_its_figures_raises():
+    with pytest.raises(simulation.BenchError):
+        core_run.placement(FIT, "clock_rise = 5.45e-09\nError: measure ring_last failed\n")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("ring_delay_ns", [0.3, 1.1])
+def test_placed_reference_lands_offset_past_phase2(tmp_path, ring_delay_ns):
+    """An ideal ring and a delayed ref_clock: the second reference must find phase 2 where aimed"""
+    period_ns = 1.5625
+    env = {"SIGNOFF_VDD": "1.8"}
+    deck = ["Placement of the second reference", ".param vdd=1.8", simulation.reference_source(core_run.PROBE_REF_NS),
+            "cref ref 0 1p", "eclock ref_clock 0 ref 0 1",
+            f"vphase phase2 0 pulse(0 1.8 {ring_delay_ns}n 20p 20p {period_ns / 2 - 0.02}n {period_ns}n)",
+            ".save v(ref_clock) v(phase2)", ".tran 10p 60n 0 20p",
+            *core_run.placement_control(env, core_run.CORE_START_LSB), ".end"]
+    (tmp_path / "placement.cir").write_text("\n".join(deck) + "\n")
+    print("running ngspice on the placement deck")
+    result = subprocess.run(["ngspice", "-b", "placement.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, columns = read_wrdata(str(tmp_path / "core.dat"), ["v(ref_clock)", "v(phase2)"])
+    clock = edge_times(time, columns["v(ref_clock)"], vdd=1.8)
+    ring = edge_times(time, columns["v(phase2)"], vdd=1.8)
+    assert len(clock) == 3
+    assert abs(clock[1] - clock[0] - 25e-9) <= period_ns * 1e-9 / 2 + 1e-12
+    last = ring[ring <= clock[1]][-1]
+    phase_lsb = 16 * (clock[1] - last) / (period_ns * 1e-9)
+    assert phase_lsb == pytest.approx(core_run.CORE_START_LSB - core_run.SAMPLING_LAG_LSB, abs=0.1)
+    assert np.diff(clock)[1] == pytest.approx(25e-9, abs=1e-12)
 
 
 def test_phase_word_takes_the_capture_away_from_its_race():

@@ -8,27 +8,20 @@ module core_top (
     input  wire [5:0]  count_late,
     input  wire        count3,
     output wire [3:0]  band,
-    output wire [7:0]  fine,
-    output wire        bias_enable,
-    output wire        ring_start,
-    output wire        divider_reset_n
+    output wire [7:0]  fine
 );
 
     wire       reset_n;
-    wire [3:0] address;
-    wire [7:0] write_data;
-    wire       write;
     wire [7:0] read_data;
+    wire       bias_enable;
+    wire       ring_start;
+    wire       divider_reset_n;
     wire       lock;
     wire       fault;
 
-    register_writer writer (
-        .ref_clock  (ref_clock),
-        .reset_n    (reset_n),
-        .address    (address),
-        .write_data (write_data),
-        .write      (write),
-        .read_data  (read_data)
+    core_preset preset (
+        .ref_clock (ref_clock),
+        .reset_n   (reset_n)
     );
 
     pll_ctrl control (
@@ -45,9 +38,9 @@ module core_top (
         .divider_reset_n (divider_reset_n),
         .lock            (lock),
         .fault           (fault),
-        .reg_address     (address),
-        .reg_write_data  (write_data),
-        .reg_write       (write),
+        .reg_address     (4'h0),
+        .reg_write_data  (8'h00),
+        .reg_write       (1'b0),
         .reg_read_data   (read_data)
     );
 

@@ -1,6 +1,6 @@
 # Loop bench run time
 
-The whole `pll_core` on transistors (about 1,500 devices with the ring, bank, DAC, bias, 16 loaded buffers, sampler and dividers) runs at about 3.4 to 3.9 CPU seconds for each nanosecond at tt, on one ngspice thread with KLU and a 25 ps largest step (a 20 ns slice with the ring running, schematic). The 4 µs that a 24 LSB step needs to settle and then show 40 locked references would take about four hours, far over the 30 minutes a corner that CI allows (DR-11). Sign-off therefore uses the two-run form, and `make loop-full` keeps the whole settling run on transistors as a target of its own. It has not been run to the end yet.
+The whole `pll_core` on transistors (about 1,500 devices with the ring, bank, DAC, bias, 16 loaded buffers, sampler and dividers) runs at about 3.4 to 3.9 CPU seconds for each nanosecond at tt, on one ngspice thread with KLU and a 25 ps largest step (a 20 ns slice with the ring running, schematic). The 4 µs that a 24 LSB step needs to settle and then show 40 locked references would take about four hours, far over the 30 minutes a corner that CI allows (DR-11). Sign-off therefore uses the two-run form, and `make loop-full` keeps the whole settling run on transistors as a target of its own. It has not been run to the end yet. Every run of the whole core also spends about 105 CPU s in ngspice's netlist front end before its operating point, and the whole core then took 3.8 to 5.0 CPU s a nanosecond with half the machine's cores busy, and 7.3 at tt with all of them busy (Loop bench: start of the transistor run).
 
 Four changes brought the two runs within reach:
 
@@ -14,3 +14,5 @@ ngspice can reject a time step after Icarus has already run ahead, and Icarus ca
 ## CI time
 
 `.ci/run` on a clean clone with an empty HOME took 105 minutes on eight cores, 102 of them in `signoff run`, which runs the `dco`, `divider` and `loop` benches at three corners at once (89 minutes before the `divider` bench was added). The CPU times are in the README's results. The `loop` bench at each corner takes 78 to 117 CPU minutes on the loaded machine, most of it the ten transistor references, `dco` takes 46 to 96 and `divider` 11 to 21 (run alone), against the 25 minutes of CI that the architecture plans. The transistor references of the loop bench set the wall time, because each is one ngspice thread.
+
+The transistor run then spent 23 of its 35 references on reset, register writes, ring start and a phase read. It now starts next to lock with its registers preset and its reference timed against the running ring, and holds 11 references (269.5 ns). Run alone at each corner with the fits of that CI run, it took 1421 CPU s at tt, 1141 at ss_hot and 1456 at ff_cold (schematic), against 2564 to 3837 before. tt and ff_cold are still over the 1100 CPU s a corner that the plan sets for it.
