@@ -7,11 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco_point  # noqa: E402
 import simulation  # noqa: E402
 
-BANDS = range(16)
-PARALLEL = 4
-
-# Twelve periods of the slowest band at ss_hot (about 280 MHz) and the start
-STOP_NS = 46
+BANDS = dco_point.BANDS
+CODES = (0, 255)
 
 
 def overlap_pct(faster, slower):
@@ -27,14 +24,9 @@ def main():
     run_dir = Path(env["SIGNOFF_DIR"])
     simulation.progress(f"corner {env['SIGNOFF_CORNER']}, run folder {run_dir}")
 
-    # Measure every band at both ends of the fine range
-    points = [(band, code) for band in BANDS for code in (0, 255)]
-    measured = {}
-    cpu = 0.0
-    for start in range(0, len(points), PARALLEL):
-        batch, seconds = dco_point.dco_points(env, run_dir, points[start:start + PARALLEL], stop_ns=STOP_NS)
-        measured.update(batch)
-        cpu += seconds
+    # Sweep every band at both ends of the fine range, one run a code, one bit switched at a time
+    sweeps = {f"dco_code{code}": (code, dco_point.GRAY_ORDER) for code in CODES}
+    measured, cpu = dco_point.band_sweeps(env, run_dir, sweeps)
 
     # Judge range and overlap
     intervals = {band: (measured[(band, 0)], measured[(band, 255)]) for band in BANDS}

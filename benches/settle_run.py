@@ -9,7 +9,7 @@ from simulation import (BenchError, BRIDGES, REF_HZ, ROOT, bus, bus_msb, compile
 
 LOOP = ROOT / "benches/loop"
 START_PHASE_LSB = 138.5
-SETTLE_REFS = 230
+SETTLE_REFS = 150
 TAP_LEAD_S = 61e-12
 IDLE_STEP = "200p"
 
