@@ -13,8 +13,8 @@ MEASURED_PERIODS = 4
 
 # The ring's start kicks bias_p, bias_n and the bank's plates, and band 0 at code 0
 # takes about 30 ns to come within 0.05% of its settled frequency. A band switch in
-# the running ring disturbs the plates, which settle with a time constant of about
-# 8 ns, and a switch of one bit disturbs them least. Ranking bands needs far less.
+# the running ring disturbs the plates less, and a switch of one bit settles with a
+# time constant of about 6 ns. Ranking bands needs far less.
 SETTLE_NS = 30
 SWITCH_SETTLE_NS = 6
 RANKING_SETTLE_NS = 10
@@ -152,10 +152,10 @@ def sweep_frequencies(rises, marks, settle_ns):
         if counted != MEASURED_PERIODS or not switch < first < last <= after:
             raise BenchError(f"band {index} of the sweep: {counted:.0f} rises counted, switch and marks at "
                              f"{switch * 1e9:.3f}, {first * 1e9:.3f}, {last * 1e9:.3f} ns")
-        start = max((time for time in rises if time < first), default=None)
-        stop = max(time for time in rises if time < last)
-        between = [time for time in rises if start is not None and start < time <= stop]
-        if start is None or start < switch + wait * 1e-9 or len(between) != MEASURED_PERIODS:
+        start = max((time for time in rises if time < first), default=-math.inf)
+        stop = max((time for time in rises if time < last), default=-math.inf)
+        between = [time for time in rises if start < time <= stop]
+        if start < switch + wait * 1e-9 or len(between) != MEASURED_PERIODS:
             raise BenchError(f"band {index} of the sweep: the waveform does not hold the {MEASURED_PERIODS} "
                              f"periods counted after {wait} ns of settling")
         frequencies.append(MEASURED_PERIODS / (stop - start))
@@ -165,6 +165,8 @@ def sweep_frequencies(rises, marks, settle_ns):
 def band_sweeps(env, run_dir, sweeps, settle_ns=SETTLE_NS):
     """Frequency at each (band, code) from sweeps given as {name: (code, bands)}, and the CPU seconds"""
     decks = {name: sweep_deck(env, name, code, bands, settle_ns) for name, (code, bands) in sweeps.items()}
+    for name in decks:
+        (run_dir / f"{name}.dat").unlink(missing_ok=True)
     results = run_parallel(run_dir, decks)
     frequencies = {}
     cpu = 0.0

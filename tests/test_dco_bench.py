@@ -1,4 +1,4 @@
-# DCO bench and fit: point logs, band choice and lock code
+# DCO bench and fit: sweep waveforms, band choice and lock code
 
 import math
 import sys
@@ -24,9 +24,9 @@ def periods_of(mhz, bands=range(16)):
     return {band: 1 / (mhz[band] * 1e6) for band in bands}
 
 
-def triangle_wave(segments, step=5e-12, start=1e-9):
+def triangle_wave(segments, step=5e-12):
     """Samples of a triangle wave that holds each (frequency, duration) in turn"""
-    times, values, phase, time = [], [], 0.25, start
+    times, values, phase, time = [], [], 0.25, 0.0
     for frequency, duration in segments:
         for _ in range(round(duration / step)):
             times.append(time)
@@ -44,7 +44,7 @@ def test_rise_times_are_interpolated_between_samples():
 
 
 def test_each_band_is_measured_on_the_rises_the_deck_counted():
-    times, values = triangle_wave([(1.0e9, 40e-9), (500e6, 30e-9)], start=0.0)
+    times, values = triangle_wave([(1.0e9, 40e-9), (500e6, 30e-9)])
     rises = dco_point.rise_times(times, values, 0.9)
     assert rises[30:33] == pytest.approx([30.5e-9, 31.5e-9, 32.5e-9])
     marks = [(0.0, 31.51e-9, 35.51e-9, 4), (40.5e-9, 48.01e-9, 56.01e-9, 4)]
@@ -75,6 +75,7 @@ def test_marks_pick_the_crossings_before_them():
     (RISES, [MARKS[0], (33.5, 39.0, 44.01, 4)]),
     (RISES, [MARKS[0], (35.0, 40.01, 44.01, 4)]),
     (RISES, [MARKS[0], (33.5, 44.01, 40.01, 4)]),
+    ([], MARKS),
 ])
 def test_a_sweep_with_rises_missing_astray_or_unsettled_fails(rises, marks):
     with pytest.raises(simulation.BenchError):
