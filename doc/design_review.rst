@@ -163,7 +163,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - A settling run that cannot lose an output change, and a check of every sampled code and
        count against the state of the behavioural DCO, failing as a tool fault.
-     - The ``loop`` bench at every corner (``doc/notes/loop-settle-lost-edge.md``).
+     - Not built yet. The settling run still drives its behavioural DCO through d_cosim, and a
+       DCO built in ngspice as a phase integrator was tried but ran at about three times the
+       settling run's CPU budget. On the pending list as ``settle_lost_edge``.
    * - DR-22
      - With 2 fF of wire a node the ring reaches 790.6 MHz at ss_hot and comes down to 574.9 MHz at
        ff_cold, which leaves no room for the layout's wiring, and the overlap misses at ss_hot.

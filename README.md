@@ -5,14 +5,14 @@ jurat-lock is a clock-multiplier IP for the readout ASIC of a particle detector,
 It is an all-digital PLL whose phase detector is the oscillator itself. At each reference edge, sense-amplifier flops sample the 16 phases of an eight-stage differential ring and the ring's own counter, which gives the phase over a whole reference period in steps of one sixteenth of a DCO period. A proportional-integral filter in SystemVerilog drives an 8-bit current DAC that tunes the ring, after a band of a 4-bit capacitor bank has been chosen. If the sampled codes go bad, the logic reads one of the same flops as a bang-bang detector.
 
 ```
- ref ──┬──────────────────────────────────────────► phase_sampler ─ code[15:0], count_sample[5:0] ─► pll_ctrl
+ ref ──┬──────────────────────────────────────────► phase_sampler ─ code[15:0], count_early/late[5:0] ─► pll_ctrl
        │                                             ▲ phase[15:0]   ▲ count[5:0]                     │ band[3:0], fine[7:0]
        │  bias_gen ─► fine_dac ─ bias_p, bias_n ─► dco_ring ─ ring[15:0] ─► phase_buffer ×16 ─► phase[15:0]
-       │                                             ▲ band[3:0]    │ one tap on every node (2 used, 14 dummy)
+       │                                             ▲ band[3:0]    │ one tap on every node (3 used, 13 dummy)
        │                                             └── pll_ctrl   ├─ tap 0 ─► div16 + 2 stages ─► count[5:0]
        │                                                            ├─ tap 0 ─► div2 ─► out_buffer ─► clk320
        │                                                            ├─ tap 0 ─► div4 ─► out_buffer ─► clk160
-       └────────────────────────────────────────────────────────────└─ tap 10 ─► retiming flop (in phase_sampler)
+       └────────────────────────────────────────────────────────────└─ taps 6, 10 ─► retiming flops (in phase_sampler)
 ```
 
 ## Results
@@ -70,7 +70,7 @@ The bank's worst pair at ss_hot (bands 3 and 4) misses the overlap row. The bott
 
 ### How the loop is judged
 
-The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) at a few codes, picks the band whose middle code lies nearest 640 MHz, fits the gain near the lock code and sets the gain scale to 320 kHz over that gain. The settling run then closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The behavioural DCO stands for the ring and its buffers, so its phases drive the sampler's inputs directly with 50 ps edges. The transistor run closes the same controller around the whole `pll_core` on transistors, near lock, for ten references after the loop acts. Its bias generator starts from its settled operating point, driven enabled by the bench rather than by the controller, because its own start-up takes about a microsecond. The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run shows the count that its waveform shows at every reference and a first correction against the sign of the phase error.
+The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) in three parallel steps: the fastest, middle and slowest bands at code 128, then the band that the period, nearly linear in the bank's capacitance, predicts for 640 MHz and its neighbours, then two codes in the chosen band, from which it takes the gain and the lock code and sets the gain scale to 320 kHz over that gain. Two runs then go side by side. The settling run closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The behavioural DCO stands for the ring and its buffers, so its phases drive the sampler's inputs directly with 50 ps edges. The transistor run closes the same controller around the whole `pll_core` on transistors for eleven references. Its registers, band, fine code and gain scale are preset at the first instant with no reset sequence or register writes, the ring and counter start within the first nanosecond, and the second reference is placed so that the ring stands 3 to 4 LSB past the phase 2 boundary, which is the target (`doc/notes/loop-transistor-start.md`). The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run starts at the planned error, shows the count that its waveform shows at every reference, corrects against the sign of the phase error, and turns the ring's phase step against the error.
 
 The whole loop on transistors for the full settling time takes hours of CPU at typical (see `doc/notes/loop-run-time.md`), so sign-off uses the two-run form and `make loop-full` runs the whole deck on its own.
 
@@ -117,4 +117,5 @@ make test
 | `make bench BENCH=loop CORNER=tt` | runs one sign-off bench at one corner |
 | `make loop` | the closed loop at typical, with the lock-transient plot |
 | `make loop-full` | the whole loop on transistors for the full settling time (long) |
+| `make divider-sweep CORNER=ss_hot` | the clock sweep of the divider chain up to 3 GHz, which finds the highest counting clock (`doc/notes/dividers.md`) |
 | `make test` | pytest, then `signoff run signoff/pll.toml` |
