@@ -17,36 +17,48 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet) and names the run that made it. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows (the counter's, from the second review of the plan) in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 97ae019 with an empty HOME (`signoff run signoff/pll.toml`). That run ended `SIGNOFF FAIL` on one item alone, the pending row of `band_overlap`, under which nothing failed any more, and the row was then removed, unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 79 minutes on eight cores, with other simulations sharing the machine, so the CPU times below are inflated by the load.
 
 ### Closed loop
 
-The figures below are from the `loop` bench in the sign-off run of `.ci/run` on a clean clone with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`). Two such runs on successive commits printed the same figures; the CPU times are the later run's. `loop.locked` is met at tt, which is the row `lock_typical`; at ss_hot and ff_cold it is 0, and the row `lock_every_corner` is on the pending list with the reasons below.
-
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| `loop.locked`, the sign-off figure | 1 | 0 | 0 | schematic |
-| band and lock code chosen by the DCO fit | 7, 145 | 3, 195 | 15, 128 | schematic |
-| DCO gain near the lock code (kHz per code) and gain scale written | 332.13, 62 | 238.91, 86 | 375.91, 54 | schematic |
-| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 0.523, 51.0 | 1, 0.786, 64.9 | 0, 4.587, 473.7 | schematic sampler, behavioural DCO and counter |
-| sampling instant after ref_clock (ps) | 106.0 | 137.2 | 87.9 | schematic |
-| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 6.6 | 10.3 | 19.2 | model against the settling run |
-| transistor run: reference steps checked, count errors | 18, 0 | 18, 4 | 18, 0 | schematic, whole `pll_core` |
-| transistor run: first error (LSB) and first correction (codes) | 1.0, −1 | −11.0, 5 | 9.0, −3 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run (s) | 334, 1783, 3018 | 536, 1578, 2564 | 1431, 1735, 3837 | eight cores shared by every bench at three corners |
+| `loop.locked`, the sign-off figure | 1 | 0 | 1 | schematic |
+| band and lock code chosen by the DCO fit | 7, 147 | 3, 196 | 15, 130 | schematic |
+| DCO gain near the lock code (kHz per code) and gain scale written | 330.51, 62 | 243.09, 84 | 375.30, 55 | schematic |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.398, 84.4 | 1, 1.023, 29.9 | 1, 1.144, 24.8 | schematic sampler, behavioural DCO and counter |
+| sampling instant after ref_clock (ps) | 116.7 | 137.7 | 87.9 | schematic |
+| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 13.3 | 0.8 | 1.2 | model against the settling run |
+| transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
+| transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 0 | 9, -3, 1, 1 | schematic, whole `pll_core` |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 397, 2345, 1785, 4530 | 325, 2217, 1526, 4071 | 458, 2581, 2379, 5422 | eight cores shared by every bench |
 
-At ss_hot the settling run locks, but the transistor run reads the count one DCO period (16 LSB) wrong at 4 of its 18 reference steps, with the waveform's phase error within 0.81 LSB at each: the count correction is a race between flop 10 and the retiming flop (`doc/notes/phase_sampler-retiming.md`), aligned so far at tt only. At ff_cold, where 640 MHz falls in band 15, the settling run does not settle within ±2 LSB. `make loop` repeats the tt column on its own and writes the plot below.
+`loop.locked` is 1 at tt (row `lock_typical`) and at ff_cold, and 0 at ss_hot, so `lock_every_corner` stays on the pending list. At ss_hot the settling run locks and the transistor run reads every count right with a correction of the right sign, but its response check fails: it compares the ring's phase step at the first move (−0.79 LSB) with the step at the last reference (−0.69 LSB), by which time the proportional term has decayed, so the check itself must be mended. The settling run still drives its behavioural DCO through d_cosim (`settle_lost_edge` on the pending list), and in this run no reference showed a lost edge.
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
+The plot is from an earlier `make loop` run at tt and was not made again with this commit.
+
 ### Blocks
+
+| figure | tt | ss_hot | ff_cold | source |
+|---|---|---|---|---|
+| DCO lowest, band 15 at code 0 (MHz), row `dco_low` (at most 576) | 384.78 | 281.15 | 572.93 | schematic |
+| DCO highest, band 0 at code 255 (MHz), row `dco_high` (at least 704) | 1017.98 | 790.14 | 1333.01 | schematic |
+| worst overlap of adjacent bands, share of the wider span (%), row `band_overlap` (at least 25) | 38.9 | 25.2 | 46.6 | schematic |
+| count[5:0] settled after the tap 0 edge at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.699 | 0.914 | 0.555 | schematic |
+| counts out of sequence at 640 MHz, row `count_sequence` | 0 | 0 | 0 | schematic |
+| count errors at 1400 MHz, row `count_rate` | 0 | 0 | 0 | schematic |
+| wrong phase words at 640 / 775 MHz, 64 ref positions each, row `count_capture` (total) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | schematic |
+| tap 6 capture setup / hold at 640 MHz (ps) | 450 / 623 | 429 / 506 | 469 / 698 | schematic |
+| tap 10 capture setup / hold at 640 MHz (ps) | 623 / 455 | 530 / 406 | 693 / 482 | schematic |
+| tap 6 capture setup / hold at 775 MHz (ps) | 347 / 454 | 325 / 337 | 368 / 529 | schematic |
+| tap 10 capture setup / hold at 775 MHz (ps) | 452 / 352 | 358 / 306 | 522 / 381 | schematic |
+
+The DCO points end four measured periods after the ring has settled: each run starts the ring once, waits 30 ns, and visits every band in Gray-code order with 6 ns after each switch (`doc/notes/dco-bench-run-time.md`). The older 46 ns points read up to 0.69% fast, which is why `band_overlap` at ss_hot moved from 23.9% to 25.2%.
 
 | figure | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|
-| DCO lowest, band 15 at code 0 (MHz) | 385.5 | 281.1 | 574.9 | `dco` (sign-off run of `.ci/run`) | schematic |
-| DCO highest, band 0 at code 255 (MHz) | 1019.4 | 790.6 | 1334.3 | `dco` (sign-off run of `.ci/run`) | schematic |
-| worst overlap of adjacent bands, as a share of the wider span (%) | 37.7 | 23.9 (misses 25) | 44.9 | `dco` (sign-off run of `.ci/run`) | schematic |
-| DCO CPU time, 32 runs (s) | 3673 | 2737 | 5782 | `dco` (sign-off run of `.ci/run`) | schematic |
 | stage delay, band 0, code 255 (ps) | 57.4 | 76.4 | 43.9 | `benches/stage_delay.sp` | schematic |
 | fine DAC current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | `benches/fine_dac.sp` | schematic |
 | fine DAC worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | `benches/fine_dac.sp` | schematic |
@@ -54,10 +66,32 @@ At ss_hot the settling run locks, but the transistor run reads the count one DCO
 | bias current / start-up to 1% (µA / µs) | 19.9 / 0.74 | 21.7 / 1.04 | 21.6 / 0.54 | `benches/bias_gen.sp` | schematic |
 | sa_flop clock-to-q, full swing, q rising / falling (ps) | 111 / 159 | 146 / 214 | 90 / 125 | `benches/sa_flop.sp` | schematic |
 | sa_flop aperture after the clock midpoint (ps) | 79 | 110 | 63 | `benches/sa_flop.sp` | schematic |
-| count[5:0] settled after the tap 0 edge, over every count at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.679 | 0.886 | 0.539 | `divider` (`signoff sim signoff/pll.toml divider`) | schematic |
-| counts out of sequence or read wrong 1.1 ns after the edge, row `count_sequence` | 0 | 0 | 0 | `divider` (`signoff sim signoff/pll.toml divider`) | schematic |
-| highest clock div16 counts (MHz), row `count_rate` (at least 1400) | ≥ 3003 | 2299 | ≥ 3003 | `divider` (`signoff sim signoff/pll.toml divider`) | schematic |
+| highest clock div16 counts (MHz) | 2600 | 2000 | ≥ 3000 | `make divider-sweep` | schematic |
 | clk320 into 200 fF, rise / fall (ps) | 138 / 92 | 160 / 124 | 117 / 75 | `benches/out_buffer.sp` | schematic |
+
+### Power
+
+`pll_core` at 640 MHz at its lock code, every output loaded, mean supply current over one reference period (`power` bench, tt). The logic's power comes with the flow.
+
+| figure | tt | budget | source |
+|---|---|---|---|
+| ring, DAC and bias (mW) | 3.688 | 10 | schematic |
+| phase buffers and taps (mW) | 4.149 | 8 | schematic |
+| counter, output dividers and their buffers (mW) | 0.679 | 3 | schematic |
+| sampler and ref tree (mW) | 0.219 | 1 | schematic |
+| total, row `power` (mW) | 8.735 | 35 (limit) | schematic |
+
+### CPU time of each bench
+
+The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the architecture. The benches over budget are listed in `signoff/pending` as `bench_cpu_budget`.
+
+| bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
+|---|---|---|---|---|---|
+| `dco` | 1126 | 926 | 1737 | 63 | 60 |
+| `loop` | 4530 | 4071 | 5422 | 234 | 130 |
+| `divider` | 214 | 224 | 293 | 12 | 15 |
+| `count` | 1404 | 1294 | 1538 | 71 | 25 |
+| `power` | 549 | – | – | 9 | 5 |
 
 ### Loop model
 
@@ -65,8 +99,6 @@ At ss_hot the settling run locks, but the transistor run reads the count one DCO
 |---|---|---|---|
 | bandwidth / peaking at K = 0.128 LSB per code, reset gains | 0.971 MHz / 1.04 dB | `tests/test_model.py` | model |
 | bandwidth at −20% / +20% gain | 0.742 / 1.241 MHz | `tests/test_model.py` | model |
-
-The bank's worst pair at ss_hot (bands 3 and 4) misses the overlap row. The bottom of the range at ff_cold (574.9 MHz) meets its 576 MHz limit by 1.1 MHz, and the top at ss_hot (790.6 MHz) leaves less than the 15% planned for extraction. The overlap and the top of the range are on the pending list with the rest of the specification that is not built yet: the power, spacing, model, logic and flow benches, the lock detection, band search and calibration, the layout and the datasheet.
 
 ### How the loop is judged
 
