@@ -2,6 +2,8 @@
 import csv
 import re
 
+import numpy as np
+
 from dco_point import TRAN_STEP
 from loop_logs import STEP_LSB, measure_loop, phase_word, read_reference_log, wrap
 from simulation import (BenchError, BRIDGES, REF_HZ, ROOT, bus_msb, compile_cosim, core_instance, cosim_model,
@@ -29,7 +31,11 @@ PLACED = 1
 # (settling runs of the loop bench), and the placement aims between the two.
 SAMPLING_LAG_LSB = 1.2
 FIT_TOLERANCE = 0.05
-RESPONSE_MIN_LSB = 0.1
+
+# The measured response may differ from the fitted gain by the DAC's settling and the
+# fit's error, but not by a factor of two, and never in sign
+RESPONSE_MIN = 0.5
+RESPONSE_MAX = 2.0
 
 
 def settings(prefix):
@@ -128,7 +134,7 @@ def preset_log(run_dir):
     return values
 
 
-def judge_core(run_dir, window):
+def judge_core(run_dir, window, fit):
     rows = read_reference_log(run_dir)
     preset = preset_log(run_dir)
     unwrapped = {}
@@ -169,10 +175,9 @@ def judge_core(run_dir, window):
 
     # The first correction must oppose the error it acted on, two references earlier
     sign_ok = response_ok = False
-    moved = acted = moved_at = 0
+    moved = acted = 0
     for index, row in enumerate(rows):
         if row["fine"] != preset["fine"]:
-            moved_at = index
             moved = row["fine"] - int(preset["fine"])
             acted = error(index - 2) if index - 2 in words else 0
             sign_ok = index - 2 >= PLACED and acted * moved < 0
@@ -183,16 +188,24 @@ def judge_core(run_dir, window):
     print(f"core_first_correction = {moved}")
     print(f"core_sign_ok = {int(sign_ok)}")
 
-    # The ring's phase steps must then turn against the error
-    # This is what shows the DCO's tuning sign, which the code's move alone does not.
-    if moved:
-        last = max(unwrapped)
-        if moved_at - 1 in unwrapped and last - 1 > moved_at - 1:
-            before = unwrapped[moved_at] - unwrapped[moved_at - 1]
-            after = unwrapped[last] - unwrapped[last - 1]
-            response_ok = (after - before) * acted < 0 and abs(after - before) >= RESPONSE_MIN_LSB
-            print(f"core_step_before_lsb = {before:.2f}")
-            print(f"core_step_after_lsb = {after:.2f}")
+    # The ring's phase step each reference must follow the fine code with the DCO's own gain
+    # This is what shows the DCO's tuning sign, which the code's move alone does not. The
+    # logic moves fine just after a reference and the DAC takes about a reference to settle,
+    # so the code over the step from reference k to k + 1 is the mean of those logged at
+    # k - 1 and k. The proportional term's decay cannot pass for a response this way.
+    steps = [(rows[index]["fine"] + rows[index - 1]["fine"]) / 2 for index in range(PLACED + 1, len(rows))
+             if index in unwrapped and index + 1 in unwrapped]
+    rises = [unwrapped[index + 1] - unwrapped[index] for index in range(PLACED + 1, len(rows))
+             if index in unwrapped and index + 1 in unwrapped]
+    expected = 16 * fit["gain_hz"] / REF_HZ
+    if len(steps) >= 4 and max(steps) - min(steps) >= 2:
+        slope = float(np.polyfit(steps, rises, 1)[0])
+        response_ok = RESPONSE_MIN <= slope / expected <= RESPONSE_MAX
+        print(f"core_response_lsb_per_code = {slope:.4f}")
+        print(f"core_response_fit_lsb_per_code = {expected:.4f}")
+    else:
+        progress(f"the fine code spanned {max(steps, default=0) - min(steps, default=0):.1f} codes over "
+                 f"{len(steps)} steps, too few to show the DCO's response")
     print(f"core_response_ok = {int(response_ok)}")
     return checked >= window and mismatches == 0 and start_ok and sign_ok and response_ok
 
@@ -218,4 +231,4 @@ def run_core(env, core_dir, fit, scale):
     print(f"core_cpu_s = {cpu:.0f}")
     placement(fit, text)
     measure_loop(core_dir, "core.dat", "core_errors.csv", window=CORE_REFS)
-    return judge_core(core_dir, CORE_REFS)
+    return judge_core(core_dir, CORE_REFS, fit)

@@ -163,9 +163,12 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - A settling run that cannot lose an output change, and a check of every sampled code and
        count against the state of the behavioural DCO, failing as a tool fault.
-     - Not built yet. The settling run still drives its behavioural DCO through d_cosim, and a
-       DCO built in ngspice as a phase integrator was tried but ran at about three times the
-       settling run's CPU budget. On the pending list as ``settle_lost_edge``.
+     - Built. The behavioural DCO and counter run in ngspice as a phase integrator
+       (``benches/loop/behavioural_dco.spice``), so only the fine code and the ring start cross
+       d_cosim, and the ``loop`` bench compares every reference's code, counts, phase word, fine
+       code and ring start with the DCO's state, failing with a ``tool fault:`` error on a
+       mismatch. Covered by that comparison at every corner (``settle_state_mismatches``) and by
+       ``tests/test_settle_run.py``; ``doc/notes/loop-settle-lost-edge.md``.
    * - DR-22
      - With 2 fF of wire a node the ring reaches 790.6 MHz at ss_hot and comes down to 574.9 MHz at
        ff_cold, which leaves no room for the layout's wiring, and the overlap misses at ss_hot.

@@ -46,21 +46,23 @@ def write_run(folder, phases, fines, count_slip=None, target=TARGET):
     (folder / "reference.log").write_text("\n".join(rows) + "\n")
     (folder / "core_errors.csv").write_text("\n".join(errors) + "\n")
     (folder / "preset.log").write_text(
-        f"band = 7\nfine = 145\nscale = 62\nprobe_word = 90\nphase_word = {target + 3}\n"
+        f"band = 7\nfine = {fines[0]}\nscale = 62\nprobe_word = 90\nphase_word = {target + 3}\n"
         f"target = {target}\nclosed_ns = 55.3\n")
 
 
-def ramp(count, placed=TARGET + 3.5, turn=None):
+def ramp(fines, placed=TARGET + 3.5, response=None, drift=0.0):
     """Phases at each reference, the probe 20 LSB off and the placed one at placed
 
-    From the fourth reference on, where the filter's first move takes effect, each step
-    changes by turn LSB, against the placed error unless given.
+    Each later step is drift plus response LSB a code of the mean of the fine codes
+    logged at the two references before it, from the first; response defaults to the
+    fit's own gain.
     """
-    if turn is None:
-        turn = -0.3 if placed > TARGET else 0.3
+    if response is None:
+        response = 16 * FIT["gain_hz"] / simulation.REF_HZ
     phases = [placed - 256 - 20.3, placed]
-    for index in range(2, count):
-        phases.append(phases[-1] + 256 + turn * max(0, index - 3))
+    for index in range(2, len(fines)):
+        code = (fines[index - 1] + fines[index - 2]) / 2 - fines[0]
+        phases.append(phases[-1] + 256 + drift + response * code)
     return phases
 
 
@@ -84,82 +86,113 @@ def test_fraction_accepts_agreeing_pair():
 
 
 def test_right_start_count_and_sign_pass(tmp_path, capsys):
-    write_run(tmp_path, ramp(11), acting(145, 142))
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines)
     print("judging a run whose start, count and correction are right")
-    assert core_run.judge_core(tmp_path, window=10)
+    assert core_run.judge_core(tmp_path, window=10, fit=FIT)
     values = simulation.figures(capsys.readouterr().out)
     assert values["core_start_error"] == 7
     assert values["core_first_error"] == 7
     assert values["core_first_correction"] == -3
     assert values["core_steps_checked"] == 10
-    assert values["core_step_before_lsb"] == pytest.approx(0.0, abs=1e-9)
-    assert values["core_step_after_lsb"] == pytest.approx(-2.1, abs=1e-9)
+    assert values["core_response_lsb_per_code"] == pytest.approx(values["core_response_fit_lsb_per_code"])
 
 
 def test_start_on_the_late_side_passes(tmp_path, capsys):
-    write_run(tmp_path, ramp(11, placed=TARGET - 3.5), acting(145, 148))
-    assert core_run.judge_core(tmp_path, window=10)
+    fines = acting(145, 148)
+    write_run(tmp_path, ramp(fines, placed=TARGET - 3.5), fines)
+    assert core_run.judge_core(tmp_path, window=10, fit=FIT)
     assert simulation.figures(capsys.readouterr().out)["core_start_error"] == -7
 
 
 def test_count_off_by_sixteen_fails(tmp_path):
-    write_run(tmp_path, ramp(11), acting(145, 142), count_slip=6)
-    assert not core_run.judge_core(tmp_path, window=10)
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines, count_slip=6)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_correction_of_wrong_sign_fails(tmp_path):
-    write_run(tmp_path, ramp(11), acting(145, 148))
-    assert not core_run.judge_core(tmp_path, window=10)
+    fines = acting(145, 148)
+    write_run(tmp_path, ramp(fines), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_ring_that_turns_the_wrong_way_fails(tmp_path, capsys):
-    write_run(tmp_path, ramp(11, turn=0.3), acting(145, 142))
-    assert not core_run.judge_core(tmp_path, window=10)
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines, response=-16 * FIT["gain_hz"] / simulation.REF_HZ), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
     values = simulation.figures(capsys.readouterr().out)
     assert values["core_sign_ok"] == 1
     assert values["core_response_ok"] == 0
 
 
 def test_ring_that_does_not_turn_fails(tmp_path):
-    write_run(tmp_path, ramp(11, turn=0.0), acting(145, 142))
-    assert not core_run.judge_core(tmp_path, window=10)
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines, response=0.0), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
+
+
+def test_response_after_the_proportional_kick_passes(tmp_path, capsys):
+    # Fine codes of the ss_hot transistor run: a first move of -5, then the integrator
+    # climbing while the ring still drifts late, so the last step is smaller than the
+    # first move's although the ring followed every code
+    fines = [196, 196, 196, 191, 192, 193, 194, 195, 197, 197, 198]
+    write_run(tmp_path, ramp(fines, response=0.085, drift=-0.8), fines)
+    assert core_run.judge_core(tmp_path, window=10, fit=FIT)
+    assert simulation.figures(capsys.readouterr().out)["core_response_ok"] == 1
+
+
+def test_response_at_a_quarter_of_the_gain_fails(tmp_path):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines, response=4 * FIT["gain_hz"] / simulation.REF_HZ), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
+
+
+def test_fine_code_that_barely_moves_is_not_judged(tmp_path, capsys):
+    fines = acting(145, 144)
+    write_run(tmp_path, ramp(fines), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
+    assert simulation.figures(capsys.readouterr().out)["core_response_ok"] == 0
 
 
 def test_correction_on_the_probe_fails(tmp_path):
-    write_run(tmp_path, ramp(11), [145] * 2 + [142] * 9)
-    assert not core_run.judge_core(tmp_path, window=10)
+    fines = [145] * 2 + [142] * 9
+    write_run(tmp_path, ramp(fines), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 @pytest.mark.parametrize("placed", [TARGET + 1.5, TARGET + 6.5, TARGET - 1.5])
 def test_start_too_near_or_too_far_fails(tmp_path, placed):
-    write_run(tmp_path, ramp(11, placed=placed), acting(145, 142 if placed > TARGET else 148))
-    assert not core_run.judge_core(tmp_path, window=10)
+    fines = acting(145, 142 if placed > TARGET else 148)
+    write_run(tmp_path, ramp(fines, placed=placed), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_too_few_references_fail(tmp_path):
-    write_run(tmp_path, ramp(10), acting(145, 142, count=10))
-    assert not core_run.judge_core(tmp_path, window=10)
+    fines = acting(145, 142, count=10)
+    write_run(tmp_path, ramp(fines), fines)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_missing_waveform_table_raises(tmp_path):
-    write_run(tmp_path, ramp(11), acting(145, 142))
+    write_run(tmp_path, ramp(acting(145, 142)), acting(145, 142))
     (tmp_path / "core_errors.csv").unlink()
     with pytest.raises(FileNotFoundError):
-        core_run.judge_core(tmp_path, window=10)
+        core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_preset_without_target_raises(tmp_path):
-    write_run(tmp_path, ramp(11), acting(145, 142))
+    write_run(tmp_path, ramp(acting(145, 142)), acting(145, 142))
     (tmp_path / "preset.log").write_text("band = 7\nfine = 145\nscale = 62\nprobe_word = 90\n")
     with pytest.raises(simulation.BenchError):
-        core_run.judge_core(tmp_path, window=10)
+        core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_invalid_placed_code_raises(tmp_path):
-    write_run(tmp_path, ramp(11), acting(145, 142))
+    write_run(tmp_path, ramp(acting(145, 142)), acting(145, 142))
     (tmp_path / "preset.log").write_text("band = 7\nfine = 145\nscale = 62\nprobe_word = 90\ncode_invalid = 1\n")
     with pytest.raises(simulation.BenchError):
-        core_run.judge_core(tmp_path, window=10)
+        core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_placement_reads_the_period_and_shift(capsys):
@@ -219,3 +252,4 @@ def test_phase_word_takes_the_capture_away_from_its_race():
 
 def test_phase_word_of_a_broken_code_is_none():
     assert loop_logs.phase_word({"code": 0, "count_early": 1, "count_late": 1}) is None
+

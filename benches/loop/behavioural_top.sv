@@ -22,7 +22,7 @@ module behavioural_top (
         .ref_clock    (ref_clock)
     );
 
-    settle_top loop (
+    stand_in_core loop (
         .ref_clock    (ref_clock),
         .code         (code),
         .count_early  (count_early),

@@ -1,4 +1,4 @@
-// Settling run: controller with the behavioural DCO and counter
+// Settling run: controller, register writes and logs
 `timescale 1fs/1fs
 
 module settle_top (
@@ -6,10 +6,9 @@ module settle_top (
     input  wire [15:0] code,
     input  wire [5:0]  count_early,
     input  wire [5:0]  count_late,
-    output wire [15:0] ring,
-    output wire        tap6,
-    output wire        tap10,
-    output wire [5:0]  count
+    input  wire        count3,
+    output wire [7:0]  fine,
+    output wire        ring_start
 );
 
     wire       reset_n;
@@ -18,12 +17,11 @@ module settle_top (
     wire       write;
     wire [7:0] read_data;
     wire [3:0] band;
-    wire [7:0] fine;
     wire       bias_enable;
-    wire       ring_start;
     wire       divider_reset_n;
     wire       lock;
     wire       fault;
+    integer    controls;
 
     register_writer writer (
         .ref_clock  (ref_clock),
@@ -40,7 +38,7 @@ module settle_top (
         .code            (code),
         .count_early     (count_early),
         .count_late      (count_late),
-        .count3          (count[3]),
+        .count3          (count3),
         .band            (band),
         .fine            (fine),
         .bias_enable     (bias_enable),
@@ -54,16 +52,6 @@ module settle_top (
         .reg_read_data   (read_data)
     );
 
-    dco_stand_in dco (
-        .ref_clock (ref_clock),
-        .run       (ring_start),
-        .fine      (fine),
-        .phase     (ring),
-        .tap6      (tap6),
-        .tap10     (tap10),
-        .count     (count)
-    );
-
     reference_log log (
         .ref_clock    (ref_clock),
         .code         (code),
@@ -71,5 +59,17 @@ module settle_top (
         .count_late   (count_late),
         .fine         (fine)
     );
+
+    // Log the ring start beside each reference
+    // The DCO runs in ngspice, so the bench checks that it saw the same level.
+    initial begin
+        controls = $fopen("controls.log", "w");
+        $fwrite(controls, "time_s ring_start\n");
+    end
+
+    always @(negedge ref_clock) begin
+        $fwrite(controls, "%e %0d\n", $realtime * 1.0e-15, ring_start);
+        $fflush(controls);
+    end
 
 endmodule

@@ -102,7 +102,7 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 ### How the loop is judged
 
-The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) in three parallel steps: the fastest, middle and slowest bands at code 128, then the band that the period, nearly linear in the bank's capacitance, predicts for 640 MHz and its neighbours, then two codes in the chosen band, from which it takes the gain and the lock code and sets the gain scale to 320 kHz over that gain. Two runs then go side by side. The settling run closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The behavioural DCO stands for the ring and its buffers, so its phases drive the sampler's inputs directly with 50 ps edges. The transistor run closes the same controller around the whole `pll_core` on transistors for eleven references. Its registers, band, fine code and gain scale are preset at the first instant with no reset sequence or register writes, the ring and counter start within the first nanosecond, and the second reference is placed so that the ring stands 3 to 4 LSB past the phase 2 boundary, which is the target (`doc/notes/loop-transistor-start.md`). The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run starts at the planned error, shows the count that its waveform shows at every reference, corrects against the sign of the phase error, and turns the ring's phase step against the error.
+The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) in three parallel steps: the fastest, middle and slowest bands at code 128, then the band that the period, nearly linear in the bank's capacitance, predicts for 640 MHz and its neighbours, then two codes in the chosen band, from which it takes the gain and the lock code and sets the gain scale to 320 kHz over that gain. Two runs then go side by side. The settling run closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The behavioural DCO (`benches/loop/behavioural_dco.spice`) runs in ngspice itself: a capacitor integrates its frequency into its phase, and its phases, taps and count are smooth functions of that phase, so a step that ngspice rejects cannot lose one of its edges. Only the fine code and the ring start cross d_cosim. It stands for the ring and its buffers, so its phases drive the sampler's inputs directly. Before the loop is judged, every reference's code, counts, phase word, fine code and ring start are compared with the DCO's own state at the sampling instant, and a mismatch fails the run as a tool fault (`doc/notes/loop-settle-lost-edge.md`). The transistor run closes the same controller around the whole `pll_core` on transistors for eleven references. Its registers, band, fine code and gain scale are preset at the first instant with no reset sequence or register writes, the ring and counter start within the first nanosecond, and the second reference is placed so that the ring stands 3 to 4 LSB past the phase 2 boundary, which is the target (`doc/notes/loop-transistor-start.md`). The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run starts at the planned error, shows the count that its waveform shows at every reference, corrects against the sign of the phase error, and moves the ring's phase step with the fine code at between half and twice the gain of the fit.
 
 The whole loop on transistors for the full settling time takes hours of CPU at typical (see `doc/notes/loop-run-time.md`), so sign-off uses the two-run form and `make loop-full` runs the whole deck on its own.
 

@@ -24,9 +24,9 @@ The divider's count at the second reference depends on the ring's start, so the 
 | `core_start_error` | the detector's e at the placed reference | 7 or 9 in magnitude |
 | `core_steps_checked`, `core_count_errors` | the detector's phase step at each reference against the waveform's, within 1.5 LSB | at least 10, and 0 |
 | `core_sign_ok` | the first move of the fine code opposes the error it acted on | 1 |
-| `core_response_ok` | the waveform's phase step per reference, from the one before that move to the last one, turns against the same error by at least 0.1 LSB | 1 |
+| `core_response_ok` | the slope of the waveform's phase step per reference against the fine code over that step (the mean of the codes logged at its start and at the reference before), from the placed reference on, within half and twice the fit's 16 × gain / 40 MHz LSB a code; the codes must span at least 2 | 1 |
 
-The last check is the one that shows the DCO's tuning sign, because the filter moves the code the same way whichever way the ring responds.
+The last check is the one that shows the DCO's tuning sign, because the filter moves the code the same way whichever way the ring responds. The code over a step is the mean of two logged codes because the logic moves fine just after a reference and the DAC then takes most of a reference to settle.
 
 ## Results
 
@@ -54,6 +54,8 @@ Each run costs about 105 CPU s before its operating point, almost all of it in n
 With `.options bypass=1` a 60 ns slice of the tt run took 305 CPU s (3.3 CPU s a nanosecond after the setup, against 4.9 in the whole tt run above) with the same number of time points. Its phase 2 edges, however, drifted 28 ps from those of the run without it within the 60 ns, a frequency shift of 0.07%, while two runs without it that differed only in the sampler's tap 6 delay stayed within 2.6 ps of each other over 270 ns. The bench therefore does not use it.
 
 ## Problems met on the way
+
+- The first response check compared the phase step just before the first correction with the step at the last reference. In the sign-off run of `.ci/run` at ss_hot the ring drifted late at the lock code of the fit, the first move took fine from 196 to 191 and the integrator then climbed to 198, so the last step (−0.69 LSB) was less negative than the one before the move (−0.79 LSB) although the ring had followed every code: the check failed on the proportional term's decay, not on the ring. The check now fits the phase step against the code over each step. On the logs of that run it gives 0.122, 0.086 and 0.141 LSB a code at tt, ss_hot and ff_cold against 0.132, 0.097 and 0.150 from the fits (ratios 0.92, 0.89 and 0.94), so all three pass; regressed on the code logged at the step's start alone it gives ratios of 0.68, 0.77 and 0.85.
 
 - d_cosim drives zero on every output at the operating point, and its first values arrive 1 ps into the transient. The DAC would have started from code 0, which kicks nbias for about 0.4 µs (Fine DAC: code steps kicked nbias). The deck now holds band and fine at their preset levels through a behavioural source until 0.1 ns, when the logic already drives the same levels.
 - A reset that fell at time zero raced the flops' `always` blocks in Icarus, so it was missed and the filter's output stayed unknown (a testbench of `core_top` on its own showed fine = x). The pulse now falls at 0.1 ps.
