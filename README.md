@@ -17,27 +17,29 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 97ae019 with an empty HOME (`signoff run signoff/pll.toml`). That run ended `SIGNOFF FAIL` on one item alone, the pending row of `band_overlap`, under which nothing failed any more, and the row was then removed, unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 79 minutes on eight cores, with other simulations sharing the machine, so the CPU times below are inflated by the load.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 0540953 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 43 minutes on eight cores, with nothing else running on the machine.
 
 ### Closed loop
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| `loop.locked`, the sign-off figure | 1 | 0 | 1 | schematic |
+| `loop.locked`, the sign-off figure | 1 | 1 | 1 | schematic |
 | band and lock code chosen by the DCO fit | 7, 147 | 3, 196 | 15, 130 | schematic |
 | DCO gain near the lock code (kHz per code) and gain scale written | 330.51, 62 | 243.09, 84 | 375.30, 55 | schematic |
-| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.398, 84.4 | 1, 1.023, 29.9 | 1, 1.144, 24.8 | schematic sampler, behavioural DCO and counter |
-| sampling instant after ref_clock (ps) | 116.7 | 137.7 | 87.9 | schematic |
-| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 13.3 | 0.8 | 1.2 | model against the settling run |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.132, 5.8 | 1, 1.025, 40.9 | 1, 1.035, 10.9 | schematic sampler, behavioural DCO and counter |
+| settling run: references whose code, counts, fine code and ring start differ from the behavioural DCO's state, of those checked | 0 of 172 | 0 of 172 | 0 of 172 | schematic sampler, behavioural DCO |
+| sampling instant after ref_clock (ps) | 102.1 | 127.4 | 87.4 | schematic |
+| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.1 | 1.3 | 1.3 | model against the settling run |
 | transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
-| transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 0 | 9, -3, 1, 1 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 397, 2345, 1785, 4530 | 325, 2217, 1526, 4071 | 458, 2581, 2379, 5422 | eight cores shared by every bench |
+| transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
+| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1240 / 0.1322 | 0.0912 / 0.0972 | 0.1382 / 0.1501 | schematic, whole `pll_core` |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 468, 785, 1232, 2487 | 390, 752, 1059, 2203 | 514, 1071, 1598, 3185 | eight cores shared by every bench |
 
-`loop.locked` is 1 at tt (row `lock_typical`) and at ff_cold, and 0 at ss_hot, so `lock_every_corner` stays on the pending list. At ss_hot the settling run locks and the transistor run reads every count right with a correction of the right sign, but its response check fails: it compares the ring's phase step at the first move (−0.79 LSB) with the step at the last reference (−0.69 LSB), by which time the proportional term has decayed, so the check itself must be mended. The settling run still drives its behavioural DCO through d_cosim (`settle_lost_edge` on the pending list), and in this run no reference showed a lost edge.
+`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). The settling run's behavioural DCO now runs in ngspice, and in every run all 172 references agreed with its state. With its edges no longer passing through d_cosim, `model_agreement` at tt fell from 13.3% of the step (sign-off run on commit 97ae019) to 1.1%. The transistor run's response check now fits the ring's phase step against the fine code; the earlier check compared the step before the first correction with the last one and failed at ss_hot on the proportional term's decay (`doc/notes/loop-transistor-start.md`).
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
-The plot is from an earlier `make loop` run at tt and was not made again with this commit.
+The plot is from the settling run at tt of the same sign-off run (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
 
 ### Blocks
 
@@ -87,11 +89,11 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 1126 | 926 | 1737 | 63 | 60 |
-| `loop` | 4530 | 4071 | 5422 | 234 | 130 |
-| `divider` | 214 | 224 | 293 | 12 | 15 |
-| `count` | 1404 | 1294 | 1538 | 71 | 25 |
-| `power` | 549 | – | – | 9 | 5 |
+| `dco` | 1145 | 993 | 1379 | 59 | 60 |
+| `loop` | 2487 | 2203 | 3185 | 131 | 130 |
+| `divider` | 243 | 206 | 235 | 11 | 15 |
+| `count` | 626 | 537 | 810 | 33 | 25 |
+| `power` | 624 | – | – | 10 | 5 |
 
 ### Loop model
 
