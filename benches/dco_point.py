@@ -265,7 +265,8 @@ def lock_fit(band, frequencies, target):
     return {"gain_hz": gain, "f_code0_hz": f_code0, "lock_code": lock_code}
 
 
-def fit_dco(env, run_dir):
+def fit_dco(env, run_dir, local_settle_ns=SETTLE_NS):
+    """Band, gain and lock code near 640 MHz; local_settle_ns sets how long the two codes settle"""
     target = 16 * REF_HZ
     target_s = 1 / target
 
@@ -286,9 +287,15 @@ def fit_dco(env, run_dir):
         table = ", ".join(f"{key}: {1e-6 / value:.1f}" for key, value in sorted(periods.items()))
         raise BenchError(f"band {guess} was predicted but the bands measured do not settle the choice (MHz {table})")
 
-    # Fit the gain near the lock code, on fully settled points
+    # Fit the gain near the lock code, on points settled for local_settle_ns
+    # A point that the ranking already measured with the same settling is not run again.
     codes = fit_codes(1 / periods[band], target)
-    local, seconds = dco_points(env, run_dir, [(band, code) for code in codes])
+    local = {}
+    if local_settle_ns == RANKING_SETTLE_NS and MIDDLE_CODE in codes:
+        local[(band, MIDDLE_CODE)] = 1 / periods[band]
+    missing = [(band, code) for code in codes if (band, code) not in local]
+    measured, seconds = dco_points(env, run_dir, missing, local_settle_ns)
+    local.update(measured)
     cpu += seconds
     fit = lock_fit(band, {code: local[(band, code)] for code in codes}, target)
     return {"band": band, **fit, "cpu_s": cpu}

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from dco_point import TRAN_STEP, fit_dco
+from dco_point import RANKING_SETTLE_NS, TRAN_STEP, fit_dco
 from simulation import (REF_HZ, ROOT, BenchError, core_instance, digital_driver, environment, header,
                         output_loads, progress, reference_source, run_main, run_ngspice)
 
@@ -276,7 +276,11 @@ def main():
     progress(f"corner {env['SIGNOFF_CORNER']}, run folder {run_dir}")
 
     # Find band and lock code at this corner
-    fit = fit_dco(env, run_dir)
+    # The buffers and dividers draw in step with the DCO's frequency and the ring's current is
+    # set by the DAC, so a fit a few tenths of a per cent off moves the power less than that.
+    # The two codes therefore settle only as long as the band ranking's points (at tt, band 7
+    # at code 128 read 0.07% above its settled frequency), and the run prints its own frequency.
+    fit = fit_dco(env, run_dir, RANKING_SETTLE_NS)
     print(f"band = {fit['band']}")
     print(f"lock_code = {fit['lock_code']}")
     print(f"fit_cpu_s = {fit['cpu_s']:.0f}")

@@ -211,3 +211,30 @@ def test_lock_fit_fails_without_a_rising_line_that_reaches_the_target(frequencie
 def test_overlap_is_the_intersection_over_the_wider_span():
     assert dco.overlap_pct((150e6, 260e6), (100e6, 200e6)) == pytest.approx(100 * 50 / 110)
     assert dco.overlap_pct((300e6, 400e6), (100e6, 200e6)) == pytest.approx(-100.0)
+
+
+
+# The tt ring of the power bench's run: band 7 at code 128 ran at 634.15 MHz, so the
+# guessed lock code is 144 and the two codes are 128 and 160
+POWER_RUN_MHZ = TT_MIDDLE_MHZ[:7] + [634.15] + TT_MIDDLE_MHZ[8:]
+
+
+def fake_points(calls):
+    """dco_points on a ring whose middle-code frequencies are POWER_RUN_MHZ and whose gain is 330 kHz a code"""
+    def points(env, run_dir, wanted, settle_ns=dco_point.SETTLE_NS):
+        calls.append((list(wanted), settle_ns))
+        return {(band, code): POWER_RUN_MHZ[band] * 1e6 + 330e3 * (code - 128) for band, code in wanted}, 10.0
+    return points
+
+
+@pytest.mark.parametrize("settle_ns, runs", [(dco_point.SETTLE_NS, 2), (dco_point.RANKING_SETTLE_NS, 1)])
+def test_fit_runs_the_ranking_point_again_only_at_a_longer_settling(monkeypatch, settle_ns, runs):
+    calls = []
+    monkeypatch.setattr(dco_point, "dco_points", fake_points(calls))
+    fit = dco_point.fit_dco({}, Path("."), settle_ns)
+    assert fit["band"] == 7
+    assert fit["gain_hz"] == pytest.approx(330e3)
+    assert fit["lock_code"] == round(128 + (TARGET - 634.15e6) / 330e3)
+    local = calls[-1]
+    assert local[1] == settle_ns
+    assert len(local[0]) == runs
