@@ -14,8 +14,7 @@ from loop_logs import fraction, phase_word, wrap  # noqa: E402
 from measure.edges import edge_times  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from simulation import (BenchError, bus, environment, header, progress, run_main, run_parallel,  # noqa: E402
-                        yield_to_longest_bench)
+from simulation import BenchError, bus, environment, header, progress, run_main, run_parallel  # noqa: E402
 
 FREQUENCIES_MHZ = (640, 775)
 BLOCKS = ["phase_sampler", "div16"]
@@ -271,7 +270,6 @@ def write_table(path, rows):
 
 def main():
     env = environment()
-    yield_to_longest_bench()
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     progress(f"count capture at {env['SIGNOFF_CORNER']}, {POSITIONS} reference positions a DCO period")

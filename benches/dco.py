@@ -21,7 +21,6 @@ def overlap_pct(faster, slower):
 
 def main():
     env = simulation.environment()
-    simulation.yield_to_longest_bench()
     run_dir = Path(env["SIGNOFF_DIR"])
     simulation.progress(f"corner {env['SIGNOFF_CORNER']}, run folder {run_dir}")
 

@@ -242,7 +242,6 @@ def sweep_run(env, run_dir):
 
 def main():
     env = simulation.environment()
-    simulation.yield_to_longest_bench()
     run_dir = Path(env["SIGNOFF_DIR"])
     sweep = bool(os.environ.get("DIVIDER_SWEEP"))
     simulation.progress(f"divider {'sweep ' if sweep else ''}at {env['SIGNOFF_CORNER']}, run folder {run_dir}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from dco_point import RANKING_SETTLE_NS, TRAN_STEP, fit_dco
 from simulation import (REF_HZ, ROOT, BenchError, core_instance, digital_driver, environment, header,
-                        output_loads, progress, reference_source, run_main, run_ngspice, yield_to_longest_bench)
+                        output_loads, progress, reference_source, run_main, run_ngspice)
 
 CORE = ROOT / "spice" / "pll_core.spice"
 SUPPLIES = ("vdda", "vddd")
@@ -271,7 +271,6 @@ def judge(result):
 
 def main():
     env = environment()
-    yield_to_longest_bench()
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     progress(f"corner {env['SIGNOFF_CORNER']}, run folder {run_dir}")

@@ -38,18 +38,6 @@ def environment():
 
 
 
-# CI's length is set by the loop bench's chain at its slowest corner (DCO fit, then the
-# transistor run), while the other benches are shorter and only need to end before it. The
-# shorter benches therefore run their simulations at a lower scheduling priority, so that they
-# take the cores the loop leaves idle instead of slowing its chain. Their CPU seconds and
-# figures do not change.
-SHORTER_BENCH_NICE = 10
-
-
-def yield_to_longest_bench():
-    os.nice(SHORTER_BENCH_NICE)
-
-
 def half_supply():
     return float(os.environ["SIGNOFF_VDD"]) / 2
 

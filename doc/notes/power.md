@@ -1,6 +1,6 @@
 # Power bench
 
-The `power` bench (`benches/power.py`) gives the supply power of `pll_core` at 640 MHz with every output loaded, on transistors. It first runs the DCO fit of the loop bench to find the band and lock code at the corner, with the fit's two codes settled for 10 ns like the band ranking's points rather than 30 ns, and the ranking's point at code 128 used again when it is one of the two. It then runs `pll_core` once at those codes, with the phases loaded by 50 fF each and clk320 and clk160 by 200 fF each. The band and fine inputs and bias_enable come through kit inverters, ring_start is released at 0.5 ns and divider_reset_n at 1 ns, and ref has 300 ps edges through 100 Ω from 8 ns on.
+The `power` bench (`benches/power.py`) gives the supply power of `pll_core` at 640 MHz with every output loaded, on transistors. It first runs the DCO fit of the loop bench to find the band and lock code at the corner. It then runs `pll_core` once at those codes, with the phases loaded by 50 fF each and clk320 and clk160 by 200 fF each. The band and fine inputs and bias_enable come through kit inverters, ring_start is released at 0.5 ns and divider_reset_n at 1 ns, and ref has 300 ps edges through 100 Ω from 8 ns on.
 
 The mean current of every supply is taken over one whole reference period, from the first ref edge (8.15 ns) to the next. The bench fails if phase0, clk320 or clk160 has not risen before that edge, if the DCO is more than 1% from 640 MHz over the window, or if the outputs do not run at half and a quarter of the DCO.
 
@@ -39,5 +39,3 @@ Each rail now has its own source to ground, and the deck converges with dynamic 
 ## Run time
 
 The bench took 724 CPU seconds at tt against the 300 planned. The DCO fit took 516 of them (seven DCO points of about 70 CPU seconds each, on a machine shared with other runs) and the `pll_core` run 208 (34 ns). The fit alone is over the bench's budget, so the bench stays over it until the fit is made cheaper.
-
-The fit with its two codes settled for 10 ns took 301 CPU s in `signoff sim signoff/pll.toml power --corner tt` on an otherwise idle machine, and the bench 435 s, against 532 s for the bench with the 30 ns fit in a run that shared the machine with two other benches. That run still measured band 7 at code 128 a second time (31 s), which the bench now takes from the ranking. It chose band 7 and code 145 (code 147 with the 30 ns fit), and the run gave 8.720 mW at 639.16 MHz against 8.735 mW at 639.82 MHz. The 300 s budget is still out of reach: the band ranking alone runs six DCO points of about 40 CPU s each, and the `pll_core` run takes about 135 s.
