@@ -17,7 +17,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 309cfdc with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 39 minutes on eight cores, with nothing else running on the machine.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 2ad5906 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 45 minutes on eight cores, with nothing else running on the machine.
 
 ### Closed loop
 
@@ -33,13 +33,13 @@ Every figure below is from the schematic (the ring is not drawn yet), from the s
 | transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
 | transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
 | transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1240 / 0.1322 | 0.0912 / 0.0972 | 0.1382 / 0.1501 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 442, 943, 1493, 2880 | 362, 888, 1283, 2535 | 505, 1348, 1828, 3683 | eight cores shared by every bench |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 423, 846, 1393, 2664 | 347, 785, 1144, 2278 | 467, 1203, 1785, 3457 | eight cores shared by every bench |
 
 `loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). The settling run's behavioural DCO now runs in ngspice, and in every run all 172 references agreed with its state. With its edges no longer passing through d_cosim, `model_agreement` at tt fell from 13.3% of the step (sign-off run on commit 97ae019) to 1.1%. The transistor run's response check now fits the ring's phase step against the fine code; the earlier check compared the step before the first correction with the last one and failed at ss_hot on the proportional term's decay (`doc/notes/loop-transistor-start.md`).
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
-The plot is from the settling run at tt of the same sign-off run (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
+The plot is from the settling run at tt of the sign-off runs on commits 0540953 and 309cfdc, which drew the same plot (`python3 -m measure.plot` on its `settle_errors.csv`), at the sampler's own sampling instant. Their settling-run figures at tt are those of the table.
 
 ### Blocks
 
@@ -89,13 +89,13 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 1133 | 1008 | 1343 | 58 | 60 |
-| `loop` | 2880 | 2535 | 3683 | 152 | 130 |
-| `divider` | 266 | 215 | 203 | 11 | 15 |
-| `count` | 540 | 460 | 712 | 29 | 25 |
-| `power` | 517 | – | – | 9 | 5 |
+| `dco` | 1072 | 916 | 1338 | 55 | 60 |
+| `loop` | 2664 | 2278 | 3457 | 140 | 130 |
+| `divider` | 203 | 195 | 213 | 10 | 15 |
+| `count` | 686 | 602 | 931 | 37 | 25 |
+| `power` | 451 | – | – | 8 | 5 |
 
-The same decks take different CPU time from run to run with the load on the machine. In the three sign-off runs of `.ci/run` made on the way to this commit, with nothing else running, the `loop` bench took 131, 140 and 152 CPU minutes and `count` 33, 37 and 29, while `.ci/run` took 43, 45 and 39 minutes. In the last run the shorter benches ran at a lower scheduling priority (`yield_to_longest_bench` in `benches/simulation.py`), so the loop bench's chain at ff_cold (DCO fit, then the 1828 CPU s transistor run) set the length of CI alone.
+The same decks take different CPU time from run to run with the load on the machine. In three sign-off runs of `.ci/run` made with nothing else running, the `loop` bench took 131 (commit 0540953), 140 (this run) and 152 CPU minutes and `count` 33, 37 and 29, while `.ci/run` took 43, 45 and 39 minutes. The third run (commit 309cfdc) ran the shorter benches at a lower scheduling priority, so that the loop bench's chain at ff_cold set CI's length alone; the power bench then waited 23 of its 30 minutes behind the loop, too near its time-out, and the change was taken back.
 
 ### Loop model
 
