@@ -76,7 +76,7 @@ loop: venv netlists rtl
 stand-in-loop: venv rtl
 	@mkdir -p build/stand_in
 	iverilog -g2012 -o build/stand_in/behavioural -s behavioural_top $(RTL) \
-	    $(addprefix benches/loop/,behavioural_top.sv sampler_stand_in.sv stand_in_core.sv register_writer.sv dco_stand_in.sv reference_log.sv)
+	    $(addprefix benches/loop/,behavioural_top.sv sampler_stand_in.sv stand_in_core.sv settle_top.sv register_writer.sv dco_stand_in.sv reference_log.sv)
 	cd build/stand_in && ngspice -b ../../benches/loop/stand_in_loop.sp > stand_in.log
 	$(PYTHON) -m measure.loop build/stand_in/stand_in.dat --ref 'v(ref)' --dco 'v(phase2)' --vdd 1.8
 
