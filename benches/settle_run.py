@@ -58,7 +58,11 @@ def settle_deck(env, run_dir, fit, scale):
     inputs = f"ref_clock {bus_msb('code', 16)} {bus_msb('count_early', 6)} {bus_msb('count_late', 6)} count3"
     digital = " ".join(f"d_{name}" for name in inputs.split())
     outputs = f"{bus_msb('d_fine', 8)} d_ring_start"
-    lines = ["Loop settling run with a behavioural DCO", header(env, ["phase_sampler"]),
+    # Skip devices whose terminals have not moved
+    # Only the sampler is on transistors here, and it idles between its windows. On a 30-reference
+    # slice at tt this took 27% less CPU, and every logged code and count matched a run without it
+    # but one count capture at the ring's first edge, where the count is still racing the capture.
+    lines = ["Loop settling run with a behavioural DCO", header(env, ["phase_sampler"]), ".options bypass=1",
              f".include {LOOP / 'behavioural_dco.spice'}", BRIDGES, reference_source(REF_START_NS),
              f"adigital_in [{inputs}] [{digital}] to_digital",
              f"aloop [{digital}] [{outputs}] null settle",
