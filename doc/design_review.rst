@@ -187,8 +187,11 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - The band-weight fault reran the ``dco`` bench at every corner.
      - Minor
      - A ``bank`` bench of a few seconds measures each bit's step, and the fault fails its row.
-     - Not built yet (comes with the ring's second cut), on the pending list as
-       ``fault_band_weight``.
+     - Built. The ``bank`` bench takes under a CPU second a corner, and its row
+       ``bank_weights`` allows 5%. The bank of the first cut reads 24.4% to 36.8%, so the row and
+       ``pll:faults:fault_band_weight`` stay on the pending list until the ring's second cut
+       weights the bits by their measured step. The fault, planted in a copy, reads 33.8% to
+       39.4% at the three corners.
    * - DR-25
      - Taps 7 and 11 left the capture used in lock 28 to 78 ps from the count's change at ss_hot,
        and none at 715 MHz.
