@@ -10,7 +10,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/pll.toml
 
-LEAF_CELLS := dco_cell band_bank phase_buffer dac_unary dac_binary bias_gen sa_flop tspc_div2 out_buffer
+LEAF_CELLS := dco_cell band_bank phase_buffer dac_unary dac_binary bias_gen sa_flop tspc_div2 out_buffer ring_regulator
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
