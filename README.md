@@ -17,7 +17,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 2ad5906 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 45 minutes on eight cores, with nothing else running on the machine.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit f6c1413 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 39 minutes on eight cores, with nothing else running on the machine.
 
 ### Closed loop
 
@@ -26,20 +26,20 @@ Every figure below is from the schematic (the ring is not drawn yet), from the s
 | `loop.locked`, the sign-off figure | 1 | 1 | 1 | schematic |
 | band and lock code chosen by the DCO fit | 7, 147 | 3, 196 | 15, 130 | schematic |
 | DCO gain near the lock code (kHz per code) and gain scale written | 330.51, 62 | 243.09, 84 | 375.30, 55 | schematic |
-| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.132, 5.8 | 1, 1.025, 40.9 | 1, 1.035, 10.9 | schematic sampler, behavioural DCO and counter |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.080, 35.5 | 1, 1.037, 41.0 | 1, 1.101, 9.6 | schematic sampler, behavioural DCO and counter |
 | settling run: references whose code, counts, fine code and ring start differ from the behavioural DCO's state, of those checked | 0 of 172 | 0 of 172 | 0 of 172 | schematic sampler, behavioural DCO |
-| sampling instant after ref_clock (ps) | 102.1 | 127.4 | 87.4 | schematic |
-| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.1 | 1.3 | 1.3 | model against the settling run |
+| sampling instant after ref_clock (ps) | 105.5 | 127.0 | 86.9 | schematic |
+| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.2 | 1.3 | 0.6 | model against the settling run |
 | transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
 | transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
 | transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1240 / 0.1322 | 0.0912 / 0.0972 | 0.1382 / 0.1501 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 423, 846, 1393, 2664 | 347, 785, 1144, 2278 | 467, 1203, 1785, 3457 | eight cores shared by every bench |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 454, 595, 1150, 2201 | 375, 542, 980, 1900 | 497, 707, 1437, 2643 | eight cores shared by every bench |
 
-`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). The settling run's behavioural DCO now runs in ngspice, and in every run all 172 references agreed with its state. With its edges no longer passing through d_cosim, `model_agreement` at tt fell from 13.3% of the step (sign-off run on commit 97ae019) to 1.1%. The transistor run's response check now fits the ring's phase step against the fine code; the earlier check compared the step before the first correction with the last one and failed at ss_hot on the proportional term's decay (`doc/notes/loop-transistor-start.md`).
+`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run now skips the sampler's devices while they idle (device bypass), and took 542 to 707 CPU s a corner against 785 to 1203 in the sign-off run on commit 2ad5906, with its figures within their run-to-run spread (`doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`).
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
-The plot is from the settling run at tt of the sign-off runs on commits 0540953 and 309cfdc, which drew the same plot (`python3 -m measure.plot` on its `settle_errors.csv`), at the sampler's own sampling instant. Their settling-run figures at tt are those of the table.
+The plot is from the settling run at tt of the same sign-off run (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
 
 ### Blocks
 
@@ -48,6 +48,7 @@ The plot is from the settling run at tt of the sign-off runs on commits 0540953 
 | DCO lowest, band 15 at code 0 (MHz), row `dco_low` (at most 576) | 384.78 | 281.15 | 572.93 | schematic |
 | DCO highest, band 0 at code 255 (MHz), row `dco_high` (at least 704) | 1017.98 | 790.14 | 1333.01 | schematic |
 | worst overlap of adjacent bands, share of the wider span (%), row `band_overlap` (at least 25) | 38.9 | 25.2 | 46.6 | schematic |
+| band bank: largest departure of a bit's step from its binary weight (%), row `bank_weights` (at most 5) | 24.38 | 30.36 | 36.84 | schematic |
 | count[5:0] settled after the tap 0 edge at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.699 | 0.914 | 0.555 | schematic |
 | counts out of sequence at 640 MHz, row `count_sequence` | 0 | 0 | 0 | schematic |
 | count errors at 1400 MHz, row `count_rate` | 0 | 0 | 0 | schematic |
@@ -70,6 +71,11 @@ The DCO points end four measured periods after the ring has settled: each run st
 | sa_flop aperture after the clock midpoint (ps) | 79 | 110 | 63 | `benches/sa_flop.sp` | schematic |
 | highest clock div16 counts (MHz) | 2600 | 2000 | ≥ 3000 | `make divider-sweep` | schematic |
 | clk320 into 200 fF, rise / fall (ps) | 138 / 92 | 160 / 124 | 117 / 75 | `benches/out_buffer.sp` | schematic |
+| ring regulator: vring (V), dropout margin at the ring's full current (mV) | 1.223, 538 | 1.533, 165 | 1.136, 677 | `benches/ring_regulator.sp` | schematic |
+| ring regulator: DC supply rejection alone / with the bias generator on the same supply (dB) | 55.3 / 14.1 | 48.9 / 13.4 | 52.2 / 15.2 | `benches/ring_regulator.sp` | schematic |
+| ring regulator: phase margin (°), start-up to 1% (µs) | 60.3, 0.59 | 61.7, 0.56 | 63.5, 0.50 | `benches/ring_regulator.sp` | schematic |
+
+The ring regulator is not yet in `pll_core`, so every other figure is for the ring on vdda. Its rejection with the bias generator on the same supply falls short because the generator's current rises 3.2% from 1.71 to 1.89 V (note "Ring regulator"). The band bank's bits are weighted by unit count, and their steps depart from binary by 24 to 37% (note "Band bank bit steps"), which the ring's second cut corrects.
 
 ### Power
 
@@ -89,13 +95,14 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 1072 | 916 | 1338 | 55 | 60 |
-| `loop` | 2664 | 2278 | 3457 | 140 | 130 |
-| `divider` | 203 | 195 | 213 | 10 | 15 |
-| `count` | 686 | 602 | 931 | 37 | 25 |
-| `power` | 451 | – | – | 8 | 5 |
+| `dco` | 1148 | 994 | 1344 | 58 | 60 |
+| `bank` | 1 | 1 | 1 | 0 | 1 |
+| `loop` | 2201 | 1900 | 2643 | 112 | 130 |
+| `divider` | 231 | 203 | 254 | 11 | 15 |
+| `count` | 594 | 469 | 656 | 29 | 25 |
+| `power` | 484 | – | – | 8 | 5 |
 
-The same decks take different CPU time from run to run with the load on the machine. In three sign-off runs of `.ci/run` made with nothing else running, the `loop` bench took 131 (commit 0540953), 140 (this run) and 152 CPU minutes and `count` 33, 37 and 29, while `.ci/run` took 43, 45 and 39 minutes. The third run (commit 309cfdc) ran the shorter benches at a lower scheduling priority, so that the loop bench's chain at ff_cold set CI's length alone; the power bench then waited 23 of its 30 minutes behind the loop, too near its time-out, and the change was taken back.
+The same decks take different CPU time from run to run with the load on the machine. In four sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e and this one), the `loop` bench took 131, 140, 159 and 112 CPU minutes, `count` 33, 37, 44 and 29, and `.ci/run` 43, 45, 51 and 39 minutes. The settling run's device bypass brought the loop bench under its budget in this run. `count` and `power` are still over theirs.
 
 ### Loop model
 
