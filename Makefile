@@ -16,7 +16,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep clean
+.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep crossings clean
 
 all: venv netlists rtl
 
@@ -87,6 +87,32 @@ loop-full: venv netlists rtl
 # Counter clock sweep at one corner, up to 3 GHz (doc/notes/dividers.md has the results)
 divider-sweep: venv netlists
 	DIVIDER_SWEEP=1 $(PYTHON) benches/run_block.py benches/divider.py --corner $(CORNER)
+
+# Each block's shortest deck at the crossings of benches/crossings.toml, longest deck first
+# and at most three runs at once, logs in build/crossings
+# (CROSSINGS="ss_cold ff_hot_low" or DECKS="sa_flop.sp divider.py" for a subset)
+crossings: venv netlists
+	@mkdir -p build/crossings
+	@corners="$(CROSSINGS)"; \
+	[ -n "$$corners" ] || corners=$$(sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml); \
+	decks="$(DECKS)"; \
+	[ -n "$$decks" ] || decks="phase_sampler.sp divider.py fine_dac.sp dco_ring.sp bias_gen.sp sa_flop.sp stage_delay.sp out_buffer.sp ring_regulator.sp"; \
+	runs=$$(for deck in $$decks; do for corner in $$corners; do echo "$$deck $$corner"; done; done); \
+	total=$$(echo "$$runs" | wc -l); \
+	echo "crossings: $$total runs at $$(echo $$corners), three at a time"; \
+	echo "$$runs" | xargs -P 3 -L 1 sh -c ' \
+	    log=build/crossings/$${0%.*}.$$1; rm -f $$log.log $$log.status; \
+	    echo "$$(date +%T) start $${0%.*} at $$1"; \
+	    if $(PYTHON) benches/run_block.py benches/$$0 --corner $$1 > $$log.log 2>&1; \
+	    then echo ok > $$log.status; echo "$$(date +%T) done $${0%.*} at $$1"; \
+	    else echo failed > $$log.status; echo "$$(date +%T) FAILED $${0%.*} at $$1, see $$log.log"; fi'; \
+	echo "$$runs" | while read deck corner; do \
+	    status=$$(cat build/crossings/$${deck%.*}.$$corner.status 2>/dev/null || echo "not run"); \
+	    printf "%-16s %-14s %s\n" $${deck%.*} $$corner "$$status"; \
+	done | tee build/crossings/summary.txt; \
+	failed=$$(grep -vc ' ok$$' build/crossings/summary.txt); \
+	echo "crossings: $$failed of $$total runs failed"; \
+	[ $$failed -eq 0 ]
 
 clean:
 	rm -rf build

@@ -25,6 +25,11 @@ def corner_table():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def crossing_table():
+    crossings = tomllib.loads((ROOT / "benches/crossings.toml").read_text())
+    return {corner["name"]: corner for corner in crossings["corner"]}
+
+
 def header(corner):
     kit = "$PDK_ROOT/sky130A/libs.tech/combined"
     kit = kit.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
@@ -66,7 +71,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
 
-    corners = corner_table()
+    # Add the crossings to the sign-off corners
+    corners = corner_table() | crossing_table()
     if args.corner not in corners:
         sys.exit(f"unknown corner {args.corner}; the corners are {', '.join(corners)}")
     deck = Path(args.deck).resolve()
@@ -83,6 +89,7 @@ def main():
         return
     text = deck.read_text()
     text = re.sub(r"build/dev/header_\w+\.spice", str(run / "header.spice"), text)
+    text = text.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     text = re.sub(r"(\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{ROOT / m.group(2)}", text)
     (run / deck.name).write_text(text)
 

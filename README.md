@@ -162,3 +162,4 @@ make test
 | `make loop-full` | the whole loop on transistors for the full settling time (long) |
 | `make divider-sweep CORNER=ss_hot` | the clock sweep of the divider chain up to 3 GHz, which finds the highest counting clock (`doc/notes/dividers.md`) |
 | `make test` | pytest, then `signoff run signoff/pll.toml` |
+| `make crossings` | each block's shortest deck at the crossings of the ranges in `benches/crossings.toml` (slow and cold, fast and hot), three runs at a time, logs in `build/crossings/` (note "Corner crossings") |

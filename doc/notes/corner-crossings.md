@@ -1,0 +1,119 @@
+# Corner crossings
+
+The sign-off corners pair slow devices with the hot end and the low supply (ss_hot), and fast devices with the cold end and the high supply (ff_cold). The specification's ranges also allow the crossings, where the devices are slow and cold or fast and hot and the kit's resistors and capacitors sit at the other end from the transistors. A block can fail there and still pass at every sign-off corner, so each block's shortest deck is run once at each crossing, outside CI.
+
+## Crossings
+
+The crossings are defined in `benches/crossings.toml`, and `benches/run_block.py` accepts them beside the sign-off corners, so `make block-bench BENCH=sa_flop CORNER=ss_cold` runs any block deck at a crossing. Their headers use the same kit files as the sign-off corners: the process corner's parameter and corner files, and the low or high resistor and capacitor files.
+
+| crossing | process | vdda (V) | temperature (°C) | resistors and capacitors |
+|---|---|---|---|---|
+| `ss_cold` | ss | 1.71 | −20 | low |
+| `ff_hot_low` | ff | 1.71 | 125 | high |
+| `ss_cold_high` | ss | 1.89 | −20 | low |
+| `ff_hot_high` | ff | 1.89 | 125 | high |
+
+`ss_cold` is taken at 1.71 V, because the low supply leaves a slow device the least overdrive and headroom. The same two crossings at 1.89 V were run as well for every block except the phase sampler, whose deck takes about 40 CPU minutes.
+
+## Running
+
+```
+make crossings
+```
+
+The target runs every deck at every crossing, longest deck first and at most three runs at once, and prints a line as each run starts and ends. Each run's output goes to `build/crossings/BLOCK.CROSSING.log`, and the table of runs with `ok`, `failed` or `not run` goes to `build/crossings/summary.txt`. The target fails when any run fails, after every other run has finished. A run fails when ngspice stops, or when its output holds a line with the word error, which is the rule of `benches/run_block.py`. You can narrow the runs with `CROSSINGS="ss_cold ff_hot_low"` or `DECKS="sa_flop.sp divider.py"`.
+
+| block | deck | CPU per run (s) |
+|---|---|---|
+| stage | `benches/stage_delay.sp` (band 0, code 255) | 10 |
+| ring | `benches/dco_ring.sp` (band 0, code 255, its defaults) | 53 to 55 |
+| fine DAC | `benches/fine_dac.sp` | 289 to 302 |
+| bias generator | `benches/bias_gen.sp` | 10 to 13 |
+| sense-amplifier flop | `benches/sa_flop.sp` | 53 to 60 |
+| phase sampler | `benches/phase_sampler.sp` | 2427 to 2428 |
+| output buffer | `benches/out_buffer.sp` | 1 |
+| dividers | `benches/divider.py` | 97 to 107 |
+| ring regulator | `benches/ring_regulator.sp` | 6 to 10 |
+
+The dividers run through `benches/divider.py`, which runs `benches/divider.sp` once and adds the count check at 1400 MHz and the check of the count flops' D pins, at no extra simulation.
+
+## Results
+
+Every figure is from the schematic. The crossing columns are from `make crossings`, run once as described above. The sign-off columns are repeated from the block notes and the README for comparison, and a dash marks a figure that they do not give. The one exception is the row that gives whether the sa_flop run passed, which comes from `make block-bench` runs made after the crossings.
+
+| block | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_cold_high | ff_hot_high |
+|---|---|---|---|---|---|---|---|---|
+| stage | delay (ps) | 57.4 | 76.4 | 43.9 | 69.1 | 59.2 | 57.3 | 52.8 |
+| ring | frequency, band 0, code 255 (MHz) | 1023.3 | 801.6 | 1296.7 | 834.2 | 1052.4 | 992.9 | 1172.7 |
+| ring | ring1 and ring9 apart while held (V) | ≥ 0.75 | ≥ 0.75 | ≥ 0.75 | 0.58 | 0.81 | 0.88 | 0.94 |
+| ring | worst bank device voltage, whole run / settled (V) | 2.43 / – | – | 2.46 / 1.87 | 2.10 / 1.70 | 2.23 / 1.73 | 2.30 / 1.86 | 2.47 / 1.90 |
+| fine DAC | current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | 60.5 to 113.9 | 73.7 to 141.0 | 63.5 to 124.5 | 76.6 to 148.7 |
+| fine DAC | worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | −0.17 / 8.56 | −0.09 / 4.17 | −0.02 / 1.22 | −0.03 / 1.78 |
+| fine DAC | bias_p at code 255 (V) | 0.33 | 0.35 | 0.34 | 0.20 | 0.34 | 0.36 | 0.50 |
+| fine DAC | settling, code 127 to 128 (ns) | 7.3 | 13.0 | 11.6 | 15.6 | 13.5 | 11.9 | 7.9 |
+| fine DAC | off DC 300 ns after code 0 to 255 (LSB) | −3.1 | −4.1 | −2.4 | −9.2 | −4.4 | −2.0 | −1.4 |
+| bias generator | reference current (µA) / start-up to 1% (µs) | 19.9 / 0.74 | 21.7 / 1.04 | 21.6 / 0.54 | 22.1 / 1.14 | 20.4 / 0.90 | 22.9 / 0.63 | 21.0 / 0.76 |
+| sa_flop | clock-to-q, full swing, q rising / falling (ps) | 111 / 159 | 146 / 214 | 90 / 125 | 145 / 205 | 106 / 155 | 119 / 168 | 92 / 134 |
+| sa_flop | clock-to-q at ±10 mV, rising / falling (ps) | 298 / 348 | 410 / 483 | 204 / 241 | 625 / 696 | 272 / 325 | 331 / 383 | 200 / 244 |
+| sa_flop | aperture after the clock midpoint (ps) | 79 | 110 | 63 | 133 | 79 | 93 | 69 |
+| sa_flop | slowest decision at 1.7 GHz (ps), wrong decisions | 162, 0 | 228, 0 | 117, 0 | 254, 0 | 140, 0 | 175, 0 | 131, 0 |
+| sa_flop | run under `benches/run_block.py` | failed | ok | failed | ok | failed | ok | failed |
+| phase sampler | wrong codes of 17, wrong count captures of 34 | 0, 0 | 1, 0 | – | 0, 1 | 0, 0 | not run | not run |
+| phase sampler | ref port to flop clock (ps), count5 settled after the edge of 31 to 32 (ps) | 323, 983 | 428, 1182 | – | 447, 1166 | 316, 959 | not run | not run |
+| phase sampler | boundary sweep: pair 2/10 flip found, invalid codes | not found, 0 | – | – | at −119.2 ps, 0 | not found, 0 | not run | not run |
+| output buffer | clk320 into 200 fF, rise / fall (ps) | 138 / 92 | 160 / 124 | 117 / 75 | 172 / 99 | 130 / 100 | 145 / 88 | 119 / 92 |
+| output buffer | delay, rising / falling (ps), duty cycle (%) | 250 / 233, 48.6 | 320 / 297, 48.5 | 201 / 190, 48.8 | 325 / 289, 47.4 | 237 / 228, 49.0 | 268 / 244, 48.2 | 210 / 203, 49.1 |
+| dividers | count[5:0] settled after the tap 0 edge at 640 MHz (ns) | 0.699 | 0.914 | 0.555 | 0.947 | 0.672 | 0.757 | 0.587 |
+| dividers | count errors at 640 MHz, at 1400 MHz | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| ring regulator | `vring_v`, `dropout_margin_mv` | 1.223, 538 | 1.533, 165 | 1.136, 677 | 1.159, 510 | 1.448, 251 | 1.193, 599 | 1.486, 365 |
+| ring regulator | `psrr_dc_db`, `vring_shift_mv` | 55.3, 0.31 | 48.9, 0.65 | 52.2, 0.44 | 54.2, 0.35 | 39.7, 1.87 | 52.1, 0.45 | 56.2, 0.28 |
+| ring regulator | `psrr_dc_system_db`, `psrr_1mhz_db` | 14.1, 26.3 | 13.4, 24.8 | 15.2, 26.9 | 14.2, 26.2 | 21.5, 25.9 | 14.2, 27.1 | 14.7, 26.4 |
+| ring regulator | `phase_margin_deg`, `startup_us`, `startup_overshoot_mv` | 60.3, 0.59, 9.9 | 61.7, 0.56, 22.9 | 63.5, 0.50, 18.1 | 64.4, 0.62, 32.7 | 60.9, 0.48, 21.0 | 63.2, 0.60, 22.8 | 62.2, 0.48, 20.0 |
+
+The phase sampler's sign-off figures are those of the note "Phase sampler", from the first cut of the sampler, which had one count capture. No later run of `benches/phase_sampler.sp` at the sign-off corners is recorded.
+
+## Failures
+
+Two of the 34 runs failed, and two were not run:
+
+| block | crossing | result |
+|---|---|---|
+| sa_flop | `ff_hot_low` | failed: ngspice printed `measure lp when(WHEN) : out of interval`, and the runner fails every run whose output holds an error line |
+| sa_flop | `ff_hot_high` | failed with the same message |
+| phase sampler | `ss_cold_high`, `ff_hot_high` | not run |
+
+The sa_flop deck measures each decision at 1.7 GHz as the first fall of either latch node after the clock. At the last of the nine edges latch_p did not fall again before the run ended, so that `meas` found nothing and printed the error. The deck presets the value to cover this case, and every decision was right (no wrong decision, slowest 140 ps at `ff_hot_low` and 131 ps at `ff_hot_high`). The flop works at both crossings, but the run fails by the runner's rule until the deck stops that measurement from reaching the end of the run. The same deck, run with `make block-bench` at the sign-off corners after the crossings, stops on the same message at tt and ff_cold (at ff_cold also on the ±1 mV clock-to-q, where the flop holds its state) and passes only at ss_hot, so the failure belongs to the deck and not to the crossings.
+
+The phase sampler was not run at `ss_cold_high` and `ff_hot_high`. Each of its runs takes about 40 CPU minutes, and these two were not started.
+
+## Figures worse than at every sign-off corner
+
+At `ss_cold`:
+
+- The fine DAC loses headroom. bias_p falls to 0.20 V at code 255, against 0.33 to 0.35 V at the sign-off corners, so the unit mirrors near full scale have little drain voltage left. The worst INL is 8.56 LSB (code 148), against 3.34 at ss_hot, the DNL is −0.17 LSB, and the DAC is still monotonic. The code 127 to 128 step settles in 15.6 ns (13.0 at ss_hot), and 300 ns after a full-scale step the current is still 9.2 LSB off its DC value (4.1 at ss_hot), so band search and calibration have to wait longer at this crossing.
+- The sense-amplifier flop is the slowest of all runs with small inputs. At ±10 mV it takes 625 / 696 ps (410 / 483 ps at ss_hot), and its aperture is 133 ps after the clock midpoint (110 ps at ss_hot). The phase sampler's deck takes its aperture as 110 ps at 1.71 V, so its boundary sweep started from that figure here.
+- The phase sampler read one wrong count. At reference 7 (last high 8) the tap 10 capture read 0 for 32, because count5 had not risen yet. The logic uses the tap 6 capture less one from fraction 8 on, and that capture read 33, so the word the logic forms is right. The wrong capture lies only two LSB from the tap 10 race, which is the margin the decode rule relies on, so the `count` bench should be run at this crossing before the rule is trusted.
+- The counter settles 0.947 ns after the tap 0 edge at 640 MHz, against 0.914 ns at ss_hot and the 0.977 ns of row `count_settle`. It still passes, with 30 ps to spare.
+- The ring's start hold keeps ring1 and ring9 only 0.58 V apart, below the 0.75 V that the note "DCO ring: common-mode latch" gives for every sign-off corner. The ring still started in its fundamental mode (phase1 at 0.062 and phase8 at 0.497 of a period).
+- The bias generator reaches 1% in 1.14 µs (1.04 µs at ss_hot).
+- The output buffer rises in 172 ps (160 ps at ss_hot), with a rising delay of 325 ps and a duty cycle of 47.4%.
+- The ring regulator's start-up overshoot is 32.7 mV (22.9 mV at ss_hot).
+
+At `ff_hot_low`:
+
+- The ring regulator alone rejects the supply by 39.7 dB at DC, and vring moves 1.87 mV from 1.71 to 1.89 V. Both miss the targets of the note "Ring regulator" (over 40 dB and under 1.8 mV), which every sign-off corner meets (48.9 dB and 0.65 mV at the worst).
+- The fine DAC's worst INL is 4.17 LSB, the code 127 to 128 step settles in 13.5 ns and a full-scale step is 4.4 LSB off at 300 ns, each a little worse than at ss_hot.
+
+At `ff_hot_high`, a bank device sees up to 2.47 V during the ring's start and 1.90 V once settled, against 2.46 V and 1.87 V at ff_cold. Both add to the bank stress that is already listed as `band_bank_start_stress`.
+
+Every other figure lies within the spread of the sign-off corners. The ring at band 0 and code 255 runs faster at both slow crossings (834 and 993 MHz) than at ss_hot, and slower at both fast crossings than at ff_cold, which suggests that the DCO range rows stay set by the sign-off corners. Only that one point of the ring was run at the crossings.
+
+## Limits of the decks at a crossing
+
+Two decks choose corner values by the supply alone, because they were written for the three sign-off corners:
+
+- `benches/ring_regulator.sp` takes the ring current and the vring it is drawn at from vdd, so at both 1.71 V crossings the load is the ring of ss_hot (1.52 mA at 1.52 V) and at both 1.89 V crossings that of ff_cold. The regulator's own figures hold, but `ring_current_ma` and `regulator_mw` are not the ring's at the crossing.
+- `benches/phase_sampler.sp` takes the flop's aperture from the half supply (110 ps below 0.875 V, 63 ps above 0.925 V). At `ff_hot_low` the flop's aperture is 79 ps, so the boundary sweep searched too early and never reached the flip of pair 2/10. Its codes were valid throughout, but the boundary check did not take place at that crossing.
+
+Until the crossings were added, `benches/run_block.py` rewrote `$PDK_ROOT` in a deck's include lines as a path inside the project, so every deck that includes the kit's standard cells (`bias_gen`, `fine_dac`, `sa_flop`, `phase_sampler`, `out_buffer`) failed under `make block-bench` at any corner. The runner now expands `$PDK_ROOT` before it makes the other include paths absolute.
+
