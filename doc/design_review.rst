@@ -149,8 +149,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - A CPU budget for every bench, the transistor run started near lock, DCO points that stop
        after four measured periods, a fit in parallel steps, and the rate sweep as a make target.
      - Every bench prints ``bench_cpu_s``, and the README records it from the CI run. In the sign-off
-       run of ``.ci/run`` on commit f6c1413 CI took 39 minutes, and ``count`` and ``power`` were still
-       over their budgets (``bench_cpu_budget`` on the pending list).
+       runs of ``.ci/run`` on commits f6c1413 and 194cb45 CI took 39 and 34 minutes, and ``count`` and
+       ``power`` were still over their budgets (``bench_cpu_budget`` on the pending list).
    * - DR-20
      - The retiming flop on tap 10 and phase flop 10 decide on the same edge with different
        offsets, so a reference inside their race window reads the count 16 LSB wrong (4 of 18 at

@@ -17,7 +17,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit f6c1413 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 39 minutes on eight cores, with nothing else running on the machine.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 194cb45 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 34 minutes on eight cores, with nothing else running on the machine.
 
 ### Closed loop
 
@@ -33,9 +33,9 @@ Every figure below is from the schematic (the ring is not drawn yet), from the s
 | transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
 | transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
 | transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1240 / 0.1322 | 0.0912 / 0.0972 | 0.1382 / 0.1501 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 454, 595, 1150, 2201 | 375, 542, 980, 1900 | 497, 707, 1437, 2643 | eight cores shared by every bench |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 363, 457, 1056, 1878 | 303, 404, 858, 1568 | 391, 604, 1326, 2323 | eight cores shared by every bench |
 
-`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run now skips the sampler's devices while they idle (device bypass), and took 542 to 707 CPU s a corner against 785 to 1203 in the sign-off run on commit 2ad5906, with its figures within their run-to-run spread (`doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`).
+`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run now skips the sampler's devices while they idle (device bypass), and took 404 to 604 CPU s a corner against 785 to 1203 in the sign-off run on commit 2ad5906, with its figures within their run-to-run spread (`doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`).
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
@@ -95,14 +95,14 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 1148 | 994 | 1344 | 58 | 60 |
-| `bank` | 1 | 1 | 1 | 0 | 1 |
-| `loop` | 2201 | 1900 | 2643 | 112 | 130 |
-| `divider` | 231 | 203 | 254 | 11 | 15 |
-| `count` | 594 | 469 | 656 | 29 | 25 |
-| `power` | 484 | – | – | 8 | 5 |
+| `dco` | 862 | 746 | 1061 | 44 | 60 |
+| `bank` | 1 | 2 | 1 | 0 | 1 |
+| `loop` | 1878 | 1568 | 2323 | 96 | 130 |
+| `divider` | 147 | 145 | 152 | 7 | 15 |
+| `count` | 500 | 430 | 639 | 26 | 25 |
+| `power` | 390 | – | – | 6 | 5 |
 
-The same decks take different CPU time from run to run with the load on the machine. In four sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e and this one), the `loop` bench took 131, 140, 159 and 112 CPU minutes, `count` 33, 37, 44 and 29, and `.ci/run` 43, 45, 51 and 39 minutes. The settling run's device bypass brought the loop bench under its budget in this run. `count` and `power` are still over theirs.
+The same decks take different CPU time from run to run with the load on the machine. In five sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413 and this one), the `loop` bench took 131, 140, 159, 112 and 96 CPU minutes, `count` 33, 37, 44, 29 and 26, and `.ci/run` 43, 45, 51, 39 and 34 minutes. The settling run's device bypass, in the last two, brought the loop bench under its budget. `count` and `power` are still over theirs.
 
 ### Loop model
 
