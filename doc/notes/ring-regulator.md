@@ -64,7 +64,7 @@ The figures are:
 | `psrr_dc_db`, `vring_shift_mv` | DC sweep of vdda from 1.71 to 1.89 V, regulator alone |
 | `psrr_dc_system_db`, `vring_shift_system_mv` | the same sweep, system copy |
 | `dropout_margin_mv` | the corner's vdda less the vdda at which vring has fallen by 1% |
-| `psrr_1mhz_db`, `psrr_worst_db` | AC rejection at 1 MHz, and its worst value from 1 kHz to 1 GHz (negative when the supply ripple is amplified) |
+| `psrr_1mhz_db`, `psrr_worst_db` | AC rejection of the regulator alone (its bias generator on a fixed supply) at 1 MHz, and its worst value from 1 kHz to 1 GHz (negative when the supply ripple is amplified) |
 | `startup_us`, `startup_overshoot_mv` | system copy, enable low for 0.5 us and then high, to the last exit from a 1% band around the final vring |
 | `ripple_mv` | peak to peak of vring with the 1 GHz square |
 | `phase_margin_deg` | a 0.1 uA step into the sense node x, a 5 mV reference step. The overshoot is converted to a damping factor and then to phase margin as for a second-order loop |
