@@ -16,7 +16,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep crossings clean
+.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep crossings tuning-tables clean
 
 all: venv netlists rtl
 
@@ -87,6 +87,13 @@ loop-full: venv netlists rtl
 # Counter clock sweep at one corner, up to 3 GHz (doc/notes/dividers.md has the results)
 divider-sweep: venv netlists
 	DIVIDER_SWEEP=1 $(PYTHON) benches/run_block.py benches/divider.py --corner $(CORNER)
+
+# DCO tuning tables of the logic bench, five codes in every band at tt, ss_hot and ff_cold
+# (about 20 CPU minutes a corner), written to tests/cases/tuning_CORNER.csv
+tuning-tables: venv netlists
+	for corner in tt ss_hot ff_cold; do \
+	    TUNING_COMMIT=$$(git rev-parse --short HEAD) $(PYTHON) benches/run_block.py benches/tuning_table.py --corner $$corner & \
+	done; wait
 
 # Each block's shortest deck at the crossings of benches/crossings.toml, longest deck first
 # and at most three runs at once, logs in build/crossings

@@ -12,7 +12,8 @@ from .errors import ModelError
 from .linear import CYCLE_LSB, KI_REGISTER, KP_REGISTER, RATIO, REF_HZ, SCALE_ONE
 from .linear import register_figures, tdc_gain
 
-CODE_MAX = 0xFF00
+CODE_MAX = 0xFF0000
+FRACTION_BITS = 16
 TARGET_RESET = 2
 SETTLE_LIMIT_LSB = 2.0
 FREQUENCY_WINDOW = 40
@@ -24,13 +25,13 @@ def clamp(value):
 
 
 def proportional_term(e, proportional_scaled):
-    """Return P = floor((kp s e + 2) / 4) in 1/256 code."""
-    return (proportional_scaled * e + 2) >> 2
+    """Return P = 64 kp s e in 1/65536 code."""
+    return 64 * proportional_scaled * e
 
 
 def integral_step(e, integral_scaled):
-    """Return I = floor((ki s e + 128) / 256) in 1/256 code."""
-    return (integral_scaled * e + 128) >> 8
+    """Return I = ki s e in 1/65536 code."""
+    return integral_scaled * e
 
 
 class LoopFilter:
@@ -39,8 +40,8 @@ class LoopFilter:
     def __init__(self, preset, scale=SCALE_ONE, kp=KP_REGISTER, ki=KI_REGISTER):
         self.proportional_scaled = kp * scale
         self.integral_scaled = ki * scale
-        self.integrator = preset << 8
-        self.level = preset << 8
+        self.integrator = preset << FRACTION_BITS
+        self.level = preset << FRACTION_BITS
         self.dither = 0
         self.fine = preset
 
@@ -51,9 +52,9 @@ class LoopFilter:
             self.level = clamp(self.integrator - proportional_term(e, self.proportional_scaled))
 
         # Dither the LSB with the carry of a 4-bit accumulator
-        total = self.dither + ((self.level >> 4) & 0xF)
+        total = self.dither + ((self.level >> (FRACTION_BITS - 4)) & 0xF)
         self.dither = total & 0xF
-        self.fine = (self.level >> 8) + (total >> 4)
+        self.fine = (self.level >> FRACTION_BITS) + (total >> 4)
         return self.fine
 
 

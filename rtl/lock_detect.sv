@@ -9,13 +9,99 @@ module lock_detect (
     input  logic signed [8:0] phase_error,
     input  logic              valid,
     input  logic [7:0]        phase_word,
+    input  logic [7:0]        target,
     input  logic              phase2,
     output logic              lock,
     output logic              loss_of_lock
 );
 
-    // Report no lock and no loss of lock
-    assign lock         = 1'b0;
-    assign loss_of_lock = 1'b0;
+    localparam logic [7:0] LOCK_REFS   = 8'd128;
+    localparam logic [4:0] TOGGLE_REFS = 5'd16;
+    localparam logic [6:0] BAD_REFS    = 7'd64;
+    localparam logic [4:0] GOOD_REFS   = 5'd16;
+    localparam logic [7:0] BAD_PHASE   = 8'd8;
+    localparam logic [7:0] SLIP        = 8'd16;
+
+    logic       started;
+    logic       mode_before;
+    logic [7:0] word_before;
+    logic       phase2_before;
+    logic [4:0] since_toggle;
+    logic [7:0] in_window;
+    logic [6:0] bad_count;
+    logic [4:0] good_run;
+
+    logic       tdc_good;
+    logic       bang_good;
+    logic       window_good;
+    logic [7:0] offset;
+    logic [7:0] step;
+    logic       bad;
+
+    // Judge each reference for acquisition
+    // TDC mode takes e on the two levels either side of the lock point, bang-bang mode the
+    // count part of p held with the phase 2 flop toggling at least every 16 references.
+    assign tdc_good    = valid && (phase_error == 9'sd1 || phase_error == -9'sd1);
+    assign bang_good   = started && phase_word[7:4] == word_before[7:4] && since_toggle < TOGGLE_REFS;
+    assign window_good = bang_bang ? bang_good : tdc_good;
+
+    // Judge each reference for loss of lock, on p alone
+    assign offset = phase_word - target;
+    assign step   = phase_word - word_before;
+    assign bad    = ($signed(offset) > $signed(BAD_PHASE)) || ($signed(offset) < -$signed(BAD_PHASE)) ||
+                    ($signed(step) >= $signed(SLIP)) || ($signed(step) <= -$signed(SLIP));
+
+    always_ff @(posedge ref_clock or negedge reset_n)
+        if (!reset_n) begin
+            started       <= 1'b0;
+            mode_before   <= 1'b0;
+            word_before   <= '0;
+            phase2_before <= 1'b0;
+            since_toggle  <= '0;
+            in_window     <= '0;
+            bad_count     <= '0;
+            good_run      <= '0;
+            lock          <= 1'b0;
+            loss_of_lock  <= 1'b0;
+        end else begin
+            loss_of_lock  <= 1'b0;
+            word_before   <= phase_word;
+            phase2_before <= phase2;
+            mode_before   <= bang_bang;
+            started       <= closed;
+            if (phase2 != phase2_before)
+                since_toggle <= '0;
+            else if (since_toggle != 5'h1F)
+                since_toggle <= since_toggle + 5'd1;
+
+            // A mode change restarts the window without a loss of lock
+            if (!closed || bang_bang != mode_before) begin
+                in_window <= '0;
+                bad_count <= '0;
+                good_run  <= '0;
+                lock      <= 1'b0;
+            end else if (!lock) begin
+                in_window <= window_good ? in_window + 8'd1 : 8'd0;
+                if (window_good && in_window + 8'd1 >= LOCK_REFS)
+                    lock <= 1'b1;
+                bad_count <= '0;
+                good_run  <= '0;
+
+            // Count bad references, cleared only by a run of good ones
+            end else if (bad) begin
+                good_run <= '0;
+                if (bad_count + 7'd1 >= BAD_REFS) begin
+                    lock         <= 1'b0;
+                    loss_of_lock <= 1'b1;
+                    bad_count    <= '0;
+                    in_window    <= '0;
+                end else
+                    bad_count <= bad_count + 7'd1;
+            end else if (good_run + 5'd1 >= GOOD_REFS) begin
+                good_run  <= '0;
+                bad_count <= '0;
+            end else
+                good_run <= good_run + 5'd1;
+        end
 
 endmodule

@@ -18,7 +18,9 @@ module loop_filter (
     output logic [7:0]        fine
 );
 
-    localparam logic [15:0] CODE_MAX   = 16'hFF00;
+    // Integrator and level carry 16 fraction bits of a code, so that ki times the gain scale
+    // (1/1024 times 1/64) lands on a whole unit and steps alike for both signs of e.
+    localparam logic [23:0] CODE_MAX   = 24'hFF0000;
     localparam logic [7:0]  FINE_RESET = 8'd128;
 
     logic [15:0]        tdc_proportional_scaled;
@@ -26,29 +28,27 @@ module loop_filter (
     logic [15:0]        bang_proportional_scaled;
     logic [15:0]        bang_integral_scaled;
 
-    logic [15:0]        integrator;
-    logic [15:0]        level;
+    logic [23:0]        integrator;
+    logic [23:0]        level;
     logic [3:0]         dither;
 
     logic               update;
-    logic signed [25:0] proportional_product;
-    logic signed [25:0] integral_product;
-    logic signed [25:0] integrator_sum;
-    logic signed [25:0] level_from_sum;
-    logic signed [25:0] level_from_zero;
-    logic signed [25:0] level_from_max;
-    logic [15:0]        integrator_next;
-    logic [15:0]        level_next;
-    logic [15:0]        level_used;
+    logic signed [31:0] proportional_product;
+    logic signed [31:0] integral_product;
+    logic signed [31:0] integrator_sum;
+    logic signed [31:0] level_sum;
+    logic [23:0]        integrator_next;
+    logic [23:0]        level_next;
+    logic [23:0]        level_used;
     logic [4:0]         dither_sum;
 
-    function automatic logic [15:0] clamp(input logic signed [25:0] value);
+    function automatic logic [23:0] clamp(input logic signed [31:0] value);
         if (value < 0)
-            return 16'h0000;
-        else if (value > $signed({10'd0, CODE_MAX}))
+            return 24'h000000;
+        else if (value > $signed({8'd0, CODE_MAX}))
             return CODE_MAX;
         else
-            return value[15:0];
+            return value[23:0];
     endfunction
 
     // Scale gains ahead of the error
@@ -71,43 +71,36 @@ module loop_filter (
     always_comb begin
         if (bang_bang) begin
             update               = 1'b1;
-            proportional_product = phase2 ? $signed({10'd0, bang_proportional_scaled})
-                                          : -$signed({10'd0, bang_proportional_scaled});
-            integral_product     = phase2 ? $signed({10'd0, bang_integral_scaled})
-                                          : -$signed({10'd0, bang_integral_scaled});
+            proportional_product = phase2 ? $signed({10'd0, bang_proportional_scaled, 6'd0})
+                                          : -$signed({10'd0, bang_proportional_scaled, 6'd0});
+            integral_product     = phase2 ? $signed({16'd0, bang_integral_scaled})
+                                          : -$signed({16'd0, bang_integral_scaled});
         end else begin
             update               = valid;
-            proportional_product = $signed({1'b0, tdc_proportional_scaled}) * phase_error;
-            integral_product     = $signed({1'b0, tdc_integral_scaled}) * phase_error;
+            proportional_product = $signed({10'd0, tdc_proportional_scaled, 6'd0}) * phase_error;
+            integral_product     = $signed({16'd0, tdc_integral_scaled}) * phase_error;
         end
     end
 
     // Step integrator and output, positive error lowers the code
-    // Each term is rounded half up to 1/256 code by the constant in the low bits of the minuend,
-    // which saves an adder. The output is formed from all three integrator cases at once.
-    assign integrator_sum  = ($signed({2'd0, integrator, 8'h7F}) - integral_product) >>> 8;
-    assign level_from_sum  = ($signed({integrator_sum[23:0], 2'b01}) - proportional_product) >>> 2;
-    assign level_from_zero = (26'sd1 - proportional_product) >>> 2;
-    assign level_from_max  = ($signed({8'd0, CODE_MAX, 2'b01}) - proportional_product) >>> 2;
+    assign integrator_sum  = $signed({8'd0, integrator}) - integral_product;
     assign integrator_next = clamp(integrator_sum);
-
-    assign level_next = (integrator_sum < 0)                             ? clamp(level_from_zero) :
-                        (integrator_sum > $signed({10'd0, CODE_MAX})) ? clamp(level_from_max)  :
-                                                                        clamp(level_from_sum);
+    assign level_sum       = $signed({8'd0, integrator_next}) - proportional_product;
+    assign level_next      = clamp(level_sum);
 
     // Dither the LSB from the top four fraction bits
     assign level_used = update ? level_next : level;
-    assign dither_sum = {1'b0, dither} + {1'b0, level_used[7:4]};
+    assign dither_sum = {1'b0, dither} + {1'b0, level_used[15:12]};
 
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
-            integrator <= {FINE_RESET, 8'd0};
-            level      <= {FINE_RESET, 8'd0};
+            integrator <= {FINE_RESET, 16'd0};
+            level      <= {FINE_RESET, 16'd0};
             dither     <= '0;
             fine       <= FINE_RESET;
         end else if (!closed) begin
-            integrator <= {preset, 8'd0};
-            level      <= {preset, 8'd0};
+            integrator <= {preset, 16'd0};
+            level      <= {preset, 16'd0};
             dither     <= '0;
             fine       <= preset;
         end else begin
@@ -115,7 +108,7 @@ module loop_filter (
                 integrator <= integrator_next;
             level  <= level_used;
             dither <= dither_sum[3:0];
-            fine   <= level_used[15:8] + {7'd0, dither_sum[4]};
+            fine   <= level_used[23:16] + {7'd0, dither_sum[4]};
         end
 
 endmodule

@@ -45,17 +45,29 @@ module pll_ctrl (
     logic              frequency_valid;
 
     logic              closed;
-    logic              search_start;
+    logic              search_run;
+    logic              cal_run;
+    logic              active;
+    logic              restart;
+    logic              ring_restart;
     logic [7:0]        sequence_target;
     logic [3:0]        search_band;
+    logic [7:0]        search_code;
     logic              search_done;
     logic              band_fail;
+    logic signed [16:0] low_sum;
+    logic signed [16:0] high_sum;
+    logic [7:0]        cal_code;
     logic [7:0]        calibrated_scale;
     logic              cal_done;
     logic              cal_fail;
     logic              bang_bang;
+    logic              lock_detected;
     logic              loss_of_lock;
+    logic              reference_missing;
     logic              reference_lost;
+    logic              too_fast;
+    logic signed [9:0] count_word;
 
     logic [7:0]        target;
     logic [7:0]        gain_scale;
@@ -74,8 +86,13 @@ module pll_ctrl (
     assign band       = manual ? band_setting : search_band;
     assign target     = manual ? target_setting : sequence_target;
     assign gain_scale = manual ? scale_setting : calibrated_scale;
-    assign preset     = fine_setting;
+    assign preset     = manual ? fine_setting : search_run ? search_code : cal_code;
     assign fault      = band_fail | cal_fail;
+
+    // Drop lock at once when the reference stops
+    // The reference-clocked logic stands still without its clock, so the watchdog's own flag
+    // gates the output until the sequence has restarted.
+    assign lock = lock_detected && !reference_missing;
 
     registers register_block (
         .ref_clock         (ref_clock),
@@ -103,6 +120,8 @@ module pll_ctrl (
         .bang_bang         (bang_bang),
         .closed            (closed),
         .invalid_code      (closed && !valid),
+        .reference_lost    (reference_lost),
+        .ring_restart      (ring_restart),
         .band_in_use       (band),
         .fine_in_use       (fine),
         .scale_in_use      (gain_scale),
@@ -121,7 +140,8 @@ module pll_ctrl (
         .phase_word      (phase_word),
         .phase_error     (phase_error),
         .frequency_word  (frequency_word),
-        .frequency_valid (frequency_valid)
+        .frequency_valid (frequency_valid),
+        .count_word      (count_word)
     );
 
     loop_filter filter (
@@ -147,31 +167,53 @@ module pll_ctrl (
         .enable          (enable),
         .manual          (manual),
         .start_wait      (start_wait),
+        .search_done     (search_done),
+        .band_fail       (band_fail),
+        .cal_done        (cal_done),
+        .loss_of_lock    (loss_of_lock),
+        .reference_lost  (reference_lost),
+        .count_word      (count_word),
+        .phase_word      (phase_word),
         .bias_enable     (bias_enable),
         .ring_start      (ring_start),
         .divider_reset_n (divider_reset_n),
-        .search_start    (search_start),
+        .search_run      (search_run),
+        .cal_run         (cal_run),
         .closed          (closed),
+        .active          (active),
+        .restart         (restart),
+        .ring_restart    (ring_restart),
         .target          (sequence_target)
     );
 
     band_search search (
         .ref_clock       (ref_clock),
         .reset_n         (reset_n_sync),
-        .start           (search_start),
+        .run             (search_run),
+        .bang_bang       (bang_bang),
+        .too_fast        (too_fast),
         .frequency_word  (frequency_word),
         .frequency_valid (frequency_valid),
+        .count_word      (count_word),
         .band            (search_band),
+        .code            (search_code),
         .done            (search_done),
-        .band_fail       (band_fail)
+        .band_fail       (band_fail),
+        .low_sum         (low_sum),
+        .high_sum        (high_sum)
     );
 
     gain_cal calibration (
         .ref_clock       (ref_clock),
         .reset_n         (reset_n_sync),
-        .start           (1'b0),
+        .run             (cal_run),
+        .bang_bang       (bang_bang),
+        .low_sum         (low_sum),
+        .high_sum        (high_sum),
         .frequency_word  (frequency_word),
         .frequency_valid (frequency_valid),
+        .count_word      (count_word),
+        .code            (cal_code),
         .gain_scale      (calibrated_scale),
         .done            (cal_done),
         .cal_fail        (cal_fail)
@@ -181,7 +223,8 @@ module pll_ctrl (
         .ref_clock (ref_clock),
         .reset_n   (reset_n_sync),
         .mode      (mode),
-        .closed    (closed),
+        .active    (active),
+        .restart   (restart),
         .valid     (valid),
         .bang_bang (bang_bang)
     );
@@ -194,16 +237,19 @@ module pll_ctrl (
         .phase_error  (phase_error),
         .valid        (valid),
         .phase_word   (phase_word),
+        .target       (target),
         .phase2       (phase2),
-        .lock         (lock),
+        .lock         (lock_detected),
         .loss_of_lock (loss_of_lock)
     );
 
     ref_watchdog watchdog (
-        .count3         (count3),
-        .reset_n        (reset_n),
-        .ref_clock      (ref_clock),
-        .reference_lost (reference_lost)
+        .count3            (count3),
+        .reset_n           (reset_n),
+        .ref_clock         (ref_clock),
+        .reference_missing (reference_missing),
+        .reference_lost    (reference_lost),
+        .too_fast          (too_fast)
     );
 
 endmodule

@@ -29,6 +29,8 @@ module registers (
     input  logic       bang_bang,
     input  logic       closed,
     input  logic       invalid_code,
+    input  logic       reference_lost,
+    input  logic       ring_restart,
     input  logic [3:0] band_in_use,
     input  logic [7:0] fine_in_use,
     input  logic [7:0] scale_in_use,
@@ -53,6 +55,8 @@ module registers (
     localparam logic [3:0] PHASE_READ        = 4'hF;
 
     logic       lock_lost;
+    logic       reference_was_lost;
+    logic       ring_restarted;
     logic [7:0] invalid_count;
     logic [7:0] status;
 
@@ -95,6 +99,22 @@ module registers (
         else if (write && address == STATUS && write_data[1])
             lock_lost <= 1'b0;
 
+    // Keep a lost reference and a ring restart until cleared
+    always_ff @(posedge ref_clock or negedge reset_n)
+        if (!reset_n) begin
+            reference_was_lost <= 1'b0;
+            ring_restarted     <= 1'b0;
+        end else begin
+            if (reference_lost)
+                reference_was_lost <= 1'b1;
+            else if (write && address == STATUS && write_data[6])
+                reference_was_lost <= 1'b0;
+            if (ring_restart)
+                ring_restarted <= 1'b1;
+            else if (write && address == STATUS && write_data[7])
+                ring_restarted <= 1'b0;
+        end
+
     // Count invalid codes, saturating
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n)
@@ -104,7 +124,7 @@ module registers (
         else if (invalid_code && invalid_count != 8'hFF)
             invalid_count <= invalid_count + 8'd1;
 
-    assign status = {2'b00, closed, bang_bang, cal_fail, band_fail, lock_lost, lock};
+    assign status = {ring_restarted, reference_was_lost, closed, bang_bang, cal_fail, band_fail, lock_lost, lock};
 
     // Register read data
     always_ff @(posedge ref_clock or negedge reset_n)

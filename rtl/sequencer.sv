@@ -2,59 +2,114 @@
 `timescale 1ns / 1ps
 
 module sequencer (
-    input  logic       ref_clock,
-    input  logic       reset_n,
-    input  logic       enable,
-    input  logic       manual,
-    input  logic [7:0] start_wait,
-    output logic       bias_enable,
-    output logic       ring_start,
-    output logic       divider_reset_n,
-    output logic       search_start,
-    output logic       closed,
-    output logic [7:0] target
+    input  logic              ref_clock,
+    input  logic              reset_n,
+    input  logic              enable,
+    input  logic              manual,
+    input  logic [7:0]        start_wait,
+    input  logic              search_done,
+    input  logic              band_fail,
+    input  logic              cal_done,
+    input  logic              loss_of_lock,
+    input  logic              reference_lost,
+    input  logic signed [9:0] count_word,
+    input  logic [7:0]        phase_word,
+    output logic              bias_enable,
+    output logic              ring_start,
+    output logic              divider_reset_n,
+    output logic              search_run,
+    output logic              cal_run,
+    output logic              closed,
+    output logic              active,
+    output logic              restart,
+    output logic              ring_restart,
+    output logic [7:0]        target
 );
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         OFF,
         BIAS,
         RING,
         DIVIDER,
         SEARCH,
-        CLOSED
+        CALIBRATE,
+        CLOSED,
+        FAILED,
+        RESTART,
+        START_PULSE
     } state_t;
 
     localparam logic [7:0] RING_WAIT    = 8'd1;
     localparam logic [7:0] DIVIDER_WAIT = 8'd2;
+    localparam logic [7:0] PULSE_WAIT   = 8'd2;
+    localparam logic [2:0] STILL_REFS   = 3'd4;
+    localparam logic [7:0] LOCK_PHASE   = 8'd2;
 
     state_t     state;
     state_t     state_next;
     logic [7:0] wait_count;
     logic       wait_done;
+    logic       running;
+    logic [2:0] still_count;
+    logic       ring_stopped;
+    logic       lost_before;
+    logic       lost_edge;
 
-    // Step through bias, ring and divider start
-    // Without manual mode the sequence now stops at band search, which reports no result yet.
+    // Watch for a stopped ring and a lost reference
+    // A latched ring also stops count[3], which clocks the watchdog, so only the
+    // reference-clocked count can see it: a count that has not moved over four references.
+    assign running      = state == SEARCH || state == CALIBRATE || state == CLOSED;
+    assign ring_stopped = still_count >= STILL_REFS;
+    assign lost_edge    = reference_lost && !lost_before;
+
+    always_ff @(posedge ref_clock or negedge reset_n)
+        if (!reset_n) begin
+            still_count <= '0;
+            lost_before <= 1'b0;
+        end else begin
+            lost_before <= reference_lost;
+            if (!running || state_next != state || count_word != -10'sd256)
+                still_count <= '0;
+            else if (!ring_stopped)
+                still_count <= still_count + 3'd1;
+        end
+
+    // Step from bias to lock, and back to band search on a fault
     always_comb begin
         case (state)
-            BIAS:    wait_done = wait_count >= start_wait;
-            RING:    wait_done = wait_count >= RING_WAIT;
-            DIVIDER: wait_done = wait_count >= DIVIDER_WAIT;
-            default: wait_done = 1'b0;
+            BIAS:        wait_done = wait_count >= start_wait;
+            RING:        wait_done = wait_count >= RING_WAIT;
+            DIVIDER:     wait_done = wait_count >= DIVIDER_WAIT;
+            START_PULSE: wait_done = wait_count >= PULSE_WAIT;
+            default:     wait_done = 1'b0;
         endcase
 
         state_next = state;
         if (!enable)
             state_next = OFF;
+        else if (running && state == SEARCH && band_fail)
+            state_next = FAILED;
+        else if (running && ring_stopped)
+            state_next = START_PULSE;
+        else if (running && lost_edge && manual)
+            state_next = DIVIDER;
+        else if (running && lost_edge)
+            state_next = RESTART;
         else
             case (state)
-                OFF:     state_next = BIAS;
-                BIAS:    if (wait_done) state_next = RING;
-                RING:    if (wait_done) state_next = DIVIDER;
+                OFF:         state_next = BIAS;
+                BIAS:        if (wait_done) state_next = RING;
+                RING:        if (wait_done) state_next = DIVIDER;
                 DIVIDER:
                     if (wait_done && manual)
                         state_next = CLOSED;
                     else if (wait_done)
                         state_next = SEARCH;
+                SEARCH:      if (search_done) state_next = CALIBRATE;
+                CALIBRATE:   if (cal_done) state_next = CLOSED;
+                CLOSED:      if (loss_of_lock && !manual) state_next = RESTART;
+                RESTART:     state_next = SEARCH;
+                START_PULSE: if (wait_done) state_next = RING;
                 default: ;
             endcase
     end
@@ -71,6 +126,13 @@ module sequencer (
                 wait_count <= wait_count + 8'd1;
         end
 
+    // Take the nearest phase 2 boundary as the target when the loop closes
+    always_ff @(posedge ref_clock or negedge reset_n)
+        if (!reset_n)
+            target <= LOCK_PHASE;
+        else if (state_next == CLOSED && state != CLOSED)
+            target <= ((phase_word - LOCK_PHASE + 8'd8) & 8'hF0) + LOCK_PHASE;
+
     // Register the analog controls
     // These go straight to the bias, ring and dividers, so they come from flops to keep them free of glitches.
     always_ff @(posedge ref_clock or negedge reset_n)
@@ -80,13 +142,16 @@ module sequencer (
             divider_reset_n <= 1'b0;
         end else begin
             bias_enable     <= state_next != OFF;
-            ring_start      <= state_next != OFF && state_next != BIAS;
-            divider_reset_n <= state_next == DIVIDER || state_next == SEARCH || state_next == CLOSED;
+            ring_start      <= state_next != OFF && state_next != BIAS && state_next != START_PULSE;
+            divider_reset_n <= state_next != OFF && state_next != BIAS && state_next != RING;
         end
 
     // Decode loop states
-    assign search_start = state == SEARCH;
+    assign search_run   = state == SEARCH;
+    assign cal_run      = state == CALIBRATE;
     assign closed       = state == CLOSED;
-    assign target       = 8'd2;
+    assign active       = running;
+    assign restart      = state == RESTART || state == START_PULSE;
+    assign ring_restart = state == START_PULSE && wait_count == '0;
 
 endmodule

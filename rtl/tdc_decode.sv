@@ -13,7 +13,8 @@ module tdc_decode (
     output logic [7:0]        phase_word,
     output logic signed [8:0] phase_error,
     output logic signed [9:0] frequency_word,
-    output logic              frequency_valid
+    output logic              frequency_valid,
+    output logic signed [9:0] count_word
 );
 
     logic [15:0] code_held;
@@ -26,6 +27,8 @@ module tdc_decode (
     logic [9:0]  previous_word;
     logic        previous_valid;
     logic [7:0]  difference;
+    logic [5:0]  previous_late;
+    logic [7:0]  phase_next;
 
     // Capture code and count together
     // The sampler's outputs settle after ref_clock rises, so both are taken on the falling edge.
@@ -66,7 +69,10 @@ module tdc_decode (
     // From fraction 8 on, the next tap 6 edge follows the next phase 0 edge, so that count is one high.
     assign count_corrected = fraction[3] ? early_held - 6'd1 : late_held;
     assign word            = {count_corrected, fraction};
-    assign difference      = word[7:0] - target;
+
+    // Fall back on the tap 10 count where the code is invalid
+    assign phase_next = code_valid ? word[7:0] : {late_held[3:0], 4'd0};
+    assign difference = phase_next - target;
 
     // Register words for the filter
     always_ff @(posedge ref_clock or negedge reset_n)
@@ -77,17 +83,21 @@ module tdc_decode (
             phase_error     <= 9'sd1;
             frequency_word  <= '0;
             frequency_valid <= 1'b0;
+            count_word      <= '0;
             previous_word   <= '0;
             previous_valid  <= 1'b0;
+            previous_late   <= '0;
         end else begin
             valid           <= code_valid;
             phase2          <= code_held[2];
-            phase_word      <= word[7:0];
+            phase_word      <= phase_next;
             phase_error     <= $signed({difference, 1'b1});
             frequency_word  <= $signed(word - previous_word - 10'd256);
             frequency_valid <= code_valid && previous_valid;
+            count_word      <= $signed({late_held - previous_late, 4'd0} - 10'd256);
             previous_word   <= word;
             previous_valid  <= code_valid;
+            previous_late   <= late_held;
         end
 
 endmodule

@@ -56,10 +56,10 @@ def test_tdc_gain():
 
 
 @pytest.mark.parametrize("e, scale, proportional, integral", [
-    (49, 64, 9408, 147),
-    (-1, 64, -192, -3),
-    (49, 41, 6027, 94),
-    (-1, 41, -123, -2),
+    (49, 64, 2408448, 37632),
+    (-1, 64, -49152, -768),
+    (49, 41, 1542912, 24108),
+    (-1, 41, -31488, -492),
 ])
 def test_filter_terms(e, scale, proportional, integral):
     assert loop.proportional_term(e, 12 * scale) == proportional
@@ -67,10 +67,10 @@ def test_filter_terms(e, scale, proportional, integral):
 
 
 def test_filter_first_step():
-    # P = floor((6*64*49 + 2)/4) = 4704 and I = floor((6*64*49 + 128)/256) = 74
+    # P = 64*6*64*49 = 1204224 and I = 6*64*49 = 18816, in 1/65536 code
     loop_filter = loop.LoopFilter(128)
     assert loop_filter.step(49) == 109
-    assert (loop_filter.integrator, loop_filter.level, loop_filter.dither) == (32694, 27990, 5)
+    assert (loop_filter.integrator, loop_filter.level, loop_filter.dither) == (8369792, 7165568, 5)
 
 
 def test_filter_holds_on_invalid_code():

@@ -34,7 +34,12 @@ module loop_closure_bench;
     int     edge_number;
 
     always #(PERIOD / 2) ref_clock = ~ref_clock;
-    always #(PERIOD / 32) count3 = ~count3;
+
+    // Toggle count[3] every eight DCO periods, about once a reference
+    initial begin
+        #(PERIOD / 7);
+        forever #(PERIOD / 2) count3 = ~count3;
+    end
 
     pll_ctrl dut (
         .ref_clock       (ref_clock),
@@ -66,13 +71,14 @@ module loop_closure_bench;
     endtask
 
     // Sampler outputs for a DCO phase relative to the lock point
-    // Each capture is one ahead once ref has passed its own tap.
+    // Each capture is one ahead once ref has passed its own tap. The ring turns 16 times a
+    // reference, which moves only count[5:4] and keeps the count from reading as a stopped ring.
     task automatic present(input real error);
         longint word;
         int     fraction;
         int     cycles;
 
-        word     = longint'($floor(target + error));
+        word     = longint'($floor(target + error)) + 256 * longint'(edge_number);
         word     = ((word % 1024) + 1024) % 1024;
         fraction = int'(word % 16);
         cycles   = int'(word / 16);

@@ -148,14 +148,29 @@ module test_latency;
         data = reg_read_data;
     endtask
 
+    // Turn the count once a reference, as a ring at 16 times the reference does
+    // Only count[5:4] move, so the phase word stays put and the ring never reads as stopped.
+    logic [5:0] count_base  = '0;
+    logic       early_extra = 1'b0;
+    logic [1:0] turns       = '0;
+
+    always @(posedge ref_clock) begin
+        #0.2;
+        turns       = turns + 2'd1;
+        count_late  = count_base + {turns, 4'd0};
+        count_early = count_late + 6'(early_extra);
+    end
+
     // Present a sample on its sampling edge
     // count is the tap 10 capture; the tap 6 capture is one higher for fractions 8 and 9.
     task automatic sample(input logic [15:0] value, input logic [5:0] count);
         @(posedge ref_clock);
         #0.2;
         code        = value;
-        count_late  = count;
-        count_early = count + 6'(value[8] && !value[10]);
+        count_base  = count;
+        early_extra = value[8] && !value[10];
+        count_late  = count_base + {turns, 4'd0};
+        count_early = count_late + 6'(early_extra);
     endtask
 
     // Count rising edges from a code change to the fine-code change
@@ -187,7 +202,7 @@ module test_latency;
     initial begin
         logic [7:0]  data;
         logic [15:0] expected_code;
-        logic [15:0] integrator_before;
+        logic [23:0] integrator_before;
         logic [7:0]  fine_before;
         int          fraction;
         int          count;

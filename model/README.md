@@ -13,14 +13,14 @@ All phases are in TDC LSB, 1/16 of a DCO period and 1/256 of a reference period.
 | DCO | φ[n+1] = φ[n] + 256 (f₀ + G·fine[n] − 16 f_ref) / (16 f_ref) |
 | phase word | p[n] = ⌊target + φ[n]⌋ mod 256 |
 | detector | e[n] = 2 w(p[n] − target) + 1, with w wrapping to −128..127 |
-| proportional term | P = ⌊(kp·s·e + 2) / 4⌋ |
-| integral step | I = ⌊(ki·s·e + 128) / 256⌋ |
+| proportional term | P = 64·kp·s·e |
+| integral step | I = ki·s·e |
 | integrator | A ← clamp(A − I) |
 | output level | Y ← clamp(A − P), using the new A |
-| sigma-delta | c = D + Y[7:4], D ← c mod 16 |
-| fine code | fine[n+2] = Y[15:8] + ⌊c / 16⌋ |
+| sigma-delta | c = D + Y[15:12], D ← c mod 16 |
+| fine code | fine[n+2] = Y[23:16] + ⌊c / 16⌋ |
 
-P, I, A and Y are in 1/256 of a code, and clamp limits a value to 0..0xFF00. kp, ki and s are the register values (s = 64 is a gain scale of 1.0). At closure A = Y = 256·preset and D = 0.
+P, I, A and Y are in 1/65536 of a code, and clamp limits a value to 0..0xFF0000. Both terms are exact, because kp is in 1/16 and ki in 1/1024 of a code per unit of e and s in 1/64, so the integrator steps alike for e = +1 and −1 at every gain scale. kp, ki and s are the register values (s = 64 is a gain scale of 1.0). At closure A = Y = 256·preset and D = 0.
 
 Index 0 is the first sample the closed loop acts on, which is the reference edge before the one that closes the loop in manual mode. fine[n] is the code registered at edge n and held until edge n+1. fine[0] and fine[1] are therefore the preset, the sample at edge n sets fine[n+2], and the phase first shows it at edge n+3 (a z⁻³ loop). A positive e lowers the code.
 
