@@ -86,7 +86,7 @@ module pll_ctrl (
     assign band       = manual ? band_setting : search_band;
     assign target     = manual ? target_setting : sequence_target;
     assign gain_scale = manual ? scale_setting : calibrated_scale;
-    assign preset     = manual ? fine_setting : search_run ? search_code : cal_code;
+    assign preset     = manual ? fine_setting : cal_run ? cal_code : search_code;
     assign fault      = band_fail | cal_fail;
 
     // Drop lock at once when the reference stops

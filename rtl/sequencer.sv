@@ -147,7 +147,7 @@ module sequencer (
         end
 
     // Decode loop states
-    assign search_run   = state == SEARCH;
+    assign search_run   = running;
     assign cal_run      = state == CALIBRATE;
     assign closed       = state == CLOSED;
     assign active       = running;
