@@ -55,6 +55,8 @@ module pll_ctrl (
     logic [7:0]        search_code;
     logic              search_done;
     logic              band_fail;
+    logic              search_fail;
+    logic              ring_dead;
     logic signed [16:0] low_sum;
     logic signed [16:0] high_sum;
     logic [7:0]        cal_code;
@@ -87,6 +89,7 @@ module pll_ctrl (
     assign target     = manual ? target_setting : sequence_target;
     assign gain_scale = manual ? scale_setting : calibrated_scale;
     assign preset     = manual ? fine_setting : cal_run ? cal_code : search_code;
+    assign band_fail  = search_fail | ring_dead;
     assign fault      = band_fail | cal_fail;
 
     // Drop lock at once when the reference stops
@@ -168,7 +171,7 @@ module pll_ctrl (
         .manual          (manual),
         .start_wait      (start_wait),
         .search_done     (search_done),
-        .band_fail       (band_fail),
+        .band_fail       (search_fail),
         .cal_done        (cal_done),
         .loss_of_lock    (loss_of_lock),
         .reference_lost  (reference_lost),
@@ -183,6 +186,7 @@ module pll_ctrl (
         .active          (active),
         .restart         (restart),
         .ring_restart    (ring_restart),
+        .ring_dead       (ring_dead),
         .target          (sequence_target)
     );
 
@@ -198,7 +202,7 @@ module pll_ctrl (
         .band            (search_band),
         .code            (search_code),
         .done            (search_done),
-        .band_fail       (band_fail),
+        .band_fail       (search_fail),
         .low_sum         (low_sum),
         .high_sum        (high_sum)
     );

@@ -14,40 +14,52 @@ module ref_watchdog (
     localparam logic [3:0] MISSING_PERIODS = 4'd5;
     localparam logic [2:0] RETURN_EDGES    = 3'd7;
 
-    logic       reference_toggle;
-    logic [2:0] toggle_sync;
+    logic [2:0] reference_gray;
+    logic [2:0] gray_sync [3];
     logic       reference_seen;
     logic [3:0] periods;
+    logic       long_before;
     logic [2:0] returned;
     logic       fast;
     logic [1:0] missing_sync;
     logic [1:0] fast_sync;
 
-    // Mark every reference edge for the ring's clock
+    // Count reference edges in Gray code for the ring's clock
+    // A ring slower than the target clocks the watchdog less often than the reference, so
+    // several reference edges can fall between two count[3] edges, and a Gray count still
+    // shows that any did.
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n)
-            reference_toggle <= 1'b0;
+            reference_gray <= '0;
         else
-            reference_toggle <= !reference_toggle;
+            reference_gray <= reference_gray ^ (
+                (^reference_gray)        ? ((reference_gray[0]) ? 3'b010 : 3'b100) : 3'b001);
 
     // Count count[3] periods between reference edges, saturating
     // The count cannot alias, so a ring three or more times too fast reads too fast whatever
-    // the wrapped frequency word says. A missing reference is kept until eight edges have
-    // returned, so the reference-clocked logic sees it for several references.
-    assign reference_seen = toggle_sync[2] != toggle_sync[1];
+    // the wrapped frequency word says. Two long intervals in a row are needed, because the
+    // first interval after a stopped reference is long too. A missing reference is kept
+    // until eight edges have returned, so the reference-clocked logic sees it.
+    assign reference_seen = gray_sync[2] != gray_sync[1];
 
     always_ff @(posedge count3 or negedge reset_n)
         if (!reset_n) begin
-            toggle_sync       <= '0;
+            gray_sync[0]      <= '0;
+            gray_sync[1]      <= '0;
+            gray_sync[2]      <= '0;
             periods           <= '0;
+            long_before       <= 1'b0;
             returned          <= '0;
             fast              <= 1'b0;
             reference_missing <= 1'b0;
         end else begin
-            toggle_sync <= {toggle_sync[1:0], reference_toggle};
+            gray_sync[0] <= reference_gray;
+            gray_sync[1] <= gray_sync[0];
+            gray_sync[2] <= gray_sync[1];
             if (reference_seen) begin
-                periods <= 4'd1;
-                fast    <= periods > FAST_PERIODS;
+                periods     <= 4'd1;
+                long_before <= periods > FAST_PERIODS;
+                fast        <= periods > FAST_PERIODS && long_before;
                 if (reference_missing) begin
                     returned <= returned + 3'd1;
                     if (returned == RETURN_EDGES)

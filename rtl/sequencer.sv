@@ -23,6 +23,7 @@ module sequencer (
     output logic              active,
     output logic              restart,
     output logic              ring_restart,
+    output logic              ring_dead,
     output logic [7:0]        target
 );
 
@@ -43,6 +44,7 @@ module sequencer (
     localparam logic [7:0] DIVIDER_WAIT = 8'd2;
     localparam logic [7:0] PULSE_WAIT   = 8'd2;
     localparam logic [2:0] STILL_REFS   = 3'd4;
+    localparam logic [1:0] PULSES_MAX   = 2'd3;
     localparam logic [7:0] LOCK_PHASE   = 8'd2;
 
     state_t     state;
@@ -54,24 +56,39 @@ module sequencer (
     logic       ring_stopped;
     logic       lost_before;
     logic       lost_edge;
+    logic [1:0] pulses;
 
     // Watch for a stopped ring and a lost reference
     // A latched ring also stops count[3], which clocks the watchdog, so only the
     // reference-clocked count can see it: a count that has not moved over four references.
+    // Three start pulses that leave the ring stopped end the sequence as a band failure.
+    // During band search a ring several times too fast also leaves count[3] periods without a
+    // reference edge, so a lost reference restarts the sequence only after the search.
     assign running      = state == SEARCH || state == CALIBRATE || state == CLOSED;
     assign ring_stopped = still_count >= STILL_REFS;
-    assign lost_edge    = reference_lost && !lost_before;
+    assign lost_edge    = reference_lost && !lost_before && state != SEARCH;
 
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
             still_count <= '0;
             lost_before <= 1'b0;
+            pulses      <= '0;
+            ring_dead   <= 1'b0;
         end else begin
             lost_before <= reference_lost;
             if (!running || state_next != state || count_word != -10'sd256)
                 still_count <= '0;
             else if (!ring_stopped)
                 still_count <= still_count + 3'd1;
+            if (state == OFF) begin
+                pulses    <= '0;
+                ring_dead <= 1'b0;
+            end else if (state == CLOSED)
+                pulses <= '0;
+            else if (state_next == START_PULSE && state != START_PULSE)
+                pulses <= pulses + 2'd1;
+            if (running && ring_stopped && pulses == PULSES_MAX)
+                ring_dead <= 1'b1;
         end
 
     // Step from bias to lock, and back to band search on a fault
@@ -88,6 +105,8 @@ module sequencer (
         if (!enable)
             state_next = OFF;
         else if (running && state == SEARCH && band_fail)
+            state_next = FAILED;
+        else if (running && ring_stopped && pulses == PULSES_MAX)
             state_next = FAILED;
         else if (running && ring_stopped)
             state_next = START_PULSE;
@@ -147,7 +166,7 @@ module sequencer (
         end
 
     // Decode loop states
-    assign search_run   = running;
+    assign search_run   = running || state == FAILED;
     assign cal_run      = state == CALIBRATE;
     assign closed       = state == CLOSED;
     assign active       = running;

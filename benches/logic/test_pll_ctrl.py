@@ -1,0 +1,632 @@
+# Logic cases for pll_ctrl
+import json
+import math
+import os
+
+import cocotb
+
+from dco_model import DcoOptions, corner_table
+from harness import (BAND_FAIL_BIT, BANG_BANG, BANG_BANG_BIT, CAL_FAIL_BIT, CLOSED_BIT, CONTROL, ENABLE,
+                     GAIN_SCALE_READ, INVALID_COUNT, LOSS_BIT, MANUAL, OUTPUTS, REFERENCE_LOST_BIT,
+                     RESTART_BIT, STATUS, TDC, Bench, bit, known)
+
+RESULTS = os.environ.get("LOGIC_RESULTS")
+NOMINAL_GAIN_HZ = 320e3
+SCALE_ONE = 64
+TDC_INTEGRAL_RESET = 6
+LOCK_LIMIT_S = 25e-6
+PPM_LIMIT = 100
+NO_LOCK_WATCH_S = 40e-6
+NOISE_LSB = 0.2
+BOUNDARY_LSB = 0.05
+STUCK_HIGH = (1 << 4) | (1 << 12)
+STUCK_LOW = (1 << 6) | (1 << 14)
+TABLES = {}
+
+
+def table(corner):
+    if corner not in TABLES:
+        TABLES[corner] = corner_table(corner)
+    return TABLES[corner]
+
+
+def lock_point(corner, ref_hz=40e6):
+    """Band with most room for 16 f_ref, its code and the gain scale it calls for"""
+    tuning = table(corner)
+    target = 16 * ref_hz
+    band = max(range(16), key=lambda b: tuning.room(b, target))
+    code = tuning.code_for(band, target)
+    scale = round(SCALE_ONE * NOMINAL_GAIN_HZ / tuning.gain(band, code))
+    return band, code, scale
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.figures = {}
+        self.problems = []
+
+    def check(self, condition, message):
+        if not condition:
+            self.problems.append(message)
+        return condition
+
+    def __setitem__(self, key, value):
+        self.figures[key] = value
+
+    def line(self):
+        text = f"case {self.name}: " + ("FAIL, " + "; ".join(self.problems) if self.problems else "PASS")
+        figures = ", ".join(f"{key} {format_figure(value)}" for key, value in self.figures.items())
+        return f"{text} ({figures})" if figures else text
+
+
+def format_figure(value):
+    if isinstance(value, float):
+        return "nan" if math.isnan(value) else f"{value:.4g}"
+    return str(value)
+
+
+def report(case):
+    text = case.line()
+    cocotb.log.info(text)
+    if RESULTS:
+        entry = {"name": case.name, "passed": not case.problems, "line": text,
+                 "figures": case.figures, "problems": case.problems}
+        with open(RESULTS, "a") as stream:
+            stream.write(json.dumps(entry, default=str) + "\n")
+
+
+def register(name, body, **parameters):
+    """Add a cocotb test that runs body and reports it as one case"""
+    async def test(dut):
+        case = Case(name)
+        try:
+            await body(dut, case, **parameters)
+        except Exception as error:
+            case.problems.append(f"{type(error).__name__}: {error}")
+        report(case)
+        assert not case.problems, "; ".join(case.problems)
+
+    test.__name__ = test.__qualname__ = name
+    globals()[f"case_{name}"] = cocotb.test(test)
+
+
+def status_seen(bench, position, since=0):
+    return any(bit(record.status, position) for record in bench.records[since:])
+
+
+def lock_rise(bench, since=0):
+    return bench.first(lambda record: record.lock, since)
+
+
+# Reset
+async def reset_case(dut, case):
+    bench = Bench(dut, table("tt"))
+    unknown = set()
+
+    def scan():
+        for name in OUTPUTS:
+            text = str(getattr(dut, name).value)
+            for position, character in enumerate(reversed(text)):
+                if character not in "01":
+                    unknown.add((name, position))
+
+    dut.reset_n.value = 0
+    dut.ref_clock.value = 0
+    dut.code.value = 0
+    dut.count_early.value = 0
+    dut.count_late.value = 0
+    dut.count3.value = 0
+    dut.reg_address.value = STATUS
+    dut.reg_write_data.value = 0
+    dut.reg_write.value = 0
+    await bench.run(4)
+    dut.reset_n.value = 1
+    bench.reset_time = bench.time
+    for _ in range(8):
+        await bench.run(1)
+        scan()
+    case["reset_unknown"] = len(unknown)
+    if unknown:
+        case["unknown_bits"] = " ".join(f"{name}[{position}]" for name, position in sorted(unknown))
+    case.check(not unknown, f"{len(unknown)} output bits X or Z after reset")
+
+
+register("reset", reset_case)
+
+
+# Shared steps
+def noisy(seed, **options):
+    return DcoOptions(noise_lsb=NOISE_LSB, boundary_lsb=BOUNDARY_LSB, seed=seed, **options)
+
+
+def frozen_at(ref_hz, ppm, **options):
+    return DcoOptions(frozen_hz=16 * ref_hz * (1 + 1e-6 * ppm), **options)
+
+
+def lock_figures(case, bench, rise):
+    case["lock_us"] = bench.since_reset_us(rise)
+    case["band"] = bench.records[rise].band
+    case["fine"] = bench.records[rise].fine
+    case["ppm"] = bench.mean_ppm(rise)
+
+
+def check_lock(case, bench, rise, limit_us=LOCK_LIMIT_S * 1e6):
+    if not case.check(rise is not None, "no lock"):
+        return False
+    lock_figures(case, bench, rise)
+    case.check(case.figures["lock_us"] <= limit_us, f"lock after {limit_us:.1f} us")
+    case.check(abs(case.figures["ppm"]) < PPM_LIMIT, "DCO more than 100 ppm off when lock rose")
+    return True
+
+
+def faults(bench, since=0):
+    return sum(1 for record in bench.records[since:] if record.fault)
+
+
+async def locked_bench(dut, corner, control=ENABLE, ref_hz=40e6, options=None):
+    """Reset, start and run to lock; the bench and the lock record, or None"""
+    bench = Bench(dut, table(corner), ref_hz, options)
+    await bench.reset()
+    await bench.start(control)
+    await bench.run_for(LOCK_LIMIT_S + 5e-6, lambda b: b.last.lock)
+    return bench, lock_rise(bench)
+
+
+async def manual_start(bench, control, band, fine, scale, target=2, start_wait=4):
+    # A short start wait leaves the DAC's tail from its reset code, which only the pull-in case minds
+    await bench.reset()
+    await bench.start(control, start_wait=start_wait, band=band, fine=fine, target=target, scale=scale)
+    await bench.run(start_wait + 16, lambda b: bit(b.last.status, CLOSED_BIT))
+
+
+# Manual mode
+async def manual_lock_case(dut, case, corner):
+    band, code, scale = lock_point(corner)
+    bench = Bench(dut, table(corner), options=noisy(11, release_phase=0.6))
+    await bench.reset()
+    await bench.start(ENABLE | MANUAL | TDC, band=band, fine=round(code), target=2, scale=scale)
+    await bench.run_for(LOCK_LIMIT_S, lambda b: b.last.lock)
+    check_lock(case, bench, lock_rise(bench))
+    case["scale"] = scale
+
+
+register("manual_lock_tt", manual_lock_case, corner="tt")
+
+
+# Cold start to lock
+COLD_CONTROLS = {"tdc": ENABLE | TDC, "bang_bang": ENABLE | BANG_BANG, "count_only": ENABLE}
+
+
+async def cold_start_case(dut, case, mode, corner, ref_hz, seed):
+    options = noisy(seed)
+    if mode == "count_only":
+        options.stuck_high, options.stuck_low = STUCK_HIGH, STUCK_LOW
+    bench, rise = await locked_bench(dut, corner, COLD_CONTROLS[mode], ref_hz, options)
+    if check_lock(case, bench, rise):
+        case["scale"] = await bench.read(GAIN_SCALE_READ)
+    case["bang_bang"] = int(status_seen(bench, BANG_BANG_BIT))
+    case.check(mode == "tdc" or case.figures["bang_bang"], "bang-bang never in use")
+    case.check(mode != "tdc" or not case.figures["bang_bang"], "fell back to bang-bang")
+    case.check(not faults(bench), "fault raised")
+
+
+seed = 100
+for mode in COLD_CONTROLS:
+    for corner in ("tt", "ss_hot"):
+        for ref_hz in (40.000e6, 40.079e6):
+            seed += 1
+            register(f"cold_{mode}_{corner}_{ref_hz / 1e6:.3f}".replace(".", "p"), cold_start_case,
+                     mode=mode, corner=corner, ref_hz=ref_hz, seed=seed)
+
+
+# Band choice across bands 0 to 2
+async def band_step_case(dut, case, corner):
+    tuning = table(corner)
+    middles = [tuning.frequency(band, 128) for band in range(3)]
+    step = (middles[0] - middles[2]) / 2
+    low, high = tuning.span(2)[0], tuning.span(0)[1]
+    targets = [float(low + k * step / 16) for k in range(int((high - low) / (step / 16)) + 1)]
+    band_fails = wrong = unexpected = judged = 0
+    worst = 0.0
+    details = []
+    for target in targets:
+        ref_hz = target / 16
+        bench = Bench(dut, tuning, ref_hz)
+        await bench.reset()
+        await bench.start(ENABLE | TDC, start_wait=4)
+        await bench.run(400, lambda b: b.last.status & ((1 << CLOSED_BIT) | (1 << BAND_FAIL_BIT)))
+        failed = bool(bit(bench.last.status, BAND_FAIL_BIT))
+        closed = bool(bit(bench.last.status, CLOSED_BIT))
+        kept = bench.last.band
+
+        # Judge the choice from the table, allowing for the meter's step and the DAC's tail
+        rooms = {band: tuning.room(band, target) for band in range(16)}
+        best = max(rooms, key=rooms.get)
+        settle = 0.03 * 255 * math.exp(-8 / ref_hz / 300e-9)
+        allowance = target / 2048 + settle * tuning.gain(best, 255)
+        if rooms[best] < allowance:
+            continue
+        judged += 1
+        if failed:
+            band_fails += 1
+            details.append(f"{target / 1e6:.1f} MHz band_fail")
+        elif not closed:
+            unexpected += 1
+            details.append(f"{target / 1e6:.1f} MHz not closed")
+        elif rooms[kept] < rooms[best] - allowance:
+            wrong += 1
+            details.append(f"{target / 1e6:.1f} MHz band {kept} for {best}")
+        if closed:
+            worst = max(worst, rooms[best] - rooms[kept])
+    case["targets"] = len(targets)
+    case["judged"] = judged
+    case["band_fail"] = band_fails
+    case["wrong_band"] = wrong
+    case["not_closed"] = unexpected
+    case["worst_room_short_mhz"] = worst / 1e6
+    case.check(not band_fails, "band_fail with the target inside a band")
+    case.check(not wrong, "band kept leaves less room than the table's best")
+    case.check(not unexpected, "search did not end")
+    if details:
+        case["misses"] = "; ".join(details[:8]) + ("; ..." if len(details) > 8 else "")
+
+
+register("band_step_tt", band_step_case, corner="tt")
+register("band_step_ss_hot", band_step_case, corner="ss_hot")
+
+
+# No band holds the target
+async def no_band_case(dut, case, corner, ref_hz, dead=False):
+    options = DcoOptions(dead=dead, seed=7)
+    bench = Bench(dut, table(corner), ref_hz, options)
+    await bench.reset()
+    await bench.start(ENABLE | TDC)
+    await bench.run_for(NO_LOCK_WATCH_S)
+    failed = bench.first(lambda record: bit(record.status, BAND_FAIL_BIT))
+    locked = lock_rise(bench)
+    case["band_fail"] = int(failed is not None)
+    if failed is not None:
+        case["band_fail_us"] = bench.since_reset_us(failed)
+        case["band_fail_held"] = int(bit(bench.last.status, BAND_FAIL_BIT) and bench.last.fault)
+    case["lock"] = int(locked is not None)
+    if locked is not None:
+        case["lock_us"] = bench.since_reset_us(locked)
+    if bit(bench.last.status, CLOSED_BIT):
+        case["closed_band"] = bench.last.band
+        case["closed_fine"] = bench.last.fine
+        case["dco_mhz"] = bench.dco.frequency() / 1e6
+    case["start_pulses"] = sum(1 for a, b in zip(bench.records, bench.records[1:])
+                               if a.ring_start and not b.ring_start)
+    case.check(failed is not None, "no band_fail")
+    case.check(failed is None or case.figures["band_fail_held"], "band_fail and fault not held")
+    case.check(locked is None, "locked")
+
+
+register("no_band_tt_20mhz", no_band_case, corner="tt", ref_hz=20e6)
+register("no_band_ff_cold_20mhz", no_band_case, corner="ff_cold", ref_hz=20e6)
+register("no_band_ss_hot_18mhz", no_band_case, corner="ss_hot", ref_hz=18e6)
+register("no_band_ff_cold_15mhz", no_band_case, corner="ff_cold", ref_hz=15e6)
+register("no_band_tt_10mhz", no_band_case, corner="tt", ref_hz=10e6)
+register("no_band_ring_stopped", no_band_case, corner="tt", ref_hz=40e6, dead=True)
+
+
+# Bad codes in lock
+async def bad_codes_case(dut, case):
+    bench, rise = await locked_bench(dut, "tt", ENABLE, options=noisy(21))
+    if not check_lock(case, bench, rise):
+        return
+    await bench.run(64)
+    start = len(bench.records)
+    bench.dco.options.garble = 0.25
+    await bench.run_for(10e-6, lambda b: not b.last.lock)
+    await bench.run_for(10e-6, lambda b: b.last.lock)
+    switched = bench.first(lambda record: bit(record.status, BANG_BANG_BIT), start)
+    fell = bench.first(lambda record: not record.lock, start)
+    relock = None if fell is None else lock_rise(bench, fell)
+    case["switch_refs"] = None if switched is None else switched - start
+    case["relock_us"] = None if relock is None else (bench.records[relock].time - bench.records[start].time) * 1e6
+    case["loss_of_lock"] = int(status_seen(bench, LOSS_BIT, start))
+    case["invalid_codes"] = await bench.read(INVALID_COUNT)
+    case.check(switched is not None, "no switch to bang-bang")
+    case.check(relock is not None, "no relock in bang-bang mode")
+    case.check(not case.figures["loss_of_lock"], "loss of lock set")
+
+
+register("bad_codes_in_lock", bad_codes_case)
+
+
+# Forced mode change in lock
+async def mode_change_case(dut, case):
+    bench, rise = await locked_bench(dut, "tt", ENABLE | TDC, options=noisy(31))
+    if not check_lock(case, bench, rise):
+        return
+    lsb_ps = 1e12 / (256 * bench.ref_hz)
+
+    def mean_phase(references):
+        end = len(bench.records)
+        return sum(bench.phase_lsb(k) for k in range(end - references, end)) / references * lsb_ps
+
+    await bench.run(512 + 64)
+    tdc_ps = mean_phase(512)
+    start = len(bench.records)
+    await bench.write(CONTROL, ENABLE | BANG_BANG)
+    await bench.run(16, lambda b: not b.last.lock)
+    await bench.run_for(10e-6, lambda b: b.last.lock)
+    fell = bench.first(lambda record: not record.lock, start)
+    relock = None if fell is None else lock_rise(bench, fell)
+    case["lock_fell"] = int(fell is not None)
+    await bench.run(512 + 64)
+    bang_ps = mean_phase(512)
+    case["tdc_phase_ps"] = tdc_ps
+    case["bang_bang_phase_ps"] = bang_ps
+    case["move_ps"] = bang_ps - tdc_ps
+    case["loss_of_lock"] = int(status_seen(bench, LOSS_BIT, start))
+    case.check(relock is not None, "no lock after the mode change")
+    case.check(abs(bang_ps - tdc_ps) < 10, "mean phase moved 10 ps or more")
+    case.check(not case.figures["loss_of_lock"], "loss of lock set")
+
+
+register("mode_change_in_lock", mode_change_case)
+
+
+# Calibration out of range
+async def cal_fail_case(dut, case, gain):
+    bench = Bench(dut, table("tt"), options=noisy(41, gain=gain))
+    await bench.reset()
+    await bench.start(ENABLE | TDC)
+    await bench.run_for(LOCK_LIMIT_S, lambda b: b.last.status & ((1 << CLOSED_BIT) | (1 << BAND_FAIL_BIT)))
+    await bench.run(8)
+    case["cal_fail"] = int(status_seen(bench, CAL_FAIL_BIT))
+    case["band_fail"] = int(status_seen(bench, BAND_FAIL_BIT))
+    case["scale"] = await bench.read(GAIN_SCALE_READ)
+    case["fault"] = bench.last.fault
+    case.check(case.figures["cal_fail"], "no cal_fail")
+    case.check(case.figures["scale"] == SCALE_ONE, "gain scale not 64")
+
+
+register("cal_fail_gain_0p3", cal_fail_case, gain=0.3)
+register("cal_fail_gain_3", cal_fail_case, gain=3.0)
+
+
+# Lock window against a 110 ppm ramp
+async def ramp_case(dut, case):
+    band, code, scale = lock_point("tt")
+    bench = Bench(dut, table("tt"), options=frozen_at(40e6, 110))
+    await manual_start(bench, ENABLE | MANUAL | TDC, band, round(code), scale)
+    offset = bench.word_offset(len(bench.records) - 1, 2)
+    bench.dco.shift_phase((-4.5 - offset) / 16)
+    start = len(bench.records)
+    await bench.run(640)
+    offsets = [bench.word_offset(k, 2) for k in range(start, len(bench.records))]
+    inside = sum(1 for value in offsets if -1 <= value < 1)
+    case["start_lsb"] = offsets[0]
+    case["end_lsb"] = offsets[-1]
+    case["refs_in_window"] = inside
+    case["lock"] = int(lock_rise(bench, start) is not None)
+    case.check(offsets[0] < -1 and offsets[-1] > 1, "phase did not ramp through the window")
+    case.check(not case.figures["lock"], "locked on a 110 ppm ramp")
+
+
+register("ramp_110ppm", ramp_case)
+
+
+# Bang-bang lock detection
+async def bang_frozen_case(dut, case):
+    band, code, scale = lock_point("tt")
+    bench = Bench(dut, table("tt"), options=frozen_at(40e6, 1000, seed=51))
+    await manual_start(bench, ENABLE | MANUAL | BANG_BANG, band, round(code), scale)
+    start = len(bench.records)
+    await bench.run_for(LOCK_LIMIT_S)
+    case["refs"] = len(bench.records) - start
+    case["lock"] = int(lock_rise(bench, start) is not None)
+    case.check(not case.figures["lock"], "locked 1000 ppm off")
+
+
+async def bang_pull_in_case(dut, case):
+    band, code, scale = lock_point("tt")
+    tuning = table("tt")
+    fine = round(code)
+    ppm = (16 * 40e6 * (1 + 150e-6) / tuning.frequency(band, fine) - 1) * 1e6
+    bench = Bench(dut, tuning, options=noisy(52, ppm=ppm))
+    await manual_start(bench, ENABLE | MANUAL | BANG_BANG, band, fine, scale, start_wait=80)
+    start = len(bench.records) - 1
+    case["start_ppm"] = (bench.dco.frequency() / (16 * 40e6) - 1) * 1e6
+    await bench.run_for(LOCK_LIMIT_S, lambda b: b.last.lock)
+    rise = lock_rise(bench, start)
+    budget_us = 5.0 + 3.2
+    if check_lock(case, bench, rise):
+        case["from_close_us"] = (bench.records[rise].time - bench.records[start].time) * 1e6
+        case.check(case.figures["from_close_us"] <= budget_us, f"pull-in and window over {budget_us} us")
+
+
+register("bang_bang_frozen_1000ppm", bang_frozen_case)
+register("bang_bang_pull_in_150ppm", bang_pull_in_case)
+
+
+# Count-only gain measurement
+async def count_only_gain_case(dut, case, lsb):
+    tuning = table("tt")
+    options = noisy(60 + lsb, stuck_high=STUCK_HIGH, stuck_low=STUCK_LOW)
+    bench = Bench(dut, tuning, options=options)
+    codes = []
+
+    # Put the DCO lsb off as calibration starts, and log the codes it measures
+    def watch(bench):
+        if known(dut.cal_run):
+            if not codes:
+                bench.dco.options.ppm = lsb / 256 * 1e6
+            codes.append(bench.last.fine)
+
+    bench.hooks.append(watch)
+    await bench.reset()
+    await bench.start(ENABLE | BANG_BANG)
+    await bench.run_for(LOCK_LIMIT_S, lambda b: bit(b.last.status, CLOSED_BIT))
+    await bench.run(4)
+    scale = await bench.read(GAIN_SCALE_READ)
+    band = bench.last.band
+    case["band"] = band
+    case["scale"] = scale
+    if not case.check(codes and bit(bench.last.status, CLOSED_BIT), "calibration did not finish"):
+        return
+    spans = [code for code in codes if code + 64 in codes]
+    if not case.check(spans, f"no 64-code span among codes {sorted(set(codes))[:8]}"):
+        return
+    low = min(spans)
+    hertz = (tuning.frequency(band, low + 64) - tuning.frequency(band, low)) / 64
+    true_gain = hertz * (1 + lsb / 256) / (16 * 40e6) * 256
+    read_gain = 0.128 * SCALE_ONE / scale
+    settled = tuning.code_for(band, 16 * 40e6 / (1 + lsb / 256))
+    first = low + 32
+    case["span_codes"] = f"{low}-{low + 64}"
+    case["gain_error_pct"] = (read_gain / true_gain - 1) * 100
+    case["first_code"] = first
+    case["closing_code"] = bench.last.fine
+    case["expected_code"] = round(settled, 1)
+    case["cal_fail"] = int(status_seen(bench, CAL_FAIL_BIT))
+    case.check(abs(case.figures["gain_error_pct"]) <= 20, "gain more than 20% off")
+    case.check(abs(settled - first) < 2 or (bench.last.fine - first) * (settled - first) > 0,
+               "correction of the wrong sign")
+    case.check(abs(bench.last.fine - settled) <= max(4, 0.2 * abs(settled - first)), "correction off")
+
+
+for lsb in (3, -3, 5, -5, 10, -10):
+    register(f"count_only_gain_{'plus' if lsb > 0 else 'minus'}_{abs(lsb)}", count_only_gain_case, lsb=lsb)
+
+
+# Fine code at its clamp
+async def clamp_slip_case(dut, case):
+    bench, rise = await locked_bench(dut, "tt", ENABLE, options=noisy(71))
+    if not check_lock(case, bench, rise):
+        return
+    await bench.run(64)
+    fines = [record.fine for record in bench.records[-64:]]
+    code = round(sum(fines) / len(fines))
+    start = len(bench.records)
+    now = bench.time
+    bench.dco.options.clamp = (0, code + 8)
+    bench.dco.options.ramp = (now, now + 2e-6, -20000)
+    await bench.run_for(15e-6, lambda b: bit(b.last.status, LOSS_BIT))
+    lost = bench.first(lambda record: bit(record.status, LOSS_BIT), start)
+    case["lock_code"] = code
+    if not case.check(lost is not None, "no loss of lock"):
+        return
+    case["loss_us"] = (bench.records[lost].time - now) * 1e6
+    await bench.run_for(LOCK_LIMIT_S, lambda b: b.last.lock)
+    relock = lock_rise(bench, lost)
+    searched = any(record.fine == 128 and record.band != bench.records[start].band
+                   for record in bench.records[lost:])
+    case["search_again"] = int(searched)
+    case.check(searched, "no band search after the loss")
+    if case.check(relock is not None, "no relock"):
+        case["relock_us"] = (bench.records[relock].time - bench.records[lost].time) * 1e6
+        case["new_band"] = bench.records[relock].band
+        case["new_fine"] = bench.records[relock].fine
+        case["relock_ppm"] = bench.mean_ppm(relock)
+
+
+register("clamp_slip_2pct", clamp_slip_case)
+
+
+# Reference stopped
+async def reference_stop_case(dut, case):
+    bench, rise = await locked_bench(dut, "tt", ENABLE, options=noisy(81))
+    if not check_lock(case, bench, rise):
+        return
+    await bench.run(40)
+    watcher = bench.watch_lock()
+    stop = bench.edge
+    bench.stop_reference(stop, 2e-6)
+    await bench.run_for(2e-6)
+    falls = [time for time, value in bench.lock_changes if not value and time >= stop]
+    back = len(bench.records)
+    await bench.run_for(LOCK_LIMIT_S, lambda b: b.last.lock)
+    watcher.cancel()
+    relock = lock_rise(bench, back)
+    case["reference_lost"] = int(status_seen(bench, REFERENCE_LOST_BIT, back))
+    if case.check(falls, "lock did not fall"):
+        case["fall_us"] = (falls[0] - stop) * 1e6
+        case.check(case.figures["fall_us"] <= 0.25, "lock fell later than 0.25 us")
+    if case.check(relock is not None, "no relock"):
+        case["relock_us"] = (bench.records[relock].time - bench.records[back].time) * 1e6
+    case.check(case.figures["reference_lost"], "reference lost not flagged")
+
+
+register("reference_stop_2us", reference_stop_case)
+
+
+# Ring latched after start
+async def ring_latch_case(dut, case):
+    bench = Bench(dut, table("tt"), options=noisy(91))
+    await bench.reset()
+    bench.dco.options.latch_at = bench.time + 2.6e-6
+    bench.dco.latch_pending = True
+    await bench.start(ENABLE)
+    await bench.run_for(LOCK_LIMIT_S, lambda b: b.last.lock)
+    rise = lock_rise(bench)
+    case["latched"] = int(not bench.dco.latch_pending)
+    case["start_pulses"] = bench.dco.restarts
+    case["restart_flag"] = int(status_seen(bench, RESTART_BIT))
+    case.check(case.figures["latched"], "ring never latched")
+    case.check(bench.dco.restarts >= 1, "no start pulse")
+    check_lock(case, bench, rise)
+
+
+register("ring_latched", ring_latch_case)
+
+
+# Long lock with sampler noise
+async def long_lock_case(dut, case):
+    bench, rise = await locked_bench(dut, "tt", ENABLE, options=noisy(101))
+    if not check_lock(case, bench, rise):
+        return
+    start = len(bench.records)
+    await bench.run(10000)
+    records = bench.records[start:]
+    case["refs"] = len(records)
+    case["unlocked_refs"] = sum(1 for record in records if not record.lock)
+    case["loss_of_lock"] = int(status_seen(bench, LOSS_BIT, start))
+    case["bang_bang"] = int(status_seen(bench, BANG_BANG_BIT, start))
+    case["invalid_codes"] = await bench.read(INVALID_COUNT)
+    worst = max(abs(bench.phase_lsb(k)) for k in range(start, len(bench.records)))
+    case["worst_phase_lsb"] = worst
+    case.check(not case.figures["unlocked_refs"], "lock fell")
+    case.check(not case.figures["loss_of_lock"], "loss of lock set")
+    case.check(not case.figures["bang_bang"], "mode changed to bang-bang")
+
+
+register("locked_10k_noise", long_lock_case)
+
+
+# Integrator step for e = +1 and -1
+async def integrator_case(dut, case, corner, scale):
+    band, code, table_scale = lock_point(corner)
+    bench = Bench(dut, table(corner), options=frozen_at(40e6, 0))
+    await manual_start(bench, ENABLE | MANUAL | TDC, band, round(code), scale)
+    integrator = dut.filter.integrator
+    fraction_bits = len(integrator) - 8
+    steps = {}
+    for sign in (1, -1):
+        offset = bench.word_offset(len(bench.records) - 1, 2)
+        bench.dco.shift_phase(((0.5 if sign > 0 else -0.5) - offset) / 16)
+        await bench.run(6)
+        values = []
+        for _ in range(12):
+            await bench.run(1)
+            values.append(int(integrator.value))
+        changes = {b - a for a, b in zip(values, values[1:])}
+        case.check(len(changes) == 1, f"steps for e = {sign:+d} vary: {sorted(changes)}")
+        steps[sign] = sorted(changes)[0] if changes else 0
+    ideal = TDC_INTEGRAL_RESET * scale * 2 ** fraction_bits / 65536
+    case["scale"] = scale
+    case["table_scale"] = table_scale
+    case["step_plus"] = steps[1]
+    case["step_minus"] = steps[-1]
+    case["ideal"] = -ideal
+    case.check(steps[1] == -steps[-1], "steps not equal and opposite")
+    case.check(abs(-steps[1] - ideal) <= 0.05 * ideal, "step more than 5% from ki*s")
+
+
+register("integrator_step_tt", integrator_case, corner="tt", scale=62)
+register("integrator_step_ss_hot", integrator_case, corner="ss_hot", scale=84)
+register("integrator_step_ff_cold", integrator_case, corner="ff_cold", scale=55)

@@ -18,7 +18,7 @@ reset_n clears every register to the reset value below at once. Its release is s
 | 0x7 | bang-bang proportional gain | read/write | 0x08 | Kp in units of 1/16 (0x08 is 1/2) |
 | 0x8 | bang-bang integral gain | read/write | 0x10 | Ki in units of 1/1024 (0x10 is 1/64) |
 | 0x9 | start wait | read/write | 0x50 | references between bias enable and ring start (0x50 is 2 µs at 40 MHz) |
-| 0xA | status | read, write 1 to clear bit 1 | 0x00 | loop state (below) |
+| 0xA | status | read, write 1 to clear bits 1, 6 and 7 | 0x00 | loop state (below) |
 | 0xB | invalid-code count | read, any write clears | 0x00 | invalid TDC codes while the loop is closed, saturating at 255 |
 | 0xC | band in use | read | 0x08 | band [3:0] driven to the ring |
 | 0xD | fine in use | read | 0x80 | fine code driven to the DAC |
@@ -39,12 +39,45 @@ reset_n clears every register to the reset value below at once. Its release is s
 | 3 | cal_fail | gain calibration fell outside 0.5 to 2 times nominal |
 | 4 | bang-bang | the loop runs in bang-bang mode |
 | 5 | closed | the loop is closed |
+| 6 | reference lost | the watchdog found the reference missing, kept until you write 1 to this bit |
+| 7 | ring restarted | the ring was found stopped and got a start pulse, kept until you write 1 to this bit |
 
-The fault output is the OR of band_fail and cal_fail. In automatic mode the logic now runs in TDC mode and the sequence stops after the divider starts, because band search and calibration are not yet in place. Lock detection is also not yet in place, so lock, loss of lock, band_fail and cal_fail stay low.
+The fault output is the OR of band_fail and cal_fail.
+
+## Automatic start
+
+With enable set and manual clear, the sequencer brings the PLL to lock by itself. You only need to write the control register (0x01 for automatic mode, 0x03 to force TDC mode, 0x05 to force bang-bang mode). At 40 MHz the whole sequence takes about 12 µs in TDC mode and about 18 µs in bang-bang mode.
+
+| step | what happens | references |
+|---|---|---|
+| bias | bias_enable high, the ring held by ring_start low while the bias and supply settle | start wait (80) |
+| ring and divider | ring_start high, then divider_reset_n high | 3 |
+| band search | four bisection steps at code 128, band 0 being the fastest, then both candidate bands at codes 0 and 255 | about 100 (TDC), 170 (bang-bang) |
+| calibration | the code interpolated from the chosen band's ends, the gain over 64 codes about it, the gain scale, a second correction, and in bang-bang mode a third over 64 references | about 70 (TDC), 170 (bang-bang) |
+| loop closed | the target is the phase 2 boundary nearest the phase word, the integrator starts at the corrected code | |
+| lock | 128 references on the lock criterion of the mode in use | 128 or more |
+
+Each frequency measurement waits 3 references after a band change and 8 after a code change, because a large code step leaves the DAC a few LSB off for about 300 ns. It then adds up the frequency words of 8 references in band search and 16 in calibration, twice that in bang-bang mode. Where any code in the window is invalid, the sum of the count-only words is used instead, in steps of 16 LSB, so the mean is still (p[N] − p[0])/N.
+
+Band search keeps, of the two bands either side of the target at code 128, the one whose fine range leaves the target more room on its shorter side. It sets band_fail if neither band holds the target between codes 0 and 255, or if the watchdog counted more than three count[3] periods between two reference edges during the search, which means a ring three or more times too fast. band_fail stops the sequence with the loop open until you clear enable.
+
+Calibration scales the loop gains by 64 times the nominal DCO gain (0.128 LSB a reference per code, 320 kHz at 640 MHz) over the measured gain. It sets cal_fail where the scale falls outside 32 to 128, that is a gain outside 0.5 to 2 times nominal, and then keeps the scale at 64. The loop still closes.
+
+| condition | criterion |
+|---|---|
+| lock, TDC mode | 128 consecutive references with a valid code and e = +1 or −1 (within 65 ppm) |
+| lock, bang-bang mode | 128 consecutive references with p[7:4] unchanged and the phase 2 flop toggling at least every 16 references |
+| bad reference | \|p − target\| above 8 LSB, or p moving by 16 LSB or more from one reference to the next |
+| loss of lock | 64 bad references, the count cleared only by 16 consecutive good ones |
+| fallback to bang-bang | more than 4 invalid codes in a window of 64 references, automatic mode only |
+| ring stopped | the tap 10 count unchanged over four references |
+| reference missing | five count[3] periods without a reference edge |
+
+A loss of lock restarts the sequence at band search. A change of mode while locked restarts the lock window, so lock falls for 128 references, but it does not set loss of lock. The fallback to bang-bang mode holds until the sequence restarts. A stopped ring gets a two-reference start pulse and the sequence restarts at band search, because a latched ring also stops count[3] and with it the watchdog. The watchdog runs on count[3], so it still counts when the reference stops: the lock output falls within about five count[3] periods, and the sequence restarts at band search once the reference returns.
 
 ## Manual start
 
-Manual mode starts the loop from a known band, fine code, target and gain scale, which is how the transistor loop bench uses the IP. After reset you write band, fine, target and gain scale, optionally the start wait, and then control with enable and manual set (0x0B for TDC mode). The sequencer then steps the analog controls one after the other.
+Manual mode starts the loop from a known band, fine code, target and gain scale, which is how the transistor loop bench uses the IP. It does no band search or calibration, and a loss of lock is only flagged. After reset you write band, fine, target and gain scale, optionally the start wait, and then control with enable and manual set (0x0B for TDC mode). The sequencer then steps the analog controls one after the other.
 
 | rising edge after the control write | event |
 |---|---|
@@ -57,17 +90,17 @@ Manual mode starts the loop from a known band, fine code, target and gain scale,
 
 The phase error is e = 2(p − target) + 1, where p = 16·count[3:0] + fraction and p − target wraps to −128..127, so e is odd and lies in −255..255. In bang-bang mode e is +1 when the phase 2 flop read high and −1 when it read low. A positive e means the DCO is ahead, so the fine code goes down.
 
-The gain scale s is unsigned with 1.0 = 64, which covers the calibration range of 0.5 to 2 (32 to 128) with a step of 1/64. Each gain is multiplied by s once per reference, so a change to a gain or to the scale takes effect one reference later. The filter then works in 1/256 of a fine code:
+The gain scale s is unsigned with 1.0 = 64, which covers the calibration range of 0.5 to 2 (32 to 128) with a step of 1/64. Each gain is multiplied by s once per reference, so a change to a gain or to the scale takes effect one reference later. The integrator and the output level hold 8 integer and 16 fraction bits of a fine code, so both terms are exact:
 
-| quantity | value in 1/256 code |
+| quantity | value in 1/65536 code |
 |---|---|
-| proportional term P | floor((kp·s·e + 2)/4) |
-| integral step I | floor((ki·s·e + 128)/256) |
+| proportional term P | 64·kp·s·e |
+| integral step I | ki·s·e |
 | integrator | clamp(integrator − I) |
 | output level | clamp(integrator − P), using the new integrator |
 
-Both terms are rounded half up. clamp limits a value to 0..0xFF00, so the output code stays within 0..255 and the integrator cannot wind up. With the nominal gains and s = 64, P is 3e/4 code and I is 3e/256 code.
+clamp limits a value to 0..0xFF0000, so the output code stays within 0..255 and the integrator cannot wind up. With the nominal gains and s = 64, P is 3e/8 code and I is 3e/512 code, and the integrator steps by exactly the same amount for e = +1 and −1 at every gain scale.
 
-A first-order sigma-delta adds the carry of a 4-bit accumulator, fed with bits [7:4] of the output level, to bits [15:8], and the result drives fine. In TDC mode an invalid code leaves the integrator and the output level unchanged, while the sigma-delta keeps running. In bang-bang mode every reference updates the filter.
+A first-order sigma-delta adds the carry of a 4-bit accumulator, fed with bits [15:12] of the output level, to bits [23:16], and the result drives fine. In TDC mode an invalid code leaves the integrator and the output level unchanged, while the sigma-delta keeps running. In bang-bang mode every reference updates the filter.
 
 Code and count are captured on the falling edge of ref_clock after the sampling edge. The decoded words are registered on the next rising edge, and the fine code on the one after, so a sample taken at reference edge n moves the DAC at edge n + 2.
