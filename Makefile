@@ -16,7 +16,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep crossings tuning-tables clean
+.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep crossings tuning-tables logic-bench logic-check clean
 
 all: venv netlists rtl
 
@@ -65,6 +65,16 @@ bench: venv netlists rtl
 # One block bench, a deck or a script, at one corner (BENCH=stage_delay CORNER=ss_hot)
 block-bench: venv netlists rtl
 	$(PYTHON) benches/run_block.py $(firstword $(wildcard benches/$(BENCH).sp benches/$(BENCH).py) benches/$(BENCH).sp) --corner $(CORNER)
+
+# Logic bench, every case (LOGIC_CASES='regex' for a subset), logs in build/logic
+logic-bench: venv rtl
+	$(PYTHON) benches/logic.py
+
+# Named logic cases, failing unless every one passes (CASES='reset|ramp_110ppm')
+logic-check: venv rtl
+	@mkdir -p build
+	LOGIC_CASES='$(CASES)' $(PYTHON) benches/logic.py | tee build/logic-check.txt
+	@grep -q '^failures = 0$$' build/logic-check.txt || { echo "logic cases failed: $(CASES)"; exit 1; }
 
 # Closed loop at typical, with the lock-transient plot
 loop: venv netlists rtl

@@ -7,7 +7,12 @@ start-up at the worst corner, the logic's sequences, the CPU time of the longest
 the faults that they could show. A second reading of the plan and the specification added the cases
 R-1 to R-5, found by reading only, with nothing simulated. The first closed loop on transistors was
 reviewed in the same way (DR-19 to DR-24), and so was the plan as it changed after that review
-(DR-25 to DR-29).
+(DR-25 to DR-29), the regulator and the plan of the ring's second cut (DR-30 to DR-34), and the
+plan as it changed after that (DR-35 to DR-39).
+
+The logic cases named below run in the ``logic`` sign-off bench (``benches/logic.py``), which drives
+``pll_ctrl`` in Icarus under cocotb against a Python DCO with the tuning table of the corner that
+each case names (``tests/cases/tuning_*.csv``, schematic).
 
 Each row gives the failing case, its severity, the fix, and the test or run that covers it. A row
 whose part is not built yet says so and is also listed in ``signoff/pending``.
@@ -28,28 +33,35 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - z\ :sup:`-3` in the model, Kp 3/4 and Ki 3/256.
      - ``tests/rtl/test_latency.sv`` counts two reference edges from a code change to the fine-code
-       change. The model bench at gain 0.8 and 1.2 is not built yet (model part).
+       change, and ``tests/test_model.py`` runs the model against the RTL bit for bit. The model
+       bench at gain 0.8 and 1.2 is not built yet (model part).
    * - DR-2
      - Band search at code 128 keeps a band whose fine range cannot reach the target, so a legal
        reference raises ``band_fail`` at ss_hot.
      - Serious
      - A fifth measurement of the next band, the nearer one kept, and a shifted calibration window.
-     - Not built yet (band search, with the logic bench on the tt and ss_hot tuning tables).
+     - Built in ``band_search`` and ``gain_cal``. Logic cases ``band_step_tt`` and
+       ``band_step_ss_hot`` step the target from band 0 to band 2 (tt) and across the ss_hot bands
+       in sixteenths of a band step, with no ``band_fail``.
    * - DR-3
      - A 4-bit count lets the frequency word alias, so a DCO at 32 times a 20 MHz reference reads
        as a match and a stopped ring reads zero error.
      - Serious
      - count[5:0] is sampled and the frequency word spans ±512 LSB.
-     - The six count flops and the 10-bit frequency word are built (``tdc_decode``). The logic-bench
-       cases at 20 and 18 MHz and with the ring stopped are not built yet.
+     - The six count flops and the 10-bit frequency word are built (``tdc_decode``). Logic cases
+       ``no_band_tt_20mhz``, ``no_band_ff_cold_20mhz`` and ``no_band_ring_stopped`` pass.
+       ``no_band_ss_hot_18mhz`` fails and is listed: the first-cut ring reaches down to 281 MHz at
+       ss_hot, so 288 MHz lies inside band 15 and the loop locks there.
    * - DR-4
      - In lock the two flops of the pair under test agree often enough to force bang-bang mode on a
        healthy part.
      - Serious
      - An agreeing pair at the thermometer boundary is a valid code.
      - ``tdc_decode`` accepts it, checked in ``tests/rtl/test_latency.sv``. The sampler's ref sweep
-       across a crossing is in ``benches/phase_sampler.sp``. The mismatch sweep and the locked run
-       of 10\ :sup:`5` references are not built yet.
+       across a crossing is in ``benches/phase_sampler.sp``. Logic case ``locked_10k_noise`` runs
+       10\ :sup:`4` locked references with 0.2 LSB of sampler noise and agreeing boundary pairs,
+       with no mode change. The mismatch sweep and a run of 10\ :sup:`5` references are not built
+       yet.
    * - DR-5
      - Phase 0 also clocks the dividers and phase 12 the retiming flop, which skews those two phases
        beyond the spacing limit.
@@ -76,19 +88,24 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        threw each one away, so band search and calibration went blind.
      - Serious
      - Average as (p[N] − p[0])/N with no discard on count-only words.
-     - Not built yet (band search and calibration).
+     - Built in ``frequency_meter``. Logic cases ``count_only_gain_plus_3`` to
+       ``count_only_gain_minus_10`` calibrate in count-only bang-bang mode at ±3, ±5 and ±10 LSB a
+       reference, with the right sign and a gain error of −5.5% to +0.8%.
    * - DR-9
      - The TDC lock criterion has no valid error in bang-bang mode, and a count-based window long
        enough for 100 ppm took the lock time to 28 µs.
      - Serious
      - Bang-bang lock on the count holding and the phase-2 flop toggling, the last correction over
        64 references.
-     - Not built yet (lock detection and the model's lock time).
+     - Built in ``lock_detect`` and ``gain_cal``. Logic cases ``bang_bang_frozen_1000ppm`` (no
+       lock) and ``bang_bang_pull_in_150ppm`` (lock), and the forced bang-bang and count-only cold
+       starts. The model's lock time is not built yet.
    * - DR-10
      - With the reference stopped, nothing updates and lock stays asserted.
      - Serious
      - A watchdog clocked by count[3].
-     - Not built yet (``ref_watchdog`` has its place in the module tree).
+     - Built in ``ref_watchdog``. Logic case ``reference_stop_2us``: lock falls 0.15 µs after the
+       reference stops, and the loop relocks when it returns.
    * - DR-11
      - Some node switches every 12 ps, so 4 µs of whole transistor loop takes 60 to 120 CPU
        minutes, past the 30 minutes a corner.
@@ -101,14 +118,16 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - With a mid-rise quantizer, \|e\| ≤ 1.5 LSB admits four levels, and a DCO 110 ppm off locked.
      - Minor
      - Lock only on the two levels either side of the lock point.
-     - Not built yet (lock detection).
+     - Built in ``lock_detect``. Logic case ``ramp_110ppm`` (no lock), and the planted fault
+       ``fault_lock_window`` (16 references) that it catches.
    * - DR-13
      - An integer error centres the TDC lock half an LSB from the bang-bang flop's edge, so a mode
        change moves the output by 49 ps.
      - Minor
      - e = 2(p − target) + 1.
-     - ``tdc_decode``, checked in ``tests/rtl/test_latency.sv``. The forced mode switch in lock is
-       not built yet.
+     - ``tdc_decode``, checked in ``tests/rtl/test_latency.sv``. Logic case
+       ``mode_change_in_lock`` forces the switch in lock and reads the mean phase moving by
+       −0.11 ps.
    * - DR-14
      - The lock point sat a quarter period from the retiming phase, so the count flops' hold margin
        was short at ss_hot.
@@ -121,7 +140,7 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        count fires in lock.
      - Minor
      - Judge slips on p.
-     - Not built yet (lock detection).
+     - Built in ``lock_detect``. Logic case ``locked_10k_noise`` (no loss of lock).
    * - DR-16
      - The code settles before the logic's own clock arrives through its tree, so fraction and
        count came from different edges.
@@ -207,8 +226,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - The watchdog's count of count[3] periods between reference edges reads too fast from three
        times the target up.
-     - Not built yet (band search and the watchdog). Logic cases at 10 MHz (tt table) and 15 MHz
-       (ff_cold table) are on the pending list under ``logic_ref_watchdog``.
+     - Built in ``ref_watchdog`` and ``band_search``. Logic cases ``no_band_tt_10mhz`` and
+       ``no_band_ff_cold_15mhz`` end in ``band_fail`` with no lock.
    * - DR-27
      - Locked at 1.80 V at tt, a slow fall to 1.71 V slows the ring 9% and clamps the fine code, and
        a drift across the supply range moves it more than the whole fine span.
@@ -221,7 +240,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        round-half-up steps +2 and −1 for e = ±1.
      - Minor
      - The integrator's fraction is widened so Ki stays within 5% and rounds alike for both signs.
-     - Not built yet (logic), on the pending list as ``integrator_rounding``.
+     - Built. The integrator and the output level carry 16 fraction bits, so both terms are exact
+       (``doc/registers.md``) and the model follows bit for bit. Logic cases
+       ``integrator_step_tt``, ``integrator_step_ss_hot`` and ``integrator_step_ff_cold`` read steps
+       of exactly ∓ki·s for e = ±1 at scales 62, 84 and 55.
    * - DR-29
      - A transistor run started at the lock point shows the same errors for an inverted tuning sign
        as for a healthy one over its first eight references.
@@ -229,14 +251,86 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Start the transistor run 3 to 4 LSB from the phase 2 boundary.
      - The ``loop`` bench's transistor run prints its first error and first correction and fails
        on a wrong sign (``core_sign_ok``).
+   * - DR-30
+     - vring was the product of the bias generator's current and a poly resistor, so it moved by
+       149 to 171 mV over 40 °C and 31 to 41 mV over the supply range, and a full-scale code step
+       kicked it through the shared nbias.
+     - Serious
+     - A temperature-compensated ``bandgap`` on a filtered branch of its own, vring at one voltage
+       near 1.5 V at every corner, a cascoded bias generator.
+     - Not built yet (the ring's supply), on the pending list as ``ring_regulator``.
+   * - DR-31
+     - The DAC's bias_p diode needs more source-gate voltage at code 255 than vring leaves, so it
+       cannot move onto vring, and on vdda it takes the cascode's room.
+     - Serious
+     - Starving pfets and the bias_p diode widened until 0.45 V is left for cascoded unit cells.
+     - Not built yet (the ring and its DAC on vring).
+   * - DR-32
+     - The settling run's behavioural DCO takes its frequency straight from the code, so the DAC's
+       settling, nonlinearity and kicks never reach the loop that ``loop.locked`` judges.
+     - Serious
+     - The settling run carries the transistor DAC, bias generator, bandgap and regulator, and its
+       ring is fitted to the bias voltages and vring.
+     - Not built yet (the ring and its DAC on vring).
+   * - DR-33
+     - The ``bank`` bench takes each bit's step at one small-signal point, where the switch
+       junctions do not swing as they do in the ring.
+     - Minor
+     - Drive the bank with the ring's own swing and take each step from the charge moved a cycle.
+     - Not built yet (the band plan of the ring's second cut).
+   * - DR-34
+     - The switch between the two count captures sits nearer the tap 10 race than the tap 6 race.
+     - Minor
+     - Put the switch midway between the races, and print the distance.
+     - See the ``count`` bench's race distances (``doc/notes/phase_sampler-retiming.md``).
+   * - DR-35
+     - White noise of 40 nV/√Hz on vring adds about 7.6 ps, and a filter low enough for a pnp
+       bandgap takes some 160 µs to settle.
+     - Serious
+     - vring's noise below 20 nV/√Hz from 100 kHz to 20 MHz, the filter bypassed for the first
+       microsecond, every supply and bias line in the jitter estimate.
+     - Not built yet (the ring's supply and the model bench).
+   * - DR-36
+     - A ring latched at power-up stops count[3] and with it the watchdog that should restart it, so
+       band search fails and no clock leaves the chip.
+     - Serious
+     - The ring held by start until the end of the bias wait, and a start pulse whenever the
+       reference-clocked logic sees the count unchanged over four references.
+     - Built in ``sequencer``. Logic case ``ring_latched``: one start pulse, then lock. A ring that
+       stays stopped after three pulses ends in ``band_fail`` (``no_band_ring_stopped``,
+       ``doc/notes/logic-dead-ring.md``). The transistor start-up in the ``supply`` and ``dco``
+       benches is not built yet.
+   * - DR-37
+     - Keeping the band nearer the target at code 128 can leave 0.3 to 0.5% of f on the short side,
+       less than the drift the fine range must follow.
+     - Serious
+     - Keep, of the two candidates, the band that leaves the target more room on its shorter side,
+       from measurements at codes 0 and 255, and widen the spans.
+     - Built in ``band_search``. Logic cases ``band_step_tt`` and ``band_step_ss_hot`` keep the band
+       of most room in the tuning table at every target. The wider spans and ``drift_margin`` wait
+       for the band plan.
+   * - DR-38
+     - A behavioural ring that draws nothing from vring and loads no bias line cannot show the kick
+       of a code or band step, and the transistor run's ring start sags vring by some 10 mV.
+     - Serious
+     - The behavioural ring draws its measured current and loads the bias lines, its fit spans
+       vring ± 50 mV, and the transistor run starts with vring at its loaded operating point.
+     - Not built yet (the ring and its DAC on vring).
+   * - DR-39
+     - A DAC lag of 10 to 20 ns in the z\ :sup:`-3` loop takes the bandwidth at +20% gain to 1.33 to
+       1.42 MHz.
+     - Serious
+     - The model carries the DAC's measured step response, and the DAC keeps its time constant at
+       5 ns or less.
+     - Not built yet (the model bench). The logic bench's DCO carries a 5 ns lag and a 300 ns tail.
    * - R-1
      - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
        reference. One good sample on each wrap of the phase word clears the bad count, so lock
        never drops.
      - Serious
      - Clear the bad-reference count only after 16 consecutive good references.
-     - Held for the plan, not built yet (lock detection). The rule and a logic case at a clamped
-       code with a 2% slip are on the pending list.
+     - Built in ``lock_detect``. Logic case ``clamp_slip_2pct``: lock is lost 2.19 µs into the
+       slip and band search runs again.
    * - R-2
      - At ss_hot a carry into count[5:4] may not have settled when tap 10 samples it, so a
        frequency word can be 256 LSB wrong.
@@ -270,5 +364,4 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - Set ``band_fail`` when more than three count[3] periods pass between reference edges
        during band search, and end the search there.
-     - Held for the plan, not built yet (band search and the watchdog). The rule and a logic case
-       at 10 MHz are on the pending list.
+     - Built in ``ref_watchdog`` and ``band_search``. Logic case ``no_band_tt_10mhz``.
