@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import run_block  # noqa: E402
-from loop_logs import fraction, phase_word, wrap  # noqa: E402
+from loop_logs import capture_in_use, fraction, phase_word, wrap  # noqa: E402
 from measure.edges import edge_times  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
@@ -35,10 +35,8 @@ TRAN_STEP = "25p"
 ERROR_LSB = 8
 
 CAPTURES = {"early": "xsampler.ref_retimed6", "late": "xsampler.ref_retimed10"}
-
-
-def capture_in_use(m):
-    return "early" if m >= 8 else "late"
+TAPS = {"early": 6, "late": 10}
+FLOP_WINDOW_LSB = 4
 
 
 def decoded_word(code, counts):
@@ -131,6 +129,12 @@ def deck(env, timing):
               "xreset_driver reset_in vssd vssd vddd vddd divider_reset_n sky130_fd_sc_hd__inv_2",
               f"xdiv16 vddd vssd tap0 divider_reset_n {bus('count', 6)} div16",
               "cdividers tap0 vssd 14f"]
+
+    # Buffer count3 to the watchdog estimate, as in pll_core
+    lines += ["xcount3_buffer count3 vssd vssd vddd vddd watchdog_clock sky130_fd_sc_hd__clkbuf_1"]
+    lines += [f"xwatchdog{k} watchdog_clock vssd vddd vssd vssd vddd vddd watchdog_q{k} sky130_fd_sc_hd__dfrtp_1"
+              for k in range(4)]
+    lines += ["cw_watchdog_clock watchdog_clock vssd 67f"]
 
     # Step ref a quarter LSB a reference
     lines += reference_source(timing)
@@ -258,6 +262,109 @@ def judge(time, wave, timing, vdd):
     return result, rows
 
 
+def read_table(path):
+    """Rows of a count table as write_table leaves them"""
+    rows = []
+    try:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                rows.append({"index": int(row["index"]), "position_lsb": float(row["position_lsb"]),
+                             "true_lsb": float(row["true_lsb"]), "code": int(row["code"], 16),
+                             "fraction": int(row["fraction"]) if row["fraction"] else None,
+                             "early": int(row["early"]), "late": int(row["late"])})
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"cannot read the count table {path}: {error}") from None
+    if not rows:
+        raise BenchError(f"the count table {path} holds no reference")
+    return rows
+
+
+def step_position(points):
+    """Position at which a reading steps from 0 to 1, with the readings that disagree
+
+    Readings of None are left out. The step goes midway between the two readings that
+    bracket the threshold with the fewest readings on the wrong side, or to the mean of
+    such thresholds where several tie.
+    """
+    known = sorted((position, level) for position, level in points if level is not None)
+    levels = [level for _, level in known]
+    if 0 not in levels or 1 not in levels:
+        raise BenchError("a race or phase flop never changed its reading across the sweep")
+    wrong = [levels[:split].count(1) + levels[split:].count(0) for split in range(1, len(known))]
+    best = min(wrong)
+    steps = [(known[split - 1][0] + known[split][0]) / 2
+             for split, count in enumerate(wrong, start=1) if count == best]
+    return sum(steps) / len(steps), best
+
+
+def unwrapped(position, centre):
+    return (position - centre + 8) % 16 + centre - 8
+
+
+def races(rows):
+    """Where each capture and each phase flop changes its reading, in LSB after ring node 0
+
+    Positions are taken about each tap, shifted by the phase flops' mean lag, so that a
+    reading changes there only once. A capture reads 0 where its count is that of the
+    ring edge before ref and 1 where it is one higher. Any other count gives no reading.
+
+    A capture that kept the previous reference's count also reads 1. Its retiming flop
+    lost the race on the first tap edge, and one period later it met ref's falling edge
+    (see the reference source), which a 40 MHz reference would not have.
+    """
+    try:
+        previous = {row["index"] + 1: row for row in rows}
+        valid = [row for row in rows if row["fraction"] is not None]
+        lag = -float(np.median([wrap(row["fraction"] - row["position_lsb"], 16) for row in valid])) - 0.5
+        flops = {}
+        for k in range(16):
+            points = [(unwrapped(row["position_lsb"], k + lag), row["code"] >> k & 1) for row in rows]
+            flops[k], _ = step_position([(position, level) for position, level in points
+                                         if abs(position - k - lag) < FLOP_WINDOW_LSB])
+        found = {"flops": flops}
+        for capture, tap in TAPS.items():
+            points = []
+            for row in rows:
+                position = unwrapped(row["position_lsb"], tap + lag)
+                edge = round((row["true_lsb"] - position) / 16)
+                offset = (row[capture] - edge) % 64
+                if row["index"] in previous and row[capture] == previous[row["index"]][capture]:
+                    offset = 1
+                points.append((position, offset if offset in (0, 1) else None))
+            found[capture], found[f"{capture}_misreads"] = step_position(points)
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the count table cannot place the races: {error!r}") from None
+    return found
+
+
+def in_use_span(capture):
+    """First fraction in use and the number in use, for a capture used over one run of fractions"""
+    used = [capture_in_use(m) == capture for m in range(16)]
+    starts = [m for m in range(16) if used[m] and not used[m - 1]]
+    if len(starts) != 1:
+        raise BenchError(f"the {capture} capture is not in use over one run of fractions")
+    return starts[0], sum(used)
+
+
+def race_distances(found):
+    """Signed distance of each capture's race from the fractions in which it is used, in LSB
+
+    A race inside the fractions in use gives a negative distance.
+    """
+    flops = found["flops"]
+    distances = {}
+    for capture in TAPS:
+        first, width = in_use_span(capture)
+        low = flops[first]
+        span = (flops[(first + width) % 16] - low) % 16
+        inside = (found[capture] - low) % 16
+        if inside >= span:
+            distances[capture] = min(inside - span, 16 - inside)
+        else:
+            distances[capture] = -min(inside, span - inside)
+    return distances
+
+
 def write_table(path, rows):
     names = ["index", "position_lsb", "code", "fraction", "early", "late", "word", "true_lsb", "error_lsb",
              "capture", "setup_s", "hold_s", "wrong"]
@@ -287,6 +394,7 @@ def main():
 
     # Judge each run
     total = 0
+    closest_lsb = closest_ps = float("inf")
     for mhz in FREQUENCIES_MHZ:
         folder = run_dir / f"f{mhz}"
         time, wave = read_run(folder / "count.dat")
@@ -303,6 +411,20 @@ def main():
         for capture in CAPTURES:
             for kind in ("setup", "hold"):
                 print(f"{capture}_{kind}_{mhz}_ps = {result[f'{capture}_{kind}_ps']:.0f}")
+
+        # Place each race against the phase flop of its tap and the fractions in use
+        found = races(rows)
+        distances = race_distances(found)
+        lsb_ps = timings[mhz].lsb * 1e12
+        for capture, tap in TAPS.items():
+            print(f"{capture}_race_{mhz}_lsb = {found[capture] - found['flops'][tap]:.2f}")
+            print(f"{capture}_race_misreads_{mhz} = {found[f'{capture}_misreads']}")
+            print(f"{capture}_race_distance_{mhz}_lsb = {distances[capture]:.2f}")
+            print(f"{capture}_race_distance_{mhz}_ps = {distances[capture] * lsb_ps:.0f}")
+        closest_lsb = min(closest_lsb, *distances.values())
+        closest_ps = min(closest_ps, *(distance * lsb_ps for distance in distances.values()))
+    print(f"race_distance_min_lsb = {closest_lsb:.2f}")
+    print(f"race_distance_min_ps = {closest_ps:.0f}")
     print(f"errors = {total}")
 
 

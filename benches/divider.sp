@@ -71,6 +71,16 @@ Csampler3 count3 0 2f
 Csampler4 count4 0 2f
 Csampler5 count5 0 2f
 
+* count3 buffer and watchdog estimate, as in pll_core
+* The buffer is part of pll_core and runs from vddd. Four dfrtp_1 cells, 15 more clock pins at
+* 1.79 fF and 200 um of wire at about 0.2 fF/um stand for the logic, so the flops run from vdrv.
+Xcount3_buffer count3 0 0 vddd vddd watchdog_clock sky130_fd_sc_hd__clkbuf_1
+Xwatchdog0 watchdog_clock 0 vdrv 0 0 vdrv vdrv watchdog_q0 sky130_fd_sc_hd__dfrtp_1
+Xwatchdog1 watchdog_clock 0 vdrv 0 0 vdrv vdrv watchdog_q1 sky130_fd_sc_hd__dfrtp_1
+Xwatchdog2 watchdog_clock 0 vdrv 0 0 vdrv vdrv watchdog_q2 sky130_fd_sc_hd__dfrtp_1
+Xwatchdog3 watchdog_clock 0 vdrv 0 0 vdrv vdrv watchdog_q3 sky130_fd_sc_hd__dfrtp_1
+Cwatchdog watchdog_clock 0 67f
+
 * output buffers into the pad load
 Xbuffer320 vbuf 0 out320 clk320 out_buffer
 Xbuffer160 vbuf 0 out160 clk160 out_buffer

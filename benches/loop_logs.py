@@ -6,6 +6,8 @@ import sys
 from simulation import BenchError, ROOT, figures
 
 STEP_LSB = 24
+# First fraction on which tdc_decode takes the tap 6 capture
+SWITCH_FRACTION = 8
 
 
 def writer_log(run_dir):
@@ -56,13 +58,18 @@ def wrap(value, span):
     return (value + span // 2) % span - span // 2
 
 
+def capture_in_use(m):
+    """The count capture the logic takes at fraction m, early (tap 6) or late (tap 10)"""
+    return "early" if m >= SWITCH_FRACTION else "late"
+
+
 def phase_word(row):
     """Phase word of one reference as the logic forms it, or None for an invalid code
 
-    From fraction 8 on the tap 6 capture is used, one count high; below it the tap 10 capture.
+    The tap 6 capture is one count high wherever the logic uses it.
     """
     m = fraction(row["code"])
     if m is None:
         return None
-    count = row["count_early"] - 1 if m >= 8 else row["count_late"]
+    count = row["count_early"] - 1 if capture_in_use(m) == "early" else row["count_late"]
     return 16 * count + m

@@ -12,9 +12,12 @@ SUPPLIES = ("vdda", "vddd")
 GROUPS = {
     "ring_dac_bias": r"x(bias|dac|ring)",
     "buffers": r"xbuffer\d+",
-    "dividers": r"x(div16|div2|div4|out320|out160)",
+    "dividers": r"x(div16|div2|div4|out320|out160|count3_buffer)",
     "sampler": r"xsampler",
+    "watchdog_load": r"xwatchdog\d+",
 }
+# Groups that stand for the logic, printed but left out of the core's power
+LOGIC_GROUPS = ("watchdog_load",)
 RING_START_NS = 0.5
 DIVIDER_RELEASE_NS = 1
 REF_START_NS = 8
@@ -245,7 +248,8 @@ def measure(columns, rails, vdd):
     for supply, group, net in rails:
         watts = -vdd * mean_between(time, columns[f"i({rail_source(net)})"], start, stop)
         groups[group] = groups.get(group, 0.0) + watts
-        supplies[supply] += watts
+        if group not in LOGIC_GROUPS:
+            supplies[supply] += watts
     total = sum(supplies.values())
     if not total > 0:
         raise BenchError(f"core draws no power: {total * 1e3:.3f} mW")

@@ -282,7 +282,14 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - The switch between the two count captures sits nearer the tap 10 race than the tap 6 race.
      - Minor
      - Put the switch midway between the races, and print the distance.
-     - See the ``count`` bench's race distances (``doc/notes/phase_sampler-retiming.md``).
+     - The ``count`` bench now finds both races in its own sweep and prints the distance of each
+       capture in use from its race (``race_distance_min_lsb``). The tap 10 race does not sit before
+       phase flop 10: both races fall 0 to 0.75 LSB after their own phase flops, so the midway
+       point lies between fractions 8.0 and 8.75 and the switch stays at 8. The capture in use is
+       then 2.00 LSB from its race at tt and ff_cold, but 1.50 LSB at ss_hot and 640 MHz and 1.25
+       LSB at 775 MHz, short of the two LSB the plan expects, with no wrong word read
+       (``doc/notes/phase_sampler-retiming.md``, ``signoff sim`` runs of the ``count`` bench,
+       schematic).
    * - DR-35
      - White noise of 40 nV/√Hz on vring adds about 7.6 ps, and a filter low enough for a pnp
        bandgap takes some 160 µs to settle.

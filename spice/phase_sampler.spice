@@ -100,10 +100,10 @@ cref_retimed6 ref_retimed6 vssd 10f
 cref_retimed10 ref_retimed10 vssd 10f
 
 * count flops on the two retimed edges
-* dfxtp_1, the smallest kit flop; at ss_hot and 775 MHz setup is still 325 ps (count bench)
+* dfxtp_1, the smallest kit flop; at ss_hot and 775 MHz setup is still 316 ps (count bench)
 * The logic uses the early capture (tap 6) when ref lies in the second half of the
-* DCO period and the late one (tap 10) otherwise, so the capture in use is always
-* at least two LSB from its own race with the phase flop of the same tap.
+* DCO period and the late one (tap 10) otherwise, so the capture in use keeps clear
+* of its own race with the phase flop of the same tap.
 xcount_early0 ref_retimed6 count0 vssd vssd vddd vddd count_early0 sky130_fd_sc_hd__dfxtp_1
 xcount_early1 ref_retimed6 count1 vssd vssd vddd vddd count_early1 sky130_fd_sc_hd__dfxtp_1
 xcount_early2 ref_retimed6 count2 vssd vssd vddd vddd count_early2 sky130_fd_sc_hd__dfxtp_1

@@ -57,7 +57,7 @@ ctap15 tap15 vssd 20f
 xsampler vddd vssd ref
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 tap6 tap10
-+ count0 count1 count2 count3 count4 count5
++ count0 count1 count2 count3_local count4 count5
 + code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9 code10 code11 code12 code13 code14 code15
 + count_early0 count_early1 count_early2 count_early3 count_early4 count_early5
@@ -65,16 +65,30 @@ xsampler vddd vssd ref
 + ref_clock phase_sampler
 
 * counter and output dividers, all on tap 0
-xdiv16 vddd vssd tap0 divider_reset_n count0 count1 count2 count3 count4 count5 div16
+xdiv16 vddd vssd tap0 divider_reset_n count0 count1 count2 count3_local count4 count5 div16
 xdiv2 vddd vssd tap0 divider_reset_n clk320_div div2
 xdiv4 vddd vssd tap0 divider_reset_n clk160_div div4
 xout320 vddd vssd clk320_div clk320 out_buffer
 xout160 vddd vssd clk160_div clk160 out_buffer
 
+* count3 to the logic's reference watchdog
+* A clkbuf_1 beside the counter drives the watchdog's clock. Loaded directly with the estimate
+* below, count3 settled 1.21 ns after tap 0 at ss_hot, over the 0.977 ns that the tap 10 capture allows.
+xcount3_buffer count3_local vssd vssd vddd vddd count3 sky130_fd_sc_hd__clkbuf_1
+
+* watchdog estimate, until the logic is placed
+* The watchdog clocks 19 flops on count3. Four are kit dfrtp_1 cells with D held low, and the other
+* 15 clock pins (1.79 fF each) join 200 um of met1/met2 at about 0.2 fF/um in cw_count3.
+xwatchdog0 count3 vssd vddd vssd vssd vddd vddd watchdog_q0 sky130_fd_sc_hd__dfrtp_1
+xwatchdog1 count3 vssd vddd vssd vssd vddd vddd watchdog_q1 sky130_fd_sc_hd__dfrtp_1
+xwatchdog2 count3 vssd vddd vssd vssd vddd vddd watchdog_q2 sky130_fd_sc_hd__dfrtp_1
+xwatchdog3 count3 vssd vddd vssd vssd vddd vddd watchdog_q3 sky130_fd_sc_hd__dfrtp_1
+
 * wire estimates
 cw_tap0 tap0 vssd 4f
 cw_tap6 tap6 vssd 18f
 cw_tap10 tap10 vssd 18f
+cw_count3 count3 vssd 67f
 cw_nbias nbias vssa 5f
 cw_bias_p bias_p vssa 10f
 cw_bias_n bias_n vssa 10f

@@ -1,5 +1,6 @@
 # Count bench: phase words and capture margins from the run's waveforms
 
+import csv
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import count  # noqa: E402
+import loop_logs  # noqa: E402
 import simulation  # noqa: E402
 
 VDD = 1.8
@@ -164,3 +166,104 @@ def test_stopped_counter_fails(timing, clean):
     stopped = dict(wave, **{"v(count0)": np.zeros_like(time)})
     with pytest.raises(simulation.BenchError):
         count.judge(time, stopped, timing, VDD)
+
+
+# Race positions from a table whose phase flops sit 1 LSB before their taps, with the
+# tap 6 race 0.5 LSB and the tap 10 race 1 LSB before their phase flops
+KNOWN_TABLE = ROOT / "tests" / "cases" / "count_races.csv"
+
+
+@pytest.fixture
+def known_rows():
+    return count.read_table(KNOWN_TABLE)
+
+
+def test_races_of_a_known_table(known_rows):
+    found = count.races(known_rows)
+    assert found["flops"][0] == pytest.approx(-1.0)
+    assert found["flops"][8] == pytest.approx(7.0)
+    assert found["early"] - found["flops"][6] == pytest.approx(-0.5)
+    assert found["late"] - found["flops"][10] == pytest.approx(-1.0)
+    assert found["early_misreads"] == found["late_misreads"] == 0
+
+
+@pytest.mark.parametrize("switch, early, late", [(8, 2.5, 1.0), (7, 1.5, 2.0), (10, 4.5, -1.0)])
+def test_race_distances_follow_the_switch(known_rows, monkeypatch, switch, early, late):
+    monkeypatch.setattr(loop_logs, "SWITCH_FRACTION", switch)
+    distances = count.race_distances(count.races(known_rows))
+    assert distances["early"] == pytest.approx(early)
+    assert distances["late"] == pytest.approx(late)
+
+
+def test_a_stale_capture_reads_as_past_its_race(known_rows):
+    kept = next(row["early"] for row in known_rows if row["position_lsb"] == 4.375)
+    stale = [dict(row, early=kept) if row["position_lsb"] in (4.625, 4.875, 5.125) else row for row in known_rows]
+    found = count.races(stale)
+    assert found["early"] == pytest.approx(4.5)
+    assert found["early_misreads"] == 0
+
+
+def test_a_wrong_count_is_left_out_of_its_race(known_rows):
+    wrong = [dict(row, early=(row["early"] + 20) % 64) if row["position_lsb"] == 4.625 else row
+             for row in known_rows]
+    found = count.races(wrong)
+    assert found["early"] == pytest.approx(4.625)
+    assert found["early_misreads"] == 0
+
+
+def test_the_clean_sweep_places_its_races_at_the_taps(timing, clean):
+    _, rows = count.judge(*clean, timing, VDD)
+    found = count.races(rows)
+    assert found["early"] == pytest.approx(6.0, abs=0.13)
+    assert found["late"] == pytest.approx(10.0, abs=0.13)
+    assert found["flops"][10] == pytest.approx(10 - OFFSET_LSB, abs=0.13)
+
+
+def test_a_capture_with_only_stale_counts_fails(known_rows):
+    stale = [dict(row, late=(row["late"] - 3) % 64) for row in known_rows]
+    with pytest.raises(simulation.BenchError, match="never changed"):
+        count.races(stale)
+
+
+def test_a_table_without_a_capture_fails(tmp_path):
+    with open(KNOWN_TABLE, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    with open(tmp_path / "table.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, [name for name in rows[0] if name != "late"], extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    with pytest.raises(simulation.BenchError):
+        count.read_table(tmp_path / "table.csv")
+
+
+def test_a_garbled_table_fails(tmp_path):
+    text = KNOWN_TABLE.read_text().replace("03fc", "zz")
+    (tmp_path / "table.csv").write_text(text)
+    with pytest.raises(simulation.BenchError):
+        count.read_table(tmp_path / "table.csv")
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(simulation.BenchError):
+        count.read_table(tmp_path / "count_words.csv")
+
+
+def test_a_capture_used_over_two_runs_of_fractions_fails(monkeypatch, known_rows):
+    monkeypatch.setattr(count, "capture_in_use", lambda m: "early" if m in (3, 12) else "late")
+    with pytest.raises(simulation.BenchError):
+        count.race_distances(count.races(known_rows))
+
+
+def test_a_race_that_reads_both_ways_goes_to_the_mean_of_its_steps(known_rows):
+    kept = next(row["early"] for row in known_rows if row["position_lsb"] == 3.875)
+    noisy = [dict(row, early=kept) if row["position_lsb"] == 4.125 else row for row in known_rows]
+    found = count.races(noisy)
+    assert found["early"] == pytest.approx(4.25)
+    assert found["early_misreads"] == 1
+
+
+def test_the_phase_word_takes_the_capture_in_use():
+    for m in range(16):
+        row = {"code": thermometer(m), "count_early": 21, "count_late": 40}
+        expected = 20 if count.capture_in_use(m) == "early" else 40
+        assert loop_logs.phase_word(row) == 16 * expected + m

@@ -20,18 +20,20 @@ xring vdda vssa mid
 xbuffer0 vddd vssd ring0 out phase_buffer
 xsampler vddd vssd out ref phase_sampler
 xdiv16 vddd vssd out vddd div16
+xwatchdog0 out vssd vddd vssd vssd vddd vddd q0 sky130_fd_sc_hd__dfrtp_1
 cw_mid mid vssa 5f
 .ends pll_core
 """
 RAILS = [("vdda", "ring_dac_bias", "vdda_ring_dac_bias"), ("vddd", "buffers", "vddd_buffers"),
-         ("vddd", "sampler", "vddd_sampler"), ("vddd", "dividers", "vddd_dividers")]
+         ("vddd", "sampler", "vddd_sampler"), ("vddd", "dividers", "vddd_dividers"),
+         ("vddd", "watchdog_load", "vddd_watchdog_load")]
 
 
 def test_split_puts_each_group_on_its_own_rail():
     text, rails, port_count = power.split_core(CORE)
     lines = text.splitlines()
     assert lines[0] == (".subckt pll_core_split vdda vssa vddd vssd in out "
-                        "vdda_ring_dac_bias vddd_buffers vddd_sampler vddd_dividers")
+                        "vdda_ring_dac_bias vddd_buffers vddd_sampler vddd_dividers vddd_watchdog_load")
     assert "xring vdda_ring_dac_bias vssa mid ring0 dco_ring" in lines
     assert "xsampler vddd_sampler vssd out ref phase_sampler" in lines
     assert "cw_mid mid vssa 5f" in lines
@@ -97,7 +99,10 @@ def square(time, period, delay, vdd):
 
 
 def waveforms(vdd=1.8):
-    """Ref at 40 MHz from 5 ns, a 640 MHz DCO, 10 mA on vdda and 5 mA on vddd in three groups"""
+    """Ref at 40 MHz from 5 ns, a 640 MHz DCO, 10 mA on vdda and 5 mA on vddd in three groups
+
+    The watchdog load's 0.2 mA stands for the logic and stays out of the totals.
+    """
     step = 12.5e-12
     time = [k * step for k in range(int(40e-9 / step) + 1)]
     constant = [0.0] * len(time)
@@ -111,7 +116,8 @@ def waveforms(vdd=1.8):
             "i(vrail_vdda_ring_dac_bias)": [-10e-3] * len(time),
             "i(vrail_vddd_buffers)": [-3e-3] * len(time),
             "i(vrail_vddd_sampler)": [-0.5e-3] * len(time),
-            "i(vrail_vddd_dividers)": [-1.5e-3] * len(time)}
+            "i(vrail_vddd_dividers)": [-1.5e-3] * len(time),
+            "i(vrail_vddd_watchdog_load)": [-0.2e-3] * len(time)}
 
 
 def test_power_of_known_currents():
@@ -124,6 +130,7 @@ def test_power_of_known_currents():
     assert result["groups"]["ring_dac_bias"] == pytest.approx(18e-3, rel=1e-6)
     assert result["groups"]["buffers"] == pytest.approx(5.4e-3, rel=1e-6)
     assert result["groups"]["sampler"] == pytest.approx(0.9e-3, rel=1e-6)
+    assert result["groups"]["watchdog_load"] == pytest.approx(0.36e-3, rel=1e-6)
     assert result["unassigned"] == pytest.approx(0.0, abs=1e-12)
     assert result["f_dco"] == pytest.approx(640e6, rel=1e-3)
     assert result["f_clk160"] == pytest.approx(160e6, rel=1e-3)

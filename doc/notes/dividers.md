@@ -36,23 +36,23 @@ Each divider's clock pin carries the clock input of one TSPC stage and one sky13
 
 ## Counter timing
 
-`benches/divider.sp` drives tap0 from a pulse source through a sky130_fd_sc_hd__inv_1 and a sky130_fd_sc_hd__inv_2 with a 5 fF wire estimate, at 640 MHz. The phase sampler captures the count twice, on the retimed edges of tap 6 and tap 10, so every count bit drives the D pins of two sky130_fd_sc_hd__dfxtp_1 flops. Each bit carries 10 fF of route to the sampler, the sampler's own 2 fF wire estimate and 2 fF for each of the two D pins, 16 fF in all.
+`benches/divider.sp` drives tap0 from a pulse source through a sky130_fd_sc_hd__inv_1 and a sky130_fd_sc_hd__inv_2 with a 5 fF wire estimate, at 640 MHz. The phase sampler captures the count twice, on the retimed edges of tap 6 and tap 10, so every count bit drives the D pins of two sky130_fd_sc_hd__dfxtp_1 flops. Each bit carries 10 fF of route to the sampler, the sampler's own 2 fF wire estimate and 2 fF for each of the two D pins, 16 fF in all. count3 also drives the sky130_fd_sc_hd__clkbuf_1 that buffers it to the logic's reference watchdog in `pll_core`, and beyond the buffer the watchdog estimate of four dfrtp_1 flops and 67 fF of wire and further clock pins (note "count3: buffer for the reference watchdog"). Those flops run from the driver's supply, so the divider power leaves them out.
 
 The D pins are capacitors, which keeps the run short. To check that 2 fF covers the real pin, the deck drives the D inputs of two lone kit dfxtp_1 flops, one with its clock held low and one with it held high, and integrates the charge through each over one rise and one fall. The bench stops with an error if the larger exceeds the capacitor. The kit's SPICE cell draws 1.16 fF at tt, 1.08 fF at ss_hot and 1.34 fF at ff_cold. The kit's Liberty tables list 1.58 to 1.77 fF for the same pin, because they include the cell's layout, and 2 fF covers both.
 
 The bench reads the count just before every following edge and checks that it steps by one and wraps at 64 (80 edges, one wrap). It also reads the count 1.1 ns after each edge and takes the time from each tap0 edge (50%) to the 50% crossing of every bit that toggles. The settling figures are the worst over all edges, and the table gives the count before the worst edge. The transient runs with trap integration and at most 20 ps a step, 78 steps a clock period.
 
-| 640 MHz, `signoff sim signoff/pll.toml divider`, schematic | tt | ss_hot | ff_cold |
+| 640 MHz, `signoff sim signoff/pll.toml divider`, schematic, with the count3 buffer | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | tap0 rise, 20 to 80% | 156 ps | 201 ps | 134 ps |
-| count[3:0] settled after the edge | 0.70 ns (63 to 0) | 0.91 ns (63 to 0) | 0.56 ns (63 to 0) |
+| count[3:0] settled after the edge | 0.71 ns (63 to 0) | 0.92 ns (63 to 0) | 0.56 ns (63 to 0) |
 | count[5:4] settled after the edge | 0.68 ns (47 to 48) | 0.89 ns (47 to 48) | 0.56 ns (15 to 16) |
 | first change after the edge (count0) | 0.24 ns | 0.29 ns | 0.20 ns |
 | next change after the edge, one period later | 1.80 ns | 1.86 ns | 1.76 ns |
 | wrong steps, wrong reads at 1.1 ns | 0, 0 | 0, 0 | 0, 0 |
 | out320 and out160 unlike count0 and count1 | 0 | 0 | 0 |
 
-The row `count_settle` holds the worst of these settling times to 0.977 ns. With one capture (six flop pins, 12 fF a bit) the same deck gave 0.68, 0.89 and 0.54 ns at 10 ps a step. The second capture adds about 25 ps at ss_hot. Over the three corners the count is stable from 0.91 ns to 1.76 ns after a tap0 edge. The outputs rise 0.12 to 0.17 ns before count0 and count1 on the same edge, because the count bits carry the longer route.
+The row `count_settle` holds the worst of these settling times to 0.977 ns. With one capture (six flop pins, 12 fF a bit) the same deck gave 0.68, 0.89 and 0.54 ns at 10 ps a step. The second capture adds about 25 ps at ss_hot. The count3 buffer and the watchdog estimate add 5 to 9 ps to the settling of count[3:0] against the sign-off run of `.ci/run` on commit 194cb45. Over the three corners the count is stable from 0.92 ns to 1.76 ns after a tap0 edge. The outputs rise 0.12 to 0.17 ns before count0 and count1 on the same edge, because the count bits carry the longer route.
 
 ## Counting at 1400 MHz
 
@@ -60,10 +60,10 @@ The band search can run the ring up to 1334 MHz (ff_cold, band 0, code 255 in th
 
 At 1400 MHz a ripple counter need not settle within one period, so the bench does not read the whole count at one instant. The latest bit still comes well inside two periods (1.43 ns) at every corner.
 
-| 1400 MHz, `signoff sim signoff/pll.toml divider`, schematic | tt | ss_hot | ff_cold |
+| 1400 MHz, `signoff sim signoff/pll.toml divider`, schematic, with the count3 buffer | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | edges counted, from edge | 70, 11 | 71, 10 | 70, 11 |
-| latest bit after its edge | 0.70 ns | 0.91 ns | 0.55 ns |
+| latest bit after its edge | 0.70 ns | 0.92 ns | 0.56 ns |
 | errors | 0 | 0 | 0 |
 
 ## Highest clock
@@ -80,11 +80,11 @@ At tt and 3000 MHz count0 stops crossing mid-supply after its fourth change whil
 
 ## Run time
 
-The sign-off bench took 151 CPU s at ss_hot, 228 CPU s at tt and 245 CPU s at ff_cold (`bench_cpu_s`), run one after the other while other simulations shared the machine. Nearly all of it is the two transients. The sweep took 1036, 1198 and 864 CPU s at ss_hot, tt and ff_cold, which is why it is a make target.
+The sign-off bench took 84 CPU s at ss_hot, 73 CPU s at tt and 77 CPU s at ff_cold (`bench_cpu_s`) in the runs with the count3 buffer, one corner at a time while other simulations shared the machine. Nearly all of it is the two transients. The sweep took 1036, 1198 and 864 CPU s at ss_hot, tt and ff_cold, which is why it is a make target.
 
 ## Power
 
-At 640 MHz and tt in `signoff sim signoff/pll.toml divider` (schematic), `div16`, `div2` and `div4` together draw 0.25 mW from vddd, and the clk320 and clk160 buffers with their 200 fF loads draw 0.46 mW.
+At 640 MHz and tt in `signoff sim signoff/pll.toml divider` (schematic, with the count3 buffer), `div16`, `div2` and `div4` and the count3 buffer together draw 0.26 mW from vddd, and the clk320 and clk160 buffers with their 200 fF loads draw 0.46 mW.
 
 ## Output buffer
 
@@ -101,4 +101,4 @@ At 640 MHz and tt in `signoff sim signoff/pll.toml divider` (schematic), `div16`
 
 ## Not yet covered
 
-The crossings of the ranges (slow and cold, fast and hot at low supply) have not been run. The release of reset_n has not been swept across a tap0 edge, so the aperture in which the synchronisers disagree is not measured. count3 also clocks the logic's reference watchdog, and that input and its route are not loaded in the bench.
+The crossings of the ranges (slow and cold, fast and hot at low supply) have not been run. The release of reset_n has not been swept across a tap0 edge, so the aperture in which the synchronisers disagree is not measured.

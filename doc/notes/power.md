@@ -12,23 +12,25 @@ The bench reads `spice/pll_core.spice` when it runs and moves the supply pins of
 |---|---|---|
 | ring, DAC and bias | xbias, xdac, xring | `ring_dac_bias_mw` |
 | phase buffers and taps, with the phase loads | xbuffer0 to xbuffer15 | `buffers_mw` |
-| counter, output dividers and their buffers, with the clk320 and clk160 loads | xdiv16, xdiv2, xdiv4, xout320, xout160 | `dividers_mw` |
+| counter, output dividers and their buffers, with the clk320 and clk160 loads and the count3 wire | xdiv16, xdiv2, xdiv4, xout320, xout160, xcount3_buffer | `dividers_mw` |
 | sampler with its ref tree | xsampler | `sampler_mw` |
+| the logic's watchdog flops, an estimate left out of the total | xwatchdog0 to xwatchdog3 | `watchdog_load_mw` |
 
 ## Results
 
-The figures below are from `signoff sim signoff/pll.toml power --corner tt` on the schematic, with the DCO fit choosing band 7 and code 146. The logic and the ring regulator are not part of this bench.
+The figures below are from `signoff sim signoff/pll.toml power --corner tt` on the schematic, with the count3 buffer and the watchdog estimate in `pll_core` (note "count3: buffer for the reference watchdog") and the DCO fit choosing band 7 and code 145. The logic and the ring regulator are not part of this bench.
 
 | figure | value | budget in the architecture |
 |---|---|---|
-| `ring_dac_bias_mw` | 3.686 | 10 |
-| `buffers_mw` | 4.147 | 8 |
-| `dividers_mw` | 0.677 | 3 |
-| `sampler_mw` | 0.217 | 1 |
+| `ring_dac_bias_mw` | 3.684 | 10 |
+| `buffers_mw` | 4.144 | 8 |
+| `dividers_mw` | 0.683 | 3 |
+| `sampler_mw` | 0.219 | 1 |
+| `watchdog_load_mw`, not in the total | 0.003 | |
 | `unassigned_mw` | 0.000 | |
-| `total_mw` (vdda 3.686, vddd 5.042) | 8.728 | 35 (limit) |
-| `f_dco_mhz` over the window | 639.52 | |
-| `f_clk320_mhz`, `f_clk160_mhz` | 319.79, 159.84 | |
+| `total_mw` (vdda 3.684, vddd 5.046) | 8.730 | 35 (limit) |
+| `f_dco_mhz` over the window | 639.16 | |
+| `f_clk320_mhz`, `f_clk160_mhz` | 319.62, 159.75 | |
 
 ## Operating point with probes in series
 
@@ -38,4 +40,4 @@ Each rail now has its own source to ground, and the deck converges with dynamic 
 
 ## Run time
 
-The bench took 724 CPU seconds at tt against the 300 planned. The DCO fit took 516 of them (seven DCO points of about 70 CPU seconds each, on a machine shared with other runs) and the `pll_core` run 208 (34 ns). The fit alone is over the bench's budget, so the bench stays over it until the fit is made cheaper.
+In the run above the bench took 199 CPU seconds at tt (DCO fit 118, `pll_core` 81), within its budget of 300, on two cores shared with other simulations. An earlier run took 724 (the fit 516, seven DCO points of about 70 CPU seconds each, and `pll_core` 208 for 34 ns), and the sign-off run of `.ci/run` on commit 194cb45, with every bench running at once, took 390. The CPU time follows the load on the machine, so the bench can still exceed its budget in CI.
