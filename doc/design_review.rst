@@ -90,7 +90,7 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Average as (p[N] − p[0])/N with no discard on count-only words.
      - Built in ``frequency_meter``. Logic cases ``count_only_gain_plus_3`` to
        ``count_only_gain_minus_10`` calibrate in count-only bang-bang mode at ±3, ±5 and ±10 LSB a
-       reference, with the right sign and a gain error of −5.5% to +0.8%.
+       reference, with the right sign and a gain error of −3.6% to +2.3%.
    * - DR-9
      - The TDC lock criterion has no valid error in bang-bang mode, and a count-based window long
        enough for 100 ppm took the lock time to 28 µs.
@@ -169,7 +169,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        after four measured periods, a fit in parallel steps, and the rate sweep as a make target.
      - Every bench prints ``bench_cpu_s``, and the README records it from the CI run. In the sign-off
        runs of ``.ci/run`` on commits f6c1413 and 194cb45 CI took 39 and 34 minutes, and ``count`` and
-       ``power`` were still over their budgets (``bench_cpu_budget`` on the pending list).
+       ``power`` were still over their budgets (``bench_cpu_budget`` on the pending list). On commit
+       a4359af it took 24 minutes with every bench within its budget.
    * - DR-20
      - The retiming flop on tap 10 and phase flop 10 decide on the same edge with different
        offsets, so a reference inside their race window reads the count 16 LSB wrong (4 of 18 at

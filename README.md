@@ -2,7 +2,7 @@
 
 jurat-lock is a clock-multiplier IP for the readout ASIC of a particle detector, on SKY130 at 1.8 V ±5% from −20 to 125 °C. It takes the 40 MHz bunch-crossing clock and delivers 640 MHz in 16 phases 97.7 ps apart for the serializer, with 320 and 160 MHz for the sampling ADC and the readout logic.
 
-It is an all-digital PLL whose phase detector is the oscillator itself. At each reference edge, sense-amplifier flops sample the 16 phases of an eight-stage differential ring and the ring's own counter, which gives the phase over a whole reference period in steps of one sixteenth of a DCO period. A proportional-integral filter in SystemVerilog drives an 8-bit current DAC that tunes the ring, after a band of a 4-bit capacitor bank has been chosen. If the sampled codes go bad, the logic reads one of the same flops as a bang-bang detector.
+It is an all-digital PLL whose phase detector is the oscillator itself. At each reference edge, sense-amplifier flops sample the 16 phases of an eight-stage differential ring and the ring's own counter, which gives the phase over a whole reference period in steps of one sixteenth of a DCO period. A proportional-integral filter in SystemVerilog drives an 8-bit current DAC that tunes the ring, after a band of a 4-bit capacitor bank has been chosen. If the sampled codes go bad, the logic reads one of the same flops as a bang-bang detector. From reset the logic brings the PLL to lock by itself: it waits for the bias, searches the bands, calibrates the DAC's gain, closes the loop at the nearest phase 2 boundary and asserts lock (`doc/registers.md`).
 
 ```
  ref ──┬──────────────────────────────────────────► phase_sampler ─ code[15:0], count_early/late[5:0] ─► pll_ctrl
@@ -17,7 +17,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 194cb45 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 34 minutes on eight cores, with nothing else running on the machine.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit a4359af with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 24 minutes on eight cores, with nothing else running on the machine.
 
 ### Closed loop
 
@@ -26,20 +26,53 @@ Every figure below is from the schematic (the ring is not drawn yet), from the s
 | `loop.locked`, the sign-off figure | 1 | 1 | 1 | schematic |
 | band and lock code chosen by the DCO fit | 7, 147 | 3, 196 | 15, 130 | schematic |
 | DCO gain near the lock code (kHz per code) and gain scale written | 330.51, 62 | 243.09, 84 | 375.30, 55 | schematic |
-| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.080, 35.5 | 1, 1.037, 41.0 | 1, 1.101, 9.6 | schematic sampler, behavioural DCO and counter |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.065, −7.5 | 1, 1.042, 22.6 | 1, 1.045, 37.3 | schematic sampler, behavioural DCO and counter |
 | settling run: references whose code, counts, fine code and ring start differ from the behavioural DCO's state, of those checked | 0 of 172 | 0 of 172 | 0 of 172 | schematic sampler, behavioural DCO |
-| sampling instant after ref_clock (ps) | 105.5 | 127.0 | 86.9 | schematic |
-| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.2 | 1.3 | 0.6 | model against the settling run |
+| sampling instant after ref_clock (ps) | 105.0 | 129.9 | 87.4 | schematic |
+| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.1 | 0.9 | 1.3 | model against the settling run |
 | transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
 | transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
-| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1240 / 0.1322 | 0.0912 / 0.0972 | 0.1382 / 0.1501 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 363, 457, 1056, 1878 | 303, 404, 858, 1568 | 391, 604, 1326, 2323 | eight cores shared by every bench |
+| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1234 / 0.1322 | 0.0863 / 0.0972 | 0.1399 / 0.1501 | schematic, whole `pll_core` |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 226, 264, 741, 1231 | 190, 221, 637, 1048 | 250, 323, 970, 1544 | eight cores shared by every bench |
 
-`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run now skips the sampler's devices while they idle (device bypass), and took 404 to 604 CPU s a corner against 785 to 1203 in the sign-off run on commit 2ad5906, with its figures within their run-to-run spread (`doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`).
+`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run skips the sampler's devices while they idle (device bypass, `doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`). The loop filter's integrator now carries 16 fraction bits, so its steps are exact and the model follows it bit for bit (`tests/test_model.py` runs both on the same start).
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
 The plot is from the settling run at tt of the same sign-off run (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
+
+### Logic
+
+The `logic` bench runs `pll_ctrl` in Icarus under cocotb, closed around a Python DCO, counter and sampler (`benches/logic/`). The DCO takes its frequency from a tuning table of the corner, five fine codes in every band measured on the schematic ring with its bank, DAC, bias generator and loaded buffers (`tests/cases/tuning_*.csv`, made by `make tuning-tables` on commit 1276946, whose ring is the one in `pll_core`). Its DAC answers a code step with a 5 ns lag and a 300 ns tail of 3% of the step, and the sampler gives the code and both count captures with the timing of the transistor sampler. Every case runs with fixed seeds. The figures below are from the `logic` bench in the same sign-off run, and they are model figures, since the DCO is the Python one.
+
+| cold start, reset to lock (µs) | tt, 40.000 MHz | tt, 40.079 MHz | ss_hot, 40.000 MHz | ss_hot, 40.079 MHz |
+|---|---|---|---|---|
+| TDC mode | 13.06 | 12.79 | 12.41 | 11.37 |
+| forced bang-bang mode | 17.74 | 17.20 | 17.44 | 18.08 |
+| automatic mode with every code invalid (count only) | 19.61 | 19.30 | 15.29 | 17.65 |
+
+Band search kept band 6 at tt and band 2 at ss_hot, and calibration wrote a gain scale of 50 to 51 at tt and 61 to 66 at ss_hot. At lock the DCO was within 22 ppm of 16 times the reference in every case.
+
+| case | result |
+|---|---|
+| every case, row `logic_bench` | 41 of 42 pass (`logic.failures` = 1) |
+| every output known after reset, row `logic_reset` | 0 bits X or Z |
+| target stepped from band 2 to band 0 in sixteenths of a band step (tt, 61 targets; ss_hot, 58) | no `band_fail`, and the band of most room in the table kept every time |
+| reference of 20 MHz (tt, ff_cold), 15 MHz (ff_cold), 10 MHz (tt), ring stopped | `band_fail` held and no lock |
+| reference of 18 MHz on the ss_hot table | fails: locks at 288.0 MHz in band 15, code 25, because the first-cut ring reaches down to 281.15 MHz there |
+| codes garbled in lock | bang-bang mode after 48 references, lock again after 4.4 µs, no loss of lock |
+| mode forced from TDC to bang-bang in lock | mean phase moved by −0.11 ps |
+| DCO gain 0.3 and 3 times the table's | `cal_fail` and the gain scale kept at 64 |
+| DCO held 110 ppm off, phase ramping through the lock point | no lock (71 references in the window) |
+| bang-bang mode, DCO held 1000 ppm off / started 150 ppm off | no lock / lock 5.3 µs after the loop closed |
+| count-only calibration at ±3, ±5 and ±10 LSB a reference | right sign, gain within −3.6% to +2.3% |
+| fine code clamped by a 2% slip | loss of lock 2.19 µs into the slip, band search again, lock after 11.7 µs |
+| reference stopped for 2 µs | lock falls after 0.15 µs, lock again 10.4 µs after the reference returns |
+| ring latched after start | one start pulse, then lock |
+| 10⁴ locked references with 0.2 LSB of sampler noise | no loss of lock, no mode change |
+| integrator step for e = ±1 at gain scales 62, 84 and 55 | ∓372, ∓504 and ∓330, exactly ki·s |
+
+The one failing case stays in and is listed in `signoff/pending` under `logic_bench`. The planted fault `fault_lock_window` (a lock window of 16 references) is caught by the 110 ppm case. The faults met in the first runs of the bench are in the notes "Band search let go of its band", "Watchdog read a slow ring as too fast" and "A ring that never ran got start pulses forever".
 
 ### Blocks
 
@@ -49,14 +82,16 @@ The plot is from the settling run at tt of the same sign-off run (`python3 -m me
 | DCO highest, band 0 at code 255 (MHz), row `dco_high` (at least 704) | 1017.98 | 790.14 | 1333.01 | schematic |
 | worst overlap of adjacent bands, share of the wider span (%), row `band_overlap` (at least 25) | 38.9 | 25.2 | 46.6 | schematic |
 | band bank: largest departure of a bit's step from its binary weight (%), row `bank_weights` (at most 5) | 24.38 | 30.36 | 36.84 | schematic |
-| count[5:0] settled after the tap 0 edge at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.699 | 0.914 | 0.555 | schematic |
+| count[5:0] settled after the tap 0 edge at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.705 | 0.923 | 0.560 | schematic |
 | counts out of sequence at 640 MHz, row `count_sequence` | 0 | 0 | 0 | schematic |
 | count errors at 1400 MHz, row `count_rate` | 0 | 0 | 0 | schematic |
 | wrong phase words at 640 / 775 MHz, 64 ref positions each, row `count_capture` (total) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | schematic |
-| tap 6 capture setup / hold at 640 MHz (ps) | 450 / 623 | 429 / 506 | 469 / 698 | schematic |
-| tap 10 capture setup / hold at 640 MHz (ps) | 623 / 455 | 530 / 406 | 693 / 482 | schematic |
-| tap 6 capture setup / hold at 775 MHz (ps) | 347 / 454 | 325 / 337 | 368 / 529 | schematic |
-| tap 10 capture setup / hold at 775 MHz (ps) | 452 / 352 | 358 / 306 | 522 / 381 | schematic |
+| tap 6 capture setup / hold at 640 MHz (ps) | 443 / 623 | 419 / 506 | 464 / 698 | schematic |
+| tap 10 capture setup / hold at 640 MHz (ps) | 617 / 455 | 521 / 406 | 687 / 482 | schematic |
+| tap 6 capture setup / hold at 775 MHz (ps) | 341 / 454 | 316 / 337 | 363 / 529 | schematic |
+| tap 10 capture setup / hold at 775 MHz (ps) | 446 / 352 | 349 / 306 | 517 / 381 | schematic |
+| capture in use to its race, tap 6 / tap 10, at 640 MHz (LSB) | 2.00 / 2.00 | 1.50 / 2.50 | 2.00 / 2.00 | schematic |
+| capture in use to its race, tap 6 / tap 10, at 775 MHz (LSB) | 1.75 / 2.25 | 1.25 / 2.75 | 2.00 / 2.00 | schematic |
 
 The DCO points end four measured periods after the ring has settled: each run starts the ring once, waits 30 ns, and visits every band in Gray-code order with 6 ns after each switch (`doc/notes/dco-bench-run-time.md`). The older 46 ns points read up to 0.69% fast, which is why `band_overlap` at ss_hot moved from 23.9% to 25.2%.
 
@@ -75,6 +110,8 @@ The DCO points end four measured periods after the ring has settled: each run st
 | ring regulator: DC supply rejection alone / with the bias generator on the same supply (dB) | 55.3 / 14.1 | 48.9 / 13.4 | 52.2 / 15.2 | `benches/ring_regulator.sp` | schematic |
 | ring regulator: phase margin (°), start-up to 1% (µs) | 60.3, 0.59 | 61.7, 0.56 | 63.5, 0.50 | `benches/ring_regulator.sp` | schematic |
 
+count3 reaches the logic's watchdog through a sky130_fd_sc_hd__clkbuf_1 in `pll_core`, which drives an estimate of the watchdog's 19 clock pins and 200 µm of wire, so the counter's settling above is measured with it (note "count3: buffer for the reference watchdog"). Both races of the count captures fall 0 to 0.75 LSB after their own phase flops, so the switch between the captures stays at fraction 8 (note "Phase sampler: logic clock and retiming point"). At ss_hot the capture in use comes within 1.25 LSB of its race at 775 MHz, with no wrong word read.
+
 The ring regulator is not yet in `pll_core`, so every other figure is for the ring on vdda. Its rejection with the bias generator on the same supply falls short because the generator's current rises 3.2% from 1.71 to 1.89 V (note "Ring regulator"). The band bank's bits are weighted by unit count, and their steps depart from binary by 24 to 37% (note "Band bank bit steps"), which the ring's second cut corrects.
 
 ### Power
@@ -85,9 +122,11 @@ The ring regulator is not yet in `pll_core`, so every other figure is for the ri
 |---|---|---|---|
 | ring, DAC and bias (mW) | 3.684 | 10 | schematic |
 | phase buffers and taps (mW) | 4.144 | 8 | schematic |
-| counter, output dividers and their buffers (mW) | 0.676 | 3 | schematic |
-| sampler and ref tree (mW) | 0.216 | 1 | schematic |
-| total, row `power` (mW) | 8.720 | 35 (limit) | schematic |
+| counter, output dividers, their buffers and the count3 buffer (mW) | 0.686 | 3 | schematic |
+| sampler and ref tree (mW) | 0.219 | 1 | schematic |
+| total, row `power` (mW) | 8.734 | 35 (limit) | schematic |
+
+The four kit flops that stand for the watchdog's load draw 0.003 mW, which belongs to the logic and is left out of the total.
 
 ### CPU time of each bench
 
@@ -95,14 +134,15 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 862 | 746 | 1061 | 44 | 60 |
-| `bank` | 1 | 2 | 1 | 0 | 1 |
-| `loop` | 1878 | 1568 | 2323 | 96 | 130 |
-| `divider` | 147 | 145 | 152 | 7 | 15 |
-| `count` | 500 | 430 | 639 | 26 | 25 |
-| `power` | 390 | – | – | 6 | 5 |
+| `dco` | 589 | 480 | 747 | 30 | 60 |
+| `bank` | 1 | 1 | 1 | 0 | 1 |
+| `loop` | 1231 | 1048 | 1544 | 64 | 130 |
+| `divider` | 92 | 93 | 113 | 5 | 15 |
+| `count` | 358 | 310 | 390 | 18 | 25 |
+| `power` | 263 | – | – | 4 | 5 |
+| `logic` (no corner) | 28 | – | – | 0.5 | 20, with the flow |
 
-The same decks take different CPU time from run to run with the load on the machine. In five sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413 and this one), the `loop` bench took 131, 140, 159, 112 and 96 CPU minutes, `count` 33, 37, 44, 29 and 26, and `.ci/run` 43, 45, 51, 39 and 34 minutes. The settling run's device bypass, in the last two, brought the loop bench under its budget. `count` and `power` are still over theirs.
+The same decks take different CPU time from run to run with the load on the machine. In six sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45 and this one), the `loop` bench took 131, 140, 159, 112, 96 and 64 CPU minutes, `count` 33, 37, 44, 29, 26 and 18, and `.ci/run` 43, 45, 51, 39, 34 and 24 minutes. In this run every bench kept within its budget, but `count` and `power` went over theirs in every earlier run, so they stay on the pending list until a second run holds them.
 
 ### Loop model
 
@@ -121,7 +161,7 @@ The whole loop on transistors for the full settling time takes hours of CPU at t
 
 You need the machine's tools on `PATH` (ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys, Magic, Netgen) and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
 
-Two commands do the whole set-up. Each makes the Python packages of `requirements.txt` into `build/venv` on its first run, netlists the leaf cells from xschem and compiles the controller.
+Two commands do the whole set-up. Each makes the Python packages of `requirements.txt` (numpy, matplotlib, pytest and cocotb) into `build/venv` on its first run, netlists the leaf cells from xschem and compiles the controller.
 
 Run the closed loop at typical, which prints the lock figures and writes the lock-transient plot:
 
@@ -142,12 +182,12 @@ make test
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | hand-written SPICE above the leaf cells, up to `pll_core` |
 | `rtl/` | `pll_ctrl` and its modules in SystemVerilog |
-| `benches/` | ngspice decks of the blocks and the loop bench |
+| `benches/` | ngspice decks of the blocks, the loop bench, and the logic bench with its Python DCO (`benches/logic/`) |
 | `measure/` | waveform measurements (frequency, phase error, lock) |
 | `model/` | the sampled z-domain model of the loop |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | design review, register map and design notes |
-| `tests/` | pytest cases, with the inputs they read in `tests/cases/` |
+| `tests/` | pytest cases, with the inputs they read in `tests/cases/` (the DCO tuning tables among them) and the planted faults in `tests/faults/` |
 
 ## Make targets
 
@@ -162,4 +202,7 @@ make test
 | `make loop-full` | the whole loop on transistors for the full settling time (long) |
 | `make divider-sweep CORNER=ss_hot` | the clock sweep of the divider chain up to 3 GHz, which finds the highest counting clock (`doc/notes/dividers.md`) |
 | `make test` | pytest, then `signoff run signoff/pll.toml` |
+| `make logic-bench` | the logic bench, every case (`LOGIC_CASES='regex'` runs a subset), logs in `build/logic/` |
+| `make logic-check CASES='reset\|ramp_110ppm'` | the named logic cases, failing unless every one passes |
+| `make tuning-tables` | the DCO tuning tables of the logic bench at tt, ss_hot and ff_cold, about 20 CPU minutes a corner |
 | `make crossings` | each block's shortest deck at the crossings of the ranges in `benches/crossings.toml` (slow and cold, fast and hot), three runs at a time, logs in `build/crossings/` (note "Corner crossings") |

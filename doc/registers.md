@@ -46,18 +46,18 @@ The fault output is the OR of band_fail and cal_fail.
 
 ## Automatic start
 
-With enable set and manual clear, the sequencer brings the PLL to lock by itself. You only need to write the control register (0x01 for automatic mode, 0x03 to force TDC mode, 0x05 to force bang-bang mode). At 40 MHz the whole sequence takes about 12 µs in TDC mode and about 18 µs in bang-bang mode.
+With enable set and manual clear, the sequencer brings the PLL to lock by itself. You only need to write the control register (0x01 for automatic mode, 0x03 to force TDC mode, 0x05 to force bang-bang mode). At 40 MHz the whole sequence took 11.4 to 13.1 µs in TDC mode and 17.2 to 18.1 µs in forced bang-bang mode in the logic bench's cold starts on the tt and ss_hot tuning tables (Python DCO, README, Logic).
 
 | step | what happens | references |
 |---|---|---|
 | bias | bias_enable high, the ring held by ring_start low while the bias and supply settle | start wait (80) |
 | ring and divider | ring_start high, then divider_reset_n high | 3 |
-| band search | four bisection steps at code 128, band 0 being the fastest, then both candidate bands at codes 0 and 255 | about 100 (TDC), 170 (bang-bang) |
-| calibration | the code interpolated from the chosen band's ends, the gain over 64 codes about it, the gain scale, a second correction, and in bang-bang mode a third over 64 references | about 70 (TDC), 170 (bang-bang) |
+| band search | four bisection steps at code 128, band 0 being the fastest, then both candidate bands at codes 0 and 255 | about 100 (TDC), 130 (bang-bang) |
+| calibration | the code interpolated from the chosen band's ends, the gain over 64 codes about it, the gain scale, a second correction, and in bang-bang mode a third over 64 references | about 80 (TDC), 200 (bang-bang) |
 | loop closed | the target is the phase 2 boundary nearest the phase word, the integrator starts at the corrected code | |
 | lock | 128 references on the lock criterion of the mode in use | 128 or more |
 
-Each frequency measurement waits 3 references after a band change and 8 after a code change, because a large code step leaves the DAC a few LSB off for about 300 ns. It then adds up the frequency words of 8 references in band search and 16 in calibration, twice that in bang-bang mode. Where any code in the window is invalid, the sum of the count-only words is used instead, in steps of 16 LSB, so the mean is still (p[N] − p[0])/N.
+Each frequency measurement waits 3 references after a band change and 8 after a code change, because a large code step leaves the DAC a few LSB off for about 300 ns. It then adds up the frequency words of 8 references in band search and 16 in calibration. In bang-bang mode the measurements at codes 0 and 255 and those of calibration take twice as many, because a count-only word resolves only 16 LSB. Where any code in the window is invalid, the sum of the count-only words is used instead, in steps of 16 LSB, so the mean is still (p[N] − p[0])/N.
 
 Band search keeps, of the two bands either side of the target at code 128, the one whose fine range leaves the target more room on its shorter side. It sets band_fail if neither band holds the target between codes 0 and 255, or if the watchdog counted more than three count[3] periods between two reference edges during the search, which means a ring three or more times too fast. band_fail stops the sequence with the loop open until you clear enable.
 
