@@ -169,8 +169,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        after four measured periods, a fit in parallel steps, and the rate sweep as a make target.
      - Every bench prints ``bench_cpu_s``, and the README records it from the CI run. In the sign-off
        runs of ``.ci/run`` on commits f6c1413 and 194cb45 CI took 39 and 34 minutes, and ``count`` and
-       ``power`` were still over their budgets. On commits a4359af and f129122 it took 24 minutes
-       with every bench within its budget.
+       ``power`` were still over their budgets. On commits a4359af, f129122 and 5402718 it took 24,
+       24 and 29 minutes, and only ``power`` went over its budget, in the last run (5.2 CPU minutes
+       against 5, ``bench_cpu_budget`` on the pending list).
    * - DR-20
      - The retiming flop on tap 10 and phase flop 10 decide on the same edge with different
        offsets, so a reference inside their race window reads the count 16 LSB wrong (4 of 18 at

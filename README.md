@@ -142,7 +142,7 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 | `power` | 263 | – | – | 4 | 5 |
 | `logic` (no corner) | 28 | – | – | 0.5 | 20, with the flow |
 
-The same decks take different CPU time from run to run with the load on the machine. In six sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45 and this one), the `loop` bench took 131, 140, 159, 112, 96 and 64 CPU minutes, `count` 33, 37, 44, 29, 26 and 18, and `.ci/run` 43, 45, 51, 39, 34 and 24 minutes. In this run every bench kept within its budget, and so did every bench in a second clean-clone run of `.ci/run` on commit f129122, whose decks are the same (`count` 16, `power` 4.0, `loop` 64 CPU minutes, `.ci/run` 24 minutes). `count` and `power` went over their budgets in every earlier run, on a machine that ran the same loop decks up to twice as slowly, so their margins of about 35% and 15% are what to watch.
+The same decks take different CPU time from run to run with the load on the machine. In six sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45 and this one), the `loop` bench took 131, 140, 159, 112, 96 and 64 CPU minutes, `count` 33, 37, 44, 29, 26 and 18, and `.ci/run` 43, 45, 51, 39, 34 and 24 minutes. In this run every bench kept within its budget. Two more clean-clone runs of `.ci/run` with the same bench decks (commits f129122 and 5402718) gave `count` 16 and 20, `power` 4.0 and 5.2, and `loop` 64 and 78 CPU minutes, and `.ci/run` took 24 and 29 minutes. `power` is therefore still over its budget in some runs, and `bench_cpu_budget` stays on the pending list with every run's figures. About two thirds of the power bench is its own DCO fit.
 
 ### Loop model
 
