@@ -101,9 +101,10 @@ divider-sweep: venv netlists
 # DCO tuning tables of the logic bench, five codes in every band at tt, ss_hot and ff_cold
 # (about 20 CPU minutes a corner), written to tests/cases/tuning_CORNER.csv
 tuning-tables: venv netlists
-	for corner in tt ss_hot ff_cold; do \
+	pids=""; for corner in tt ss_hot ff_cold; do \
 	    TUNING_COMMIT=$$(git rev-parse --short HEAD) $(PYTHON) benches/run_block.py benches/tuning_table.py --corner $$corner & \
-	done; wait
+	    pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # Each block's shortest deck at the crossings of benches/crossings.toml, longest deck first
 # and at most three runs at once, logs in build/crossings

@@ -14,6 +14,8 @@ module ref_watchdog (
     localparam logic [3:0] MISSING_PERIODS = 4'd5;
     localparam logic [2:0] RETURN_EDGES    = 3'd7;
 
+    logic [2:0] reference_count;
+    logic [2:0] count_next;
     logic [2:0] reference_gray;
     logic [2:0] gray_sync [3];
     logic       reference_seen;
@@ -28,12 +30,16 @@ module ref_watchdog (
     // A ring slower than the target clocks the watchdog less often than the reference, so
     // several reference edges can fall between two count[3] edges, and a Gray count still
     // shows that any did.
+    assign count_next = reference_count + 3'd1;
+
     always_ff @(posedge ref_clock or negedge reset_n)
-        if (!reset_n)
-            reference_gray <= '0;
-        else
-            reference_gray <= reference_gray ^ (
-                (^reference_gray)        ? ((reference_gray[0]) ? 3'b010 : 3'b100) : 3'b001);
+        if (!reset_n) begin
+            reference_count <= '0;
+            reference_gray  <= '0;
+        end else begin
+            reference_count <= count_next;
+            reference_gray  <= count_next ^ (count_next >> 1);
+        end
 
     // Count count[3] periods between reference edges, saturating
     // The count cannot alias, so a ring three or more times too fast reads too fast whatever

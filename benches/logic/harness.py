@@ -206,7 +206,8 @@ class Bench:
         return await self.run(max(1, math.ceil(seconds / self.period)), until)
 
     # Reset and register port
-    async def reset(self, references=4):
+    def hold_reset(self):
+        """Assert reset with every input driven"""
         dut = self.dut
         dut.reset_n.value = 0
         dut.ref_clock.value = 0
@@ -217,9 +218,15 @@ class Bench:
         dut.reg_address.value = STATUS
         dut.reg_write_data.value = 0
         dut.reg_write.value = 0
-        await self.run(references)
-        dut.reset_n.value = 1
+
+    def release_reset(self):
+        self.dut.reset_n.value = 1
         self.reset_time = self.time
+
+    async def reset(self, references=4):
+        self.hold_reset()
+        await self.run(references)
+        self.release_reset()
         await self.run(3)
 
     async def write(self, address, data):

@@ -111,18 +111,9 @@ async def reset_case(dut, case):
                 if character not in "01":
                     unknown.add((name, position))
 
-    dut.reset_n.value = 0
-    dut.ref_clock.value = 0
-    dut.code.value = 0
-    dut.count_early.value = 0
-    dut.count_late.value = 0
-    dut.count3.value = 0
-    dut.reg_address.value = STATUS
-    dut.reg_write_data.value = 0
-    dut.reg_write.value = 0
+    bench.hold_reset()
     await bench.run(4)
-    dut.reset_n.value = 1
-    bench.reset_time = bench.time
+    bench.release_reset()
     for _ in range(8):
         await bench.run(1)
         scan()
