@@ -7,6 +7,8 @@ from simulation import (BenchError, bus, digital_driver, figures, half_supply, h
 
 TRAN_STEP = "25p"
 PHASE_LOAD = "56f"
+TAP_LOAD = "20f"
+RING_START = "vring_start_in ring_start_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)"
 BANDS = range(16)
 MIDDLE_CODE = 128
 MEASURED_PERIODS = 4
@@ -80,24 +82,27 @@ def sweep_control(name, bands, settle_ns):
     return lines
 
 
-# DCO tuning at the corner: ring, bank, DAC, bias and loaded buffers, as in pll_core
-def sweep_deck(env, name, code, bands, settle_ns=SETTLE_NS):
-    lines = [f"DCO tuning, code {code}, bands {' '.join(str(band) for band in bands)}",
-             header(env, ["fine_dac", "dco_ring"]),
-             "xbias vdda vssa bias_enable nbias bias_gen",
-             f"xdac vdda vssa nbias {bus('fine', 8)} bias_p bias_n fine_dac",
+# Ring, bank, DAC, bias and loaded buffers, as in pll_core, with the band and fine drivers
+def dco_lines(band, code, dac_outputs="bias_p bias_n", sense=(), ring_start=RING_START):
+    lines = ["xbias vdda vssa bias_enable nbias bias_gen",
+             f"xdac vdda vssa nbias {bus('fine', 8)} {dac_outputs} fine_dac", *sense,
              f"xring vdda vssa bias_p bias_n {bus('band', 4)} ring_start {bus('ring', 16)} dco_ring"]
     lines += [f"xbuffer{k} vddd vssd ring{k} phase{k} tap{k} phase_buffer" for k in range(16)]
     lines += [f"cphase{k} phase{k} vssd {PHASE_LOAD}" for k in range(16)]
-    lines += [f"ctap{k} tap{k} vssd 20f" for k in range(16)]
+    lines += [f"ctap{k} tap{k} vssd {TAP_LOAD}" for k in range(16)]
     lines += ["vbias_enable_in bias_enable_in 0 0",
               "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
-              "vring_start_in ring_start_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+              ring_start,
               "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2"]
-    for bit in range(4):
-        lines.append(digital_driver(f"band{bit}", bands[0] >> bit & 1))
-    for bit in range(8):
-        lines.append(digital_driver(f"fine{bit}", code >> bit & 1))
+    lines += [digital_driver(f"band{bit}", band >> bit & 1) for bit in range(4)]
+    lines += [digital_driver(f"fine{bit}", code >> bit & 1) for bit in range(8)]
+    return lines
+
+
+# DCO tuning at the corner
+def sweep_deck(env, name, code, bands, settle_ns=SETTLE_NS):
+    lines = [f"DCO tuning, code {code}, bands {' '.join(str(band) for band in bands)}",
+             header(env, ["fine_dac", "dco_ring"]), *dco_lines(bands[0], code)]
     lines += [".save v(phase0)", f".tran {TRAN_STEP} {run_limit_ns(settle_ns, len(bands)):.0f}n"]
     lines += sweep_control(name, bands, settle_ns)
     lines.append(".end")
@@ -162,9 +167,14 @@ def sweep_frequencies(rises, marks, settle_ns):
     return frequencies
 
 
-def band_sweeps(env, run_dir, sweeps, settle_ns=SETTLE_NS):
-    """Frequency at each (band, code) from sweeps given as {name: (code, bands)}, and the CPU seconds"""
+def band_sweeps(env, run_dir, sweeps, settle_ns=SETTLE_NS, edit=None):
+    """Frequency at each (band, code) from sweeps given as {name: (code, bands)}, and the CPU seconds
+
+    edit, when given, takes a sweep's name and deck text and returns the deck to run.
+    """
     decks = {name: sweep_deck(env, name, code, bands, settle_ns) for name, (code, bands) in sweeps.items()}
+    if edit:
+        decks = {name: edit(name, text) for name, text in decks.items()}
     for name in decks:
         (run_dir / f"{name}.dat").unlink(missing_ok=True)
     results = run_parallel(run_dir, decks)

@@ -42,7 +42,7 @@ def check_figures(figures, bw_mhz, peaking_db):
 
 @pytest.mark.parametrize("factor, bw_mhz, peaking_db", BUDGET_FIGURES)
 def test_linear_budget_gains(factor, bw_mhz, peaking_db):
-    figures = linear.loop_figures(NOMINAL_K * factor, 3 / 4, 3 / 256, detector_gain=1.0)
+    figures = linear.figures_at(NOMINAL_K * factor, 3 / 4, 3 / 256, detector_gain=1.0)
     check_figures(figures, bw_mhz, peaking_db)
 
 

@@ -1,0 +1,112 @@
+# Cold starts on the measured DCO points
+import json
+import math
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import cocotb
+
+BENCHES = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(BENCHES / "logic"), str(BENCHES)]
+
+from dco_model import Dco  # noqa: E402
+from harness import BAND_FAIL_BIT, BANG_BANG_BIT, CAL_FAIL_BIT, GAIN_SCALE_READ, Bench  # noqa: E402
+from test_pll_ctrl import (COLD_CONTROLS, PPM_LIMIT, STUCK_HIGH, STUCK_LOW, lock_rise, noisy,  # noqa: E402
+                           status_seen)
+from tuning_points import MissingPoint, read_points, requested  # noqa: E402
+
+REF_HZ = 40e6
+WATCH_S = 40e-6
+SEEDS = {"tdc": 201, "count_only": 202, "bang_bang": 203}
+
+
+class MeasuredDco(Dco):
+    def frequency_of(self, level, time):
+        # Read the table at the level alone, since the base class also reads code 128 for its gain option
+        try:
+            hz = self.table.frequency(self.band, level)
+        except MissingPoint as missing:
+            raise requested(self.table, self.band, round(self.code), missing) from None
+        return hz * (1 + 1e-6 * self.offset_ppm(time))
+
+
+def write(entry):
+    with open(os.environ["LOCK_RESULTS"], "a") as stream:
+        stream.write(json.dumps(entry) + "\n")
+
+
+def failures(bench, mode, rise, ppm):
+    reasons = []
+    if rise is None:
+        reasons.append(f"no lock within {WATCH_S * 1e6:.0f} us")
+    elif not abs(ppm) < PPM_LIMIT:
+        reasons.append(f"DCO {ppm:.0f} ppm off over the lock window")
+    if status_seen(bench, BAND_FAIL_BIT):
+        reasons.append("band_fail")
+    if status_seen(bench, CAL_FAIL_BIT):
+        reasons.append("cal_fail")
+    if mode == "tdc" and status_seen(bench, BANG_BANG_BIT):
+        reasons.append("fell back to bang-bang")
+    if mode != "tdc" and not status_seen(bench, BANG_BANG_BIT):
+        reasons.append("bang-bang never in use")
+    return "; ".join(reasons) or None
+
+
+async def cold_start(dut, mode):
+    table = read_points(os.environ["LOCK_TABLE"])
+    options = noisy(SEEDS[mode])
+    if mode == "count_only":
+        options.stuck_high, options.stuck_low = STUCK_HIGH, STUCK_LOW
+    bench = Bench(dut, table, REF_HZ, options)
+    bench.dco = MeasuredDco(table, options)
+    bench.dco.time = bench.time
+    entry = {"mode": mode, "missing": None}
+
+    # Run from reset to lock, stopping where the table has no point
+    try:
+        await bench.reset()
+        await bench.start(COLD_CONTROLS[mode])
+        await bench.run_for(WATCH_S, lambda b: b.last.lock)
+        rise = lock_rise(bench)
+        scale = await bench.read(GAIN_SCALE_READ)
+    except MissingPoint as missing:
+        entry["missing"] = [missing.band, missing.code]
+        at_us = (bench.dco.time - bench.reset_time) * 1e6 if bench.reset_time is not None else math.nan
+        entry["line"] = f"{mode}: stopped at {at_us:.2f} us for band {missing.band} code {missing.code}"
+        write(entry)
+        return
+
+    # Take the figures at the lock rise
+    ppm = bench.mean_ppm(rise) if rise is not None else None
+    entry.update(lock_us=None if rise is None else bench.since_reset_us(rise), ppm=ppm,
+                 band=bench.last.band if rise is None else bench.records[rise].band,
+                 fine=bench.last.fine if rise is None else bench.records[rise].fine,
+                 gain_scale=scale, bang_bang_seen=status_seen(bench, BANG_BANG_BIT),
+                 failed=failures(bench, mode, rise, ppm))
+    if rise is None:
+        entry["line"] = f"{mode}: no lock, band {entry['band']}, fine {entry['fine']}, scale {scale}"
+    else:
+        entry["line"] = (f"{mode}: lock at {entry['lock_us']:.2f} us, band {entry['band']}, fine {entry['fine']}, "
+                         f"scale {scale}, {ppm:.1f} ppm, bang-bang {int(entry['bang_bang_seen'])}")
+    if entry["failed"]:
+        entry["line"] += f", FAILED: {entry['failed']}"
+    write(entry)
+
+
+def register(mode):
+    async def test(dut):
+        try:
+            await cold_start(dut, mode)
+        except Exception as error:
+            write({"mode": mode, "error": f"{type(error).__name__}: {error}",
+                   "line": traceback.format_exc(limit=4)})
+            raise
+
+    test.__name__ = test.__qualname__ = f"cold_{mode}"
+    globals()[test.__name__] = cocotb.test(test)
+
+
+for name in ("tdc", "count_only", "bang_bang"):
+    register(name)

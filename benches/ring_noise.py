@@ -1,0 +1,669 @@
+"""Ring phase noise measurements"""
+import os
+import sys
+import time as clock
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.edges import edge_times  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+from model.noise import GRID_POINTS, Line, RingNoise, periodic, phase_noise  # noqa: E402
+from dco_point import dco_lines  # noqa: E402
+from simulation import BenchError, REF_HZ, ROOT, STD_CELLS, header, progress, run_parallel  # noqa: E402
+
+NODES = 16
+SLOTS = 2 * NODES
+TARGET_HZ = 16 * REF_HZ
+STEPS_PER_CYCLE = 200
+START_RELEASE_NS = 1.1
+
+# Kicks
+KICKS = 20
+KICK_NODE = 0
+KICK_CHARGE_C = 10e-15
+KICK_RISE_S = 2e-12
+KICK_FLAT_S = 8e-12
+FIRST_KICK_NS = 4.0
+FIRST_EDGE_NS = 2.5
+
+# Kicks land half a period apart plus a slow march, so two interleaved sweeps
+# cover the cycle even when the ring runs 1% off 640 MHz (largest gap 2.2/KICKS)
+KICK_GAP_PERIODS = 1.5 + 0.85 / KICKS
+MAX_PHASE_GAP = 3.0 / KICKS
+
+# Edges this long after a kick are left out while the swing recovers
+RECOVERY_PERIODS = 1.0
+
+# Bias steps through the sense sources, after the kicks
+BIAS_STEP_V = 0.02
+BIAS_STEP_NS = 3.5
+MIN_BIAS_MOVE_V = 0.005
+
+# Frozen states, each giving all sixteen nodes, so two give 32 phases
+STATES = 2
+STATE_DELAY_PERIODS = 1.2
+
+# Noise decks
+HOLD_OHM = 1
+NOISE_SWEEP = "dec 5 1k 100meg"
+BIAS_OUTPUTS = {"bias_p": "v(bias_p)", "bias_n": "v(bias_n)", "difference": "v(bias_p, bias_n)"}
+RING_BLOCKS = ("xring", "xbuffer")
+LINE_BLOCKS = ("xdac", "xbias")
+POPULATIONS = ("pfet", "nfet", "other")
+FLICKER_SUFFIX = "1overf"
+SUM_TOLERANCE = 1e-3
+
+# Two kick sizes must give the same ISF rms within this share, and each sample within twice it of the peak
+LINEARITY_CHARGES_C = (5e-15, 10e-15)
+LINEARITY_TOLERANCE = 0.05
+
+
+@dataclass
+class KickPlan:
+    times_s: np.ndarray
+    charge_c: float
+    bias_p_step_s: float
+    bias_n_step_s: float
+    stop_s: float
+
+
+def kick_plan(charge_c=KICK_CHARGE_C, kicks=KICKS, period_s=1 / TARGET_HZ):
+    spacing = KICK_GAP_PERIODS * period_s
+    times = FIRST_KICK_NS * 1e-9 + spacing * np.arange(kicks)
+    bias_p_step = times[-1] + spacing
+    bias_n_step = bias_p_step + BIAS_STEP_NS * 1e-9
+    return KickPlan(times, charge_c, bias_p_step, bias_n_step, bias_n_step + BIAS_STEP_NS * 1e-9)
+
+
+# Deck pieces
+
+def kick_source(plan, node=KICK_NODE):
+    """Bench current pulses into one ring node, each centred on its kick time"""
+    current = plan.charge_c / (KICK_FLAT_S + KICK_RISE_S)
+    half = KICK_FLAT_S / 2 + KICK_RISE_S
+    points = ["0 0"]
+    for time in plan.times_s:
+        start = time - half
+        points += [f"{start:.6e} 0", f"{start + KICK_RISE_S:.6e} {current:.6e}",
+                   f"{time + half - KICK_RISE_S:.6e} {current:.6e}", f"{time + half:.6e} 0"]
+    return f"ikick vssa ring{node} pwl({' '.join(points)})"
+
+
+def step_source(name, plus, minus, at_s):
+    return f"{name} {plus} {minus} pwl(0 0 {at_s:.6e} 0 {at_s + 100e-12:.6e} {BIAS_STEP_V})"
+
+
+def kick_deck(env, name, band, code, plan):
+    step = 1 / TARGET_HZ / STEPS_PER_CYCLE
+    saved = [f"v(ring{k})" for k in range(NODES)] + ["v(bias_p)", "v(bias_n)"]
+    lines = [f"Ring kicks and bias steps, band {band}, code {code}",
+             header(env, ["fine_dac", "dco_ring"])]
+    lines += dco_lines(band, code, "dac_p dac_n",
+                       [step_source("vsense_p", "bias_p", "dac_p", plan.bias_p_step_s),
+                        step_source("vsense_n", "bias_n", "dac_n", plan.bias_n_step_s)],
+                       f"vring_start_in ring_start_in 0 pwl(0 {{vdd}} {START_RELEASE_NS - 0.1}n {{vdd}} "
+                       f"{START_RELEASE_NS}n 0)")
+    lines += [kick_source(plan),
+              f".save {' '.join(saved)}",
+              f".tran {step:.6e} {plan.stop_s:.6e} 0 {step:.6e}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "run", f"wrdata {name}.dat {' '.join(saved)}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+# Edge times
+
+@dataclass
+class Edges:
+    """Mid-supply crossings of the ring nodes, with each one's slot and cycle"""
+    times_s: np.ndarray
+    slots: np.ndarray
+    cycles: np.ndarray
+    period_s: float
+
+    def before(self, stop_s):
+        keep = self.times_s < stop_s
+        return Edges(self.times_s[keep], self.slots[keep], self.cycles[keep], self.period_s)
+
+
+def slot_of(node, rising):
+    return 2 * node + (0 if rising else 1)
+
+
+def slot_phase(slots):
+    """Nominal phase of each slot after ring0's rise, since node k rises k/16 of a period later"""
+    return (np.asarray(slots) // 2 / NODES + np.asarray(slots) % 2 / 2) % 1.0
+
+
+def ring_edges(time, nodes, threshold, start_s=0.0):
+    """Crossings of every node after start_s, numbered by cycle from ring0's first rise"""
+    if len(nodes) != NODES:
+        raise BenchError(f"{len(nodes)} ring nodes given, {NODES} expected")
+    times, slots = [], []
+    for node, values in enumerate(nodes):
+        for rising in (True, False):
+            try:
+                crossings = edge_times(time, values, rising=rising, vdd=2 * threshold)
+            except MeasureError as error:
+                raise BenchError(f"ring{node}: {error}")
+            crossings = crossings[crossings > start_s]
+            times.append(crossings)
+            slots.append(np.full(len(crossings), slot_of(node, rising)))
+    rises = times[0]
+    if len(rises) < 3:
+        raise BenchError(f"ring0 rises {len(rises)} times after {start_s * 1e9:.2f} ns, too few to time the ring")
+    period = float(np.median(np.diff(rises)))
+    times, slots = np.concatenate(times), np.concatenate(slots)
+    cycles = np.round((times - rises[0] - slot_phase(slots) * period) / period).astype(int)
+    order = np.argsort(times, kind="stable")
+    return Edges(times[order], slots[order], cycles[order], period)
+
+
+def integral(time, values):
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+
+
+def running_mean(time, values, window_s):
+    """Mean of a waveform over window_s centred on each time, which removes the ring's own ripple"""
+    total = integral(time, values)
+    return lambda at: (np.interp(at + window_s / 2, time, total)
+                       - np.interp(at - window_s / 2, time, total)) / window_s
+
+
+def solve(columns, target, rows):
+    """Least squares on the given rows, with columns that vanish there dropped"""
+    kept = [(name, column) for name, column in columns if np.abs(column[rows]).max() > 0]
+    design = np.column_stack([column for _, column in kept])
+    scale = np.abs(design[rows]).max(axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(design[rows] / scale, target[rows], rcond=None)
+    if rank < len(kept):
+        raise BenchError(f"edge fit is degenerate (rank {rank} of {len(kept)} columns)")
+    solution = solution / scale
+    return dict(zip([name for name, _ in kept], solution)), design @ solution - target
+
+
+def fit_edges(edges, rows, extra=()):
+    """Fit every edge's phase in cycles as its slot's offset, f0 times its time, a cubic drift and extra columns
+
+    Returns the coefficients by name, the residual of every edge in seconds
+    and a function giving ring0's modelled phase at any time from the
+    columns' values there.
+    """
+    times, slots = edges.times_s, edges.slots
+    origin = times.min()
+    span = max(times.max() - origin, edges.period_s)
+
+    def base(at):
+        position = (np.asarray(at) - origin) / span
+        return [("f0", np.asarray(at) - origin)] + [(f"drift{power}", position ** power) for power in (2, 3)]
+
+    columns = [(f"slot{slot}", (slots == slot).astype(float)) for slot in range(SLOTS)] + base(times)
+    columns += [(name, function(times)) for name, function in extra]
+    values, residual = solve(columns, edges.cycles + slot_phase(slots), rows)
+    if "f0" not in values or not values["f0"] > 0:
+        raise BenchError("the edge fit found no positive frequency")
+
+    def ring0_phase(at):
+        point = [("slot0", 1.0)] + base(at) + [(name, function(np.asarray(at))) for name, function in extra]
+        return sum(values.get(name, 0.0) * value for name, value in point)
+
+    return values, residual / values["f0"], ring0_phase
+
+
+@dataclass
+class KickFit:
+    """Time shift of each kick and the ring0 phase at which it landed"""
+    shifts_s: np.ndarray
+    phases: np.ndarray
+    f0_hz: float
+    residual_s: float
+    edges_used: int
+    slot_spread_s: float
+
+
+def fit_kicks(edges, kick_times, recovery_s, time=None, bias=()):
+    """Time shift of each kick and its ring0 phase from one least-squares fit of every clean edge
+
+    On top of fit_edges, the bias lines move the frequency (their integrals,
+    weighted by the sensitivities the fit finds) and the slots' spacing while
+    they settle from the ring's start, and every kick adds a jump to the
+    phase of every edge after it. Edges from just before a kick to recovery_s
+    after it are left out.
+    """
+    kick_times = np.asarray(kick_times, dtype=float)
+    times, slots = edges.times_s, edges.slots
+    if len(kick_times) == 0 or np.any(np.diff(kick_times) <= recovery_s):
+        raise BenchError("kicks must be in order and further apart than the recovery time")
+    guard = 0.02 * edges.period_s
+    clean = np.ones(len(times), dtype=bool)
+    for kick in kick_times:
+        clean &= ~((times > kick - guard) & (times < kick + recovery_s))
+
+    # Check for clean edges on both sides of every kick
+    if (clean & (times < kick_times[0])).sum() < SLOTS // 2:
+        raise BenchError("fewer than half a period of clean edges before the first kick")
+    for index, kick in enumerate(kick_times):
+        later = kick_times[index + 1] if index + 1 < len(kick_times) else np.inf
+        count = (clean & (times > kick) & (times < later)).sum()
+        if count < SLOTS // 2:
+            raise BenchError(f"kick {index} at {kick * 1e9:.3f} ns has only {count} clean edges after it")
+
+    # Add the bias lines and the kick jumps as columns
+    extra = []
+    for name, values in bias:
+        settled = values - values[-1]
+        extra.append((f"k_{name}", lambda at, total=integral(time, settled): np.interp(at, time, total)))
+        level = running_mean(time, settled, edges.period_s)
+        for slot in range(1, SLOTS):
+            extra.append((f"{name}_slot{slot}",
+                          lambda at, slot=slot, level=level: (slots == slot) * level(at) if np.ndim(at) else 0.0))
+    for index, kick in enumerate(kick_times):
+        extra.append((f"kick{index}", lambda at, kick=kick: (np.asarray(at) > kick).astype(float)))
+    values, residual, ring0_phase = fit_edges(edges, clean, extra)
+    f0 = values["f0"]
+    shifts = -np.array([values.get(f"kick{index}", 0.0) for index in range(len(kick_times))]) / f0
+
+    # Find ring0's phase at each kick, before its own jump
+    phases = np.array([ring0_phase(kick) % 1.0 for kick in kick_times])
+
+    # Measure how far the rising slots stray from even spacing, a check on the ring's symmetry
+    rising = [values.get(f"slot{2 * node}", 0.0) for node in range(NODES)]
+    return KickFit(shifts, phases, float(f0), float(np.sqrt(np.mean(residual[clean] ** 2))), int(clean.sum()),
+                   float(np.ptp(rising) / f0))
+
+
+def fit_bias_steps(edges, time, bias_p, bias_n, start_s):
+    """Sensitivity of the ring's frequency to bias_p and bias_n in Hz/V from every period after start_s
+
+    Each period between two crossings of one slot gives a frequency, regressed
+    on the mean of each bias line over that period, since the ring follows its
+    bias within a stage delay while the DAC settles far more slowly.
+    """
+    totals = {name: integral(time, values) for name, values in (("bias_p", bias_p), ("bias_n", bias_n))}
+    frequency, means = [], {name: [] for name in totals}
+    for slot in range(SLOTS):
+        crossings = edges.times_s[(edges.slots == slot) & (edges.times_s > start_s)]
+        for first, second in zip(crossings[:-1], crossings[1:]):
+            frequency.append(1 / (second - first))
+            for name, total in totals.items():
+                means[name].append((np.interp(second, time, total) - np.interp(first, time, total)) / (second - first))
+    if len(frequency) < 4 * SLOTS:
+        raise BenchError(f"{len(frequency)} periods after the bias steps, too few for the sensitivities")
+    frequency = np.array(frequency)
+    moves = {name: np.ptp(values) for name, values in means.items()}
+    if min(moves.values()) < MIN_BIAS_MOVE_V:
+        raise BenchError(f"bias lines moved {moves} V after the steps, under {MIN_BIAS_MOVE_V} V")
+    columns = [("f", np.ones(len(frequency)))]
+    columns += [(name, np.array(values) - np.mean(values)) for name, values in means.items()]
+    values, residual = solve(columns, frequency, np.ones(len(frequency), dtype=bool))
+    return values["bias_p"], values["bias_n"], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def frozen_states(time, nodes, edges, first_s, count):
+    """Node voltages at count instants spread over a sixteenth of a period, and ring0's phase at each"""
+    rises = edges.times_s[edges.slots == 0]
+    states, phases = [], []
+    for index in range(count):
+        at = first_s + index * edges.period_s / (NODES * count)
+        before, after = rises[rises <= at], rises[rises > at]
+        if len(before) == 0 or len(after) == 0:
+            raise BenchError(f"no ring0 rise on both sides of the frozen state at {at * 1e9:.3f} ns")
+        phases.append((at - before[-1]) / (after[0] - before[-1]))
+        states.append([float(np.interp(at, time, values)) for values in nodes])
+    return states, np.array(phases)
+
+
+# Noise decks
+
+def noise_header(env):
+    """Models, cells and supplies without KLU, which breaks .noise"""
+    cells = STD_CELLS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {cells}"]
+    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in ("fine_dac", "dco_ring")]
+    lines += [".options reltol=1e-3",
+              "vdda vdda 0 {vdd}", "vssa vssa 0 0", "vddd vddd 0 {vdd}", "vssd vssd 0 0"]
+    return "\n".join(lines)
+
+
+def noise_deck(env, band, code, states):
+    """Short-circuit noise into every ring node at each frozen state, then the bias lines' noise
+
+    Every node is held through a noiseless resistor at its voltage in the
+    state, so the noise at a node is its short-circuit noise current times
+    that resistance. Returns the deck and the raw file of each analysis.
+    """
+    lines = [f"Ring noise at frozen states, band {band}, code {code}", noise_header(env)]
+    lines += dco_lines(band, code, "dac_p dac_n", ["vsense_p bias_p dac_p 0", "vsense_n bias_n dac_n 0"],
+                       "vring_start_in ring_start_in 0 0")
+    for node, volts in enumerate(states[0]):
+        source = f"vhold{node} hold{node} 0 dc {volts:.6f}" + (" ac 1" if node == 0 else "")
+        lines += [source, f"rhold{node} ring{node} hold{node} {HOLD_OHM} noisy=0"]
+    lines += [".control", "set num_threads=1", "set filetype=binary"]
+    outputs = []
+
+    # Each analysis adds a density plot and an integrated one, so the densities are the odd plots
+    def analysis(output, raw):
+        lines.extend([f"noise {output} vhold0 {NOISE_SWEEP} 1", f"setplot noise{2 * len(outputs) + 1}",
+                      f"write {raw}"])
+        outputs.append(raw)
+
+    for index, volts in enumerate(states):
+        lines.extend(f"alter vhold{node} dc = {value:.6f}" for node, value in enumerate(volts))
+        for node in range(NODES):
+            analysis(f"v(ring{node})", f"state{index}_ring{node}.raw")
+    lines.extend(f"alter vhold{node} dc = {value:.6f}" for node, value in enumerate(states[0]))
+    for name, output in BIAS_OUTPUTS.items():
+        analysis(output, f"{name}.raw")
+    lines += [".endc", ".end"]
+    return "\n".join(lines), outputs
+
+
+def read_raw(path):
+    """Frequency and every vector of a binary ngspice raw file of real noise densities"""
+    name = Path(path).name
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"no noise output: {error}")
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BenchError(f"{name}: no binary section")
+    lines = data[:marker].decode("ascii", "replace").splitlines()
+    if "Variables:" not in lines:
+        raise BenchError(f"{name}: no variable list")
+    start = lines.index("Variables:")
+    fields = {key.strip(): value.strip() for key, _, value in (line.partition(":") for line in lines[:start])}
+    names = []
+    for line in lines[start + 1:]:
+        parts = line.split()
+        if len(parts) < 2 or parts[0] != str(len(names)):
+            raise BenchError(f"{name}: garbled variable line {line!r}")
+        names.append(parts[1])
+    try:
+        points, count = int(fields["No. Points"]), int(fields["No. Variables"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{name}: no point or variable count")
+    if fields.get("Flags") != "real" or count != len(names):
+        raise BenchError(f"{name}: {len(names)} variables listed against {count}, flags {fields.get('Flags')}")
+
+    # Check the size before reading the values
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * points * count or points < 2:
+        raise BenchError(f"{name}: {len(body)} bytes for {points} points of {count} variables")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.isfinite(values).all():
+        raise BenchError(f"{name}: a value is not finite")
+    if names[0] != "frequency" or np.any(np.diff(values[:, 0]) <= 0):
+        raise BenchError(f"{name}: no rising frequency column")
+    return values[:, 0], {vector: values[:, index] for index, vector in enumerate(names) if index}
+
+
+def device_noise(name, vectors):
+    """Squared density of every noisy device and of its flicker, by device, checked against the total"""
+    if "onoise_spectrum" not in vectors:
+        raise BenchError(f"{name}: no onoise_spectrum")
+    devices = {}
+    for vector in vectors:
+        if vector.endswith(FLICKER_SUFFIX) and vector[-len(FLICKER_SUFFIX) - 1] in "._":
+            device = vector[:-len(FLICKER_SUFFIX) - 1]
+            if device not in vectors:
+                raise BenchError(f"{name}: flicker of {device} without its total")
+            devices[device] = (vectors[device] ** 2, vectors[vector] ** 2)
+    if not devices:
+        raise BenchError(f"{name}: no device contributions (was the summary given to noise?)")
+    total = vectors["onoise_spectrum"] ** 2
+    summed = sum(power for power, _ in devices.values())
+    if np.max(np.abs(summed / total - 1)) > SUM_TOLERANCE:
+        raise BenchError(f"{name}: device contributions add to {np.max(summed / total):.4f} of the total")
+    return devices
+
+
+def block_of(device):
+    """Top instance of a noise vector such as onoise.m.xring.xstage0... or onoise_r.xbias.xr1..."""
+    parts = device[len("onoise") + 1:].split(".")
+    if len(parts) < 2:
+        raise BenchError(f"cannot place noise source {device}")
+    return parts[1]
+
+
+def group_of(device):
+    block = block_of(device)
+    if block.startswith(RING_BLOCKS):
+        return "ring"
+    if block in LINE_BLOCKS:
+        return "lines"
+    return "bench"
+
+
+def node_noise(name, vectors):
+    """Short-circuit current density into a held node from the ring's own devices, white and by flicker population"""
+    devices = device_noise(name, vectors)
+    white = 0.0
+    flicker = {population: 0.0 for population in POPULATIONS}
+    shares = {"ring": 0.0, "lines": 0.0, "bench": 0.0}
+    for device, (power, flicker_power) in devices.items():
+        group = group_of(device)
+        shares[group] = shares[group] + power
+        if group != "ring":
+            continue
+        white = white + power - flicker_power
+        population = next((kind for kind in POPULATIONS[:-1] if kind in device), POPULATIONS[-1])
+        flicker[population] = flicker[population] + flicker_power
+    scale = HOLD_OHM ** -2
+    return (white * scale, {key: value * scale for key, value in flicker.items()},
+            {key: value / sum(shares.values()) for key, value in shares.items()})
+
+
+def line_cross_spectra(raws):
+    """Own and cross spectra of bias_p and bias_n from the DAC and bias generator, all and flicker alone
+
+    A device's share of v(bias_p) - v(bias_n) gives its correlation,
+    Re(Hp Hn*) S = (|Hp|² S + |Hn|² S - |Hp - Hn|² S) / 2.
+    Also returns each group's share of every output.
+    """
+    spectra, flicker, shares = {}, {}, {}
+    for output, vectors in raws.items():
+        totals = {"ring": 0.0, "lines": 0.0, "bench": 0.0}
+        spectra[output], flicker[output] = 0.0, 0.0
+        for device, (power, flicker_power) in device_noise(output, vectors).items():
+            group = group_of(device)
+            totals[group] = totals[group] + power
+            if group == "lines":
+                spectra[output] = spectra[output] + power
+                flicker[output] = flicker[output] + flicker_power
+        shares[output] = {key: value / sum(totals.values()) for key, value in totals.items()}
+
+    def pairs(values):
+        cross = (values["bias_p"] + values["bias_n"] - values["difference"]) / 2
+        return {("bias_p", "bias_p"): values["bias_p"], ("bias_n", "bias_n"): values["bias_n"],
+                ("bias_p", "bias_n"): cross}
+
+    return pairs(spectra), pairs(flicker), shares
+
+
+# Measurement
+
+def own_cpu_s():
+    return clock.process_time()
+
+
+def run_kicks(env, run_dir, band, code, charges_c=(KICK_CHARGE_C,)):
+    """Kick transients, one for each charge, with their edge fits and frozen states, and each one's CPU seconds"""
+    runs = {f"kicks_b{band}_c{code}_q{charge * 1e15:g}f": kick_plan(charge) for charge in charges_c}
+    for name in runs:
+        (run_dir / f"{name}.dat").unlink(missing_ok=True)
+    results = run_parallel(run_dir, {name: kick_deck(env, name, band, code, plan) for name, plan in runs.items()})
+    analysed = []
+    for name, plan in runs.items():
+        cpu = results[name][1]
+        progress(f"{name}: {cpu:.0f} CPU s, {plan.stop_s * 1e9:.1f} ns")
+        analysed.append({**analyse_kicks(env, run_dir / f"{name}.dat", plan), "cpu_s": cpu})
+    return analysed
+
+
+def kick_linearity(env, run_dir, band, code, charges_c=LINEARITY_CHARGES_C):
+    """ISF from two kick sizes in one go, which must agree if the kicks are small enough to be linear
+
+    The two runs land each kick at slightly different phases, since the
+    earlier kicks moved the ring by different amounts, so on the steep sides
+    of the ISF single samples differ more than the ISF does. The rms over the
+    cycle is compared as well.
+    """
+    run_dir = Path(run_dir)
+    runs = run_kicks(env, run_dir, band, code, charges_c)
+    grid = (np.arange(GRID_POINTS) + 0.5) / GRID_POINTS
+    isf = [run["kicks"].shifts_s / run["plan"].charge_c for run in runs]
+    rms = [np.sqrt(np.mean(periodic(run["kicks"].phases, values, grid) ** 2)) for run, values in zip(runs, isf)]
+    peak = np.max(np.abs(isf[1]))
+    worst = np.max(np.abs(isf[0] - isf[1])) / peak
+    for phase, first, second in sorted(zip(runs[1]["kicks"].phases, *isf)):
+        progress(f"phase {phase:.3f}: {first:8.1f} s/C at {charges_c[0] * 1e15:g} fC, "
+                 f"{second:8.1f} s/C at {charges_c[1] * 1e15:g} fC")
+    progress(f"ISF rms over the cycle {rms[0]:.1f} and {rms[1]:.1f} s/C, samples differ by at most "
+             f"{worst * 100:.1f}% of the peak ({peak:.0f} s/C)")
+    if abs(rms[0] / rms[1] - 1) > LINEARITY_TOLERANCE or worst > 2 * LINEARITY_TOLERANCE:
+        raise BenchError("the kicks are not small enough to be linear")
+    return rms, worst
+
+
+def analyse_kicks(env, path, plan):
+    """Kick shifts, sensitivities and frozen states from the kick transient's waveforms"""
+    name = Path(path).stem
+    saved = [f"v(ring{k})" for k in range(NODES)] + ["v(bias_p)", "v(bias_n)"]
+    try:
+        time, columns = read_wrdata(path, saved)
+    except MeasureError as error:
+        raise BenchError(str(error))
+    if time[-1] < plan.stop_s * 0.999:
+        raise BenchError(f"{name}: the run ended at {time[-1] * 1e9:.3f} ns")
+    nodes = [columns[f"v(ring{k})"] for k in range(NODES)]
+    threshold = float(env["SIGNOFF_VDD"]) / 2
+    edges = ring_edges(time, nodes, threshold, FIRST_EDGE_NS * 1e-9)
+
+    # Fit the kicks, up to the first bias step
+    window = time < plan.bias_p_step_s
+    bias = [(line, columns[f"v({line})"][window]) for line in ("bias_p", "bias_n")]
+    kicks = fit_kicks(edges.before(plan.bias_p_step_s), plan.times_s, RECOVERY_PERIODS * edges.period_s,
+                      time[window], bias)
+    ordered = np.sort(kicks.phases)
+    gaps = np.diff(np.concatenate([ordered, ordered[:1] + 1]))
+    if gaps.max() > MAX_PHASE_GAP:
+        raise BenchError(f"kick phases leave a gap of {gaps.max():.3f} of a period "
+                         f"(ring at {kicks.f0_hz / 1e6:.2f} MHz)")
+    progress(f"kicks: f0 {kicks.f0_hz / 1e6:.3f} MHz, fit residual {kicks.residual_s * 1e15:.0f} fs rms "
+             f"over {kicks.edges_used} edges, rising slots within {kicks.slot_spread_s * 1e12:.2f} ps of even spacing")
+
+    # Fit the sensitivities to the bias steps
+    last_kick = plan.times_s[-1] + RECOVERY_PERIODS * edges.period_s
+    k_p, k_n, scatter = fit_bias_steps(edges, time, columns["v(bias_p)"], columns["v(bias_n)"], last_kick)
+    progress(f"K_p {k_p / 1e6:.1f} MHz/V, K_n {k_n / 1e6:.1f} MHz/V, period scatter {scatter / 1e3:.1f} kHz rms")
+
+    # Freeze the ring once the last kick has settled
+    states, phases = frozen_states(time, nodes, edges, plan.times_s[-1] + STATE_DELAY_PERIODS * edges.period_s,
+                                   STATES)
+    return {"plan": plan, "kicks": kicks, "k_p": k_p, "k_n": k_n, "states": states, "state_phases": phases}
+
+
+def run_noise(env, run_dir, band, code, states, state_phases):
+    """Node noise by phase and the bias lines' cross spectra, and the CPU seconds of ngspice"""
+    deck, outputs = noise_deck(env, band, code, states)
+    for raw in outputs:
+        (run_dir / raw).unlink(missing_ok=True)
+    name = f"noise_b{band}_c{code}"
+    _, cpu = run_parallel(run_dir, {name: deck})[name]
+    progress(f"{name}: {cpu:.0f} CPU s, {len(outputs)} noise analyses")
+
+    # Read the node noise, each node standing for node 0 at its own phase
+    phases, white, flicker = [], [], {population: [] for population in POPULATIONS}
+    f_hz = None
+    worst_share = 0.0
+    for index, state_phase in enumerate(state_phases):
+        for node in range(NODES):
+            raw = f"state{index}_ring{node}.raw"
+            frequencies, vectors = read_raw(run_dir / raw)
+            if f_hz is None:
+                f_hz = frequencies
+            elif not np.allclose(frequencies, f_hz):
+                raise BenchError(f"{raw}: frequency grid differs")
+            node_white, node_flicker, shares = node_noise(raw, vectors)
+            worst_share = max(worst_share, float(np.max(shares["bench"])))
+            phases.append((state_phase - node / NODES) % 1.0)
+            white.append(node_white)
+            for population in POPULATIONS:
+                flicker[population].append(node_flicker[population])
+    progress(f"bench drivers give at most {worst_share:.1e} of any node's noise")
+
+    # Read the bias lines
+    raws = {}
+    for output in BIAS_OUTPUTS:
+        frequencies, raws[output] = read_raw(run_dir / f"{output}.raw")
+        if not np.allclose(frequencies, f_hz):
+            raise BenchError(f"{output}.raw: frequency grid differs")
+    cross, flicker_cross, shares = line_cross_spectra(raws)
+    for output in ("bias_p", "bias_n"):
+        share = shares[output]
+        progress(f"{output} noise at 1 MHz: {np.sqrt(np.interp(6, np.log10(f_hz), cross[(output, output)])) * 1e9:.1f} "
+                 f"nV/rtHz from the DAC and bias generator, ring's own share {np.max(share['ring']):.1e}")
+    return {"f_hz": f_hz, "phases": np.array(phases), "white": np.array(white),
+            "flicker": {key: np.array(value) for key, value in flicker.items()}, "cross": cross,
+            "flicker_cross": flicker_cross, "cpu_s": cpu}
+
+
+def measure(env, run_dir, band, code):
+    """ISF, device noise and bias-line noise of the ring at a lock point"""
+    run_dir = Path(run_dir)
+    started = own_cpu_s()
+    progress(f"ring noise at band {band}, code {code}")
+    kicks = run_kicks(env, run_dir, band, code)[0]
+    noise = run_noise(env, run_dir, band, code, kicks["states"], kicks["state_phases"])
+    fit = kicks["kicks"]
+
+    # Collect the lines on the ring
+    # vring joins here (bandgap and regulator) once the ring moves off vdda, as a
+    # Line with its own sensitivity.
+    sensitivities = {"bias_p": kicks["k_p"], "bias_n": kicks["k_n"]}
+    lines = {"bias_lines": Line(noise["f_hz"], sensitivities, noise["cross"], noise["flicker_cross"])}
+    isf = fit.shifts_s / kicks["plan"].charge_c
+    ring = RingNoise(fit.f0_hz, NODES, fit.phases, isf, noise["phases"], noise["f_hz"], noise["white"],
+                     noise["flicker"], lines)
+    report(ring, phase_noise(ring))
+    ring.cpu_s = kicks["cpu_s"] + noise["cpu_s"] + own_cpu_s() - started
+    progress(f"measure: {ring.cpu_s:.0f} CPU s (kicks {kicks['cpu_s']:.0f}, noise {noise['cpu_s']:.0f})")
+    return ring
+
+
+def report(ring, noise):
+    """The measured inputs, then L(1 MHz), the 1/f³ corner and S_phi of each component at three offsets
+
+    Free-running jitter integrated from 10 kHz to 20 MHz means nothing here,
+    since the loop removes the DCO's noise inside its bandwidth.
+    """
+    grid = (np.arange(GRID_POINTS) + 0.5) / GRID_POINTS
+    isf = periodic(ring.isf_phase, ring.isf_s_per_c, grid)
+    progress(f"ISF of one node: peak {np.max(np.abs(ring.isf_s_per_c)):.0f} s/C, "
+             f"rms {np.sqrt(np.mean(isf ** 2)):.0f} s/C, dc {np.mean(isf):.1f} s/C over the cycle")
+    white = np.sqrt(ring.white_a2_hz[:, -1]) * 1e12
+    progress(f"white noise into one node: {white.min():.2f} to {white.max():.2f} pA/rtHz over the cycle")
+    column = np.searchsorted(ring.f_hz, 1e6)
+    for population, values in ring.flicker_a2_hz.items():
+        peak = np.sqrt(values[:, column].max()) * 1e12
+        if peak == 0:
+            continue
+        progress(f"{population} flicker into one node at {ring.f_hz[column] / 1e6:g} MHz: up to {peak:.2f} pA/rtHz")
+    for name, line in ring.lines.items():
+        text = ", ".join(f"{key} {value / 1e6:.1f} MHz/V" for key, value in line.sensitivity_hz_per_v.items())
+        progress(f"{name}: {text}")
+    total = float(sum(noise.at(1e6).values()))
+    progress(f"estimated from the kicked ISF and .noise: L(1 MHz) = {10 * np.log10(total / 2):.1f} dBc/Hz, "
+             f"1/f^3 corner {noise.corner_hz() / 1e3:.0f} kHz")
+    offsets = (100e3, 1e6, 10e6)
+    values = noise.at(np.array(offsets))
+    for name, densities in values.items():
+        text = ", ".join(f"{10 * np.log10(value):.1f} dB rad^2/Hz at {offset / 1e6:g} MHz"
+                         for offset, value in zip(offsets, densities))
+        progress(f"S_phi {name}: {text}")

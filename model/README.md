@@ -1,8 +1,16 @@
 # Loop model
 
-The model is the TDC-mode loop sampled once per reference. It shares the control logic's filter arithmetic, latency and sigma-delta bit for bit, and it closes them around a DCO whose frequency is linear in the fine code. You can compare its phase error, reference by reference, with a transistor or mixed-signal run of the same start. A linearised version of the same loop gives the closed-loop bandwidth and peaking.
+The model is the loop sampled once per reference. It shares the control logic's filter arithmetic, latency and sigma-delta bit for bit, and it closes them around a DCO whose frequency is linear in the fine code. You can compare its phase error, reference by reference, with a transistor or mixed-signal run of the same start. A linearised version of the same loop gives the closed-loop bandwidth and peaking. Both forms carry the DAC's measured step response, and the time-domain form also runs bang-bang mode and the DCO's free-running phase noise, from which it estimates the random jitter.
 
-It needs only numpy (`model/loop.py`, `model/linear.py`).
+| file | contents |
+|---|---|
+| `model/loop.py` | TDC-mode loop from a manual-mode start, with a command line |
+| `model/linear.py` | linearised loop (python-control), DAC taps, bandwidth and peaking |
+| `model/sampled.py` | locked loop in both modes with noise, supply ripple and drift |
+| `model/plots.py` | output phase noise by source |
+| `benches/dac_step.py` | the DAC's step response with the ring running (ngspice) |
+
+It needs numpy, scipy, python-control and matplotlib, all in `build/venv`.
 
 ## Time-domain loop
 
@@ -26,13 +34,13 @@ Index 0 is the first sample the closed loop acts on, which is the reference edge
 
 ## Linear loop
 
-The linearised loop replaces the detector by its gain g = 2 (two steps of e per LSB) and the filter by its gains in codes per unit of e, Kp = kp·s/1024 and Ki = ki·s/65536. K = 16 G / f_ref is the phase moved per reference by one code.
+The linearised loop replaces the detector by its gain g = 2 (two steps of e per LSB) and the filter by its gains in codes per unit of e, Kp = kp·s/1024 and Ki = ki·s/65536. K = 16 G / f_ref is the phase moved per reference by one code, and H(z) = Σ h_k z⁻ᵏ carries the DAC's step (below).
 
-L(z) = g K (Kp + Ki / (1 − z⁻¹)) z⁻² · z⁻¹ / (1 − z⁻¹)
+L(z) = g K (Kp + Ki / (1 − z⁻¹)) z⁻² · H(z) · z⁻¹ / (1 − z⁻¹)
 
 T(z) = L(z) / (1 + L(z))
 
-The bandwidth is the first frequency at which |T| falls to 1/√2, and the peaking is the maximum of |T| in dB. An unstable loop, or one that stays above −3 dB up to Nyquist, raises an error.
+The bandwidth is the first frequency at which |T| falls to 1/√2, and the peaking is the maximum of |T| in dB. An unstable loop, or one that stays above −3 dB up to Nyquist, raises an error. `linear.loop_figures(gain_hz, scale, kp, ki, ref_hz, taps)` takes the register values the logic runs with, so the gain scale that gain_cal set brings its own 1/64 quantization.
 
 | loop at K = 0.128 (320 kHz per code) | 0.8 K | K | 1.2 K |
 |---|---|---|---|
@@ -41,6 +49,105 @@ The bandwidth is the first frequency at which |T| falls to 1/√2, and the peaki
 | kp = ki = 12, s = 64 | 1.945 MHz, 0.76 dB | 2.805 MHz, 0.68 dB | 3.596 MHz, 1.02 dB |
 
 The gain registers act on e, which moves by two for each LSB, so the reset values of 6 give the per-LSB gains of Architecture, Budgets. Values of 12 double the loop gain, as the last row shows.
+
+### DAC taps
+
+A code registered at edge m does not move the ring at once. The DAC settles over some nanoseconds, so the phase gained in the reference periods after edge m carries only part of the step. If r(t) is the DAC's normalized step response (0 before the step, 1 settled) and r_k its mean over reference period k after the step, the taps are h_k = r_k − r_(k−1). They add up to 1, and an instant DAC gives H(z) = 1. `linear.dac_taps(step, ref_hz)` takes the measured mid-period times and response of `benches/dac_step.py` and rises linearly from 0 at the step to the first period. After the last period it follows the step's fitted tail (`tail_s`), or holds 1 for a step that has none, which must then end within 5% of settled.
+
+A first-order lag of 10, 15 and 20 ns at +20% gain (reset registers, s = 64) gives 1.337, 1.382 and 1.421 MHz, as Architecture, Budgets states.
+
+## Locked loop with noise
+
+`model/sampled.py` runs the loop from its lock point, one step a reference, in either mode. The filter is `model/loop.py`'s `LoopFilter`, so it matches `loop_filter` bit for bit. The DCO advances through the DAC taps:
+
+φ[n+1] = φ[n] + 256 (f₀ + G Σ h_k fine[n−k] − 16 f_ref) / (16 f_ref) + φ_x[n]
+
+where φ_x holds any supply or drift term. The free-running DCO's phase φ_free[n] adds to φ[n] at the detector and at the output.
+
+| mode | detector output e[n] |
+|---|---|
+| `tdc` | 2 w(p[n] − target) + 1, as in the time-domain table above |
+| `bang_bang` | +1 when the phase 2 flop reads high, −1 when it reads low |
+
+The phase 2 flop is bit 2 of the thermometer code. It is high for p mod 16 from 2 to 9, so its edge is the p = 2 boundary, the lock point of both modes. Bang-bang mode updates the filter on every reference, so P = ±64·kp·s and I = ±ki·s with the bang-bang registers (reset values 8 and 16).
+
+A `LockPoint` describes the loop at the lock point:
+
+| field | meaning |
+|---|---|
+| `f_code0_hz`, `gain_hz` | straight line through the DCO's tuning near the lock code |
+| `scale` | gain scale register as calibration left it |
+| `kp`, `ki` | gain registers of the mode |
+| `target` | target phase word (default 2) |
+| `taps` | DAC taps (default the instant DAC) |
+| `ref_hz` | reference frequency (default 40 MHz) |
+
+The run starts at the lock code with its fraction and discards 4096 references before anything is judged. A run that loses lock by the RTL's rule, or whose code clamps, raises an error.
+
+### Random jitter
+
+`sampled.jitter(mode, lock, noise, seed, refs)` synthesises the free-running DCO's phase from `noise.total()` (single-sided S_φ in rad²/Hz). Each DFT bin of the run's length gets a complex Gaussian amplitude from numpy's `default_rng(seed)` whose mean power matches S_φ, interpolated log-log on the noise's grid. The sequence therefore holds the DCO's noise up to the reference's Nyquist frequency, which is also the top of the jitter band. Bins below the noise's grid get none.
+
+The output is the DCO's phase at each reference edge less the lock point, in seconds (`phase_s`). Its PSD is a Welch estimate with Hann segments of 32768 references (1.2 kHz bins), and the rms jitter is its integral from 10 kHz to 20 MHz. The figure is an estimate from the simulated phase noise, both quantizers, the sigma-delta and the logic's arithmetic. It leaves out the phase between reference edges. A run of 2²⁰ references takes about 5 CPU seconds a mode, and the function refuses fewer than 65536 references or a noise that is zero everywhere.
+
+Each figure comes with a linearised cross-check, per source:
+
+| source | path |
+|---|---|
+| `dco` | S_φ of the free-running DCO through 1 − T |
+| `detector` | the detector's error, white, through T |
+| `fine_code` | the sigma-delta's K·u[n], u uniform over one code, through H and 1 − T |
+
+In lock the phase at the detector is a fraction of an LSB, so the TDC mostly reads e = ±1 and acts much like the bang-bang flop. Its gain is then far above 2 per LSB. The cross-check therefore linearises each detector at its gain for a Gaussian input, E[x Q(x)]/σ², with the error that Q leaves beyond that gain, and solves for the σ that the loop then leaves at the detector over the whole band. A TDC with σ of an LSB or more returns to 2 per LSB and 1/12 LSB². In TDC mode the result also carries `budget_s`, the fixed gain of 2 per LSB with 1/12 LSB² of Architecture, Budgets, which reads high in lock.
+
+The table gives the figures for a synthetic DCO noise of −100 dBc/Hz at 1 MHz (1/f²) with a 1/f³ part that meets it at 1 MHz, so L(1 MHz) is −97 dBc/Hz in all. The loop is the one measured at tt (328 kHz a code, the DAC taps below, gain scale 62, reset registers), run for 2²⁰ references with seed 640.
+
+| | TDC mode | bang-bang mode |
+|---|---|---|
+| run | 10.9 ps | 13.5 ps |
+| linearised, sum | 10.2 ps | 12.8 ps |
+| linearised, DCO, detector, fine code | 7.0, 6.3, 4.0 ps | 7.5, 9.4, 4.4 ps |
+| detector gain at the operating point | 7.6 per LSB | 6.1 per LSB |
+| Budgets' fixed-gain figure | 14.1 ps | |
+
+At these detector gains the loop is far wider than its 1 MHz linear bandwidth (about 4.8 MHz with 8.5 dB of peaking in TDC mode), which the hump near 3 MHz in the PSD shows. `model/plots.py` draws the run's PSD and each source in both modes (`plots.phase_noise_plot(path, runs, noise)`).
+
+| `Jitter` field | contents |
+|---|---|
+| `rms_s` | the run's rms jitter, 10 kHz to 20 MHz |
+| `phase_s` | output phase at each reference edge after the settling references |
+| `f_hz`, `psd` | the run's PSD, single-sided S_φ in rad²/Hz |
+| `linear_s`, `budget_s` | linearised rms jitter by source and `total` |
+| `components_s` | linearised rms jitter of each of the DCO's noise components through 1 − T |
+| `linear_f_hz`, `linear_psd` | linearised PSD by source |
+| `detector_gain` | detector gain per LSB at the operating point |
+| `refs`, `seed`, `cpu_s` | run length, seed and CPU seconds |
+
+### Supply ripple and drift
+
+`sampled.supply_jitter_pp_s(lock, hz_per_volt, ripple_v, ripple_hz)` moves the DCO by hz_per_volt times a sine on the supply (20 mV at 1 MHz by default) and runs the loop with both quantizers and no random noise. The figure is twice the amplitude of the output phase's component at the ripple frequency, fitted over 64 ripple periods, in seconds. The linearised figure through 1 − T is printed beside it. Below about an LSB of phase the TDC's higher gain in lock rejects more than the linear figure says.
+
+`sampled.drift_holds(lock, shift_ppm_end, refs)` ramps the DCO's frequency from the lock point to a shift of shift_ppm_end over refs references. The result gives the codes the loop visits, the code's furthest distance from the lock code, and whether lock held. Lock is lost when the RTL's rule drops it (64 bad references judged on p, cleared only by 16 good ones in a row) or when the code clamps at 0 or 255.
+
+## DAC step
+
+`benches/dac_step.py` runs the DCO deck of `benches/dco_point.py` (bias generator, fine DAC, ring with its bank, loaded phase buffers) with the ring running. The fine code is held at code_low for 25 ns after the ring's start and for 8 more periods, which give f_low. The bits that change are then switched together at the inputs of the same kit inverters that drive the fine bits, and the run goes on for 32 ns. f_high and the tail's time constant come from f = f_high − b·exp(−t/τ) fitted to the periods from 12 ns after the step. The response is (f − f_low)/(f_high − f_low) for each period after the step, at its mid-period time, and `dac_taps` runs it on along the fitted tail. You run it at a corner with `python3 benches/dac_step.py BAND CODE_LOW CODE_HIGH` from the project's root, with the sign-off variables set. It prints the figures below and the taps, and writes `dac_step.csv` in the run folder.
+
+The ring's start disturbs its bias lines for tens of nanoseconds. At tt the ring still ran 0.5 MHz fast 10 ns after the start, which is 5% of a 32-code step, so the step waits 25 ns. The simulated period also scatters by up to 0.1% from one period to the next, so f_low averages 8 periods and f_high is fitted rather than read from the last periods, which read 1 to 5% of the step low in a run of this length. Note that at ss_hot the ring was still drifting up by about 0.004 MHz a nanosecond 25 to 85 ns after its start, which reads as about 2% of the step in f_high and the gain there.
+
+| corner, schematic | band, codes | gain (kHz a code) | time to 63% | to 90% | tail τ | short of settled at 25 ns | taps | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7, 112 to 144 | 328.1 | 8.8 ns | 17.9 ns | 6.6 ns | 3.4% | 0.648, 0.344, 0.009 | 64 s |
+| ss_hot | 3, 157 to 189 | 241.8 | 12.3 ns | 23.9 ns | 9.5 ns | 8.9% | 0.542, 0.427, 0.029, 0.002 | 44 s |
+| ff_cold | 15, 113 to 145 | 365.2 | 7.5 ns | 14.8 ns | 5.0 ns | 1.3% | 0.707, 0.290, 0.003 | 67 s |
+
+Every corner is over the 5 ns that Architecture, Budgets allows the DAC. With these taps and the gain scale that calibration would set for these gains (62, 85 and 56), the loop gives the figures below, so a gain 20% high takes the bandwidth over the 1.3 MHz limit at every corner.
+
+| corner | gain ×0.8 | gain ×1.0 | gain ×1.2 | gain ×1.2, instant DAC |
+|---|---|---|---|---|
+| tt | 0.766 MHz, 1.25 dB | 1.015 MHz, 1.08 dB | 1.315 MHz, 0.96 dB | 1.230 MHz |
+| ss_hot | 0.787 MHz, 1.26 dB | 1.050 MHz, 1.08 dB | 1.369 MHz, 0.96 dB | 1.248 MHz |
+| ff_cold | 0.765 MHz, 1.24 dB | 1.012 MHz, 1.07 dB | 1.309 MHz, 0.95 dB | 1.239 MHz |
 
 ## Running it
 
@@ -79,4 +186,4 @@ A bad input (a DCO gain that is not positive, no references, a register value ou
 
 ## What the model leaves out
 
-The DCO is a straight line in the fine code, with no noise, and its frequency changes exactly at the reference edge, so DAC settling and the clock-to-output delay of the fine register are not modelled. The TDC is an ideal floor with equal phase spacing and never returns an invalid code. The gain scale and gains are held for the whole run. Bang-bang mode, the count-only detector, band search, calibration, lock detection and the mode switch are not modelled.
+The DCO is a straight line in the fine code. `model/loop.py` changes its frequency exactly at the reference edge, while `model/sampled.py` spreads each step over the DAC's taps. The TDC is an ideal floor with equal phase spacing and never returns an invalid code, and the phase 2 flop switches exactly at its boundary. The gain scale and gains are held for the whole run. The count-only detector, band search, calibration, lock acquisition and the mode switch are not modelled, and of lock detection only the loss rule is.
