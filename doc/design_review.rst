@@ -33,8 +33,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - z\ :sup:`-3` in the model, Kp 3/4 and Ki 3/256.
      - ``tests/rtl/test_latency.sv`` counts two reference edges from a code change to the fine-code
-       change, and ``tests/test_model.py`` runs the model against the RTL bit for bit. The model
-       bench at gain 0.8 and 1.2 is not built yet (model part).
+       change, and ``tests/test_model.py`` runs the model against the RTL bit for bit. The ``model``
+       bench gives the bandwidth at each corner's calibrated gain scale (1.09 to 1.19 MHz) and at
+       0.8 and 1.2 times the gain (0.81 to 0.88 and 1.42 to 1.57 MHz). The +20% figures pass
+       1.3 MHz because the DAC is slower than planned (DR-39).
    * - DR-2
      - Band search at code 128 keeps a band whose fine range cannot reach the target, so a legal
        reference raises ``band_fail`` at ss_hot.
@@ -81,8 +83,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        the widest band pair no longer overlaps.
      - Serious
      - The fine span is sized for each band's own gain at every corner.
-     - The tt fine span against each band step is recorded in ``doc/notes/dco-band-plan.md``. The
-       ``dco`` bench gives 23.9% at ss_hot for bands 3 and 4, so ``band_overlap`` is pending.
+     - The tt fine span against each band step is recorded in ``doc/notes/dco-band-plan.md``, and
+       ``band_overlap`` is met at every corner (25.1% at ss_hot). The jitter budget for the LSB is
+       recomputed by the ``model`` bench, whose time-domain run carries the fine code's
+       quantization at each corner's measured gain (448 kHz a code at tt).
    * - DR-8
      - Count-only frequency words in bang-bang mode come in steps of 16 LSB, and a discard rule
        threw each one away, so band search and calibration went blind.
@@ -99,7 +103,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        64 references.
      - Built in ``lock_detect`` and ``gain_cal``. Logic cases ``bang_bang_frozen_1000ppm`` (no
        lock) and ``bang_bang_pull_in_150ppm`` (lock), and the forced bang-bang and count-only cold
-       starts. The model's lock time is not built yet.
+       starts. The ``model`` bench's ``lock_bb_us`` at three corners, 15.4 to 22.7 µs from the
+       count-only start, over the plan's 17.3 µs and within the 25 µs limit
+       (``doc/notes/count-only-pull-in.md``).
    * - DR-10
      - With the reference stopped, nothing updates and lock stays asserted.
      - Serious
@@ -154,7 +160,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Manual mode takes the gain scale from the corner's own DCO measurement, and the step is
        24 LSB.
      - ``benches/loop.py`` measures the gain first and writes the scale into the registers. The
-       model version at gains 0.5 to 1.4 is not built yet.
+       ``model`` bench runs manual mode at that scale with the DCO's gain at 0.5, 0.7, 1.0 and 1.4
+       times the measured one: it settles within the loop bench's 160 references from 0.7 up and
+       not at 0.5 at any corner, which is the case the fix removes.
    * - DR-18
      - Band 0 switches no capacitor on, so the band-weight fault could not move ``dco_high``.
      - Minor
@@ -205,7 +213,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        row starts anywhere but at a fixed supply and temperature.
      - Serious
      - A ring regulator in this version (see DR-27).
-     - Not built yet, on the pending list as ``ring_regulator``.
+     - Not built yet, on the pending list as ``ring_regulator``. The ``model`` bench prints the
+       drift the locked loop follows today: on vdda the ring moves 7.7 to 16% over the supply range
+       and the code clamps, while 40 °C moves it 0.7 to 1.9% and lock holds.
    * - DR-24
      - The band-weight fault reran the ``dco`` bench at every corner.
      - Minor
@@ -236,14 +246,16 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - A ring regulator, the speed targets on its supply, own rows ``supply_drift`` and
        ``drift_margin``.
-     - Not built yet, on the pending list as ``ring_regulator``.
+     - Not built yet, on the pending list as ``ring_regulator``. The supply and temperature ramp in
+       the locked model is built (``model`` bench, ``drift_*`` figures).
    * - DR-28
      - Ki times the gain scale is about one unit of the integrator's 8-bit fraction, and
        round-half-up steps +2 and −1 for e = ±1.
      - Minor
      - The integrator's fraction is widened so Ki stays within 5% and rounds alike for both signs.
      - Built. The integrator and the output level carry 16 fraction bits, so both terms are exact
-       (``doc/registers.md``) and the model follows bit for bit. Logic cases
+       (``doc/registers.md``) and the model follows bit for bit. The ``model`` bench gives the
+       bandwidth at each corner's calibrated scale (48, 58 and 50). Logic cases
        ``integrator_step_tt``, ``integrator_step_ss_hot`` and ``integrator_step_ff_cold`` read steps
        of exactly ∓ki·s for e = ±1 at scales 62, 84 and 55.
    * - DR-29
@@ -298,7 +310,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - vring's noise below 20 nV/√Hz from 100 kHz to 20 MHz, the filter bypassed for the first
        microsecond, every supply and bias line in the jitter estimate.
-     - Not built yet (the ring's supply and the model bench).
+     - The ``model`` bench carries the noise of bias_p and bias_n from the DAC and bias generator
+       through the ring's measured sensitivity to each line. They set the DCO's phase noise, so the
+       bias generator's filter resistor went to 100 kOhm (``doc/notes/dco-bias-line-noise.md``).
+       vring's noise and the ``supply`` bench wait for the regulator in ``pll_core``.
    * - DR-36
      - A ring latched at power-up stops count[3] and with it the watchdog that should restart it, so
        band search fails and no clock leaves the chip.
@@ -331,7 +346,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - The model carries the DAC's measured step response, and the DAC keeps its time constant at
        5 ns or less.
-     - Not built yet (the model bench). The logic bench's DCO carries a 5 ns lag and a 300 ns tail.
+     - The ``model`` bench measures the ring's frequency after a 64-code step with the ring running
+       and carries it as taps in both loop forms. The DAC takes 6.5 to 10.0 ns to 63% of the step,
+       over the 5 ns, so ``dac_time_constant`` is pending until the cascoded DAC
+       (``doc/notes/fine-dac-step-lag.md``).
    * - R-1
      - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
        reference. One good sample on each wrap of the phase word clears the bad count, so lock

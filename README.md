@@ -17,23 +17,23 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit a4359af with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 24 minutes on eight cores, with nothing else running on the machine.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 82f896d with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 44 minutes on eight cores, with nothing else running on the machine.
 
 ### Closed loop
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
 | `loop.locked`, the sign-off figure | 1 | 1 | 1 | schematic |
-| band and lock code chosen by the DCO fit | 7, 147 | 3, 196 | 15, 130 | schematic |
-| DCO gain near the lock code (kHz per code) and gain scale written | 330.51, 62 | 243.09, 84 | 375.30, 55 | schematic |
-| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.065, −7.5 | 1, 1.042, 22.6 | 1, 1.045, 37.3 | schematic sampler, behavioural DCO and counter |
+| band and lock code chosen by the DCO fit | 7, 146 | 3, 196 | 15, 130 | schematic |
+| DCO gain near the lock code (kHz per code) and gain scale written | 332.96, 62 | 243.04, 84 | 376.32, 54 | schematic |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.079, 13.7 | 1, 1.050, 9.6 | 1, 1.096, 6.5 | schematic sampler, behavioural DCO and counter |
 | settling run: references whose code, counts, fine code and ring start differ from the behavioural DCO's state, of those checked | 0 of 172 | 0 of 172 | 0 of 172 | schematic sampler, behavioural DCO |
-| sampling instant after ref_clock (ps) | 105.0 | 129.9 | 87.4 | schematic |
-| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.1 | 0.9 | 1.3 | model against the settling run |
+| sampling instant after ref_clock (ps) | 105.0 | 128.4 | 87.9 | schematic |
+| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.2 | 0.9 | 0.8 | model against the settling run |
 | transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
 | transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
-| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1234 / 0.1322 | 0.0863 / 0.0972 | 0.1399 / 0.1501 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 226, 264, 741, 1231 | 190, 221, 637, 1048 | 250, 323, 970, 1544 | eight cores shared by every bench |
+| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1252 / 0.1332 | 0.1003 / 0.0972 | 0.1369 / 0.1505 | schematic, whole `pll_core` |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 297, 356, 989, 1644 | 235, 291, 783, 1311 | 344, 398, 1188, 1934 | eight cores shared by every bench |
 
 `loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run skips the sampler's devices while they idle (device bypass, `doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`). The loop filter's integrator now carries 16 fraction bits, so its steps are exact and the model follows it bit for bit (`tests/test_model.py` runs both on the same start).
 
@@ -78,9 +78,9 @@ The one failing case stays in and is listed in `signoff/pending` under `logic_be
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| DCO lowest, band 15 at code 0 (MHz), row `dco_low` (at most 576) | 384.78 | 281.15 | 572.93 | schematic |
-| DCO highest, band 0 at code 255 (MHz), row `dco_high` (at least 704) | 1017.98 | 790.14 | 1333.01 | schematic |
-| worst overlap of adjacent bands, share of the wider span (%), row `band_overlap` (at least 25) | 38.9 | 25.2 | 46.6 | schematic |
+| DCO lowest, band 15 at code 0 (MHz), row `dco_low` (at most 576) | 384.79 | 281.14 | 572.95 | schematic |
+| DCO highest, band 0 at code 255 (MHz), row `dco_high` (at least 704) | 1017.96 | 790.14 | 1332.74 | schematic |
+| worst overlap of adjacent bands, share of the wider span (%), row `band_overlap` (at least 25) | 38.9 | 25.1 | 46.6 | schematic |
 | band bank: largest departure of a bit's step from its binary weight (%), row `bank_weights` (at most 5) | 24.38 | 30.36 | 36.84 | schematic |
 | count[5:0] settled after the tap 0 edge at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.705 | 0.923 | 0.560 | schematic |
 | counts out of sequence at 640 MHz, row `count_sequence` | 0 | 0 | 0 | schematic |
@@ -93,7 +93,7 @@ The one failing case stays in and is listed in `signoff/pending` under `logic_be
 | capture in use to its race, tap 6 / tap 10, at 640 MHz (LSB) | 2.00 / 2.00 | 1.50 / 2.50 | 2.00 / 2.00 | schematic |
 | capture in use to its race, tap 6 / tap 10, at 775 MHz (LSB) | 1.75 / 2.25 | 1.25 / 2.75 | 2.00 / 2.00 | schematic |
 
-The DCO points end four measured periods after the ring has settled: each run starts the ring once, waits 30 ns, and visits every band in Gray-code order with 6 ns after each switch (`doc/notes/dco-bench-run-time.md`). The older 46 ns points read up to 0.69% fast, which is why `band_overlap` at ss_hot moved from 23.9% to 25.2%.
+The DCO points end four measured periods after the ring has settled: each run starts the ring once, waits 30 ns, and visits every band in Gray-code order with 6 ns after each switch (`doc/notes/dco-bench-run-time.md`). The older 46 ns points read up to 0.69% fast, which is why `band_overlap` at ss_hot moved from 23.9% to 25.2%. It reads 25.1% since the bias generator's filter resistor went to 100 kOhm, most likely through the slower settling of the bias lines after the ring's start.
 
 | figure | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|
@@ -110,6 +110,8 @@ The DCO points end four measured periods after the ring has settled: each run st
 | ring regulator: DC supply rejection alone / with the bias generator on the same supply (dB) | 55.3 / 14.1 | 48.9 / 13.4 | 52.2 / 15.2 | `benches/ring_regulator.sp` | schematic |
 | ring regulator: phase margin (°), start-up to 1% (µs) | 60.3, 0.59 | 61.7, 0.56 | 63.5, 0.50 | `benches/ring_regulator.sp` | schematic |
 
+The block benches above were run with `make block-bench` before the bias generator's filter resistor went from 20 to 100 kOhm. Run again at tt after the change, `fine_dac` gives the same 7.3 ns for the 127 to 128 step and `bias_gen` the same 0.73 µs start-up (0.74 before), while full-scale code steps now leave the current 4.2 and 2.3 LSB off after 300 ns (note "Fine DAC: code steps kicked nbias"). ss_hot and ff_cold were not run again.
+
 count3 reaches the logic's watchdog through a sky130_fd_sc_hd__clkbuf_1 in `pll_core`, which drives an estimate of the watchdog's 19 clock pins and 200 µm of wire, so the counter's settling above is measured with it (note "count3: buffer for the reference watchdog"). Both races of the count captures fall 0 to 0.75 LSB after their own phase flops, so the switch between the captures stays at fraction 8 (note "Phase sampler: logic clock and retiming point"). At ss_hot the capture in use comes within 1.25 LSB of its race at 775 MHz, with no wrong word read.
 
 The ring regulator is not yet in `pll_core`, so every other figure is for the ring on vdda. Its rejection with the bias generator on the same supply falls short because the generator's current rises 3.2% from 1.71 to 1.89 V (note "Ring regulator"). The band bank's bits are weighted by unit count, and their steps depart from binary by 24 to 37% (note "Band bank bit steps"), which the ring's second cut corrects.
@@ -124,7 +126,7 @@ The ring regulator is not yet in `pll_core`, so every other figure is for the ri
 | phase buffers and taps (mW) | 4.144 | 8 | schematic |
 | counter, output dividers, their buffers and the count3 buffer (mW) | 0.686 | 3 | schematic |
 | sampler and ref tree (mW) | 0.219 | 1 | schematic |
-| total, row `power` (mW) | 8.734 | 35 (limit) | schematic |
+| total, row `power` (mW) | 8.733 | 35 (limit) | schematic |
 
 The four kit flops that stand for the watchdog's load draw 0.003 mW, which belongs to the logic and is left out of the total.
 
@@ -134,22 +136,49 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 589 | 480 | 747 | 30 | 60 |
+| `dco` | 785 | 657 | 926 | 40 | 60 |
 | `bank` | 1 | 1 | 1 | 0 | 1 |
-| `loop` | 1231 | 1048 | 1544 | 64 | 130 |
-| `divider` | 92 | 93 | 113 | 5 | 15 |
-| `count` | 358 | 310 | 390 | 18 | 25 |
-| `power` | 263 | – | – | 4 | 5 |
-| `logic` (no corner) | 28 | – | – | 0.5 | 20, with the flow |
+| `loop` | 1644 | 1311 | 1934 | 81 | 130 |
+| `divider` | 128 | 110 | 137 | 6 | 15 |
+| `count` | 375 | 319 | 464 | 19 | 25 |
+| `power` | 347 | – | – | 5.8 | 5 |
+| `model` | 745 | 321 | 571 | 27 | 20 |
+| `logic` (no corner) | 33 | – | – | 0.6 | 20, with the flow |
 
-The same decks take different CPU time from run to run with the load on the machine. In six sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45 and this one), the `loop` bench took 131, 140, 159, 112, 96 and 64 CPU minutes, `count` 33, 37, 44, 29, 26 and 18, and `.ci/run` 43, 45, 51, 39, 34 and 24 minutes. In this run every bench kept within its budget. Two more clean-clone runs of `.ci/run` with the same bench decks (commits f129122 and 5402718) gave `count` 16 and 20, `power` 4.0 and 5.2, and `loop` 64 and 78 CPU minutes, and `.ci/run` took 24 and 29 minutes. `power` is therefore still over its budget in some runs, and `bench_cpu_budget` stays on the pending list with every run's figures. About two thirds of the power bench is its own DCO fit.
+The same decks take different CPU time from run to run with the load on the machine. In six earlier sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45 and a4359af), the `loop` bench took 131, 140, 159, 112, 96 and 64 CPU minutes, `count` 33, 37, 44, 29, 26 and 18, and `.ci/run` 43, 45, 51, 39, 34 and 24 minutes. This run adds the `model` bench at three corners beside the others, and the same decks took more CPU: the `model` bench's DAC step at ff_cold took 172 CPU s here and 62 to 70 s in a run of its own. `model` (27 against 20 CPU minutes) and `power` (5.8 against 5) are over their budgets, and `bench_cpu_budget` stays on the pending list with every run's figures. Of the `model` bench at tt, the search's eight DCO points took 221 CPU s, the DAC step 102, the four supply and temperature points 123, and the ring's kicks and `.noise` 275.
 
 ### Loop model
 
-| figure | value | run | source |
+The `model` bench (`benches/loop_model.py`, described in `model/README.md`) measures the blocks at each corner and runs the loop model on them. Band search and calibration run in the RTL under cocotb against the DCO points that the logic asks for, each measured in ngspice on the schematic ring with its bank, DAC, bias generator and loaded buffers. The bench then measures the DAC's step with the ring running, the DAC's DC currents near the lock code, the supply and temperature points and, at tt, the ring's impulse sensitivity and device noise. Every figure in this table is a model figure on those measured points. The random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and no noisy transient was run.
+
+| figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth / peaking at K = 0.128 LSB per code, reset gains | 0.971 MHz / 1.04 dB | `tests/test_model.py` | model |
-| bandwidth at −20% / +20% gain | 0.742 / 1.241 MHz | `tests/test_model.py` | model |
+| band and lock code found by the logic on the measured points | 6, 74 | 2, 72 | 14, 90 |
+| DCO points measured for band search and calibration | 8 | 8 | 8 |
+| DCO gain at the lock step / over calibration's 64-code chord (kHz a code) | 448.35 / 447.87 | 374.31 / 373.65 | 462.50 / 462.14 |
+| DAC step with the ring running, 63% / 90% of a 64-code step (ns) | 8.00 / 16.63 | 9.98 / 20.40 | 6.53 / 13.48 |
+| gain scale set by calibration | 48 | 58 | 50 |
+| bandwidth, row `loop_bandwidth` (0.7 to 1.3 MHz) | 1.087 | 1.114 | 1.192 |
+| peaking, row `loop_peaking` (at most 1.5 dB) | 1.03 | 1.03 | 0.98 |
+| bandwidth at 0.8 / 1.2 times the gain (MHz) | 0.814 / 1.417 | 0.831 / 1.459 | 0.884 / 1.568 |
+| lock time from reset, TDC mode, row `lock_time_tdc` (at most 25 µs) | 13.54 | 11.26 | 11.11 |
+| lock time from reset, count-only bang-bang start, row `lock_time_bb` (at most 25 µs) | 15.41 | 22.71 | 20.71 |
+| lock time from reset, forced bang-bang with valid codes (µs) | 17.14 | 16.99 | 14.44 |
+| random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` (at most 15 ps, stretch 12) | 12.67 | – | – |
+| random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` (at most 25 ps) | 14.08 | – | – |
+| DCO phase noise at 1 MHz (dBc/Hz) and its 1/f³ corner (MHz) | −97.8, 1.95 | – | – |
+| ring frequency per volt of vdda at the lock code (MHz/V) | 547.5 | 569.4 | 498.8 |
+| jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 6249 | 6572 | 5611 |
+| DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −7.67, yes / +8.01, no | – / +15.96, no | −13.98, no / – |
+| DCO moved by the 40 °C span's ends from the lock code (%), lock held | −0.71, yes (7 °C) / +1.07, yes (47 °C) | −1.23, yes (85 °C) | +1.90, yes (20 °C) |
+
+`fault_dac_unit` (unary DAC cells of 8 units) is caught by `loop_bandwidth` at every corner, 3.05 to 3.27 MHz. The half-weight cells halve the DAC's mean step over the 64 codes that calibration measures, so calibration scales the loop for that chord, while the loop dithers across a step of the binary cells, which keep their full weight and are twice as steep.
+
+The bias generator's filter resistor went from 20 to 100 kOhm in this change, because the first model run at tt gave 27.1 ps in TDC mode with the DCO's noise at −93.1 dBc/Hz at 1 MHz, nearly all of it the generator's flicker on bias_p and bias_n (note "DCO: the bias lines set the phase noise"). The DAC settles slower than the 5 ns the plan allows at every corner, so at 1.2 times the calibrated gain the bandwidth passes 1.3 MHz (note "Fine DAC: the step is slower than the loop allows", `dac_time_constant` on the pending list). The count-only start takes up to 22.7 µs against the plan's 17.3 µs, because calibration leaves the DCO up to 1000 ppm off and the bang-bang loop pulls that in slowly (note "Logic: the count-only start pulls in slowly"). The ring still runs on vdda, so the supply ripple and a supply drift across the range move it far more than the loop can follow. These figures wait for the regulator. In manual mode at the gain scale measured, the model settles within 160 references at 0.7 to 1.4 times the measured gain and not at 0.5 times, which is why the `loop` bench takes the scale from its own DCO measurement (design review DR-17).
+
+![Output phase noise at tt by source](doc/plots/phase_noise_tt.png)
+
+The plot is from the `model` bench at tt in the same sign-off run, written by `model/plots.py` into the bench's run folder and copied here. Each source is drawn through the loop linearised at the detector's gain where it runs, beside the time-domain run's spectrum.
 
 ### How the loop is judged
 
@@ -161,7 +190,7 @@ The whole loop on transistors for the full settling time takes hours of CPU at t
 
 You need the machine's tools on `PATH` (ngspice 45 with d_cosim, xschem, Icarus Verilog 13, Yosys, Magic, Netgen) and the SKY130 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the machine, which judges every figure against the specification. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
 
-Two commands do the whole set-up. Each makes the Python packages of `requirements.txt` (numpy, matplotlib, pytest and cocotb) into `build/venv` on its first run, netlists the leaf cells from xschem and compiles the controller.
+Two commands do the whole set-up. Each makes the Python packages of `requirements.txt` (numpy, scipy, python-control, matplotlib, pytest and cocotb) into `build/venv` on its first run, netlists the leaf cells from xschem and compiles the controller.
 
 Run the closed loop at typical, which prints the lock figures and writes the lock-transient plot:
 
@@ -182,9 +211,9 @@ make test
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | hand-written SPICE above the leaf cells, up to `pll_core` |
 | `rtl/` | `pll_ctrl` and its modules in SystemVerilog |
-| `benches/` | ngspice decks of the blocks, the loop bench, and the logic bench with its Python DCO (`benches/logic/`) |
+| `benches/` | ngspice decks of the blocks, the loop and model benches, the logic bench with its Python DCO (`benches/logic/`) and the model bench's lock-time cases (`benches/lock/`) |
 | `measure/` | waveform measurements (frequency, phase error, lock) |
-| `model/` | the sampled z-domain model of the loop |
+| `model/` | the loop model: sampled and linear loop, noise and plots |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `doc/` | design review, register map and design notes |
 | `tests/` | pytest cases, with the inputs they read in `tests/cases/` (the DCO tuning tables among them) and the planted faults in `tests/faults/` |

@@ -7,8 +7,10 @@ The model is the loop sampled once per reference. It shares the control logic's 
 | `model/loop.py` | TDC-mode loop from a manual-mode start, with a command line |
 | `model/linear.py` | linearised loop (python-control), DAC taps, bandwidth and peaking |
 | `model/sampled.py` | locked loop in both modes with noise, supply ripple and drift |
+| `model/noise.py` | the free-running DCO's phase noise by source, from the ring's impulse sensitivity and device noise |
 | `model/plots.py` | output phase noise by source |
-| `benches/dac_step.py` | the DAC's step response with the ring running (ngspice) |
+
+The `model` sign-off bench (`benches/loop_model.py`) measures the blocks at each corner and runs the model on them, as the section at the end describes.
 
 It needs numpy, scipy, python-control and matplotlib, all in `build/venv`.
 
@@ -100,7 +102,7 @@ Each figure comes with a linearised cross-check, per source:
 
 In lock the phase at the detector is a fraction of an LSB, so the TDC mostly reads e = ±1 and acts much like the bang-bang flop. Its gain is then far above 2 per LSB. The cross-check therefore linearises each detector at its gain for a Gaussian input, E[x Q(x)]/σ², with the error that Q leaves beyond that gain, and solves for the σ that the loop then leaves at the detector over the whole band. A TDC with σ of an LSB or more returns to 2 per LSB and 1/12 LSB². In TDC mode the result also carries `budget_s`, the fixed gain of 2 per LSB with 1/12 LSB² of Architecture, Budgets, which reads high in lock.
 
-The table gives the figures for a synthetic DCO noise of −100 dBc/Hz at 1 MHz (1/f²) with a 1/f³ part that meets it at 1 MHz, so L(1 MHz) is −97 dBc/Hz in all. The loop is the one measured at tt (328 kHz a code, the DAC taps below, gain scale 62, reset registers), run for 2²⁰ references with seed 640.
+The table gives the figures for a synthetic DCO noise of −100 dBc/Hz at 1 MHz (1/f²) with a 1/f³ part that meets it at 1 MHz, so L(1 MHz) is −97 dBc/Hz in all. The loop has the gain and DAC taps of an early DAC step run at tt, a 32-code step in band 7 (328 kHz a code, taps 0.648, 0.344 and 0.009, gain scale 62, reset registers), and runs for 2²⁰ references with seed 640. These are model figures for a made-up noise. The figures for the measured noise are in the README's results.
 
 | | TDC mode | bang-bang mode |
 |---|---|---|
@@ -131,23 +133,23 @@ At these detector gains the loop is far wider than its 1 MHz linear bandwidth (a
 
 ## DAC step
 
-`benches/dac_step.py` runs the DCO deck of `benches/dco_point.py` (bias generator, fine DAC, ring with its bank, loaded phase buffers) with the ring running. The fine code is held at code_low for 25 ns after the ring's start and for 8 more periods, which give f_low. The bits that change are then switched together at the inputs of the same kit inverters that drive the fine bits, and the run goes on for 32 ns. f_high and the tail's time constant come from f = f_high − b·exp(−t/τ) fitted to the periods from 12 ns after the step. The response is (f − f_low)/(f_high − f_low) for each period after the step, at its mid-period time, and `dac_taps` runs it on along the fitted tail. You run it at a corner with `python3 benches/dac_step.py BAND CODE_LOW CODE_HIGH` from the project's root, with the sign-off variables set. It prints the figures below and the taps, and writes `dac_step.csv` in the run folder.
+`benches/dac_step.py` runs the DCO deck of `benches/dco_point.py` (bias generator, fine DAC, ring with its bank, loaded phase buffers) with the ring running. The fine code is held at code_low for 25 ns after the ring's start and for 8 more periods, which give f_low. The bits that change are then switched together at the inputs of the same kit inverters that drive the fine bits, and the run goes on for 32 ns. f_high and the tail's time constant come from f = f_high − b·exp(−t/τ) fitted to the periods from 12 ns after the step. The response is (f − f_low)/(f_high − f_low) for each period after the step, at its mid-period time, and `dac_taps` runs it on along the fitted tail.
 
-The ring's start disturbs its bias lines for tens of nanoseconds. At tt the ring still ran 0.5 MHz fast 10 ns after the start, which is 5% of a 32-code step, so the step waits 25 ns. The simulated period also scatters by up to 0.1% from one period to the next, so f_low averages 8 periods and f_high is fitted rather than read from the last periods, which read 1 to 5% of the step low in a run of this length. Note that at ss_hot the ring was still drifting up by about 0.004 MHz a nanosecond 25 to 85 ns after its start, which reads as about 2% of the step in f_high and the gain there.
+The ring's start disturbs its bias lines for tens of nanoseconds. At tt the ring still ran 0.5 MHz fast 10 ns after the start, so the step waits 25 ns. The simulated period also scatters by up to 0.1% from one period to the next, so f_low averages 8 periods and f_high is fitted rather than read from the last periods, which read 1 to 5% of the step low in a run of this length. The `model` bench steps the 64 codes of calibration's chord, so the start's drift is about 1% of its step. `dac_step.dac_currents` reads the DAC's DC current at a list of codes from operating points, which is how the bench finds the step the loop dithers across.
 
-| corner, schematic | band, codes | gain (kHz a code) | time to 63% | to 90% | tail τ | short of settled at 25 ns | taps | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7, 112 to 144 | 328.1 | 8.8 ns | 17.9 ns | 6.6 ns | 3.4% | 0.648, 0.344, 0.009 | 64 s |
-| ss_hot | 3, 157 to 189 | 241.8 | 12.3 ns | 23.9 ns | 9.5 ns | 8.9% | 0.542, 0.427, 0.029, 0.002 | 44 s |
-| ff_cold | 15, 113 to 145 | 365.2 | 7.5 ns | 14.8 ns | 5.0 ns | 1.3% | 0.707, 0.290, 0.003 | 67 s |
+## Ring noise
 
-Every corner is over the 5 ns that Architecture, Budgets allows the DAC. With these taps and the gain scale that calibration would set for these gains (62, 85 and 56), the loop gives the figures below, so a gain 20% high takes the bandwidth over the 1.3 MHz limit at every corner.
+`model/noise.py` turns the ring's measured impulse sensitivity and device noise into the free-running DCO's phase noise, S_φ(f) = (2π f₀)² S_τ(f), where τ is the excess time of the ring's edges.
 
-| corner | gain ×0.8 | gain ×1.0 | gain ×1.2 | gain ×1.2, instant DAC |
-|---|---|---|---|---|
-| tt | 0.766 MHz, 1.25 dB | 1.015 MHz, 1.08 dB | 1.315 MHz, 0.96 dB | 1.230 MHz |
-| ss_hot | 0.787 MHz, 1.26 dB | 1.050 MHz, 1.08 dB | 1.369 MHz, 0.96 dB | 1.248 MHz |
-| ff_cold | 0.765 MHz, 1.24 dB | 1.012 MHz, 1.07 dB | 1.309 MHz, 0.95 dB | 1.239 MHz |
+| component | how it reaches τ |
+|---|---|
+| `ring_white` | each node's white noise current through the rms over the cycle of the ISF (s/C) times the noise's envelope, 16 nodes independent |
+| `ring_flicker` | each node's flicker current through the dc value over the cycle of the ISF times the envelope, pfets and nfets as two sources |
+| `bias_lines_white`, `bias_lines_flicker` | the noise voltages of bias_p and bias_n, with their cross spectrum, through the ring's sensitivity to each (S_φ = K² S_v / f²) |
+
+`benches/ring_noise.py` measures these at the lock point at tt. One transient with the time step held to 1/200 of a period puts 20 charge kicks of 10 fC into ring node 0, spread over the cycle, and fits every crossing of all 16 nodes by least squares, so the shift of each kick needs no second, unkicked run. The same transient steps bench sources in series with bias_p and bias_n by 20 mV to read the ring's sensitivity to each. Every node of a differential ring with identical taps sees the same ISF a sixteenth of a period apart. A second deck, without KLU, freezes the ring at two instants of the cycle, holds each node through a noiseless 1 Ω resistor and runs `.noise` for the short-circuit current into it, which with the 16 nodes gives 32 phases. The same deck gives the noise of bias_p, bias_n and their difference from the DAC and bias generator, with the ring as their load. The ring's own devices and the DAC's and bias generator's are kept apart, so no device is counted twice. Two kick sizes (5 and 10 fC) gave ISF rms values within 2% (one recorded run). Once the ring runs on vring, the regulator's output joins as one more line with its own sensitivity.
+
+The figures are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis, and no noisy transient is run.
 
 ## Running it
 
@@ -165,7 +167,7 @@ python3 -m model.loop --f-code0-hz 599.04e6 --gain-hz 320e3 --preset-code 128 \
 | `--start-error-lsb` | φ at index 0 |
 | `--refs` | number of reference edges |
 | `--target` | target phase word (default 2) |
-| `--kp`, `--ki` | TDC gain registers (default 12 and 12) |
+| `--kp`, `--ki` | TDC gain registers (default 6 and 6, the reset values) |
 | `--ref-hz` | reference frequency (default 40 MHz) |
 | `--out` | per-reference CSV |
 
@@ -183,6 +185,18 @@ The run prints its figures as `name = value`:
 | `bw_mhz`, `peaking_db` | linear loop at the same K, scale and gains |
 
 A bad input (a DCO gain that is not positive, no references, a register value out of range) stops the run with an error and exit status 1.
+
+## The model bench
+
+`benches/loop_model.py` is the `model` sign-off bench, run at tt, ss_hot and ff_cold. At each corner it
+
+1. runs the logic from reset in Icarus under cocotb (`benches/lock/`) around the Python DCO of the `logic` bench in TDC mode, and measures each DCO point (band and code, 10 ns of settling) in ngspice when the logic first asks for it, until the loop locks, which takes the four bisection points at code 128 and the two candidates' ends (`benches/tuning_points.py`),
+2. steps the DAC over the 64 codes about the lock code that calibration measures, which gives both points of that chord and the DAC's step response, reads the DAC's DC current at each code within 16 of the lock code, and measures the lock code at the ends of the supply range and of the corner's 40 °C span,
+3. runs the cold starts in TDC mode, in bang-bang mode with every code invalid (count only) and in forced bang-bang mode on the points measured, for the lock times and the gain scale that calibration sets,
+4. finds where the DCO crosses 640 MHz on a rising step, taking the frequency at each code near the lock code from the chord scaled by the DAC's DC current, and takes that step as the gain the loop sees, then gives the bandwidth and peaking with the DAC's taps and calibration's gain scale, the same at 0.8 and 1.2 times the gain, manual mode at 0.5 to 1.4 times the gain, the supply ripple and the drift ramps,
+5. at tt, measures the ring's noise at the lock point and runs the locked loop with it in both modes for the random jitter, and writes the phase-noise plot.
+
+Nothing is kept between runs. The logic's table is only ever as detailed as the points measured, and the DCO between measured codes is a straight line, so the lock times carry that approximation.
 
 ## What the model leaves out
 
