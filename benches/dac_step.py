@@ -9,7 +9,7 @@ from dco_point import SLOWEST_HZ, TRAN_STEP, dco_lines, read_waveform, rise_loop
 from simulation import BenchError, bus, digital_driver, figures, half_supply, header, progress, run_ngspice
 
 # Wait 25 ns after the ring's start, because 10 ns after it the ring still ran 0.5 MHz fast at tt,
-# which is 5% of a 32-code step and far more of the few codes the bench steps.
+# which is 5% of a 32-code step and about 2% of the 64 codes the model bench steps.
 SETTLE_NS = 25
 AFTER_NS = 32
 

@@ -15,7 +15,7 @@ TEMPERATURE_ENDS = {"tt": (7.0, 47.0), "ss_hot": (85.0, 125.0), "ff_cold": (-20.
 
 
 def conditions(env):
-    """Supply and temperature of each point that differs from the corner's own"""
+    """Supply and temperature of the corner's own point and of each point that differs from it"""
     vdd = float(env["SIGNOFF_VDD"])
     corner = env["SIGNOFF_CORNER"]
     if not os.environ.get("SIGNOFF_TEMP"):
@@ -23,7 +23,9 @@ def conditions(env):
     temperature = float(os.environ["SIGNOFF_TEMP"])
     if corner not in TEMPERATURE_ENDS:
         raise BenchError(f"no temperature span for corner {corner}")
-    points = {}
+    # The corner's own point comes from the same deck, so that the shifts carry no settling or
+    # interpolation error of another measurement
+    points = {"nominal": (vdd, temperature)}
     for supply in (SUPPLY_LOW, SUPPLY_HIGH):
         if abs(supply - vdd) > 1e-6:
             points[f"vdda_{supply:.2f}"] = (supply, temperature)

@@ -90,7 +90,7 @@ def supply_jitter(lock, hz_per_volt):
     """Peak-to-peak jitter of the supply ripple, linearised where the loop cannot follow it"""
     try:
         return sampled.supply_jitter_pp_s(lock, hz_per_volt, SUPPLY_RIPPLE_V, SUPPLY_RIPPLE_HZ)
-    except ModelError as error:
+    except sampled.RippleRangeError as error:
         progress(f"supply ripple: {error}, so the figure is the linear one")
         return sampled.supply_jitter_linear_s(lock, hz_per_volt, SUPPLY_RIPPLE_V, SUPPLY_RIPPLE_HZ)
 
@@ -145,6 +145,8 @@ def main():
         locks = locking.result()
     for mode, name in LOCK_MODES.items():
         result = locks[mode]
+        # A start that fails prints a lock time far over the limit, so that its row fails with the
+        # reason in the log
         if result.failed:
             progress(f"{mode}: no lock ({result.failed})")
             figure(name, 1000.0)
@@ -186,7 +188,7 @@ def main():
     supplies = {name: (setting[0], drift_hz[name]) for name, setting in conditions.items() if name.startswith("vdda")}
     nominal_v = float(env["SIGNOFF_VDD"])
     (far_v, far_hz), = [max(supplies.values(), key=lambda item: abs(item[0] - nominal_v))]
-    f_code = step.f_low_hz + step.gain_hz * (lock_code - step.code_low)
+    f_code = drift_hz.pop("nominal")
     hz_per_volt = (far_hz - f_code) / (far_v - nominal_v)
     figure("supply_mhz_per_v", hz_per_volt / 1e6, 1)
     figure("sij_pp_ps", 1e12 * supply_jitter(lock, hz_per_volt), 1)

@@ -1,7 +1,6 @@
 """DCO tuning points measured as the logic asks for them"""
 import json
 import math
-import resource
 import shutil
 import sys
 from dataclasses import dataclass, field
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simulation import BenchError, progress
+from simulation import BenchError, children_cpu_s, progress
 
 ROOT = Path(__file__).resolve().parent.parent
 LOCK_CASES = ROOT / "benches" / "lock"
@@ -238,11 +237,6 @@ def converge(table, modes, simulate, measure, max_rounds=MAX_ROUNDS, max_points=
 
 
 # Cold starts in cocotb
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def cocotb_runs(run_dir, tag):
     """Simulation function that runs the lock cases in Icarus, building the RTL once"""
     try:

@@ -214,8 +214,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - A ring regulator in this version (see DR-27).
      - Not built yet, on the pending list as ``ring_regulator``. The ``model`` bench prints the
-       drift the locked loop follows today: on vdda the ring moves 7.7 to 16% over the supply range
-       and the code clamps, while 40 °C moves it 0.7 to 1.9% and lock holds.
+       drift the locked loop follows today: on vdda the ring moves 7.7 to 15.7% over the supply
+       range and the code clamps, while 20 to 40 °C moves it 0.8 to 1.6% and lock holds.
    * - DR-24
      - The band-weight fault reran the ``dco`` bench at every corner.
      - Minor

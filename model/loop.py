@@ -10,7 +10,7 @@ import numpy as np
 
 from .errors import ModelError
 from .linear import CYCLE_LSB, KI_REGISTER, KP_REGISTER, RATIO, REF_HZ, SCALE_ONE
-from .linear import register_figures, tdc_gain
+from .linear import register_figures, register_value, tdc_gain
 
 CODE_MAX = 0xFF0000
 FRACTION_BITS = 16
@@ -78,14 +78,6 @@ class Run:
     ref_hz: float
 
 
-def _register(name, value, low=0, high=255):
-    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
-        raise ModelError(f"{name} must be an integer register value, got {value!r}")
-    if not low <= value <= high:
-        raise ModelError(f"{name} must lie in {low}..{high}, got {value}")
-    return int(value)
-
-
 def _positive(name, value):
     if not (isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value)
             and value > 0):
@@ -107,12 +99,12 @@ def simulate(f_code0_hz, gain_hz, preset, refs, scale=SCALE_ONE, kp=KP_REGISTER,
     f_code0_hz = _positive("code 0 frequency", f_code0_hz)
     gain_hz = _positive("DCO gain", gain_hz)
     ref_hz = _positive("reference frequency", ref_hz)
-    preset = _register("preset code", preset)
-    scale = _register("gain scale", scale, low=1)
-    kp = _register("kp", kp)
-    ki = _register("ki", ki)
-    target = _register("target", target)
-    refs = _register("number of references", refs, low=1, high=10**8)
+    preset = register_value("preset code", preset)
+    scale = register_value("gain scale", scale, low=1)
+    kp = register_value("kp", kp)
+    ki = register_value("ki", ki)
+    target = register_value("target", target)
+    refs = register_value("number of references", refs, low=1, high=10**8)
     if not (isinstance(start_error_lsb, (int, float, np.integer, np.floating))
             and math.isfinite(start_error_lsb)):
         raise ModelError(f"start error must be a finite number, got {start_error_lsb!r}")

@@ -35,6 +35,10 @@ GOOD_REFS = 16
 NOISE_F0_TOLERANCE = 0.1
 
 
+class RippleRangeError(ModelError):
+    """A supply ripple that the loop cannot follow within the detector's range"""
+
+
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
@@ -506,7 +510,7 @@ def supply_jitter_pp_s(lock, hz_per_volt, ripple_v=0.02, ripple_hz=1e6, mode="td
     cycles = deviation / omega * (np.cos(omega * edges[:-1]) - np.cos(omega * edges[1:]))
     result = run(mode, lock, total, offset_lsb=RATIO * cycles)
     if result.clamped.any() or np.max(np.abs(result.phase_lsb)) >= CYCLE_LSB // 2:
-        raise ModelError("the supply ripple drove the loop out of the detector's range or clamped the code")
+        raise RippleRangeError("the supply ripple drove the loop out of the detector's range or clamped the code")
 
     # Fit the ripple's component
     times = edges[SETTLE_REFS:total]

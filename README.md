@@ -167,10 +167,12 @@ The `model` bench (`benches/loop_model.py`, described in `model/README.md`) meas
 | random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` (at most 15 ps, stretch 12) | 12.67 | – | – |
 | random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` (at most 25 ps) | 14.08 | – | – |
 | DCO phase noise at 1 MHz (dBc/Hz) and its 1/f³ corner (MHz) | −97.8, 1.95 | – | – |
-| ring frequency per volt of vdda at the lock code (MHz/V) | 547.5 | 569.4 | 498.8 |
-| jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 6249 | 6572 | 5611 |
-| DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −7.67, yes / +8.01, no | – / +15.96, no | −13.98, no / – |
-| DCO moved by the 40 °C span's ends from the lock code (%), lock held | −0.71, yes (7 °C) / +1.07, yes (47 °C) | −1.23, yes (85 °C) | +1.90, yes (20 °C) |
+| ring frequency per volt of vdda at the lock code (MHz/V) | 566.1 | 561.3 | 508.0 |
+| jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 6463 | 6476 | 5714 |
+| DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −7.91, yes / +7.73, no | – / +15.70, no | −14.20, no / – |
+| DCO moved by the 40 °C span's ends from the lock code (%), lock held | −0.97, yes (7 °C) / +0.81, yes (47 °C) | −1.45, yes (85 °C) | +1.64, yes (20 °C) |
+
+The last four rows are from `signoff sim signoff/pll.toml model` at each corner on the tree that follows commit 1061090, whose drift points include the lock code at the corner's own supply and temperature in the same deck. The sign-off run on 82f896d took that point from the chord's straight line instead, which put the temperature shifts up to 0.26% off. Every other figure of the table was the same in those runs.
 
 `fault_dac_unit` (unary DAC cells of 8 units) is caught by `loop_bandwidth` at every corner, 3.05 to 3.27 MHz. The half-weight cells halve the DAC's mean step over the 64 codes that calibration measures, so calibration scales the loop for that chord, while the loop dithers across a step of the binary cells, which keep their full weight and are twice as steep.
 

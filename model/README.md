@@ -147,7 +147,7 @@ The ring's start disturbs its bias lines for tens of nanoseconds. At tt the ring
 | `ring_flicker` | each node's flicker current through the dc value over the cycle of the ISF times the envelope, pfets and nfets as two sources |
 | `bias_lines_white`, `bias_lines_flicker` | the noise voltages of bias_p and bias_n, with their cross spectrum, through the ring's sensitivity to each (S_φ = K² S_v / f²) |
 
-`benches/ring_noise.py` measures these at the lock point at tt. One transient with the time step held to 1/200 of a period puts 20 charge kicks of 10 fC into ring node 0, spread over the cycle, and fits every crossing of all 16 nodes by least squares, so the shift of each kick needs no second, unkicked run. The same transient steps bench sources in series with bias_p and bias_n by 20 mV to read the ring's sensitivity to each. Every node of a differential ring with identical taps sees the same ISF a sixteenth of a period apart. A second deck, without KLU, freezes the ring at two instants of the cycle, holds each node through a noiseless 1 Ω resistor and runs `.noise` for the short-circuit current into it, which with the 16 nodes gives 32 phases. The same deck gives the noise of bias_p, bias_n and their difference from the DAC and bias generator, with the ring as their load. The ring's own devices and the DAC's and bias generator's are kept apart, so no device is counted twice. Two kick sizes (5 and 10 fC) gave ISF rms values within 2% (one recorded run). Once the ring runs on vring, the regulator's output joins as one more line with its own sensitivity.
+`benches/ring_noise.py` measures these at the lock point at tt. One transient with the time step held to 1/200 of a period puts 20 charge kicks of 10 fC into ring node 0, spread over the cycle, and fits every crossing of all 16 nodes by least squares, so the shift of each kick needs no second, unkicked run. The same transient steps bench sources in series with bias_p and bias_n by 20 mV to read the ring's sensitivity to each. Every node of a differential ring with identical taps sees the same ISF a sixteenth of a period apart. A second deck, without KLU, freezes the ring at two instants of the cycle, holds each node through a noiseless 1 Ω resistor and runs `.noise` for the short-circuit current into it, which with the 16 nodes gives 32 phases. The same deck gives the noise of bias_p, bias_n and their difference from the DAC and bias generator, with the ring as their load. The ring's own devices and the DAC's and bias generator's are kept apart, so no device is counted twice. Two kick sizes (5 and 10 fC) gave ISF rms values 2.1% apart (one recorded run). Once the ring runs on vring, the regulator's output joins as one more line with its own sensitivity.
 
 The figures are estimates from simulated sensitivities and device noise. ngspice has no periodic noise analysis, and no noisy transient is run.
 
