@@ -143,8 +143,17 @@ let bias_p255 = headroom[255]
 echo "result bias_p_v     $&bias_p0 at code 0, $&bias_p255 at code 255"
 echo "result power0_mw    $&power0_mw"
 echo "result power255_mw  $&power255_mw"
-let current_ua = current*1e6
+
+* write the sweep against a code scale of its own
+* The sweep vectors sit in the constants plot, whose scale is the one-point
+* constant yes, and wrdata writes one row per scale point.
+setplot new
+let fine_code = vector(256)
+setscale fine_code
+let current_ua = const.current*1e6
+set wr_vecnames
 wrdata fine_dac_sweep.txt current_ua
+setplot const
 
 * code steps, each from its own operating point
 echo "fine_dac: code-step transients"

@@ -117,8 +117,17 @@ meas tran large_rise trig v(clock_dv) val=$&half rise=3 targ v(xlarge.q) val=$&h
 meas tran large_fall trig v(clock_dv) val=$&half rise=4 targ v(xlarge.q) val=$&half fall=1 td=13n
 meas tran mid_rise trig v(clock_dv) val=$&half rise=3 targ v(xmid.q) val=$&half rise=1 td=9n
 meas tran mid_fall trig v(clock_dv) val=$&half rise=4 targ v(xmid.q) val=$&half fall=1 td=13n
-meas tran small_rise trig v(clock_dv) val=$&half rise=3 targ v(xsmall.q) val=$&half rise=1 td=9n
-meas tran small_fall trig v(clock_dv) val=$&half rise=4 targ v(xsmall.q) val=$&half fall=1 td=13n
+
+* Time the 1 mV edges only where q follows the input. The flop can hold its
+* state at 1 mV (ff_cold), and q then has no edge for the measure to find.
+meas tran small_q3 find v(xsmall.q) at=13.5n
+meas tran small_q4 find v(xsmall.q) at=17.5n
+if small_q3 gt half and small_q4 lt half
+  meas tran small_rise trig v(clock_dv) val=$&half rise=3 targ v(xsmall.q) val=$&half rise=1 td=9n
+  meas tran small_fall trig v(clock_dv) val=$&half rise=4 targ v(xsmall.q) val=$&half fall=1 td=13n
+else
+  echo "sa_flop: holds its state at 1 mV"
+end
 
 echo "sa_flop: decisions at 0.1 mV (expect 1 0 1 0 ...)"
 meas tran tiny_q3 find v(xtiny.q) at=11.5n
@@ -157,13 +166,19 @@ while k lt 9
   meas tran late_n find v(fast_in_n) at=$&tlate
   let tsettle = tclock + 1.5n
   meas tran qend find v(fast_q) at=$&tsettle
-  let lp = 1
-  let ln = 1
-  meas tran lp when v(xfast.latch_p)=$&half fall=1 td=$&tpoint
-  meas tran ln when v(xfast.latch_n)=$&half fall=1 td=$&tpoint
-  let decision = lp
-  if ln lt lp
-    let decision = ln
+
+  * Time the fall of the latch node that ends low. The other node only dips,
+  * so a measure on it finds the dip, a later edge, or at the last edge nothing.
+  meas tran low_p min v(xfast.latch_p) from=$&tpoint to=$&tsettle
+  meas tran low_n min v(xfast.latch_n) from=$&tpoint to=$&tsettle
+  let decision = -1
+  if low_p lt low_n
+    meas tran decision when v(xfast.latch_p)=$&half fall=1 from=$&tpoint to=$&tsettle
+  else
+    meas tran decision when v(xfast.latch_n)=$&half fall=1 from=$&tpoint to=$&tsettle
+  end
+  if decision lt 0
+    echo "error: sa_flop made no decision at 1.7 GHz edge $&k"
   end
   let latch_delay = decision - tclock
   if latch_delay gt worst

@@ -27,9 +27,9 @@ The target runs every deck at every crossing, longest deck first and at most thr
 |---|---|---|
 | stage | `benches/stage_delay.sp` (band 0, code 255) | 10 |
 | ring | `benches/dco_ring.sp` (band 0, code 255, its defaults) | 53 to 55 |
-| fine DAC | `benches/fine_dac.sp` | 289 to 302 |
+| fine DAC | `benches/fine_dac.sp` | 150 to 164 |
 | bias generator | `benches/bias_gen.sp` | 10 to 13 |
-| sense-amplifier flop | `benches/sa_flop.sp` | 53 to 60 |
+| sense-amplifier flop | `benches/sa_flop.sp` | 29 to 34 |
 | phase sampler | `benches/phase_sampler.sp` | 2427 to 2428 |
 | output buffer | `benches/out_buffer.sp` | 1 |
 | dividers | `benches/divider.py` | 97 to 107 |
@@ -39,7 +39,7 @@ The dividers run through `benches/divider.py`, which runs `benches/divider.sp` o
 
 ## Results
 
-Every figure is from the schematic. The crossing columns are from `make crossings`, run once as described above. The sign-off columns are repeated from the block notes and the README for comparison, and a dash marks a figure that they do not give. The one exception is the row that gives whether the sa_flop run passed, which comes from `make block-bench` runs made after the crossings.
+Every figure is from the schematic. The crossing columns are from `make crossings`, run once as described above. The sign-off columns are repeated from the block notes and the README for comparison, and a dash marks a figure that they do not give. The fine DAC and sa_flop rows are the exception. They come, in every column, from one later run of each mended deck through `benches/run_block.py` at all seven corners (notes "Fine DAC and bias generator" and "sa_flop holds its state at 1 mV at ff_cold").
 
 | block | figure | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_cold_high | ff_hot_high |
 |---|---|---|---|---|---|---|---|---|
@@ -47,17 +47,19 @@ Every figure is from the schematic. The crossing columns are from `make crossing
 | ring | frequency, band 0, code 255 (MHz) | 1023.3 | 801.6 | 1296.7 | 834.2 | 1052.4 | 992.9 | 1172.7 |
 | ring | ring1 and ring9 apart while held (V) | ≥ 0.75 | ≥ 0.75 | ≥ 0.75 | 0.58 | 0.81 | 0.88 | 0.94 |
 | ring | worst bank device voltage, whole run / settled (V) | 2.43 / – | – | 2.46 / 1.87 | 2.10 / 1.70 | 2.23 / 1.73 | 2.30 / 1.86 | 2.47 / 1.90 |
-| fine DAC | current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | 60.5 to 113.9 | 73.7 to 141.0 | 63.5 to 124.5 | 76.6 to 148.7 |
+| fine DAC | current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | 60.5 to 113.9 | 73.7 to 140.9 | 63.5 to 124.5 | 76.6 to 148.7 |
 | fine DAC | worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | −0.17 / 8.56 | −0.09 / 4.17 | −0.02 / 1.22 | −0.03 / 1.78 |
 | fine DAC | bias_p at code 255 (V) | 0.33 | 0.35 | 0.34 | 0.20 | 0.34 | 0.36 | 0.50 |
-| fine DAC | settling, code 127 to 128 (ns) | 7.3 | 13.0 | 11.6 | 15.6 | 13.5 | 11.9 | 7.9 |
-| fine DAC | off DC 300 ns after code 0 to 255 (LSB) | −3.1 | −4.1 | −2.4 | −9.2 | −4.4 | −2.0 | −1.4 |
+| fine DAC | settling, code 127 to 128 (ns) | 7.3 | 12.9 | 11.5 | 15.3 | 13.4 | 11.9 | 7.9 |
+| fine DAC | off DC 300 ns after code 0 to 255 (LSB) | −4.2 | −5.3 | −3.5 | −12.1 | −5.6 | −2.9 | −1.9 |
+| fine DAC | rows in `fine_dac_sweep.txt` | 256 | 256 | 256 | 256 | 256 | 256 | 256 |
 | bias generator | reference current (µA) / start-up to 1% (µs) | 19.9 / 0.74 | 21.7 / 1.04 | 21.6 / 0.54 | 22.1 / 1.14 | 20.4 / 0.90 | 22.9 / 0.63 | 21.0 / 0.76 |
 | sa_flop | clock-to-q, full swing, q rising / falling (ps) | 111 / 159 | 146 / 214 | 90 / 125 | 145 / 205 | 106 / 155 | 119 / 168 | 92 / 134 |
 | sa_flop | clock-to-q at ±10 mV, rising / falling (ps) | 298 / 348 | 410 / 483 | 204 / 241 | 625 / 696 | 272 / 325 | 331 / 383 | 200 / 244 |
+| sa_flop | clock-to-q at ±1 mV, rising / falling (ps) | 415 / 468 | 521 / 597 | holds its state | 825 / 900 | 380 / 436 | 442 / 495 | 284 / 330 |
 | sa_flop | aperture after the clock midpoint (ps) | 79 | 110 | 63 | 133 | 79 | 93 | 69 |
-| sa_flop | slowest decision at 1.7 GHz (ps), wrong decisions | 162, 0 | 228, 0 | 117, 0 | 254, 0 | 140, 0 | 175, 0 | 131, 0 |
-| sa_flop | run under `benches/run_block.py` | failed | ok | failed | ok | failed | ok | failed |
+| sa_flop | slowest decision at 1.7 GHz (ps), wrong decisions | 162, 0 | 228, 0 | 117, 0 | 254, 0 | 140, 0 | 175, 0 | 278, 0 |
+| sa_flop | run under `benches/run_block.py` | ok | ok | ok | ok | ok | ok | ok |
 | phase sampler | wrong codes of 17, wrong count captures of 34 | 0, 0 | 1, 0 | – | 0, 1 | 0, 0 | not run | not run |
 | phase sampler | ref port to flop clock (ps), count5 settled after the edge of 31 to 32 (ps) | 323, 983 | 428, 1182 | – | 447, 1166 | 316, 959 | not run | not run |
 | phase sampler | boundary sweep: pair 2/10 flip found, invalid codes | not found, 0 | – | – | at −119.2 ps, 0 | not found, 0 | not run | not run |
@@ -74,15 +76,17 @@ The phase sampler's sign-off figures are those of the note "Phase sampler", from
 
 ## Failures
 
-Two of the 34 runs failed, and two were not run:
+In the first `make crossings`, two of the 34 runs failed and two were not run. Both failures were in the sa_flop deck, which failed in the same way at tt and ff_cold under `make block-bench`. The fine DAC's runs passed, but every one of them wrote a sweep file of one row. Both decks have since been mended and run again at all seven corners.
 
-| block | crossing | result |
-|---|---|---|
-| sa_flop | `ff_hot_low` | failed: ngspice printed `measure lp when(WHEN) : out of interval`, and the runner fails every run whose output holds an error line |
-| sa_flop | `ff_hot_high` | failed with the same message |
-| phase sampler | `ss_cold_high`, `ff_hot_high` | not run |
+| block | corners | first runs | mended deck |
+|---|---|---|---|
+| sa_flop | `ff_hot_low`, `ff_hot_high`, and tt and ff_cold under `make block-bench` | failed: `measure lp when(WHEN) : out of interval`, at ff_cold also on the ±1 mV clock-to-q | ok at all seven |
+| fine DAC | all seven | ok, with one row in `fine_dac_sweep.txt` | ok at all seven, 256 rows |
+| phase sampler | `ss_cold_high`, `ff_hot_high` | not run | not run |
 
-The sa_flop deck measures each decision at 1.7 GHz as the first fall of either latch node after the clock. At the last of the nine edges latch_p did not fall again before the run ended, so that `meas` found nothing and printed the error. The deck presets the value to cover this case, and every decision was right (no wrong decision, slowest 140 ps at `ff_hot_low` and 131 ps at `ff_hot_high`). The flop works at both crossings, but the run fails by the runner's rule until the deck stops that measurement from reaching the end of the run. The same deck, run with `make block-bench` at the sign-off corners after the crossings, stops on the same message at tt and ff_cold (at ff_cold also on the ±1 mV clock-to-q, where the flop holds its state) and passes only at ss_hot, so the failure belongs to the deck and not to the crossings.
+The sa_flop deck timed each 1.7 GHz decision as the first fall of either latch node after the clock. The losing node's measure ran on to a later edge, and after the ninth edge it failed wherever the tenth and last clock edge of the run went the same way. The same rule took a dip of the losing node through mid-supply as the decision, which gave 131 ps at `ff_hot_high` where the node that ended low fell at 278 ps. The deck now times only the latch node that ends low, within 1.5 ns of the edge, and a fall not found there still fails the run. At ff_cold the ±1 mV clock-to-q had no q edge to find, because the flop holds its state there. The deck now times those edges only when q follows the input and otherwise prints that the flop holds.
+
+The fine DAC deck wrote its sweep from the constants plot, whose only scale is the one-point constant `yes`, and `wrdata` writes one row per scale point. The deck now writes the sweep from a plot of its own with the code as its scale.
 
 The phase sampler was not run at `ss_cold_high` and `ff_hot_high`. Each of its runs takes about 40 CPU minutes, and these two were not started.
 
@@ -90,8 +94,8 @@ The phase sampler was not run at `ss_cold_high` and `ff_hot_high`. Each of its r
 
 At `ss_cold`:
 
-- The fine DAC loses headroom. bias_p falls to 0.20 V at code 255, against 0.33 to 0.35 V at the sign-off corners, so the unit mirrors near full scale have little drain voltage left. The worst INL is 8.56 LSB (code 148), against 3.34 at ss_hot, the DNL is −0.17 LSB, and the DAC is still monotonic. The code 127 to 128 step settles in 15.6 ns (13.0 at ss_hot), and 300 ns after a full-scale step the current is still 9.2 LSB off its DC value (4.1 at ss_hot), so band search and calibration have to wait longer at this crossing.
-- The sense-amplifier flop is the slowest of all runs with small inputs. At ±10 mV it takes 625 / 696 ps (410 / 483 ps at ss_hot), and its aperture is 133 ps after the clock midpoint (110 ps at ss_hot). The phase sampler's deck takes its aperture as 110 ps at 1.71 V, so its boundary sweep started from that figure here.
+- The fine DAC loses headroom. bias_p falls to 0.20 V at code 255, against 0.33 to 0.35 V at the sign-off corners, so the unit mirrors near full scale have little drain voltage left. The worst INL is 8.56 LSB (code 148), against 3.34 at ss_hot, the DNL is −0.17 LSB, and the DAC is still monotonic. The code 127 to 128 step settles in 15.3 ns (12.9 at ss_hot), and 300 ns after a full-scale step the current is still 12.1 LSB off its DC value (5.3 at ss_hot), so band search and calibration have to wait longer at this crossing.
+- The sense-amplifier flop is the slowest of all runs with small inputs. At ±10 mV it takes 625 / 696 ps (410 / 483 ps at ss_hot) and at ±1 mV 825 / 900 ps (521 / 597 ps), and its aperture is 133 ps after the clock midpoint (110 ps at ss_hot). The phase sampler's deck takes its aperture as 110 ps at 1.71 V, so its boundary sweep started from that figure here.
 - The phase sampler read one wrong count. At reference 7 (last high 8) the tap 10 capture read 0 for 32, because count5 had not risen yet. The logic uses the tap 6 capture less one from fraction 8 on, and that capture read 33, so the word the logic forms is right. The wrong capture lies only two LSB from the tap 10 race, which is the margin the decode rule relies on, so the `count` bench should be run at this crossing before the rule is trusted.
 - The counter settles 0.947 ns after the tap 0 edge at 640 MHz, against 0.914 ns at ss_hot and the 0.977 ns of row `count_settle`. It still passes, with 30 ps to spare.
 - The ring's start hold keeps ring1 and ring9 only 0.58 V apart, below the 0.75 V that the note "DCO ring: common-mode latch" gives for every sign-off corner. The ring still started in its fundamental mode (phase1 at 0.062 and phase8 at 0.497 of a period).
@@ -102,9 +106,9 @@ At `ss_cold`:
 At `ff_hot_low`:
 
 - The ring regulator alone rejects the supply by 39.7 dB at DC, and vring moves 1.87 mV from 1.71 to 1.89 V. Both miss the targets of the note "Ring regulator" (over 40 dB and under 1.8 mV), which every sign-off corner meets (48.9 dB and 0.65 mV at the worst).
-- The fine DAC's worst INL is 4.17 LSB, the code 127 to 128 step settles in 13.5 ns and a full-scale step is 4.4 LSB off at 300 ns, each a little worse than at ss_hot.
+- The fine DAC's worst INL is 4.17 LSB, the code 127 to 128 step settles in 13.4 ns and a full-scale step is 5.6 LSB off at 300 ns, each a little worse than at ss_hot (3.34 LSB, 12.9 ns and 5.3 LSB).
 
-At `ff_hot_high`, a bank device sees up to 2.47 V during the ring's start and 1.90 V once settled, against 2.46 V and 1.87 V at ff_cold. Both add to the bank stress that is already listed as `band_bank_start_stress`.
+At `ff_hot_high`, a bank device sees up to 2.47 V during the ring's start and 1.90 V once settled, against 2.46 V and 1.87 V at ff_cold. Both add to the bank stress that is already listed as `band_bank_start_stress`. The sense-amplifier flop's slowest decision at 1.7 GHz is 278 ps there (228 ps at ss_hot), at an edge where the inputs cross within the aperture.
 
 Every other figure lies within the spread of the sign-off corners. The ring at band 0 and code 255 runs faster at both slow crossings (834 and 993 MHz) than at ss_hot, and slower at both fast crossings than at ff_cold, which suggests that the DCO range rows stay set by the sign-off corners. Only that one point of the ring was run at the crossings.
 

@@ -4,7 +4,7 @@ The fine DAC sets the current that starves the ring. It sums a fixed base of 256
 
 ## Bias generator
 
-`bias_gen` is a beta multiplier. The reference diode is an nfet_01v8 W=4 L=1, a four-times-wider nfet with a res_xhigh_po_1p41 resistor (L=3.08, about 4.4 kOhm) in its source sets the current, and a pfet_01v8 W=8 L=1 mirror closes the loop. The gate of the reference diode drives nbias through a 20 kOhm res_xhigh_po_0p35 resistor, and the DAC's mirror gates and a 0.8 pF cap_mim_m3_1 hold nbias on the far side.
+`bias_gen` is a beta multiplier. The reference diode is an nfet_01v8 W=4 L=1, a four-times-wider nfet with a res_xhigh_po_1p41 resistor (L=3.08, about 4.4 kOhm) in its source sets the current, and a pfet_01v8 W=8 L=1 mirror closes the loop. The gate of the reference diode drives nbias through a 100 kOhm res_xhigh_po_0p35 resistor (L=17.5), and the DAC's mirror gates and a 0.8 pF cap_mim_m3_1 hold nbias on the far side.
 
 When enable rises, an nfet shorts the filter resistor for about 1 us so that the DAC gates charge at full speed. The bypass is timed by a 1.3 MOhm resistor and a 1.25 pF MIM capacitor feeding a NOR gate, and the timer is cleared at once when enable falls. A weak long pfet pulls the start-up node high while the core carries no current, which pulls the pfet gates down. The core's own current then turns it off. With enable low the pfet gates are pulled to vdda and both the core gate and nbias are pulled to vssa.
 
@@ -40,7 +40,13 @@ The dumped current goes into a half-size replica of the bias_p diode (pfet_01v8 
 
 ## Results
 
-All figures are from the schematic. The benches load bias_p and bias_n each with 1 pF and eight starving devices (pfet_01v8 W=8 L=0.5 and nfet_01v8 W=4 L=0.5) as an estimate of the ring, and drive every digital input through a sky130_fd_sc_hd__inv_1. The current is the drain current of the bias_n diode, which is what the ring copies. To run a corner, change the header include at the top of the deck (header_tt, header_ss_hot or header_ff_cold) and run ngspice in a folder that holds the project's spiceinit as `.spiceinit`.
+All figures are from the schematic. The benches load bias_p and bias_n each with 1 pF and eight starving devices (pfet_01v8 W=8 L=0.5 and nfet_01v8 W=4 L=0.5) as an estimate of the ring, and drive every digital input through a sky130_fd_sc_hd__inv_1. The current is the drain current of the bias_n diode, which is what the ring copies. You run a deck at a corner or a crossing through the block runner, which puts the corner's header in place of the typical one and fails on any error line:
+
+```
+build/venv/bin/python benches/run_block.py benches/fine_dac.sp --corner ss_cold
+```
+
+Each run writes its log and the DC sweep (`fine_dac_sweep.txt`, one row per code with the columns `fine_code` and `current_ua`) to `build/blocks/fine_dac/CORNER`. The crossings are those of the note "Corner crossings".
 
 Bias generator start-up (benches/bias_gen.sp, schematic, DAC at code 128 as the load). Start-up is the last time nbias leaves a 1% band around its final value, counted from the enable edge. The same figure is taken again after enable has been low for 1 us.
 
@@ -50,41 +56,71 @@ Bias generator start-up (benches/bias_gen.sp, schematic, DAC at code 128 as the 
 | ss_hot | 0.785 V | 21.7 uA | 45.7 uA | 1.51 us | 1.04 us | 1.04 us | 5 uV |
 | ff_cold | 0.785 V | 21.6 uA | 47.2 uA | 0.75 us | 0.54 us | 0.54 us | 3 uV |
 
-DAC transfer (benches/fine_dac.sp, DC sweep of all 256 codes, schematic). DNL and INL are in end-point LSBs.
+DAC transfer (`benches/fine_dac.sp` through `benches/run_block.py`, DC sweep of all 256 codes, schematic). DNL and INL are in end-point LSBs.
 
 | corner | I(0) | I(127) | I(128) | I(255) | LSB | worst DNL | worst INL | monotonic | bias_p at code 255 |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 64.91 uA | 96.01 uA | 96.25 uA | 126.47 uA | 241.4 nA | -0.03 | 1.82 (code 137) | yes | 0.33 V |
-| ss_hot | 59.78 uA | 88.03 uA | 88.25 uA | 115.07 uA | 216.8 nA | -0.07 | 3.34 (code 142) | yes | 0.35 V |
+| ss_hot | 59.78 uA | 88.03 uA | 88.25 uA | 115.06 uA | 216.8 nA | -0.07 | 3.34 (code 142) | yes | 0.35 V |
 | ff_cold | 80.57 uA | 119.28 uA | 119.58 uA | 157.40 uA | 301.3 nA | -0.03 | 1.49 (code 134) | yes | 0.34 V |
+| ss_cold | 60.50 uA | 88.84 uA | 89.05 uA | 113.89 uA | 209.4 nA | -0.17 | 8.56 (code 148) | yes | 0.20 V |
+| ff_hot_low | 73.66 uA | 108.26 uA | 108.52 uA | 140.95 uA | 263.9 nA | -0.09 | 4.17 (code 144) | yes | 0.34 V |
+| ss_cold_high | 63.55 uA | 94.20 uA | 94.44 uA | 124.51 uA | 239.1 nA | -0.02 | 1.22 (code 132) | yes | 0.36 V |
+| ff_hot_high | 76.58 uA | 113.00 uA | 113.28 uA | 148.70 uA | 282.8 nA | -0.03 | 1.78 (code 132) | yes | 0.50 V |
 
 The INL is a smooth bow, because bias_p falls as the current rises and every conducting unit loses a little current with it. Against typical, the LSB is 10% lower at ss_hot and 25% higher at ff_cold. bias_gen gives 8 to 9% more current at both of those corners, and the ratio of the 9.8 um unit to the 1 um reference diode moves by -17% at ss_hot and +15% at ff_cold.
 
-Code steps (benches/fine_dac.sp, schematic). Each step starts from the operating point of the first code, and the code changes at 10 ns. Settling is the last time the current leaves half an LSB around its mean over 250 to 300 ns, so for full-scale steps it measures the slow drift described under Limits. The glitch is the largest excursion beyond the start and end values. The last column is the distance of that 300 ns mean from the DC value of the new code.
+Code steps (`benches/fine_dac.sp` through `benches/run_block.py`, schematic). Each step starts from the operating point of the first code, and the code changes at 10 ns. Settling is the last time the current leaves half an LSB around its mean over 250 to 300 ns, so for full-scale steps it measures the slow drift described under Limits, and it is not a settling time to the DC value. The glitch is the largest excursion beyond the start and end values. The last column is the distance of that 300 ns mean from the DC value of the new code. With the 100 kOhm filter (note "DCO: the bias lines set the phase noise") the current drifts back more slowly than with the earlier 20 kOhm, so a full-scale step reads a shorter settling time and a larger distance from DC at 300 ns than it did then.
 
 | corner | step | settling | glitch | nbias peak to peak | off DC at 300 ns |
 |---|---|---|---|---|---|
-| tt | 127 to 128 | 7.3 ns | 0.00 LSB | 0.16 mV | -0.01 LSB |
-| tt | 128 to 127 | 11.8 ns | 0.98 LSB | 0.18 mV | 0.02 LSB |
-| tt | 0 to 255 | 180 ns | 0.14 LSB | 2.8 mV | -3.1 LSB |
-| tt | 255 to 0 | 118 ns | 20.5 LSB | 5.3 mV | 1.6 LSB |
-| ss_hot | 127 to 128 | 13.0 ns | 0.41 LSB | 0.16 mV | -0.02 LSB |
-| ss_hot | 128 to 127 | 11.8 ns | 0.39 LSB | 0.24 mV | 0.02 LSB |
-| ss_hot | 0 to 255 | 187 ns | 0.15 LSB | 4.5 mV | -4.1 LSB |
-| ss_hot | 255 to 0 | 138 ns | 11.0 LSB | 6.7 mV | 2.3 LSB |
-| ff_cold | 127 to 128 | 11.6 ns | 1.91 LSB | 0.13 mV | -0.01 LSB |
-| ff_cold | 128 to 127 | 10.0 ns | 1.32 LSB | 0.22 mV | 0.01 LSB |
-| ff_cold | 0 to 255 | 176 ns | 0.13 LSB | 2.2 mV | -2.4 LSB |
-| ff_cold | 255 to 0 | 110 ns | 31.7 LSB | 4.5 mV | 1.3 LSB |
+| tt | 127 to 128 | 7.3 ns | 0.00 LSB | 0.16 mV | -0.02 LSB |
+| tt | 128 to 127 | 11.7 ns | 0.98 LSB | 0.18 mV | 0.02 LSB |
+| tt | 0 to 255 | 45 ns | 0.14 LSB | 2.9 mV | -4.2 LSB |
+| tt | 255 to 0 | 40 ns | 20.5 LSB | 5.3 mV | 2.3 LSB |
+| ss_hot | 127 to 128 | 12.9 ns | 0.41 LSB | 0.16 mV | -0.03 LSB |
+| ss_hot | 128 to 127 | 11.7 ns | 0.39 LSB | 0.24 mV | 0.03 LSB |
+| ss_hot | 0 to 255 | 56 ns | 0.10 LSB | 4.5 mV | -5.3 LSB |
+| ss_hot | 255 to 0 | 51 ns | 11.0 LSB | 6.7 mV | 3.1 LSB |
+| ff_cold | 127 to 128 | 11.5 ns | 1.91 LSB | 0.13 mV | -0.01 LSB |
+| ff_cold | 128 to 127 | 9.9 ns | 1.32 LSB | 0.22 mV | 0.01 LSB |
+| ff_cold | 0 to 255 | 40 ns | 0.12 LSB | 2.3 mV | -3.5 LSB |
+| ff_cold | 255 to 0 | 32 ns | 31.7 LSB | 4.5 mV | 1.9 LSB |
+| ss_cold | 127 to 128 | 15.3 ns | 1.39 LSB | 0.36 mV | -0.08 LSB |
+| ss_cold | 128 to 127 | 2.6 ns | 0.25 LSB | 0.46 mV | 0.08 LSB |
+| ss_cold | 0 to 255 | 174 ns | 0.13 LSB | 9.4 mV | -12.1 LSB |
+| ss_cold | 255 to 0 | 156 ns | 11.8 LSB | 12.4 mV | 9.3 LSB |
+| ff_hot_low | 127 to 128 | 13.4 ns | 1.10 LSB | 0.15 mV | -0.03 LSB |
+| ff_hot_low | 128 to 127 | 9.0 ns | 0.27 LSB | 0.28 mV | 0.03 LSB |
+| ff_hot_low | 0 to 255 | 56 ns | 0.06 LSB | 4.9 mV | -5.6 LSB |
+| ff_hot_low | 255 to 0 | 44 ns | 12.2 LSB | 7.7 mV | 3.5 LSB |
+| ss_cold_high | 127 to 128 | 11.9 ns | 1.00 LSB | 0.12 mV | -0.01 LSB |
+| ss_cold_high | 128 to 127 | 11.9 ns | 1.34 LSB | 0.16 mV | 0.01 LSB |
+| ss_cold_high | 0 to 255 | 39 ns | 0.22 LSB | 1.9 mV | -2.9 LSB |
+| ss_cold_high | 255 to 0 | 37 ns | 23.5 LSB | 3.9 mV | 1.5 LSB |
+| ff_hot_high | 127 to 128 | 7.9 ns | 0.01 LSB | 0.07 mV | -0.01 LSB |
+| ff_hot_high | 128 to 127 | 11.4 ns | 0.86 LSB | 0.12 mV | 0.01 LSB |
+| ff_hot_high | 0 to 255 | 34 ns | 0.16 LSB | 1.4 mV | -1.9 LSB |
+| ff_hot_high | 255 to 0 | 37 ns | 20.8 LSB | 2.6 mV | 1.0 LSB |
 
-Power from vdda for bias_gen and fine_dac together, without the ring (benches/fine_dac.sp, schematic):
+Power from vdda for bias_gen and fine_dac together, without the ring (`benches/fine_dac.sp` through `benches/run_block.py`, schematic):
 
 | corner | code 0 | code 255 |
 |---|---|---|
 | tt | 0.44 mW | 0.55 mW |
 | ss_hot | 0.39 mW | 0.49 mW |
 | ff_cold | 0.56 mW | 0.71 mW |
+| ss_cold | 0.40 mW | 0.49 mW |
+| ff_hot_low | 0.47 mW | 0.58 mW |
+| ss_cold_high | 0.47 mW | 0.58 mW |
+| ff_hot_high | 0.53 mW | 0.67 mW |
+
+The figures above are from one run at each corner on the committed `xschem/bias_gen.sch`. A change to the bias generator moves them a little, because every unit mirrors nbias.
 
 ## Limits
 
-A full-scale code step moves nbias by 2 to 7 mV, because bias_p moves by 0.15 V and every conducting tail follows it through the gate charge of its mirror. The current is still 1 to 4 LSB off its DC value 300 ns after the step, while nbias recovers through the 20 kOhm filter resistor with a time constant of roughly 0.4 us. Steps of one or a few LSB, which is what the locked loop makes, settle in 7 to 13 ns. The band search and the calibration make large steps, and whether a few LSB of slow error disturbs their measurements has not been checked against the logic. A cascode on the unit cells would remove the kick, but bias_p is only 0.33 V at code 255 at typical, because the interface's pfet W=8 L=0.5 diode needs about 1.47 V of gate drive at 126 uA, and that leaves no room for one.
+A full-scale code step moves nbias by 1.4 to 7.7 mV, and by up to 12.4 mV at ss_cold, because bias_p moves by 0.15 V and every conducting tail follows it through the gate charge of its mirror. nbias recovers through the 100 kOhm filter resistor over a few microseconds, so the current is still 1.9 to 5.3 LSB off its DC value 300 ns after the step at the sign-off corners, 5.6 LSB off at ff_hot_low and 12.1 LSB off at ss_cold. Steps of one or a few LSB, which is what the locked loop makes, settle in 3 to 15 ns. The band search and the calibration make large steps, and whether a few LSB of slow error disturbs their measurements has not been checked against the logic. A cascode on the unit cells would remove the kick, but bias_p is only 0.33 V at code 255 at typical, because the interface's pfet W=8 L=0.5 diode needs about 1.47 V of gate drive at 126 uA, and that leaves no room for one.
+
+## The sweep file held one row
+
+`fine_dac_sweep.txt` held a single row, with 1 as its scale and the current at code 0. This happened at the sign-off corners as well as at the crossings. The deck fills the sweep vectors in the constants plot, after `destroy all` has removed the operating-point plots. The only scale of that plot is the one-point constant `yes`, and `wrdata` writes one row for each point of the scale, so the other 255 codes were dropped without any message. The deck now writes the sweep from a plot of its own whose scale is the code (`fine_code`, 0 to 255), so the file holds 256 rows with a header line. Each of the seven runs above wrote 256 rows. No figure that the deck prints depended on the file.
