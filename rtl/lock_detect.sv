@@ -12,6 +12,7 @@ module lock_detect (
     input  logic [7:0]        target,
     input  logic              phase2,
     output logic              lock,
+    output logic              lock_gains,
     output logic              loss_of_lock
 );
 
@@ -21,6 +22,8 @@ module lock_detect (
     localparam logic [4:0] GOOD_REFS   = 5'd16;
     localparam logic [7:0] BAD_PHASE   = 8'd8;
     localparam logic [7:0] SLIP        = 8'd16;
+    localparam logic [8:0] FAR_ERROR = 9'd8;
+    localparam logic [7:0] REGAIN_REFS = 8'd128;
 
     logic       started;
     logic       mode_before;
@@ -30,6 +33,8 @@ module lock_detect (
     logic [7:0] in_window;
     logic [6:0] bad_count;
     logic [4:0] good_run;
+    logic       far_before;
+    logic [7:0] settled_run;
 
     logic       tdc_good;
     logic       bang_good;
@@ -37,6 +42,7 @@ module lock_detect (
     logic [7:0] offset;
     logic [7:0] step;
     logic       bad;
+    logic       far_off;
 
     // Judge each reference for acquisition
     // TDC mode takes e on the two levels either side of the lock point, bang-bang mode the
@@ -50,6 +56,9 @@ module lock_detect (
     assign step   = phase_word - word_before;
     assign bad    = ($signed(offset) > $signed(BAD_PHASE)) || ($signed(offset) < -$signed(BAD_PHASE)) ||
                     ($signed(step) >= $signed(SLIP)) || ($signed(step) <= -$signed(SLIP));
+
+    // Judge each reference for the gain set, on e alone
+    assign far_off = (phase_error > $signed(FAR_ERROR)) || (phase_error < -$signed(FAR_ERROR));
 
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
@@ -102,6 +111,41 @@ module lock_detect (
                 bad_count <= '0;
             end else
                 good_run <= good_run + 5'd1;
+        end
+
+    // Choose the gain set while lock is held
+    // Two references more than 4 LSB off in a row bring back the acquisition gains without touching
+    // lock or its loss count, and 128 references that would pass the lock window restore the in-lock gains.
+    always_ff @(posedge ref_clock or negedge reset_n)
+        if (!reset_n) begin
+            lock_gains  <= 1'b0;
+            far_before  <= 1'b0;
+            settled_run <= '0;
+        end else if (!closed || bang_bang != mode_before) begin
+            lock_gains  <= 1'b0;
+            far_before  <= 1'b0;
+            settled_run <= '0;
+        end else if (!lock) begin
+            lock_gains  <= window_good && in_window + 8'd1 >= LOCK_REFS;
+            far_before  <= 1'b0;
+            settled_run <= '0;
+        end else if (bad && bad_count + 7'd1 >= BAD_REFS) begin
+            lock_gains  <= 1'b0;
+            far_before  <= 1'b0;
+            settled_run <= '0;
+        end else begin
+            far_before  <= far_off;
+            if (lock_gains) begin
+                if (far_off && far_before)
+                    lock_gains <= 1'b0;
+                settled_run <= '0;
+            end else if (!window_good)
+                settled_run <= '0;
+            else if (settled_run + 8'd1 >= REGAIN_REFS) begin
+                lock_gains  <= 1'b1;
+                settled_run <= '0;
+            end else
+                settled_run <= settled_run + 8'd1;
         end
 
 endmodule

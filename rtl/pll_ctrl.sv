@@ -35,6 +35,10 @@ module pll_ctrl (
     logic [7:0]        tdc_integral;
     logic [7:0]        bang_proportional;
     logic [7:0]        bang_integral;
+    logic [7:0]        tdc_proportional_lock;
+    logic [7:0]        tdc_integral_lock;
+    logic [7:0]        bang_proportional_lock;
+    logic [7:0]        bang_integral_lock;
     logic [7:0]        start_wait;
 
     logic              valid;
@@ -65,6 +69,7 @@ module pll_ctrl (
     logic              cal_fail;
     logic              bang_bang;
     logic              lock_detected;
+    logic              lock_gains;
     logic              loss_of_lock;
     logic              reference_missing;
     logic              reference_lost;
@@ -115,6 +120,10 @@ module pll_ctrl (
         .tdc_integral      (tdc_integral),
         .bang_proportional (bang_proportional),
         .bang_integral     (bang_integral),
+        .tdc_proportional_lock  (tdc_proportional_lock),
+        .tdc_integral_lock      (tdc_integral_lock),
+        .bang_proportional_lock (bang_proportional_lock),
+        .bang_integral_lock     (bang_integral_lock),
         .start_wait        (start_wait),
         .lock              (lock),
         .loss_of_lock      (loss_of_lock),
@@ -148,20 +157,25 @@ module pll_ctrl (
     );
 
     loop_filter filter (
-        .ref_clock         (ref_clock),
-        .reset_n           (reset_n_sync),
-        .closed            (closed),
-        .bang_bang         (bang_bang),
-        .preset            (preset),
-        .phase_error       (phase_error),
-        .valid             (valid),
-        .phase2            (phase2),
-        .gain_scale        (gain_scale),
-        .tdc_proportional  (tdc_proportional),
-        .tdc_integral      (tdc_integral),
-        .bang_proportional (bang_proportional),
-        .bang_integral     (bang_integral),
-        .fine              (fine)
+        .ref_clock              (ref_clock),
+        .reset_n                (reset_n_sync),
+        .closed                 (closed),
+        .bang_bang              (bang_bang),
+        .lock_gains             (lock_gains),
+        .preset                 (preset),
+        .phase_error            (phase_error),
+        .valid                  (valid),
+        .phase2                 (phase2),
+        .gain_scale             (gain_scale),
+        .tdc_proportional       (tdc_proportional),
+        .tdc_integral           (tdc_integral),
+        .bang_proportional      (bang_proportional),
+        .bang_integral          (bang_integral),
+        .tdc_proportional_lock  (tdc_proportional_lock),
+        .tdc_integral_lock      (tdc_integral_lock),
+        .bang_proportional_lock (bang_proportional_lock),
+        .bang_integral_lock     (bang_integral_lock),
+        .fine                   (fine)
     );
 
     sequencer start_sequencer (
@@ -244,6 +258,7 @@ module pll_ctrl (
         .target       (target),
         .phase2       (phase2),
         .lock         (lock_detected),
+        .lock_gains   (lock_gains),
         .loss_of_lock (loss_of_lock)
     );
 

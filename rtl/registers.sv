@@ -20,6 +20,10 @@ module registers (
     output logic [7:0] tdc_integral,
     output logic [7:0] bang_proportional,
     output logic [7:0] bang_integral,
+    output logic [7:0] tdc_proportional_lock,
+    output logic [7:0] tdc_integral_lock,
+    output logic [7:0] bang_proportional_lock,
+    output logic [7:0] bang_integral_lock,
     output logic [7:0] start_wait,
 
     input  logic       lock,
@@ -54,6 +58,7 @@ module registers (
     localparam logic [3:0] GAIN_SCALE_READ   = 4'hE;
     localparam logic [3:0] PHASE_READ        = 4'hF;
 
+    logic       gain_page;
     logic       lock_lost;
     logic       reference_was_lost;
     logic       ring_restarted;
@@ -65,28 +70,41 @@ module registers (
         if (!reset_n) begin
             enable            <= 1'b0;
             mode              <= 2'd0;
-            manual            <= 1'b0;
-            band_setting      <= 4'd8;
-            fine_setting      <= 8'd128;
-            target_setting    <= 8'd2;
-            scale_setting     <= 8'd64;
-            tdc_proportional  <= 8'd6;
-            tdc_integral      <= 8'd6;
-            bang_proportional <= 8'd8;
-            bang_integral     <= 8'd16;
-            start_wait        <= 8'd80;
+            manual                 <= 1'b0;
+            gain_page              <= 1'b0;
+            band_setting           <= 4'd8;
+            fine_setting           <= 8'd128;
+            target_setting         <= 8'd2;
+            scale_setting          <= 8'd64;
+            tdc_proportional       <= 8'd6;
+            tdc_integral           <= 8'd6;
+            bang_proportional      <= 8'd8;
+            bang_integral          <= 8'd16;
+            tdc_proportional_lock  <= 8'd16;
+            tdc_integral_lock      <= 8'd5;
+            bang_proportional_lock <= 8'd21;
+            bang_integral_lock     <= 8'd14;
+            start_wait             <= 8'd80;
         end else if (write)
             case (address)
-                CONTROL:           {manual, mode, enable} <= write_data[3:0];
-                BAND:              band_setting      <= write_data[3:0];
-                FINE:              fine_setting      <= write_data;
-                TARGET:            target_setting    <= write_data;
-                GAIN_SCALE:        scale_setting     <= write_data;
-                TDC_PROPORTIONAL:  tdc_proportional  <= write_data;
-                TDC_INTEGRAL:      tdc_integral      <= write_data;
-                BANG_PROPORTIONAL: bang_proportional <= write_data;
-                BANG_INTEGRAL:     bang_integral     <= write_data;
-                START_WAIT:        start_wait        <= write_data;
+                CONTROL:           {gain_page, manual, mode, enable} <= write_data[4:0];
+                BAND:              band_setting <= write_data[3:0];
+                FINE:              fine_setting <= write_data;
+                TARGET:            target_setting <= write_data;
+                GAIN_SCALE:        scale_setting <= write_data;
+                TDC_PROPORTIONAL:
+                    if (gain_page) tdc_proportional_lock <= write_data;
+                    else           tdc_proportional <= write_data;
+                TDC_INTEGRAL:
+                    if (gain_page) tdc_integral_lock <= write_data;
+                    else           tdc_integral <= write_data;
+                BANG_PROPORTIONAL:
+                    if (gain_page) bang_proportional_lock <= write_data;
+                    else           bang_proportional <= write_data;
+                BANG_INTEGRAL:
+                    if (gain_page) bang_integral_lock <= write_data;
+                    else           bang_integral <= write_data;
+                START_WAIT:        start_wait <= write_data;
                 default: ;
             endcase
 
@@ -132,15 +150,15 @@ module registers (
             read_data <= '0;
         else
             case (address)
-                CONTROL:           read_data <= {4'd0, manual, mode, enable};
+                CONTROL:           read_data <= {3'd0, gain_page, manual, mode, enable};
                 BAND:              read_data <= {4'd0, band_setting};
                 FINE:              read_data <= fine_setting;
                 TARGET:            read_data <= target_setting;
                 GAIN_SCALE:        read_data <= scale_setting;
-                TDC_PROPORTIONAL:  read_data <= tdc_proportional;
-                TDC_INTEGRAL:      read_data <= tdc_integral;
-                BANG_PROPORTIONAL: read_data <= bang_proportional;
-                BANG_INTEGRAL:     read_data <= bang_integral;
+                TDC_PROPORTIONAL:  read_data <= gain_page ? tdc_proportional_lock : tdc_proportional;
+                TDC_INTEGRAL:      read_data <= gain_page ? tdc_integral_lock : tdc_integral;
+                BANG_PROPORTIONAL: read_data <= gain_page ? bang_proportional_lock : bang_proportional;
+                BANG_INTEGRAL:     read_data <= gain_page ? bang_integral_lock : bang_integral;
                 START_WAIT:        read_data <= start_wait;
                 STATUS:            read_data <= status;
                 INVALID_COUNT:     read_data <= invalid_count;

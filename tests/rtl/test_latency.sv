@@ -19,6 +19,11 @@ module test_latency;
     localparam logic [3:0] FINE_READ        = 4'hD;
     localparam logic [3:0] GAIN_SCALE_READ  = 4'hE;
     localparam logic [3:0] PHASE_READ       = 4'hF;
+    localparam logic [7:0] GAIN_PAGE        = 8'h10;
+
+    // Reset gains at addresses 5 to 8, first address in the low byte
+    localparam logic [31:0] ACQUISITION_RESET = {8'd16, 8'd8, 8'd6, 8'd6};
+    localparam logic [31:0] LOCK_RESET        = {8'd14, 8'd21, 8'd5, 8'd16};
 
     logic        ref_clock      = 1'b0;
     logic        reset_n;
@@ -202,7 +207,7 @@ module test_latency;
     initial begin
         logic [7:0]  data;
         logic [15:0] expected_code;
-        logic [23:0] integrator_before;
+        logic [26:0] integrator_before;
         logic [7:0]  fine_before;
         int          fraction;
         int          count;
@@ -301,6 +306,31 @@ module test_latency;
         decoder_target = 8'h02;
         decode(thermometer(2), 6'd15, 6'd15);
         check("error wraps at 8 bits", decoder_error == -9'sd31);
+
+        // Reach both gain pages through the same addresses
+        $display("latency: gain page");
+        register_write(CONTROL, GAIN_PAGE);
+        register_read(CONTROL, data);
+        check("gain page bit read-back", data == GAIN_PAGE);
+        for (int k = 0; k < 4; k++) begin
+            register_read(4'(TDC_PROPORTIONAL + k), data);
+            check($sformatf("in-lock gain %0d reset value", k), data == LOCK_RESET[8 * k +: 8]);
+            register_write(4'(TDC_PROPORTIONAL + k), 8'(8'hA1 + k));
+        end
+        register_write(CONTROL, 8'h00);
+        for (int k = 0; k < 4; k++) begin
+            register_read(4'(TDC_PROPORTIONAL + k), data);
+            check($sformatf("acquisition gain %0d untouched", k), data == ACQUISITION_RESET[8 * k +: 8]);
+        end
+        register_write(CONTROL, GAIN_PAGE);
+        for (int k = 0; k < 4; k++) begin
+            register_read(4'(TDC_PROPORTIONAL + k), data);
+            check($sformatf("in-lock gain %0d written", k), data == 8'(8'hA1 + k));
+            register_write(4'(TDC_PROPORTIONAL + k), LOCK_RESET[8 * k +: 8]);
+        end
+        check("in-lock gains reach the filter", dut.filter.tdc_proportional_lock == 8'd16 &&
+              dut.filter.bang_integral_lock == 8'd14 && dut.filter.tdc_proportional == 8'd6);
+        register_write(CONTROL, 8'h00);
 
         // Configure manual mode with an integer gain
         $display("latency: manual start");
