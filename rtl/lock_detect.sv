@@ -22,7 +22,7 @@ module lock_detect (
     localparam logic [4:0] GOOD_REFS   = 5'd16;
     localparam logic [7:0] BAD_PHASE   = 8'd8;
     localparam logic [7:0] SLIP        = 8'd16;
-    localparam logic [8:0] FAR_ERROR = 9'd8;
+    localparam logic [8:0] FAR_ERROR   = 9'd8;
     localparam logic [7:0] REGAIN_REFS = 8'd128;
 
     logic       started;
