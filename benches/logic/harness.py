@@ -14,6 +14,7 @@ BAND = 0x1
 FINE = 0x2
 TARGET = 0x3
 GAIN_SCALE = 0x4
+TDC_PROPORTIONAL = 0x5
 START_WAIT = 0x9
 STATUS = 0xA
 INVALID_COUNT = 0xB
@@ -25,6 +26,7 @@ ENABLE = 0x1
 TDC = 0x2
 BANG_BANG = 0x4
 MANUAL = 0x8
+GAIN_PAGE = 0x10
 
 LOSS_BIT = 1
 BAND_FAIL_BIT = 2
@@ -131,6 +133,15 @@ class Bench:
 
     def _present(self, time):
         return not any(begin <= time < end for begin, end in self.gaps)
+
+    # Steps in lock
+    def step_frequency(self, hertz):
+        """Move the DCO by hertz from now on, as a step of its supply would"""
+        self.dco.options.ppm += hertz / (16 * self.ref_hz) * 1e6
+
+    def step_reference(self, seconds):
+        """Delay every later reference edge by seconds"""
+        self.edge += seconds
 
     # One reference period
     async def _period(self):

@@ -7,8 +7,8 @@ import cocotb
 
 from dco_model import DcoOptions, corner_table
 from harness import (BAND_FAIL_BIT, BANG_BANG, BANG_BANG_BIT, CAL_FAIL_BIT, CLOSED_BIT, CONTROL, ENABLE,
-                     GAIN_SCALE_READ, INVALID_COUNT, LOSS_BIT, MANUAL, OUTPUTS, REFERENCE_LOST_BIT,
-                     RESTART_BIT, STATUS, TDC, Bench, bit, known)
+                     GAIN_PAGE, GAIN_SCALE_READ, INVALID_COUNT, LOSS_BIT, MANUAL, OUTPUTS, REFERENCE_LOST_BIT,
+                     RESTART_BIT, STATUS, TDC, TDC_PROPORTIONAL, Bench, bit, known)
 
 RESULTS = os.environ.get("LOGIC_RESULTS")
 NOMINAL_GAIN_HZ = 320e3
@@ -149,6 +149,13 @@ def check_lock(case, bench, rise, limit_us=LOCK_LIMIT_S * 1e6):
     case.check(case.figures["lock_us"] <= limit_us, f"lock after {limit_us:.1f} us")
     case.check(abs(case.figures["ppm"]) < PPM_LIMIT, "DCO more than 100 ppm off when lock rose")
     return True
+
+
+def watch_gains(bench):
+    """lock_gains as registered at each later reference edge, by record index"""
+    gains = {}
+    bench.hooks.append(lambda b: gains.__setitem__(len(b.records) - 1, known(b.dut.lock_gains)))
+    return gains
 
 
 def faults(bench, since=0):
@@ -571,10 +578,12 @@ async def long_lock_case(dut, case):
     bench, rise = await locked_bench(dut, "tt", ENABLE, options=noisy(101))
     if not check_lock(case, bench, rise):
         return
+    gains = watch_gains(bench)
     start = len(bench.records)
     await bench.run(10000)
     records = bench.records[start:]
     case["refs"] = len(records)
+    case["lock_gain_refs"] = sum(gains[k] for k in range(start, len(bench.records)))
     case["unlocked_refs"] = sum(1 for record in records if not record.lock)
     case["loss_of_lock"] = int(status_seen(bench, LOSS_BIT, start))
     case["bang_bang"] = int(status_seen(bench, BANG_BANG_BIT, start))
@@ -584,6 +593,7 @@ async def long_lock_case(dut, case):
     case.check(not case.figures["unlocked_refs"], "lock fell")
     case.check(not case.figures["loss_of_lock"], "loss of lock set")
     case.check(not case.figures["bang_bang"], "mode changed to bang-bang")
+    case.check(case.figures["lock_gain_refs"] == len(records), "acquisition gains in use in lock")
 
 
 register("locked_10k_noise", long_lock_case)
@@ -621,3 +631,289 @@ async def integrator_case(dut, case, corner, scale):
 register("integrator_step_tt", integrator_case, corner="tt", scale=62)
 register("integrator_step_ss_hot", integrator_case, corner="ss_hot", scale=84)
 register("integrator_step_ff_cold", integrator_case, corner="ff_cold", scale=55)
+
+
+# Gain sets before and after lock
+ACQUISITION_GAINS = {False: (6, 6), True: (8, 16)}
+WRITTEN_LOCK_GAINS = {False: (11, 3), True: (19, 7)}
+MODE_NAMES = {False: "tdc", True: "bang_bang"}
+STEP_SCALE = 61
+
+
+def filter_terms(bang_bang, in_lock, scale, error):
+    """P and I for one update in 2^-19 code, from the gains the case wrote"""
+    if in_lock:
+        proportional, integral = WRITTEN_LOCK_GAINS[bang_bang]
+        return proportional * scale * 64 * error, integral * scale * error
+    proportional, integral = ACQUISITION_GAINS[bang_bang]
+    return proportional * scale * 512 * error, integral * scale * 8 * error
+
+
+class FilterWatch:
+    """Check every filter update against the set that lock_gains selected before its edge"""
+
+    def __init__(self, bench, scale):
+        self.scale = scale
+        self.held = None
+        self.steps = {}
+        self.updates = []
+        self.mismatches = []
+        bench.hooks.append(self.hook)
+
+    def hook(self, bench):
+        dut = bench.dut
+        integrator = int(dut.filter.integrator.value)
+        level = int(dut.filter.level.value)
+        held = self.held
+        self.held = (known(dut.closed), known(dut.bang_bang), known(dut.lock_gains),
+                     dut.phase_error.value.to_signed(), known(dut.phase2), known(dut.valid), integrator)
+        if held is None or not held[0] or not known(dut.closed):
+            return
+        _, bang_bang, in_lock, error, phase2, valid, before = held
+        if bang_bang:
+            error = 1 if phase2 else -1
+        elif not valid:
+            if integrator != before:
+                self.mismatches.append(f"ref {len(bench.records) - 1}: invalid code moved the integrator")
+            return
+        proportional, integral = filter_terms(bool(bang_bang), bool(in_lock), self.scale, error)
+        index = len(bench.records) - 1
+        self.updates.append((index, bool(bang_bang), bool(in_lock), error))
+        if abs(error) == 1:
+            self.steps.setdefault((bool(bang_bang), bool(in_lock), error), set()).add(integrator - before)
+        if integrator != before - integral or level != integrator - proportional:
+            self.mismatches.append(f"ref {index}: integrator step {integrator - before}, level "
+                                   f"{level - integrator} for e {error:+d} with lock_gains {in_lock}")
+
+    def report(self, case, bang_bang):
+        name = MODE_NAMES[bang_bang]
+        for in_lock, label in ((False, "acquisition"), (True, "lock")):
+            ideal = filter_terms(bang_bang, in_lock, self.scale, 1)[1]
+            case[f"{name}_{label}_ideal"] = -ideal
+            for error, sign in ((1, "plus"), (-1, "minus")):
+                seen = sorted(self.steps.get((bang_bang, in_lock, error), ()))
+                case[f"{name}_{label}_step_{sign}"] = "/".join(map(str, seen)) or "none"
+                case.check(seen == [-error * ideal],
+                           f"{name} {label} step for e = {error:+d} is {seen}, not {-error * ideal}")
+
+    def check(self, case):
+        case["filter_updates"] = len(self.updates)
+        case["filter_mismatches"] = len(self.mismatches)
+        if self.mismatches:
+            case["first_mismatch"] = self.mismatches[0]
+        case.check(not self.mismatches, "filter update off the gain set in use")
+
+
+async def gain_page_writes(bench, control):
+    """Write the case's in-lock gains on the gain page and read both pages back"""
+    values = [*WRITTEN_LOCK_GAINS[False], *WRITTEN_LOCK_GAINS[True]]
+    await bench.write(CONTROL, control | GAIN_PAGE)
+    for offset, value in enumerate(values):
+        await bench.write(TDC_PROPORTIONAL + offset, value)
+    lock_page = [await bench.read(TDC_PROPORTIONAL + offset) for offset in range(4)]
+    await bench.write(CONTROL, control)
+    acquisition_page = [await bench.read(TDC_PROPORTIONAL + offset) for offset in range(4)]
+    return lock_page == values and acquisition_page == [*ACQUISITION_GAINS[False], *ACQUISITION_GAINS[True]]
+
+
+def set_phase(bench, lsb, target=2):
+    """Put the DCO lsb from the target at the next reference edge"""
+    offset = bench.word_offset(len(bench.records) - 1, target)
+    bench.dco.shift_phase((lsb - offset) / 16)
+
+
+async def frozen_manual_start(dut, case, control):
+    band, code, _ = lock_point("tt")
+    bench = Bench(dut, table("tt"), options=frozen_at(40e6, 0))
+    await manual_start(bench, control, band, round(code), STEP_SCALE)
+    case.check(await gain_page_writes(bench, control), "gain pages did not read back as written")
+    return bench
+
+
+async def alternate(bench, references, block=8):
+    """Hold the phase half an LSB either side of the lock point, changing side every block references"""
+    for count in range(0, references, block):
+        set_phase(bench, 0.5 if count // block % 2 == 0 else -0.5)
+        await bench.run(min(block, references - count))
+
+
+def same_edge(case, bench, gains, since, rising, label):
+    """Edges at which lock and lock_gains first take the value rising, and whether they agree"""
+    lock_edge = bench.first(lambda record: bool(record.lock) == rising, since)
+    gains_edge = next((k for k in range(since, len(bench.records)) if bool(gains.get(k)) == rising), None)
+    case[f"{label}_ref"] = None if lock_edge is None else lock_edge - since
+    case[f"{label}_gains_ref"] = None if gains_edge is None else gains_edge - since
+    if case.check(lock_edge is not None, f"lock did not {'rise' if rising else 'fall'} ({label})"):
+        case.check(gains_edge == lock_edge, f"lock_gains and lock apart ({label})")
+    return lock_edge
+
+
+async def gain_step_case(dut, case, bang_bang):
+    control = ENABLE | MANUAL | (BANG_BANG if bang_bang else TDC)
+    bench = await frozen_manual_start(dut, case, control)
+    gains = watch_gains(bench)
+    watch = FilterWatch(bench, STEP_SCALE)
+    start = len(bench.records)
+    await alternate(bench, 320)
+    same_edge(case, bench, gains, start, True, "lock")
+    case["scale"] = STEP_SCALE
+    watch.report(case, bang_bang)
+    watch.check(case)
+
+
+register("lock_gain_step_tdc", gain_step_case, bang_bang=False)
+register("lock_gain_step_bang_bang", gain_step_case, bang_bang=True)
+
+
+# Mean phase across the gain step at lock
+# The DCO sits at 16 f_ref at the preset code, so both windows see a settled loop and not the tail of
+# acquisition, which a cold start still carries through the lock window.
+async def gain_phase_case(dut, case, control, seed):
+    band, code, scale = lock_point("tt")
+    tuning = table("tt")
+    fine = round(code)
+    ppm = (16 * 40e6 / tuning.frequency(band, fine) - 1) * 1e6
+    bench = Bench(dut, tuning, options=noisy(seed, ppm=ppm))
+    gains = watch_gains(bench)
+    await manual_start(bench, control, band, fine, scale, start_wait=80)
+    set_phase(bench, 0.3)
+    await bench.run_for(LOCK_LIMIT_S, lambda b: b.last.lock)
+    rise = lock_rise(bench)
+    if not case.check(rise is not None, "no lock"):
+        return
+    case["lock_us"] = bench.since_reset_us(rise)
+    window = 128
+    await bench.run(window + 4)
+    lsb_ps = 1e12 / (256 * bench.ref_hz)
+    before = sum(bench.phase_lsb(k) for k in range(rise - window, rise)) / window * lsb_ps
+    after = sum(bench.phase_lsb(k) for k in range(rise + 1, rise + 1 + window)) / window * lsb_ps
+    case["gains_at_lock"] = gains.get(rise)
+    case["phase_before_ps"] = before
+    case["phase_after_ps"] = after
+    case["move_ps"] = after - before
+    case.check(gains.get(rise) == 1 and not gains.get(rise - 1), "in-lock gains not taken at the lock edge")
+    case.check(all(gains[k] for k in range(rise, len(bench.records))), "in-lock gains left after lock")
+    case.check(abs(after - before) < 10, "mean phase moved 10 ps or more")
+
+
+register("lock_gain_phase_tdc", gain_phase_case, control=ENABLE | MANUAL | TDC, seed=111)
+register("lock_gain_phase_bang_bang", gain_phase_case, control=ENABLE | MANUAL | BANG_BANG, seed=112)
+
+
+# Acquisition gains back on a loss of lock and on a mode change
+async def return_on_loss_case(dut, case):
+    bench = await frozen_manual_start(dut, case, ENABLE | MANUAL | TDC)
+    gains = watch_gains(bench)
+    watch = FilterWatch(bench, STEP_SCALE)
+    start = len(bench.records)
+    await alternate(bench, 160)
+    same_edge(case, bench, gains, start, True, "lock")
+
+    # Put every second reference 9.5 LSB late, so that no two errors in a row are large
+    spoiled = len(bench.records)
+    for count in range(200):
+        set_phase(bench, (0.5, 9.5, -0.5, 9.5)[count % 4])
+        await bench.run(1)
+        if bit(bench.last.status, LOSS_BIT):
+            break
+    fell = same_edge(case, bench, gains, spoiled, False, "loss")
+    case["loss_flag"] = int(status_seen(bench, LOSS_BIT, spoiled))
+    case.check(case.figures["loss_flag"], "loss of lock not flagged")
+    if fell is not None:
+        case["gains_before_loss"] = gains.get(fell - 1)
+        case.check(gains.get(fell - 1) == 1, "in-lock gains not in use up to the loss")
+        await bench.run(4)
+        after = [update for update in watch.updates if update[0] > fell]
+        case.check(after and not any(update[2] for update in after), "in-lock gains in use after the loss")
+
+    # Relock near the lock point
+    again = len(bench.records)
+    await alternate(bench, 160)
+    same_edge(case, bench, gains, again, True, "relock")
+    watch.report(case, False)
+    watch.check(case)
+
+
+async def return_on_mode_case(dut, case):
+    bench = await frozen_manual_start(dut, case, ENABLE | MANUAL | TDC)
+    gains = watch_gains(bench)
+    watch = FilterWatch(bench, STEP_SCALE)
+    start = len(bench.records)
+    await alternate(bench, 160)
+    same_edge(case, bench, gains, start, True, "tdc_lock")
+
+    # Force bang-bang mode, lock again, then force TDC mode
+    for mode, label in ((BANG_BANG, "to_bang_bang"), (TDC, "to_tdc")):
+        changed = len(bench.records)
+        await bench.write(CONTROL, ENABLE | MANUAL | mode)
+        await alternate(bench, 16)
+        fell = same_edge(case, bench, gains, changed, False, label)
+        if fell is not None:
+            after = [update for update in watch.updates if fell < update[0] <= fell + 8]
+            case.check(after and not any(update[2] for update in after),
+                       f"in-lock gains in use after the mode change ({label})")
+        relock = len(bench.records)
+        await alternate(bench, 160)
+        same_edge(case, bench, gains, relock, True, f"{label}_relock")
+    case["loss_flag"] = int(status_seen(bench, LOSS_BIT, start))
+    case.check(not case.figures["loss_flag"], "loss of lock set")
+    watch.report(case, False)
+    watch.report(case, True)
+    watch.check(case)
+
+
+register("gain_return_loss_of_lock", return_on_loss_case)
+register("gain_return_mode_change", return_on_mode_case)
+
+
+# Steps in lock held by the return to acquisition gains
+RETURN_WATCH_S = 30e-6
+
+
+async def step_in_lock_case(dut, case, control, seed, hertz=0.0, seconds=0.0):
+    bench = Bench(dut, table("tt"), options=noisy(seed))
+    gains = watch_gains(bench)
+    await bench.reset()
+    await bench.start(control)
+    await bench.run_for(LOCK_LIMIT_S + 5e-6, lambda b: b.last.lock)
+    rise = lock_rise(bench)
+    if not check_lock(case, bench, rise):
+        return
+    await bench.run(256)
+    mode = bit(bench.last.status, BANG_BANG_BIT)
+    target = known(dut.target)
+    start = len(bench.records)
+    step_time = bench.edge
+    bench.step_frequency(hertz)
+    bench.step_reference(seconds)
+
+    def returned(b):
+        index = len(b.records) - 1
+        return gains[index] and not all(gains[k] for k in range(start, index))
+
+    await bench.run_for(RETURN_WATCH_S, returned)
+    await bench.run(64)
+    dropped = next((k for k in range(start, len(bench.records)) if not gains[k]), None)
+    back = None if dropped is None else next((k for k in range(dropped, len(bench.records)) if gains[k]), None)
+    case["gains_before"] = gains[start - 1]
+    case["acquisition_refs"] = None if dropped is None else dropped - start
+    case["acquisition_us"] = None if dropped is None else (bench.records[dropped].time - step_time) * 1e6
+    case["lock_gains_us"] = None if back is None else (bench.records[back].time - step_time) * 1e6
+    offsets = [abs(bench.word_offset(k, target)) for k in range(start, len(bench.records))]
+    case["worst_offset_lsb"] = max(offsets)
+    case["refs_over_8_lsb"] = sum(1 for offset in offsets if offset > 8)
+    case["unlocked_refs"] = sum(1 for record in bench.records[start:] if not record.lock)
+    case["loss_of_lock"] = int(status_seen(bench, LOSS_BIT, start))
+    case["mode_changed"] = int(any(bit(record.status, BANG_BANG_BIT) != mode for record in bench.records[start:]))
+    case.check(gains[start - 1] == 1, "in-lock gains not in use before the step")
+    case.check(dropped is not None, "acquisition gains did not come back")
+    case.check(back is not None, "in-lock gains did not return")
+    case.check(not case.figures["unlocked_refs"], "lock fell")
+    case.check(not case.figures["loss_of_lock"], "loss of lock set")
+    case.check(not case.figures["mode_changed"], "mode changed")
+
+
+register("lock_frequency_step_tdc_1p5mhz", step_in_lock_case, control=ENABLE | TDC, seed=121, hertz=1.5e6)
+register("lock_frequency_step_bang_bang_0p5mhz", step_in_lock_case, control=ENABLE | BANG_BANG, seed=122,
+         hertz=0.5e6)
+register("lock_reference_step_5ns", step_in_lock_case, control=ENABLE | TDC, seed=123, seconds=5e-9)

@@ -8,15 +8,15 @@ reset_n clears every register to the reset value below at once. Its release is s
 
 | address | name | access | reset | contents |
 |---|---|---|---|---|
-| 0x0 | control | read/write | 0x00 | enable, mode and manual bits (below) |
+| 0x0 | control | read/write | 0x00 | enable, mode, manual and gain page bits (below) |
 | 0x1 | band | read/write | 0x08 | band [3:0] used in manual mode |
 | 0x2 | fine | read/write | 0x80 | fine code the loop starts from, and holds while it is open |
 | 0x3 | target | read/write | 0x02 | target phase word in manual mode |
 | 0x4 | gain scale | read/write | 0x40 | gain scale in manual mode, 1.0 = 0x40 |
-| 0x5 | TDC proportional gain | read/write | 0x06 | gain on e in units of 1/16; e moves by 2 for each LSB, so 0x06 is Kp = 3/4 per LSB |
-| 0x6 | TDC integral gain | read/write | 0x06 | gain on e in units of 1/1024; 0x06 is Ki = 3/256 per LSB |
-| 0x7 | bang-bang proportional gain | read/write | 0x08 | Kp in units of 1/16 (0x08 is 1/2) |
-| 0x8 | bang-bang integral gain | read/write | 0x10 | Ki in units of 1/1024 (0x10 is 1/64) |
+| 0x5 | TDC proportional gain | read/write | 0x06 | acquisition gain on e in units of 1/16; e moves by 2 for each LSB, so 0x06 is Kp = 3/4 per LSB. The in-lock Kp with the gain page set |
+| 0x6 | TDC integral gain | read/write | 0x06 | acquisition gain on e in units of 1/1024; 0x06 is Ki = 3/256 per LSB. The in-lock Ki with the gain page set |
+| 0x7 | bang-bang proportional gain | read/write | 0x08 | acquisition Kp in units of 1/16 (0x08 is 1/2). The in-lock Kp with the gain page set |
+| 0x8 | bang-bang integral gain | read/write | 0x10 | acquisition Ki in units of 1/1024 (0x10 is 1/64). The in-lock Ki with the gain page set |
 | 0x9 | start wait | read/write | 0x50 | references between bias enable and ring start (0x50 is 2 µs at 40 MHz) |
 | 0xA | status | read, write 1 to clear bits 1, 6 and 7 | 0x00 | loop state (below) |
 | 0xB | invalid-code count | read, any write clears | 0x00 | invalid TDC codes while the loop is closed, saturating at 255 |
@@ -30,6 +30,7 @@ reset_n clears every register to the reset value below at once. Its release is s
 | 0 | enable | starts the sequence when set, and returns every analog control to its reset state when cleared |
 | 2:1 | mode | 0 automatic, 1 TDC, 2 bang-bang, 3 reserved (acts as automatic) |
 | 3 | manual | takes band, fine, target and gain scale from the registers and closes the loop without band search or calibration |
+| 4 | gain page | selects which gain set addresses 0x5 to 0x8 reach: the acquisition gains when clear, the in-lock gains when set |
 
 | status bit | name | meaning |
 |---|---|---|
@@ -43,6 +44,23 @@ reset_n clears every register to the reset value below at once. Its release is s
 | 7 | ring restarted | the ring was found stopped and got a start pulse, kept until you write 1 to this bit |
 
 The fault output is the OR of band_fail and cal_fail.
+
+## Gain sets
+
+The loop filter holds two gain sets for each mode. The acquisition gains pull the loop in and hold it until lock is asserted. From the reference edge that asserts lock, the filter uses the in-lock gains, which are lower because in lock the TDC reads e = +1 or −1 and acts as a two-level detector whose gain, set by the jitter, is about three times the linear gain (design review DR-41). The integral gain drops more than the proportional gain, which keeps the peaking low in bang-bang mode as well (DR-43).
+
+Both sets share addresses 0x5 to 0x8, and the gain page bit in control picks the set that a write or a read reaches. The page bit changes nothing else, so you can write control with the page bit set and the same enable, mode and manual bits without disturbing the loop. The in-lock gains are in eighths of the unit of the acquisition gain at the same address, so an in-lock value of 8 equals an acquisition value of 1.
+
+| address | page 0 (acquisition) | page 1 (in lock) | page 1 reset value |
+|---|---|---|---|
+| 0x5 | TDC Kp, units of 1/16 | TDC Kp, units of 1/128 | 0x10 (Kp/3 of the acquisition reset value) |
+| 0x6 | TDC Ki, units of 1/1024 | TDC Ki, units of 1/8192 | 0x05 (about Ki/9) |
+| 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x15 (about Kp/3) |
+| 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x0E (about Ki/9) |
+
+The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 8 (the sampled phase 4 LSB or more from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
+
+A change of gain set leaves the integrator, the output level and the sigma-delta as they are, and changes only the terms of the next update.
 
 ## Automatic start
 
@@ -69,6 +87,8 @@ Calibration scales the loop gains by 64 times the nominal DCO gain (0.128 LSB a 
 | lock, bang-bang mode | 128 consecutive references with p[7:4] unchanged and the phase 2 flop toggling at least every 16 references |
 | bad reference | \|p − target\| above 8 LSB, or p moving by 16 LSB or more from one reference to the next |
 | loss of lock | 64 bad references, the count cleared only by 16 consecutive good ones |
+| acquisition gains back in lock | two consecutive references with \|e\| > 8 |
+| in-lock gains again | 128 consecutive references on the lock criterion of the mode in use |
 | fallback to bang-bang | more than 4 invalid codes in a window of 64 references, automatic mode only |
 | ring stopped | the tap 10 count unchanged over four references |
 | reference missing | five count[3] periods without a reference edge |
@@ -90,17 +110,19 @@ Manual mode starts the loop from a known band, fine code, target and gain scale,
 
 The phase error is e = 2(p − target) + 1, where p = 16·count[3:0] + fraction and p − target wraps to −128..127, so e is odd and lies in −255..255. In bang-bang mode e is +1 when the phase 2 flop read high and −1 when it read low. A positive e means the DCO is ahead, so the fine code goes down.
 
-The gain scale s is unsigned with 1.0 = 64, which covers the calibration range of 0.5 to 2 (32 to 128) with a step of 1/64. Each gain is multiplied by s once per reference, so a change to a gain or to the scale takes effect one reference later. The integrator and the output level hold 8 integer and 16 fraction bits of a fine code, so both terms are exact:
+The gain scale s is unsigned with 1.0 = 64, which covers the calibration range of 0.5 to 2 (32 to 128) with a step of 1/64. Each of the eight gains is multiplied by s once per reference, so a change to a gain or to the scale takes effect one reference later. The integrator and the output level hold 8 integer and 19 fraction bits of a fine code, so every term is exact. With kp and ki the acquisition gains and kpl and kil the in-lock gains of the mode in use:
 
-| quantity | value in 1/65536 code |
+| quantity | value in 1/524288 (2⁻¹⁹) code |
 |---|---|
-| proportional term P | 64·kp·s·e |
-| integral step I | ki·s·e |
+| proportional term P, acquisition | 512·kp·s·e |
+| integral step I, acquisition | 8·ki·s·e |
+| proportional term P, in lock | 64·kpl·s·e |
+| integral step I, in lock | kil·s·e |
 | integrator | clamp(integrator − I) |
 | output level | clamp(integrator − P), using the new integrator |
 
-clamp limits a value to 0..0xFF0000, so the output code stays within 0..255 and the integrator cannot wind up. With the nominal gains and s = 64, P is 3e/8 code and I is 3e/512 code, and the integrator steps by exactly the same amount for e = +1 and −1 at every gain scale.
+clamp limits a value to 0..0x7F80000, so the output code stays within 0..255 and the integrator cannot wind up. With the acquisition reset gains and s = 64, P is 3e/8 code and I is 3e/512 code. With the in-lock reset gains, P is e/8 code and I is 5e/8192 code in TDC mode. The integrator steps by exactly the same amount for e = +1 and −1 in both gain sets at every gain scale.
 
-A first-order sigma-delta adds the carry of a 4-bit accumulator, fed with bits [15:12] of the output level, to bits [23:16], and the result drives fine. In TDC mode an invalid code leaves the integrator and the output level unchanged, while the sigma-delta keeps running. In bang-bang mode every reference updates the filter.
+A first-order sigma-delta adds the carry of a 4-bit accumulator, fed with bits [18:15] of the output level, to bits [26:19], and the result drives fine. In TDC mode an invalid code leaves the integrator and the output level unchanged, while the sigma-delta keeps running. In bang-bang mode every reference updates the filter.
 
 Code and count are captured on the falling edge of ref_clock after the sampling edge. The decoded words are registered on the next rising edge, and the fine code on the one after, so a sample taken at reference edge n moves the DAC at edge n + 2.
