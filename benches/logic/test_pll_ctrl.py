@@ -862,7 +862,49 @@ async def return_on_mode_case(dut, case):
     watch.check(case)
 
 
+async def return_on_error_case(dut, case, bang_bang):
+    control = ENABLE | MANUAL | (BANG_BANG if bang_bang else TDC)
+    bench = await frozen_manual_start(dut, case, control)
+    gains = watch_gains(bench)
+    errors = {}
+    bench.hooks.append(lambda b: errors.__setitem__(len(b.records) - 1, b.dut.phase_error.value.to_signed()))
+    start = len(bench.records)
+    await alternate(bench, 160)
+    same_edge(case, bench, gains, start, True, "lock")
+
+    # One reference 9.5 LSB late must leave the in-lock gains alone
+    single = len(bench.records)
+    set_phase(bench, 9.5)
+    await bench.run(1)
+    await alternate(bench, 16)
+    case["single_far_cleared"] = int(not all(gains[k] for k in range(single, len(bench.records))))
+    case.check(not case.figures["single_far_cleared"], "one large error cleared the in-lock gains")
+
+    # Two in a row bring back the acquisition gains, and 128 references near the lock point restore them
+    double = len(bench.records)
+    for _ in range(2):
+        set_phase(bench, 9.5)
+        await bench.run(1)
+    await alternate(bench, 200)
+    cleared = next((k for k in range(double, len(bench.records)) if not gains[k]), None)
+    if not case.check(cleared is not None, "two large errors left the in-lock gains"):
+        return
+    back = next((k for k in range(cleared, len(bench.records)) if gains[k]), None)
+    case["large_errors"] = f"{errors[cleared - 2]}/{errors[cleared - 1]}"
+    case["cleared_ref"] = cleared - double
+    case["regain_refs"] = None if back is None else back - cleared
+    case.check(abs(errors[cleared - 2]) > 8 and abs(errors[cleared - 1]) > 8 and abs(errors[cleared - 3]) <= 8,
+               "acquisition gains not back at the edge of the second large error")
+    case.check(back is not None and back - cleared == 128, "in-lock gains not back after exactly 128 references")
+    case["unlocked_refs"] = sum(1 for record in bench.records[single:] if not record.lock)
+    case["loss_flag"] = int(status_seen(bench, LOSS_BIT, start))
+    case.check(not case.figures["unlocked_refs"], "lock fell")
+    case.check(not case.figures["loss_flag"], "loss of lock set")
+
+
 register("gain_return_loss_of_lock", return_on_loss_case)
+register("gain_return_large_error_tdc", return_on_error_case, bang_bang=False)
+register("gain_return_large_error_bang_bang", return_on_error_case, bang_bang=True)
 register("gain_return_mode_change", return_on_mode_case)
 
 
