@@ -68,8 +68,8 @@ module registers (
     // Write settings
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
-            enable            <= 1'b0;
-            mode              <= 2'd0;
+            enable                 <= 1'b0;
+            mode                   <= 2'd0;
             manual                 <= 1'b0;
             gain_page              <= 1'b0;
             band_setting           <= 4'd8;
