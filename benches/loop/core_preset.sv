@@ -41,8 +41,8 @@ module core_preset (
         core_top.control.register_block.band_setting = band[3:0];
         core_top.control.register_block.fine_setting = fine[7:0];
         core_top.control.register_block.scale_setting = scale[7:0];
-        core_top.control.filter.integrator = {fine[7:0], 16'd0};
-        core_top.control.filter.level = {fine[7:0], 16'd0};
+        core_top.control.filter.integrator = {fine[7:0], 19'd0};
+        core_top.control.filter.level = {fine[7:0], 19'd0};
         core_top.control.filter.fine = fine[7:0];
 
         // Let the sequencer close the loop itself, at the third reference
