@@ -7,6 +7,7 @@ module band_search (
     input  logic               run,
     input  logic               bang_bang,
     input  logic               too_fast,
+    input  logic               reference_gap,
     input  logic signed [9:0]  frequency_word,
     input  logic               frequency_valid,
     input  logic signed [9:0]  count_word,
@@ -47,6 +48,9 @@ module band_search (
     logic signed [16:0] slow_high;
     logic signed [16:0] fast_room;
     logic signed [16:0] slow_room;
+    logic               measuring;
+    logic               discard;
+    logic               discarded;
 
     logic               meter_start;
     logic [4:0]         meter_wait;
@@ -56,7 +60,7 @@ module band_search (
     frequency_meter meter (
         .ref_clock       (ref_clock),
         .reset_n         (reset_n),
-        .start           (meter_start),
+        .start           (meter_start || discard),
         .wait_refs       (meter_wait),
         .length          ((bang_bang && state == EDGES) ? 7'd16 : 7'd8),
         .frequency_word  (frequency_word),
@@ -72,6 +76,13 @@ module band_search (
 
     assign done      = state == FOUND;
     assign band_fail = state == FAILED;
+
+    // Drop the window that a reference gap reaches
+    // The gap flag arrives with the first word that spans the gap, or with the result of a
+    // window that ended on it, so the window in progress is measured again at the same band
+    // and code. A second gap in one search leaves too little reference to trust.
+    assign measuring = state == BISECT || state == EDGES;
+    assign discard   = run && measuring && reference_gap && !too_fast;
 
     // Bisect at the middle code, then measure both candidates at the ends of their range
     // A positive sum means the ring runs fast, so the search keeps the bit and moves to
@@ -93,6 +104,7 @@ module band_search (
             high_sum    <= '0;
             meter_start <= 1'b0;
             meter_wait  <= BAND_WAIT;
+            discarded   <= 1'b0;
         end else begin
             meter_start <= 1'b0;
             if (!run) begin
@@ -101,10 +113,15 @@ module band_search (
                 code  <= CODE_MIDDLE;
             end else if (too_fast && state != FOUND) begin
                 state <= FAILED;
+            end else if (discard) begin
+                discarded <= 1'b1;
+                if (discarded)
+                    state <= FAILED;
             end else
                 case (state)
                     IDLE: begin
                         state       <= BISECT;
+                        discarded   <= 1'b0;
                         step        <= 2'd3;
                         settled     <= '0;
                         band        <= BAND_START;

@@ -29,6 +29,8 @@ module frequency_meter (
     // Wait out the pipeline and the DAC, then add up N words
     // Both sums run, and one invalid code in the window selects the count-only sum, which
     // keeps every sample, so the mean stays (p[N] - p[0]) / N in steps of 16 LSB.
+    // A start during a window drops it and begins again with the wait, which is how a
+    // window that a reference gap has spoiled is measured again.
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
             state      <= IDLE;
@@ -40,37 +42,37 @@ module frequency_meter (
             sum        <= '0;
         end else begin
             done <= 1'b0;
-            case (state)
-                IDLE:
-                    if (start) begin
-                        state <= SETTLE;
-                        refs  <= '0;
+            if (start) begin
+                state <= SETTLE;
+                refs  <= '0;
+            end else
+                case (state)
+                    IDLE: ;
+                    SETTLE: begin
+                        refs <= refs + 7'd1;
+                        if (refs + 7'd1 >= {2'd0, wait_refs}) begin
+                            state      <= MEASURE;
+                            refs       <= '0;
+                            word_sum   <= '0;
+                            count_sum  <= '0;
+                            count_only <= 1'b0;
+                        end
                     end
-                SETTLE: begin
-                    refs <= refs + 7'd1;
-                    if (refs + 7'd1 >= {2'd0, wait_refs}) begin
-                        state      <= MEASURE;
-                        refs       <= '0;
-                        word_sum   <= '0;
-                        count_sum  <= '0;
-                        count_only <= 1'b0;
+                    MEASURE: begin
+                        word_sum  <= word_sum + 17'(frequency_word);
+                        count_sum <= count_sum + 17'(count_word);
+                        if (!frequency_valid)
+                            count_only <= 1'b1;
+                        refs <= refs + 7'd1;
+                        if (refs + 7'd1 >= length) begin
+                            state <= IDLE;
+                            done  <= 1'b1;
+                            sum   <= (count_only || !frequency_valid) ? count_sum + 17'(count_word)
+                                                                      : word_sum + 17'(frequency_word);
+                        end
                     end
-                end
-                MEASURE: begin
-                    word_sum  <= word_sum + 17'(frequency_word);
-                    count_sum <= count_sum + 17'(count_word);
-                    if (!frequency_valid)
-                        count_only <= 1'b1;
-                    refs <= refs + 7'd1;
-                    if (refs + 7'd1 >= length) begin
-                        state <= IDLE;
-                        done  <= 1'b1;
-                        sum   <= (count_only || !frequency_valid) ? count_sum + 17'(count_word)
-                                                                  : word_sum + 17'(frequency_word);
-                    end
-                end
-                default: state <= IDLE;
-            endcase
+                    default: state <= IDLE;
+                endcase
         end
 
 endmodule

@@ -68,6 +68,7 @@ module pll_ctrl (
     logic              loss_of_lock;
     logic              reference_missing;
     logic              reference_lost;
+    logic              reference_gap;
     logic              too_fast;
     logic signed [9:0] count_word;
 
@@ -196,6 +197,7 @@ module pll_ctrl (
         .run             (search_run),
         .bang_bang       (bang_bang),
         .too_fast        (too_fast),
+        .reference_gap   (reference_gap),
         .frequency_word  (frequency_word),
         .frequency_valid (frequency_valid),
         .count_word      (count_word),
@@ -253,6 +255,7 @@ module pll_ctrl (
         .ref_clock         (ref_clock),
         .reference_missing (reference_missing),
         .reference_lost    (reference_lost),
+        .reference_gap     (reference_gap),
         .too_fast          (too_fast)
     );
 

@@ -56,26 +56,30 @@ module sequencer (
     logic       ring_stopped;
     logic       lost_before;
     logic       lost_edge;
+    logic       lost_in_search;
     logic [1:0] pulses;
 
     // Watch for a stopped ring and a lost reference
     // A latched ring also stops count[3], which clocks the watchdog, so only the
     // reference-clocked count can see it: a count that has not moved over four references.
     // Three start pulses that leave the ring stopped end the sequence as a band failure.
-    // During band search a ring several times too fast also leaves count[3] periods without a
-    // reference edge, so a lost reference restarts the sequence only after the search.
+    // Band search measures again across a reference gap, so a loss during the search is kept
+    // and restarts the sequence once the search has found its band. A search that fails
+    // stays failed.
     assign running      = state == SEARCH || state == CALIBRATE || state == CLOSED;
     assign ring_stopped = still_count >= STILL_REFS;
-    assign lost_edge    = reference_lost && !lost_before && state != SEARCH;
+    assign lost_edge    = reference_lost && !lost_before;
 
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
-            still_count <= '0;
-            lost_before <= 1'b0;
-            pulses      <= '0;
-            ring_dead   <= 1'b0;
+            still_count    <= '0;
+            lost_before    <= 1'b0;
+            lost_in_search <= 1'b0;
+            pulses         <= '0;
+            ring_dead      <= 1'b0;
         end else begin
-            lost_before <= reference_lost;
+            lost_before    <= reference_lost;
+            lost_in_search <= state == SEARCH && state_next == SEARCH && (lost_in_search || lost_edge);
             if (!running || state_next != state || count_word != -10'sd256)
                 still_count <= '0;
             else if (!ring_stopped)
@@ -110,9 +114,9 @@ module sequencer (
             state_next = FAILED;
         else if (running && ring_stopped)
             state_next = START_PULSE;
-        else if (running && lost_edge && manual)
+        else if (running && state != SEARCH && lost_edge && manual)
             state_next = DIVIDER;
-        else if (running && lost_edge)
+        else if (running && state != SEARCH && lost_edge)
             state_next = RESTART;
         else
             case (state)
@@ -124,7 +128,11 @@ module sequencer (
                         state_next = CLOSED;
                     else if (wait_done)
                         state_next = SEARCH;
-                SEARCH:      if (search_done) state_next = CALIBRATE;
+                SEARCH:
+                    if (search_done && (lost_in_search || lost_edge))
+                        state_next = RESTART;
+                    else if (search_done)
+                        state_next = CALIBRATE;
                 CALIBRATE:   if (cal_done) state_next = CLOSED;
                 CLOSED:      if (loss_of_lock && !manual) state_next = RESTART;
                 RESTART:     state_next = SEARCH;

@@ -17,6 +17,7 @@ TDC_INTEGRAL_RESET = 6
 LOCK_LIMIT_S = 25e-6
 PPM_LIMIT = 100
 NO_LOCK_WATCH_S = 40e-6
+NO_LOCK_WATCH_REFS = 400
 NOISE_LSB = 0.2
 BOUNDARY_LSB = 0.05
 STUCK_HIGH = (1 << 4) | (1 << 12)
@@ -171,6 +172,85 @@ async def manual_start(bench, control, band, fine, scale, target=2, start_wait=4
     await bench.run(start_wait + 16, lambda b: bit(b.last.status, CLOSED_BIT))
 
 
+# Band search seen from inside the design
+SEARCH_BISECT = 1
+SEARCH_EDGES = 2
+METER_MEASURE = 2
+SEQUENCER_RESTART = 8
+
+
+def progress(case, text):
+    """Log one line of a case as it runs"""
+    cocotb.log.info(text)
+    if RESULTS:
+        with open(RESULTS, "a") as stream:
+            stream.write(json.dumps({"name": case.name, "line": f"{case.name}: {text}"}) + "\n")
+
+
+class SearchWatch:
+    """Band search's windows, results and restarts, read from the design at every reference"""
+
+    def __init__(self, bench):
+        self.dut = bench.dut
+        self.measuring = []
+        self.gap = []
+        self.too_fast = []
+        self.found = []
+        self.restarts = []
+        self.failed = None
+        self.dropped = 0
+        self.was_done = False
+        self.was_restart = False
+        bench.hooks.append(self)
+
+    def __call__(self, bench):
+        dut = self.dut
+        index = len(bench.records) - 1
+        searching = known(dut.search.state) in (SEARCH_BISECT, SEARCH_EDGES)
+        self.measuring.append(searching and known(dut.search.meter.state) == METER_MEASURE)
+        self.gap.append(bool(known(dut.reference_gap)))
+        self.too_fast.append(bool(known(dut.too_fast)))
+        if bench.last.present and searching and self.gap[-1]:
+            self.dropped += 1
+
+        # Note where each search ends and each restart begins
+        done = bool(known(dut.search_done))
+        if done and not self.was_done:
+            self.found.append(index)
+        self.was_done = done
+        restart = known(dut.start_sequencer.state) == SEQUENCER_RESTART
+        if restart and not self.was_restart:
+            self.restarts.append(index)
+        self.was_restart = restart
+        if self.failed is None and known(dut.band_fail):
+            self.failed = index
+
+    def ending(self):
+        """What ended the search in band_fail, from the inputs the design saw at that edge"""
+        index = self.failed
+        if index is None:
+            return "none"
+        if known(self.dut.ring_dead):
+            return "ring_stopped"
+        if self.too_fast[index - 1]:
+            return "too_fast"
+        if self.gap[index - 1]:
+            return "second_gap"
+        return "no_room"
+
+    def windows(self):
+        """Reference indices at which each window's samples are taken"""
+        groups = []
+        for index, measuring in enumerate(self.measuring):
+            if not measuring:
+                continue
+            if groups and groups[-1][-1] == index:
+                groups[-1].append(index + 1)
+            else:
+                groups.append([index + 1])
+        return groups
+
+
 # Manual mode
 async def manual_lock_case(dut, case, corner):
     band, code, scale = lock_point(corner)
@@ -271,15 +351,20 @@ register("band_step_ss_hot", band_step_case, corner="ss_hot")
 async def no_band_case(dut, case, corner, ref_hz, dead=False):
     options = DcoOptions(dead=dead, seed=7)
     bench = Bench(dut, table(corner), ref_hz, options)
+    watch = SearchWatch(bench)
     await bench.reset()
     await bench.start(ENABLE | TDC)
-    await bench.run_for(NO_LOCK_WATCH_S)
+    await bench.run(max(round(NO_LOCK_WATCH_S * ref_hz), NO_LOCK_WATCH_REFS))
     failed = bench.first(lambda record: bit(record.status, BAND_FAIL_BIT))
     locked = lock_rise(bench)
     case["band_fail"] = int(failed is not None)
     if failed is not None:
         case["band_fail_us"] = bench.since_reset_us(failed)
         case["band_fail_held"] = int(bit(bench.last.status, BAND_FAIL_BIT) and bench.last.fault)
+        case["ended_by"] = watch.ending()
+        case["restarts_after"] = sum(1 for index in watch.restarts if index > watch.failed)
+    case["windows_dropped"] = watch.dropped
+    case["searches"] = len(watch.found) + int(watch.failed is not None)
     case["lock"] = int(locked is not None)
     if locked is not None:
         case["lock_us"] = bench.since_reset_us(locked)
@@ -291,6 +376,7 @@ async def no_band_case(dut, case, corner, ref_hz, dead=False):
                                if a.ring_start and not b.ring_start)
     case.check(failed is not None, "no band_fail")
     case.check(failed is None or case.figures["band_fail_held"], "band_fail and fault not held")
+    case.check(failed is None or not case.figures["restarts_after"], "restarted after band_fail")
     case.check(locked is None, "locked")
 
 
@@ -300,6 +386,108 @@ register("no_band_ss_hot_18mhz", no_band_case, corner="ss_hot", ref_hz=18e6)
 register("no_band_ff_cold_15mhz", no_band_case, corner="ff_cold", ref_hz=15e6)
 register("no_band_tt_10mhz", no_band_case, corner="tt", ref_hz=10e6)
 register("no_band_ring_stopped", no_band_case, corner="tt", ref_hz=40e6, dead=True)
+register("no_band_tt_5mhz", no_band_case, corner="tt", ref_hz=5e6)
+register("no_band_tt_2mhz", no_band_case, corner="tt", ref_hz=2e6)
+
+
+# Reference gap in each window of band search
+GAP_S = 1e-6
+
+
+async def gap_in_search_case(dut, case, corner, seed):
+    tuning = table(corner)
+    target = 16 * 40e6
+    best, _, _ = lock_point(corner)
+
+    def room_pct(band):
+        return tuning.room(band, target) / target * 100
+
+    # Find the windows in a run with no gap
+    bench = Bench(dut, tuning, options=noisy(seed))
+    watch = SearchWatch(bench)
+    await bench.reset()
+    await bench.start(ENABLE)
+    await bench.run_for(LOCK_LIMIT_S + 5e-6, lambda b: b.last.lock)
+    windows = watch.windows()
+    plain = lock_rise(bench)
+    if not case.check(plain is not None and watch.found, "no lock without a gap"):
+        return
+    plain_band = bench.records[watch.found[0]].band
+    case["windows"] = len(windows)
+    case["band"] = plain_band
+    case["best_band"] = best
+    case["room_pct"] = room_pct(plain_band)
+    case.check(plain_band == best, f"band {plain_band} kept without a gap, band {best} has most room")
+    case.check(len(windows) >= 8, f"{len(windows)} windows in the search, 8 expected")
+    progress(case, f"no gap: {len(windows)} windows, band {plain_band}, room {room_pct(plain_band):.2f}%, "
+                   f"lock {bench.since_reset_us(plain):.2f} us")
+
+    # Stop the reference for 1 us from each sample of each window in turn
+    # Simulation time runs on from one run to the next, so edges are compared from each run's first.
+    placements = [(number, offset, sample) for number, window in enumerate(windows)
+                  for offset, sample in enumerate(window)]
+    times = [record.time - bench.records[0].time for record in bench.records]
+    misses = []
+    dropped = 0
+    least_room = math.inf
+    worst_us = 0.0
+    for number, offset, sample in placements:
+        bench = Bench(dut, tuning, options=noisy(seed))
+        watch = SearchWatch(bench)
+        await bench.reset()
+        await bench.start(ENABLE)
+        await bench.run(sample - len(bench.records))
+        stop = bench.edge
+        inside = (len(bench.records) == sample and watch.measuring[-1]
+                  and abs(stop - bench.records[0].time - times[sample]) < 1e-12)
+        bench.stop_reference(stop, GAP_S)
+        back = stop + GAP_S
+        await bench.run_for(GAP_S + LOCK_LIMIT_S + 5e-6, lambda b: b.last.lock and b.last.time > back)
+
+        # Judge the search that saw the gap, the restart after it and the lock
+        rise = lock_rise(bench, sample)
+        kept = bench.records[watch.found[0]].band if watch.found else None
+        restarted = bool(watch.found) and any(index > watch.found[0] for index in watch.restarts)
+        lock_us = (bench.records[rise].time - back) * 1e6 if rise is not None else math.nan
+        final = bench.records[rise].band if rise is not None else None
+        problems = []
+        if not inside:
+            problems.append("gap not inside the window")
+        if kept != best:
+            problems.append(f"search kept band {kept}")
+        if not restarted:
+            problems.append("no restart after the search")
+        if final != best:
+            problems.append(f"locked in band {final}")
+        if not lock_us <= LOCK_LIMIT_S * 1e6:
+            problems.append("no lock within 25 us of the return")
+        if faults(bench, sample):
+            problems.append("fault raised")
+
+        # Log the placement
+        room = room_pct(kept) if kept is not None else math.nan
+        dropped += int(watch.dropped > 0)
+        least_room = min(least_room, room)
+        if rise is not None:
+            worst_us = max(worst_us, lock_us)
+        label = f"window {number} sample {offset}"
+        text = (f"{label}: search kept band {kept} (room {room:.2f}%), windows dropped {watch.dropped}, "
+                f"lock in band {final} {lock_us:.2f} us after the return")
+        progress(case, text + (f", {'; '.join(problems)}" if problems else ""))
+        if problems:
+            misses.append(f"{label}: {'; '.join(problems)}")
+    case["placements"] = len(placements)
+    case["with_window_dropped"] = dropped
+    case["missed"] = len(misses)
+    case["least_room_pct"] = least_room
+    case["worst_lock_after_return_us"] = worst_us
+    case.check(not misses, f"{len(misses)} placements missed")
+    if misses:
+        case["misses"] = "; ".join(misses[:4]) + ("; ..." if len(misses) > 4 else "")
+
+
+register("gap_in_search_tt", gap_in_search_case, corner="tt", seed=111)
+register("gap_in_search_ss_hot", gap_in_search_case, corner="ss_hot", seed=112)
 
 
 # Bad codes in lock
