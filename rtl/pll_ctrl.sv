@@ -175,7 +175,7 @@ module pll_ctrl (
         .band_fail       (search_fail),
         .cal_done        (cal_done),
         .loss_of_lock    (loss_of_lock),
-        .reference_lost  (reference_lost),
+        .reference_gap   (reference_gap),
         .count_word      (count_word),
         .phase_word      (phase_word),
         .bias_enable     (bias_enable),

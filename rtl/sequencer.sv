@@ -11,7 +11,7 @@ module sequencer (
     input  logic              band_fail,
     input  logic              cal_done,
     input  logic              loss_of_lock,
-    input  logic              reference_lost,
+    input  logic              reference_gap,
     input  logic signed [9:0] count_word,
     input  logic [7:0]        phase_word,
     output logic              bias_enable,
@@ -54,32 +54,28 @@ module sequencer (
     logic       running;
     logic [2:0] still_count;
     logic       ring_stopped;
-    logic       lost_before;
-    logic       lost_edge;
-    logic       lost_in_search;
+    logic       gap_in_search;
     logic [1:0] pulses;
 
     // Watch for a stopped ring and a lost reference
     // A latched ring also stops count[3], which clocks the watchdog, so only the
     // reference-clocked count can see it: a count that has not moved over four references.
     // Three start pulses that leave the ring stopped end the sequence as a band failure.
-    // Band search measures again across a reference gap, so a loss during the search is kept
-    // and restarts the sequence once the search has found its band. A search that fails
-    // stays failed.
+    // Each reference gap restarts the sequence, even one that follows another before the
+    // watchdog's missing flag has cleared. Band search measures again across a gap, so a gap
+    // during the search is kept and restarts the sequence once the search has found its band.
+    // A search that fails stays failed.
     assign running      = state == SEARCH || state == CALIBRATE || state == CLOSED;
     assign ring_stopped = still_count >= STILL_REFS;
-    assign lost_edge    = reference_lost && !lost_before;
 
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
-            still_count    <= '0;
-            lost_before    <= 1'b0;
-            lost_in_search <= 1'b0;
-            pulses         <= '0;
-            ring_dead      <= 1'b0;
+            still_count   <= '0;
+            gap_in_search <= 1'b0;
+            pulses        <= '0;
+            ring_dead     <= 1'b0;
         end else begin
-            lost_before    <= reference_lost;
-            lost_in_search <= state == SEARCH && state_next == SEARCH && (lost_in_search || lost_edge);
+            gap_in_search <= state == SEARCH && state_next == SEARCH && (gap_in_search || reference_gap);
             if (!running || state_next != state || count_word != -10'sd256)
                 still_count <= '0;
             else if (!ring_stopped)
@@ -114,9 +110,9 @@ module sequencer (
             state_next = FAILED;
         else if (running && ring_stopped)
             state_next = START_PULSE;
-        else if (running && state != SEARCH && lost_edge && manual)
+        else if (running && state != SEARCH && reference_gap && manual)
             state_next = DIVIDER;
-        else if (running && state != SEARCH && lost_edge)
+        else if (running && state != SEARCH && reference_gap)
             state_next = RESTART;
         else
             case (state)
@@ -129,7 +125,7 @@ module sequencer (
                     else if (wait_done)
                         state_next = SEARCH;
                 SEARCH:
-                    if (search_done && (lost_in_search || lost_edge))
+                    if (search_done && (gap_in_search || reference_gap))
                         state_next = RESTART;
                     else if (search_done)
                         state_next = CALIBRATE;

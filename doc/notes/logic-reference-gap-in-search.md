@@ -19,7 +19,7 @@ The gap toggle reaches the reference clock through two flops as a pulse of one r
 
 `frequency_meter` restarts its window when start comes during one. It used to ignore that start and finish the old window, which a restart in the middle of a search would then have handed to the new search as its first result.
 
-The sequencer keeps a loss that begins during band search and restarts from band search once the search has found its band. A search that ends in `band_fail`, from a too-fast verdict, a second gap or no band with room, stays in the failed state, and no kept loss clears it.
+The sequencer now restarts on each gap pulse rather than on the rise of the missing flag, so a second gap that comes before the flag has cleared (eight returned edges) still restarts the sequence. A gap during band search is kept, and the sequence restarts from band search once the search has found its band. A search that ends in `band_fail`, from a too-fast verdict, a second gap or no band with room, stays in the failed state, and no kept gap clears it.
 
 ## Results
 
@@ -28,7 +28,7 @@ After the fix, every placement at both corners keeps the band of most room, both
 | Table | Placements | Window dropped and measured again | Band kept | Room | Latest lock after the reference returned |
 |---|---|---|---|---|---|
 | tt | 64 | 63 | 6 | 5.59% | 13.9 µs |
-| ss_hot | 64 | 63 | 2 | 4.46% | 14.0 µs |
+| ss_hot | 64 | 63 | 2 | 4.46% | 14.2 µs |
 
 In the remaining placement the gap begins at the last sample of the last window, so that window is complete before the gap and only the restart follows.
 
