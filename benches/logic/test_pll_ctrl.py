@@ -172,7 +172,7 @@ async def manual_start(bench, control, band, fine, scale, target=2, start_wait=4
     await bench.run(start_wait + 16, lambda b: bit(b.last.status, CLOSED_BIT))
 
 
-# Band search seen from inside the design
+# Band search and calibration seen from inside the design
 SEARCH_BISECT = 1
 SEARCH_EDGES = 2
 METER_MEASURE = 2
@@ -187,12 +187,14 @@ def progress(case, text):
             stream.write(json.dumps({"name": case.name, "line": f"{case.name}: {text}"}) + "\n")
 
 
-class SearchWatch:
-    """Band search's windows, results and restarts, read from the design at every reference"""
+class SequenceWatch:
+    """Windows of band search and calibration, search results and restarts, read at every reference"""
 
     def __init__(self, bench):
         self.dut = bench.dut
         self.measuring = []
+        self.calibrating = []
+        self.closed = []
         self.gap = []
         self.too_fast = []
         self.found = []
@@ -208,6 +210,8 @@ class SearchWatch:
         index = len(bench.records) - 1
         searching = known(dut.search.state) in (SEARCH_BISECT, SEARCH_EDGES)
         self.measuring.append(searching and known(dut.search.meter.state) == METER_MEASURE)
+        self.calibrating.append(bool(known(dut.cal_run)) and known(dut.calibration.meter.state) == METER_MEASURE)
+        self.closed.append(bool(known(dut.closed)))
         self.gap.append(bool(known(dut.reference_gap)))
         self.too_fast.append(bool(known(dut.too_fast)))
         if bench.last.present and searching and self.gap[-1]:
@@ -238,10 +242,10 @@ class SearchWatch:
             return "second_gap"
         return "no_room"
 
-    def windows(self):
+    def windows(self, stage="search"):
         """Reference indices at which each window's samples are taken"""
         groups = []
-        for index, measuring in enumerate(self.measuring):
+        for index, measuring in enumerate(self.measuring if stage == "search" else self.calibrating):
             if not measuring:
                 continue
             if groups and groups[-1][-1] == index:
@@ -351,7 +355,7 @@ register("band_step_ss_hot", band_step_case, corner="ss_hot")
 async def no_band_case(dut, case, corner, ref_hz, dead=False):
     options = DcoOptions(dead=dead, seed=7)
     bench = Bench(dut, table(corner), ref_hz, options)
-    watch = SearchWatch(bench)
+    watch = SequenceWatch(bench)
     await bench.reset()
     await bench.start(ENABLE | TDC)
     await bench.run(max(round(NO_LOCK_WATCH_S * ref_hz), NO_LOCK_WATCH_REFS))
@@ -390,11 +394,12 @@ register("no_band_tt_5mhz", no_band_case, corner="tt", ref_hz=5e6)
 register("no_band_tt_2mhz", no_band_case, corner="tt", ref_hz=2e6)
 
 
-# Reference gap in each window of band search
+# Reference gap in each window of band search or calibration
 GAP_S = 1e-6
+STAGE_WINDOWS = {"search": 8, "calibration": 2}
 
 
-async def gap_in_search_case(dut, case, corner, seed):
+async def gap_case(dut, case, corner, seed, stage):
     tuning = table(corner)
     target = 16 * 40e6
     best, _, _ = lock_point(corner)
@@ -404,11 +409,11 @@ async def gap_in_search_case(dut, case, corner, seed):
 
     # Find the windows in a run with no gap
     bench = Bench(dut, tuning, options=noisy(seed))
-    watch = SearchWatch(bench)
+    watch = SequenceWatch(bench)
     await bench.reset()
     await bench.start(ENABLE)
     await bench.run_for(LOCK_LIMIT_S + 5e-6, lambda b: b.last.lock)
-    windows = watch.windows()
+    windows = watch.windows(stage)
     plain = lock_rise(bench)
     if not case.check(plain is not None and watch.found, "no lock without a gap"):
         return
@@ -418,7 +423,8 @@ async def gap_in_search_case(dut, case, corner, seed):
     case["best_band"] = best
     case["room_pct"] = room_pct(plain_band)
     case.check(plain_band == best, f"band {plain_band} kept without a gap, band {best} has most room")
-    case.check(len(windows) >= 8, f"{len(windows)} windows in the search, 8 expected")
+    expected = STAGE_WINDOWS[stage]
+    case.check(len(windows) == expected, f"{len(windows)} windows in {stage}, {expected} expected")
     progress(case, f"no gap: {len(windows)} windows, band {plain_band}, room {room_pct(plain_band):.2f}%, "
                    f"lock {bench.since_reset_us(plain):.2f} us")
 
@@ -433,21 +439,23 @@ async def gap_in_search_case(dut, case, corner, seed):
     worst_us = 0.0
     for number, offset, sample in placements:
         bench = Bench(dut, tuning, options=noisy(seed))
-        watch = SearchWatch(bench)
+        watch = SequenceWatch(bench)
         await bench.reset()
         await bench.start(ENABLE)
         await bench.run(sample - len(bench.records))
         stop = bench.edge
-        inside = (len(bench.records) == sample and watch.measuring[-1]
+        measuring = watch.measuring if stage == "search" else watch.calibrating
+        inside = (len(bench.records) == sample and measuring[-1]
                   and abs(stop - bench.records[0].time - times[sample]) < 1e-12)
         bench.stop_reference(stop, GAP_S)
         back = stop + GAP_S
         await bench.run_for(GAP_S + LOCK_LIMIT_S + 5e-6, lambda b: b.last.lock and b.last.time > back)
 
-        # Judge the search that saw the gap, the restart after it and the lock
+        # Judge the first search, the restart after the gap or after the search, and the lock
         rise = lock_rise(bench, sample)
         kept = bench.records[watch.found[0]].band if watch.found else None
-        restarted = bool(watch.found) and any(index > watch.found[0] for index in watch.restarts)
+        restart = next((index for index in watch.restarts if watch.found and index > max(sample, watch.found[0])),
+                       None)
         lock_us = (bench.records[rise].time - back) * 1e6 if rise is not None else math.nan
         final = bench.records[rise].band if rise is not None else None
         problems = []
@@ -455,8 +463,10 @@ async def gap_in_search_case(dut, case, corner, seed):
             problems.append("gap not inside the window")
         if kept != best:
             problems.append(f"search kept band {kept}")
-        if not restarted:
-            problems.append("no restart after the search")
+        if restart is None:
+            problems.append(f"no restart after the {stage}")
+        elif any(watch.closed[sample:restart]):
+            problems.append("loop closed before the restart")
         if final != best:
             problems.append(f"locked in band {final}")
         if not lock_us <= LOCK_LIMIT_S * 1e6:
@@ -486,8 +496,9 @@ async def gap_in_search_case(dut, case, corner, seed):
         case["misses"] = "; ".join(misses[:4]) + ("; ..." if len(misses) > 4 else "")
 
 
-register("gap_in_search_tt", gap_in_search_case, corner="tt", seed=111)
-register("gap_in_search_ss_hot", gap_in_search_case, corner="ss_hot", seed=112)
+register("gap_in_search_tt", gap_case, corner="tt", seed=111, stage="search")
+register("gap_in_search_ss_hot", gap_case, corner="ss_hot", seed=112, stage="search")
+register("gap_in_calibration_tt", gap_case, corner="tt", seed=113, stage="calibration")
 
 
 # Bad codes in lock

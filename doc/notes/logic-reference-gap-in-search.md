@@ -32,4 +32,6 @@ After the fix, every placement at both corners keeps the band of most room, both
 
 In the remaining placement the gap begins at the last sample of the last window, so that window is complete before the gap and only the restart follows.
 
+Calibration needs no window of its own dropped, because a gap during calibration restarts the sequence on the edge at which the word across the gap reaches its meter. `gap_in_calibration_tt` stops the reference for 1 µs from each of the 32 samples of calibration's two windows, and every placement restarts before the loop closes and locks in band 6, at most 11.9 µs after the reference returns.
+
 Note that the longer missing count drops lock later when the reference stops in lock: 0.225 µs after the first missing edge in `reference_stop_2us`, against 0.150 µs with five periods. A gap shorter than about eight count[3] periods (200 ns in lock) is not seen, and the word across it stays in its window.
