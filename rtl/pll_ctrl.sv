@@ -73,6 +73,7 @@ module pll_ctrl (
     logic              loss_of_lock;
     logic              reference_missing;
     logic              reference_lost;
+    logic              reference_gap;
     logic              too_fast;
     logic signed [9:0] count_word;
 
@@ -188,7 +189,7 @@ module pll_ctrl (
         .band_fail       (search_fail),
         .cal_done        (cal_done),
         .loss_of_lock    (loss_of_lock),
-        .reference_lost  (reference_lost),
+        .reference_gap   (reference_gap),
         .count_word      (count_word),
         .phase_word      (phase_word),
         .bias_enable     (bias_enable),
@@ -210,6 +211,7 @@ module pll_ctrl (
         .run             (search_run),
         .bang_bang       (bang_bang),
         .too_fast        (too_fast),
+        .reference_gap   (reference_gap),
         .frequency_word  (frequency_word),
         .frequency_valid (frequency_valid),
         .count_word      (count_word),
@@ -268,6 +270,7 @@ module pll_ctrl (
         .ref_clock         (ref_clock),
         .reference_missing (reference_missing),
         .reference_lost    (reference_lost),
+        .reference_gap     (reference_gap),
         .too_fast          (too_fast)
     );
 
