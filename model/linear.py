@@ -7,6 +7,7 @@ import control
 import numpy as np
 
 from .errors import ModelError
+from .registers import TDC_INTEGRAL, TDC_PROPORTIONAL
 
 REF_HZ = 40e6
 RATIO = 16
@@ -16,8 +17,8 @@ SCALE_ONE = 64
 # e = 2(p - target) + 1 counts two steps of e per LSB of phase
 DETECTOR_GAIN = 2.0
 
-KP_REGISTER = 6
-KI_REGISTER = 6
+KP_REGISTER = TDC_PROPORTIONAL
+KI_REGISTER = TDC_INTEGRAL
 
 IDEAL_TAPS = (1.0,)
 TAP_SUM_TOLERANCE = 1e-6

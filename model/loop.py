@@ -11,45 +11,58 @@ import numpy as np
 from .errors import ModelError
 from .linear import CYCLE_LSB, KI_REGISTER, KP_REGISTER, RATIO, REF_HZ, SCALE_ONE
 from .linear import register_figures, register_value, tdc_gain
+from .registers import TDC_INTEGRAL_LOCK, TDC_PROPORTIONAL_LOCK
 
-CODE_MAX = 0xFF0000
-FRACTION_BITS = 16
+FRACTION_BITS = 19
+CODE_MAX = 0xFF << FRACTION_BITS
 TARGET_RESET = 2
 SETTLE_LIMIT_LSB = 2.0
 FREQUENCY_WINDOW = 40
-COLUMNS = ("index", "err_unwrapped_lsb", "e", "fine")
+COLUMNS = ("index", "err_unwrapped_lsb", "e", "fine", "lock_gains")
+
+# lock_detect's counts
+LOCK_REFS = 128
+TOGGLE_REFS = 16
+TOGGLE_SATURATED = 31
+BAD_PHASE_LSB = 8
+SLIP_LSB = 16
+BAD_REFS = 64
+GOOD_REFS = 16
+LARGE_ERROR = 8
+RETURN_REFS = 128
 
 
 def clamp(value):
     return min(max(value, 0), CODE_MAX)
 
 
-def proportional_term(e, proportional_scaled):
-    """Return P = 64 kp s e in 1/65536 code."""
-    return 64 * proportional_scaled * e
+def proportional_term(e, proportional_scaled, lock_gains=False):
+    """Return P in 2^-19 code: kp s 2^9 e with acquisition gains, kp_lock s 2^6 e in lock."""
+    return (64 if lock_gains else 512) * proportional_scaled * e
 
 
-def integral_step(e, integral_scaled):
-    """Return I = ki s e in 1/65536 code."""
-    return integral_scaled * e
+def integral_step(e, integral_scaled, lock_gains=False):
+    """Return I in 2^-19 code: ki s 2^3 e with acquisition gains, ki_lock s e in lock."""
+    return (1 if lock_gains else 8) * integral_scaled * e
 
 
 class LoopFilter:
-    """The TDC-mode filter of loop_filter, one call per rising edge of ref_clock."""
+    """loop_filter in one mode, one call per rising edge of ref_clock."""
 
-    def __init__(self, preset, scale=SCALE_ONE, kp=KP_REGISTER, ki=KI_REGISTER):
-        self.proportional_scaled = kp * scale
-        self.integral_scaled = ki * scale
+    def __init__(self, preset, scale=SCALE_ONE, kp=KP_REGISTER, ki=KI_REGISTER, kp_lock=TDC_PROPORTIONAL_LOCK,
+                 ki_lock=TDC_INTEGRAL_LOCK):
+        self.scaled = {False: (kp * scale, ki * scale), True: (kp_lock * scale, ki_lock * scale)}
         self.integrator = preset << FRACTION_BITS
         self.level = preset << FRACTION_BITS
         self.dither = 0
         self.fine = preset
 
-    def step(self, e, valid=True):
+    def step(self, e, valid=True, lock_gains=False):
         # Hold integrator and level on an invalid code
         if valid:
-            self.integrator = clamp(self.integrator - integral_step(e, self.integral_scaled))
-            self.level = clamp(self.integrator - proportional_term(e, self.proportional_scaled))
+            proportional, integral = self.scaled[bool(lock_gains)]
+            self.integrator = clamp(self.integrator - integral_step(e, integral, lock_gains))
+            self.level = clamp(self.integrator - proportional_term(e, proportional, lock_gains))
 
         # Dither the LSB with the carry of a 4-bit accumulator
         total = self.dither + ((self.level >> (FRACTION_BITS - 4)) & 0xF)
@@ -58,13 +71,108 @@ class LoopFilter:
         return self.fine
 
 
+def signed_word(value):
+    value %= CYCLE_LSB
+    return value - CYCLE_LSB if value >= CYCLE_LSB // 2 else value
+
+
+class LockDetect:
+    """lock_detect with the loop closed and the mode held, one call per rising edge of ref_clock.
+
+    The loop closes at the first call, so started is clear there. The phase 2
+    flop is taken as having held its level for TOGGLE_SATURATED references
+    before the close. lock_gains is the gain set the filter uses at the next
+    call.
+    """
+
+    def __init__(self, target, bang_bang=False, word=None, phase2=False):
+        self.target = target
+        self.bang_bang = bang_bang
+        self.started = False
+        self.word_before = target if word is None else word
+        self.phase2_before = phase2
+        self.since_toggle = TOGGLE_SATURATED
+        self.in_window = 0
+        self.bad_count = 0
+        self.good_run = 0
+        self.large_before = False
+        self.return_count = 0
+        self.lock = False
+        self.lock_gains = False
+
+    def step(self, phase_error, valid, word, phase2):
+        """Register one reference and return 1 at a loss of lock."""
+        tdc_good = valid and abs(phase_error) == 1
+        bang_good = (self.started and word >> 4 == self.word_before >> 4
+                     and self.since_toggle < TOGGLE_REFS)
+        window_good = bang_good if self.bang_bang else tdc_good
+        offset = signed_word(word - self.target)
+        slip = signed_word(word - self.word_before)
+        bad = abs(offset) > BAD_PHASE_LSB or abs(slip) >= SLIP_LSB
+        large = abs(phase_error) > LARGE_ERROR
+        loss = False
+
+        if not self.lock:
+            self.in_window = self.in_window + 1 if window_good else 0
+            if window_good and self.in_window >= LOCK_REFS:
+                self.lock = self.lock_gains = True
+                self.return_count = 0
+        else:
+            # Count bad references, cleared only by a run of good ones
+            if bad:
+                self.good_run = 0
+                if self.bad_count + 1 >= BAD_REFS:
+                    self.lock = self.lock_gains = False
+                    self.bad_count = self.in_window = self.return_count = 0
+                    loss = True
+                else:
+                    self.bad_count += 1
+            elif self.good_run + 1 >= GOOD_REFS:
+                self.good_run = self.bad_count = 0
+            else:
+                self.good_run += 1
+
+            # Step back to the acquisition gains on two large references, and on after 128 good ones
+            if self.lock:
+                if self.lock_gains:
+                    if large and self.large_before:
+                        self.lock_gains = False
+                    self.return_count = 0
+                elif window_good:
+                    self.return_count += 1
+                    if self.return_count >= RETURN_REFS:
+                        self.lock_gains = True
+                        self.return_count = 0
+                else:
+                    self.return_count = 0
+                self.large_before = large
+        if not self.lock:
+            self.bad_count = self.good_run = 0
+            self.large_before = False
+
+        self.word_before = word
+        if phase2 != self.phase2_before:
+            self.since_toggle = 0
+        elif self.since_toggle != TOGGLE_SATURATED:
+            self.since_toggle += 1
+        self.phase2_before = phase2
+        self.started = True
+        return loss
+
+
 def detector(error_lsb, target=TARGET_RESET):
     """Return the phase word p and the filter input e for a phase error in LSB."""
     word = math.floor(target + error_lsb) % CYCLE_LSB
-    difference = (word - target) % CYCLE_LSB
-    if difference >= CYCLE_LSB // 2:
-        difference -= CYCLE_LSB
-    return word, 2 * difference + 1
+    return word, 2 * signed_word(word - target) + 1
+
+
+def phase2(word):
+    """Return the phase 2 flop's bit for the phase word p of a valid code.
+
+    The code's run of eight ones ends at p mod 16, so bit 2 is set for
+    p mod 16 from 2 to 9, and its edge is the p = 2 boundary of the TDC.
+    """
+    return (word - 2) % 16 < 8
 
 
 @dataclass
@@ -74,6 +182,8 @@ class Run:
     e: np.ndarray
     fine: np.ndarray
     word: np.ndarray
+    lock: np.ndarray
+    lock_gains: np.ndarray
     k_lsb: float
     ref_hz: float
 
@@ -86,7 +196,8 @@ def _positive(name, value):
 
 
 def simulate(f_code0_hz, gain_hz, preset, refs, scale=SCALE_ONE, kp=KP_REGISTER,
-             ki=KI_REGISTER, target=TARGET_RESET, start_error_lsb=0.0, ref_hz=REF_HZ):
+             ki=KI_REGISTER, target=TARGET_RESET, start_error_lsb=0.0, ref_hz=REF_HZ,
+             kp_lock=TDC_PROPORTIONAL_LOCK, ki_lock=TDC_INTEGRAL_LOCK, phase_steps=None):
     """Run the closed loop in TDC mode from a manual-mode start.
 
     Index n is reference edge n, and index 0 is the first sample the closed
@@ -94,7 +205,10 @@ def simulate(f_code0_hz, gain_hz, preset, refs, scale=SCALE_ONE, kp=KP_REGISTER,
     at that edge, in LSB before quantization, positive when the DCO is ahead.
     fine[n] is the code registered at edge n and held to edge n + 1, so
     fine[0] and fine[1] are the preset and the sample at edge n first sets
-    fine[n + 2].
+    fine[n + 2]. lock_gains[n] is the gain set the sample at edge n is
+    filtered with, and lock[n] the lock flag registered at edge n.
+    phase_steps maps an index to a phase, in LSB, added to the DCO's phase
+    just before that edge.
     """
     f_code0_hz = _positive("code 0 frequency", f_code0_hz)
     gain_hz = _positive("DCO gain", gain_hz)
@@ -103,11 +217,16 @@ def simulate(f_code0_hz, gain_hz, preset, refs, scale=SCALE_ONE, kp=KP_REGISTER,
     scale = register_value("gain scale", scale, low=1)
     kp = register_value("kp", kp)
     ki = register_value("ki", ki)
+    kp_lock = register_value("kp_lock", kp_lock)
+    ki_lock = register_value("ki_lock", ki_lock)
     target = register_value("target", target)
     refs = register_value("number of references", refs, low=1, high=10**8)
     if not (isinstance(start_error_lsb, (int, float, np.integer, np.floating))
             and math.isfinite(start_error_lsb)):
         raise ModelError(f"start error must be a finite number, got {start_error_lsb!r}")
+    steps = dict(phase_steps or {})
+    if not all(isinstance(index, int) and math.isfinite(value) for index, value in steps.items()):
+        raise ModelError(f"phase steps must map indices to finite phases, got {phase_steps!r}")
 
     # Tabulate the phase gained per reference at each code
     codes = np.arange(256)
@@ -116,20 +235,27 @@ def simulate(f_code0_hz, gain_hz, preset, refs, scale=SCALE_ONE, kp=KP_REGISTER,
     error = np.empty(refs)
     e = np.empty(refs, dtype=int)
     word = np.empty(refs, dtype=int)
+    lock = np.zeros(refs, dtype=bool)
+    gains = np.zeros(refs, dtype=bool)
     fine = np.empty(refs + 2, dtype=int)
     fine[0] = fine[1] = preset
-    loop_filter = LoopFilter(preset, scale, kp, ki)
+    loop_filter = LoopFilter(preset, scale, kp, ki, kp_lock, ki_lock)
+    detect = LockDetect(target, word=detector(start_error_lsb, target)[0])
 
-    # Sample, filter two edges later, integrate the DCO phase
+    # Sample, filter two edges later with the gain set in use, integrate the DCO phase
     phase = float(start_error_lsb)
     for n in range(refs):
+        phase += steps.get(n, 0.0)
         error[n] = phase
         word[n], e[n] = detector(phase, target)
-        fine[n + 2] = loop_filter.step(int(e[n]))
+        gains[n] = detect.lock_gains
+        fine[n + 2] = loop_filter.step(int(e[n]), lock_gains=gains[n])
+        detect.step(int(e[n]), True, int(word[n]), phase2(int(word[n])))
+        lock[n] = detect.lock
         phase += advance[fine[n]]
 
-    return Run(index=np.arange(refs), err_unwrapped_lsb=error, e=e, fine=fine[:refs], word=word,
-               k_lsb=tdc_gain(gain_hz, ref_hz), ref_hz=ref_hz)
+    return Run(index=np.arange(refs), err_unwrapped_lsb=error, e=e, fine=fine[:refs], word=word, lock=lock,
+               lock_gains=gains, k_lsb=tdc_gain(gain_hz, ref_hz), ref_hz=ref_hz)
 
 
 def settle_refs(error_lsb, limit=SETTLE_LIMIT_LSB):
@@ -155,8 +281,8 @@ def write_run(path, run):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
-        for n, error, e, fine in zip(run.index, run.err_unwrapped_lsb, run.e, run.fine):
-            writer.writerow([int(n), f"{error:.9g}", int(e), int(fine)])
+        for n, error, e, fine, gains in zip(run.index, run.err_unwrapped_lsb, run.e, run.fine, run.lock_gains):
+            writer.writerow([int(n), f"{error:.9g}", int(e), int(fine), int(gains)])
 
 
 def progress(message):
@@ -183,6 +309,10 @@ def main(argv=None):
     parser.add_argument("--target", type=int, default=TARGET_RESET, help="target phase word")
     parser.add_argument("--kp", type=int, default=KP_REGISTER, help="TDC proportional gain register")
     parser.add_argument("--ki", type=int, default=KI_REGISTER, help="TDC integral gain register")
+    parser.add_argument("--kp-lock", type=int, default=TDC_PROPORTIONAL_LOCK,
+                        help="TDC in-lock proportional gain register, in eighths")
+    parser.add_argument("--ki-lock", type=int, default=TDC_INTEGRAL_LOCK,
+                        help="TDC in-lock integral gain register, in eighths")
     parser.add_argument("--ref-hz", type=float, default=REF_HZ, help="reference frequency")
     parser.add_argument("--out", required=True, help="per-reference CSV to write")
     options = parser.parse_args(argv)
@@ -193,7 +323,8 @@ def main(argv=None):
                  f"preset {options.preset_code}, scale {options.scale}")
         run = simulate(options.f_code0_hz, options.gain_hz, options.preset_code, options.refs,
                        scale=options.scale, kp=options.kp, ki=options.ki, target=options.target,
-                       start_error_lsb=options.start_error_lsb, ref_hz=options.ref_hz)
+                       start_error_lsb=options.start_error_lsb, ref_hz=options.ref_hz,
+                       kp_lock=options.kp_lock, ki_lock=options.ki_lock)
         write_run(options.out, run)
         progress(f"wrote {options.out}")
 
@@ -205,6 +336,8 @@ def main(argv=None):
         figure("final_fine", int(run.fine[-1]))
         if options.refs >= 2:
             figure("freq_err_ppm", frequency_error_ppm(run.err_unwrapped_lsb))
+        locked = np.flatnonzero(run.lock)
+        figure("lock_refs", int(locked[0]) if len(locked) else options.refs)
 
         # Report the linear loop at the same gain
         progress(f"linear loop at K = {run.k_lsb:.4g} LSB per code per reference")

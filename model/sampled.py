@@ -12,7 +12,8 @@ from scipy import signal, stats
 from .errors import ModelError
 from .linear import (CYCLE_LSB, IDEAL_TAPS, RATIO, REF_HZ, checked_taps, closed_loop,
                      frequency_response, register_value, tdc_gain)
-from .loop import CODE_MAX, FRACTION_BITS, LoopFilter, detector
+from .loop import CODE_MAX, FRACTION_BITS, LockDetect, LoopFilter, detector, phase2
+from .registers import mode_gains
 
 MODES = ("tdc", "bang_bang")
 TARGET_RESET = 2
@@ -24,12 +25,6 @@ SETTLE_REFS = 4096
 REFS = 2**20
 LINEAR_POINTS = 4000
 BUDGET_DETECTOR = (2.0, 1 / 12)
-
-# lock_detect's loss-of-lock rule, judged on p
-BAD_PHASE_LSB = 8
-SLIP_LSB = 16
-BAD_REFS = 64
-GOOD_REFS = 16
 
 # The DCO's phase may be synthesised only near the frequency it was simulated at
 NOISE_F0_TOLERANCE = 0.1
@@ -50,6 +45,8 @@ class LockPoint:
     scale: int
     kp: int
     ki: int
+    kp_lock: int
+    ki_lock: int
     target: int = TARGET_RESET
     taps: tuple = IDEAL_TAPS
     ref_hz: float = REF_HZ
@@ -71,6 +68,19 @@ class Run:
     fine: np.ndarray
     word: np.ndarray
     clamped: np.ndarray
+    lock: np.ndarray
+    lock_gains: np.ndarray
+    losses: np.ndarray
+
+    def gains_from(self):
+        """Return the first reference filtered with the in-lock gains, or None."""
+        used = np.flatnonzero(self.lock_gains)
+        return int(used[0]) if len(used) else None
+
+    def lost_after(self, start):
+        """Return the first reference from start on at which lock_detect drops lock, or None."""
+        lost = np.flatnonzero(self.losses[start:])
+        return start + int(lost[0]) if len(lost) else None
 
 
 @dataclass
@@ -120,7 +130,7 @@ def finite(name, value, positive=False):
 
 
 def checked_lock(lock):
-    for name in ("f_code0_hz", "gain_hz", "scale", "kp", "ki", "target", "taps", "ref_hz"):
+    for name in ("f_code0_hz", "gain_hz", "scale", "kp", "ki", "kp_lock", "ki_lock", "target", "taps", "ref_hz"):
         if not hasattr(lock, name):
             raise ModelError(f"the lock point has no {name}")
     finite("f_code0_hz", lock.f_code0_hz, positive=True)
@@ -129,6 +139,8 @@ def checked_lock(lock):
     register_value("gain scale", lock.scale, low=1)
     register_value("kp", lock.kp, low=1)
     register_value("ki", lock.ki, low=1)
+    register_value("kp_lock", lock.kp_lock, low=1)
+    register_value("ki_lock", lock.ki_lock, low=1)
     register_value("target", lock.target)
     checked_taps(lock.taps)
     code = (RATIO * lock.ref_hz - lock.f_code0_hz) / lock.gain_hz
@@ -138,60 +150,32 @@ def checked_lock(lock):
 
 
 def register_gains(lock):
-    """Return Kp and Ki in codes per unit of e, as loop_filter applies the registers."""
+    """Return the acquisition Kp and Ki in codes per unit of e, as loop_filter applies the registers."""
     return lock.kp * lock.scale / 1024, lock.ki * lock.scale / 65536
 
 
-def phase2(word):
-    """Return the phase 2 flop's bit for the phase word p of a valid code.
-
-    The code's run of eight ones ends at p mod 16, so bit 2 is set for
-    p mod 16 from 2 to 9, and its edge is the p = 2 boundary of the TDC.
-    """
-    return (word - 2) % 16 < 8
+def lock_gains(lock):
+    """Return the in-lock Kp and Ki in codes per unit of e, the registers being in eighths."""
+    return lock.kp_lock * lock.scale / 8192, lock.ki_lock * lock.scale / 524288
 
 
-class LossRule:
-    """lock_detect in lock: 64 bad references, cleared only by 16 good ones in a row."""
-
-    def __init__(self, target, word):
-        self.target = target
-        self.before = word
-        self.bad_count = 0
-        self.good_run = 0
-
-    @staticmethod
-    def signed(value):
-        value %= CYCLE_LSB
-        return value - CYCLE_LSB if value >= CYCLE_LSB // 2 else value
-
-    def lost(self, word):
-        offset = self.signed(word - self.target)
-        step = self.signed(word - self.before)
-        self.before = word
-        if abs(offset) > BAD_PHASE_LSB or abs(step) >= SLIP_LSB:
-            self.good_run = 0
-            self.bad_count += 1
-            if self.bad_count >= BAD_REFS:
-                self.bad_count = 0
-                return True
-        elif self.good_run + 1 >= GOOD_REFS:
-            self.good_run = 0
-            self.bad_count = 0
-        else:
-            self.good_run += 1
-        return False
+def mode_lock_point(mode, f_code0_hz, gain_hz, scale, **options):
+    """Return a LockPoint with the reset gain registers of a mode."""
+    kp, ki, kp_lock, ki_lock = mode_gains(checked_mode(mode))
+    return LockPoint(f_code0_hz=f_code0_hz, gain_hz=gain_hz, scale=scale, kp=kp, ki=ki, kp_lock=kp_lock,
+                     ki_lock=ki_lock, **options)
 
 
 def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
-    """Run the loop from the lock code, one step a reference, bit for bit with loop_filter.
+    """Run the loop closed at the lock point, one step a reference, bit for bit with the logic.
 
     noise_lsb is the free-running DCO's phase at each reference edge and
     offset_lsb the phase that a supply or drift adds in each reference
     period, both in LSB. phase_lsb is the DCO's phase less the lock point at
     each edge, noise included, and fine[n] the code registered at edge n.
     The filter starts at the lock code with its fraction, and fine[0] and
-    fine[1] hold that code rounded.
+    fine[1] hold that code rounded. lock_detect starts as the loop closes, so
+    the acquisition gains are in use until its lock window completes.
     """
     checked_mode(mode)
     checked_lock(lock)
@@ -205,9 +189,12 @@ def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
 
     # Start the filter at the lock code
     start = min(max(round(lock.code), 0), 255)
-    loop_filter = LoopFilter(start, lock.scale, lock.kp, lock.ki)
+    loop_filter = LoopFilter(start, lock.scale, lock.kp, lock.ki, lock.kp_lock, lock.ki_lock)
     exact = round(lock.code * (1 << FRACTION_BITS))
     loop_filter.integrator = loop_filter.level = exact
+    bang_bang = mode == "bang_bang"
+    first_word = detector(noise[0], lock.target)[0]
+    detect = LockDetect(lock.target, bang_bang, first_word, phase2(first_word))
 
     # Phase gained a reference: DCO at code 0, and K for each code through the DAC taps
     base = CYCLE_LSB * (lock.f_code0_hz - RATIO * lock.ref_hz) / (RATIO * lock.ref_hz)
@@ -221,7 +208,9 @@ def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
     fine = np.empty(refs + 2, dtype=int)
     fine[0] = fine[1] = start
     clamped = np.zeros(refs, dtype=bool)
-    bang_bang = mode == "bang_bang"
+    locked = np.zeros(refs, dtype=bool)
+    gains = np.zeros(refs, dtype=bool)
+    losses = np.zeros(refs, dtype=bool)
     noise, offset = noise.tolist(), offset.tolist()
 
     loop_phase = 0.0
@@ -229,21 +218,38 @@ def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
         # Sample the DCO's phase and form the detector output
         total = loop_phase + noise[n]
         phase[n] = total
-        word, e = detector(total, lock.target)
-        if bang_bang:
-            e = 1 if phase2(word) else -1
+        word, phase_error = detector(total, lock.target)
+        flop = phase2(word)
+        e = (1 if flop else -1) if bang_bang else phase_error
         word_out[n], e_out[n] = word, e
 
-        # Filter, and register the code two edges on
-        fine[n + 2] = loop_filter.step(e)
+        # Filter with the gain set lock_detect registered at the edge before, and register the code two edges on
+        gains[n] = detect.lock_gains
+        fine[n + 2] = loop_filter.step(e, lock_gains=gains[n])
         clamped[n] = loop_filter.level in (0, CODE_MAX)
+        losses[n] = detect.step(phase_error, True, word, flop)
+        locked[n] = detect.lock
 
         # Advance the DCO on the codes the DAC has passed so far
         history.insert(0, int(fine[n]))
         history.pop()
         loop_phase += base + sum(tap * code for tap, code in zip(taps, history)) + offset[n]
 
-    return Run(phase_lsb=phase, e=e_out, fine=fine[:refs], word=word_out, clamped=clamped)
+    return Run(phase_lsb=phase, e=e_out, fine=fine[:refs], word=word_out, clamped=clamped, lock=locked,
+               lock_gains=gains, losses=losses)
+
+
+def settled_in_lock(mode, result, start=SETTLE_REFS):
+    """Refuse a run whose in-lock gains are not in use before start, or that later loses lock or clamps."""
+    first = result.gains_from()
+    if first is None or first >= start:
+        raise ModelError(f"{mode}: the in-lock gains are not in use within the {start} settling references")
+    lost = result.lost_after(first)
+    if lost is not None:
+        raise ModelError(f"{mode}: the loop lost lock at reference {lost} by the RTL's rule")
+    if result.clamped[start:].any():
+        raise ModelError(f"{mode}: the fine code clamped")
+    return first
 
 
 def noise_psd(noise, f_hz):
@@ -310,32 +316,59 @@ def band_rms(f_hz, psd, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
     return math.sqrt(float(np.trapezoid(psd[inside], f_hz[inside])))
 
 
-def linear_psds(lock, noise, f_hz, detector_gain, detector_var_lsb2):
+class LinearLoop:
+    """The lock point's loop on a frequency grid, less the detector's gain, for many detector gains.
+
+    L(z) = g L1(z), with L1 = K (Kp + Ki / (1 - 1/z)) z^-3 H(z) / (1 - 1/z)
+    as model/linear.py forms it, so T = g L1 / (1 + g L1) and the closed
+    loop's poles are the roots of its denominator plus g times its numerator.
+    gains gives Kp and Ki of the lock point, in lock unless told.
+    """
+
+    def __init__(self, lock, f_hz, gains=None):
+        kp, ki = (gains or lock_gains)(lock)
+        taps = checked_taps(lock.taps)
+        per_code = tdc_gain(lock.gain_hz, lock.ref_hz)
+        self.per_code = per_code
+        self.numerator = per_code * np.convolve([kp + ki, -kp], taps)
+        self.denominator = np.convolve(np.convolve([1.0, -1.0], [1.0, -1.0]),
+                                       np.concatenate([[1.0], np.zeros(len(taps) + 1)]))
+        self.f_hz = np.asarray(f_hz, dtype=float)
+        z = np.exp(2j * np.pi * self.f_hz / lock.ref_hz)
+        self.shape = np.polyval(self.numerator, z) / np.polyval(self.denominator, z)
+        self.dac = np.polyval(taps[::-1], 1 / z)
+
+    def closed(self, detector_gain):
+        loop = detector_gain * self.shape
+        return loop / (1 + loop)
+
+    def radius(self, detector_gain):
+        numerator = np.concatenate([np.zeros(len(self.denominator) - len(self.numerator)), self.numerator])
+        return float(np.max(np.abs(np.roots(self.denominator + detector_gain * numerator))))
+
+
+def linear_psds(lock, noise, f_hz, detector_gain, detector_var_lsb2, gains=None, shape=None):
     """Return the output phase PSD of each source, rad^2/Hz, through the linearised loop.
 
     The DCO's noise and the sigma-delta's pass through 1 - T, the detector's
     white error through T. The first-order sigma-delta leaves K u[n] on the
-    phase, with u uniform over one code.
+    phase, with u uniform over one code. gains gives Kp and Ki of the lock
+    point, in lock unless told.
     """
-    kp, ki = register_gains(lock)
-    per_code = tdc_gain(lock.gain_hz, lock.ref_hz)
-    system = closed_loop(per_code, kp, ki, lock.taps, lock.ref_hz, detector_gain)
-    closed = frequency_response(system, f_hz, lock.ref_hz)
-    taps = checked_taps(lock.taps)
-    dac = np.polyval(taps[::-1], np.exp(-2j * np.pi * f_hz / lock.ref_hz))
+    shape = shape or LinearLoop(lock, f_hz, gains)
+    closed = shape.closed(detector_gain)
     rad_per_lsb = 2 * np.pi / RATIO
     white = 2 / lock.ref_hz
     return {
-        "dco": noise_psd(noise, f_hz) * np.abs(1 - closed) ** 2,
+        "dco": noise_psd(noise, shape.f_hz) * np.abs(1 - closed) ** 2,
         "detector": detector_var_lsb2 * white * rad_per_lsb**2 * np.abs(closed) ** 2,
-        "fine_code": per_code**2 / 12 * white * rad_per_lsb**2 * np.abs(dac) ** 2 * np.abs(1 - closed) ** 2,
+        "fine_code": shape.per_code**2 / 12 * white * rad_per_lsb**2 * np.abs(shape.dac) ** 2
+                     * np.abs(1 - closed) ** 2,
     }
 
 
-def stable(lock, detector_gain):
-    kp, ki = register_gains(lock)
-    system = closed_loop(tdc_gain(lock.gain_hz, lock.ref_hz), kp, ki, lock.taps, lock.ref_hz, detector_gain)
-    return float(np.max(np.abs(system.poles()))) < 1
+def stable(lock, detector_gain, gains=None):
+    return LinearLoop(lock, [1.0], gains).radius(detector_gain) < 1
 
 
 def detector_point(mode, sigma):
@@ -366,12 +399,13 @@ def operating_point(mode, lock, noise):
     """
     f_hz = np.geomspace(np.asarray(noise.f_hz)[0], lock.ref_hz / 2, LINEAR_POINTS)
     lsb2_per_rad2 = (RATIO / (2 * np.pi)) ** 2
+    shape = LinearLoop(lock, f_hz)
 
     def excess(log_sigma):
         gain, error = detector_point(mode, math.exp(log_sigma))
-        if not stable(lock, gain):
+        if shape.radius(gain) >= 1:
             return math.inf
-        psds = linear_psds(lock, noise, f_hz, gain, error)
+        psds = linear_psds(lock, noise, f_hz, gain, error, shape=shape)
         variance = sum(float(np.trapezoid(psd, f_hz)) for psd in psds.values()) * lsb2_per_rad2
         return 0.5 * math.log(variance) - log_sigma
 
@@ -395,12 +429,12 @@ def operating_point(mode, lock, noise):
     return detector_point(mode, math.exp(high))
 
 
-def cross_check(lock, noise, detector_gain, detector_var):
+def cross_check(lock, noise, detector_gain, detector_var, gains=None):
     """Return the PSD grid, the PSD and the rms jitter of each source through the linearised loop."""
-    if not stable(lock, detector_gain):
+    if not stable(lock, detector_gain, gains):
         raise ModelError(f"the loop linearised at a detector gain of {detector_gain:.3g} is unstable")
     f_hz = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, LINEAR_POINTS)
-    psds = linear_psds(lock, noise, f_hz, detector_gain, detector_var)
+    psds = linear_psds(lock, noise, f_hz, detector_gain, detector_var, gains)
     seconds_per_rad = 1 / (2 * np.pi * RATIO * lock.ref_hz)
     figures = {name: band_rms(f_hz, psd) * seconds_per_rad for name, psd in psds.items()}
     figures["total"] = math.sqrt(sum(value**2 for value in figures.values()))
@@ -408,8 +442,8 @@ def cross_check(lock, noise, detector_gain, detector_var):
 
 
 def dco_sources(lock, noise, detector_gain):
-    """Return the rms jitter that each of the DCO's noise components leaves through 1 - T."""
-    kp, ki = register_gains(lock)
+    """Return the rms jitter that each of the DCO's noise components leaves through 1 - T in lock."""
+    kp, ki = lock_gains(lock)
     system = closed_loop(tdc_gain(lock.gain_hz, lock.ref_hz), kp, ki, lock.taps, lock.ref_hz, detector_gain)
     f_hz = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, LINEAR_POINTS)
     rejection = np.abs(1 - frequency_response(system, f_hz, lock.ref_hz)) ** 2
@@ -419,15 +453,6 @@ def dco_sources(lock, noise, detector_gain):
         part = SimpleNamespace(f_hz=noise.f_hz, total=lambda values=values: values)
         figures[name] = band_rms(f_hz, noise_psd(part, f_hz) * rejection) * seconds_per_rad
     return figures
-
-
-def held(result, start, rule_start_word, target):
-    """Return the first reference at which the RTL's rule drops lock, or None."""
-    rule = LossRule(target, rule_start_word)
-    for index, word in enumerate(result.word[start:].tolist()):
-        if rule.lost(word):
-            return start + index
-    return None
 
 
 def jitter(mode, lock, noise, seed, refs=REFS):
@@ -450,14 +475,13 @@ def jitter(mode, lock, noise, seed, refs=REFS):
     free = synthesize(noise, total, lock.ref_hz, generator) * RATIO / (2 * np.pi)
     free -= free[0]
 
-    # Run the loop, and refuse a run that lost lock or clamped
+    # Run the loop, and refuse a run that never reached its in-lock gains, lost lock or clamped
     progress(f"{mode}: {refs} references after {SETTLE_REFS} to settle, seed {seed}")
     result = run(mode, lock, total, noise_lsb=free)
-    lost = held(result, SETTLE_REFS, int(result.word[SETTLE_REFS - 1]), lock.target)
-    if lost is not None:
-        raise ModelError(f"{mode}: the loop lost lock at reference {lost} by the RTL's rule")
-    if result.clamped[SETTLE_REFS:].any():
-        raise ModelError(f"{mode}: the fine code clamped")
+    first = settled_in_lock(mode, result)
+    acquisition = int(np.count_nonzero(~result.lock_gains[SETTLE_REFS:]))
+    progress(f"{mode}: in-lock gains from reference {first}, acquisition gains on {acquisition} of the "
+             f"{refs} references judged")
 
     # Take the output phase's PSD and integrate it
     output_s = result.phase_lsb[SETTLE_REFS:] * lock.lsb_s
@@ -468,7 +492,7 @@ def jitter(mode, lock, noise, seed, refs=REFS):
     # Cross-check with the loop linearised where it runs, and in TDC mode as Budgets has it
     detector_gain, detector_var = operating_point(mode, lock, noise)
     linear_f_hz, linear_psd, linear_s = cross_check(lock, noise, detector_gain, detector_var)
-    budget_s = cross_check(lock, noise, *BUDGET_DETECTOR)[2] if mode == "tdc" else {}
+    budget_s = cross_check(lock, noise, *BUDGET_DETECTOR, gains=register_gains)[2] if mode == "tdc" else {}
     components_s = dco_sources(lock, noise, detector_gain)
     cpu = time.process_time() - started
     progress(f"{mode}: random jitter estimate {rms * 1e12:.2f} ps rms from the run")
@@ -511,6 +535,8 @@ def supply_jitter_pp_s(lock, hz_per_volt, ripple_v=0.02, ripple_hz=1e6, mode="td
     result = run(mode, lock, total, offset_lsb=RATIO * cycles)
     if result.clamped.any() or np.max(np.abs(result.phase_lsb)) >= CYCLE_LSB // 2:
         raise RippleRangeError("the supply ripple drove the loop out of the detector's range or clamped the code")
+    in_lock = int(np.count_nonzero(result.lock_gains[SETTLE_REFS:]))
+    progress(f"supply ripple: in-lock gains on {in_lock} of the {fit_refs} references fitted")
 
     # Fit the ripple's component
     times = edges[SETTLE_REFS:total]
@@ -525,7 +551,11 @@ def supply_jitter_pp_s(lock, hz_per_volt, ripple_v=0.02, ripple_hz=1e6, mode="td
 
 
 def supply_jitter_linear_s(lock, hz_per_volt, ripple_v=0.02, ripple_hz=1e6):
-    """Return the peak-to-peak output phase of a supply sine through 1 - T of the linear loop, in seconds."""
+    """Return the peak-to-peak output phase of a supply sine through 1 - T of the linear loop, in seconds.
+
+    A ripple too large for the run keeps the phase many LSB off, so the
+    loop is the acquisition loop with the TDC at its linear gain.
+    """
     checked_lock(lock)
     deviation = abs(finite("hz_per_volt", hz_per_volt)) * abs(finite("ripple_v", ripple_v))
     omega = 2 * np.pi * finite("ripple_hz", ripple_hz, positive=True)
@@ -538,9 +568,10 @@ def supply_jitter_linear_s(lock, hz_per_volt, ripple_v=0.02, ripple_hz=1e6):
 def drift_holds(lock, shift_ppm_end, refs, mode="tdc"):
     """Ramp the DCO's frequency in lock from zero to shift_ppm_end over refs references.
 
-    Lock holds unless the RTL's rule (64 bad references, judged on p) drops
-    it or the fine code clamps. The excursion is the code's furthest move
-    from the lock code.
+    The in-lock gains must be in use before the ramp starts. Lock holds
+    unless lock_detect drops it (64 bad references, judged on p) or the
+    fine code clamps. The excursion is the code's furthest move from the
+    lock code.
     """
     checked_mode(mode)
     checked_lock(lock)
@@ -552,7 +583,10 @@ def drift_holds(lock, shift_ppm_end, refs, mode="tdc"):
     result = run(mode, lock, SETTLE_REFS + refs, offset_lsb=CYCLE_LSB * ramp)
 
     # Judge lock and the code over the ramp
-    lost = held(result, SETTLE_REFS, int(result.word[SETTLE_REFS - 1]), lock.target)
+    first = result.gains_from()
+    if first is None or first >= SETTLE_REFS:
+        raise ModelError(f"{mode}: the in-lock gains are not in use within the {SETTLE_REFS} settling references")
+    lost = result.lost_after(SETTLE_REFS)
     clamped = bool(result.clamped[SETTLE_REFS:].any())
     codes = result.fine[SETTLE_REFS:]
     start = round(lock.code)

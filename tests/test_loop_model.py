@@ -45,9 +45,11 @@ def white_noise(s_phi):
     return PhaseNoise(16 * REF_HZ, f_hz, {"white": np.full_like(f_hz, s_phi)})
 
 
-def lock_point(code=128.5, gain_hz=NOMINAL_GAIN_HZ, scale=64, kp=6, ki=6, taps=(1.0,)):
+def lock_point(code=128.5, gain_hz=NOMINAL_GAIN_HZ, scale=64, kp=6, ki=6, taps=(1.0,), kp_lock=None, ki_lock=None):
+    """A lock point whose in-lock gains equal its acquisition gains unless given"""
     return sampled.LockPoint(f_code0_hz=16 * REF_HZ - gain_hz * code, gain_hz=gain_hz, scale=scale, kp=kp,
-                             ki=ki, taps=taps)
+                             ki=ki, kp_lock=8 * kp if kp_lock is None else kp_lock,
+                             ki_lock=8 * ki if ki_lock is None else ki_lock, taps=taps)
 
 
 def lag_step(tau_s, stop_s=300e-9):
@@ -150,19 +152,34 @@ def test_synthesis_is_seeded():
     assert np.array_equal(first, again) and not np.array_equal(first, other)
 
 
-def test_white_noise_through_the_run():
-    # 3 LSB rms of white phase keeps the TDC busy, so the detector is its linear 2 per LSB
-    # and the run must give the white noise through 1 - T
+def test_white_noise_cross_check():
+    # At the TDC's linear 2 per LSB the DCO's white noise leaves through 1 - T of the acquisition loop
     s_phi = (3 * LSB_RAD) ** 2 / (REF_HZ / 2)
-    result = sampled.jitter("tdc", lock_point(), white_noise(s_phi), seed=5, refs=2**17)
+    _, _, figures = sampled.cross_check(lock_point(), white_noise(s_phi), 2.0, 1 / 12, gains=sampled.register_gains)
     system = linear.closed_loop(NOMINAL_K, 6 / 16, 6 / 1024)
     f_hz = np.geomspace(10e3, 20e6, 4000)
     rejection = np.abs(1 - linear.frequency_response(system, f_hz)) ** 2
     expected = math.sqrt(np.trapezoid(s_phi * rejection, f_hz)) / (2 * math.pi * 16 * REF_HZ)
-    print(f"run {result.rms_s * 1e12:.2f} ps, white noise through 1 - T {expected * 1e12:.2f} ps")
-    assert result.detector_gain == pytest.approx(2.0, rel=1e-6)
-    assert result.linear_s["dco"] == pytest.approx(expected, rel=1e-3)
-    assert result.rms_s == pytest.approx(expected, rel=0.05)
+    print(f"linearised {figures['dco'] * 1e12:.2f} ps, white noise through 1 - T {expected * 1e12:.2f} ps")
+    assert figures["dco"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_run_that_never_locks_is_refused():
+    # 3 LSB rms of white phase keeps e off the two levels, so the lock window never completes
+    s_phi = (3 * LSB_RAD) ** 2 / (REF_HZ / 2)
+    with pytest.raises(ModelError, match="in-lock gains are not in use"):
+        sampled.jitter("tdc", lock_point(), white_noise(s_phi), seed=5, refs=2**16)
+
+
+def test_run_steps_to_the_in_lock_gains():
+    # A noiseless TDC loop at its lock point sits on e = +-1 from the start, so the window completes
+    # at the 128th reference and the next sample is filtered with the in-lock gains
+    result = sampled.run("tdc", lock_point(kp_lock=16, ki_lock=5), 400)
+    print(f"lock at {np.flatnonzero(result.lock)[0]}, in-lock gains from {result.gains_from()}")
+    assert set(np.abs(result.e).tolist()) == {1}
+    assert np.flatnonzero(result.lock)[0] == loop.LOCK_REFS - 1
+    assert result.gains_from() == loop.LOCK_REFS
+    assert result.lost_after(0) is None
 
 
 @pytest.mark.parametrize("mode, kp, ki", [("tdc", 6, 6), ("bang_bang", 8, 16)])
@@ -182,7 +199,7 @@ def test_phase2_flop():
 
 
 def test_bang_bang_step_matches_rtl_terms():
-    # P = 64 kp s and I = ki s in 1/65536 code, with the sign of the phase 2 flop
+    # P = 512 kp s and I = 8 ki s in 2^-19 code, with the sign of the phase 2 flop
     scale, kp, ki = 64, 8, 16
     for phase_lsb, sign in ((0.3, 1), (-0.3, -1), (7.9, 1), (8.2, -1)):
         word, _ = loop.detector(phase_lsb, 2)
@@ -190,8 +207,8 @@ def test_bang_bang_step_matches_rtl_terms():
         assert e == sign
         loop_filter = loop.LoopFilter(128, scale, kp, ki)
         loop_filter.step(e)
-        assert loop_filter.integrator == (128 << 16) - sign * ki * scale
-        assert loop_filter.level == loop_filter.integrator - sign * 64 * kp * scale
+        assert loop_filter.integrator == (128 << 19) - sign * 8 * ki * scale
+        assert loop_filter.level == loop_filter.integrator - sign * 512 * kp * scale
 
 
 def test_bang_bang_first_codes():
@@ -204,14 +221,16 @@ def test_bang_bang_first_codes():
 
 BANG_BENCH = """`timescale 1ns / 1ps
 module bang_bench;
-    logic ref_clock = 1'b0, reset_n = 1'b0, closed = 1'b0, phase2 = 1'b0;
+    logic ref_clock = 1'b0, reset_n = 1'b0, closed = 1'b0, phase2 = 1'b0, lock_gains = 1'b0;
     logic [7:0] fine;
     int handle, value, step;
     always #12.5 ref_clock = ~ref_clock;
     loop_filter dut (.ref_clock(ref_clock), .reset_n(reset_n), .closed(closed), .bang_bang(1'b1),
-        .preset(8'd%(preset)d), .phase_error(9'sd1), .valid(1'b0), .phase2(phase2),
+        .lock_gains(lock_gains), .preset(8'd%(preset)d), .phase_error(9'sd1), .valid(1'b0), .phase2(phase2),
         .gain_scale(8'd%(scale)d), .tdc_proportional(8'd6), .tdc_integral(8'd6),
-        .bang_proportional(8'd%(kp)d), .bang_integral(8'd%(ki)d), .fine(fine));
+        .bang_proportional(8'd%(kp)d), .bang_integral(8'd%(ki)d), .tdc_proportional_lock(8'd16),
+        .tdc_integral_lock(8'd5), .bang_proportional_lock(8'd%(kp_lock)d), .bang_integral_lock(8'd%(ki_lock)d),
+        .fine(fine));
     initial begin
         handle = $fopen("%(vectors)s", "r");
         #3 reset_n = 1'b1;
@@ -221,6 +240,7 @@ module bang_bench;
             @(negedge ref_clock);
             closed = 1'b1;
             phase2 = value[0];
+            lock_gains = value[1];
             @(posedge ref_clock);
             #1;
             $display("step %%0d %%0d %%0d %%0d", step, dut.integrator, dut.level, fine);
@@ -238,13 +258,16 @@ def test_bang_bang_filter_against_rtl(tmp_path, scale, preset, clamps):
     if iverilog is None or vvp is None:
         pytest.fail("iverilog or vvp not found on PATH")
 
-    # Replay a phase 2 sequence with a long run down, into the lower clamp from a low preset
+    # Replay a phase 2 sequence with a long run down, into the lower clamp from a low preset, with the
+    # gain set changing in runs of random length
     generator = np.random.default_rng(11)
     flops = list(generator.integers(0, 2, 300)) + [1] * 400 + list(generator.integers(0, 2, 100))
-    (tmp_path / "flops.txt").write_text("".join(f"{int(bit)}\n" for bit in flops))
+    gains = list(np.cumsum(generator.random(len(flops)) < 0.05) % 2)
+    gains[300:700] = [0] * 400
+    (tmp_path / "flops.txt").write_text("".join(f"{2 * int(gain) + int(bit)}\n" for bit, gain in zip(flops, gains)))
     bench = tmp_path / "bang_bench.sv"
-    bench.write_text(BANG_BENCH % {"preset": preset, "scale": scale, "kp": 8, "ki": 16,
-                                   "vectors": tmp_path / "flops.txt"})
+    bench.write_text(BANG_BENCH % {"preset": preset, "scale": scale, "kp": 8, "ki": 16, "kp_lock": 21,
+                                   "ki_lock": 14, "vectors": tmp_path / "flops.txt"})
     image = tmp_path / "bench"
     print(f"replaying {len(flops)} bang-bang steps at scale {scale}", flush=True)
     built = subprocess.run([iverilog, "-g2012", "-o", str(image), str(bench), str(FILTER)], capture_output=True, text=True)
@@ -254,9 +277,9 @@ def test_bang_bang_filter_against_rtl(tmp_path, scale, preset, clamps):
     assert len(rows) == len(flops), result.stdout[-2000:]
 
     # Compare every edge
-    loop_filter = loop.LoopFilter(preset, scale, 8, 16)
-    for step, (bit, row) in enumerate(zip(flops, rows)):
-        loop_filter.step(1 if bit else -1)
+    loop_filter = loop.LoopFilter(preset, scale, 8, 16, 21, 14)
+    for step, (bit, gain, row) in enumerate(zip(flops, gains, rows)):
+        loop_filter.step(1 if bit else -1, lock_gains=bool(gain))
         assert row == [loop_filter.integrator, loop_filter.level, loop_filter.fine], f"step {step}"
     assert any(row[1] == 0 for row in rows) == clamps
 
@@ -278,8 +301,9 @@ def test_doubled_filter_gain_fails_limit_cycle():
 
 def test_swapped_sign_loses_lock(monkeypatch):
     step = loop.LoopFilter.step
-    monkeypatch.setattr(loop.LoopFilter, "step", lambda self, e, valid=True: step(self, -e, valid))
-    with pytest.raises(ModelError, match="lost lock|clamped"):
+    monkeypatch.setattr(loop.LoopFilter, "step",
+                        lambda self, e, valid=True, lock_gains=False: step(self, -e, valid, lock_gains))
+    with pytest.raises(ModelError, match="lost lock|clamped|not in use"):
         sampled.jitter("tdc", lock_point(), ring_noise(), seed=1, refs=2**16)
 
 
@@ -291,7 +315,8 @@ def test_swapped_dco_sign_refused():
 
 
 def test_doubled_cross_check_gain_disagrees(monkeypatch):
-    monkeypatch.setattr(sampled, "register_gains", lambda lock: (lock.kp * lock.scale / 512, lock.ki * lock.scale / 32768))
+    monkeypatch.setattr(sampled, "lock_gains", lambda lock: (lock.kp_lock * lock.scale / 4096,
+                                                             lock.ki_lock * lock.scale / 262144))
     result = sampled.jitter("tdc", lock_point(code=128.3, gain_hz=330e3, scale=62), ring_noise(), seed=1,
                             refs=2**17)
     print(f"cross-check with doubled gains: run {result.rms_s * 1e12:.2f} ps, "
@@ -326,28 +351,6 @@ def test_drift_beyond_range_clamps():
     print(f"-1%: code {held.code_min} to {held.code_max}, clamped {held.clamped}, lost at {held.lost_at}")
     assert not held.locked and held.clamped and held.code_max == 255
     assert held.lost_at is not None
-
-
-def test_loss_rule_counts_like_rtl():
-    # Word 12 is 10 LSB from the target, past the 8 LSB that lock_detect allows
-    rule = sampled.LossRule(2, 2)
-    assert not any(rule.lost(12) for _ in range(63))
-    assert rule.lost(12)
-
-    # Fifteen good references do not clear the count, sixteen do
-    for good, lost in ((15, True), (16, False)):
-        rule = sampled.LossRule(2, 2)
-        for _ in range(63):
-            rule.lost(12)
-        for _ in range(good):
-            rule.lost(2)
-        assert rule.lost(12) == lost
-
-    # A step of 16 LSB is bad even between words within 8 LSB of the target
-    rule = sampled.LossRule(2, 10)
-    assert not rule.lost(10)
-    assert not any(rule.lost(word) for word in [250, 10] * 31 + [250])
-    assert rule.lost(10)
 
 
 # Plot

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure.table import read_errors
-from model import linear, loop
+from model import linear, loop, registers
 from model.errors import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,21 +56,54 @@ def test_tdc_gain():
 
 
 @pytest.mark.parametrize("e, scale, proportional, integral", [
-    (49, 64, 2408448, 37632),
-    (-1, 64, -49152, -768),
-    (49, 41, 1542912, 24108),
-    (-1, 41, -31488, -492),
+    (49, 64, 19267584, 301056),
+    (-1, 64, -393216, -6144),
+    (49, 41, 12343296, 192864),
+    (-1, 41, -251904, -3936),
 ])
 def test_filter_terms(e, scale, proportional, integral):
+    # Acquisition terms in 2^-19 code are the 16-bit terms times 8
     assert loop.proportional_term(e, 12 * scale) == proportional
     assert loop.integral_step(e, 12 * scale) == integral
 
 
+@pytest.mark.parametrize("e, scale, proportional, integral", [
+    (49, 64, 3211264, 15680),
+    (-1, 64, -65536, -320),
+    (-3, 41, -125952, -615),
+])
+def test_in_lock_terms(e, scale, proportional, integral):
+    # kp_lock = 16 and ki_lock = 5: P = 16 s 64 e and I = 5 s e
+    assert loop.proportional_term(e, 16 * scale, lock_gains=True) == proportional
+    assert loop.integral_step(e, 5 * scale, lock_gains=True) == integral
+
+
 def test_filter_first_step():
-    # P = 64*6*64*49 = 1204224 and I = 6*64*49 = 18816, in 1/65536 code
+    # P = 512*6*64*49 = 9633792 and I = 8*6*64*49 = 150528, in 2^-19 code
     loop_filter = loop.LoopFilter(128)
     assert loop_filter.step(49) == 109
-    assert (loop_filter.integrator, loop_filter.level, loop_filter.dither) == (8369792, 7165568, 5)
+    assert (loop_filter.integrator, loop_filter.level, loop_filter.dither) == (66958336, 57324544, 5)
+
+
+def test_in_lock_eighths_match_acquisition():
+    # In-lock registers of 8 kp and 8 ki give the acquisition arithmetic bit for bit
+    generator = np.random.default_rng(3)
+    acquisition = loop.LoopFilter(100, 53, 6, 6)
+    in_lock = loop.LoopFilter(100, 53, 1, 1, 48, 48)
+    for e in 2 * generator.integers(-20, 20, 300) + 1:
+        acquisition.step(int(e))
+        in_lock.step(int(e), lock_gains=True)
+        assert (in_lock.integrator, in_lock.level, in_lock.fine) == \
+               (acquisition.integrator, acquisition.level, acquisition.fine)
+
+
+def test_gain_change_keeps_the_state():
+    loop_filter = loop.LoopFilter(128, 64, 6, 6, 16, 5)
+    loop_filter.step(3)
+    state = (loop_filter.integrator, loop_filter.level, loop_filter.dither)
+    loop_filter.step(1, lock_gains=True)
+    assert loop_filter.integrator == state[0] - 5 * 64
+    assert loop_filter.level == loop_filter.integrator - 16 * 64 * 64
 
 
 def test_filter_holds_on_invalid_code():
@@ -124,17 +157,19 @@ def test_csv_matches_measure_table(tmp_path):
 
 
 def replay_vectors(count=600, seed=7):
-    # Long runs at full scale drive the level into both clamps at the lowest scale
+    # Long runs at full scale drive the level into both clamps at the lowest scale, and the gain set
+    # changes in runs of random length
     generator = np.random.default_rng(seed)
     errors = list(2 * generator.integers(-128, 128, count) + 1)
     errors[40:80] = [255] * 40
     errors[120:420] = [-255] * 300
     valid = list(generator.random(count) > 0.1)
-    return [(int(e), int(v)) for e, v in zip(errors, valid)]
+    gains = list(np.cumsum(generator.random(count) < 0.05) % 2)
+    return [(int(e), int(v), int(g)) for e, v, g in zip(errors, valid, gains)]
 
 
-@pytest.mark.parametrize("scale, preset", [(64, 128), (41, 20)])
-def test_filter_against_rtl(tmp_path, scale, preset):
+@pytest.mark.parametrize("scale, preset, kp_lock, ki_lock", [(64, 128, 16, 5), (41, 20, 255, 1)])
+def test_filter_against_rtl(tmp_path, scale, preset, kp_lock, ki_lock):
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
@@ -142,7 +177,7 @@ def test_filter_against_rtl(tmp_path, scale, preset):
 
     # Write the vectors and build the bench
     vectors = replay_vectors()
-    (tmp_path / "vectors.txt").write_text("".join(f"{e} {v}\n" for e, v in vectors))
+    (tmp_path / "vectors.txt").write_text("".join(f"{e} {v} {g}\n" for e, v, g in vectors))
     image = tmp_path / "bench"
     print("building the loop filter bench", flush=True)
     built = subprocess.run([iverilog, "-g2012", "-o", str(image), str(BENCH), str(FILTER)],
@@ -150,9 +185,11 @@ def test_filter_against_rtl(tmp_path, scale, preset):
     assert built.returncode == 0, built.stderr
 
     # Replay in Icarus
-    print(f"replaying {len(vectors)} steps at scale {scale}, preset {preset}", flush=True)
+    print(f"replaying {len(vectors)} steps at scale {scale}, preset {preset}, in-lock gains {kp_lock}/{ki_lock}",
+          flush=True)
     result = subprocess.run([vvp, "-n", str(image), f"+vectors={tmp_path / 'vectors.txt'}",
-                             f"+scale={scale}", f"+preset={preset}"],
+                             f"+scale={scale}", f"+preset={preset}", f"+kp_lock={kp_lock}",
+                             f"+ki_lock={ki_lock}"],
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     rows = [list(map(int, line.split()[2:])) for line in result.stdout.splitlines()
@@ -160,12 +197,13 @@ def test_filter_against_rtl(tmp_path, scale, preset):
     assert len(rows) == len(vectors), result.stdout[-2000:]
 
     # Compare every edge with the model's filter
-    loop_filter = loop.LoopFilter(preset, scale)
-    for step, ((e, valid), row) in enumerate(zip(vectors, rows)):
-        loop_filter.step(e, bool(valid))
+    loop_filter = loop.LoopFilter(preset, scale, kp_lock=kp_lock, ki_lock=ki_lock)
+    for step, ((e, valid, gains), row) in enumerate(zip(vectors, rows)):
+        loop_filter.step(e, bool(valid), bool(gains))
         expected = [loop_filter.integrator, loop_filter.level, loop_filter.fine]
-        assert row == expected, f"step {step}, e = {e}, valid = {valid}"
+        assert row == expected, f"step {step}, e = {e}, valid = {valid}, in-lock gains {gains}"
     assert any(row[1] == 0 for row in rows) and any(row[1] == loop.CODE_MAX for row in rows)
+    assert 0 < sum(gains for _, _, gains in vectors) < len(vectors)
 
 
 @pytest.mark.parametrize("changes", [
@@ -205,27 +243,29 @@ def test_command_line(tmp_path, capsys):
     assert loop.main(common + ["--refs", "0"]) == 1
 
 
-@pytest.mark.parametrize("gain_hz, offset_hz, scale", [(333.3e3, 0.0, 61), (512.7e3, 0.37e6, 40)])
-def test_loop_against_rtl(tmp_path, gain_hz, offset_hz, scale):
+@pytest.mark.parametrize("gain_hz, offset_hz, scale, jump_lsb", [(333.3e3, 0.0, 61, 6.5), (512.7e3, 0.37e6, 40, -7.25)])
+def test_loop_against_rtl(tmp_path, gain_hz, offset_hz, scale, jump_lsb):
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
         pytest.fail("iverilog or vvp not found on PATH")
 
-    # Close pll_ctrl around a behavioural DCO
-    preset, target, edges, start = 140, 2, 160, 23.71
+    # Close pll_ctrl around a behavioural DCO, with a phase jump in lock that brings back the acquisition gains
+    preset, target, edges, start, jump_edge = 140, 2, 700, 23.71, 400
     f_code0 = 16 * REF_HZ + offset_hz - gain_hz * preset
     nominal = 16 * REF_HZ
     settings = {"advance_code0": 256 * (f_code0 - nominal) / nominal,
                 "advance_per_code": 256 * gain_hz / nominal, "phase": start,
-                "preset": preset, "scale": scale, "target": target, "edges": edges}
+                "preset": preset, "scale": scale, "target": target, "edges": edges,
+                "jump_edge": jump_edge, "jump": jump_lsb}
     image = tmp_path / "closure"
     print("building the loop closure bench", flush=True)
     built = subprocess.run([iverilog, "-g2012", "-o", str(image), str(CLOSURE_BENCH),
                             *map(str, sorted((ROOT / "rtl").glob("*.sv")))],
                            capture_output=True, text=True)
     assert built.returncode == 0, built.stderr
-    print(f"running {edges} references at gain {gain_hz:g} Hz, scale {scale}", flush=True)
+    print(f"running {edges} references at gain {gain_hz:g} Hz, scale {scale}, {jump_lsb} LSB at edge {jump_edge}",
+          flush=True)
     result = subprocess.run([vvp, "-n", str(image)] + [f"+{name}={value}" for name, value
                                                        in settings.items()],
                             capture_output=True, text=True, timeout=120)
@@ -239,10 +279,118 @@ def test_loop_against_rtl(tmp_path, gain_hz, offset_hz, scale):
     rtl_fine = np.array([int(row[2]) for row in rows[first:]])
     rtl_error = np.array([float(row[4]) for row in rows[first:]])
     rtl_e = np.array([int(row[3]) for row in rows[first + 1:]])
+    rtl_lock = np.array([int(row[5]) for row in rows[first + 2:]])
     print(f"loop closed at edge {first + 1}, phase error {rtl_error[0]:.4f} LSB at index 0")
 
     run = loop.simulate(f_code0, gain_hz, preset, len(rtl_fine), scale=scale, target=target,
-                        start_error_lsb=rtl_error[0])
+                        start_error_lsb=rtl_error[0], kp_lock=registers.TDC_PROPORTIONAL_LOCK,
+                        ki_lock=registers.TDC_INTEGRAL_LOCK, phase_steps={jump_edge - first: jump_lsb})
+    gains = np.flatnonzero(np.diff(run.lock_gains.astype(int)))
+    print(f"model: lock at index {np.flatnonzero(run.lock)[0]}, gain set changes at {gains.tolist()}")
+    assert len(gains) == 3, "the run does not lock, step back to the acquisition gains and return"
     assert np.allclose(run.err_unwrapped_lsb, rtl_error, atol=1e-6)
     assert list(run.e[:len(rtl_e)]) == list(rtl_e)
+    assert list(run.lock[:len(rtl_lock)].astype(int)) == list(rtl_lock)
     assert list(run.fine) == list(rtl_fine)
+
+
+# lock_detect and the gain-set select
+
+def tdc_reference(detect, e, valid=True):
+    word = (detect.target + (e - 1) // 2) % 256
+    return detect.step(e, valid, word, loop.phase2(word))
+
+
+def locked_detector():
+    detect = loop.LockDetect(2)
+    for _ in range(loop.LOCK_REFS):
+        tdc_reference(detect, 1)
+    assert detect.lock and detect.lock_gains
+    return detect
+
+
+def test_lock_sets_the_gains_with_the_window():
+    detect = loop.LockDetect(2)
+    for count in range(loop.LOCK_REFS - 1):
+        tdc_reference(detect, -1 if count % 3 else 1)
+    assert not detect.lock and not detect.lock_gains
+    tdc_reference(detect, 1)
+    assert detect.lock and detect.lock_gains
+
+
+def test_window_restarts_on_a_wide_or_invalid_code():
+    for e, valid in ((3, True), (1, False)):
+        detect = loop.LockDetect(2)
+        for _ in range(100):
+            tdc_reference(detect, 1)
+        tdc_reference(detect, e, valid)
+        for _ in range(loop.LOCK_REFS - 1):
+            tdc_reference(detect, 1)
+        assert not detect.lock
+        tdc_reference(detect, -1)
+        assert detect.lock
+
+
+@pytest.mark.parametrize("first, second", [(9, 9), (-9, -9), (9, -11), (-11, 9)])
+def test_two_large_references_bring_back_acquisition(first, second):
+    detect = locked_detector()
+    tdc_reference(detect, first)
+    assert detect.lock_gains
+    tdc_reference(detect, second)
+    assert detect.lock and not detect.lock_gains
+
+
+@pytest.mark.parametrize("errors", [(7, 7), (-7, -7), (9, 1, 9), (9, 7, -9)])
+def test_references_within_four_lsb_or_apart_keep_the_gains(errors):
+    detect = locked_detector()
+    for e in errors:
+        tdc_reference(detect, e)
+    assert detect.lock_gains
+
+
+def test_gains_return_after_128_good_references():
+    detect = locked_detector()
+    tdc_reference(detect, 9)
+    tdc_reference(detect, 9)
+    for _ in range(60):
+        tdc_reference(detect, 1)
+    tdc_reference(detect, 3)
+    for _ in range(loop.RETURN_REFS - 1):
+        tdc_reference(detect, -1)
+    assert not detect.lock_gains
+    tdc_reference(detect, 1)
+    assert detect.lock and detect.lock_gains
+
+
+def test_loss_of_lock_clears_the_gains():
+    # Word 12 is 10 LSB from the target, past the 8 LSB that lock_detect allows
+    detect = locked_detector()
+    losses = [tdc_reference(detect, 21) for _ in range(loop.BAD_REFS)]
+    assert losses == [False] * (loop.BAD_REFS - 1) + [True]
+    assert not detect.lock and not detect.lock_gains
+
+
+def test_loss_count_cleared_only_by_sixteen_good_references():
+    for good, lost in ((15, True), (16, False)):
+        detect = locked_detector()
+        for _ in range(loop.BAD_REFS - 1):
+            tdc_reference(detect, 21)
+        for _ in range(good):
+            tdc_reference(detect, 1)
+        assert tdc_reference(detect, 21) == lost
+
+
+def test_bang_bang_window_needs_the_flop_to_toggle():
+    # Words 2 and 1 sit either side of the phase 2 edge in the same count
+    detect = loop.LockDetect(2, bang_bang=True, word=2, phase2=True)
+    for _ in range(40):
+        detect.step(1, True, 2, True)
+    assert detect.in_window == 0
+
+    # The first toggle is judged on the flop's held count, so the window starts a reference later
+    for count in range(loop.LOCK_REFS):
+        word = 2 if count % 2 else 1
+        detect.step(1, True, word, loop.phase2(word))
+    assert not detect.lock
+    detect.step(-1, True, 1, False)
+    assert detect.lock and detect.lock_gains

@@ -32,6 +32,8 @@ module loop_closure_bench;
     int     target;
     int     edges;
     int     edge_number;
+    int     jump_edge;
+    real    jump;
 
     always #(PERIOD / 2) ref_clock = ~ref_clock;
 
@@ -100,6 +102,8 @@ module loop_closure_bench;
             $display("error: a setting is missing");
             $fatal(1);
         end
+        if (!$value$plusargs("jump_edge=%d", jump_edge)) jump_edge = -1;
+        if (!$value$plusargs("jump=%f", jump)) jump = 0.0;
 
         // Release reset and start in manual TDC mode
         #(3 * PERIOD) reset_n = 1'b1;
@@ -114,9 +118,11 @@ module loop_closure_bench;
         for (edge_number = 0; edge_number < edges; edge_number++) begin
             @(posedge ref_clock);
             #0.2;
+            if (edge_number == jump_edge)
+                phase = phase + jump;
             present(phase);
-            $display("edge %0d %0d %0d %0d %0.9f", edge_number, dut.closed, fine,
-                     dut.phase_error, phase);
+            $display("edge %0d %0d %0d %0d %0.9f %0d", edge_number, dut.closed, fine,
+                     dut.phase_error, phase, lock);
             phase = phase + advance_code0 + advance_per_code * fine;
         end
         $finish;
