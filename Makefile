@@ -16,7 +16,7 @@ RTL := $(wildcard rtl/*.sv)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep crossings tuning-tables logic-bench logic-check clean
+.PHONY: all venv netlists rtl rtl-test measure-test test signoff loop loop-full stand-in-loop bench block-bench divider-sweep crossings tuning-tables logic-bench logic-check in-lock-gains clean
 
 all: venv netlists rtl
 
@@ -131,6 +131,17 @@ crossings: venv netlists
 	failed=$$(grep -vc ' ok$$' build/crossings/summary.txt); \
 	echo "crossings: $$failed of $$total runs failed"; \
 	[ $$failed -eq 0 ]
+
+# In-lock gains chosen on the model bench's lock points and noise at tt, ss_hot and ff_cold (about 38 CPU
+# minutes of benches, then the study); each corner's inputs are copied out, since every signoff sim empties
+# the bench's run folder. GAIN_RUNS=folder skips the benches and reads the inputs already there.
+in-lock-gains: venv netlists rtl
+	@if [ -z "$(GAIN_RUNS)" ]; then for corner in tt ss_hot ff_cold; do \
+	    signoff sim $(CONFIG) model --corner $$corner; \
+	    mkdir -p build/in-lock-gains/$$corner; \
+	    cp build/signoff/pll.sim.model/spec/model/$$corner/loop_inputs.json build/in-lock-gains/$$corner/ || exit 1; \
+	done; fi
+	$(PYTHON) -m model.gain_study $(or $(GAIN_RUNS),build/in-lock-gains) --out build/in-lock-gains.md
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ def conditions(env):
     return points
 
 
-def measure(env, run_dir, band, code):
+def measure(env, run_dir, band, code, at_once=None):
     """Frequency at (band, code) under each condition of conditions(), the conditions and the CPU seconds"""
     points = conditions(env)
 
@@ -51,8 +51,8 @@ def measure(env, run_dir, band, code):
         measured, cpu = band_sweeps(env, run_dir, {sweep: (code, [band])}, RANKING_SETTLE_NS, edit)
         return measured[(band, code)], cpu
 
-    # Run every condition at once, one deck each
-    with ThreadPoolExecutor(len(points)) as pool:
+    # Run the conditions side by side, one deck each
+    with ThreadPoolExecutor(min(len(points), at_once or len(points))) as pool:
         futures = {name: pool.submit(run, name, *setting) for name, setting in points.items()}
         results = {name: future.result() for name, future in futures.items()}
     return ({name: hz for name, (hz, _) in results.items()}, points,

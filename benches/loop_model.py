@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Loop model on the measured blocks"""
+import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,18 +10,17 @@ sys.path.insert(1, str(ROOT))
 
 import dac_step  # noqa: E402
 import drift_points  # noqa: E402
+import ring_noise  # noqa: E402
 import tuning_points  # noqa: E402
 from simulation import REF_HZ, BenchError, environment, progress, run_main  # noqa: E402
 
 from model import linear, loop, plots, sampled  # noqa: E402
+from model import noise as noise_model  # noqa: E402
 from model.errors import ModelError  # noqa: E402
+from model.registers import TDC_INTEGRAL, TDC_PROPORTIONAL  # noqa: E402
 
 CHORD_SPAN = 32
 LOCK_WINDOW = 16
-TDC_PROPORTIONAL = 6
-TDC_INTEGRAL = 6
-BANG_PROPORTIONAL = 8
-BANG_INTEGRAL = 16
 TARGET = 2
 RATIO = 16
 JITTER_SEED = 640
@@ -35,6 +35,12 @@ MANUAL_STEP_LSB = 24
 NOMINAL_GAIN_HZ = 320e3
 SCALE_ONE = 64
 LOCK_MODES = {"tdc": "lock_tdc_us", "count_only": "lock_bb_us", "bang_bang": "lock_bb_forced_us"}
+LOOP_MODES = {"tdc": "tdc", "bang_bang": "bb"}
+DRIFT_DECKS_AT_ONCE = 2
+INPUTS_FILE = "loop_inputs.json"
+
+# A loop that is unstable where it runs in lock prints this peaking, so that its row fails with the reason in the log
+UNSTABLE_PEAKING_DB = 99.0
 
 
 def figure(name, value, digits=3):
@@ -79,11 +85,23 @@ def lock_step(step, currents, lock_code, target_hz):
 
 
 def locked_loop(f_lock, lock_point, gain_hz, taps, gain_scale, mode):
-    """The loop's constants at the lock point, as the time-domain model takes them"""
-    proportional, integral = ((TDC_PROPORTIONAL, TDC_INTEGRAL) if mode == "tdc"
-                              else (BANG_PROPORTIONAL, BANG_INTEGRAL))
-    return sampled.LockPoint(f_code0_hz=f_lock - gain_hz * lock_point, gain_hz=gain_hz, scale=gain_scale,
-                             kp=proportional, ki=integral, target=TARGET, taps=taps, ref_hz=REF_HZ)
+    """The loop's constants at the lock point, with the reset gain registers of the mode"""
+    return sampled.mode_lock_point(mode, f_lock - gain_hz * lock_point, gain_hz, gain_scale, target=TARGET,
+                                   taps=taps, ref_hz=REF_HZ)
+
+
+def suffix(factor):
+    return "" if factor == 1 else f"_gain_{factor:g}".replace(".", "p")
+
+
+def write_inputs(path, corner, lock, noise, gain_scale):
+    """The lock point and the DCO's noise, for the choice of the in-lock gains"""
+    record = {"corner": corner, "f_code0_hz": lock.f_code0_hz, "gain_hz": lock.gain_hz, "scale": gain_scale,
+              "target": lock.target, "taps": [float(tap) for tap in lock.taps], "ref_hz": lock.ref_hz,
+              "noise": {"f0_hz": noise.f0_hz, "f_hz": [float(value) for value in noise.f_hz],
+                        "components": {name: [float(value) for value in values]
+                                       for name, values in noise.components.items()}}}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
 def supply_jitter(lock, hz_per_volt):
@@ -115,7 +133,7 @@ def main():
     codes = sorted({code_low, code_high, *window_codes(lock_code)})
     with ThreadPoolExecutor(3) as pool:
         stepping = pool.submit(dac_step.measure, env, run_dir / "step", band, code_low, code_high)
-        drifting = pool.submit(drift_points.measure, env, run_dir / "drift", band, lock_code)
+        drifting = pool.submit(drift_points.measure, env, run_dir / "drift", band, lock_code, DRIFT_DECKS_AT_ONCE)
         measuring = pool.submit(dac_step.dac_currents, env, run_dir / "step", codes)
         step = stepping.result()
         drift_hz, conditions, _ = drifting.result()
@@ -133,16 +151,12 @@ def main():
     taps = linear.dac_taps(step, REF_HZ)
     progress("DAC taps: " + ", ".join(f"{tap:.4f}" for tap in taps))
 
-    # Lock time from reset in every mode, with the ring's noise measured alongside at tt
+    # Lock time from reset in every mode, with the ring's noise measured alongside
     with ThreadPoolExecutor(2) as pool:
         locking = pool.submit(tuning_points.lock_times, env, run_dir / "lock", search.table)
-        noise = None
-        if corner == "tt":
-            import ring_noise
-            from model import noise as noise_model
-            ring = pool.submit(ring_noise.measure, env, run_dir / "noise", band, lock_code)
-            noise = noise_model.phase_noise(ring.result())
+        ring = pool.submit(ring_noise.measure, env, run_dir / "noise", band, lock_code)
         locks = locking.result()
+        noise = noise_model.phase_noise(ring.result())
     for mode, name in LOCK_MODES.items():
         result = locks[mode]
         # A start that fails prints a lock time far over the limit, so that its row fails with the
@@ -155,7 +169,7 @@ def main():
                      f"gain scale {result.gain_scale}, {result.ppm:+.1f} ppm")
             figure(name, result.lock_us, 2)
 
-    # Bandwidth and peaking at the gain scale calibration set
+    # Acquisition bandwidth and peaking at the gain scale calibration set
     tdc = locks["tdc"]
     if tdc.failed:
         raise BenchError(f"no TDC lock, so no calibrated gain scale: {tdc.failed}")
@@ -168,8 +182,28 @@ def main():
     for factor in CALIBRATION_SPREAD:
         spread_bw, spread_peaking = linear.loop_figures(factor * gain_hz, tdc.gain_scale, TDC_PROPORTIONAL,
                                                         TDC_INTEGRAL, REF_HZ, taps)
-        figure(f"bw_mhz_gain_{factor:g}".replace(".", "p"), spread_bw / 1e6)
-        figure(f"peaking_db_gain_{factor:g}".replace(".", "p"), spread_peaking, 2)
+        figure(f"bw_mhz{suffix(factor)}", spread_bw / 1e6)
+        figure(f"peaking_db{suffix(factor)}", spread_peaking, 2)
+
+    # The loop in lock in both modes, linearised at the detector's gain where it runs
+    tdc_lock = locked_loop(f_lock, lock_point, gain_hz, taps, tdc.gain_scale, "tdc")
+    write_inputs(run_dir / INPUTS_FILE, corner, tdc_lock, noise, tdc.gain_scale)
+    for mode, short in LOOP_MODES.items():
+        lock = locked_loop(f_lock, lock_point, gain_hz, taps, tdc.gain_scale, mode)
+        progress(f"{mode}: in-lock gains {lock.kp_lock}/8 and {lock.ki_lock}/8 of the acquisition unit")
+        for factor in (1.0, *CALIBRATION_SPREAD):
+            try:
+                detector_gain, lock_bw_hz, lock_peaking_db = sampled.lock_figures(mode, lock, noise, factor)
+            except ModelError as error:
+                progress(f"{mode} in lock at {factor:g} times the gain: {error}")
+                figure(f"peaking_lock_{short}_db{suffix(factor)}", UNSTABLE_PEAKING_DB, 2)
+                continue
+            progress(f"{mode} in lock at {factor:g} times the gain: detector {detector_gain:.2f} per LSB, "
+                     f"{lock_bw_hz / 1e6:.3f} MHz, {lock_peaking_db:.2f} dB")
+            if factor == 1:
+                figure(f"detector_gain_lock_{short}", detector_gain, 2)
+            figure(f"bw_lock_{short}_mhz{suffix(factor)}", lock_bw_hz / 1e6)
+            figure(f"peaking_lock_{short}_db{suffix(factor)}", lock_peaking_db, 2)
 
     # Manual mode at the scale the loop bench writes, with the DCO's true gain away from the measured one
     manual_scale = max(1, min(255, round(SCALE_ONE * NOMINAL_GAIN_HZ / gain_hz)))
@@ -184,33 +218,31 @@ def main():
         figure(f"manual_locked_gain_{factor:g}".replace(".", "p"), int(settled and abs(ppm) < 100))
 
     # Supply-induced jitter and the drift the locked loop follows
-    lock = locked_loop(f_lock, lock_point, gain_hz, taps, tdc.gain_scale, "tdc")
     supplies = {name: (setting[0], drift_hz[name]) for name, setting in conditions.items() if name.startswith("vdda")}
     nominal_v = float(env["SIGNOFF_VDD"])
     (far_v, far_hz), = [max(supplies.values(), key=lambda item: abs(item[0] - nominal_v))]
     f_code = drift_hz.pop("nominal")
     hz_per_volt = (far_hz - f_code) / (far_v - nominal_v)
     figure("supply_mhz_per_v", hz_per_volt / 1e6, 1)
-    figure("sij_pp_ps", 1e12 * supply_jitter(lock, hz_per_volt), 1)
+    figure("sij_pp_ps", 1e12 * supply_jitter(tdc_lock, hz_per_volt), 1)
     for name, hz in drift_hz.items():
         shift_ppm = 1e6 * (hz / f_code - 1)
-        held = sampled.drift_holds(lock, shift_ppm, DRIFT_REFS)
+        held = sampled.drift_holds(tdc_lock, shift_ppm, DRIFT_REFS)
         progress(f"{name}: DCO moved {shift_ppm / 1e4:+.2f}% at code {lock_code}; "
                  f"code {held.code_min} to {held.code_max}, lock {'held' if held.locked else 'lost'}")
         figure(f"drift_{name.replace('.', 'p').replace('-', 'm')}_pct", shift_ppm / 1e4, 2)
         figure(f"drift_{name.replace('.', 'p').replace('-', 'm')}_held", int(held.locked))
 
-    # Random jitter at tt from the ring's noise through the loop in both modes
-    if noise is not None:
-        runs = []
-        for mode, name in (("tdc", "rj_tdc_ps"), ("bang_bang", "rj_bb_ps")):
-            lock = locked_loop(f_lock, lock_point, gain_hz, taps, tdc.gain_scale, mode)
-            result = sampled.jitter(mode, lock, noise, JITTER_SEED, JITTER_REFS)
-            figure(name, result.rms_s * 1e12, 2)
-            runs.append(result)
-        plot = plots.phase_noise_plot(run_dir / "phase_noise_tt.png", runs, noise,
-                                      "Output phase noise at tt by source (model)")
-        progress(f"phase noise plot in {plot}")
+    # Random jitter from the ring's noise through the loop in both modes, in lock
+    runs = []
+    for mode, short in LOOP_MODES.items():
+        lock = locked_loop(f_lock, lock_point, gain_hz, taps, tdc.gain_scale, mode)
+        result = sampled.jitter(mode, lock, noise, JITTER_SEED, JITTER_REFS)
+        figure(f"rj_{short}_ps", result.rms_s * 1e12, 2)
+        runs.append(result)
+    plot = plots.phase_noise_plot(run_dir / f"phase_noise_{corner}.png", runs, noise,
+                                  f"Output phase noise at {corner} by source, in-lock gains (model)")
+    progress(f"phase noise plot in {plot}")
 
 
 if __name__ == "__main__":

@@ -3,14 +3,14 @@
 import math
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from types import SimpleNamespace
 
 import numpy as np
 from scipy import signal, stats
 
 from .errors import ModelError
-from .linear import (CYCLE_LSB, IDEAL_TAPS, RATIO, REF_HZ, checked_taps, closed_loop,
+from .linear import (CYCLE_LSB, IDEAL_TAPS, RATIO, REF_HZ, checked_taps, closed_loop, figures_at,
                      frequency_response, register_value, tdc_gain)
 from .loop import CODE_MAX, FRACTION_BITS, LockDetect, LoopFilter, detector, phase2
 from .registers import mode_gains
@@ -369,6 +369,25 @@ def linear_psds(lock, noise, f_hz, detector_gain, detector_var_lsb2, gains=None,
 
 def stable(lock, detector_gain, gains=None):
     return LinearLoop(lock, [1.0], gains).radius(detector_gain) < 1
+
+
+def scaled_gain(lock, factor):
+    """Return the same lock point with the DCO's gain off by a factor."""
+    gain_hz = factor * lock.gain_hz
+    return replace(lock, gain_hz=gain_hz, f_code0_hz=RATIO * lock.ref_hz - gain_hz * lock.code)
+
+
+def lock_figures(mode, lock, noise, factor=1.0):
+    """Return the detector's gain, bandwidth and peaking of the loop linearised where it runs in lock.
+
+    factor moves the DCO's gain away from the lock point's, with the gain
+    scale held, as a calibration error would.
+    """
+    lock = scaled_gain(checked_lock(lock), finite("factor", factor, positive=True))
+    detector_gain, _ = operating_point(mode, lock, noise)
+    kp, ki = lock_gains(lock)
+    figures = figures_at(tdc_gain(lock.gain_hz, lock.ref_hz), kp, ki, detector_gain, lock.ref_hz, lock.taps)
+    return detector_gain, figures.bw_hz, figures.peaking_db
 
 
 def detector_point(mode, sigma):

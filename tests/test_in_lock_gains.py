@@ -33,7 +33,8 @@ def test_reset_reader_fails_on_a_missing_or_garbled_line():
     with pytest.raises(AssertionError, match="bang_integral_lock"):
         reset_values("\n".join(line for line in lines if "bang_integral_lock" not in line))
     with pytest.raises(AssertionError, match="tdc_integral_lock"):
-        reset_values("\n".join(line.replace("8'd5;", "8'h05;") for line in lines))
+        reset_values("\n".join(line.replace("<= 8'd", "<= 8'h") if "tdc_integral_lock" in line else line
+                                for line in lines))
 
 
 def test_in_lock_gains_are_eighths():

@@ -243,8 +243,10 @@ def test_command_line(tmp_path, capsys):
     assert loop.main(common + ["--refs", "0"]) == 1
 
 
-@pytest.mark.parametrize("gain_hz, offset_hz, scale, jump_lsb", [(333.3e3, 0.0, 61, 6.5), (512.7e3, 0.37e6, 40, -7.25)])
-def test_loop_against_rtl(tmp_path, gain_hz, offset_hz, scale, jump_lsb):
+@pytest.mark.parametrize("gain_hz, offset_hz, scale, jump_lsb, kp_lock, ki_lock",
+                         [(333.3e3, 0.0, 61, 6.5, registers.TDC_PROPORTIONAL_LOCK, registers.TDC_INTEGRAL_LOCK),
+                          (512.7e3, 0.37e6, 40, -7.25, 11, 3)])
+def test_loop_against_rtl(tmp_path, gain_hz, offset_hz, scale, jump_lsb, kp_lock, ki_lock):
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
@@ -257,7 +259,7 @@ def test_loop_against_rtl(tmp_path, gain_hz, offset_hz, scale, jump_lsb):
     settings = {"advance_code0": 256 * (f_code0 - nominal) / nominal,
                 "advance_per_code": 256 * gain_hz / nominal, "phase": start,
                 "preset": preset, "scale": scale, "target": target, "edges": edges,
-                "jump_edge": jump_edge, "jump": jump_lsb}
+                "jump_edge": jump_edge, "jump": jump_lsb, "kp_lock": kp_lock, "ki_lock": ki_lock}
     image = tmp_path / "closure"
     print("building the loop closure bench", flush=True)
     built = subprocess.run([iverilog, "-g2012", "-o", str(image), str(CLOSURE_BENCH),
@@ -283,8 +285,8 @@ def test_loop_against_rtl(tmp_path, gain_hz, offset_hz, scale, jump_lsb):
     print(f"loop closed at edge {first + 1}, phase error {rtl_error[0]:.4f} LSB at index 0")
 
     run = loop.simulate(f_code0, gain_hz, preset, len(rtl_fine), scale=scale, target=target,
-                        start_error_lsb=rtl_error[0], kp_lock=registers.TDC_PROPORTIONAL_LOCK,
-                        ki_lock=registers.TDC_INTEGRAL_LOCK, phase_steps={jump_edge - first: jump_lsb})
+                        start_error_lsb=rtl_error[0], kp_lock=kp_lock, ki_lock=ki_lock,
+                        phase_steps={jump_edge - first: jump_lsb})
     gains = np.flatnonzero(np.diff(run.lock_gains.astype(int)))
     print(f"model: lock at index {np.flatnonzero(run.lock)[0]}, gain set changes at {gains.tolist()}")
     assert len(gains) == 3, "the run does not lock, step back to the acquisition gains and return"

@@ -34,6 +34,8 @@ module loop_closure_bench;
     int     edge_number;
     int     jump_edge;
     real    jump;
+    int     kp_lock;
+    int     ki_lock;
 
     always #(PERIOD / 2) ref_clock = ~ref_clock;
 
@@ -98,7 +100,9 @@ module loop_closure_bench;
               && $value$plusargs("preset=%d", preset)
               && $value$plusargs("scale=%d", scale)
               && $value$plusargs("target=%d", target)
-              && $value$plusargs("edges=%d", edges))) begin
+              && $value$plusargs("edges=%d", edges)
+              && $value$plusargs("kp_lock=%d", kp_lock)
+              && $value$plusargs("ki_lock=%d", ki_lock))) begin
             $display("error: a setting is missing");
             $fatal(1);
         end
@@ -112,6 +116,11 @@ module loop_closure_bench;
         register_write(4'h3, 8'(target));
         register_write(4'h4, 8'(scale));
         register_write(4'h9, 8'd2);
+
+        // Write the TDC in-lock gains on the gain page, then start with the page closed
+        register_write(4'h0, 8'h10);
+        register_write(4'h5, 8'(kp_lock));
+        register_write(4'h6, 8'(ki_lock));
         register_write(4'h0, 8'h0B);
 
         // Sample at each rising edge, then advance the phase at the new code

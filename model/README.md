@@ -1,12 +1,14 @@
 # Loop model
 
-The model is the loop sampled once per reference. It shares the control logic's filter arithmetic, latency and sigma-delta bit for bit, and it closes them around a DCO whose frequency is linear in the fine code. You can compare its phase error, reference by reference, with a transistor or mixed-signal run of the same start. A linearised version of the same loop gives the closed-loop bandwidth and peaking. Both forms carry the DAC's measured step response, and the time-domain form also runs bang-bang mode and the DCO's free-running phase noise, from which it estimates the random jitter.
+The model is the loop sampled once per reference. It shares the control logic's filter arithmetic, latency, sigma-delta and gain-set select bit for bit, and it closes them around a DCO whose frequency is linear in the fine code. You can compare its phase error, reference by reference, with a transistor or mixed-signal run of the same start. A linearised version of the same loop gives the closed-loop bandwidth and peaking. Both forms carry the DAC's measured step response, and the time-domain form also runs bang-bang mode and the DCO's free-running phase noise, from which it estimates the random jitter.
 
 | file | contents |
 |---|---|
-| `model/loop.py` | TDC-mode loop from a manual-mode start, with a command line |
+| `model/loop.py` | the filter with both gain sets, lock_detect, and the TDC-mode loop from a manual-mode start, with a command line |
+| `model/registers.py` | reset values of the eight gain registers, the one place the bench takes them from |
 | `model/linear.py` | linearised loop (python-control), DAC taps, bandwidth and peaking |
-| `model/sampled.py` | locked loop in both modes with noise, supply ripple and drift |
+| `model/sampled.py` | locked loop in both modes with noise, supply ripple and drift, and the loop linearised where it runs in lock |
+| `model/gain_study.py` | choice of the in-lock gains on the `model` bench's lock points and noise |
 | `model/noise.py` | the free-running DCO's phase noise by source, from the ring's impulse sensitivity and device noise |
 | `model/plots.py` | output phase noise by source |
 
@@ -23,16 +25,29 @@ All phases are in TDC LSB, 1/16 of a DCO period and 1/256 of a reference period.
 | DCO | φ[n+1] = φ[n] + 256 (f₀ + G·fine[n] − 16 f_ref) / (16 f_ref) |
 | phase word | p[n] = ⌊target + φ[n]⌋ mod 256 |
 | detector | e[n] = 2 w(p[n] − target) + 1, with w wrapping to −128..127 |
-| proportional term | P = 64·kp·s·e |
-| integral step | I = ki·s·e |
+| proportional term | P = 512·kp·s·e with the acquisition gains, 64·kp_lock·s·e with the in-lock gains |
+| integral step | I = 8·ki·s·e, or ki_lock·s·e |
 | integrator | A ← clamp(A − I) |
 | output level | Y ← clamp(A − P), using the new A |
-| sigma-delta | c = D + Y[15:12], D ← c mod 16 |
-| fine code | fine[n+2] = Y[23:16] + ⌊c / 16⌋ |
+| sigma-delta | c = D + Y[18:15], D ← c mod 16 |
+| fine code | fine[n+2] = Y[26:19] + ⌊c / 16⌋ |
 
-P, I, A and Y are in 1/65536 of a code, and clamp limits a value to 0..0xFF0000. Both terms are exact, because kp is in 1/16 and ki in 1/1024 of a code per unit of e and s in 1/64, so the integrator steps alike for e = +1 and −1 at every gain scale. kp, ki and s are the register values (s = 64 is a gain scale of 1.0). At closure A = Y = 256·preset and D = 0.
+P, I, A and Y are in 2⁻¹⁹ of a code, and clamp limits a value to 0..0x7F80000. Both terms are exact, because kp is in 1/16 and ki in 1/1024 of a code per unit of e, the in-lock registers in eighths of those units, and s in 1/64, so the integrator steps alike for e = +1 and −1 at every gain scale. kp, ki, kp_lock, ki_lock and s are the register values (s = 64 is a gain scale of 1.0), so an in-lock register of 8 acts as an acquisition register of 1. At closure A = Y = 2¹⁹·preset and D = 0. A change of gain set touches neither A, Y nor D, so only the next P and I use the other set.
 
 Index 0 is the first sample the closed loop acts on, which is the reference edge before the one that closes the loop in manual mode. fine[n] is the code registered at edge n and held until edge n+1. fine[0] and fine[1] are therefore the preset, the sample at edge n sets fine[n+2], and the phase first shows it at edge n+3 (a z⁻³ loop). A positive e lowers the code.
+
+### Gain sets
+
+`loop.LockDetect` is lock_detect with the loop closed and the mode held. It registers lock and `lock_gains` at each edge, and the filter's update at edge n uses the `lock_gains` registered at edge n − 1, so both see the same sample. The loop closes at the first call. In bang-bang mode the phase 2 flop is taken to have held its level for 31 references before then.
+
+| rule | effect |
+|---|---|
+| 128 references in a row pass the lock window (TDC mode: e = ±1 on a valid code; bang-bang mode: the count part of p held and the phase 2 flop toggling within 16 references) | lock and `lock_gains` set at the 128th |
+| two references in a row with \|e\| > 8 (more than 4 LSB off), while lock is held | `lock_gains` cleared at the second, lock held |
+| 128 references in a row that pass the lock window, while lock is held and `lock_gains` is clear | `lock_gains` set at the 128th |
+| 64 bad references (\|p − target\| > 8 or a step of 16 LSB), cleared only by 16 good ones in a row | lock and `lock_gains` cleared |
+
+`loop.simulate` runs the gain sets (`--kp-lock` and `--ki-lock` on the command line, the CSV's `lock_gains` column) and prints `lock_refs`, the first index with lock asserted. Its `phase_steps` adds a phase jump before chosen edges, which is how the closure test brings back the acquisition gains.
 
 ## Linear loop
 
@@ -58,6 +73,10 @@ A code registered at edge m does not move the ring at once. The DAC settles over
 
 A first-order lag of 10, 15 and 20 ns at +20% gain (reset registers, s = 64) gives 1.337, 1.382 and 1.421 MHz, as Architecture, Budgets states.
 
+### The loop in lock
+
+The figures above are those of the acquisition loop, in which the phase error spans many LSB and the TDC has its linear gain of 2 per LSB. In lock the phase at the detector is a fraction of an LSB, so both detectors act as two-level detectors whose gain is set by the jitter at their input (design review DR-41). `sampled.lock_figures(mode, lock, noise, factor)` finds that gain where the loop runs in lock with the in-lock gains, as described under Random jitter, and returns it with the bandwidth and peaking of the loop linearised there, with the DAC's taps. factor moves the DCO's gain away from the lock point's with the gain scale held, as the 0.8 and 1.2 of calibration's allowance do. `sampled.LinearLoop` holds the loop's response less the detector's gain, so that the search for the operating point takes about 0.1 CPU seconds.
+
 ## Locked loop with noise
 
 `model/sampled.py` runs the loop from its lock point, one step a reference, in either mode. The filter is `model/loop.py`'s `LoopFilter`, so it matches `loop_filter` bit for bit. The DCO advances through the DAC taps:
@@ -71,7 +90,7 @@ where φ_x holds any supply or drift term. The free-running DCO's phase φ_free[
 | `tdc` | 2 w(p[n] − target) + 1, as in the time-domain table above |
 | `bang_bang` | +1 when the phase 2 flop reads high, −1 when it reads low |
 
-The phase 2 flop is bit 2 of the thermometer code. It is high for p mod 16 from 2 to 9, so its edge is the p = 2 boundary, the lock point of both modes. Bang-bang mode updates the filter on every reference, so P = ±64·kp·s and I = ±ki·s with the bang-bang registers (reset values 8 and 16).
+The phase 2 flop is bit 2 of the thermometer code. It is high for p mod 16 from 2 to 9, so its edge is the p = 2 boundary, the lock point of both modes. Bang-bang mode updates the filter on every reference, so P = ±512·kp·s and I = ±8·ki·s with the bang-bang acquisition registers, and ±64·kp_lock·s and ±ki_lock·s in lock.
 
 A `LockPoint` describes the loop at the lock point:
 
@@ -79,12 +98,15 @@ A `LockPoint` describes the loop at the lock point:
 |---|---|
 | `f_code0_hz`, `gain_hz` | straight line through the DCO's tuning near the lock code |
 | `scale` | gain scale register as calibration left it |
-| `kp`, `ki` | gain registers of the mode |
+| `kp`, `ki` | acquisition gain registers of the mode |
+| `kp_lock`, `ki_lock` | in-lock gain registers of the mode, in eighths |
 | `target` | target phase word (default 2) |
 | `taps` | DAC taps (default the instant DAC) |
 | `ref_hz` | reference frequency (default 40 MHz) |
 
-The run starts at the lock code with its fraction and discards 4096 references before anything is judged. A run that loses lock by the RTL's rule, or whose code clamps, raises an error.
+`sampled.mode_lock_point(mode, f_code0_hz, gain_hz, scale)` fills the gain registers from `model/registers.py`.
+
+The run starts as the logic would after closing the loop at the lock code with its fraction, so `LockDetect` starts with the acquisition gains and steps to the in-lock gains once its lock window completes, and at every later edge as its rules say (`Run.lock`, `Run.lock_gains`, `Run.losses`). Every figure discards the first 4096 references. A jitter or drift run in which the in-lock gains are not in use before then, or that then loses lock or clamps its code, raises an error.
 
 ### Random jitter
 
@@ -102,17 +124,18 @@ Each figure comes with a linearised cross-check, per source:
 
 In lock the phase at the detector is a fraction of an LSB, so the TDC mostly reads e = ±1 and acts much like the bang-bang flop. Its gain is then far above 2 per LSB. The cross-check therefore linearises each detector at its gain for a Gaussian input, E[x Q(x)]/σ², with the error that Q leaves beyond that gain, and solves for the σ that the loop then leaves at the detector over the whole band. A TDC with σ of an LSB or more returns to 2 per LSB and 1/12 LSB². In TDC mode the result also carries `budget_s`, the fixed gain of 2 per LSB with 1/12 LSB² of Architecture, Budgets, which reads high in lock.
 
-The table gives the figures for a synthetic DCO noise of −100 dBc/Hz at 1 MHz (1/f²) with a 1/f³ part that meets it at 1 MHz, so L(1 MHz) is −97 dBc/Hz in all. The loop has the gain and DAC taps of an early DAC step run at tt, a 32-code step in band 7 (328 kHz a code, taps 0.648, 0.344 and 0.009, gain scale 62, reset registers), and runs for 2²⁰ references with seed 640. These are model figures for a made-up noise. The figures for the measured noise are in the README's results.
+The table gives the figures for a synthetic DCO noise of −100 dBc/Hz at 1 MHz (1/f²) with a 1/f³ part that meets it at 1 MHz, so L(1 MHz) is −97 dBc/Hz in all. The loop has the gain and DAC taps of an early DAC step run at tt, a 32-code step in band 7 (328 kHz a code, taps 0.648, 0.344 and 0.008, gain scale 62, the reset registers of `model/registers.py` with in-lock gains 24/15 and 44/32), and runs for 2²⁰ references with seed 640. These are model figures for a made-up noise. The figures for the measured noise are in the README's results.
 
 | | TDC mode | bang-bang mode |
 |---|---|---|
-| run | 10.9 ps | 13.5 ps |
-| linearised, sum | 10.2 ps | 12.8 ps |
-| linearised, DCO, detector, fine code | 7.0, 6.3, 4.0 ps | 7.5, 9.4, 4.4 ps |
-| detector gain at the operating point | 7.6 per LSB | 6.1 per LSB |
-| Budgets' fixed-gain figure | 14.1 ps | |
+| run | 10.2 ps | 10.4 ps |
+| linearised, sum | 8.8 ps | 9.7 ps |
+| linearised, DCO, detector, fine code | 7.6, 3.0, 3.2 ps | 6.9, 5.6, 3.9 ps |
+| detector gain at the operating point | 8.9 per LSB | 8.0 per LSB |
+| in lock, linearised there | 3.18 MHz, 1.09 dB | 4.67 MHz, 7.55 dB |
+| Budgets' fixed-gain figure (acquisition gains) | 14.1 ps | |
 
-At these detector gains the loop is far wider than its 1 MHz linear bandwidth (about 4.8 MHz with 8.5 dB of peaking in TDC mode), which the hump near 3 MHz in the PSD shows. `model/plots.py` draws the run's PSD and each source in both modes (`plots.phase_noise_plot(path, runs, noise)`).
+At these detector gains the loop is far wider than its 1 MHz linear bandwidth, which the hump near 3 MHz in the PSD shows. On this made-up noise the loop stays on its two levels, unlike the measured noise of the sign-off corners (notes "Loop: a third of Kp with a ninth of Ki lets the locked loop fall back to the TDC's linear gain" and "Loop: in-lock gains"). `model/plots.py` draws the run's PSD and each source in both modes (`plots.phase_noise_plot(path, runs, noise)`).
 
 | `Jitter` field | contents |
 |---|---|
@@ -127,9 +150,9 @@ At these detector gains the loop is far wider than its 1 MHz linear bandwidth (a
 
 ### Supply ripple and drift
 
-`sampled.supply_jitter_pp_s(lock, hz_per_volt, ripple_v, ripple_hz)` moves the DCO by hz_per_volt times a sine on the supply (20 mV at 1 MHz by default) and runs the loop with both quantizers and no random noise. The figure is twice the amplitude of the output phase's component at the ripple frequency, fitted over 64 ripple periods, in seconds. The linearised figure through 1 − T is printed beside it. Below about an LSB of phase the TDC's higher gain in lock rejects more than the linear figure says.
+`sampled.supply_jitter_pp_s(lock, hz_per_volt, ripple_v, ripple_hz)` moves the DCO by hz_per_volt times a sine on the supply (20 mV at 1 MHz by default) and runs the loop with both quantizers and no random noise. The figure is twice the amplitude of the output phase's component at the ripple frequency, fitted over 64 ripple periods, in seconds, and the run reports how many of those references used the in-lock gains. The figure of the acquisition loop at 2 per LSB, through 1 − T, is printed beside it. Below about an LSB of phase the TDC's higher gain in lock rejects more than that linear figure says. A ripple that drives the phase out of the detector's range raises `RippleRangeError`, and the bench then takes the linear figure, since phase errors of more than 4 LSB bring back the acquisition gains.
 
-`sampled.drift_holds(lock, shift_ppm_end, refs)` ramps the DCO's frequency from the lock point to a shift of shift_ppm_end over refs references. The result gives the codes the loop visits, the code's furthest distance from the lock code, and whether lock held. Lock is lost when the RTL's rule drops it (64 bad references judged on p, cleared only by 16 good ones in a row) or when the code clamps at 0 or 255.
+`sampled.drift_holds(lock, shift_ppm_end, refs)` ramps the DCO's frequency from the lock point to a shift of shift_ppm_end over refs references. The ramp starts once the in-lock gains are in use. The result gives the codes the loop visits, the code's furthest distance from the lock code, and whether lock held. Lock is lost when lock_detect drops it (64 bad references judged on p, cleared only by 16 good ones in a row) or when the code clamps at 0 or 255.
 
 ## DAC step
 
@@ -193,11 +216,26 @@ A bad input (a DCO gain that is not positive, no references, a register value ou
 1. runs the logic from reset in Icarus under cocotb (`benches/lock/`) around the Python DCO of the `logic` bench in TDC mode, and measures each DCO point (band and code, 10 ns of settling) in ngspice when the logic first asks for it, until the loop locks, which takes the four bisection points at code 128 and the two candidates' ends (`benches/tuning_points.py`),
 2. steps the DAC over the 64 codes about the lock code that calibration measures, which gives both points of that chord and the DAC's step response, reads the DAC's DC current at each code within 16 of the lock code, and measures the lock code at the ends of the supply range and of the corner's 40 °C span,
 3. runs the cold starts in TDC mode, in bang-bang mode with every code invalid (count only) and in forced bang-bang mode on the points measured, for the lock times and the gain scale that calibration sets,
-4. finds where the DCO crosses 640 MHz on a rising step, taking the frequency at each code near the lock code from the chord scaled by the DAC's DC current, and takes that step as the gain the loop sees, then gives the bandwidth and peaking with the DAC's taps and calibration's gain scale, the same at 0.8 and 1.2 times the gain, manual mode at 0.5 to 1.4 times the gain, the supply ripple and the drift ramps,
-5. at tt, measures the ring's noise at the lock point and runs the locked loop with it in both modes for the random jitter, and writes the phase-noise plot.
+4. measures the ring's noise at the lock point alongside the cold starts (`benches/ring_noise.py`),
+5. finds where the DCO crosses 640 MHz on a rising step, taking the frequency at each code near the lock code from the chord scaled by the DAC's DC current, and takes that step as the gain the loop sees, then gives the acquisition bandwidth and peaking with the DAC's taps and calibration's gain scale, the same at 0.8 and 1.2 times the gain, and manual mode at 0.5 to 1.4 times the gain,
+6. gives the detector's gain, bandwidth and peaking in lock in both modes at 1, 0.8 and 1.2 times the gain, with the in-lock gains of `model/registers.py`,
+7. runs the supply ripple and the drift ramps, and the locked loop with the ring's noise in both modes for the random jitter, and writes the phase-noise plot (`phase_noise_CORNER.png`) and the lock point with the noise (`loop_inputs.json`) into its run folder.
 
-Nothing is kept between runs. The logic's table is only ever as detailed as the points measured, and the DCO between measured codes is a straight line, so the lock times carry that approximation.
+| figure | meaning |
+|---|---|
+| `bw_mhz`, `peaking_db` and their `_gain_0p8` and `_gain_1p2` forms | acquisition loop, linear TDC |
+| `detector_gain_lock_tdc`, `detector_gain_lock_bb` | detector's gain per LSB where the loop runs in lock |
+| `bw_lock_tdc_mhz`, `peaking_lock_tdc_db`, `bw_lock_bb_mhz`, `peaking_lock_bb_db` and their `_gain_0p8` and `_gain_1p2` forms | the loop in lock, linearised at that gain |
+| `rj_tdc_ps`, `rj_bb_ps` | random jitter from the time-domain run in lock |
+| `lock_tdc_us`, `lock_bb_us`, `lock_bb_forced_us` | lock times from reset |
+| `bench_cpu_s` | CPU seconds of the bench and every process it ran |
+
+A loop that is unstable where it runs in lock prints a peaking of 99 dB with the reason in the log. Nothing is kept between runs. The logic's table is only ever as detailed as the points measured, and the DCO between measured codes is a straight line, so the lock times carry that approximation.
+
+## Choosing the in-lock gains
+
+`make in-lock-gains` runs the `model` bench at tt, ss_hot and ff_cold, copies each corner's `loop_inputs.json` to `build/in-lock-gains/CORNER/`, and runs `python3 -m model.gain_study` on them (`GAIN_RUNS=folder` reads inputs already copied). The study takes every in-lock register pair of the mode in eighths (TDC mode kp_lock 8 to 48 in steps of 2 and ki_lock 1 to 16, bang-bang mode kp_lock 12 to 64 in steps of 4 and ki_lock 2 to 32 in steps of 2) and linearises the loop where it runs in lock at every corner and at 0.8, 1 and 1.2 times the calibrated gain. Among the pairs that peak at most 1.5 dB everywhere, the ten of lowest linearised jitter at tt run in the time domain with the measured noise (2¹⁷ references, seed 640), and the lowest jitter is chosen. Where no pair peaks at most 1.5 dB everywhere, every stable pair runs at tt, and of those whose jitter is within 80% of the mode's jitter row (15 ps in TDC mode, 25 ps in bang-bang mode) the least worst peaking is chosen. It prints the chosen registers as `MODE_proportional_lock` and `MODE_integral_lock` and writes its tables to `build/in-lock-gains.md`. The study takes about 10 CPU minutes a mode and is not part of CI. The chosen values go into `model/registers.py`, which `tests/test_in_lock_gains.py` holds to the reset values in `rtl/registers.sv`.
 
 ## What the model leaves out
 
-The DCO is a straight line in the fine code. `model/loop.py` changes its frequency exactly at the reference edge, while `model/sampled.py` spreads each step over the DAC's taps. The TDC is an ideal floor with equal phase spacing and never returns an invalid code, and the phase 2 flop switches exactly at its boundary. The gain scale and gains are held for the whole run. The count-only detector, band search, calibration, lock acquisition and the mode switch are not modelled, and of lock detection only the loss rule is.
+The DCO is a straight line in the fine code. `model/loop.py` changes its frequency exactly at the reference edge, while `model/sampled.py` spreads each step over the DAC's taps. The TDC is an ideal floor with equal phase spacing and never returns an invalid code, and the phase 2 flop switches exactly at its boundary. The gain scale is held for the whole run. The count-only detector, band search, calibration, lock acquisition from a cold start and the mode switch are not modelled. lock_detect is modelled with the loop closed and the mode held, and the time-domain runs start at the lock point, so the gain sets change only as the lock window, the large-error rule and the loss rule say.
