@@ -32,6 +32,10 @@ module loop_closure_bench;
     int     target;
     int     edges;
     int     edge_number;
+    int     jump_edge;
+    real    jump;
+    int     kp_lock;
+    int     ki_lock;
 
     always #(PERIOD / 2) ref_clock = ~ref_clock;
 
@@ -96,10 +100,14 @@ module loop_closure_bench;
               && $value$plusargs("preset=%d", preset)
               && $value$plusargs("scale=%d", scale)
               && $value$plusargs("target=%d", target)
-              && $value$plusargs("edges=%d", edges))) begin
+              && $value$plusargs("edges=%d", edges)
+              && $value$plusargs("kp_lock=%d", kp_lock)
+              && $value$plusargs("ki_lock=%d", ki_lock))) begin
             $display("error: a setting is missing");
             $fatal(1);
         end
+        if (!$value$plusargs("jump_edge=%d", jump_edge)) jump_edge = -1;
+        if (!$value$plusargs("jump=%f", jump)) jump = 0.0;
 
         // Release reset and start in manual TDC mode
         #(3 * PERIOD) reset_n = 1'b1;
@@ -108,15 +116,22 @@ module loop_closure_bench;
         register_write(4'h3, 8'(target));
         register_write(4'h4, 8'(scale));
         register_write(4'h9, 8'd2);
+
+        // Write the TDC in-lock gains on the gain page, then start with the page closed
+        register_write(4'h0, 8'h10);
+        register_write(4'h5, 8'(kp_lock));
+        register_write(4'h6, 8'(ki_lock));
         register_write(4'h0, 8'h0B);
 
         // Sample at each rising edge, then advance the phase at the new code
         for (edge_number = 0; edge_number < edges; edge_number++) begin
             @(posedge ref_clock);
             #0.2;
+            if (edge_number == jump_edge)
+                phase = phase + jump;
             present(phase);
-            $display("edge %0d %0d %0d %0d %0.9f", edge_number, dut.closed, fine,
-                     dut.phase_error, phase);
+            $display("edge %0d %0d %0d %0d %0.9f %0d", edge_number, dut.closed, fine,
+                     dut.phase_error, phase, lock);
             phase = phase + advance_code0 + advance_per_code * fine;
         end
         $finish;
