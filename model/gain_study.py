@@ -20,12 +20,12 @@ JITTER_SEED = 640
 JITTER_REFS = 1 << 17
 RUNS_PER_MODE = 10
 
-# Random jitter rows at tt (specification), and the share of them a fallback choice must keep
+# Random jitter rows at tt (specification), and the share of them every choice must keep
 JITTER_LIMIT_S = {"tdc": 15e-12, "bang_bang": 25e-12}
-JITTER_MARGIN = 0.8
+JITTER_MARGIN = 0.9
 
 # Candidates in eighths of the acquisition unit, up to the acquisition gains
-CANDIDATES = {"tdc": (range(8, 49, 2), range(1, 17)), "bang_bang": (range(12, 65, 4), range(2, 33, 2))}
+CANDIDATES = {"tdc": (range(24, 49, 4), range(8, 49, 4)), "bang_bang": (range(16, 65, 4), range(8, 65, 4))}
 
 
 def progress(message):
@@ -78,11 +78,13 @@ def tt_jitter(mode, inputs, kp_lock, ki_lock):
 
 
 def study(mode, inputs):
-    """Candidates that peak at most 1.5 dB everywhere, ranked by the time-domain jitter at tt
+    """Candidates ranked first by the jitter rows, then by the peaking in lock
 
-    Where no candidate does, the peaking row fails whichever is chosen, so
-    every candidate runs in the time domain at tt, and those within 80% of
-    the jitter row rank by their worst peaking.
+    The random-jitter rows of the specification come first: only candidates
+    whose time-domain jitter at tt stays within JITTER_MARGIN of the row are
+    kept. Of those, the ones that peak at most 1.5 dB everywhere rank by
+    their jitter, and where none does, all of them rank by their worst
+    peaking. A mode with no candidate inside the margin ranks by jitter.
     """
     candidates = []
     proportional, integral = CANDIDATES[mode]
@@ -92,26 +94,19 @@ def study(mode, inputs):
             candidates.append({"kp_lock": kp_lock, "ki_lock": ki_lock, "rows": rows, "worst": worst_peaking(rows)})
         passing = sum(entry["worst"] <= PEAKING_LIMIT_DB for entry in candidates)
         progress(f"{mode}: kp_lock {kp_lock} screened, {passing} candidates within {PEAKING_LIMIT_DB} dB")
-    passing = [entry for entry in candidates if entry["worst"] <= PEAKING_LIMIT_DB]
-    met = bool(passing)
-    if not met:
-        progress(f"{mode}: no candidate peaks at most {PEAKING_LIMIT_DB} dB at every corner, so every stable one "
-                 f"runs at tt")
-        passing = [entry for entry in candidates if entry["worst"] < float("inf")]
-        if not passing:
-            raise ModelError(f"{mode}: every candidate is unstable somewhere in lock")
+    stable = [entry for entry in candidates if entry["worst"] < float("inf")]
+    if not stable:
+        raise ModelError(f"{mode}: every candidate is unstable somewhere in lock")
 
-    # Linearised jitter at tt, then the time-domain run decides
-    for entry in passing:
+    # Time-domain jitter at tt for every stable candidate, with the linearised figure beside it
+    ranked = []
+    for entry in stable:
         point, noise = inputs["tt"]
         lock = sampled.mode_lock_point(mode, **point)
         lock.kp_lock, lock.ki_lock = entry["kp_lock"], entry["ki_lock"]
-        gain, variance = sampled.operating_point(mode, lock, noise)
-        entry["linear_s"] = sampled.cross_check(lock, noise, gain, variance)[2]["total"]
-    passing.sort(key=lambda entry: entry["linear_s"])
-    ranked = []
-    for entry in passing[:RUNS_PER_MODE] if met else passing:
         try:
+            gain, variance = sampled.operating_point(mode, lock, noise)
+            entry["linear_s"] = sampled.cross_check(lock, noise, gain, variance)[2]["total"]
             entry["run_s"] = tt_jitter(mode, inputs, entry["kp_lock"], entry["ki_lock"]).rms_s
         except ModelError as error:
             progress(f"{mode}: {entry['kp_lock']}/{entry['ki_lock']} refused: {error}")
@@ -119,13 +114,28 @@ def study(mode, inputs):
         ranked.append(entry)
     if not ranked:
         raise ModelError(f"{mode}: no candidate ran in lock at tt")
+
+    chosen, within, met = choose(mode, ranked)
+    peaking_count = len([entry for entry in candidates if entry["worst"] <= PEAKING_LIMIT_DB])
+    return chosen[:RUNS_PER_MODE], peaking_count, within, met
+
+
+def choose(mode, ranked):
+    """Order candidates by the jitter row first, then by the peaking in lock
+
+    Each entry holds its time-domain jitter at tt (run_s) and its worst
+    peaking (worst). Returns the ordered list, the number within the jitter
+    margin, and whether any of those also meets the peaking.
+    """
+    within = [entry for entry in ranked if entry["run_s"] <= JITTER_MARGIN * JITTER_LIMIT_S[mode]]
+    met = [entry for entry in within if entry["worst"] <= PEAKING_LIMIT_DB]
     if met:
-        ranked.sort(key=lambda entry: entry["run_s"])
+        chosen = sorted(met, key=lambda entry: entry["run_s"])
+    elif within:
+        chosen = sorted(within, key=lambda entry: entry["worst"])
     else:
-        within = [entry for entry in ranked if entry["run_s"] <= JITTER_MARGIN * JITTER_LIMIT_S[mode]]
-        ranked = (sorted(within, key=lambda entry: entry["worst"]) if within
-                  else sorted(ranked, key=lambda entry: entry["run_s"]))[:RUNS_PER_MODE]
-    return ranked, len([entry for entry in candidates if entry["worst"] <= PEAKING_LIMIT_DB]), met
+        chosen = sorted(ranked, key=lambda entry: entry["run_s"])
+    return chosen, len(within), bool(met)
 
 
 def table(mode, ranked):
@@ -170,17 +180,22 @@ def main(argv=None):
         for mode in options.mode or sampled.MODES:
             kp, ki, kp_reset, ki_reset = registers.mode_gains(mode)
             progress(f"{mode}: acquisition gains {kp} and {ki}, in-lock reset values {kp_reset} and {ki_reset} eighths")
-            ranked, count, met = study(mode, inputs)
+            ranked, count, within, met = study(mode, inputs)
             best = ranked[0]
             print(f"{mode}_proportional_lock = {best['kp_lock']}")
             print(f"{mode}_integral_lock = {best['ki_lock']}")
+            limit = f"{JITTER_MARGIN:.0%} of the {JITTER_LIMIT_S[mode] * 1e12:g} ps row"
             if met:
                 summary = (f"{count} candidates peak at most {PEAKING_LIMIT_DB} dB at every corner and gain factor. "
-                           f"The {len(ranked)} best by the linearised jitter, run in the time domain at tt:")
+                           f"Of those whose time-domain jitter at tt is within {limit}, the {len(ranked)} of "
+                           f"least jitter:")
+            elif within:
+                summary = (f"{count} candidates peak at most {PEAKING_LIMIT_DB} dB at every corner and gain factor, "
+                           f"and none of them keeps the time-domain jitter at tt within {limit}. Of the {within} "
+                           f"that do, the {len(ranked)} of least worst peaking:")
             else:
-                summary = (f"No candidate peaks at most {PEAKING_LIMIT_DB} dB at every corner and gain factor. Of those "
-                           f"whose time-domain jitter at tt is within {JITTER_MARGIN:.0%} of the "
-                           f"{JITTER_LIMIT_S[mode] * 1e12:g} ps row, the {len(ranked)} of least worst peaking:")
+                summary = (f"No candidate keeps the time-domain jitter at tt within {limit}. "
+                           f"The {len(ranked)} of least jitter:")
             text += [f"### {mode}", "", summary, "",
                      table(mode, ranked), "",
                      f"Chosen {best['kp_lock']}/{best['ki_lock']}, in lock at each corner "

@@ -22,7 +22,7 @@ module lock_detect (
     localparam logic [4:0] GOOD_REFS   = 5'd16;
     localparam logic [7:0] BAD_PHASE   = 8'd8;
     localparam logic [7:0] SLIP        = 8'd16;
-    localparam logic [8:0] FAR_ERROR   = 9'd8;
+    localparam logic [8:0] FAR_ERROR   = 9'd4;
     localparam logic [7:0] REGAIN_REFS = 8'd128;
 
     logic       started;
@@ -114,7 +114,7 @@ module lock_detect (
         end
 
     // Choose the gain set while lock is held
-    // Two references more than 4 LSB off in a row bring back the acquisition gains without touching
+    // Two references more than 2 LSB off in a row bring back the acquisition gains without touching
     // lock or its loss count, and 128 references that would pass the lock window restore the in-lock gains.
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin

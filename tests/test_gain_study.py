@@ -72,3 +72,31 @@ def test_in_lock_peaking_rises_with_the_integral_gain():
         peaking[ki_lock] = sampled.lock_figures("bang_bang", lock, made_up_noise())[2]
     print(f"bang-bang in lock, kp_lock 21: peaking {peaking}")
     assert peaking[14] < peaking[42]
+
+
+def entries(*figures):
+    return [{"kp_lock": index, "ki_lock": index, "run_s": run_ps * 1e-12, "worst": worst}
+            for index, (run_ps, worst) in enumerate(figures)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_keeps_the_jitter_row_first(reverse):
+    # 16 ps meets the peaking but not the 15 ps row, so the least peaking of those inside 13.5 ps wins
+    ranked = entries((16.0, 1.2), (13.0, 6.0), (12.0, 9.0))
+    chosen, within, met = gain_study.choose("tdc", ranked[::-1] if reverse else ranked)
+    print(f"chosen {[(entry['run_s'], entry['worst']) for entry in chosen]}")
+    assert (chosen[0]["run_s"], chosen[0]["worst"]) == (13.0e-12, 6.0)
+    assert within == 2 and not met
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_takes_least_jitter_where_the_peaking_is_met(reverse):
+    ranked = entries((22.0, 1.4), (20.0, 1.1), (10.0, 4.0))
+    chosen, within, met = gain_study.choose("bang_bang", ranked[::-1] if reverse else ranked)
+    assert (chosen[0]["run_s"], chosen[0]["worst"]) == (20.0e-12, 1.1)
+    assert within == 3 and met
+
+
+def test_choice_falls_back_on_least_jitter():
+    chosen, within, met = gain_study.choose("tdc", entries((20.0, 1.0), (17.0, 5.0)))
+    assert chosen[0]["run_s"] == 17.0e-12 and within == 0 and not met

@@ -1061,6 +1061,12 @@ async def return_on_mode_case(dut, case):
     watch.check(case)
 
 
+# The acquisition gains come back on two references in a row with |e| > 4 (more than 2 LSB off)
+LARGE_ERROR = 4
+FAR_LSB = 2.5
+NEAR_LSB = 1.5
+
+
 async def return_on_error_case(dut, case, bang_bang):
     control = ENABLE | MANUAL | (BANG_BANG if bang_bang else TDC)
     bench = await frozen_manual_start(dut, case, control)
@@ -1071,18 +1077,22 @@ async def return_on_error_case(dut, case, bang_bang):
     await alternate(bench, 160)
     same_edge(case, bench, gains, start, True, "lock")
 
-    # One reference 9.5 LSB late must leave the in-lock gains alone
+    # One reference just over the threshold, and two just under it, must leave the in-lock gains alone
     single = len(bench.records)
-    set_phase(bench, 9.5)
+    set_phase(bench, FAR_LSB)
     await bench.run(1)
     await alternate(bench, 16)
+    for _ in range(2):
+        set_phase(bench, NEAR_LSB)
+        await bench.run(1)
+    await alternate(bench, 16)
     case["single_far_cleared"] = int(not all(gains[k] for k in range(single, len(bench.records))))
-    case.check(not case.figures["single_far_cleared"], "one large error cleared the in-lock gains")
+    case.check(not case.figures["single_far_cleared"], "one large error or two small ones cleared the in-lock gains")
 
     # Two in a row bring back the acquisition gains, and 128 references near the lock point restore them
     double = len(bench.records)
     for _ in range(2):
-        set_phase(bench, 9.5)
+        set_phase(bench, FAR_LSB)
         await bench.run(1)
     await alternate(bench, 200)
     cleared = next((k for k in range(double, len(bench.records)) if not gains[k]), None)
@@ -1092,7 +1102,8 @@ async def return_on_error_case(dut, case, bang_bang):
     case["large_errors"] = f"{errors[cleared - 2]}/{errors[cleared - 1]}"
     case["cleared_ref"] = cleared - double
     case["regain_refs"] = None if back is None else back - cleared
-    case.check(abs(errors[cleared - 2]) > 8 and abs(errors[cleared - 1]) > 8 and abs(errors[cleared - 3]) <= 8,
+    case.check(abs(errors[cleared - 2]) > LARGE_ERROR and abs(errors[cleared - 1]) > LARGE_ERROR
+               and abs(errors[cleared - 3]) <= LARGE_ERROR,
                "acquisition gains not back at the edge of the second large error")
     case.check(back is not None and back - cleared == 128, "in-lock gains not back after exactly 128 references")
     case["unlocked_refs"] = sum(1 for record in bench.records[single:] if not record.lock)

@@ -47,18 +47,18 @@ The fault output is the OR of band_fail and cal_fail.
 
 ## Gain sets
 
-The loop filter holds two gain sets for each mode. The acquisition gains pull the loop in and hold it until lock is asserted. From the reference edge that asserts lock, the filter uses the in-lock gains, which are lower because in lock the TDC reads e = +1 or −1 and acts as a two-level detector whose gain, set by the jitter, is about three times the linear gain (design review DR-41). The integral gain drops more than the proportional gain, which keeps the peaking low in bang-bang mode as well (DR-43).
+The loop filter holds two gain sets for each mode. The acquisition gains pull the loop in and hold it until lock is asserted. From the reference edge that asserts lock, the filter uses the in-lock gains. In lock the TDC mostly reads e = +1 or −1 and acts as a two-level detector whose gain is set by the jitter, about three to four times the linear gain, so the locked loop runs far wider than the acquisition loop (design review DR-41). The in-lock gains trade that loop's peaking against the random jitter, and their reset values keep the jitter rows of the specification met first (note "Loop: in-lock gains"). They are chosen again whenever the DCO's noise changes.
 
 Both sets share addresses 0x5 to 0x8, and the gain page bit in control picks the set that a write or a read reaches. The page bit changes nothing else, so you can write control with the page bit set and the same enable, mode and manual bits without disturbing the loop. The in-lock gains are in eighths of the unit of the acquisition gain at the same address, so an in-lock value of 8 equals an acquisition value of 1.
 
 | address | page 0 (acquisition) | page 1 (in lock) | page 1 reset value |
 |---|---|---|---|
-| 0x5 | TDC Kp, units of 1/16 | TDC Kp, units of 1/128 | 0x10 (Kp/3 of the acquisition reset value) |
-| 0x6 | TDC Ki, units of 1/1024 | TDC Ki, units of 1/8192 | 0x05 (about Ki/9) |
-| 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x15 (about Kp/3) |
-| 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x0E (about Ki/9) |
+| 0x5 | TDC Kp, units of 1/16 | TDC Kp, units of 1/128 | 0x24 (3/4 of the acquisition reset value) |
+| 0x6 | TDC Ki, units of 1/1024 | TDC Ki, units of 1/8192 | 0x30 (the acquisition reset value) |
+| 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x18 (3/8 of the acquisition reset value) |
+| 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x34 (about 2/5 of the acquisition reset value) |
 
-The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 8 (the sampled phase 4 LSB or more from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
+The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 4 (the sampled phase more than 2 LSB from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
 
 A change of gain set leaves the integrator, the output level and the sigma-delta as they are, and changes only the terms of the next update.
 
@@ -87,7 +87,7 @@ Calibration scales the loop gains by 64 times the nominal DCO gain (0.128 LSB a 
 | lock, bang-bang mode | 128 consecutive references with p[7:4] unchanged and the phase 2 flop toggling at least every 16 references |
 | bad reference | \|p − target\| above 8 LSB, or p moving by 16 LSB or more from one reference to the next |
 | loss of lock | 64 bad references, the count cleared only by 16 consecutive good ones |
-| acquisition gains back in lock | two consecutive references with \|e\| > 8 |
+| acquisition gains back in lock | two consecutive references with \|e\| > 4 |
 | in-lock gains again | 128 consecutive references on the lock criterion of the mode in use |
 | fallback to bang-bang | more than 4 invalid codes in a window of 64 references, automatic mode only |
 | ring stopped | the tap 10 count unchanged over four references |

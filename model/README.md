@@ -43,7 +43,7 @@ Index 0 is the first sample the closed loop acts on, which is the reference edge
 | rule | effect |
 |---|---|
 | 128 references in a row pass the lock window (TDC mode: e = ±1 on a valid code; bang-bang mode: the count part of p held and the phase 2 flop toggling within 16 references) | lock and `lock_gains` set at the 128th |
-| two references in a row with \|e\| > 8 (more than 4 LSB off), while lock is held | `lock_gains` cleared at the second, lock held |
+| two references in a row with \|e\| > 4 (more than 2 LSB off), while lock is held | `lock_gains` cleared at the second, lock held |
 | 128 references in a row that pass the lock window, while lock is held and `lock_gains` is clear | `lock_gains` set at the 128th |
 | 64 bad references (\|p − target\| > 8 or a step of 16 LSB), cleared only by 16 good ones in a row | lock and `lock_gains` cleared |
 
@@ -124,7 +124,7 @@ Each figure comes with a linearised cross-check, per source:
 
 In lock the phase at the detector is a fraction of an LSB, so the TDC mostly reads e = ±1 and acts much like the bang-bang flop. Its gain is then far above 2 per LSB. The cross-check therefore linearises each detector at its gain for a Gaussian input, E[x Q(x)]/σ², with the error that Q leaves beyond that gain, and solves for the σ that the loop then leaves at the detector over the whole band. A TDC with σ of an LSB or more returns to 2 per LSB and 1/12 LSB². In TDC mode the result also carries `budget_s`, the fixed gain of 2 per LSB with 1/12 LSB² of Architecture, Budgets, which reads high in lock.
 
-The table gives the figures for a synthetic DCO noise of −100 dBc/Hz at 1 MHz (1/f²) with a 1/f³ part that meets it at 1 MHz, so L(1 MHz) is −97 dBc/Hz in all. The loop has the gain and DAC taps of an early DAC step run at tt, a 32-code step in band 7 (328 kHz a code, taps 0.648, 0.344 and 0.008, gain scale 62, the reset registers of `model/registers.py` with in-lock gains 24/15 and 44/32), and runs for 2²⁰ references with seed 640. These are model figures for a made-up noise. The figures for the measured noise are in the README's results.
+The table gives the figures for a synthetic DCO noise of −100 dBc/Hz at 1 MHz (1/f²) with a 1/f³ part that meets it at 1 MHz, so L(1 MHz) is −97 dBc/Hz in all. The loop has the gain and DAC taps of an early DAC step run at tt, a 32-code step in band 7 (328 kHz a code, taps 0.648, 0.344 and 0.008, gain scale 62, the acquisition registers with in-lock gains of 24/15 and 44/32 eighths and the acquisition gains brought back at 4 LSB, an earlier register set than today's), and runs for 2²⁰ references with seed 640. These are model figures for a made-up noise. The figures for the measured noise are in the README's results.
 
 | | TDC mode | bang-bang mode |
 |---|---|---|
@@ -150,7 +150,7 @@ At these detector gains the loop is far wider than its 1 MHz linear bandwidth, w
 
 ### Supply ripple and drift
 
-`sampled.supply_jitter_pp_s(lock, hz_per_volt, ripple_v, ripple_hz)` moves the DCO by hz_per_volt times a sine on the supply (20 mV at 1 MHz by default) and runs the loop with both quantizers and no random noise. The figure is twice the amplitude of the output phase's component at the ripple frequency, fitted over 64 ripple periods, in seconds, and the run reports how many of those references used the in-lock gains. The figure of the acquisition loop at 2 per LSB, through 1 − T, is printed beside it. Below about an LSB of phase the TDC's higher gain in lock rejects more than that linear figure says. A ripple that drives the phase out of the detector's range raises `RippleRangeError`, and the bench then takes the linear figure, since phase errors of more than 4 LSB bring back the acquisition gains.
+`sampled.supply_jitter_pp_s(lock, hz_per_volt, ripple_v, ripple_hz)` moves the DCO by hz_per_volt times a sine on the supply (20 mV at 1 MHz by default) and runs the loop with both quantizers and no random noise. The figure is twice the amplitude of the output phase's component at the ripple frequency, fitted over 64 ripple periods, in seconds, and the run reports how many of those references used the in-lock gains. The figure of the acquisition loop at 2 per LSB, through 1 − T, is printed beside it. Below about an LSB of phase the TDC's higher gain in lock rejects more than that linear figure says. A ripple that drives the phase out of the detector's range raises `RippleRangeError`, and the bench then takes the linear figure, since phase errors of more than 2 LSB bring back the acquisition gains.
 
 `sampled.drift_holds(lock, shift_ppm_end, refs)` ramps the DCO's frequency from the lock point to a shift of shift_ppm_end over refs references. The ramp starts once the in-lock gains are in use. The result gives the codes the loop visits, the code's furthest distance from the lock code, and whether lock held. Lock is lost when lock_detect drops it (64 bad references judged on p, cleared only by 16 good ones in a row) or when the code clamps at 0 or 255.
 
