@@ -7,8 +7,9 @@ start-up at the worst corner, the logic's sequences, the CPU time of the longest
 the faults that they could show. A second reading of the plan and the specification added the cases
 R-1 to R-5, found by reading only, with nothing simulated. The first closed loop on transistors was
 reviewed in the same way (DR-19 to DR-24), and so was the plan as it changed after that review
-(DR-25 to DR-29), the regulator and the plan of the ring's second cut (DR-30 to DR-34), and the
-plan as it changed after that (DR-35 to DR-39).
+(DR-25 to DR-29), the regulator and the plan of the ring's second cut (DR-30 to DR-34), the
+plan as it changed after that (DR-35 to DR-39), and the loop in lock with the band search's
+handling of a lost reference (DR-40 to DR-46).
 
 The logic cases named below run in the ``logic`` sign-off bench (``benches/logic.py``), which drives
 ``pll_ctrl`` in Icarus under cocotb against a Python DCO with the tuning table of the corner that
@@ -110,8 +111,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - With the reference stopped, nothing updates and lock stays asserted.
      - Serious
      - A watchdog clocked by count[3].
-     - Built in ``ref_watchdog``. Logic case ``reference_stop_2us``: lock falls 0.15 µs after the
-       reference stops, and the loop relocks when it returns.
+     - Built in ``ref_watchdog``. Logic case ``reference_stop_2us``: lock falls 0.225 µs after the
+       reference stops (eight count[3] periods with no edge since DR-42), and the loop relocks when
+       it returns.
    * - DR-11
      - Some node switches every 12 ps, so 4 µs of whole transistor loop takes 60 to 120 CPU
        minutes, past the 30 minutes a corner.
@@ -238,8 +240,9 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - The watchdog's count of count[3] periods between reference edges reads too fast from three
        times the target up.
-     - Built in ``ref_watchdog`` and ``band_search``. Logic cases ``no_band_tt_10mhz`` and
-       ``no_band_ff_cold_15mhz`` end in ``band_fail`` with no lock.
+     - Built in ``ref_watchdog`` and ``band_search``. Logic cases ``no_band_tt_10mhz``,
+       ``no_band_ff_cold_15mhz``, ``no_band_tt_5mhz`` and ``no_band_tt_2mhz`` end in ``band_fail``
+       with no lock, and the flag is still set at the end of each watch (DR-42).
    * - DR-27
      - Locked at 1.80 V at tt, a slow fall to 1.71 V slows the ring 9% and clamps the fine code, and
        a drift across the supply range moves it more than the whole fine span.
@@ -350,6 +353,60 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        and carries it as taps in both loop forms. The DAC takes 6.5 to 10.0 ns to 63% of the step,
        over the 5 ns, so ``dac_time_constant`` is pending until the cascoded DAC
        (``doc/notes/fine-dac-step-lag.md``).
+   * - DR-40
+     - A reference gap during band search is summed into the measurement in progress, and the loss
+       is never acted on. With a 1 µs gap in a code-0 or code-255 window, the search kept band 3
+       (1.4% of room) instead of band 4 (3.1%) on the slow-cold table.
+     - Minor
+     - The watchdog sends a one-reference gap pulse to the reference clock, on the edge of the first
+       frequency word that spans the gap. Band search drops the window in progress, or a result on
+       that edge, and measures again at the same band and code. A gap that began during search
+       restarts the sequence once the search has found its band, and a gap during calibration
+       restarts it at once.
+     - Logic cases ``gap_in_search_tt`` and ``gap_in_search_ss_hot`` stop the reference for 1 µs
+       from each of 64 samples of the search's eight windows. Every placement keeps the band of
+       most room (band 6 at 5.59% and band 2 at 4.46%) and locks 9.2 to 14.2 µs after the reference
+       returns. Before the fix, 2 and 12 placements kept the band next to it.
+       ``gap_in_calibration_tt`` places the gap in calibration's windows
+       (``doc/notes/logic-reference-gap-in-search.md``).
+DR41_PLACEHOLDER
+   * - DR-42
+     - One count of count[3] periods gave two verdicts, too fast (more than three at an edge) and
+       missing (five with no edge). A reference below about 7 MHz trips both on every reference, so
+       with the DR-40 fix a search could never end, or ``band_fail`` would be raised and cleared by
+       a restart over and over.
+     - Serious
+     - An interval of four to seven periods that ends at an edge is long, and two long intervals in
+       a row read as too fast. Eight periods with no edge is a gap, which never counts as long.
+       Too fast, or a second gap in one search, ends the search in ``band_fail``, which takes
+       priority over a queued restart and is held until enable is cleared. The review's further
+       case, one restart for a lost reference ending the next search in ``band_fail``, is not
+       built: a reference that drops once in every search restarts the search each time, and the
+       sequence recovers once the reference is clean.
+     - DR-26's cases and ``no_band_ring_stopped`` run again with the fix, with ``no_band_tt_5mhz``
+       and ``no_band_tt_2mhz`` added. Each ends in ``band_fail`` that is still set at the end of
+       the watch, with no restart after it. ``no_band_ss_hot_18mhz`` stays a listed miss for the
+       ring's range. ``tests/test_rtl.py`` checks the watchdog's verdicts at reference ratios of 1,
+       3, 4.5, 6 and 10 and for stops of 100 ns and 1 µs.
+DR43_44_PLACEHOLDER
+   * - DR-45
+     - With the ring's fixed current moved to a filtered mirror, the DAC's output diodes carry only
+       the code's current, so the DAC's time constant grows as the code falls (about 22 ns at code
+       32 and no bias at all at code 0, which band search measures).
+     - Serious
+     - A standing current of about 64 units in the DAC's output diodes, and the DAC's time
+       constant of at most 5 ns judged at codes 0 and 255 and at the lock code at every corner.
+     - Not built yet. It comes with the ring's current on vring, the second step of the DCO's
+       second cut, and is listed in ``signoff/pending`` under ``dac_time_constant``.
+   * - DR-46
+     - A mirror filtered near 100 kHz has a time constant of 1.6 µs and no start-up bypass, so the
+       ring is some 24% slow at the end of the 2 µs wait and still drifting during calibration.
+     - Serious
+     - The filter is bypassed for the first microsecond after enable, and its node is within 0.1%
+       of its final value at the end of the wait at every corner and crossing.
+     - Not built yet. It comes with the ring's supply and fixed-current mirror (the first two steps
+       of the DCO's second cut), whose ``supply`` bench gives the start-up figures, and is listed in
+       ``signoff/pending`` under ``fixed_current_startup``.
    * - R-1
      - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
        reference. One good sample on each wrap of the phase word clears the bad count, so lock
