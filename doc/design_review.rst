@@ -369,7 +369,25 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        returns. Before the fix, 2 and 12 placements kept the band next to it.
        ``gap_in_calibration_tt`` places the gap in calibration's windows
        (``doc/notes/logic-reference-gap-in-search.md``).
-DR41_PLACEHOLDER
+   * - DR-41
+     - In lock the TDC reads e = ±1 and acts as a two-level detector whose gain is set by the
+       jitter (6.97 per LSB in TDC mode and 5.83 in bang-bang mode at tt), so at the acquisition
+       gains the locked loop runs at about 5 MHz with 5.7 dB of peaking, while the bandwidth rows
+       judge the acquisition loop.
+     - Serious
+     - ``loop_filter`` holds an acquisition and an in-lock gain set in each mode, the in-lock
+       registers in eighths behind a gain page bit, with 19 fraction bits so that every term stays
+       exact. ``lock_detect`` selects the in-lock set from the edge that asserts lock and the
+       acquisition set whenever lock falls. A change of set leaves the integrator untouched. The
+       ``model`` bench measures the ring's noise at every corner and prints the detector's gain, the
+       in-lock bandwidth and peaking in both modes at 0.8, 1 and 1.2 times the gain.
+     - Logic cases ``lock_gain_step_tdc`` and ``lock_gain_step_bang_bang`` (exact steps of both
+       sets), ``lock_gain_phase_tdc`` and ``lock_gain_phase_bang_bang`` (mean phase moved by 1.7
+       and 1.5 ps at lock), ``gain_return_loss_of_lock``, ``gain_return_mode_change`` and
+       ``locked_10k_noise`` (10⁴ references at the in-lock gains), with the planted fault
+       ``fault_gain_shift``. ``tests/test_model.py`` runs the model against the RTL bit for bit
+       across the gain steps. The rows ``loop_peaking_in_lock_tdc`` and ``loop_peaking_in_lock_bb``
+       are not met and are pending (DR-43).
    * - DR-42
      - One count of count[3] periods gave two verdicts, too fast (more than three at an edge) and
        missing (five with no edge). A reference below about 7 MHz trips both on every reference, so
@@ -388,7 +406,32 @@ DR41_PLACEHOLDER
        the watch, with no restart after it. ``no_band_ss_hot_18mhz`` stays a listed miss for the
        ring's range. ``tests/test_rtl.py`` checks the watchdog's verdicts at reference ratios of 1,
        3, 4.5, 6 and 10 and for stops of 100 ns and 1 µs.
-DR43_44_PLACEHOLDER
+   * - DR-43
+     - With the DAC's lag, a third of Kp and of Ki in bang-bang mode still peaks 1.6 to 2.3 dB at
+       detector gains of 8 to 10 per LSB.
+     - Serious
+     - Separate in-lock registers for Kp and Ki, chosen on the model (``make in-lock-gains``).
+       With the measured noise, the lower gains let the phase spread over several LSB and the loop
+       falls back to the TDC's linear gain: a third of Kp with a ninth of Ki gave 78 ps in TDC mode
+       at tt, and every pair that peaks at most 1.5 dB at every corner leaves over 40 ps. The
+       jitter rows therefore come first. The reset values, TDC 36/48 and bang-bang 24/52 eighths,
+       are the pairs of least peaking that keep the jitter at tt within 90% of its row
+       (``doc/notes/loop-in-lock-gains.md``).
+     - ``loop_peaking_in_lock_tdc`` and ``loop_peaking_in_lock_bb`` in the ``model`` bench, on the
+       pending list with three recorded attempts. They wait for the quieter DCO of the DCO's second
+       cut, after which the gains are chosen again.
+   * - DR-44
+     - Lower gains in lock turn a DCO step of 1.35 MHz in TDC mode or 0.35 MHz in bang-bang mode,
+       or a 4.9 ns reference phase step, into a loss of lock.
+     - Serious
+     - While lock is held, two consecutive references more than 2 LSB off (\|e\| > 4) bring back
+       the acquisition gains at the edge of the second, with lock and its loss count untouched,
+       and 128 references on the lock criterion restore the in-lock gains. The review's 4 LSB let a
+       0.5 MHz bang-bang step slip a cycle (``doc/notes/logic-bang-bang-step-in-lock.md``).
+     - Logic cases ``gain_return_large_error_tdc`` and ``gain_return_large_error_bang_bang`` (the
+       exact edges), ``lock_frequency_step_tdc_1p5mhz``, ``lock_frequency_step_bang_bang_0p5mhz``
+       and ``lock_reference_step_5ns``, each with no loss of lock (worst phase 4.9, 6.7 and
+       51.3 LSB).
    * - DR-45
      - With the ring's fixed current moved to a filtered mirror, the DAC's output diodes carry only
        the code's current, so the DAC's time constant grows as the code falls (about 22 ns at code
