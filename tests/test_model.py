@@ -333,7 +333,7 @@ def test_window_restarts_on_a_wide_or_invalid_code():
         assert detect.lock
 
 
-@pytest.mark.parametrize("first, second", [(9, 9), (-9, -9), (9, -11), (-11, 9)])
+@pytest.mark.parametrize("first, second", [(5, 5), (-5, -5), (5, -11), (-11, 5)])
 def test_two_large_references_bring_back_acquisition(first, second):
     detect = locked_detector()
     tdc_reference(detect, first)
@@ -342,8 +342,8 @@ def test_two_large_references_bring_back_acquisition(first, second):
     assert detect.lock and not detect.lock_gains
 
 
-@pytest.mark.parametrize("errors", [(7, 7), (-7, -7), (9, 1, 9), (9, 7, -9)])
-def test_references_within_four_lsb_or_apart_keep_the_gains(errors):
+@pytest.mark.parametrize("errors", [(3, 3), (-3, -3), (5, 1, 5), (5, 3, -5)])
+def test_references_within_two_lsb_or_apart_keep_the_gains(errors):
     detect = locked_detector()
     for e in errors:
         tdc_reference(detect, e)
