@@ -325,10 +325,7 @@ def noise_header(env):
     cells = STD_CELLS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {cells}"]
     lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in ("fine_dac", "dco_ring")]
-    # Go from a failed direct Newton straight to source stepping. At ff_cold the held ring's operating
-    # point fails direct Newton at every analysis, and dynamic gmin stepping then took about 320
-    # iterations where source stepping takes about 170 to the same point.
-    lines += [".options reltol=1e-3 gminsteps=0",
+    lines += [".options reltol=1e-3",
               "vdda vdda 0 {vdd}", "vssa vssa 0 0", "vddd vddd 0 {vdd}", "vssd vssd 0 0"]
     return "\n".join(lines)
 
