@@ -15,8 +15,41 @@ The `model` bench's budget is 35 CPU minutes over the three corners (Architectur
 
 No deck measures a point twice, and no transient runs past what its fit needs: band search measures only what the logic asks for, every DCO point stops four periods after 10 ns of settling, the DAC step's tail fit uses its 32 ns, and the kick run needs its 0.5-period gaps of clean edges after each of its 20 kicks and 128 periods after the bias steps. Cutting any of these weakens a figure the rows judge.
 
-Much of the CPU goes on no simulation at all. ngspice spends 16.6 s expanding the subcircuits and parameters of one DCO deck before its analysis starts (`rusage` on the tt noise deck: 16.9 s in all, 0.36 s loading and 16.6 s expanding, against 0.01 s for a single kit transistor with the same header). A corner runs 13 to 15 such decks, so about 210 to 250 CPU seconds a corner are expansion. Running the supply and temperature points as successive transients of one deck, and the DAC's operating points in the step's deck, would save about 130 CPU seconds over the three corners. Band search runs one deck a round because each round waits on the logic.
+## Where a DCO deck spends its CPU
 
-The `.noise` deck took 178 s at ff_cold against 53 to 56 s elsewhere, with the same 35 analyses. Its log was not kept, so the cause (an operating point that needs source or gmin stepping at each analysis is the likeliest) is not known yet.
+The CPU of a DCO deck goes on evaluating the transistors, not on reading the netlist. ngspice's `rusage all` at the end of the ss_hot supply point (band 2, code 72, 16.3 ns) gives the split below. The `.noise` deck and a deck that only solves the operating point show the same 2.2 to 2.9 s before the analysis.
 
-The bench is therefore over its budget by about 3 minutes before CI's load is counted, and `bench_cpu_budget` stays on the pending list. The `minutes` of the `model` bench, the wall time a run may take, is set to 35 from the longest corner here, 12.4 minutes at ff_cold, which CI's load can stretch by up to 2.5 times.
+| ngspice, one DCO deck | seconds |
+|---|---|
+| netlist loading | 0.36 |
+| subcircuit and parameter expansion | 1.66 |
+| netlist parsing | 0.83 |
+| analysis (667 time points, 2819 iterations) | 17.7 |
+| of which matrix load (device evaluation) | 13.9 |
+| total | 19.7 |
+
+An earlier reading put the expansion at 16.6 s a deck, which these runs do not repeat. A deck therefore costs about 3 s before its analysis, and merging decks saves about that much for each deck it removes. The options and the form of the included netlists leave little to gain there, because the whole setup is under 15% of the shortest deck.
+
+The supply and temperature points now run as successive transients of one deck (`drift_points.cir`). Before each point the deck moves `vdda` with `alter` and the temperature with `option temp`, and a new `tran` starts the run from its own operating point, so every point settles from the ring's start as it did in a deck of its own. At ss_hot (band 2, code 72) the three points came out equal to the separate decks to 1 Hz (643.509384, 744.541514 and 634.178713 MHz), in 58 CPU s against 65.
+
+The DAC's operating points were already one deck. Moving them into the step's deck would make every operating point solve the running ring as well, so they stay in a deck of the DAC and bias generator alone.
+
+## The ff_cold `.noise` deck
+
+Every analysis of the `.noise` deck solves its operating point again. At ff_cold that solution fails direct Newton and falls back to dynamic gmin stepping at every one of the 35 analyses, about 424 iterations each, against about 30 at ss_hot (1050 iterations for the whole deck). This accounts for the 178 s against 53 to 56 s elsewhere. The runs below used an ff_cold deck at band 14, code 90 with the ss_hot frozen states scaled to 1.89 V, not the bench's own states.
+
+| Operating point at ff_cold, state 0 | iterations | result |
+|---|---|---|
+| as run (direct Newton, then gmin stepping) | 424 | reference |
+| `itl1=1000` | 1324 | direct Newton still fails |
+| `gminsteps=0` (source stepping) | 268 | same point within 0.23 uV |
+| `.nodeset` on every node from the converged point | 28 | each matrix load took 150 ms, not 7 ms, so slower |
+| `.nodeset` on the ring, DAC, buffers or bias lines alone | 427 | still gmin stepping |
+
+Source stepping helped state 0 but not the whole deck: the 35 analyses took 14456 iterations against 12712 with gmin stepping, and 116 against 121 CPU s. The change was therefore not kept, and the ff_cold deck is not mended yet. The DAC's operating points also take gmin stepping at ss_hot (about 190 iterations each, 13 CPU s for 34 points), and there source stepping was worse (14064 iterations in all).
+
+A fix that solves the operating point once for each frozen state would remove 32 of the 35 solutions. It needs either an analysis that keeps the previous solution as its starting point or a cheaper form of `.nodeset`, and neither was found in ngspice 45.
+
+## Budget
+
+The bench stays over its budget of 35 CPU minutes before CI's load is counted, and `bench_cpu_budget` stays on the pending list. The `minutes` of the `model` bench, the wall time a run may take, is set to 35 from the longest corner, 12.4 minutes at ff_cold, which CI's load can stretch by up to 2.5 times.
