@@ -52,4 +52,15 @@ A fix that solves the operating point once for each frozen state would remove 32
 
 ## Budget
 
+With the merged supply and temperature deck the bench took 760, 614 and 861 CPU seconds at tt, ss_hot and ff_cold (`make bench BENCH=model CORNER=CORNER`, one corner at a time on a machine shared with other simulations), 37.3 minutes in all. Every figure the bench measures came out exactly as in the runs before the change. The load inflated the band search decks at tt to 29 to 36 CPU s against 22 to 27 before, so the totals do not show the few seconds saved per deck.
+
+| CPU seconds, schematic, model bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band search, 6 decks | 235 | 175 | 259 |
+| supply and temperature points, one deck | 138 | 65 | 108 |
+| DAC step | 99 | 84 | 140 |
+| ring kicks | 208 | 204 | 177 |
+| ring `.noise` | 51 | 49 | 151 |
+| `bench_cpu_s` | 760 | 614 | 861 |
+
 The bench stays over its budget of 35 CPU minutes before CI's load is counted, and `bench_cpu_budget` stays on the pending list. The `minutes` of the `model` bench, the wall time a run may take, is set to 35 from the longest corner, 12.4 minutes at ff_cold, which CI's load can stretch by up to 2.5 times.
