@@ -70,10 +70,10 @@ def drift_deck(env, band, code, points):
     return "\n".join(lines)
 
 
-def measure(env, run_dir, band, code, at_once=None):
+def measure(env, run_dir, band, code):
     """Frequency at (band, code) under each condition of conditions(), the conditions and the CPU seconds
 
-    The points run one after another in one deck, so at_once has no effect.
+    The points run one after another in one deck.
     """
     points = conditions(env)
     run_dir = Path(run_dir)

@@ -36,7 +36,6 @@ NOMINAL_GAIN_HZ = 320e3
 SCALE_ONE = 64
 LOCK_MODES = {"tdc": "lock_tdc_us", "count_only": "lock_bb_us", "bang_bang": "lock_bb_forced_us"}
 LOOP_MODES = {"tdc": "tdc", "bang_bang": "bb"}
-DRIFT_DECKS_AT_ONCE = 2
 INPUTS_FILE = "loop_inputs.json"
 
 # A loop that is unstable where it runs in lock prints this peaking, so that its row fails with the reason in the log
@@ -133,7 +132,7 @@ def main():
     codes = sorted({code_low, code_high, *window_codes(lock_code)})
     with ThreadPoolExecutor(3) as pool:
         stepping = pool.submit(dac_step.measure, env, run_dir / "step", band, code_low, code_high)
-        drifting = pool.submit(drift_points.measure, env, run_dir / "drift", band, lock_code, DRIFT_DECKS_AT_ONCE)
+        drifting = pool.submit(drift_points.measure, env, run_dir / "drift", band, lock_code)
         measuring = pool.submit(dac_step.dac_currents, env, run_dir / "step", codes)
         step = stepping.result()
         drift_hz, conditions, _ = drifting.result()
