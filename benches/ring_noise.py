@@ -40,8 +40,10 @@ MAX_PHASE_GAP = 3.0 / KICKS
 RECOVERY_PERIODS = 1.0
 
 # Bias steps through the sense sources, after the kicks
+# The two steps span 6.4 periods at 640 MHz, so every slot keeps at least four periods after them
+# for a ring several percent slow; at 3.5 ns a ring locked slightly slow left 125 of the 128 needed.
 BIAS_STEP_V = 0.02
-BIAS_STEP_NS = 3.5
+BIAS_STEP_NS = 5.0
 MIN_BIAS_MOVE_V = 0.005
 
 # Frozen states, each giving all sixteen nodes, so two give 32 phases

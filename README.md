@@ -17,7 +17,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 82f896d with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 44 minutes on eight cores, with nothing else running on the machine.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit d75fd10 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 65 minutes on eight cores, with nothing else running on the machine.
 
 ### Closed loop
 
@@ -33,7 +33,7 @@ Every figure below is from the schematic (the ring is not drawn yet), from the s
 | transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
 | transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
 | transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1252 / 0.1332 | 0.1003 / 0.0972 | 0.1369 / 0.1505 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 297, 356, 989, 1644 | 235, 291, 783, 1311 | 344, 398, 1188, 1934 | eight cores shared by every bench |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 357, 606, 1288, 2256 | 312, 502, 1044, 1862 | 405, 782, 1446, 2637 | eight cores shared by every bench |
 
 `loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run skips the sampler's devices while they idle (device bypass, `doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`). The loop filter's integrator now carries 16 fraction bits, so its steps are exact and the model follows it bit for bit (`tests/test_model.py` runs both on the same start).
 
@@ -55,24 +55,33 @@ Band search kept band 6 at tt and band 2 at ss_hot, and calibration wrote a gain
 
 | case | result |
 |---|---|
-| every case, row `logic_bench` | 41 of 42 pass (`logic.failures` = 1) |
+| every case, row `logic_bench` | 57 of 58 pass (`logic.failures` = 1) |
 | every output known after reset, row `logic_reset` | 0 bits X or Z |
 | target stepped from band 2 to band 0 in sixteenths of a band step (tt, 61 targets; ss_hot, 58) | no `band_fail`, and the band of most room in the table kept every time |
-| reference of 20 MHz (tt, ff_cold), 15 MHz (ff_cold), 10 MHz (tt), ring stopped | `band_fail` held and no lock |
+| reference stopped for 1 µs from each of 64 samples in the eight windows of band search (tt, ss_hot) | the band of most room kept every time (band 6, 5.59%; band 2, 4.46%), window measured again in 63 of 64, lock at most 13.9 and 14.2 µs after the reference returns |
+| reference stopped for 1 µs in calibration's windows (tt, 32 placements) | restart, band 6 kept, lock at most 11.9 µs after the reference returns |
+| reference of 20 MHz (tt, ff_cold), 15 MHz (ff_cold), 10, 5 and 2 MHz (tt), ring stopped | `band_fail` held to the end of the watch, no restart after it and no lock, ended by no band with room, too fast, a second gap or the stopped ring |
 | reference of 18 MHz on the ss_hot table | fails: locks at 288.0 MHz in band 15, code 25, because the first-cut ring reaches down to 281.15 MHz there |
-| codes garbled in lock | bang-bang mode after 48 references, lock again after 4.4 µs, no loss of lock |
-| mode forced from TDC to bang-bang in lock | mean phase moved by −0.11 ps |
+| codes garbled in lock | bang-bang mode after 21 references, lock again after 3.7 µs, no loss of lock |
+| mode forced from TDC to bang-bang in lock | mean phase moved by 0.34 ps |
 | DCO gain 0.3 and 3 times the table's | `cal_fail` and the gain scale kept at 64 |
 | DCO held 110 ppm off, phase ramping through the lock point | no lock (71 references in the window) |
 | bang-bang mode, DCO held 1000 ppm off / started 150 ppm off | no lock / lock 5.3 µs after the loop closed |
 | count-only calibration at ±3, ±5 and ±10 LSB a reference | right sign, gain within −3.6% to +2.3% |
-| fine code clamped by a 2% slip | loss of lock 2.19 µs into the slip, band search again, lock after 11.7 µs |
-| reference stopped for 2 µs | lock falls after 0.15 µs, lock again 10.4 µs after the reference returns |
+| fine code clamped by a 2% slip | loss of lock 2.16 µs into the slip, band search again, lock after 12.2 µs |
+| reference stopped for 2 µs in lock | lock falls after 0.22 µs, lock again 10.7 µs after the reference returns |
 | ring latched after start | one start pulse, then lock |
-| 10⁴ locked references with 0.2 LSB of sampler noise | no loss of lock, no mode change |
-| integrator step for e = ±1 at gain scales 62, 84 and 55 | ∓372, ∓504 and ∓330, exactly ki·s |
+| 10⁴ locked references with 0.2 LSB of sampler noise | all at the in-lock gains, no loss of lock, no mode change, worst phase 0.34 LSB |
+| integrator step for e = ±1 at gain scales 62, 84 and 55 (acquisition gains) | ∓2976, ∓4032 and ∓2640 in 2⁻¹⁹ of a code, exactly 8·ki·s |
+| integrator step before and after lock, TDC and bang-bang mode (scale 61, in-lock gains written as 11/3 and 19/7) | exactly the acquisition and the in-lock gains times the scale in both modes (2928 and 183, 7808 and 427) |
+| mean phase across the gain step at lock, TDC / bang-bang | moved by −1.7 / +1.5 ps |
+| loss of lock, and a forced mode change, in lock | acquisition gains from the same edge, in-lock gains again when lock returns |
+| one reference 2.5 LSB off, two 1.5 LSB off, then two 2.5 LSB off, TDC and bang-bang | in-lock gains kept, then the acquisition gains at the edge of the second, and the in-lock gains again after exactly 128 references, lock held |
+| DCO step of 1.5 MHz in lock, TDC mode | acquisition gains after 6 references, in-lock gains again after 6.6 µs, worst phase 4.9 LSB, no loss of lock |
+| DCO step of 0.5 MHz in lock, bang-bang mode | acquisition gains after 15 references, in-lock gains again after 7.5 µs, worst phase 6.7 LSB, no loss of lock |
+| reference phase step of 5 ns in lock, TDC mode | acquisition gains after 3 references, in-lock gains again after 7.2 µs, no loss of lock |
 
-The one failing case stays in and is listed in `signoff/pending` under `logic_bench`. The planted fault `fault_lock_window` (a lock window of 16 references) is caught by the 110 ppm case. The faults met in the first runs of the bench are in the notes "Band search let go of its band", "Watchdog read a slow ring as too fast" and "A ring that never ran got start pulses forever".
+The one failing case stays in and is listed in `signoff/pending` under `logic_bench`. The planted fault `fault_lock_window` (a lock window of 16 references) is caught by the 110 ppm case, and `fault_gain_shift` (acquisition gains left in use in lock) by the integrator-step cases at lock. The gain sets and their return rule are in `doc/registers.md`, and the reference-gap handling in the note "A reference gap spoiled a band search window". The faults met in the first runs of the bench are in the notes "Band search let go of its band", "Watchdog read a slow ring as too fast" and "A ring that never ran got start pulses forever".
 
 ### Blocks
 
@@ -136,51 +145,62 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 785 | 657 | 926 | 40 | 60 |
+| `dco` | 954 | 818 | 1147 | 49 | 60 |
 | `bank` | 1 | 1 | 1 | 0 | 1 |
-| `loop` | 1644 | 1311 | 1934 | 81 | 130 |
-| `divider` | 128 | 110 | 137 | 6 | 15 |
-| `count` | 375 | 319 | 464 | 19 | 25 |
-| `power` | 347 | – | – | 5.8 | 5 |
-| `model` | 745 | 321 | 571 | 27 | 20 |
-| `logic` (no corner) | 33 | – | – | 0.6 | 20, with the flow |
+| `loop` | 2256 | 1862 | 2637 | 113 | 130 |
+| `divider` | 253 | 241 | 246 | 12 | 15 |
+| `count` | 668 | 568 | 833 | 35 | 25 |
+| `power` | 431 | – | – | 7.2 | 5 |
+| `model` | 947 | 748 | 1271 | 49 | 35 |
+| `logic` (no corner) | 184 | – | – | 3.1 | 20, with the flow |
 
-The same decks take different CPU time from run to run with the load on the machine. In six earlier sign-off runs of `.ci/run` with nothing else running (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45 and a4359af), the `loop` bench took 131, 140, 159, 112, 96 and 64 CPU minutes, `count` 33, 37, 44, 29, 26 and 18, and `.ci/run` 43, 45, 51, 39, 34 and 24 minutes. This run adds the `model` bench at three corners beside the others, and the same decks took more CPU: the `model` bench's DAC step at ff_cold took 172 CPU s here and 62 to 70 s in a run of its own. `model` (27 against 20 CPU minutes) and `power` (5.8 against 5) are over their budgets, and `bench_cpu_budget` stays on the pending list with every run's figures. Of the `model` bench at tt, the search's eight DCO points took 221 CPU s, the DAC step 102, the four supply and temperature points 123, and the ring's kicks and `.noise` 275.
+The same decks take different CPU time from run to run with the load on the machine. In earlier sign-off runs of `.ci/run` with nothing else running, the `loop` bench took 131, 140, 159, 112, 96, 64 and 81 CPU minutes (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45, a4359af and 82f896d), and `count` 33, 37, 44, 29, 26, 18 and 19. In this run every bench's decks took more CPU than in the last one (the `loop` bench's decks are unchanged and took 113 against 81 CPU minutes), since the `model` bench now measures the ring's noise at all three corners beside the others and the eight cores ran more than eight processes for most of the run. The `model` bench, whose budget became 35 CPU minutes with the noise at every corner, took 49 here and 37.3 in runs one corner at a time (note "Model bench: CPU with the ring's noise at every corner"). `model`, `count` and `power` are over their budgets, and `bench_cpu_budget` stays on the pending list with every run's figures.
 
 ### Loop model
 
-The `model` bench (`benches/loop_model.py`, described in `model/README.md`) measures the blocks at each corner and runs the loop model on them. Band search and calibration run in the RTL under cocotb against the DCO points that the logic asks for, each measured in ngspice on the schematic ring with its bank, DAC, bias generator and loaded buffers. The bench then measures the DAC's step with the ring running, the DAC's DC currents near the lock code, the supply and temperature points and, at tt, the ring's impulse sensitivity and device noise. Every figure in this table is a model figure on those measured points. The random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and no noisy transient was run.
+The `model` bench (`benches/loop_model.py`, described in `model/README.md`) measures the blocks at each corner and runs the loop model on them. Band search and calibration run in the RTL under cocotb against the DCO points that the logic asks for, each measured in ngspice on the schematic ring with its bank, DAC, bias generator and loaded buffers. The bench then measures the DAC's step with the ring running, the DAC's DC currents near the lock code, the supply and temperature points, and the ring's impulse sensitivity and device noise at every corner. Every figure in these tables is a model figure on those measured points. The random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and no noisy transient was run.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band and lock code found by the logic on the measured points | 6, 74 | 2, 72 | 14, 90 |
-| DCO points measured for band search and calibration | 8 | 8 | 8 |
 | DCO gain at the lock step / over calibration's 64-code chord (kHz a code) | 448.35 / 447.87 | 374.31 / 373.65 | 462.50 / 462.14 |
 | DAC step with the ring running, 63% / 90% of a 64-code step (ns) | 8.00 / 16.63 | 9.98 / 20.40 | 6.53 / 13.48 |
 | gain scale set by calibration | 48 | 58 | 50 |
-| bandwidth, row `loop_bandwidth` (0.7 to 1.3 MHz) | 1.087 | 1.114 | 1.192 |
-| peaking, row `loop_peaking` (at most 1.5 dB) | 1.03 | 1.03 | 0.98 |
-| bandwidth at 0.8 / 1.2 times the gain (MHz) | 0.814 / 1.417 | 0.831 / 1.459 | 0.884 / 1.568 |
 | lock time from reset, TDC mode, row `lock_time_tdc` (at most 25 µs) | 13.54 | 11.26 | 11.11 |
 | lock time from reset, count-only bang-bang start, row `lock_time_bb` (at most 25 µs) | 15.41 | 22.71 | 20.71 |
 | lock time from reset, forced bang-bang with valid codes (µs) | 17.14 | 16.99 | 14.44 |
-| random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` (at most 15 ps, stretch 12) | 12.67 | – | – |
-| random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` (at most 25 ps) | 14.08 | – | – |
-| DCO phase noise at 1 MHz (dBc/Hz) and its 1/f³ corner (MHz) | −97.8, 1.95 | – | – |
+| DCO phase noise at 1 MHz (dBc/Hz) and its 1/f³ corner (MHz) | −97.8, 1.95 | −98.1, 1.84 | −99.3, 1.61 |
 | ring frequency per volt of vdda at the lock code (MHz/V) | 566.1 | 561.3 | 508.0 |
 | jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 6463 | 6476 | 5714 |
 | DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −7.91, yes / +7.73, no | – / +15.70, no | −14.20, no / – |
 | DCO moved by the 40 °C span's ends from the lock code (%), lock held | −0.97, yes (7 °C) / +0.81, yes (47 °C) | −1.45, yes (85 °C) | +1.64, yes (20 °C) |
 
-The last four rows are from `signoff sim signoff/pll.toml model` at each corner on the tree that follows commit 1061090, whose drift points include the lock code at the corner's own supply and temperature in the same deck. The sign-off run on 82f896d took that point from the chord's straight line instead, which put the temperature shifts up to 0.26% off. Every other figure of the table was the same in those runs.
+The loop runs with two gain sets in each mode (`doc/registers.md`). The acquisition gains hold until lock is asserted, and they are what gain calibration sets and the bandwidth rows judge, with the loop linearised at the TDC's 2 per LSB. In lock the phase at the detector is a fraction of an LSB, so both detectors act as two-level detectors whose gain the jitter sets, and the in-lock figures take the loop linearised at that gain, with the DAC's measured step. The random jitter comes from the time-domain run, which closes the loop at the acquisition gains, steps to the in-lock gains when the lock window completes, and is judged once they are in use.
 
-`fault_dac_unit` (unary DAC cells of 8 units) is caught by `loop_bandwidth` at every corner, 3.05 to 3.27 MHz. The half-weight cells halve the DAC's mean step over the 64 codes that calibration measures, so calibration scales the loop for that chord, while the loop dithers across a step of the binary cells, which keep their full weight and are twice as steep.
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| acquisition, TDC mode: bandwidth, row `loop_bandwidth` (0.7 to 1.3 MHz) | 1.087 | 1.114 | 1.192 |
+| acquisition, TDC mode: peaking, row `loop_peaking` (at most 1.5 dB) | 1.03 | 1.03 | 0.98 |
+| acquisition, TDC mode: bandwidth / peaking at 0.8 times the gain (MHz, dB) | 0.814 / 1.20 | 0.831 / 1.20 | 0.884 / 1.14 |
+| acquisition, TDC mode: bandwidth / peaking at 1.2 times the gain (MHz, dB) | 1.417 / 0.92 | 1.459 / 0.92 | 1.568 / 0.87 |
+| in lock, TDC mode: detector gain (per LSB) | 7.64 | 8.45 | 7.63 |
+| in lock, TDC mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_tdc` (at most 1.5 dB) | 4.204 / 4.43 | 4.434 / 6.54 | 4.454 / 5.20 |
+| in lock, TDC mode: at 0.8 / 1.2 times the gain (MHz, dB) | 3.494, 2.00 / 4.474, 5.88 | 4.072, 4.43 / 4.603, 7.83 | 3.840, 2.69 / 4.674, 6.51 |
+| in lock, bang-bang mode: detector gain (per LSB) | 7.31 | 9.03 | 7.68 |
+| in lock, bang-bang mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_bb` (at most 1.5 dB) | 2.774 / 1.70 | 3.488 / 2.82 | 3.196 / 1.89 |
+| in lock, bang-bang mode: at 0.8 / 1.2 times the gain (MHz, dB) | 1.181, 2.10 / 3.469, 2.48 | 2.578, 1.73 / 3.887, 4.14 | 1.280, 2.01 / 3.782, 3.03 |
+| random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` at tt (at most 15 ps, stretch 12) | 13.24 | 10.08 | 14.46 |
+| random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` at tt (at most 25 ps) | 19.63 | 10.05 | 22.39 |
 
-The bias generator's filter resistor went from 20 to 100 kOhm in this change, because the first model run at tt gave 27.1 ps in TDC mode with the DCO's noise at −93.1 dBc/Hz at 1 MHz, nearly all of it the generator's flicker on bias_p and bias_n (note "DCO: the bias lines set the phase noise"). The DAC settles slower than the 5 ns the plan allows at every corner, so at 1.2 times the calibrated gain the bandwidth passes 1.3 MHz (note "Fine DAC: the step is slower than the loop allows", `dac_time_constant` on the pending list). The count-only start takes up to 22.7 µs against the plan's 17.3 µs, because calibration leaves the DCO up to 1000 ppm off and the bang-bang loop pulls that in slowly (note "Logic: the count-only start pulls in slowly"). The ring still runs on vdda, so the supply ripple and a supply drift across the range move it far more than the loop can follow. These figures wait for the regulator. In manual mode at the gain scale measured, the model settles within 160 references at 0.7 to 1.4 times the measured gain and not at 0.5 times, which is why the `loop` bench takes the scale from its own DCO measurement (design review DR-17).
+Both tables are from the sign-off run of `.ci/run` on a clean clone of commit d75fd10. The in-lock peaking rows are not met and are on the pending list. With the DCO's present noise, mostly the bias lines' flicker, a locked loop narrow enough to peak little lets the phase spread over several LSB, the detector falls back to its linear gain and the jitter rises past the rows (over 40 ps in TDC mode at tt for every pair of in-lock gains that peaks at most 1.5 dB). The in-lock gains were therefore chosen with the jitter rows first, TDC 36/48 and bang-bang 24/52 eighths, the pairs of least peaking that keep the jitter at tt within 90% of its row (`make in-lock-gains`, note "Loop: in-lock gains"). They are chosen again once the DCO's second cut quiets the ring. Before the gain sets, the acquisition gains ran in lock and gave 12.67 and 14.08 ps at tt, with 5.7 dB of peaking in TDC mode and about 11 dB in bang-bang mode.
+
+`fault_dac_unit` (unary DAC cells of 8 units) is caught by `loop_bandwidth` at every corner. The half-weight cells halve the DAC's mean step over the 64 codes that calibration measures, so calibration scales the loop for that chord, while the loop dithers across a step of the binary cells, which keep their full weight and are twice as steep.
+
+The DAC settles slower than the 5 ns the plan allows at every corner, so at 1.2 times the calibrated gain the acquisition bandwidth passes 1.3 MHz (note "Fine DAC: the step is slower than the loop allows", `dac_time_constant` on the pending list). The count-only start takes up to 22.7 µs against the plan's 17.3 µs, because calibration leaves the DCO up to 1000 ppm off and the bang-bang loop pulls that in slowly (note "Logic: the count-only start pulls in slowly"). The ring still runs on vdda, so the supply ripple and a supply drift across the range move it far more than the loop can follow. These figures wait for the regulator. In manual mode at the gain scale measured, the model settles within 160 references at 0.7 to 1.4 times the measured gain and not at 0.5 times, which is why the `loop` bench takes the scale from its own DCO measurement (design review DR-17).
 
 ![Output phase noise at tt by source](doc/plots/phase_noise_tt.png)
 
-The plot is from the `model` bench at tt in the same sign-off run, written by `model/plots.py` into the bench's run folder and copied here. Each source is drawn through the loop linearised at the detector's gain where it runs, beside the time-domain run's spectrum.
+The plot is from the `model` bench at tt in the same sign-off run, written by `model/plots.py` into the bench's run folder and copied here. It is drawn at the in-lock gains. Each source is drawn through the loop linearised at the detector's gain where it runs, beside the time-domain run's spectrum.
 
 ### How the loop is judged
 
@@ -236,4 +256,5 @@ make test
 | `make logic-bench` | the logic bench, every case (`LOGIC_CASES='regex'` runs a subset), logs in `build/logic/` |
 | `make logic-check CASES='reset\|ramp_110ppm'` | the named logic cases, failing unless every one passes |
 | `make tuning-tables` | the DCO tuning tables of the logic bench at tt, ss_hot and ff_cold, about 20 CPU minutes a corner |
+| `make in-lock-gains` | the `model` bench at tt, ss_hot and ff_cold, then the study that chooses the in-lock gains on their lock points and noise (`GAIN_RUNS=folder` reuses earlier run folders; note "Loop: in-lock gains") |
 | `make crossings` | each block's shortest deck at the crossings of the ranges in `benches/crossings.toml` (slow and cold, fast and hot), three runs at a time, logs in `build/crossings/` (note "Corner crossings") |
