@@ -192,7 +192,7 @@ The loop runs with two gain sets in each mode (`doc/registers.md`). The acquisit
 | random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` at tt (at most 15 ps, stretch 12) | 13.24 | 10.08 | 14.46 |
 | random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` at tt (at most 25 ps) | 19.63 | 10.05 | 22.39 |
 
-Both tables are from the sign-off run of `.ci/run` on a clean clone of commit d75fd10. The in-lock peaking rows are not met and are on the pending list. With the DCO's present noise, mostly the bias lines' flicker, a locked loop narrow enough to peak little lets the phase spread over several LSB, the detector falls back to its linear gain and the jitter rises past the rows (over 40 ps in TDC mode at tt for every pair of in-lock gains that peaks at most 1.5 dB). The in-lock gains were therefore chosen with the jitter rows first, TDC 36/48 and bang-bang 24/52 eighths, the pairs of least peaking that keep the jitter at tt within 90% of its row (`make in-lock-gains`, note "Loop: in-lock gains"). They are chosen again once the DCO's second cut quiets the ring. Before the gain sets, the acquisition gains ran in lock and gave 12.67 and 14.08 ps at tt, with 5.7 dB of peaking in TDC mode and about 11 dB in bang-bang mode.
+Both tables are from the sign-off run of `.ci/run` on a clean clone of commit d75fd10. In that run the planted `fault_dac_unit` stopped the ring-noise run at ff_cold with too few periods after its bias steps, which c009127 lengthens from 3.5 to 5 ns. `signoff sim signoff/pll.toml model` on c009127 then gave a random jitter of 13.54 and 20.54 ps at tt, 10.00 and 9.70 ps at ss_hot and 14.81 and 22.94 ps at ff_cold (TDC and bang-bang mode), and in-lock peaking of 4.39 and 1.70 dB at tt, 6.64 and 2.91 dB at ss_hot and 5.08 and 1.83 dB at ff_cold, with the acquisition figures unchanged. The faulted copy at ff_cold ran through and read 3.22 MHz. The in-lock peaking rows are not met and are on the pending list. With the DCO's present noise, mostly the bias lines' flicker, a locked loop narrow enough to peak little lets the phase spread over several LSB, the detector falls back to its linear gain and the jitter rises past the rows (over 40 ps in TDC mode at tt for every pair of in-lock gains that peaks at most 1.5 dB). The in-lock gains were therefore chosen with the jitter rows first, TDC 36/48 and bang-bang 24/52 eighths, the pairs of least peaking that keep the jitter at tt within 90% of its row (`make in-lock-gains`, note "Loop: in-lock gains"). They are chosen again once the DCO's second cut quiets the ring. Before the gain sets, the acquisition gains ran in lock and gave 12.67 and 14.08 ps at tt, with 5.7 dB of peaking in TDC mode and about 11 dB in bang-bang mode.
 
 `fault_dac_unit` (unary DAC cells of 8 units) is caught by `loop_bandwidth` at every corner. The half-weight cells halve the DAC's mean step over the 64 codes that calibration measures, so calibration scales the loop for that chord, while the loop dithers across a step of the binary cells, which keep their full weight and are twice as steep.
 
