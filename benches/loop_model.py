@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Loop model on the measured blocks"""
-import json
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,7 @@ import ring_noise  # noqa: E402
 import tuning_points  # noqa: E402
 from simulation import REF_HZ, BenchError, environment, progress, run_main  # noqa: E402
 
-from model import linear, loop, plots, sampled  # noqa: E402
+from model import gain_study, linear, loop, plots, sampled  # noqa: E402
 from model import noise as noise_model  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.registers import TDC_INTEGRAL, TDC_PROPORTIONAL  # noqa: E402
@@ -36,7 +35,6 @@ NOMINAL_GAIN_HZ = 320e3
 SCALE_ONE = 64
 LOCK_MODES = {"tdc": "lock_tdc_us", "count_only": "lock_bb_us", "bang_bang": "lock_bb_forced_us"}
 LOOP_MODES = {"tdc": "tdc", "bang_bang": "bb"}
-INPUTS_FILE = "loop_inputs.json"
 
 # A loop that is unstable where it runs in lock prints this peaking, so that its row fails with the reason in the log
 UNSTABLE_PEAKING_DB = 99.0
@@ -91,16 +89,6 @@ def locked_loop(f_lock, lock_point, gain_hz, taps, gain_scale, mode):
 
 def suffix(factor):
     return "" if factor == 1 else f"_gain_{factor:g}".replace(".", "p")
-
-
-def write_inputs(path, corner, lock, noise, gain_scale):
-    """The lock point and the DCO's noise, for the choice of the in-lock gains"""
-    record = {"corner": corner, "f_code0_hz": lock.f_code0_hz, "gain_hz": lock.gain_hz, "scale": gain_scale,
-              "target": lock.target, "taps": [float(tap) for tap in lock.taps], "ref_hz": lock.ref_hz,
-              "noise": {"f0_hz": noise.f0_hz, "f_hz": [float(value) for value in noise.f_hz],
-                        "components": {name: [float(value) for value in values]
-                                       for name, values in noise.components.items()}}}
-    Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
 def supply_jitter(lock, hz_per_volt):
@@ -186,7 +174,7 @@ def main():
 
     # The loop in lock in both modes, linearised at the detector's gain where it runs
     tdc_lock = locked_loop(f_lock, lock_point, gain_hz, taps, tdc.gain_scale, "tdc")
-    write_inputs(run_dir / INPUTS_FILE, corner, tdc_lock, noise, tdc.gain_scale)
+    gain_study.write_inputs(run_dir / gain_study.INPUTS_FILE, corner, tdc_lock, noise, tdc.gain_scale)
     for mode, short in LOOP_MODES.items():
         lock = locked_loop(f_lock, lock_point, gain_hz, taps, tdc.gain_scale, mode)
         progress(f"{mode}: in-lock gains {lock.kp_lock}/8 and {lock.ki_lock}/8 of the acquisition unit")

@@ -32,6 +32,16 @@ def progress(message):
     print(f"gain_study: {message}", file=sys.stderr, flush=True)
 
 
+def write_inputs(path, corner, lock, noise, gain_scale):
+    """Write the lock point and the DCO's noise that the model bench measured at one corner"""
+    record = {"corner": corner, "f_code0_hz": lock.f_code0_hz, "gain_hz": lock.gain_hz, "scale": gain_scale,
+              "target": lock.target, "taps": [float(tap) for tap in lock.taps], "ref_hz": lock.ref_hz,
+              "noise": {"f0_hz": noise.f0_hz, "f_hz": [float(value) for value in noise.f_hz],
+                        "components": {name: [float(value) for value in values]
+                                       for name, values in noise.components.items()}}}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
 def read_inputs(folder, corner):
     """Lock point and DCO noise that the model bench wrote at one corner"""
     path = Path(folder) / corner / INPUTS_FILE

@@ -28,7 +28,7 @@ def write_corner(folder, corner, changes=None):
     lock = sampled.mode_lock_point("tdc", 16 * REF_HZ - 448e3 * 73.6, 448e3, 48, taps=(0.65, 0.34, 0.01))
     (folder / corner).mkdir(parents=True, exist_ok=True)
     path = folder / corner / gain_study.INPUTS_FILE
-    loop_model.write_inputs(path, corner, lock, made_up_noise(), 48)
+    gain_study.write_inputs(path, corner, lock, made_up_noise(), 48)
     if changes:
         record = json.loads(path.read_text())
         record.update(changes)

@@ -47,7 +47,7 @@ The fault output is the OR of band_fail and cal_fail.
 
 ## Gain sets
 
-The loop filter holds two gain sets for each mode. The acquisition gains pull the loop in and hold it until lock is asserted. From the reference edge that asserts lock, the filter uses the in-lock gains. In lock the TDC mostly reads e = +1 or −1 and acts as a two-level detector whose gain is set by the jitter, about three to four times the linear gain, so the locked loop runs far wider than the acquisition loop (design review DR-41). The in-lock gains trade that loop's peaking against the random jitter, and their reset values keep the jitter rows of the specification met first (note "Loop: in-lock gains"). They are chosen again whenever the DCO's noise changes.
+The loop filter holds two gain sets for each mode. The acquisition gains pull the loop in and hold it until lock is asserted. From the reference edge that asserts lock, the filter uses the in-lock gains. In lock the TDC mostly reads e = +1 or −1 and acts as a two-level detector whose gain is set by the jitter, about four times the linear gain (7 to 9 per LSB against 2), so the locked loop runs far wider than the acquisition loop (design review DR-41). The in-lock gains trade that loop's peaking against the random jitter, and their reset values keep the jitter rows of the specification met first (note "Loop: in-lock gains"). They are chosen again whenever the DCO's noise changes.
 
 Both sets share addresses 0x5 to 0x8, and the gain page bit in control picks the set that a write or a read reaches. The page bit changes nothing else, so you can write control with the page bit set and the same enable, mode and manual bits without disturbing the loop. The in-lock gains are in eighths of the unit of the acquisition gain at the same address, so an in-lock value of 8 equals an acquisition value of 1.
 
@@ -77,7 +77,7 @@ With enable set and manual clear, the sequencer brings the PLL to lock by itself
 
 Each frequency measurement waits 3 references after a band change and 8 after a code change, because a large code step leaves the DAC a few LSB off for about 300 ns. It then adds up the frequency words of 8 references in band search and 16 in calibration. In bang-bang mode the measurements at codes 0 and 255 and those of calibration take twice as many, because a count-only word resolves only 16 LSB. Where any code in the window is invalid, the sum of the count-only words is used instead, in steps of 16 LSB, so the mean is still (p[N] − p[0])/N.
 
-Band search keeps, of the two bands either side of the target at code 128, the one whose fine range leaves the target more room on its shorter side. It sets band_fail if neither band holds the target between codes 0 and 255, or if the watchdog counted more than three count[3] periods between two reference edges during the search, which means a ring three or more times too fast. band_fail stops the sequence with the loop open until you clear enable.
+Band search keeps, of the two bands either side of the target at code 128, the one whose fine range leaves the target more room on its shorter side. It sets band_fail if neither band holds the target between codes 0 and 255, or if the watchdog counted four to seven count[3] periods between reference edges that arrived, twice in a row, during the search, which means a ring three or more times too fast. A gap in the reference during a measurement discards that measurement, which is taken again at the same band and code, and a second gap in one search also sets band_fail. A gap that began during the search restarts the sequence once the search has found its band. band_fail stops the sequence with the loop open until you clear enable, and no queued restart clears it.
 
 Calibration scales the loop gains by 64 times the nominal DCO gain (0.128 LSB a reference per code, 320 kHz at 640 MHz) over the measured gain. It sets cal_fail where the scale falls outside 32 to 128, that is a gain outside 0.5 to 2 times nominal, and then keeps the scale at 64. The loop still closes.
 
@@ -91,9 +91,9 @@ Calibration scales the loop gains by 64 times the nominal DCO gain (0.128 LSB a 
 | in-lock gains again | 128 consecutive references on the lock criterion of the mode in use |
 | fallback to bang-bang | more than 4 invalid codes in a window of 64 references, automatic mode only |
 | ring stopped | the tap 10 count unchanged over four references |
-| reference missing | five count[3] periods without a reference edge |
+| reference missing (gap) | eight count[3] periods without a reference edge |
 
-A loss of lock restarts the sequence at band search. A change of mode while locked restarts the lock window, so lock falls for 128 references, but it does not set loss of lock. The fallback to bang-bang mode holds until the sequence restarts. A stopped ring gets a two-reference start pulse and the sequence restarts at band search, because a latched ring also stops count[3] and with it the watchdog. The watchdog runs on count[3], so it still counts when the reference stops: the lock output falls within about five count[3] periods, and the sequence restarts at band search once the reference returns.
+A loss of lock restarts the sequence at band search. A change of mode while locked restarts the lock window, so lock falls for 128 references, but it does not set loss of lock. The fallback to bang-bang mode holds until the sequence restarts. A stopped ring gets a two-reference start pulse and the sequence restarts at band search, because a latched ring also stops count[3] and with it the watchdog. The watchdog runs on count[3], so it still counts when the reference stops: the lock output falls within about eight count[3] periods (0.225 µs in lock at 40 MHz), and the sequence restarts at band search once the reference returns.
 
 ## Manual start
 
