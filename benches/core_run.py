@@ -10,7 +10,7 @@ from simulation import (BenchError, BRIDGES, REF_HZ, ROOT, bus_msb, compile_cosi
                         figures, header, output_loads, progress, reference_source, run_ngspice)
 
 LOOP = ROOT / "benches/loop"
-BLOCKS = ["fine_dac", "dco_ring", "phase_sampler", "div16", "div2", "div4", "pll_core"]
+BLOCKS = ["ring_bias", "fine_dac", "dco_ring", "phase_sampler", "div16", "div2", "div4", "pll_core"]
 CORE_REFS = 10
 CORE_START_LSB = 4
 SETTLE_REFS = 230

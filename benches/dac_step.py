@@ -71,7 +71,7 @@ def step_deck(env, name, band, code_low, code_high, after_ns=AFTER_NS):
     """The DCO deck of dco_point, with the fine code stepped through its drivers"""
     end_ns = SETTLE_NS + (LOW_PERIODS + 2) * 1e9 / SLOWEST_HZ + after_ns
     lines = [f"DAC step, band {band}, code {code_low} to {code_high}",
-             header(env, ["fine_dac", "dco_ring"]), *dco_lines(band, code_low)]
+             header(env, ["ring_bias", "fine_dac", "dco_ring"]), *dco_lines(band, code_low)]
     lines += [".save v(phase0)", f".tran {TRAN_STEP} {end_ns:.0f}n"]
     lines += step_control(name, code_low, code_high, end_ns, after_ns)
     lines.append(".end")

@@ -82,11 +82,21 @@ def sweep_control(name, bands, settle_ns):
     return lines
 
 
+RING_BLOCKS = ["ring_bias", "fine_dac", "dco_ring"]
+
+
+# Bandgap, regulator, bias generator and the ring's fixed-current mirror, as in pll_core
+RING_SUPPLY = ["xbandgap vdda vssa bias_enable vref bandgap",
+               "xregulator vdda vssa bias_enable vref vring ring_regulator",
+               "xbias vdda vssa bias_enable nbias bias_gen",
+               "xfixed vdda vssa vring bias_enable nbias bias_pf bias_nf ring_bias"]
+
+
 # Ring, bank, DAC, bias and loaded buffers, as in pll_core, with the band and fine drivers
 def dco_lines(band, code, dac_outputs="bias_p bias_n", sense=(), ring_start=RING_START):
-    lines = ["xbias vdda vssa bias_enable nbias bias_gen",
-             f"xdac vdda vssa nbias {bus('fine', 8)} {dac_outputs} fine_dac", *sense,
-             f"xring vdda vssa bias_p bias_n {bus('band', 4)} ring_start {bus('ring', 16)} dco_ring"]
+    lines = [*RING_SUPPLY,
+             f"xdac vdda vssa vring nbias {bus('fine', 8)} {dac_outputs} fine_dac", *sense,
+             f"xring vring vssa bias_p bias_n bias_pf bias_nf {bus('band', 4)} ring_start {bus('ring', 16)} dco_ring"]
     lines += [f"xbuffer{k} vddd vssd ring{k} phase{k} tap{k} phase_buffer" for k in range(16)]
     lines += [f"cphase{k} phase{k} vssd {PHASE_LOAD}" for k in range(16)]
     lines += [f"ctap{k} tap{k} vssd {TAP_LOAD}" for k in range(16)]
@@ -102,7 +112,7 @@ def dco_lines(band, code, dac_outputs="bias_p bias_n", sense=(), ring_start=RING
 # DCO tuning at the corner
 def sweep_deck(env, name, code, bands, settle_ns=SETTLE_NS):
     lines = [f"DCO tuning, code {code}, bands {' '.join(str(band) for band in bands)}",
-             header(env, ["fine_dac", "dco_ring"]), *dco_lines(bands[0], code)]
+             header(env, RING_BLOCKS), *dco_lines(bands[0], code)]
     lines += [".save v(phase0)", f".tran {TRAN_STEP} {run_limit_ns(settle_ns, len(bands)):.0f}n"]
     lines += sweep_control(name, bands, settle_ns)
     lines.append(".end")

@@ -60,7 +60,7 @@ def point_control(index, name, supply, temperature):
 def drift_deck(env, band, code, points):
     """One deck that runs every point in turn, so the circuit is expanded once"""
     lines = [f"DCO supply and temperature points, band {band}, code {code}",
-             header(env, ["fine_dac", "dco_ring"]), *dco_lines(band, code)]
+             header(env, ["ring_bias", "fine_dac", "dco_ring"]), *dco_lines(band, code)]
     if NOMINAL_VDDA not in "\n".join(lines):
         raise BenchError("the deck has no vdda source to move")
     lines += [".save v(phase0)", ".control", "set num_threads=1", "set wr_singlescale"]

@@ -104,7 +104,7 @@ def kick_deck(env, name, band, code, plan):
     step = 1 / TARGET_HZ / STEPS_PER_CYCLE
     saved = [f"v(ring{k})" for k in range(NODES)] + ["v(bias_p)", "v(bias_n)"]
     lines = [f"Ring kicks and bias steps, band {band}, code {code}",
-             header(env, ["fine_dac", "dco_ring"])]
+             header(env, ["ring_bias", "fine_dac", "dco_ring"])]
     lines += dco_lines(band, code, "dac_p dac_n",
                        [step_source("vsense_p", "bias_p", "dac_p", plan.bias_p_step_s),
                         step_source("vsense_n", "bias_n", "dac_n", plan.bias_n_step_s)],

@@ -1,6 +1,6 @@
 * Fine-tuning current DAC
 
-.subckt fine_dac vdda vssa nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n
+.subckt fine_dac vdda vssa vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n
 
 * decode upper and lower pairs of the high nibble
 xupper1 fine6 fine7 vssa vssa vdda vdda upper1 sky130_fd_sc_hd__or2_1
@@ -70,31 +70,19 @@ xunary13 vdda vssa nbias therm13 bias_p dump dac_unary
 xunary14 vdda vssa nbias therm14 bias_p dump dac_unary
 xunary15 vdda vssa nbias therm15 bias_p dump dac_unary
 
-* base current of 256 units, always on
+* standing current of 64 units
 xbase1 vdda vssa nbias vdda bias_p dump dac_unary
 xbase2 vdda vssa nbias vdda bias_p dump dac_unary
 xbase3 vdda vssa nbias vdda bias_p dump dac_unary
 xbase4 vdda vssa nbias vdda bias_p dump dac_unary
-xbase5 vdda vssa nbias vdda bias_p dump dac_unary
-xbase6 vdda vssa nbias vdda bias_p dump dac_unary
-xbase7 vdda vssa nbias vdda bias_p dump dac_unary
-xbase8 vdda vssa nbias vdda bias_p dump dac_unary
-xbase9 vdda vssa nbias vdda bias_p dump dac_unary
-xbase10 vdda vssa nbias vdda bias_p dump dac_unary
-xbase11 vdda vssa nbias vdda bias_p dump dac_unary
-xbase12 vdda vssa nbias vdda bias_p dump dac_unary
-xbase13 vdda vssa nbias vdda bias_p dump dac_unary
-xbase14 vdda vssa nbias vdda bias_p dump dac_unary
-xbase15 vdda vssa nbias vdda bias_p dump dac_unary
-xbase16 vdda vssa nbias vdda bias_p dump dac_unary
 
 * output diodes and the mirror between them
-xpdiode bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpmirror bias_n bias_p vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpdiode bias_p bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
+xpmirror bias_n bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
 xndiode bias_n bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * Dump into a half-size replica of the bias_p diode rather than vdda, so a tail sits near the same voltage in both states and switching does not kick nbias. The bleed cell keeps the dump node from floating up when few cells are dumped.
-xdump dump dump vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xdump dump dump vring vring sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xbleed vdda vssa nbias vdda dump dump dac_unary
 
 * wire estimate, summing lines across 46 cells

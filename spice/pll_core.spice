@@ -11,12 +11,17 @@
 + count_late0 count_late1 count_late2 count_late3 count_late4 count_late5
 + count3 ref_clock
 
-* bias and fine tuning
+* ring supply
+xbandgap vdda vssa bias_enable vref bandgap
+xregulator vdda vssa bias_enable vref vring ring_regulator
+
+* bias, fixed current and fine tuning
 xbias vdda vssa bias_enable nbias bias_gen
-xdac vdda vssa nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
+xfixed vdda vssa vring bias_enable nbias bias_pf bias_nf ring_bias
+xdac vdda vssa vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
 
 * oscillator
-xring vdda vssa bias_p bias_n band0 band1 band2 band3 ring_start
+xring vring vssa bias_p bias_n bias_pf bias_nf band0 band1 band2 band3 ring_start
 + ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7
 + ring8 ring9 ring10 ring11 ring12 ring13 ring14 ring15 dco_ring
 
@@ -92,5 +97,8 @@ cw_count3 count3 vssd 67f
 cw_nbias nbias vssa 5f
 cw_bias_p bias_p vssa 10f
 cw_bias_n bias_n vssa 10f
+cw_bias_pf bias_pf vssa 10f
+cw_bias_nf bias_nf vssa 10f
+cw_vref vref vssa 5f
 
 .ends pll_core

@@ -7,7 +7,7 @@ E {}
 T {DCO band bank} -800 -720 0 0 0.4 0.4 {}
 C {iopin.sym} -800 -640 0 0 {name=p1 lab=out_p}
 C {iopin.sym} -800 -620 0 0 {name=p2 lab=out_n}
-C {iopin.sym} -800 -600 0 0 {name=p3 lab=vdda}
+C {iopin.sym} -800 -600 0 0 {name=p3 lab=vring}
 C {iopin.sym} -800 -580 0 0 {name=p4 lab=vssa}
 C {ipin.sym} -800 -560 0 0 {name=p5 lab=band0}
 C {ipin.sym} -800 -540 0 0 {name=p6 lab=band1}
@@ -16,7 +16,7 @@ C {ipin.sym} -800 -500 0 0 {name=p8 lab=band3}
 
 T {Mid-rail for the off plates} -700 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} -600 -120 0 0 {name=R1 L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} -600 -150 0 0 {name=l1 lab=vdda}
+C {lab_pin.sym} -600 -150 0 0 {name=l1 lab=vring}
 C {lab_pin.sym} -600 -90 0 0 {name=l2 lab=vmid}
 C {lab_pin.sym} -620 -120 0 0 {name=l3 lab=vssa}
 T {147k, 6 uA per bank} -560 -140 0 0 0.2 0.2 {}
@@ -24,9 +24,9 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -600 120 0 0 {name=R2 L=20 model=res_xhig
 C {lab_pin.sym} -600 90 0 0 {name=l4 lab=vmid}
 C {lab_pin.sym} -600 150 0 0 {name=l5 lab=vssa}
 C {lab_pin.sym} -620 120 0 0 {name=l6 lab=vssa}
-T {equal to R1, vmid at vdda/2} -560 100 0 0 0.2 0.2 {}
+T {equal to R1, vmid at vring/2} -560 100 0 0 0.2 0.2 {}
 
-T {Off plates sit at vdda/2, so the coupled swing stays inside the rails and never forward-biases the switch junctions.} -700 -500 0 0 0.2 0.2 {}
+T {Off plates sit at vring/2, so the coupled swing stays inside the rails and never forward-biases the switch junctions.} -700 -500 0 0 0.2 0.2 {}
 
 T {Bit 0, one unit} -300 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=C1 model=cap_mim_m3_1 W=1.35 L=1.35 MF=1 spiceprefix=X}
