@@ -1,6 +1,6 @@
 * Fine-tuning current DAC
 
-.subckt fine_dac vdda vssa nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n
+.subckt fine_dac vdda vssa vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n
 
 * decode upper and lower pairs of the high nibble
 xupper1 fine6 fine7 vssa vssa vdda vdda upper1 sky130_fd_sc_hd__or2_1
@@ -37,67 +37,66 @@ xbit2 delay2 vssa vssa vdda vdda bit2 sky130_fd_sc_hd__buf_1
 xbit3 delay3 vssa vssa vdda vdda bit3 sky130_fd_sc_hd__buf_1
 
 * binary cells
-xbinary0 vdda vssa nbias bit0 bias_p dump dac_binary
-xbinary1a vdda vssa nbias bit1 bias_p dump dac_binary
-xbinary1b vdda vssa nbias bit1 bias_p dump dac_binary
-xbinary2a vdda vssa nbias bit2 bias_p dump dac_binary
-xbinary2b vdda vssa nbias bit2 bias_p dump dac_binary
-xbinary2c vdda vssa nbias bit2 bias_p dump dac_binary
-xbinary2d vdda vssa nbias bit2 bias_p dump dac_binary
-xbinary3a vdda vssa nbias bit3 bias_p dump dac_binary
-xbinary3b vdda vssa nbias bit3 bias_p dump dac_binary
-xbinary3c vdda vssa nbias bit3 bias_p dump dac_binary
-xbinary3d vdda vssa nbias bit3 bias_p dump dac_binary
-xbinary3e vdda vssa nbias bit3 bias_p dump dac_binary
-xbinary3f vdda vssa nbias bit3 bias_p dump dac_binary
-xbinary3g vdda vssa nbias bit3 bias_p dump dac_binary
-xbinary3h vdda vssa nbias bit3 bias_p dump dac_binary
+xbinary0 vdda vssa nbias ncasc bit0 bias_p dump dac_binary
+xbinary1a vdda vssa nbias ncasc bit1 bias_p dump dac_binary
+xbinary1b vdda vssa nbias ncasc bit1 bias_p dump dac_binary
+xbinary2a vdda vssa nbias ncasc bit2 bias_p dump dac_binary
+xbinary2b vdda vssa nbias ncasc bit2 bias_p dump dac_binary
+xbinary2c vdda vssa nbias ncasc bit2 bias_p dump dac_binary
+xbinary2d vdda vssa nbias ncasc bit2 bias_p dump dac_binary
+xbinary3a vdda vssa nbias ncasc bit3 bias_p dump dac_binary
+xbinary3b vdda vssa nbias ncasc bit3 bias_p dump dac_binary
+xbinary3c vdda vssa nbias ncasc bit3 bias_p dump dac_binary
+xbinary3d vdda vssa nbias ncasc bit3 bias_p dump dac_binary
+xbinary3e vdda vssa nbias ncasc bit3 bias_p dump dac_binary
+xbinary3f vdda vssa nbias ncasc bit3 bias_p dump dac_binary
+xbinary3g vdda vssa nbias ncasc bit3 bias_p dump dac_binary
+xbinary3h vdda vssa nbias ncasc bit3 bias_p dump dac_binary
 
 * unary cells
-xunary1 vdda vssa nbias therm1 bias_p dump dac_unary
-xunary2 vdda vssa nbias therm2 bias_p dump dac_unary
-xunary3 vdda vssa nbias therm3 bias_p dump dac_unary
-xunary4 vdda vssa nbias therm4 bias_p dump dac_unary
-xunary5 vdda vssa nbias therm5 bias_p dump dac_unary
-xunary6 vdda vssa nbias therm6 bias_p dump dac_unary
-xunary7 vdda vssa nbias therm7 bias_p dump dac_unary
-xunary8 vdda vssa nbias therm8 bias_p dump dac_unary
-xunary9 vdda vssa nbias therm9 bias_p dump dac_unary
-xunary10 vdda vssa nbias therm10 bias_p dump dac_unary
-xunary11 vdda vssa nbias therm11 bias_p dump dac_unary
-xunary12 vdda vssa nbias therm12 bias_p dump dac_unary
-xunary13 vdda vssa nbias therm13 bias_p dump dac_unary
-xunary14 vdda vssa nbias therm14 bias_p dump dac_unary
-xunary15 vdda vssa nbias therm15 bias_p dump dac_unary
+xunary1 vdda vssa nbias ncasc therm1 bias_p dump dac_unary
+xunary2 vdda vssa nbias ncasc therm2 bias_p dump dac_unary
+xunary3 vdda vssa nbias ncasc therm3 bias_p dump dac_unary
+xunary4 vdda vssa nbias ncasc therm4 bias_p dump dac_unary
+xunary5 vdda vssa nbias ncasc therm5 bias_p dump dac_unary
+xunary6 vdda vssa nbias ncasc therm6 bias_p dump dac_unary
+xunary7 vdda vssa nbias ncasc therm7 bias_p dump dac_unary
+xunary8 vdda vssa nbias ncasc therm8 bias_p dump dac_unary
+xunary9 vdda vssa nbias ncasc therm9 bias_p dump dac_unary
+xunary10 vdda vssa nbias ncasc therm10 bias_p dump dac_unary
+xunary11 vdda vssa nbias ncasc therm11 bias_p dump dac_unary
+xunary12 vdda vssa nbias ncasc therm12 bias_p dump dac_unary
+xunary13 vdda vssa nbias ncasc therm13 bias_p dump dac_unary
+xunary14 vdda vssa nbias ncasc therm14 bias_p dump dac_unary
+xunary15 vdda vssa nbias ncasc therm15 bias_p dump dac_unary
 
-* base current of 256 units, always on
-xbase1 vdda vssa nbias vdda bias_p dump dac_unary
-xbase2 vdda vssa nbias vdda bias_p dump dac_unary
-xbase3 vdda vssa nbias vdda bias_p dump dac_unary
-xbase4 vdda vssa nbias vdda bias_p dump dac_unary
-xbase5 vdda vssa nbias vdda bias_p dump dac_unary
-xbase6 vdda vssa nbias vdda bias_p dump dac_unary
-xbase7 vdda vssa nbias vdda bias_p dump dac_unary
-xbase8 vdda vssa nbias vdda bias_p dump dac_unary
-xbase9 vdda vssa nbias vdda bias_p dump dac_unary
-xbase10 vdda vssa nbias vdda bias_p dump dac_unary
-xbase11 vdda vssa nbias vdda bias_p dump dac_unary
-xbase12 vdda vssa nbias vdda bias_p dump dac_unary
-xbase13 vdda vssa nbias vdda bias_p dump dac_unary
-xbase14 vdda vssa nbias vdda bias_p dump dac_unary
-xbase15 vdda vssa nbias vdda bias_p dump dac_unary
-xbase16 vdda vssa nbias vdda bias_p dump dac_unary
+* Keep 64 units in the output diodes at every code, so bias_p stays fast at code 0.
+* Dump 64 more into the dump diode, so the two diodes together draw a fixed 383 units from vring.
+xstanding1 vdda vssa nbias ncasc vdda bias_p dump dac_unary
+xstanding2 vdda vssa nbias ncasc vdda bias_p dump dac_unary
+xstanding3 vdda vssa nbias ncasc vdda bias_p dump dac_unary
+xstanding4 vdda vssa nbias ncasc vdda bias_p dump dac_unary
+xbleed1 vdda vssa nbias ncasc vssa bias_p dump dac_unary
+xbleed2 vdda vssa nbias ncasc vssa bias_p dump dac_unary
+xbleed3 vdda vssa nbias ncasc vssa bias_p dump dac_unary
+xbleed4 vdda vssa nbias ncasc vssa bias_p dump dac_unary
 
-* output diodes and the mirror between them
-xpdiode bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xpmirror bias_n bias_p vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=1 m=1
-xndiode bias_n bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* output diodes and the mirror between them, sized as the ring's own devices were sized against
+xpdiode bias_p bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
+xpmirror bias_n bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
+xndiode bias_n bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 m=1
 
-* Dump into a half-size replica of the bias_p diode rather than vdda, so a tail sits near the same voltage in both states and switching does not kick nbias. The bleed cell keeps the dump node from floating up when few cells are dumped.
-xdump dump dump vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xbleed vdda vssa nbias vdda dump dump dac_unary
+* Dump into a copy of the bias_p diode, so a steered tail sits at the same level in both states.
+xdump dump dump vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
 
-* wire estimate, summing lines across 46 cells
+* cascode gate
+xcasc_sink casc_ref nbias vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=5.75 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xcasc_ref casc_ref casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcasc_source ncasc casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xcasc_diode ncasc ncasc vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 mult=1 m=1
+xcasc_hold vssa ncasc vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
+* wire estimate, summing lines across 38 cells
 cwire_p bias_p vssa 50f
 cwire_dump dump vssa 50f
 
