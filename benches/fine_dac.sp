@@ -9,8 +9,9 @@ Fine DAC transfer, code steps and glitch
 .param vsupply={vdd}
 .csparam vsupply={vdd}
 
-* supplies, the analog side on one source to read its power
+* supplies, the analog side and the DAC's vring on sources of their own to read their power
 vdda vdda 0 {vdd}
+vring vring 0 1.49
 vddd vddd 0 {vdd}
 
 * enable held high
@@ -18,23 +19,25 @@ venable enable_in 0 0
 xenable enable_in 0 0 vddd vddd enable sky130_fd_sc_hd__inv_1
 xbias vdda 0 enable nbias bias_gen
 
-* Each input is a DC level for the sweep plus a step, scaled per bit, that moves the code at 10 ns in the transient.
+* Each input is a level decoded from vcode, which the DC sweep steps, plus a step, scaled per bit,
+* that moves the code at 10 ns in the transient.
+vcode code 0 0
 vstep step 0 pwl(0 0 10n 0 10.1n {vsupply})
-vlevel0 level0 toggle0 0
+blevel0 level0 toggle0 v={vsupply}*(1 - (floor((v(code) + 0.5)/1) - 2*floor((v(code) + 0.5)/2)))
 etoggle0 toggle0 0 step 0 0
-vlevel1 level1 toggle1 0
+blevel1 level1 toggle1 v={vsupply}*(1 - (floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4)))
 etoggle1 toggle1 0 step 0 0
-vlevel2 level2 toggle2 0
+blevel2 level2 toggle2 v={vsupply}*(1 - (floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8)))
 etoggle2 toggle2 0 step 0 0
-vlevel3 level3 toggle3 0
+blevel3 level3 toggle3 v={vsupply}*(1 - (floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16)))
 etoggle3 toggle3 0 step 0 0
-vlevel4 level4 toggle4 0
+blevel4 level4 toggle4 v={vsupply}*(1 - (floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32)))
 etoggle4 toggle4 0 step 0 0
-vlevel5 level5 toggle5 0
+blevel5 level5 toggle5 v={vsupply}*(1 - (floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64)))
 etoggle5 toggle5 0 step 0 0
-vlevel6 level6 toggle6 0
+blevel6 level6 toggle6 v={vsupply}*(1 - (floor((v(code) + 0.5)/64) - 2*floor((v(code) + 0.5)/128)))
 etoggle6 toggle6 0 step 0 0
-vlevel7 level7 toggle7 0
+blevel7 level7 toggle7 v={vsupply}*(1 - (floor((v(code) + 0.5)/128) - 2*floor((v(code) + 0.5)/256)))
 etoggle7 toggle7 0 step 0 0
 
 * input drivers, inverting
@@ -47,56 +50,66 @@ xf5 level5 0 0 vddd vddd fine5 sky130_fd_sc_hd__inv_1
 xf6 level6 0 0 vddd vddd fine6 sky130_fd_sc_hd__inv_1
 xf7 level7 0 0 vddd vddd fine7 sky130_fd_sc_hd__inv_1
 
-xdac vdda 0 nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
+xdac vdda 0 vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
 
-* ring estimate on the bias lines, 1 pF and eight starving devices each
-cload_p bias_p 0 1p
-cload_n bias_n 0 1p
-vring ring_mid 0 {vdd/2}
-vring_supply ring_supply 0 {vdd}
-xstarve_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+* ring's tuning gates, eight stages, drains at half of vring on a supply of their own
+vring_load ring_supply 0 1.49
+vring_mid ring_mid 0 0.745
+xtune_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=48 L=0.5
+xtune_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
+xtune_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
+xtune_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
+xtune_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
+xtune_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
+xtune_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
+xtune_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
+xtune_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=24 L=0.5
 
 .control
 set num_threads=1
-let current = vector(256)
-let supply = vector(256)
-let headroom = vector(256)
-
-* sweep every code at DC
+* Sweep every code at DC in one sweep, each point starting from the last. Separate op runs for each
+* code needed gmin stepping and crashed ngspice part way through the sweep.
 echo "fine_dac: DC sweep of 256 codes"
+save v(bias_p) v(xdac.ncasc) v(xdac.xunary15.tail) v(xdac.xunary15.steer) v(xdac.dump) i(vdda) i(vring) @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
+dc vcode 0 255 1
+let idiode = @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
+let vdda_current = -i(vdda)
+let vring_current = -i(vring)
+let line_p = v(bias_p)
+let casc_gate = v(xdac.ncasc)
+let mirror_drain = v(xdac.xunary15.tail)
+let cascode_drain = v(xdac.xunary15.steer)
+let dump_line = v(xdac.dump)
+let sweep_points = length(idiode)
+if sweep_points <> 256
+  echo "error: the DC sweep holds $&sweep_points codes"
+end
+foreach code 0 255
+  let gate_now = casc_gate[$code]
+  let tail_now = mirror_drain[$code]
+  let steer_now = cascode_drain[$code]
+  let p_now = line_p[$code]
+  let dump_now = dump_line[$code]
+  echo "result headroom code $code: ncasc $&gate_now, mirror drain $&tail_now, cascode drain $&steer_now, bias_p $&p_now, dump $&dump_now"
+end
 let code = 0
 while code < 256
-  let bit = 0
-  while bit < 8
-    let level = vsupply*(1 - (floor(code/2^bit) - 2*floor(code/2^(bit+1))))
-    alter vlevel$&bit dc = $&level
-    let bit = bit + 1
-  end
-  op
-  let current[code] = @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
-  let supply[code] = -i(vdda)
-  let headroom[code] = v(bias_p)
-  if code % 32 = 0
-    let now_ua = current[code]*1e6
-    echo "code $&code current_ua $&now_ua"
-  end
-  let code = code + 1
+  let now_ua = idiode[code]*1e6
+  echo "code $&code current_ua $&now_ua"
+  let code = code + 32
 end
+setplot const
+let current = dc1.idiode
+let supply = dc1.vdda_current
+let ring_supply = dc1.vring_current
+let headroom = dc1.line_p
 destroy all
 
 * transfer figures
@@ -130,6 +143,8 @@ let i255_ua = current[255]*1e6
 let lsb_na = lsb*1e9
 let power0_mw = supply[0]*vsupply*1e3
 let power255_mw = supply[255]*vsupply*1e3
+let vring0_ua = ring_supply[0]*1e6
+let vring255_ua = ring_supply[255]*1e6
 echo "result i0_ua        $&i0_ua"
 echo "result i127_ua      $&i127_ua"
 echo "result i128_ua      $&i128_ua"
@@ -143,6 +158,7 @@ let bias_p255 = headroom[255]
 echo "result bias_p_v     $&bias_p0 at code 0, $&bias_p255 at code 255"
 echo "result power0_mw    $&power0_mw"
 echo "result power255_mw  $&power255_mw"
+echo "result vring_ua     $&vring0_ua at code 0, $&vring255_ua at code 255"
 
 * write the sweep against a code scale of its own
 * The sweep vectors sit in the constants plot, whose scale is the one-point
@@ -170,12 +186,11 @@ while case < 4
   while bit < 8
     let from_bit = floor(from_code/2^bit) - 2*floor(from_code/2^(bit+1))
     let to_bit = floor(to_code/2^bit) - 2*floor(to_code/2^(bit+1))
-    let level = vsupply*(1 - from_bit)
     let gain = from_bit - to_bit
-    alter vlevel$&bit dc = $&level
     alter etoggle$&bit gain = $&gain
     let bit = bit + 1
   end
+  alter vcode dc = $&from_code
   tran 20p 300n 0 100p
   let idiode = @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
 

@@ -18,13 +18,14 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vssa}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vssa}
-T {W=0.42 L=9.8, 1/80 of the W=4 L=1 reference at typical (0.25 uA), long for output resistance} 40 40 0 0 0.2 0.2 {}
+T {W=1 L=5.75 gives 1 uA off the W=4 L=1 reference. The 5.75 um2 gate is for flicker, and the overdrive is the reference's own} 40 40 0 0 0.2 0.2 {}
 T {cascode} -100 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN5 L=0.5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l21 lab=steer}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=ncasc}
 C {lab_pin.sym} 20 -170 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 20 -200 0 0 {name=l24 lab=vssa}
+T {weak inversion at 1 uA a unit, so it needs about 0.1 V} 40 -160 0 0 0.2 0.2 {}
 T {steering pair} 200 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 0 {name=l5 lab=out}
