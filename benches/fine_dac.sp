@@ -78,7 +78,10 @@ set num_threads=1
 * code needed gmin stepping and crashed ngspice part way through the sweep.
 echo "fine_dac: DC sweep of 256 codes"
 save v(bias_p) v(xdac.ncasc) v(xdac.xunary15.tail) v(xdac.xunary15.steer) v(xdac.dump) i(vdda) i(vring) @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
+* Tighten the tolerance for the sweep, since the default 0.1% of 300 uA is a third of an LSB.
+option reltol=1e-6
 dc vcode 0 255 1
+option reltol=1e-3
 let idiode = @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
 let vdda_current = -i(vdda)
 let vring_current = -i(vring)

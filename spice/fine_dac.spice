@@ -70,8 +70,9 @@ xunary13 vdda vssa nbias ncasc therm13 bias_p dump dac_unary
 xunary14 vdda vssa nbias ncasc therm14 bias_p dump dac_unary
 xunary15 vdda vssa nbias ncasc therm15 bias_p dump dac_unary
 
-* Keep 64 units in the output diodes at every code, so bias_p stays fast at code 0.
-* Dump 64 more into the dump diode, so the two diodes together draw a fixed 383 units from vring.
+* standing current and dump bleed
+* Steer 64 units into bias_p at every code, so the diode keeps its speed at code 0. Dump 64 more, so the
+* dump diode mirrors bias_p's range and the two diodes draw a fixed 383 units from vring.
 xstanding1 vdda vssa nbias ncasc vdda bias_p dump dac_unary
 xstanding2 vdda vssa nbias ncasc vdda bias_p dump dac_unary
 xstanding3 vdda vssa nbias ncasc vdda bias_p dump dac_unary
@@ -81,15 +82,20 @@ xbleed2 vdda vssa nbias ncasc vssa bias_p dump dac_unary
 xbleed3 vdda vssa nbias ncasc vssa bias_p dump dac_unary
 xbleed4 vdda vssa nbias ncasc vssa bias_p dump dac_unary
 
-* output diodes and the mirror between them, sized as the ring's own devices were sized against
+* output diodes and the mirror between them
+* L=0.5 matches the ring's tuning devices, so the copy ratio holds at every corner, and W=32 at 64 to
+* 319 uA is the density the ring was sized against.
 xpdiode bias_p bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
 xpmirror bias_n bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
 xndiode bias_n bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 m=1
 
-* Dump into a copy of the bias_p diode, so a steered tail sits at the same level in both states.
+* Dump into a copy of the bias_p diode, so a cascode drain sits in bias_p's range in both states.
 xdump dump dump vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
 
 * cascode gate
+* Two units through a pfet mirror into a W=0.42 L=6 diode set ncasc, which holds the mirror drains just
+* above saturation at ss_hot and keeps the cascodes saturated at bias_p's lowest. The W=10 L=10 gate holds
+* ncasc while the cells switch.
 xcasc_sink casc_ref nbias vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=5.75 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xcasc_ref casc_ref casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xcasc_source ncasc casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
