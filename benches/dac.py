@@ -182,12 +182,11 @@ def main():
             simulation.progress(f"step {name}: pfet copy {tau_p * 1e9:.2f} ns, nfet copy {tau_n * 1e9:.2f} ns")
             print(f"tau_ns_{name} = {max(tau_p, tau_n) * 1e9:.3f}")
             worst = max(worst, tau_p, tau_n)
+        nbias = column(table, "nbias")
+        simulation.progress(f"nbias moves {(max(nbias) - min(nbias)) * 1e3:.2f} mV over codes {start} and {end}")
         if start == 255:
-            times = column(table, "time")
-            bias_p = mean_before(times, column(table, "bias_p"), FIRST_EDGE_NS * 1e-9)
-            nbias = column(table, "nbias")
+            bias_p = mean_before(column(table, "time"), column(table, "bias_p"), FIRST_EDGE_NS * 1e-9)
             print(f"bias_p_255_v = {bias_p:.4f}")
-            simulation.progress(f"nbias moves {(max(nbias) - min(nbias)) * 1e3:.2f} mV over codes 255 and 191")
     print(f"tau_ns = {worst * 1e9:.3f}")
     print(f"cpu_s = {sum(cpu for _, cpu in results.values()):.1f}")
 

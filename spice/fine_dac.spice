@@ -93,9 +93,9 @@ xndiode bias_n bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 
 xdump dump dump vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
 
 * cascode gate
-* Two units through a pfet mirror into a W=0.42 L=6 diode set ncasc, which holds the mirror drains just
-* above saturation at ss_hot and keeps the cascodes saturated at bias_p's lowest. The W=10 L=10 gate holds
-* ncasc while the cells switch.
+* Two units through a pfet mirror into a W=0.42 L=6 diode set ncasc. That keeps the mirror drains 0.33 V
+* up at ff_cold, their lowest, and leaves a cascode 0.12 V at ss_cold, where bias_p is lowest. The W=10
+* L=10 gate holds ncasc while the cells switch.
 xcasc_sink casc_ref nbias vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=5.75 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xcasc_ref casc_ref casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 xcasc_source ncasc casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
