@@ -12,4 +12,4 @@ With these taps the loop meets `loop_bandwidth` and `loop_peaking` at the gain s
 
 Figures are from the sign-off run of `.ci/run` on commit 82f896d (model bench, schematic).
 
-The DAC on vring, with its cascoded cells and a standing current of 64 units in its output diodes, reaches 63% of a 64-code step in 2.5 to 3.3 ns at the sign-off corners, taken on the ring's tuning devices with their drains held still (`dac` bench, schematic, note "Fine DAC and bias generator"). The `model` bench has not been run with it, because the ring still takes the DAC on its earlier ports there.
+The DAC on vring, with its cascoded cells and a standing current of 64 units in its output diodes, reaches 63% of a 64-code step within 2.5 ns at ff_cold, 2.9 ns at tt and 3.3 ns at ss_hot, taken on the ring's tuning devices with their drains held still (`dac` bench, schematic, note "Fine DAC and bias generator"). The `model` bench has not been run with it, because the ring still takes the DAC on its earlier ports there.

@@ -23,7 +23,7 @@ Both cells steer a cascoded current either to `out` or to `dump`, so the current
 | cascode | nfet_01v8 W=1 L=0.5 | weak inversion at 1 µA, so it needs about 0.1 V |
 | switches | nfet_01v8 W=0.42 L=0.15 | least charge onto out and dump |
 
-A wide unit tracks the reference better across the corners than a narrow one. With the reference diode at an ideal 20 µA and the drain at 0.3 V (operating points, schematic), a W=1 L=5 unit gives 6.4% less current than at tt at ss_hot and 6.3% more at ff_cold, while a W=0.42 L=2 unit of nearly the same ratio gives 14% less and 19% more.
+A wide unit tracks the reference better across the corners than a narrow one. With the reference diode at an ideal 20 µA and the drain at 0.3 V (operating points of a one-off deck that is not kept in the tree, schematic), a W=1 L=5 unit gives 6.4% less current than at tt at ss_hot and 6.3% more at ff_cold, while a W=0.42 L=2 unit of nearly the same ratio gives 14% less and 19% more.
 
 ## fine_dac
 
@@ -60,11 +60,19 @@ The `dac` bench runs `fine_dac` with `bias_gen` (enable at vdda), vring from an 
 signoff sim signoff/pll.toml dac --corner tt
 ```
 
-Time constants (`signoff sim signoff/pll.toml dac --corner C`, schematic):
+Time constants of the pfet and the nfet copy, in ns (`signoff sim signoff/pll.toml dac --corner C` at tt, ss_hot and ff_cold, and `make block-bench BENCH=dac CORNER=C` at the four crossings, schematic):
 
-TABLE_TAU
+| corner | 0 to 64 | 64 to 0 | 255 to 191 | 191 to 255 | 128 to 192 | 192 to 128 | worst | bias_p at code 255 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.87 / 2.49 | 2.21 / 2.87 | 1.78 / 2.17 | 2.00 / 2.36 | 1.91 / 2.32 | 1.82 / 2.24 | 2.87 ns | 0.658 V |
+| ss_hot | 2.14 / 2.87 | 2.57 / 3.33 | 2.12 / 2.60 | 2.40 / 2.83 | 2.22 / 2.70 | 2.11 / 2.62 | 3.33 ns | 0.679 V |
+| ff_cold | 1.67 / 2.22 | 1.90 / 2.46 | 1.47 / 1.86 | 1.68 / 2.01 | 1.66 / 2.00 | 1.58 / 1.94 | 2.46 ns | 0.663 V |
+| ss_cold | 1.57 / 2.17 | 1.99 / 2.59 | 1.69 / 2.05 | 1.96 / 2.29 | 1.79 / 2.16 | 1.65 / 2.07 | 2.59 ns | 0.522 V |
+| ff_hot_low | 2.24 / 2.90 | 2.45 / 3.15 | 1.81 / 2.32 | 2.12 / 2.51 | 2.06 / 2.51 | 1.97 / 2.43 | 3.15 ns | 0.811 V |
+| ss_cold_high | 1.56 / 2.15 | 1.95 / 2.57 | 1.74 / 2.08 | 1.96 / 2.28 | 1.79 / 2.16 | 1.71 / 2.12 | 2.57 ns | 0.521 V |
+| ff_hot_high | 2.28 / 2.94 | 2.55 / 3.24 | 1.98 / 2.42 | 2.20 / 2.60 | 2.16 / 2.59 | 2.06 / 2.54 | 3.24 ns | 0.810 V |
 
-The bench prints nbias's move over each run, which stays at 0.1 mV or less.
+The nfet copy is the slower at every step, because bias_n follows bias_p through a second diode. nbias moves by 0.08 to 0.33 mV over a run at every corner and crossing, which the bench prints.
 
 ## Results
 
@@ -72,24 +80,81 @@ All figures below are from the schematic, one run of `make block-bench BENCH=fin
 
 DAC transfer (DC sweep of all 256 codes). DNL and INL are in end-point LSBs.
 
-TABLE_TRANSFER
+| corner | I(0) | I(128) | I(255) | LSB | worst DNL | worst INL | monotonic | bias_p at code 255 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 70.2 uA | 193.0 uA | 308.8 uA | 935.8 nA | 0.07 (code 1) | 3.30 (code 120) | yes | 0.658 V |
+| ss_hot | 71.0 uA | 194.0 uA | 307.6 uA | 927.8 nA | 0.08 (code 1) | 4.57 (code 128) | yes | 0.679 V |
+| ff_cold | 80.2 uA | 220.7 uA | 353.1 uA | 1070.2 nA | 0.07 (code 1) | 3.26 (code 119) | yes | 0.663 V |
+| ss_cold | 69.5 uA | 196.2 uA | 317.3 uA | 971.9 nA | 0.05 (code 1) | 2.42 (code 122) | yes | 0.522 V |
+| ff_hot_low | 81.7 uA | 216.7 uA | 339.2 uA | 1010.1 nA | 0.10 (code 1) | 5.73 (code 127) | yes | 0.811 V |
+| ss_cold_high | 69.6 uA | 196.5 uA | 317.7 uA | 973.1 nA | 0.05 (code 1) | 2.42 (code 122) | yes | 0.521 V |
+| ff_hot_high | 81.7 uA | 216.9 uA | 339.5 uA | 1010.8 nA | 0.10 (code 1) | 5.73 (code 127) | yes | 0.810 V |
 
-The INL is a smooth bow with its peak near mid-code. The units' current is linear in the code, because the cascodes hold every mirror drain still. The bow comes from the pfet mirror into bias_n, whose drain moves from 0.73 to 0.89 V at tt while the diode's moves from 0.89 to 0.66 V, and L=0.5 gives both a short device's output conductance.
+The INL is a smooth bow with its peak near mid-code. The mirror drains sit at the same voltage at codes 0 and 255 (table below), so the units themselves add no bow. The bow comes from the pfet mirror into bias_n. As the code rises, that mirror's drain (bias_n) rises while the diode's drain (bias_p) falls, and at L=0.5 both currents follow their drain voltage, so the copy ratio falls across the code.
 
 Cascode headroom at code 255, from the same sweep. The cell is `xunary15`, which steers into bias_p at code 255 and dumps at code 0, so at code 0 its cascode drain sits on the dump diode, whose level there equals bias_p's at code 255.
 
-TABLE_HEADROOM
+| corner | ncasc | mirror drain | cascode drain | bias_p at code 255 | bias_p at code 0 |
+|---|---|---|---|---|---|
+| tt | 1.133 V | 0.385 V | 0.651 V | 0.658 V | 0.894 V |
+| ss_hot | 1.256 V | 0.508 V | 0.661 V | 0.679 V | 0.956 V |
+| ff_cold | 1.084 V | 0.334 V | 0.659 V | 0.663 V | 0.893 V |
+| ss_cold | 1.200 V | 0.390 V | 0.513 V | 0.522 V | 0.733 V |
+| ff_hot_low | 1.123 V | 0.439 V | 0.796 V | 0.811 V | 1.111 V |
+| ss_cold_high | 1.206 V | 0.394 V | 0.516 V | 0.521 V | 0.733 V |
+| ff_hot_high | 1.127 V | 0.443 V | 0.803 V | 0.810 V | 1.111 V |
+
+bias_p at code 255 stays at least 0.52 V above vssa at every corner and crossing, against the 0.45 V that design review DR-31 asks for. The mirror drains sit 0.33 V or more above vssa, and the cascodes keep 0.12 V or more at ss_cold and ss_cold_high, where bias_p is lowest.
 
 Code steps (transients from the first code's operating point, the code changing at 10 ns). Settling is the last time the current leaves half an LSB around its mean over 250 to 300 ns. The glitch is the largest excursion beyond the start and end values.
 
-TABLE_STEPS
+| corner | step | settling | glitch | nbias peak to peak | off DC at 300 ns |
+|---|---|---|---|---|---|
+| tt | 127 to 128 | 3.4 ns | 0.94 LSB | 0.01 mV | 0.000 LSB |
+| tt | 128 to 127 | 2.5 ns | 0.16 LSB | 0.02 mV | 0.000 LSB |
+| tt | 0 to 255 | 9.3 ns | 0.98 LSB | 0.20 mV | -0.002 LSB |
+| tt | 255 to 0 | 12.0 ns | 10.72 LSB | 0.22 mV | 0.000 LSB |
+| ss_hot | 127 to 128 | 3.9 ns | 1.11 LSB | 0.00 mV | 0.000 LSB |
+| ss_hot | 128 to 127 | 2.6 ns | 0.01 LSB | 0.02 mV | 0.000 LSB |
+| ss_hot | 0 to 255 | 11.4 ns | 1.38 LSB | 0.19 mV | -0.002 LSB |
+| ss_hot | 255 to 0 | 13.9 ns | 3.10 LSB | 0.33 mV | 0.000 LSB |
+| ff_cold | 127 to 128 | 2.6 ns | 0.51 LSB | 0.01 mV | 0.000 LSB |
+| ff_cold | 128 to 127 | 2.7 ns | 0.80 LSB | 0.03 mV | 0.000 LSB |
+| ff_cold | 0 to 255 | 7.9 ns | 1.22 LSB | 0.29 mV | -0.002 LSB |
+| ff_cold | 255 to 0 | 10.5 ns | 19.46 LSB | 0.30 mV | 0.000 LSB |
+| ss_cold | 127 to 128 | 3.6 ns | 2.09 LSB | 0.01 mV | 0.000 LSB |
+| ss_cold | 128 to 127 | 2.1 ns | 0.01 LSB | 0.05 mV | 0.000 LSB |
+| ss_cold | 0 to 255 | 8.6 ns | 1.33 LSB | 0.22 mV | 0.000 LSB |
+| ss_cold | 255 to 0 | 9.8 ns | 6.24 LSB | 0.53 mV | 0.000 LSB |
+| ff_hot_low | 127 to 128 | 3.5 ns | 0.78 LSB | 0.01 mV | 0.000 LSB |
+| ff_hot_low | 128 to 127 | 2.5 ns | 0.01 LSB | 0.02 mV | 0.000 LSB |
+| ff_hot_low | 0 to 255 | 10.4 ns | 1.16 LSB | 0.21 mV | -0.002 LSB |
+| ff_hot_low | 255 to 0 | 14.3 ns | 4.88 LSB | 0.21 mV | 0.000 LSB |
+| ss_cold_high | 127 to 128 | 3.3 ns | 1.19 LSB | 0.01 mV | 0.000 LSB |
+| ss_cold_high | 128 to 127 | 2.8 ns | 0.69 LSB | 0.03 mV | 0.000 LSB |
+| ss_cold_high | 0 to 255 | 8.7 ns | 0.75 LSB | 0.23 mV | -0.002 LSB |
+| ss_cold_high | 255 to 0 | 10.0 ns | 13.76 LSB | 0.49 mV | 0.000 LSB |
+| ff_hot_high | 127 to 128 | 3.3 ns | 0.44 LSB | 0.01 mV | 0.000 LSB |
+| ff_hot_high | 128 to 127 | 2.9 ns | 0.23 LSB | 0.02 mV | 0.000 LSB |
+| ff_hot_high | 0 to 255 | 10.7 ns | 1.17 LSB | 0.26 mV | -0.002 LSB |
+| ff_hot_high | 255 to 0 | 14.9 ns | 10.64 LSB | 0.21 mV | 0.000 LSB |
+
+Single-code steps settle in 2.1 to 3.9 ns and full-scale steps in 7.9 to 14.9 ns. 300 ns after a full-scale step the current is within 0.002 LSB of its DC value at every corner and crossing, so the slow drift back through the nbias filter that the DAC on vdda showed is gone (note "Fine DAC: code steps kicked nbias"). A full-scale step down still overshoots, by 3.1 to 19.5 LSB.
 
 Current from vdda (bias generator, decode and cascode gate) and from vring (the DAC's diodes, without the ring):
 
-TABLE_SUPPLY
+| corner | vdda, code 0 | vdda, code 255 | vring, code 0 | vring, code 255 |
+|---|---|---|---|---|
+| tt | 58.4 uA | 58.4 uA | 464 uA | 703 uA |
+| ss_hot | 61.5 uA | 61.5 uA | 462 uA | 699 uA |
+| ff_cold | 64.1 uA | 64.1 uA | 532 uA | 804 uA |
+| ss_cold | 65.4 uA | 65.4 uA | 492 uA | 740 uA |
+| ff_hot_low | 59.7 uA | 60.1 uA | 498 uA | 756 uA |
+| ss_cold_high | 66.8 uA | 66.8 uA | 493 uA | 741 uA |
+| ff_hot_high | 61.0 uA | 61.4 uA | 499 uA | 757 uA |
 
 ## Limits
 
-The DAC's noise has not been estimated again. The output diodes on bias_p and bias_n, with 16 and 8 µm² of gate, carry the largest share of the DAC's own flicker, and a wider diode with a proportionally larger current, which keeps the ring's copy ratio, is the way to lower it at the cost of vring current.
+The DAC's noise has not been estimated again. The output diodes on bias_p and bias_n, with 16 and 8 µm² of gate against the units' 2200 µm², are the likeliest seat of the DAC's own flicker, and a wider diode with a proportionally larger current, which keeps the ring's copy ratio, is the way to lower it at the cost of vring current.
 
-The other benches that hold the ring or the DAC (`dco`, `loop`, `power`, `model` and the settling run) still instantiate `fine_dac` on its earlier ports, so none of their figures come from this DAC.
+`pll_core` and the benches that hold the DAC through it or through `dco_point` (`dco`, `loop`, `power`, `model`), as well as `bias_gen.sp`, which loads nbias with the DAC, still instantiate `fine_dac` on its earlier ports, so none of their figures come from this DAC.
