@@ -18,7 +18,6 @@ END_NS = 130
 LEVEL_WINDOW_NS = 5
 
 LEVEL = 1 - math.exp(-1)
-SIGNALS = ["ip", "in", "bias_p", "nbias"]
 
 
 def step_name(start, end):
