@@ -51,6 +51,16 @@ NOISE_LABELS = ("100khz", "1mhz", "10mhz")
 NOISE_BAND = (1e5, 20e6)
 REJECTION_HZ = 1e6
 
+# The ring's fixed gate load on bias_pf and bias_nf, eight stages of one pfet and one nfet, whose
+# drains sit at half of vring; the loads draw from copies of vring so that the regulator's load stays
+# the conductance above
+RING_BIAS = simulation.ROOT / "spice" / "ring_bias.spice"
+RING_STAGES = 8
+LOAD_PFET = "sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32"
+LOAD_NFET = "sky130_fd_pr__nfet_01v8 L=0.5 W=16"
+FIXED_NOISE_HZ = 1e6
+POLE_BAND = (1e3, 10e6)
+
 # Resistors of the feedback divider are found by their nets, so that the loop deck can break the
 # loop between vring and the divider's top
 DIVIDER_TOP = "vring"
@@ -123,8 +133,20 @@ def internal_nets(netlist_text, name):
 
 def deck_header(env):
     # The default sparse solver throughout, since KLU breaks .noise
-    return [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+    return [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {RING_BIAS}",
             ".options method=trap reltol=1e-4"]
+
+
+def ring_load_lines():
+    """ring_bias with the ring's gate load, one pfet and one nfet of each line through a meter"""
+    lines = ["xfixed vdda_fixed 0 vring_fixed enable nbias bias_pf bias_nf ring_bias",
+             "ering_copy ring_copy 0 vring 0 1", "ehalf half 0 vring 0 0.5",
+             "vmeter_pf ring_copy pf_source 0", "vmeter_nf half nf_drain 0"]
+    for stage in range(RING_STAGES):
+        source, drain = ("pf_source", "nf_drain") if stage == 0 else ("ring_copy", "half")
+        lines += [f"xload_pf{stage} half bias_pf {source} vring {LOAD_PFET}",
+                  f"xload_nf{stage} {drain} bias_nf 0 0 {LOAD_NFET}"]
+    return lines
 
 
 def supply_lines(regulator):
@@ -134,13 +156,16 @@ def supply_lines(regulator):
             "vmeter_bandgap vdda vdda_bandgap 0",
             "vmeter_bias vdda vdda_bias 0",
             "vmeter_regulator vdda vdda_regulator 0",
+            "vmeter_fixed vdda vdda_fixed 0",
+            "vmeter_fixed_ring vring vring_fixed 0",
             "xbandgap vdda_bandgap 0 enable vref bandgap",
             "xbias vdda_bias 0 enable nbias bias_gen",
             regulator,
-            f"gload vring 0 vring 0 {conductance:.6g}"]
+            f"gload vring 0 vring 0 {conductance:.6g}",
+            *ring_load_lines()]
 
 
-def system_deck(env, vdd, temperature, netlist_text):
+def system_deck(env, vdd, temperature, netlist_text, ring_bias_text):
     low, high = temperature_span(temperature)
     enable_end = ENABLE_S + 0.1e-9
     ripple_end = RIPPLE_START_S + RIPPLE_CYCLES * RIPPLE_PERIOD_S
@@ -152,10 +177,14 @@ def system_deck(env, vdd, temperature, netlist_text):
              f"iripple_mean 0 vring pulse(0 {RIPPLE_A / 2:g} {RIPPLE_START_S:.4g} 50p 50p "
              f"{ripple_end - RIPPLE_START_S:.4g} 1 1)"]
 
-    # Start from cold: every node of the three blocks at 0 V, with vdda already up
-    cold = ["vref", "vring", "nbias"]
+    # Probes into the fixed diodes for the filters' pole, off but for that run
+    lines += ["iprobe_pf vring xfixed.pd dc 0 ac 0", "iprobe_nf 0 xfixed.nd dc 0 ac 0"]
+
+    # Start from cold: every node of the four blocks at 0 V, with vdda already up
+    cold = ["vref", "vring", "nbias", "bias_pf", "bias_nf"]
     for instance, cell in (("xbandgap", "bandgap"), ("xbias", "bias_gen"), ("xregulator", "ring_regulator")):
         cold += [f"{instance}.{net}" for net in internal_nets(netlist_text, cell)]
+    cold += [f"xfixed.{net}" for net in internal_nets(ring_bias_text, "ring_bias")]
     lines += [f".ic v({net})=0" for net in cold]
 
     saved = "v(vring) v(vref) v(nbias)"
@@ -166,7 +195,10 @@ def system_deck(env, vdd, temperature, netlist_text):
               "let vring_op = v(vring)", "let vref_op = v(vref)", "let nbias_op = v(nbias)",
               "let supply_regulator = i(vmeter_regulator)", "let supply_bandgap = i(vmeter_bandgap)",
               "let supply_bias = i(vmeter_bias)",
+              "let supply_fixed = i(vmeter_fixed)", "let supply_fixed_ring = i(vmeter_fixed_ring)",
+              "let fixed_pf_op = i(vmeter_pf)", "let fixed_nf_op = i(vmeter_nf)",
               "print vring_op vref_op nbias_op supply_regulator supply_bandgap supply_bias",
+              "print supply_fixed supply_fixed_ring fixed_pf_op fixed_nf_op",
 
               # Supply range up and down, then the temperature span
               f"dc vdda {SUPPLY_LOW} {SUPPLY_HIGH} {SUPPLY_STEP}", f"wrdata supply_up.dat {saved}",
@@ -182,14 +214,28 @@ def system_deck(env, vdd, temperature, netlist_text):
               "let rejection = db(v(vring))", "wrdata rejection.dat rejection",
               "alter @vdda[acmag] = 0",
 
+              # Filter of each fixed line, from its diode to the ring's gates
+              "alter @iprobe_pf[acmag] = 1", "alter @iprobe_nf[acmag] = 1",
+              f"ac dec 20 {POLE_BAND[0]:g} {POLE_BAND[1]:g}",
+              "let filter_pf = mag((v(bias_pf) - v(vring)) / (v(xfixed.pd) - v(vring)))",
+              "let filter_nf = mag(v(bias_nf) / v(xfixed.nd))",
+              "wrdata filters.dat filter_pf filter_nf",
+              "alter @iprobe_pf[acmag] = 0", "alter @iprobe_nf[acmag] = 0",
+
               # Noise of vring and of vref
               f"noise v(vring) vdda dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
               "setplot previous", "let vring_noise = onoise_spectrum", "wrdata noise_vring.dat vring_noise",
               f"noise v(vref) vdda dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
               "setplot previous", "let vref_noise = onoise_spectrum", "wrdata noise_vref.dat vref_noise",
+              f"noise v(vring, bias_pf) vdda dec 10 {FIXED_NOISE_HZ / 10:g} {FIXED_NOISE_HZ * 10:g}",
+              "setplot previous", "let bias_pf_noise = onoise_spectrum", "wrdata noise_bias_pf.dat bias_pf_noise",
+              f"noise v(bias_nf) vdda dec 10 {FIXED_NOISE_HZ / 10:g} {FIXED_NOISE_HZ * 10:g}",
+              "setplot previous", "let bias_nf_noise = onoise_spectrum", "wrdata noise_bias_nf.dat bias_nf_noise",
 
               # Start-up, then the ring's ripple
-              f"tran 1n {ripple_end:.4g} 0 2n", f"wrdata startup.dat {saved}",
+              f"tran 1n {ripple_end:.4g} 0 2n",
+              "let fixed_pf = i(vmeter_pf)", "let fixed_nf = i(vmeter_nf)",
+              f"wrdata startup.dat {saved} fixed_pf fixed_nf",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -294,19 +340,42 @@ def relative_error(table, name, final):
     return float((np.interp(ENABLE_S + WAIT_S, time, table[name]) - final) / final)
 
 
+def worse_error(errors):
+    """The error of larger size, with its sign"""
+    return max(errors, key=abs)
+
+
+def pole_frequency(table, name):
+    """Where a low-pass transfer first falls 3 dB below its value at the lowest frequency"""
+    frequency, gain = table["scale"], table[name]
+    if gain[0] <= 0:
+        raise BenchError(f"{name} is {gain[0]:g} at {frequency[0]:g} Hz")
+    level = gain / gain[0]
+    below = np.nonzero(level <= 1 / math.sqrt(2))[0]
+    if not below.size or below[0] == 0:
+        raise BenchError(f"{name} never falls 3 dB inside {frequency[0]:g} to {frequency[-1]:g} Hz")
+    index = below[0]
+    points = np.log10(frequency[index - 1:index + 1])
+    return float(10 ** np.interp(-0.5 * math.log10(2), np.log10(level[[index, index - 1]]), points[::-1]))
+
+
 def main():
     env, vdd, temperature = corner_conditions()
     run_dir = Path(env["SIGNOFF_DIR"])
     netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    if not RING_BIAS.is_file():
+        raise BenchError(f"{RING_BIAS} is missing")
+    ring_bias_text = RING_BIAS.read_text()
     low, high = temperature_span(temperature)
     progress(f"corner {env['SIGNOFF_CORNER']}, vdda {vdd} V, {temperature:g} C, span {low:g} to {high:g} C, "
              f"run folder {run_dir}")
 
     # Run the system deck and the loop deck side by side
-    results = simulation.run_parallel(run_dir, {"supply": system_deck(env, vdd, temperature, netlist_text),
+    results = simulation.run_parallel(run_dir, {"supply": system_deck(env, vdd, temperature, netlist_text, ring_bias_text),
                                                 "loop": loop_deck(env, netlist_text)})
     values = simulation.figures(results["supply"][0])
-    needed = ["vring_op", "vref_op", "nbias_op", "supply_regulator", "supply_bandgap", "supply_bias"]
+    needed = ["vring_op", "vref_op", "nbias_op", "supply_regulator", "supply_bandgap", "supply_bias",
+              "supply_fixed", "supply_fixed_ring", "fixed_pf_op", "fixed_nf_op"]
     missing = [name for name in needed if name not in values]
     if missing:
         raise BenchError(f"supply.log has no {', '.join(missing)}")
@@ -315,7 +384,7 @@ def main():
 
     # Operating point and power
     load_a = FULL_LOAD_A * vring / VRING_NOMINAL
-    regulator_mw = (vdd * values["supply_regulator"] - vring * load_a) * 1e3
+    regulator_mw = (vdd * values["supply_regulator"] - vring * (load_a + values["supply_fixed_ring"])) * 1e3
     bandgap_mw = vdd * values["supply_bandgap"] * 1e3
     print(f"vring_v = {vring:.5f}")
     print(f"vref_v = {vref:.5f}")
@@ -323,6 +392,9 @@ def main():
     print(f"regulator_mw = {regulator_mw:.3f}")
     print(f"bandgap_mw = {bandgap_mw:.3f}")
     print(f"power_mw = {regulator_mw + bandgap_mw:.3f}")
+    print(f"ring_bias_mw = {(vdd * values['supply_fixed'] + vring * values['supply_fixed_ring']) * 1e3:.3f}")
+    print(f"fixed_pf_ua = {values['fixed_pf_op'] * 1e6:.1f}")
+    print(f"fixed_nf_ua = {values['fixed_nf_op'] * 1e6:.1f}")
 
     # Supply range, both ways, and DC rejection
     up = read_table(run_dir / "supply_up.dat")
@@ -362,6 +434,15 @@ def main():
         for frequency, label in zip(NOISE_POINTS, NOISE_LABELS):
             print(f"{name}_noise_{label}_nv = {at(noise, column, frequency) * 1e9:.2f}")
         print(f"{name}_noise_max_nv = {noise[column].max() * 1e9:.2f}")
+    for name in ("bias_pf", "bias_nf"):
+        noise = read_table(run_dir / f"noise_{name}.dat")
+        print(f"{name}_noise_1mhz_nv = {at(noise, f'{name}_noise', FIXED_NOISE_HZ) * 1e9:.2f}")
+
+    # Pole of the fixed lines' filters, the higher of the two
+    filters = read_table(run_dir / "filters.dat")
+    poles = [pole_frequency(filters, name) for name in ("filter_pf", "filter_nf")]
+    progress(f"filter poles: bias_pf {poles[0] / 1e3:.2f} kHz, bias_nf {poles[1] / 1e3:.2f} kHz")
+    print(f"fixed_pole_khz = {max(poles) / 1e3:.2f}")
 
     # Loop gain at full and light load
     for name in ("full", "light"):
@@ -377,6 +458,9 @@ def main():
     print(f"vring_error_2us_pct = {error * 100:.4f}")
     print(f"vref_error_2us_pct = {relative_error(startup, 'v(vref)', vref) * 100:.4f}")
     print(f"nbias_error_2us_pct = {relative_error(startup, 'v(nbias)', values['nbias_op']) * 100:.4f}")
+    fixed_errors = [relative_error(startup, f"fixed_{line}", values[f"fixed_{line}_op"]) for line in ("pf", "nf")]
+    progress(f"fixed currents at the end of the wait: bias_pf {fixed_errors[0]:+.4%}, bias_nf {fixed_errors[1]:+.4%}")
+    print(f"fixed_error_2us_pct = {worse_error(fixed_errors) * 100:.4f}")
     if settled is None:
         progress(f"vring did not stay within {SETTLE_BAND:.1%} of {vring:.4f} V before the ripple, "
                  "so no start-up time is printed")

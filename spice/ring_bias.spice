@@ -1,0 +1,71 @@
+* Ring fixed-current bias
+
+.subckt ring_bias vdda vssa vring enable nbias bias_pf bias_nf
+
+* enable inverter
+XMP1 enable_b enable vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMN1 enable_b enable vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+
+* bypass delay from enable
+* the bias generator's resistor with two thirds of its capacitor, so that the bypass ends while nbias is
+* still held by its own bypass and the kick at the end of that bypass is filtered here
+XR1 delay enable vssa sky130_fd_pr__res_xhigh_po_0p35 L=175
+XC1 delay vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XMN2 delay enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+
+* bypass while enabled and the delay is low
+XMP2 nor_mid enable_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMP3 bypass delay nor_mid vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMN3 bypass enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMN4 bypass delay vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+XMP4 bypass_b bypass vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMN5 bypass_b bypass vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
+
+* copy of the bias generator's reference diode
+* its own size and 20 uA, so nbias carries little more gate than before
+XMN6 pm nbias vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4
+
+* pfet mirror on vdda
+* 1 to 10 into the nfet diode, wide for about 0.2 V of overdrive under bias_nf at 1.71 V
+XMP5 pm pm vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=8
+XMP6 nd pm vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=80
+XMP7 nm pm vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=8
+
+* nfet diode
+* the ring's own diode size and 200 uA, since a narrower one sits 14 mV off by its width alone
+XMN7 nd nd vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4
+
+* nfet mirror into the pfet diode
+* 1 to 10, long and wide because pd leaves it only 0.43 V at ss_hot
+XMN8 nm nm vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4
+XMN9 pd nm vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=40
+
+* pfet diode on vring
+* the ring's own diode size and 200 uA
+XMP8 pd pd vring vring sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8
+
+* bias_pf filter
+* 1 MOhm with 13.6 pF and the ring's gates puts the pole near 10 kHz, about 2 nV/rtHz at 1 MHz
+XR2 pd bias_pf vssa sky130_fd_pr__res_xhigh_po_0p35 L=175
+XMP9 vring bias_pf vring vring sky130_fd_pr__pfet_01v8_lvt L=20 W=20
+XMP10 vring bias_pf vring vring sky130_fd_pr__pfet_01v8_lvt L=20 W=20
+XMP11 vring bias_pf vring vring sky130_fd_pr__pfet_01v8_lvt L=20 W=20
+XMP12 vring bias_pf vring vring sky130_fd_pr__pfet_01v8_lvt L=20 W=20
+
+* bias_nf filter
+XR3 nd bias_nf vssa sky130_fd_pr__res_xhigh_po_0p35 L=175
+XMN10 vssa bias_nf vssa vssa sky130_fd_pr__nfet_01v8 L=20 W=20
+XMN11 vssa bias_nf vssa vssa sky130_fd_pr__nfet_01v8 L=20 W=20
+XMN12 vssa bias_nf vssa vssa sky130_fd_pr__nfet_01v8 L=20 W=20
+XMN13 vssa bias_nf vssa vssa sky130_fd_pr__nfet_01v8 L=20 W=20
+
+* filter bypass
+XMN14 pd bypass bias_pf vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1
+* lvt in a well on nd, because a standard pfet with its well on vdda barely conducts at 1.1 V
+XMP13 nd bypass_b bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2
+
+* lines off while disabled
+XMP14 bias_pf enable vring vring sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMN15 bias_nf enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1
+
+.ends
