@@ -60,9 +60,12 @@ XMN12 vssa bias_nf vssa vssa sky130_fd_pr__nfet_01v8 L=20 W=20
 XMN13 vssa bias_nf vssa vssa sky130_fd_pr__nfet_01v8 L=20 W=20
 
 * filter bypass
-XMN14 pd bypass bias_pf vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1
+XMN14 pd bypass bias_pf vssa sky130_fd_pr__nfet_01v8 L=0.15 W=2
+XMN16 bias_pf bypass_b bias_pf vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1
 * lvt in a well on nd, because a standard pfet with its well on vdda barely conducts at 1.1 V
-XMP13 nd bypass_b bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2
+XMP13 nd bypass_b bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8
+* half-size dummy on the line, which takes back the charge the switch leaves there at turn-off
+XMP15 bias_nf bypass bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4
 
 * lines off while disabled
 XMP14 bias_pf enable vring vring sky130_fd_pr__pfet_01v8 L=0.15 W=1
