@@ -36,9 +36,10 @@ XMP7 nm pm vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=8
 XMN7 nd nd vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4
 
 * nfet mirror into the pfet diode
-* 1 to 10, long and wide because pd leaves it only 0.43 V at ss_hot
-XMN8 nm nm vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4
-XMN9 pd nm vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=40
+* 1 to 10, wide because pd leaves it only 0.43 V at ss_hot, and long so that vring settling late at
+* start-up moves its current little
+XMN8 nm nm vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=16
+XMN9 pd nm vssa vssa sky130_fd_pr__nfet_01v8 L=4 W=160
 
 * pfet diode on vring
 * the ring's own diode size and 200 uA
@@ -68,7 +69,8 @@ XMP13 nd bypass_b bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8
 XMP15 bias_nf bypass bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4
 
 * lines off while disabled
-XMP14 bias_pf enable vring vring sky130_fd_pr__pfet_01v8 L=0.15 W=1
-XMN15 bias_nf enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1
+* long, because a short device leaks about 2 nA at ff and 125 C, which is 2.5 mV across the filter resistor
+XMP14 bias_pf enable vring vring sky130_fd_pr__pfet_01v8 L=1 W=0.5
+XMN15 bias_nf enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=0.5
 
 .ends
