@@ -352,7 +352,7 @@ def pole_frequency(table, name):
         raise BenchError(f"{name} is {gain[0]:g} at {frequency[0]:g} Hz")
     level = gain / gain[0]
     below = np.nonzero(level <= 1 / math.sqrt(2))[0]
-    if not below.size or below[0] == 0:
+    if not below.size:
         raise BenchError(f"{name} never falls 3 dB inside {frequency[0]:g} to {frequency[-1]:g} Hz")
     index = below[0]
     points = np.log10(frequency[index - 1:index + 1])

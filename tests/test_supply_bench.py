@@ -111,6 +111,55 @@ def test_a_slow_start_gives_its_error_and_no_start_up_time():
     assert error == pytest.approx(-np.exp(-4), rel=0.01)
 
 
+# Fixed lines
+
+def filter_table(pole_pf, pole_nf):
+    frequency = np.logspace(3, 7, 81)
+    return {"scale": frequency,
+            "filter_pf": 0.98 / np.abs(1 + 1j * frequency / pole_pf),
+            "filter_nf": 1.02 / np.abs(1 + 1j * frequency / pole_nf)}
+
+
+@pytest.mark.parametrize("pole_pf, pole_nf", [(10e3, 40e3), (40e3, 10e3)])
+def test_each_filter_pole_is_read_at_3_db_below_its_own_low_end(pole_pf, pole_nf):
+    table = filter_table(pole_pf, pole_nf)
+    assert supply.pole_frequency(table, "filter_pf") == pytest.approx(pole_pf, rel=0.01)
+    assert supply.pole_frequency(table, "filter_nf") == pytest.approx(pole_nf, rel=0.01)
+
+
+def test_a_filter_that_never_falls_3_db_fails():
+    table = filter_table(20e6, 20e6)
+    with pytest.raises(BenchError):
+        supply.pole_frequency(table, "filter_pf")
+
+
+def test_a_filter_with_no_gain_at_its_first_point_fails():
+    table = filter_table(10e3, 10e3)
+    table["filter_pf"][0] = 0.0
+    with pytest.raises(BenchError):
+        supply.pole_frequency(table, "filter_pf")
+
+
+def test_the_ring_bias_nets_held_cold_are_its_own():
+    nets = supply.internal_nets(supply.RING_BIAS.read_text(), "ring_bias")
+    assert {"pd", "nd", "bypass", "delay"} <= set(nets)
+    assert not {"vring", "nbias", "bias_pf", "bias_nf", "enable"} & set(nets)
+
+
+@pytest.mark.parametrize("errors, worse", [((0.0004, -0.0012), -0.0012), ((-0.0012, 0.0004), -0.0012),
+                                           ((0.0009, -0.0002), 0.0009), ((-0.0002, 0.0009), 0.0009)])
+def test_the_worse_fixed_error_keeps_its_sign(errors, worse):
+    assert supply.worse_error(errors) == worse
+
+
+def test_a_fixed_current_is_judged_at_the_end_of_the_wait():
+    time = np.linspace(0, 3e-6, 3001)
+    # 800 uA less 1% decaying with 0.5 us from enable, so 1% times exp(-4) at the end of the wait
+    current = 800e-6 * (1 - 0.01 * np.exp(-np.maximum(time - supply.ENABLE_S, 0) / 0.5e-6))
+    error = supply.relative_error({"scale": time, "fixed_pf": current}, "fixed_pf", 800e-6)
+    assert error == pytest.approx(-0.01 * np.exp(-4), rel=0.01)
+
+
 # Netlist copies
 
 def test_the_divider_moves_to_its_own_port_and_nothing_else_does():
