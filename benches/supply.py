@@ -51,9 +51,8 @@ NOISE_LABELS = ("100khz", "1mhz", "10mhz")
 NOISE_BAND = (1e5, 20e6)
 REJECTION_HZ = 1e6
 
-# The ring's fixed gate load on bias_pf and bias_nf, eight stages of one pfet and one nfet, whose
-# drains sit at half of vring; the loads draw from copies of vring so that the regulator's load stays
-# the conductance above
+# The ring's fixed gate load on bias_pf and bias_nf is one pfet and one nfet a stage, with their drains
+# at half of vring. They draw from copies of vring, so the regulator's load stays the conductance above
 RING_BIAS = simulation.ROOT / "spice" / "ring_bias.spice"
 RING_STAGES = 8
 LOAD_PFET = "sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32"
@@ -169,7 +168,7 @@ def system_deck(env, vdd, temperature, netlist_text, ring_bias_text):
     low, high = temperature_span(temperature)
     enable_end = ENABLE_S + 0.1e-9
     ripple_end = RIPPLE_START_S + RIPPLE_CYCLES * RIPPLE_PERIOD_S
-    lines = ["Ring supply: bandgap, bias generator and regulator on one vdda", *deck_header(env),
+    lines = ["Ring supply: bandgap, bias generator, regulator and ring bias on one vdda", *deck_header(env),
              f"venable enable 0 dc {{vdd}} pwl(0 0 {ENABLE_S:.4g} 0 {enable_end:.4g} {{vdd}})",
              *supply_lines("xregulator vdda_regulator 0 enable vref vring ring_regulator"),
              f"iripple vring 0 pulse(0 {RIPPLE_A:g} {RIPPLE_START_S:.4g} 50p 50p "
