@@ -7,8 +7,8 @@ XMP1 enable_b enable vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMN1 enable_b enable vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 
 * bypass delay from enable
-* the bias generator's resistor with two thirds of its capacitor, so that the bypass ends while nbias is
-* still held by its own bypass and the kick at the end of that bypass is filtered here
+* the bias generator's resistor with two thirds of its capacitor, so that this bypass ends while nbias is
+* still held by the bias generator's bypass, and the dip that one leaves on nbias is filtered here
 XR1 delay enable vssa sky130_fd_pr__res_xhigh_po_0p35 L=175
 XC1 delay vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
 XMN2 delay enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
@@ -32,7 +32,7 @@ XMP6 nd pm vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=80
 XMP7 nm pm vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=8
 
 * nfet diode
-* the ring's own diode size and 200 uA, since a narrower one sits 14 mV off by its width alone
+* the ring's own diode size and 200 uA, since one of half the width sits 14 mV off by its width alone
 XMN7 nd nd vssa vssa sky130_fd_pr__nfet_01v8 L=0.5 W=4
 
 * nfet mirror into the pfet diode
@@ -62,10 +62,11 @@ XMN13 vssa bias_nf vssa vssa sky130_fd_pr__nfet_01v8 L=20 W=20
 
 * filter bypass
 XMN14 pd bypass bias_pf vssa sky130_fd_pr__nfet_01v8 L=0.15 W=2
+* half-size dummy on the line, which takes back the charge the switch leaves there at turn-off
 XMN16 bias_pf bypass_b bias_pf vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1
 * lvt in a well on nd, because a standard pfet with its well on vdda barely conducts at 1.1 V
 XMP13 nd bypass_b bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8
-* half-size dummy on the line, which takes back the charge the switch leaves there at turn-off
+* its dummy
 XMP15 bias_nf bypass bias_nf nd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4
 
 * lines off while disabled
