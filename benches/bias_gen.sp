@@ -16,11 +16,11 @@ vddd vddd 0 {vdd}
 venable enable_in 0 pwl(0 {vdd} 100n {vdd} 101n 0 5u 0 5.001u {vdd} 6u {vdd} 6.001u 0)
 xenable enable_in 0 0 vddd vddd enable sky130_fd_sc_hd__inv_1
 
-xbias vdda_bias 0 enable nbias bias_gen
+xbias vdda_bias 0 enable nbias nref bias_gen
 
 * bias_gen alone on a supply of its own, enabled from the start, for the supply sweep
 vsweep vdda_sweep 0 {vdd}
-xbias_sweep vdda_sweep 0 vdda_sweep nbias_sweep bias_gen
+xbias_sweep vdda_sweep 0 vdda_sweep nbias_sweep nref_sweep bias_gen
 
 * DAC load held at code 128
 vcode_high code_high 0 0
@@ -33,21 +33,21 @@ xf4 code_low 0 0 vddd vddd fine4 sky130_fd_sc_hd__inv_1
 xf5 code_low 0 0 vddd vddd fine5 sky130_fd_sc_hd__inv_1
 xf6 code_low 0 0 vddd vddd fine6 sky130_fd_sc_hd__inv_1
 xf7 code_high 0 0 vddd vddd fine7 sky130_fd_sc_hd__inv_1
-xdac vdda 0 nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
+xdac vdda 0 ring_supply nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
 
 * ring estimate on the bias lines, 1 pF and eight starving devices each
 cload_p bias_p 0 1p
 cload_n bias_n 0 1p
-vring ring_mid 0 {vdd/2}
-vring_supply ring_supply 0 {vdd}
-xstarve_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
-xstarve_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8 W=8 L=0.5
+vring ring_mid 0 0.745
+vring_supply ring_supply 0 1.49
+xstarve_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
+xstarve_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
+xstarve_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
+xstarve_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
+xstarve_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
+xstarve_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
+xstarve_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
+xstarve_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
 xstarve_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
 xstarve_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
 xstarve_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5

@@ -7,7 +7,8 @@ import numpy as np
 from dco_point import TRAN_STEP
 from loop_logs import STEP_LSB, measure_loop, phase_word, read_reference_log, wrap
 from simulation import (BenchError, BRIDGES, REF_HZ, ROOT, bus_msb, compile_cosim, core_instance, cosim_model,
-                        figures, header, output_loads, progress, reference_source, run_ngspice)
+                        figures, header, output_loads, progress, reference_source, parked_ring, ring_start_source,
+                        run_ngspice)
 
 LOOP = ROOT / "benches/loop"
 BLOCKS = ["ring_bias", "fine_dac", "dco_ring", "phase_sampler", "div16", "div2", "div4", "pll_core"]
@@ -31,6 +32,9 @@ PLACED = 1
 # (settling runs of the loop bench), and the placement aims between the two.
 SAMPLING_LAG_LSB = 1.2
 FIT_TOLERANCE = 0.05
+
+# vring may move by at most this much over the checked references (design review DR-38)
+VRING_DEPARTURE_V = 2e-3
 
 # The measured response may differ from the fitted gain by the DAC's settling and the
 # fit's error, but not by a factor of two, and never in sign
@@ -70,11 +74,11 @@ def core_deck(env, run_dir, fit, scale, offset_lsb, stop_ns):
     # independent of the logic.
     lines += ["vbias_enable_in bias_enable_in 0 0",
               "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
-              f"vring_start_in ring_start_in 0 pwl(0 {{vdd}} {RING_START_NS}n {{vdd}} {RING_START_NS + 0.05:g}n 0)",
+              ring_start_source(RING_START_NS), parked_ring("xcore."),
               "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2",
               f"vdivider_in divider_in 0 pwl(0 {{vdd}} {DIVIDER_RELEASE_NS}n {{vdd}} {DIVIDER_RELEASE_NS + 0.05:g}n 0)",
               "xdivider_release divider_in vssd vssd vddd vddd divider_reset_n sky130_fd_sc_hd__inv_2",
-              ".save v(ref_clock) v(phase2)", f".tran {TRAN_STEP} {stop_ns:.3f}n 0 {IDLE_STEP}"]
+              ".save v(ref_clock) v(phase2) v(xcore.vring)", f".tran {TRAN_STEP} {stop_ns:.3f}n 0 {IDLE_STEP}"]
     lines += placement_control(env, offset_lsb)
     lines.append(".end")
     return "\n".join(lines)
@@ -106,7 +110,7 @@ def placement_control(env, offset_lsb):
             f"alter @vref[pulse] = [ {' '.join(fields)} ]",
             "print clock_rise ring_period ref_shift",
             "delete all", "resume",
-            "wrdata core.dat v(ref_clock) v(phase2)", ".endc"]
+            "wrdata core.dat v(ref_clock) v(phase2)", "wrdata vring.dat v(xcore.vring)", ".endc"]
 
 
 def placement(fit, log_text):
@@ -207,7 +211,30 @@ def judge_core(run_dir, window, fit):
         progress(f"the fine code spanned {max(steps, default=0) - min(steps, default=0):.1f} codes over "
                  f"{len(steps)} steps, too few to show the DCO's response")
     print(f"core_response_ok = {int(response_ok)}")
-    return checked >= window and mismatches == 0 and start_ok and sign_ok and response_ok
+
+    # vring must hold still while the references are checked
+    departure = vring_departure(run_dir, rows[PLACED]["time_s"])
+    print(f"core_vring_departure_mv = {departure * 1e3:.3f}")
+    vring_ok = departure <= VRING_DEPARTURE_V
+    if not vring_ok:
+        progress(f"vring moved {departure * 1e3:.2f} mV over the checked references")
+    return checked >= window and mismatches == 0 and start_ok and sign_ok and response_ok and vring_ok
+
+
+def vring_departure(run_dir, from_s):
+    """Largest move of vring from its mean after the placed reference"""
+    try:
+        table = np.loadtxt(run_dir / "vring.dat", skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"vring.dat: {error}")
+    if table.shape[1] != 2:
+        raise BenchError(f"vring.dat has {table.shape[1]} columns, not time and vring")
+    time, values = table[:, 0], table[:, 1]
+    window = time >= from_s
+    if window.sum() < 10:
+        raise BenchError(f"vring.dat holds {window.sum()} points after {from_s * 1e9:.1f} ns")
+    held = values[window]
+    return float(np.max(np.abs(held - held.mean())))
 
 
 def full_run(env, run_dir, fit, scale):

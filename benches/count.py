@@ -91,13 +91,17 @@ def saved_vectors():
     return names + count_vectors() + [f"v({node})" for node in CAPTURES.values()]
 
 
+# The ring swings between vssa and vring, the regulator's output
+RING_SWING_V = 1.49
+
+
 def ring_sources(timing):
     # Shape each node from a sine, since sixteen pulse sources break the time step every 25 ps
     sharpness = EDGE_SPAN / (2 * np.pi * timing.dco_hz * RING_EDGE_S)
     lines = []
     for k in range(16):
         shape = f"tanh({sharpness:.4f}*sin(2*pi*({timing.dco_hz:.6e}*(time-{RING_ORIGIN_S:.3e})-{k}/16)))"
-        lines += [f"bring{k} ring_source{k} 0 v={{vdd/2*(1+{shape})}}",
+        lines += [f"bring{k} ring_source{k} 0 v={RING_SWING_V / 2}*(1+{shape})",
                   f"rring{k} ring_source{k} ring{k} {RING_SOURCE_OHM}"]
     return lines
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dco_point import SLOWEST_HZ, TRAN_STEP, dco_lines, read_waveform, rise_loop, rise_times
+from dco_point import RING_SUPPLY, SLOWEST_HZ, TRAN_STEP, dco_lines, nodesets, read_waveform, rise_loop, rise_times
 from simulation import BenchError, bus, digital_driver, figures, half_supply, header, progress, run_ngspice
 
 # Wait 25 ns after the ring's start, because 10 ns after it the ring still ran 0.5 MHz fast at tt,
@@ -183,11 +183,12 @@ def shortfall(step, time_s):
 # DC current of the DAC at each code, read in its bias_n diode
 def current_deck(env, name, codes):
     lines = [f"DAC currents, codes {' '.join(str(code) for code in codes)}",
-             header(env, ["fine_dac"]),
-             "xbias vdda vssa bias_enable nbias bias_gen",
-             f"xdac vdda vssa nbias {bus('fine', 8)} bias_p bias_n fine_dac",
+             header(env, ["ring_bias", "fine_dac"]),
+             *RING_SUPPLY,
+             f"xdac vdda vssa vring nbias {bus('fine', 8)} bias_p bias_n fine_dac",
              "vbias_enable_in bias_enable_in 0 0",
-             "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2"]
+             "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
+             nodesets()]
     lines += [digital_driver(f"fine{bit}", codes[0] >> bit & 1) for bit in range(8)]
     lines += [".control", "set num_threads=1"]
     for index, code in enumerate(codes):

@@ -3,12 +3,12 @@ import math
 import os
 
 from simulation import (BenchError, bus, digital_driver, figures, half_supply, header, progress,
-                        run_parallel, REF_HZ)
+                        parked_ring, ring_start_source, run_parallel, REF_HZ)
 
 TRAN_STEP = "25p"
 PHASE_LOAD = "56f"
 TAP_LOAD = "20f"
-RING_START = "vring_start_in ring_start_in 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)"
+RING_START = ring_start_source(1.1)
 BANDS = range(16)
 MIDDLE_CODE = 128
 MEASURED_PERIODS = 4
@@ -88,8 +88,8 @@ RING_BLOCKS = ["ring_bias", "fine_dac", "dco_ring"]
 # Bandgap, regulator, bias generator and the ring's fixed-current mirror, as in pll_core
 RING_SUPPLY = ["xbandgap vdda vssa bias_enable vref bandgap",
                "xregulator vdda vssa bias_enable vref vring ring_regulator",
-               "xbias vdda vssa bias_enable nbias bias_gen",
-               "xfixed vdda vssa vring bias_enable nbias bias_pf bias_nf ring_bias"]
+               "xbias vdda vssa bias_enable nbias nref bias_gen",
+               "xfixed vdda vssa vring bias_enable nref bias_pf bias_nf ring_bias"]
 
 
 # Ring, bank, DAC, bias and loaded buffers, as in pll_core, with the band and fine drivers
@@ -106,7 +106,16 @@ def dco_lines(band, code, dac_outputs="bias_p bias_n", sense=(), ring_start=RING
               "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2"]
     lines += [digital_driver(f"band{bit}", band >> bit & 1) for bit in range(4)]
     lines += [digital_driver(f"fine{bit}", code >> bit & 1) for bit in range(8)]
+    lines.append(nodesets())
+    if "pwl(0 {vdd}" in ring_start:
+        lines.append(parked_ring())
     return lines
+
+
+def nodesets():
+    """Guesses for the supplies at the operating point"""
+    guesses = {"vref": 1.235, "vring": 1.49}
+    return ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in guesses.items())
 
 
 # DCO tuning at the corner

@@ -4,12 +4,23 @@ DCO ring with loaded phase buffers
 .include build/netlist/dco_cell.spice
 .include build/netlist/band_bank.spice
 .include build/netlist/phase_buffer.spice
+.include build/netlist/dac_unary.spice
+.include build/netlist/dac_binary.spice
+.include build/netlist/bias_gen.spice
+.include build/netlist/bandgap.spice
+.include build/netlist/ring_regulator.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include spice/ring_bias.spice
+.include spice/fine_dac.spice
 .include spice/dco_ring.spice
 
 .param band=0 code=255
-.param idac={64u+code*0.25u}
 .param bit0={band-2*floor(band/2)} bit1={floor(band/2)-2*floor(band/4)}
 .param bit2={floor(band/4)-2*floor(band/8)} bit3={floor(band/8)}
+.param fine0={code-2*floor(code/2)} fine1={floor(code/2)-2*floor(code/4)}
+.param fine2={floor(code/4)-2*floor(code/8)} fine3={floor(code/8)-2*floor(code/16)}
+.param fine4={floor(code/16)-2*floor(code/32)} fine5={floor(code/32)-2*floor(code/64)}
+.param fine6={floor(code/64)-2*floor(code/128)} fine7={floor(code/128)}
 .options method=trap
 
 * supplies
@@ -17,11 +28,12 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
-* fine_dac stand-in, a current into the two interface diodes
-Idac bias_p 0 {idac}
-Xdiode_p bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmirror_p bias_n bias_p vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xdiode_n bias_n bias_n 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ring supply, bias, fixed current and fine DAC, as in pll_core
+Xbandgap vdda 0 vdrive vref bandgap
+Xregulator vdda 0 vdrive vref vring ring_regulator
+Xbias vdda 0 vdrive nbias nref bias_gen
+Xfixed vdda 0 vring vdrive nref bias_pf bias_nf ring_bias
+Xdac vdda 0 vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
 
 * digital driver, an inverter of kit devices
 .subckt driver in out supply
@@ -40,9 +52,25 @@ Xdrive_band1 band1_in band1 vdrive driver
 Xdrive_band2 band2_in band2 vdrive driver
 Xdrive_band3 band3_in band3 vdrive driver
 Xdrive_start start_in start vdrive driver
+Vfine0 fine0_in 0 {vdd*(1-fine0)}
+Vfine1 fine1_in 0 {vdd*(1-fine1)}
+Vfine2 fine2_in 0 {vdd*(1-fine2)}
+Vfine3 fine3_in 0 {vdd*(1-fine3)}
+Vfine4 fine4_in 0 {vdd*(1-fine4)}
+Vfine5 fine5_in 0 {vdd*(1-fine5)}
+Vfine6 fine6_in 0 {vdd*(1-fine6)}
+Vfine7 fine7_in 0 {vdd*(1-fine7)}
+Xdrive_fine0 fine0_in fine0 vdrive driver
+Xdrive_fine1 fine1_in fine1 vdrive driver
+Xdrive_fine2 fine2_in fine2 vdrive driver
+Xdrive_fine3 fine3_in fine3 vdrive driver
+Xdrive_fine4 fine4_in fine4 vdrive driver
+Xdrive_fine5 fine5_in fine5 vdrive driver
+Xdrive_fine6 fine6_in fine6 vdrive driver
+Xdrive_fine7 fine7_in fine7 vdrive driver
 
 * ring under test
-Xring vdda 0 bias_p bias_n band0 band1 band2 band3 start
+Xring vring 0 bias_p bias_n bias_pf bias_nf band0 band1 band2 band3 start
 + ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7
 + ring8 ring9 ring10 ring11 ring12 ring13 ring14 ring15
 + dco_ring
@@ -98,12 +126,13 @@ let lag8 = (t_phase8 - t_first)/period
 
 * supply power over the same cycles
 meas tran i_ring avg i(Vdda) from=$&t_first to=$&t_last
+meas tran ring_supply avg v(vring) from=$&t_first to=$&t_last
 meas tran i_buffer avg i(Vddd) from=$&t_first to=$&t_last
 let power_ring = -i_ring*supply
 let power_buffer = -i_buffer*supply
 
 echo "RESULT frequency_hz $&frequency lag1_periods $&lag1 lag8_periods $&lag8"
-echo "RESULT power_ring_w $&power_ring power_buffer_w $&power_buffer"
+echo "RESULT power_ring_w $&power_ring power_buffer_w $&power_buffer vring_v $&ring_supply"
 echo "RESULT hold_max_v $&hold_max hold_min_v $&hold_min hold_ring1_v $&hold_ring1 hold_ring9_v $&hold_ring9"
 * Worst voltage across any two terminals of a device in the first bank,
 * and the lowest plate voltage, over the whole run and over the last

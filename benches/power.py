@@ -5,12 +5,13 @@ from pathlib import Path
 
 from dco_point import RANKING_SETTLE_NS, TRAN_STEP, fit_dco
 from simulation import (REF_HZ, ROOT, BenchError, core_instance, digital_driver, environment, header,
-                        output_loads, progress, reference_source, run_main, run_ngspice)
+                        output_loads, parked_ring, ring_start_source, progress, reference_source, run_main, run_ngspice)
 
 CORE = ROOT / "spice" / "pll_core.spice"
 SUPPLIES = ("vdda", "vddd")
 GROUPS = {
-    "ring_dac_bias": r"x(bias|dac|ring)",
+    "regulator_bandgap": r"x(bandgap|regulator)",
+    "ring_dac_bias": r"x(bias|fixed|dac|ring)",
     "buffers": r"xbuffer\d+",
     "dividers": r"x(div16|div2|div4|out320|out160|count3_buffer)",
     "sampler": r"xsampler",
@@ -151,7 +152,9 @@ def power_deck(env, fit, split_text, rails, port_count):
     for bit in range(8):
         lines.append(on_bench_supply(digital_driver(f"fine{bit}", fit["lock_code"] >> bit & 1)))
     lines += [on_bench_supply(digital_driver("bias_enable", True)),
-              release_driver("ring_start", RING_START_NS),
+              on_bench_supply(f"{ring_start_source(RING_START_NS)}\n"
+                              "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2"),
+              parked_ring("xcore."),
               release_driver("divider_reset_n", DIVIDER_RELEASE_NS)]
 
     lines += [f".save {vectors}", f".tran {TRAN_STEP} {stop_ns():.3f}n",

@@ -133,6 +133,26 @@ def reference_source(start_ns):
         "rref ref_source ref 100"])
 
 
+def ring_start_source(release_ns):
+    """Start input of the ring, through the deck's inverter: held at the operating point, released at release_ns"""
+    return f"vring_start_in ring_start_in 0 pwl(0 {{vdd}} {release_ns - 0.05:g}n {{vdd}} {release_ns:g}n 0)"
+
+
+def parked_ring(prefix=""):
+    """Initial conditions of the ring held by start, ring1 to ring8 high
+
+    Without them the held ring, its keepers fighting the hold, sent ngspice through every
+    stepping method to a pseudo-transient operating point, which with the regulator in the
+    deck could land on vring above vdda.
+    """
+    levels = {node: PARKED_HIGH_V if 1 <= node <= 8 else 0.0 for node in range(16)}
+    return ".ic " + " ".join(f"v({prefix}ring{node})={level:g}" for node, level in levels.items())
+
+
+# The ring's supply, the regulator's output
+PARKED_HIGH_V = 1.49
+
+
 def digital_driver(node, level_high):
     # A static logic input through a kit inverter, as the logic would drive it
     level = "0" if level_high else "{vdd}"

@@ -138,7 +138,7 @@ def deck_header(env):
 
 def ring_load_lines():
     """ring_bias with the ring's gate load, one pfet and one nfet of each line through a meter"""
-    lines = ["xfixed vdda_fixed 0 vring_fixed enable nbias bias_pf bias_nf ring_bias",
+    lines = ["xfixed vdda_fixed 0 vring_fixed enable nref bias_pf bias_nf ring_bias",
              "ering_copy ring_copy 0 vring 0 1", "ehalf half 0 vring 0 0.5",
              "vmeter_pf ring_copy pf_source 0", "vmeter_nf half nf_drain 0"]
     for stage in range(RING_STAGES):
@@ -158,7 +158,10 @@ def supply_lines(regulator):
             "vmeter_fixed vdda vdda_fixed 0",
             "vmeter_fixed_ring vring vring_fixed 0",
             "xbandgap vdda_bandgap 0 enable vref bandgap",
-            "xbias vdda_bias 0 enable nbias bias_gen",
+            "xbias vdda_bias 0 enable nbias nref bias_gen",
+            # The DAC's unit-cell gates on nbias, about 2200 um2
+            "xdac_gates vssa_gates nbias vssa_gates vssa_gates sky130_fd_pr__nfet_01v8 W=220 L=10",
+            "vgates vssa_gates 0 0",
             regulator,
             f"gload vring 0 vring 0 {conductance:.6g}",
             *ring_load_lines()]
@@ -180,7 +183,7 @@ def system_deck(env, vdd, temperature, netlist_text, ring_bias_text):
     lines += ["iprobe_pf vring xfixed.pd dc 0 ac 0", "iprobe_nf 0 xfixed.nd dc 0 ac 0"]
 
     # Start from cold: every node of the four blocks at 0 V, with vdda already up
-    cold = ["vref", "vring", "nbias", "bias_pf", "bias_nf"]
+    cold = ["vref", "vring", "nbias", "nref", "bias_pf", "bias_nf"]
     for instance, cell in (("xbandgap", "bandgap"), ("xbias", "bias_gen"), ("xregulator", "ring_regulator")):
         cold += [f"{instance}.{net}" for net in internal_nets(netlist_text, cell)]
     cold += [f"xfixed.{net}" for net in internal_nets(ring_bias_text, "ring_bias")]

@@ -16,8 +16,8 @@ xbandgap vdda vssa bias_enable vref bandgap
 xregulator vdda vssa bias_enable vref vring ring_regulator
 
 * bias, fixed current and fine tuning
-xbias vdda vssa bias_enable nbias bias_gen
-xfixed vdda vssa vring bias_enable nbias bias_pf bias_nf ring_bias
+xbias vdda vssa bias_enable nbias nref bias_gen
+xfixed vdda vssa vring bias_enable nref bias_pf bias_nf ring_bias
 xdac vdda vssa vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
 
 * oscillator

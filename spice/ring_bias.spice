@@ -1,16 +1,16 @@
 * Ring fixed-current bias
 
-.subckt ring_bias vdda vssa vring enable nbias bias_pf bias_nf
+.subckt ring_bias vdda vssa vring enable nref bias_pf bias_nf
 
 * enable inverter
 XMP1 enable_b enable vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMN1 enable_b enable vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 
 * bypass delay from enable
-* the bias generator's resistor with two thirds of its capacitor, so that this bypass ends while nbias is
-* still held by the bias generator's bypass, and the dip that one leaves on nbias is filtered here
+* the bias generator's resistor with two thirds of its capacitor, so that this bypass ends inside the
+* bias generator's own, and the kick its bypass switch leaves on the reference is filtered here
 XR1 delay enable vssa sky130_fd_pr__res_xhigh_po_0p35 L=175
-XC1 delay vssa sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1
+XC1 delay vssa sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1
 XMN2 delay enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 
 * bypass while enabled and the delay is low
@@ -22,8 +22,10 @@ XMP4 bypass_b bypass vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMN5 bypass_b bypass vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 
 * copy of the bias generator's reference diode
-* its own size and 20 uA, so nbias carries little more gate than before
-XMN6 pm nbias vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4
+* Take the reference diode's own node, not the DAC's filtered nbias. nbias carries the DAC's 11 pF of
+* gates behind 100 kOhm and was still 0.04% low at 2 us, which this copy turned into 1 to 5% of the
+* ring's fixed current. The filter below is far narrower than nbias's.
+XMN6 pm nref vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4
 
 * pfet mirror on vdda
 * 1 to 10 into the nfet diode, wide for about 0.2 V of overdrive under bias_nf at 1.71 V

@@ -27,8 +27,11 @@ def thermometer(last):
     return sum(1 << ((last - k) % 16) for k in range(8))
 
 
-def write_run(folder, phases, fines, count_slip=None, target=TARGET):
-    """Write the logs of a transistor run whose DCO phase (LSB) at each reference is given"""
+def write_run(folder, phases, fines, count_slip=None, target=TARGET, vring_dip_v=0.0):
+    """Write the logs of a transistor run whose DCO phase (LSB) at each reference is given
+
+    vring sits at 1.49 V with a dip of vring_dip_v over the third reference.
+    """
     rows = ["time_s code count_early count_late fine"]
     errors = ["index,time_s,err_lsb,err_unwrapped_lsb"]
     for index, (phase, fine) in enumerate(zip(phases, fines)):
@@ -45,6 +48,12 @@ def write_run(folder, phases, fines, count_slip=None, target=TARGET):
         errors.append(f"{index},{time_s - 12.5e-9:e},{wrapped},{unwrapped}")
     (folder / "reference.log").write_text("\n".join(rows) + "\n")
     (folder / "core_errors.csv").write_text("\n".join(errors) + "\n")
+    samples = ["time v(xcore.vring)"]
+    for step in range(400):
+        time_s = step * 1e-9
+        dip = vring_dip_v if 67.5e-9 <= time_s < 92.5e-9 else 0.0
+        samples.append(f"{time_s:e} {1.49 - dip:.6f}")
+    (folder / "vring.dat").write_text("\n".join(samples) + "\n")
     (folder / "preset.log").write_text(
         f"band = 7\nfine = {fines[0]}\nscale = 62\nprobe_word = 90\nphase_word = {target + 3}\n"
         f"target = {target}\nclosed_ns = 55.3\n")
@@ -96,6 +105,29 @@ def test_right_start_count_and_sign_pass(tmp_path, capsys):
     assert values["core_first_correction"] == -3
     assert values["core_steps_checked"] == 10
     assert values["core_response_lsb_per_code"] == pytest.approx(values["core_response_fit_lsb_per_code"])
+
+
+def test_vring_dip_within_two_millivolts_passes(tmp_path, capsys):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines, vring_dip_v=1.5e-3)
+    assert core_run.judge_core(tmp_path, window=10, fit=FIT)
+    departure = simulation.figures(capsys.readouterr().out)["core_vring_departure_mv"]
+    assert 1.2 < departure < 1.5
+
+
+def test_vring_dip_over_two_millivolts_fails(tmp_path, capsys):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines, vring_dip_v=3e-3)
+    assert not core_run.judge_core(tmp_path, window=10, fit=FIT)
+    assert simulation.figures(capsys.readouterr().out)["core_vring_departure_mv"] > 2
+
+
+def test_missing_vring_record_fails(tmp_path):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines)
+    (tmp_path / "vring.dat").unlink()
+    with pytest.raises(simulation.BenchError, match="vring"):
+        core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
 def test_start_on_the_late_side_passes(tmp_path, capsys):

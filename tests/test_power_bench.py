@@ -15,6 +15,7 @@ CORE = """* small core
 .subckt pll_core vdda vssa vddd vssd in out
 * bias
 xbias vdda vssa in mid bias_gen
+xregulator vdda vssa in mid vring ring_regulator
 xring vdda vssa mid
 + ring0 dco_ring
 xbuffer0 vddd vssd ring0 out phase_buffer
@@ -24,7 +25,8 @@ xwatchdog0 out vssd vddd vssd vssd vddd vddd q0 sky130_fd_sc_hd__dfrtp_1
 cw_mid mid vssa 5f
 .ends pll_core
 """
-RAILS = [("vdda", "ring_dac_bias", "vdda_ring_dac_bias"), ("vddd", "buffers", "vddd_buffers"),
+RAILS = [("vdda", "ring_dac_bias", "vdda_ring_dac_bias"), ("vdda", "regulator_bandgap", "vdda_regulator_bandgap"),
+         ("vddd", "buffers", "vddd_buffers"),
          ("vddd", "sampler", "vddd_sampler"), ("vddd", "dividers", "vddd_dividers"),
          ("vddd", "watchdog_load", "vddd_watchdog_load")]
 
@@ -33,7 +35,8 @@ def test_split_puts_each_group_on_its_own_rail():
     text, rails, port_count = power.split_core(CORE)
     lines = text.splitlines()
     assert lines[0] == (".subckt pll_core_split vdda vssa vddd vssd in out "
-                        "vdda_ring_dac_bias vddd_buffers vddd_sampler vddd_dividers vddd_watchdog_load")
+                        "vdda_ring_dac_bias vdda_regulator_bandgap vddd_buffers vddd_sampler vddd_dividers "
+                        "vddd_watchdog_load")
     assert "xring vdda_ring_dac_bias vssa mid ring0 dco_ring" in lines
     assert "xsampler vddd_sampler vssd out ref phase_sampler" in lines
     assert "cw_mid mid vssa 5f" in lines
@@ -48,8 +51,8 @@ def test_a_supply_used_as_a_signal_is_renamed_too():
 
 
 def test_an_instance_in_no_group_fails():
-    with pytest.raises(simulation.BenchError, match="xregulator"):
-        power.split_core(CORE.replace("xbias", "xregulator"))
+    with pytest.raises(simulation.BenchError, match="xpump"):
+        power.split_core(CORE.replace("xbias", "xpump"))
 
 
 def test_a_group_with_no_instance_fails():
@@ -99,7 +102,7 @@ def square(time, period, delay, vdd):
 
 
 def waveforms(vdd=1.8):
-    """Ref at 40 MHz from 5 ns, a 640 MHz DCO, 10 mA on vdda and 5 mA on vddd in three groups
+    """Ref at 40 MHz from 5 ns, a 640 MHz DCO, 12 mA on vdda in two groups and 5 mA on vddd in three
 
     The watchdog load's 0.2 mA stands for the logic and stays out of the totals.
     """
@@ -114,6 +117,7 @@ def waveforms(vdd=1.8):
             "i(vdda)": constant,
             "i(vddd)": constant,
             "i(vrail_vdda_ring_dac_bias)": [-10e-3] * len(time),
+            "i(vrail_vdda_regulator_bandgap)": [-2e-3] * len(time),
             "i(vrail_vddd_buffers)": [-3e-3] * len(time),
             "i(vrail_vddd_sampler)": [-0.5e-3] * len(time),
             "i(vrail_vddd_dividers)": [-1.5e-3] * len(time),
@@ -124,10 +128,11 @@ def test_power_of_known_currents():
     result = power.measure(waveforms(), RAILS, 1.8)
     assert result["start"] == pytest.approx(5e-9, abs=20e-12)
     assert result["stop"] - result["start"] == pytest.approx(25e-9, abs=20e-12)
-    assert result["total"] == pytest.approx(27e-3, rel=1e-6)
-    assert result["supplies"]["vdda"] == pytest.approx(18e-3, rel=1e-6)
+    assert result["total"] == pytest.approx(30.6e-3, rel=1e-6)
+    assert result["supplies"]["vdda"] == pytest.approx(21.6e-3, rel=1e-6)
     assert result["supplies"]["vddd"] == pytest.approx(9e-3, rel=1e-6)
     assert result["groups"]["ring_dac_bias"] == pytest.approx(18e-3, rel=1e-6)
+    assert result["groups"]["regulator_bandgap"] == pytest.approx(3.6e-3, rel=1e-6)
     assert result["groups"]["buffers"] == pytest.approx(5.4e-3, rel=1e-6)
     assert result["groups"]["sampler"] == pytest.approx(0.9e-3, rel=1e-6)
     assert result["groups"]["watchdog_load"] == pytest.approx(0.36e-3, rel=1e-6)
@@ -150,7 +155,7 @@ def test_current_left_on_the_core_pins_fails():
     columns["i(vddd)"] = [-0.5e-3] * len(columns["time"])
     result = power.measure(columns, RAILS, 1.8)
     assert result["unassigned"] == pytest.approx(0.9e-3, rel=1e-6)
-    assert result["total"] == pytest.approx(27.9e-3, rel=1e-6)
+    assert result["total"] == pytest.approx(31.5e-3, rel=1e-6)
     with pytest.raises(simulation.BenchError, match="outside the block groups"):
         power.judge(result)
 

@@ -9,16 +9,17 @@ C {iopin.sym} -300 -1200 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -300 -1170 0 0 {name=p2 lab=vssa}
 C {ipin.sym} -300 -1140 0 0 {name=p3 lab=enable}
 C {opin.sym} -300 -1110 0 0 {name=p4 lab=nbias}
+C {opin.sym} -300 -1080 0 0 {name=p5 lab=nref}
 T {beta multiplier core} -100 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=lc1 lab=ng}
-C {lab_pin.sym} -20 0 0 0 {name=lc2 lab=ng}
+C {lab_pin.sym} 20 -30 0 0 {name=lc1 lab=nref}
+C {lab_pin.sym} -20 0 0 0 {name=lc2 lab=nref}
 C {lab_pin.sym} 20 30 0 0 {name=lc3 lab=vssa}
 C {lab_pin.sym} 20 0 0 0 {name=lc4 lab=vssa}
 T {W=4 L=1, the nbias reference diode the DAC mirrors} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MN2 L=1 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=lc5 lab=n2}
-C {lab_pin.sym} 230 0 0 0 {name=lc6 lab=ng}
+C {lab_pin.sym} 230 0 0 0 {name=lc6 lab=nref}
 C {lab_pin.sym} 270 30 0 0 {name=lc7 lab=rs}
 C {lab_pin.sym} 270 0 0 0 {name=lc8 lab=vssa}
 T {W=16, four times MN1 for the beta ratio} 290 40 0 0 0.2 0.2 {}
@@ -69,13 +70,13 @@ T {matches MP2} 40 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MP1C L=4 W=128 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=lc31 lab=p1}
 C {lab_pin.sym} -20 -400 0 0 {name=lc32 lab=vpc}
-C {lab_pin.sym} 20 -370 0 0 {name=lc33 lab=ng}
+C {lab_pin.sym} 20 -370 0 0 {name=lc33 lab=nref}
 C {lab_pin.sym} 20 -400 0 0 {name=lc34 lab=vdda}
 T {matches MP2C, so p1 and p2 sit alike} 40 -360 0 0 0.2 0.2 {}
 T {cascode bias} -600 -500 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MN13 L=2 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -480 -30 0 0 {name=lc35 lab=vpc}
-C {lab_pin.sym} -520 0 0 0 {name=lc36 lab=ng}
+C {lab_pin.sym} -520 0 0 0 {name=lc36 lab=nref}
 C {lab_pin.sym} -480 30 0 0 {name=lc37 lab=vssa}
 C {lab_pin.sym} -480 0 0 0 {name=lc38 lab=vssa}
 T {about 6 uA, L=2 for low DIBL} -460 40 0 0 0.2 0.2 {}
@@ -123,7 +124,7 @@ C {lab_pin.sym} 1320 -370 0 0 {name=l22 lab=pg}
 C {lab_pin.sym} 1320 -400 0 0 {name=l23 lab=vdda}
 T {minimum, static switch} 1340 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1550 0 0 0 {name=MN3 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1570 -30 0 0 {name=l24 lab=ng}
+C {lab_pin.sym} 1570 -30 0 0 {name=l24 lab=nref}
 C {lab_pin.sym} 1530 0 0 0 {name=l25 lab=enable_b}
 C {lab_pin.sym} 1570 30 0 0 {name=l26 lab=vssa}
 C {lab_pin.sym} 1570 0 0 0 {name=l27 lab=vssa}
@@ -142,7 +143,7 @@ C {lab_pin.sym} 1820 -400 0 0 {name=l35 lab=vdda}
 T {weak pull-up, loses to MN5 once running} 1840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 0 0 0 {name=MN5 L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2070 -30 0 0 {name=l36 lab=kick}
-C {lab_pin.sym} 2030 0 0 0 {name=l37 lab=ng}
+C {lab_pin.sym} 2030 0 0 0 {name=l37 lab=nref}
 C {lab_pin.sym} 2070 30 0 0 {name=l38 lab=vssa}
 C {lab_pin.sym} 2070 0 0 0 {name=l39 lab=vssa}
 T {half of MN1, sinks about 10 uA} 2090 40 0 0 0.2 0.2 {}
@@ -154,7 +155,7 @@ C {lab_pin.sym} 2320 0 0 0 {name=l43 lab=vssa}
 T {minimum, static switch} 2340 40 0 0 0.2 0.2 {}
 T {output filter and bypass} 2550 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2550 0 0 0 {name=R2 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2550 -30 0 0 {name=l44 lab=ng}
+C {lab_pin.sym} 2550 -30 0 0 {name=l44 lab=nref}
 C {lab_pin.sym} 2550 30 0 0 {name=l45 lab=nbias}
 C {lab_pin.sym} 2530 0 0 0 {name=l46 lab=vssa}
 T {100 kOhm, with the DAC gates a pole near 80 kHz at tt, filters the mirror diode's flicker ahead of the loop band} 2570 40 0 0 0.2 0.2 {}
@@ -163,7 +164,7 @@ C {lab_pin.sym} 2800 -30 0 0 {name=l47 lab=nbias}
 C {lab_pin.sym} 2800 30 0 0 {name=l48 lab=vssa}
 T {0.8 pF, holds nbias if the DAC is small} 2820 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3050 0 0 0 {name=MN7 L=0.15 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3070 -30 0 0 {name=l49 lab=ng}
+C {lab_pin.sym} 3070 -30 0 0 {name=l49 lab=nref}
 C {lab_pin.sym} 3030 0 0 0 {name=l50 lab=bypass}
 C {lab_pin.sym} 3070 30 0 0 {name=l51 lab=nbias}
 C {lab_pin.sym} 3070 0 0 0 {name=l52 lab=vssa}
