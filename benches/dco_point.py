@@ -86,15 +86,19 @@ RING_BLOCKS = ["ring_bias", "fine_dac", "dco_ring"]
 
 
 # Bandgap, regulator, bias generator and the ring's fixed-current mirror, as in pll_core
-RING_SUPPLY = ["xbandgap vdda vssa bias_enable vref bandgap",
-               "xregulator vdda vssa bias_enable vref vring ring_regulator",
-               "xbias vdda vssa bias_enable nbias bias_gen",
-               "xfixed vdda vssa vring bias_enable nbias bias_pf bias_nf ring_bias"]
+def ring_supply(regulator_output="vring", fixed_outputs="bias_pf bias_nf"):
+    return ["xbandgap vdda vssa bias_enable vref bandgap",
+            f"xregulator vdda vssa bias_enable vref {regulator_output} ring_regulator",
+            "xbias vdda vssa bias_enable nbias bias_gen",
+            f"xfixed vdda vssa vring bias_enable nbias {fixed_outputs} ring_bias"]
 
 
 # Ring, bank, DAC, bias and loaded buffers, as in pll_core, with the band and fine drivers
-def dco_lines(band, code, dac_outputs="bias_p bias_n", sense=(), ring_start=RING_START):
-    lines = [*RING_SUPPLY,
+# A bench that senses vring or the fixed lines renames the regulator's or the mirror's outputs and
+# joins them to vring, bias_pf and bias_nf through its own sources in sense.
+def dco_lines(band, code, dac_outputs="bias_p bias_n", sense=(), ring_start=RING_START,
+              regulator_output="vring", fixed_outputs="bias_pf bias_nf"):
+    lines = [*ring_supply(regulator_output, fixed_outputs),
              f"xdac vdda vssa vring nbias {bus('fine', 8)} {dac_outputs} fine_dac", *sense,
              f"xring vring vssa bias_p bias_n bias_pf bias_nf {bus('band', 4)} ring_start {bus('ring', 16)} dco_ring"]
     lines += [f"xbuffer{k} vddd vssd ring{k} phase{k} tap{k} phase_buffer" for k in range(16)]

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Loop model on the measured blocks"""
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -144,6 +145,12 @@ def main():
     locks = tuning_points.lock_times(env, run_dir / "lock", search.table)
     noise = noise_model.phase_noise(ring.result())
     ring_pool.shutdown()
+
+    # Free-running DCO at 1 MHz, and each block's share of the lines' noise there
+    figure("dco_pn_1mhz_dbc", 10 * math.log10(float(sum(noise.at(1e6).values())) / 2), 1)
+    figure("dco_corner_mhz", noise.corner_hz() / 1e6, 2)
+    for name, share in noise.line_shares(1e6).items():
+        figure(f"dco_line_share_{name}_pct", 100 * share, 1)
     for mode, name in LOCK_MODES.items():
         result = locks[mode]
         # A start that fails prints a lock time far over the limit, so that its row fails with the

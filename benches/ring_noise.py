@@ -39,12 +39,20 @@ MAX_PHASE_GAP = 3.0 / KICKS
 # Edges this long after a kick are left out while the swing recovers
 RECOVERY_PERIODS = 1.0
 
-# Bias steps through the sense sources, after the kicks
-# The two steps span 6.4 periods at 640 MHz, so every slot keeps at least four periods after them
+# Line steps through the sense sources, after the kicks, one line every BIAS_STEP_NS in this order
+# Each step spans 3.2 periods at 640 MHz, so every slot keeps at least four periods after the steps
 # for a ring several percent slow; at 3.5 ns a ring locked slightly slow left 125 of the 128 needed.
 BIAS_STEP_V = 0.02
 BIAS_STEP_NS = 5.0
 MIN_BIAS_MOVE_V = 0.005
+
+# Sense source of every line into the ring, and the node it splits off on the driving side
+# vring's source sits between the regulator's output and everything on vring, so the DAC's and the
+# mirror's diodes move with a step on it as they move with the regulator's noise.
+SENSE = {"bias_p": ("vsense_p", "dac_p"), "bias_n": ("vsense_n", "dac_n"),
+         "bias_pf": ("vsense_pf", "fixed_p"), "bias_nf": ("vsense_nf", "fixed_n"),
+         "vring": ("vsense_ring", "regulated")}
+LINES = tuple(SENSE)
 
 # Frozen states, each giving all sixteen nodes, so two give 32 phases
 STATES = 2
@@ -53,9 +61,10 @@ STATE_DELAY_PERIODS = 1.2
 # Noise decks
 HOLD_OHM = 1
 NOISE_SWEEP = "dec 5 1k 100meg"
-BIAS_OUTPUTS = {"bias_p": "v(bias_p)", "bias_n": "v(bias_n)", "difference": "v(bias_p, bias_n)"}
+LINE_OUTPUT = "line_frequency"
 RING_BLOCKS = ("xring", "xbuffer")
-LINE_BLOCKS = ("xdac", "xbias")
+LINE_BLOCKS = {"xbandgap": "bandgap", "xregulator": "ring_regulator", "xbias": "bias_gen",
+               "xfixed": "ring_bias", "xdac": "fine_dac"}
 POPULATIONS = ("pfet", "nfet", "other")
 FLICKER_SUFFIX = "1overf"
 SUM_TOLERANCE = 1e-3
@@ -69,17 +78,19 @@ LINEARITY_TOLERANCE = 0.05
 class KickPlan:
     times_s: np.ndarray
     charge_c: float
-    bias_p_step_s: float
-    bias_n_step_s: float
+    step_times_s: dict
     stop_s: float
+
+    @property
+    def first_step_s(self):
+        return min(self.step_times_s.values())
 
 
 def kick_plan(charge_c=KICK_CHARGE_C, kicks=KICKS, period_s=1 / TARGET_HZ):
     spacing = KICK_GAP_PERIODS * period_s
     times = FIRST_KICK_NS * 1e-9 + spacing * np.arange(kicks)
-    bias_p_step = times[-1] + spacing
-    bias_n_step = bias_p_step + BIAS_STEP_NS * 1e-9
-    return KickPlan(times, charge_c, bias_p_step, bias_n_step, bias_n_step + BIAS_STEP_NS * 1e-9)
+    steps = {line: times[-1] + spacing + index * BIAS_STEP_NS * 1e-9 for index, line in enumerate(LINES)}
+    return KickPlan(times, charge_c, steps, max(steps.values()) + BIAS_STEP_NS * 1e-9)
 
 
 # Deck pieces
@@ -100,16 +111,26 @@ def step_source(name, plus, minus, at_s):
     return f"{name} {plus} {minus} pwl(0 0 {at_s:.6e} 0 {at_s + 100e-12:.6e} {BIAS_STEP_V})"
 
 
+def kick_vectors():
+    return [f"v(ring{k})" for k in range(NODES)] + [f"v({line})" for line in LINES]
+
+
+def sensed_dco(band, code, sources, ring_start):
+    """The DCO with every line split at its sense source"""
+    return dco_lines(band, code, f"{SENSE['bias_p'][1]} {SENSE['bias_n'][1]}", sources, ring_start,
+                     regulator_output=SENSE["vring"][1], fixed_outputs=f"{SENSE['bias_pf'][1]} {SENSE['bias_nf'][1]}")
+
+
 def kick_deck(env, name, band, code, plan):
     step = 1 / TARGET_HZ / STEPS_PER_CYCLE
-    saved = [f"v(ring{k})" for k in range(NODES)] + ["v(bias_p)", "v(bias_n)"]
-    lines = [f"Ring kicks and bias steps, band {band}, code {code}",
+    saved = kick_vectors()
+    lines = [f"Ring kicks and line steps, band {band}, code {code}",
              header(env, ["ring_bias", "fine_dac", "dco_ring"])]
-    lines += dco_lines(band, code, "dac_p dac_n",
-                       [step_source("vsense_p", "bias_p", "dac_p", plan.bias_p_step_s),
-                        step_source("vsense_n", "bias_n", "dac_n", plan.bias_n_step_s)],
-                       f"vring_start_in ring_start_in 0 pwl(0 {{vdd}} {START_RELEASE_NS - 0.1}n {{vdd}} "
-                       f"{START_RELEASE_NS}n 0)")
+    lines += sensed_dco(band, code,
+                        [step_source(source, line, driver, plan.step_times_s[line])
+                         for line, (source, driver) in SENSE.items()],
+                        f"vring_start_in ring_start_in 0 pwl(0 {{vdd}} {START_RELEASE_NS - 0.1}n {{vdd}} "
+                        f"{START_RELEASE_NS}n 0)")
     lines += [kick_source(plan),
               f".save {' '.join(saved)}",
               f".tran {step:.6e} {plan.stop_s:.6e} 0 {step:.6e}",
@@ -279,14 +300,18 @@ def fit_kicks(edges, kick_times, recovery_s, time=None, bias=()):
                    float(np.ptp(rising) / f0))
 
 
-def fit_bias_steps(edges, time, bias_p, bias_n, start_s):
-    """Sensitivity of the ring's frequency to bias_p and bias_n in Hz/V from every period after start_s
+def fit_bias_steps(edges, time, levels, start_s, lines=LINES):
+    """Sensitivity of the ring's frequency to every line in Hz/V from every period after start_s
 
     Each period between two crossings of one slot gives a frequency, regressed
-    on the mean of each bias line over that period, since the ring follows its
-    bias within a stage delay while the DAC settles far more slowly.
+    on the mean of each line over that period, since the ring follows its
+    lines within a stage delay while their drivers settle far more slowly.
+    Returns the sensitivities by line and the rms scatter of the periods.
     """
-    totals = {name: integral(time, values) for name, values in (("bias_p", bias_p), ("bias_n", bias_n))}
+    missing = [line for line in lines if line not in levels]
+    if missing:
+        raise BenchError(f"no waveform of {', '.join(missing)} for the sensitivities")
+    totals = {name: integral(time, levels[name]) for name in lines}
     frequency, means = [], {name: [] for name in totals}
     for slot in range(SLOTS):
         crossings = edges.times_s[(edges.slots == slot) & (edges.times_s > start_s)]
@@ -303,7 +328,7 @@ def fit_bias_steps(edges, time, bias_p, bias_n, start_s):
     columns = [("f", np.ones(len(frequency)))]
     columns += [(name, np.array(values) - np.mean(values)) for name, values in means.items()]
     values, residual = solve(columns, frequency, np.ones(len(frequency), dtype=bool))
-    return values["bias_p"], values["bias_n"], float(np.sqrt(np.mean(residual ** 2)))
+    return {name: values[name] for name in lines}, float(np.sqrt(np.mean(residual ** 2)))
 
 
 def frozen_states(time, nodes, edges, first_s, count):
@@ -326,22 +351,33 @@ def noise_header(env):
     """Models, cells and supplies without KLU, which breaks .noise"""
     cells = STD_CELLS.replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", f".include {cells}"]
-    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in ("fine_dac", "dco_ring")]
+    lines += [f".include {ROOT / 'spice' / (block + '.spice')}" for block in ("ring_bias", "fine_dac", "dco_ring")]
     lines += [".options reltol=1e-3",
               "vdda vdda 0 {vdd}", "vssa vssa 0 0", "vddd vddd 0 {vdd}", "vssd vssd 0 0"]
     return "\n".join(lines)
 
 
-def noise_deck(env, band, code, volts, state, bias_lines):
-    """Short-circuit noise into every ring node at one frozen state, and the bias lines' noise if asked
+def line_source(sensitivities):
+    """Noiseless output equal to the ring's frequency deviation in Hz, the sum of K v(line) over every line"""
+    missing = [line for line in LINES if line not in sensitivities]
+    if missing:
+        raise BenchError(f"no sensitivity to {', '.join(missing)}")
+    terms = " + ".join(f"({sensitivities[line]:.6e})*v({line})" for line in LINES)
+    return f"b{LINE_OUTPUT} {LINE_OUTPUT} 0 v={{{terms}}}"
+
+
+def noise_deck(env, band, code, volts, state, sensitivities=None):
+    """Short-circuit noise into every ring node at one frozen state, and the lines' noise if given sensitivities
 
     Every node is held through a noiseless resistor at its voltage in the
     state, so the noise at a node is its short-circuit noise current times
     that resistance. Returns the deck and the raw file of each analysis.
     """
     lines = [f"Ring noise at frozen state {state}, band {band}, code {code}", noise_header(env)]
-    lines += dco_lines(band, code, "dac_p dac_n", ["vsense_p bias_p dac_p 0", "vsense_n bias_n dac_n 0"],
-                       "vring_start_in ring_start_in 0 0")
+    lines += sensed_dco(band, code, [f"{source} {line} {driver} 0" for line, (source, driver) in SENSE.items()],
+                        "vring_start_in ring_start_in 0 0")
+    if sensitivities is not None:
+        lines.append(line_source(sensitivities))
     for node, value in enumerate(volts):
         source = f"vhold{node} hold{node} 0 dc {value:.6f}" + (" ac 1" if node == 0 else "")
         lines += [source, f"rhold{node} ring{node} hold{node} {HOLD_OHM} noisy=0"]
@@ -356,21 +392,22 @@ def noise_deck(env, band, code, volts, state, bias_lines):
 
     for node in range(NODES):
         analysis(f"v(ring{node})", f"state{state}_ring{node}.raw")
-    if bias_lines:
-        for name, output in BIAS_OUTPUTS.items():
-            analysis(output, f"{name}.raw")
+    if sensitivities is not None:
+        for output in (LINE_OUTPUT, *LINES):
+            analysis(f"v({output})", f"{output}.raw")
     lines += [".endc", ".end"]
     return "\n".join(lines), outputs
 
 
-def noise_decks(env, band, code, states):
-    """One deck for each frozen state, run side by side; the first also takes the bias lines' noise
+def noise_decks(env, band, code, states, sensitivities):
+    """One deck for each frozen state, run side by side; the first also takes the lines' noise
 
     Each noise analysis solves its operating point again, so a deck of its
     own for each state costs only one more netlist setup and halves the wall
     time of the noise run.
     """
-    return {f"noise_b{band}_c{code}_state{state}": noise_deck(env, band, code, volts, state, state == 0)
+    return {f"noise_b{band}_c{code}_state{state}":
+            noise_deck(env, band, code, volts, state, sensitivities if state == 0 else None)
             for state, volts in enumerate(states)}
 
 
@@ -470,31 +507,34 @@ def node_noise(name, vectors):
             {key: value / sum(shares.values()) for key, value in shares.items()})
 
 
-def line_cross_spectra(raws):
-    """Own and cross spectra of bias_p and bias_n from the DAC and bias generator, all and flicker alone
+def block_noise(name, vectors):
+    """Squared density of an output from each supply and bias block, all and flicker alone, and each group's share
 
-    A device's share of v(bias_p) - v(bias_n) gives its correlation,
-    Re(Hp Hn*) S = (|Hp|² S + |Hn|² S - |Hp - Hn|² S) / 2.
-    Also returns each group's share of every output.
+    Devices are independent, so the blocks' parts add in power. On the
+    combined output every line enters through its own sensitivity, which
+    keeps the correlation between lines that one device drives. Every block
+    must give some noise.
     """
-    spectra, flicker, shares = {}, {}, {}
-    for output, vectors in raws.items():
-        totals = {"ring": 0.0, "lines": 0.0, "bench": 0.0}
-        spectra[output], flicker[output] = 0.0, 0.0
-        for device, (power, flicker_power) in device_noise(output, vectors).items():
-            group = group_of(device)
-            totals[group] = totals[group] + power
-            if group == "lines":
-                spectra[output] = spectra[output] + power
-                flicker[output] = flicker[output] + flicker_power
-        shares[output] = {key: value / sum(totals.values()) for key, value in totals.items()}
+    blocks = {block: [0.0, 0.0] for block in LINE_BLOCKS}
+    totals = {"ring": 0.0, "lines": 0.0, "bench": 0.0}
+    for device, (power, flicker_power) in device_noise(name, vectors).items():
+        group = group_of(device)
+        totals[group] = totals[group] + power
+        if group == "lines":
+            blocks[block_of(device)][0] += power
+            blocks[block_of(device)][1] += flicker_power
+    silent = [block for block, (power, _) in blocks.items() if np.max(power) <= 0]
+    if silent:
+        raise BenchError(f"{name}: no noise from {', '.join(silent)}")
+    shares = {key: value / sum(totals.values()) for key, value in totals.items()}
+    return {block: (power, flicker_power) for block, (power, flicker_power) in blocks.items()}, shares
 
-    def pairs(values):
-        cross = (values["bias_p"] + values["bias_n"] - values["difference"]) / 2
-        return {("bias_p", "bias_p"): values["bias_p"], ("bias_n", "bias_n"): values["bias_n"],
-                ("bias_p", "bias_n"): cross}
 
-    return pairs(spectra), pairs(flicker), shares
+def block_lines(f_hz, blocks):
+    """One line of unit sensitivity for each block, its density already in Hz²/Hz, named by the block's cell"""
+    key = ("frequency", "frequency")
+    return {LINE_BLOCKS[block]: Line(f_hz, {"frequency": 1.0}, {key: power}, {key: flicker_power})
+            for block, (power, flicker_power) in blocks.items()}
 
 
 # Measurement
@@ -545,7 +585,7 @@ def kick_linearity(env, run_dir, band, code, charges_c=LINEARITY_CHARGES_C):
 def analyse_kicks(env, path, plan):
     """Kick shifts, sensitivities and frozen states from the kick transient's waveforms"""
     name = Path(path).stem
-    saved = [f"v(ring{k})" for k in range(NODES)] + ["v(bias_p)", "v(bias_n)"]
+    saved = kick_vectors()
     try:
         time, columns = read_wrdata(path, saved)
     except MeasureError as error:
@@ -556,11 +596,18 @@ def analyse_kicks(env, path, plan):
     threshold = float(env["SIGNOFF_VDD"]) / 2
     edges = ring_edges(time, nodes, threshold, FIRST_EDGE_NS * 1e-9)
 
-    # Fit the kicks, up to the first bias step
-    window = time < plan.bias_p_step_s
-    bias = [(line, columns[f"v({line})"][window]) for line in ("bias_p", "bias_n")]
-    kicks = fit_kicks(edges.before(plan.bias_p_step_s), plan.times_s, RECOVERY_PERIODS * edges.period_s,
-                      time[window], bias)
+    # Fit the sensitivities to the line steps
+    last_kick = plan.times_s[-1] + RECOVERY_PERIODS * edges.period_s
+    levels = {line: columns[f"v({line})"] for line in LINES}
+    sensitivities, scatter = fit_bias_steps(edges, time, levels, last_kick)
+    progress("sensitivities " + ", ".join(f"{line} {value / 1e6:.1f} MHz/V" for line, value in sensitivities.items())
+             + f", period scatter {scatter / 1e3:.1f} kHz rms")
+
+    # Fit the kicks up to the first step, the lines moving the ring through those sensitivities
+    window = time < plan.first_step_s
+    deviation = sum(sensitivities[line] * levels[line][window] for line in LINES)
+    kicks = fit_kicks(edges.before(plan.first_step_s), plan.times_s, RECOVERY_PERIODS * edges.period_s,
+                      time[window], [("lines", deviation)])
     ordered = np.sort(kicks.phases)
     gaps = np.diff(np.concatenate([ordered, ordered[:1] + 1]))
     if gaps.max() > MAX_PHASE_GAP:
@@ -569,20 +616,15 @@ def analyse_kicks(env, path, plan):
     progress(f"kicks: f0 {kicks.f0_hz / 1e6:.3f} MHz, fit residual {kicks.residual_s * 1e15:.0f} fs rms "
              f"over {kicks.edges_used} edges, rising slots within {kicks.slot_spread_s * 1e12:.2f} ps of even spacing")
 
-    # Fit the sensitivities to the bias steps
-    last_kick = plan.times_s[-1] + RECOVERY_PERIODS * edges.period_s
-    k_p, k_n, scatter = fit_bias_steps(edges, time, columns["v(bias_p)"], columns["v(bias_n)"], last_kick)
-    progress(f"K_p {k_p / 1e6:.1f} MHz/V, K_n {k_n / 1e6:.1f} MHz/V, period scatter {scatter / 1e3:.1f} kHz rms")
-
     # Freeze the ring once the last kick has settled
     states, phases = frozen_states(time, nodes, edges, plan.times_s[-1] + STATE_DELAY_PERIODS * edges.period_s,
                                    STATES)
-    return {"plan": plan, "kicks": kicks, "k_p": k_p, "k_n": k_n, "states": states, "state_phases": phases}
+    return {"plan": plan, "kicks": kicks, "sensitivities": sensitivities, "states": states, "state_phases": phases}
 
 
-def run_noise(env, run_dir, band, code, states, state_phases):
-    """Node noise by phase and the bias lines' cross spectra, and the CPU seconds of ngspice"""
-    decks = noise_decks(env, band, code, states)
+def run_noise(env, run_dir, band, code, states, state_phases, sensitivities):
+    """Node noise by phase, the lines' frequency noise by block, and the CPU seconds of ngspice"""
+    decks = noise_decks(env, band, code, states, sensitivities)
     for _, outputs in decks.values():
         for raw in outputs:
             (run_dir / raw).unlink(missing_ok=True)
@@ -612,20 +654,25 @@ def run_noise(env, run_dir, band, code, states, state_phases):
                 flicker[population].append(node_flicker[population])
     progress(f"bench drivers give at most {worst_share:.1e} of any node's noise")
 
-    # Read the bias lines
-    raws = {}
-    for output in BIAS_OUTPUTS:
-        frequencies, raws[output] = read_raw(run_dir / f"{output}.raw")
+    # Read each line's own noise
+    for line in LINES:
+        frequencies, vectors = read_raw(run_dir / f"{line}.raw")
         if not np.allclose(frequencies, f_hz):
-            raise BenchError(f"{output}.raw: frequency grid differs")
-    cross, flicker_cross, shares = line_cross_spectra(raws)
-    for output in ("bias_p", "bias_n"):
-        share = shares[output]
-        progress(f"{output} noise at 1 MHz: {np.sqrt(np.interp(6, np.log10(f_hz), cross[(output, output)])) * 1e9:.1f} "
-                 f"nV/rtHz from the DAC and bias generator, ring's own share {np.max(share['ring']):.1e}")
+            raise BenchError(f"{line}.raw: frequency grid differs")
+        power = sum(power for device, (power, _) in device_noise(line, vectors).items() if group_of(device) == "lines")
+        progress(f"{line} noise at 1 MHz: {np.sqrt(np.interp(6, np.log10(f_hz), power)) * 1e9:.1f} nV/rtHz "
+                 f"from the supply and bias blocks")
+
+    # Read the frequency noise of all the lines together, by block
+    frequencies, vectors = read_raw(run_dir / f"{LINE_OUTPUT}.raw")
+    if not np.allclose(frequencies, f_hz):
+        raise BenchError(f"{LINE_OUTPUT}.raw: frequency grid differs")
+    blocks, shares = block_noise(LINE_OUTPUT, vectors)
+    power = sum(power for power, _ in blocks.values())
+    progress(f"line frequency noise at 1 MHz: {np.sqrt(np.interp(6, np.log10(f_hz), power)) / 1e3:.2f} kHz/rtHz, "
+             f"ring's own share {np.max(shares['ring']):.1e}, bench's {np.max(shares['bench']):.1e}")
     return {"f_hz": f_hz, "phases": np.array(phases), "white": np.array(white),
-            "flicker": {key: np.array(value) for key, value in flicker.items()}, "cross": cross,
-            "flicker_cross": flicker_cross, "cpu_s": cpu}
+            "flicker": {key: np.array(value) for key, value in flicker.items()}, "blocks": blocks, "cpu_s": cpu}
 
 
 def measure(env, run_dir, band, code):
@@ -634,14 +681,9 @@ def measure(env, run_dir, band, code):
     started = own_cpu_s()
     progress(f"ring noise at band {band}, code {code}")
     kicks = run_kicks(env, run_dir, band, code)[0]
-    noise = run_noise(env, run_dir, band, code, kicks["states"], kicks["state_phases"])
+    noise = run_noise(env, run_dir, band, code, kicks["states"], kicks["state_phases"], kicks["sensitivities"])
     fit = kicks["kicks"]
-
-    # Collect the lines on the ring
-    # vring joins here (bandgap and regulator) once the ring moves off vdda, as a
-    # Line with its own sensitivity.
-    sensitivities = {"bias_p": kicks["k_p"], "bias_n": kicks["k_n"]}
-    lines = {"bias_lines": Line(noise["f_hz"], sensitivities, noise["cross"], noise["flicker_cross"])}
+    lines = block_lines(noise["f_hz"], noise["blocks"])
     isf = fit.shifts_s / kicks["plan"].charge_c
     ring = RingNoise(fit.f0_hz, NODES, fit.phases, isf, noise["phases"], noise["f_hz"], noise["white"],
                      noise["flicker"], lines)
@@ -669,9 +711,9 @@ def report(ring, noise):
         if peak == 0:
             continue
         progress(f"{population} flicker into one node at {ring.f_hz[column] / 1e6:g} MHz: up to {peak:.2f} pA/rtHz")
-    for name, line in ring.lines.items():
-        text = ", ".join(f"{key} {value / 1e6:.1f} MHz/V" for key, value in line.sensitivity_hz_per_v.items())
-        progress(f"{name}: {text}")
+    shares = noise.line_shares(1e6)
+    progress("shares of the line noise at 1 MHz: " + ", ".join(f"{name} {share * 100:.1f}%"
+                                                                 for name, share in shares.items()))
     total = float(sum(noise.at(1e6).values()))
     progress(f"estimated from the kicked ISF and .noise: L(1 MHz) = {10 * np.log10(total / 2):.1f} dBc/Hz, "
              f"1/f^3 corner {noise.corner_hz() / 1e3:.0f} kHz")

@@ -54,9 +54,27 @@ class PhaseNoise:
     f0_hz: float
     f_hz: np.ndarray
     components: dict
+    lines: tuple = ()
 
     def total(self):
         return sum(self.components.values())
+
+    def sources(self):
+        """S_phi by source, each line's white and flicker parts together and every other component alone"""
+        sources = {}
+        for name, values in self.components.items():
+            source = next((line for line in self.lines if name in (line, f"{line}_white", f"{line}_flicker")), name)
+            sources[source] = sources.get(source, 0.0) + values
+        return sources
+
+    def line_shares(self, f_hz):
+        """Each line's share of the lines' S_phi at f_hz"""
+        missing = [line for line in self.lines if line not in self.sources()]
+        if not self.lines or missing:
+            raise ModelError(f"no line components for {', '.join(missing) or 'any line'}")
+        values = {line: float(log_interpolate(self.f_hz, self.sources()[line], f_hz)) for line in self.lines}
+        total = sum(values.values())
+        return {line: value / total for line, value in values.items()}
 
     def at(self, f_hz):
         return {name: log_interpolate(self.f_hz, values, f_hz) for name, values in self.components.items()}
@@ -170,14 +188,20 @@ def phase_noise(ring_noise):
     components["ring_flicker"] = to_phase * flicker
 
     # Pass the lines through their sensitivities
+    # A line whose sources have no flicker (resistors and diodes alone) keeps its whole noise as white.
     for name, line in ring.lines.items():
-        if line.flicker_cross_v2_hz is None:
+        flicker = line.flicker_cross_v2_hz
+        if flicker is None:
             components[name] = line_density(line.sensitivity_hz_per_v, line.f_hz, line.cross_v2_hz, f_hz) / f_hz ** 2
             continue
-        white = {pair: line.cross_v2_hz[pair] - line.flicker_cross_v2_hz[pair] for pair in line.cross_v2_hz}
-        for part, cross in (("white", white), ("flicker", line.flicker_cross_v2_hz)):
-            components[f"{name}_{part}"] = line_density(line.sensitivity_hz_per_v, line.f_hz, cross, f_hz) / f_hz ** 2
-    return PhaseNoise(ring.f0_hz, f_hz, components)
+        if not any(np.any(np.asarray(values) != 0) for values in flicker.values()):
+            flicker = {}
+        white = {pair: line.cross_v2_hz[pair] - flicker.get(pair, 0.0) for pair in line.cross_v2_hz}
+        for part, cross in (("white", white), ("flicker", flicker)):
+            if cross:
+                components[f"{name}_{part}"] = (line_density(line.sensitivity_hz_per_v, line.f_hz, cross, f_hz)
+                                                / f_hz ** 2)
+    return PhaseNoise(ring.f0_hz, f_hz, components, tuple(ring.lines))
 
 
 def integrated_jitter_s(f_hz, s_phi, f0_hz, f_low=10e3, f_high=20e6):

@@ -461,14 +461,19 @@ def cross_check(lock, noise, detector_gain, detector_var, gains=None):
 
 
 def dco_sources(lock, noise, detector_gain):
-    """Return the rms jitter that each of the DCO's noise components leaves through 1 - T in lock."""
+    """Return the rms jitter that each of the DCO's noise sources leaves through 1 - T in lock.
+
+    A line's white and flicker parts count as one source where the noise
+    names its lines, and every other component is a source of its own.
+    """
     kp, ki = lock_gains(lock)
     system = closed_loop(tdc_gain(lock.gain_hz, lock.ref_hz), kp, ki, lock.taps, lock.ref_hz, detector_gain)
     f_hz = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, LINEAR_POINTS)
     rejection = np.abs(1 - frequency_response(system, f_hz, lock.ref_hz)) ** 2
     seconds_per_rad = 1 / (2 * np.pi * RATIO * lock.ref_hz)
     figures = {}
-    for name, values in getattr(noise, "components", {}).items():
+    sources = noise.sources() if hasattr(noise, "sources") else getattr(noise, "components", {})
+    for name, values in sources.items():
         part = SimpleNamespace(f_hz=noise.f_hz, total=lambda values=values: values)
         figures[name] = band_rms(f_hz, noise_psd(part, f_hz) * rejection) * seconds_per_rad
     return figures
@@ -517,7 +522,8 @@ def jitter(mode, lock, noise, seed, refs=REFS):
     progress(f"{mode}: random jitter estimate {rms * 1e12:.2f} ps rms from the run")
     progress(f"{mode}: linearised at {detector_gain:.3g} per LSB: {ps_list(linear_s)}")
     if components_s:
-        progress(f"{mode}: DCO noise by component through 1 - T: {ps_list(components_s)}")
+        progress(f"{mode}: DCO noise by source through 1 - T: {ps_list(components_s)}")
+        progress(f"{mode}: shares of the DCO's jitter through 1 - T: {share_list(components_s)}")
     if budget_s:
         progress(f"{mode}: linearised at 2 per LSB with q^2/12 (Budgets): {ps_list(budget_s)}")
     progress(f"{mode}: {cpu:.1f} CPU s")
@@ -528,6 +534,18 @@ def jitter(mode, lock, noise, seed, refs=REFS):
 
 def ps_list(figures):
     return ", ".join(f"{name} {value * 1e12:.2f}" for name, value in figures.items()) + " ps"
+
+
+def jitter_shares(figures):
+    """Return each source's share of the summed variance of independent rms jitter figures."""
+    total = sum(value**2 for value in figures.values())
+    if not total > 0:
+        raise ModelError("the sources give no jitter to share")
+    return {name: value**2 / total for name, value in figures.items()}
+
+
+def share_list(figures):
+    return ", ".join(f"{name} {share * 100:.1f}%" for name, share in jitter_shares(figures).items())
 
 
 def supply_jitter_pp_s(lock, hz_per_volt, ripple_v=0.02, ripple_hz=1e6, mode="tdc"):

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import ring_noise  # noqa: E402
+from model import sampled  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.noise import Line, PhaseNoise, RingNoise, integrated_jitter_s, phase_noise  # noqa: E402
 from simulation import BenchError  # noqa: E402
@@ -110,7 +111,7 @@ def test_isf_of_known_case():
         phases.append(phase)
         shifts.append(known_isf(phase) * plan.charge_c)
     print(f"{len(shifts)} kicks of {plan.charge_c * 1e15:g} fC, shifts up to {max(map(abs, shifts)) * 1e12:.2f} ps")
-    time, nodes = ring_waveform(kicked_cycles(kick_times, shifts), plan.bias_p_step_s)
+    time, nodes = ring_waveform(kicked_cycles(kick_times, shifts), plan.first_step_s)
     edges = ring_noise.ring_edges(time, nodes, VDD / 2, ring_noise.FIRST_EDGE_NS * 1e-9)
     fit = ring_noise.fit_kicks(edges, kick_times, ring_noise.RECOVERY_PERIODS * period)
     isf = fit.shifts_s / plan.charge_c
@@ -130,9 +131,11 @@ def test_bias_sensitivities_known_case():
     cycles = ring_noise.integral(time, frequency)
     _, nodes = ring_waveform(lambda t: np.interp(t, time, cycles), time[-1] + STEP_S / 2)
     edges = ring_noise.ring_edges(time, nodes, VDD / 2, 2e-9)
-    measured_p, measured_n, scatter = ring_noise.fit_bias_steps(edges, time, bias_p, bias_n, 3e-9)
-    print(f"K_p {measured_p / 1e6:.2f} MHz/V, K_n {measured_n / 1e6:.2f} MHz/V, scatter {scatter / 1e3:.2f} kHz")
-    check_catches([measured_p, measured_n], [k_p, k_n], 0.01)
+    measured, scatter = ring_noise.fit_bias_steps(edges, time, {"bias_p": bias_p, "bias_n": bias_n}, 3e-9,
+                                                  ("bias_p", "bias_n"))
+    print(f"K_p {measured['bias_p'] / 1e6:.2f} MHz/V, K_n {measured['bias_n'] / 1e6:.2f} MHz/V, "
+          f"scatter {scatter / 1e3:.2f} kHz")
+    check_catches([measured["bias_p"], measured["bias_n"]], [k_p, k_n], 0.01)
 
 
 def test_frozen_state_phase():
@@ -313,3 +316,127 @@ def test_malformed_ring_noise():
         phase_noise(ring)
     with pytest.raises(ModelError):
         integrated_jitter_s(GRID[10:], np.ones(len(GRID) - 10), F0)
+
+
+# Every supply and bias line into the ring
+
+LINE_K = {"bias_p": -436e6, "bias_n": 342e6, "bias_pf": -210e6, "bias_nf": 160e6, "vring": 550e6}
+
+
+def test_five_line_sensitivities_known_case():
+    # Steps as the kick run makes them, the vring step carrying bias_p and bias_pf with it through their diodes
+    start, tau = 5e-9, 1e-9
+    time = np.arange(0.0, 30e-9, STEP_S)
+
+    def step(index):
+        at = (index + 1) * start
+        return 0.02 * (1 - np.exp(-np.clip(time - at, 0, None) / tau)) * (time > at)
+
+    levels = {"bias_p": 0.40 + step(0) + 0.9 * step(4), "bias_n": 0.94 + step(1),
+              "bias_pf": 0.38 + step(2) + 0.8 * step(4), "bias_nf": 0.90 + step(3), "vring": 1.49 + step(4)}
+    frequency = F0 + sum(LINE_K[line] * (values - values[0]) for line, values in levels.items())
+    cycles = ring_noise.integral(time, frequency)
+    _, nodes = ring_waveform(lambda t: np.interp(t, time, cycles), time[-1] + STEP_S / 2)
+    edges = ring_noise.ring_edges(time, nodes, VDD / 2, 2e-9)
+    measured, scatter = ring_noise.fit_bias_steps(edges, time, levels, 3e-9)
+    print("read back " + ", ".join(f"{line} {value / 1e6:.2f} MHz/V" for line, value in measured.items())
+          + f", scatter {scatter / 1e3:.2f} kHz")
+    assert list(measured) == list(ring_noise.LINES)
+    check_catches([measured[line] for line in LINE_K], list(LINE_K.values()), 0.01)
+
+
+def test_missing_line_fails():
+    time = np.arange(0.0, 10e-9, STEP_S)
+    edges = ring_noise.ring_edges(*ring_waveform(lambda t: F0 * t, 10e-9), VDD / 2, 1e-9)
+    levels = {line: np.full(len(time), 0.5) for line in ring_noise.LINES if line != "vring"}
+    with pytest.raises(BenchError, match="no waveform of vring"):
+        ring_noise.fit_bias_steps(edges, time, levels, 3e-9)
+    with pytest.raises(BenchError, match="no sensitivity to bias_nf"):
+        ring_noise.line_source({line: 1e8 for line in ring_noise.LINES if line != "bias_nf"})
+
+
+def test_combined_line_is_the_sum():
+    volts = {"bias_p": 0.41, "bias_n": 0.95, "bias_pf": 0.37, "bias_nf": 0.88, "vring": 1.49}
+    source = ring_noise.line_source(LINE_K)
+    name, plus, minus, value = source.split(" ", 3)
+    assert (name, plus, minus) == ("bline_frequency", "line_frequency", "0")
+    expression = value.removeprefix("v={").removesuffix("}")
+    for line, level in volts.items():
+        expression = expression.replace(f"v({line})", repr(level))
+    measured = eval(expression, {"__builtins__": {}})
+    expected = sum(LINE_K[line] * volts[line] for line in volts)
+    print(f"combined line {measured / 1e6:.3f} MHz, expected {expected / 1e6:.3f} MHz")
+    check_catches(measured, expected, 1e-6)
+
+
+def line_vectors(missing=None):
+    """Device contributions to the combined line, one device in each block, the ring and a bench driver"""
+    f_hz = np.array([1e3, 1e6, 1e8])
+    devices = {"xbandgap": (2e3, 0.0), "xregulator": (3e3, 5e3), "xbias": (1e3, 8e3), "xfixed": (4e3, 2e3),
+               "xdac": (6e3, 6e3), "xring": (1e2, 1e2), "xband0_driver": (1e1, 0.0)}
+    vectors = {}
+    for block, (white, flicker) in devices.items():
+        if block == missing:
+            continue
+        device = f"onoise_m.{block}.xm1.msky130_fd_pr__nfet_01v8"
+        flicker_density = flicker * np.sqrt(1e6 / f_hz)
+        vectors[f"{device}_1overf"] = flicker_density
+        vectors[device] = np.sqrt(white ** 2 + flicker_density ** 2)
+    vectors["onoise_spectrum"] = np.sqrt(sum(values ** 2 for name, values in vectors.items()
+                                             if not name.endswith("1overf")))
+    return f_hz, vectors
+
+
+def test_block_noise_known_answer():
+    f_hz, vectors = line_vectors()
+    blocks, shares = ring_noise.block_noise("line_frequency", vectors)
+    print("at 1 MHz: " + ", ".join(f"{block} {np.sqrt(power[1]) / 1e3:.2f} kHz/rtHz"
+                                   for block, (power, _) in blocks.items()))
+    check_catches(blocks["xdac"][0], 6e3 ** 2 + 6e3 ** 2 * 1e6 / f_hz, 1e-9)
+    check_catches(blocks["xbias"][1], 8e3 ** 2 * 1e6 / f_hz, 1e-9)
+    assert agrees(blocks["xbandgap"][1], np.zeros(3), 1e-9)
+    # At 1 MHz the blocks give 195e6 Hz²/Hz, the ring 2e4 and the bench driver 1e2
+    assert shares["ring"][1] == pytest.approx(2e4 / (195e6 + 2e4 + 1e2), rel=1e-9)
+    assert shares["bench"][1] == pytest.approx(1e2 / (195e6 + 2e4 + 1e2), rel=1e-9)
+    assert sum(shares.values()) == pytest.approx(np.ones(3))
+    with pytest.raises(BenchError, match="no noise from xfixed"):
+        ring_noise.block_noise("line_frequency", line_vectors(missing="xfixed")[1])
+
+
+def test_block_lines_and_their_shares():
+    ring = flat_ring()
+    f_hz = ring.f_hz
+    blocks = {"xbandgap": (np.full(len(f_hz), 4e6), np.zeros(len(f_hz))),
+              "xregulator": (np.full(len(f_hz), 1e6) + 3e12 / f_hz, 3e12 / f_hz),
+              "xbias": (np.full(len(f_hz), 1e6), np.zeros(len(f_hz))),
+              "xfixed": (np.full(len(f_hz), 2e6), np.zeros(len(f_hz))),
+              "xdac": (np.full(len(f_hz), 1e6) + 1e12 / f_hz, 1e12 / f_hz)}
+    ring.lines = ring_noise.block_lines(f_hz, blocks)
+    noise = phase_noise(ring)
+    check_catches(noise.components["fine_dac_flicker"], 1e12 / f_hz ** 3, 1e-6)
+    check_catches(noise.components["bandgap_white"], 4e6 / f_hz ** 2, 1e-6)
+    assert "bandgap_flicker" not in noise.components
+
+    # At 1 MHz the lines carry 4, 4, 1, 2 and 2 MHz²/Hz, 13 in all
+    shares = noise.line_shares(1e6)
+    expected = {"bandgap": 4 / 13, "ring_regulator": 4 / 13, "bias_gen": 1 / 13, "ring_bias": 2 / 13,
+                "fine_dac": 2 / 13}
+    print("shares at 1 MHz: " + ", ".join(f"{name} {share:.4f}" for name, share in shares.items()))
+    assert sum(shares.values()) == pytest.approx(1.0, abs=1e-12)
+    check_catches([shares[name] for name in expected], list(expected.values()), 1e-6)
+    sources = noise.sources()
+    assert set(sources) == {"ring_white", "ring_flicker", *expected}
+    assert agrees(sources["fine_dac"], noise.components["fine_dac_white"] + noise.components["fine_dac_flicker"],
+                  1e-12)
+    with pytest.raises(ModelError, match="any line"):
+        PhaseNoise(F0, GRID, {"a_white": 1e-2 / GRID ** 2}).line_shares(1e6)
+
+
+def test_jitter_shares_add_to_one():
+    for figures in ({"ring_white": 3e-12, "fine_dac": 4e-12}, {"fine_dac": 4e-12, "ring_white": 3e-12}):
+        shares = sampled.jitter_shares(figures)
+        print("shares " + ", ".join(f"{name} {share:.3f}" for name, share in shares.items()))
+        assert sum(shares.values()) == pytest.approx(1.0, abs=1e-12)
+        check_catches([shares["ring_white"], shares["fine_dac"]], [0.36, 0.64], 1e-9)
+    with pytest.raises(ModelError):
+        sampled.jitter_shares({"ring_white": 0.0})
