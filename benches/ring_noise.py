@@ -252,9 +252,10 @@ class KickFit:
 def fit_kicks(edges, kick_times, recovery_s, time=None, bias=()):
     """Time shift of each kick and its ring0 phase from one least-squares fit of every clean edge
 
-    On top of fit_edges, the bias lines move the frequency (their integrals,
-    weighted by the sensitivities the fit finds) and the slots' spacing while
-    they settle from the ring's start, and every kick adds a jump to the
+    On top of fit_edges, each waveform in bias (a line, or the frequency
+    deviation that all the lines give) moves the frequency through its
+    integral, weighted as the fit finds, and the slots' spacing while the
+    lines settle from the ring's start, and every kick adds a jump to the
     phase of every edge after it. Edges from just before a kick to recovery_s
     after it are left out.
     """
@@ -320,11 +321,11 @@ def fit_bias_steps(edges, time, levels, start_s, lines=LINES):
             for name, total in totals.items():
                 means[name].append((np.interp(second, time, total) - np.interp(first, time, total)) / (second - first))
     if len(frequency) < 4 * SLOTS:
-        raise BenchError(f"{len(frequency)} periods after the bias steps, too few for the sensitivities")
+        raise BenchError(f"{len(frequency)} periods after the line steps, too few for the sensitivities")
     frequency = np.array(frequency)
     moves = {name: np.ptp(values) for name, values in means.items()}
     if min(moves.values()) < MIN_BIAS_MOVE_V:
-        raise BenchError(f"bias lines moved {moves} V after the steps, under {MIN_BIAS_MOVE_V} V")
+        raise BenchError(f"lines moved {moves} V after the steps, under {MIN_BIAS_MOVE_V} V")
     columns = [("f", np.ones(len(frequency)))]
     columns += [(name, np.array(values) - np.mean(values)) for name, values in means.items()]
     values, residual = solve(columns, frequency, np.ones(len(frequency), dtype=bool))
@@ -676,7 +677,7 @@ def run_noise(env, run_dir, band, code, states, state_phases, sensitivities):
 
 
 def measure(env, run_dir, band, code):
-    """ISF, device noise and bias-line noise of the ring at a lock point"""
+    """ISF, device noise and line noise of the ring at a lock point"""
     run_dir = Path(run_dir)
     started = own_cpu_s()
     progress(f"ring noise at band {band}, code {code}")

@@ -38,7 +38,8 @@ def write_inputs(path, corner, lock, noise, gain_scale):
               "target": lock.target, "taps": [float(tap) for tap in lock.taps], "ref_hz": lock.ref_hz,
               "noise": {"f0_hz": noise.f0_hz, "f_hz": [float(value) for value in noise.f_hz],
                         "components": {name: [float(value) for value in values]
-                                       for name, values in noise.components.items()}}}
+                                       for name, values in noise.components.items()},
+                        "lines": list(noise.lines)}}
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -49,7 +50,8 @@ def read_inputs(folder, corner):
         record = json.loads(path.read_text())
         noise = record["noise"]
         phase_noise = PhaseNoise(float(noise["f0_hz"]), np.array(noise["f_hz"], dtype=float),
-                                 {name: np.array(values, dtype=float) for name, values in noise["components"].items()})
+                                 {name: np.array(values, dtype=float) for name, values in noise["components"].items()},
+                                 tuple(noise["lines"]))
         point = dict(f_code0_hz=float(record["f_code0_hz"]), gain_hz=float(record["gain_hz"]),
                      scale=int(record["scale"]), target=int(record["target"]), taps=tuple(record["taps"]),
                      ref_hz=float(record["ref_hz"]))

@@ -21,7 +21,8 @@ REF_HZ = 40e6
 def made_up_noise():
     f_hz = np.geomspace(1e3, 100e6, 101)
     thermal = 2e-10 * (1e6 / f_hz) ** 2
-    return PhaseNoise(16 * REF_HZ, f_hz, {"bias_lines_flicker": thermal * 1e6 / f_hz, "ring_white": thermal})
+    return PhaseNoise(16 * REF_HZ, f_hz, {"fine_dac_flicker": thermal * 1e6 / f_hz, "fine_dac_white": thermal / 4,
+                                          "ring_white": thermal}, ("fine_dac",))
 
 
 def write_corner(folder, corner, changes=None):
@@ -43,6 +44,7 @@ def test_inputs_read_back(tmp_path):
     assert point["gain_hz"] == lock.gain_hz and point["scale"] == 48 and point["taps"] == lock.taps
     assert sampled.mode_lock_point("tdc", **point).code == pytest.approx(73.6)
     assert np.allclose(noise.total(), made_up_noise().total())
+    assert set(noise.sources()) == {"fine_dac", "ring_white"}
 
 
 def test_missing_inputs_fail(tmp_path):

@@ -440,3 +440,27 @@ def test_jitter_shares_add_to_one():
         check_catches([shares["ring_white"], shares["fine_dac"]], [0.36, 0.64], 1e-9)
     with pytest.raises(ModelError):
         sampled.jitter_shares({"ring_white": 0.0})
+
+
+def test_isf_with_the_lines_settling():
+    # The lines' frequency deviation settles from the ring's start through the kicks, as in the kick run
+    plan = ring_noise.kick_plan()
+    time = np.arange(0.0, plan.first_step_s, STEP_S)
+    deviation = 3e6 * np.exp(-time / 12e-9)
+    drift = ring_noise.integral(time, deviation)
+    shifts, phases = [], []
+    for kick in plan.times_s:
+        phase = (F0 * (kick - sum(shifts)) + np.interp(kick, time, drift)) % 1.0
+        phases.append(phase)
+        shifts.append(known_isf(phase) * plan.charge_c)
+    kicked = kicked_cycles(plan.times_s, shifts)
+    _, nodes = ring_waveform(lambda t: kicked(t) + np.interp(t, time, drift), time[-1] + STEP_S / 2)
+    edges = ring_noise.ring_edges(time, nodes, VDD / 2, ring_noise.FIRST_EDGE_NS * 1e-9)
+    expected = known_isf(np.array(phases))
+    fit = ring_noise.fit_kicks(edges, plan.times_s, ring_noise.RECOVERY_PERIODS / F0, time, [("lines", deviation)])
+    isf = fit.shifts_s / plan.charge_c
+    blind = ring_noise.fit_kicks(edges, plan.times_s, ring_noise.RECOVERY_PERIODS / F0).shifts_s / plan.charge_c
+    print(f"ISF read back within {np.max(np.abs(isf - expected)):.2f} s/C with the lines settling, "
+          f"{np.max(np.abs(blind - expected)):.2f} s/C without their column")
+    check_catches(isf, expected, 0.01)
+    assert not agrees(blind, expected, 0.01)
