@@ -14,7 +14,8 @@ from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
 from model.noise import GRID_POINTS, Line, RingNoise, periodic, phase_noise  # noqa: E402
 from dco_point import dco_lines  # noqa: E402
-from simulation import BenchError, REF_HZ, ROOT, STD_CELLS, header, progress, run_parallel  # noqa: E402
+from simulation import (BenchError, REF_HZ, ROOT, STD_CELLS, environment, header, progress, run_main,  # noqa: E402
+                        run_parallel)
 
 NODES = 16
 SLOTS = 2 * NODES
@@ -724,3 +725,17 @@ def report(ring, noise):
         text = ", ".join(f"{10 * np.log10(value):.1f} dB rad^2/Hz at {offset / 1e6:g} MHz"
                          for offset, value in zip(offsets, densities))
         progress(f"S_phi {name}: {text}")
+
+
+def main():
+    """The ring's noise alone at the band and code in RING_NOISE_BAND and RING_NOISE_CODE"""
+    env = environment()
+    try:
+        band, code = int(os.environ["RING_NOISE_BAND"]), int(os.environ["RING_NOISE_CODE"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"RING_NOISE_BAND and RING_NOISE_CODE must give the lock point: {error}")
+    measure(env, Path(env["SIGNOFF_DIR"]), band, code)
+
+
+if __name__ == "__main__":
+    run_main(main)
