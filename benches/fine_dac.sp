@@ -55,22 +55,22 @@ xdac vdda 0 vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p b
 * ring's tuning gates, eight stages, drains at half of vring on a supply of their own
 vring_load ring_supply 0 1.49
 vring_mid ring_mid 0 0.745
-xtune_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
+xtune_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
 
 .control
 set num_threads=1

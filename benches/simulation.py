@@ -139,18 +139,23 @@ def ring_start_source(release_ns):
 
 
 def parked_ring(prefix=""):
-    """Initial conditions of the ring held by start, ring1 to ring8 high
+    """Initial conditions of the ring held by start, ring2 to ring8 high
 
     Without them the held ring, its keepers fighting the hold, sent ngspice through every
-    stepping method to a pseudo-transient operating point, which with the regulator in the
-    deck could land on vring above vdda.
+    stepping method to a pseudo-transient operating point with vring above vdda. The hold on
+    vring leaves ring1, ring9 and ring10 between the rails (0.3 to 0.5 V at tt and ff_cold), so
+    those get guesses only. Forced to the rails, they flipped at the first step and stopped the
+    transient at ff_cold.
     """
     levels = {node: PARKED_HIGH_V if 1 <= node <= 8 else 0.0 for node in range(16)}
-    return ".ic " + " ".join(f"v({prefix}ring{node})={level:g}" for node, level in levels.items())
+    held = " ".join(f"v({prefix}ring{node})={level:g}" for node, level in levels.items() if node not in PARKED_LOOSE)
+    loose = " ".join(f"v({prefix}ring{node})={levels[node]:g}" for node in PARKED_LOOSE)
+    return f".ic {held}\n.nodeset {loose}"
 
 
-# The ring's supply, the regulator's output
+# The ring's high level on vring, and the nodes the hold leaves between the rails
 PARKED_HIGH_V = 1.49
+PARKED_LOOSE = (1, 9, 10)
 
 
 def digital_driver(node, level_high):

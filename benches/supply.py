@@ -55,8 +55,8 @@ REJECTION_HZ = 1e6
 # at half of vring. They draw from copies of vring, so the regulator's load stays the conductance above
 RING_BIAS = simulation.ROOT / "spice" / "ring_bias.spice"
 RING_STAGES = 8
-LOAD_PFET = "sky130_fd_pr__pfet_01v8_lvt L=0.5 W=32"
-LOAD_NFET = "sky130_fd_pr__nfet_01v8 L=0.5 W=16"
+LOAD_PFET = "sky130_fd_pr__pfet_01v8_lvt L=0.5 W=48 nf=6"
+LOAD_NFET = "sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=3"
 FIXED_NOISE_HZ = 1e6
 POLE_BAND = (1e3, 10e6)
 

@@ -23,19 +23,19 @@ C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=bias_p}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=vtop}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vring}
 T {tuning part, lvt so that bias_p stays 0.45 V up at code 255} 60 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M2 L=0.5 W=64 nf=8 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M2 L=0.5 W=48 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l5 lab=vring}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=bias_pf}
 C {lab_pin.sym} 320 -370 0 0 {name=l7 lab=vtop}
 C {lab_pin.sym} 320 -400 0 0 {name=l8 lab=vring}
-T {fixed part from the filtered mirror, its share sets the fine span} 360 -440 0 0 0.2 0.2 {}
+T {fixed part from the filtered mirror, half the tuning width, so the fine span overlaps the next band by a third at ss_hot} 360 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M3 L=0.5 W=48 nf=6 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l9 lab=vbot}
 C {lab_pin.sym} -20 500 0 0 {name=l10 lab=bias_n}
 C {lab_pin.sym} 20 530 0 0 {name=l11 lab=vssa}
 C {lab_pin.sym} 20 500 0 0 {name=l12 lab=vssa}
 T {tuning part, half the p side width} 60 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M4 L=0.5 W=32 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M4 L=0.5 W=24 nf=3 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 470 0 0 {name=l13 lab=vbot}
 C {lab_pin.sym} 280 500 0 0 {name=l14 lab=bias_nf}
 C {lab_pin.sym} 320 530 0 0 {name=l15 lab=vssa}
