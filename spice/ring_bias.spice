@@ -7,8 +7,8 @@ XMP1 enable_b enable vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMN1 enable_b enable vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 
 * bypass delay from enable
-* the bias generator's resistor with two thirds of its capacitor, so that this bypass ends inside the
-* bias generator's own, and the kick its bypass switch leaves on the reference is filtered here
+* the bias generator's resistor with 1.17 times its capacitor, so that this bypass ends 0.13 to 0.26 us
+* after the bias generator's own, once the kick its bypass switch leaves on nref has passed
 XR1 delay enable vssa sky130_fd_pr__res_xhigh_po_0p35 L=175
 XC1 delay vssa sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1
 XMN2 delay enable_b vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
@@ -21,11 +21,33 @@ XMN4 bypass delay vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 XMP4 bypass_b bypass vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1
 XMN5 bypass_b bypass vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 
-* copy of the bias generator's reference diode
-* Take the reference diode's own node, not the DAC's filtered nbias. nbias carries the DAC's 11 pF of
-* gates behind 100 kOhm and was still 0.04% low at 2 us, which this copy turned into 1 to 5% of the
-* ring's fixed current. The filter below is far narrower than nbias's.
-XMN6 pm nref vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4
+* copies of the bias generator's core
+* nref stays low while nbias draws its charge out of the reference diode through the bias generator's
+* 100 kOhm, by 0.25 mV at tt and 0.7 mV at ss_cold at the end of the wait. For each nanoampere so drawn, a
+* copy of the diode loses 1.66 to 1.67 times as much current as a copy of the core's degenerated branch at
+* every corner, so 2.5 branches less 1.5 diodes give the final current while nref settles.
+* the reference diode once, its own size
+XMN6 pc nref vssa vssa sky130_fd_pr__nfet_01v8 L=1 W=4
+* the degenerated branch 2.5 times, W=16 and four resistors each
+XMN17 pm nref ns vssa sky130_fd_pr__nfet_01v8 L=1 W=40
+XR4 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR5 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR6 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR7 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR8 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR9 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR10 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR11 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR12 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+XR13 ns vssa vssa sky130_fd_pr__res_xhigh_po_1p41 L=12.51
+
+* 1.5 diode currents out of pm
+* whole pfet units, since the difference carries 1.5 times any error in this ratio
+XMP16 pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4
+XMP17 pc pc vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4
+XMP18 pm pc vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4
+XMP19 pm pc vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4
+XMP20 pm pc vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4
 
 * pfet mirror on vdda
 * 1 to 10 into the nfet diode, wide for about 0.2 V of overdrive under bias_nf at 1.71 V
