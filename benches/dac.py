@@ -56,8 +56,8 @@ def dac_deck(env, start, end):
     for stage in range(1, STAGES + 1):
         drain_p = "sense_p" if stage == 1 else "mid"
         drain_n = "sense_n" if stage == 1 else "mid"
-        lines += [f"xload_p{stage} {drain_p} bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5",
-                  f"xload_n{stage} {drain_n} bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=32 L=0.5"]
+        lines += [f"xload_p{stage} {drain_p} bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5",
+                  f"xload_n{stage} {drain_n} bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5"]
     lines += ["vsense_p sense_p mid 0", "vsense_n mid sense_n 0"]
 
     saved = " ".join(f"v(fine{bit})" for bit in changed_bits(start, end))

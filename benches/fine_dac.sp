@@ -14,8 +14,8 @@ vdda vdda 0 {vdd}
 vring vring 0 1.49
 vddd vddd 0 {vdd}
 
-* enable held high
-venable enable_in 0 0
+* enable held high, and raised at 100 ns for the start-up run
+venable enable_in 0 dc 0 pwl(0 0 1 0)
 xenable enable_in 0 0 vddd vddd enable sky130_fd_sc_hd__inv_1
 xbias vdda 0 enable nbias nref bias_gen
 
@@ -52,32 +52,42 @@ xf7 level7 0 0 vddd vddd fine7 sky130_fd_sc_hd__inv_1
 
 xdac vdda 0 vring nbias fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 bias_p bias_n fine_dac
 
-* ring's tuning gates, eight stages, drains at half of vring on a supply of their own
+* ring's tuning pair, eight stages, drains at half of vring on supplies of their own
 vring_load ring_supply 0 1.49
 vring_mid ring_mid 0 0.745
-xtune_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xtune_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
-xtune_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=32 L=0.5
+vring_mid_n ring_mid_n 0 0.745
+xtune_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xtune_n1 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n2 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n3 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n4 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n5 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n6 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n7 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xtune_n8 ring_mid_n bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+
+* tuning currents as voltages for the noise runs, which need an input source of their own
+hring_p ring_p_out 0 vring_load 1
+hring_n ring_n_out 0 vring_mid_n 1
+vnoise_in noise_in 0 dc 0 ac 1
+rnoise_in noise_in 0 1k
+
+* test current into the reference diode's node, for the pole of the nbias filter
+inref_test 0 nref dc 0 ac 1u
 
 .control
 set num_threads=1
 * Sweep every code at DC in one sweep, each point starting from the last. Separate op runs for each
 * code needed gmin stepping and crashed ngspice part way through the sweep.
 echo "fine_dac: DC sweep of 256 codes"
-save v(bias_p) v(xdac.ncasc) v(xdac.xunary15.tail) v(xdac.xunary15.steer) v(xdac.dump) i(vdda) i(vring) @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
+save v(bias_p) v(xdac.ncasc) v(xdac.xunary15.tail) v(xdac.xunary15.steer) v(xdac.dump) i(vdda) i(vring) i(vring_load) i(vring_mid_n) @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
 * Tighten the tolerance for the sweep, since the default 0.1% of 300 uA is a third of an LSB.
 option reltol=1e-6
 dc vcode 0 255 1
@@ -85,6 +95,8 @@ option reltol=1e-3
 let idiode = @m.xdac.xndiode.msky130_fd_pr__nfet_01v8[id]
 let vdda_current = -i(vdda)
 let vring_current = -i(vring)
+let ring_p = -i(vring_load)
+let ring_n = -i(vring_mid_n)
 let line_p = v(bias_p)
 let casc_gate = v(xdac.ncasc)
 let mirror_drain = v(xdac.xunary15.tail)
@@ -105,7 +117,9 @@ end
 let code = 0
 while code < 256
   let now_ua = idiode[code]*1e6
-  echo "code $&code current_ua $&now_ua"
+  let ring_p_ua = ring_p[code]*1e6
+  let ring_n_ua = ring_n[code]*1e6
+  echo "code $&code current_ua $&now_ua ring_p_ua $&ring_p_ua ring_n_ua $&ring_n_ua"
   let code = code + 32
 end
 setplot const
@@ -113,6 +127,8 @@ let current = dc1.idiode
 let supply = dc1.vdda_current
 let ring_supply = dc1.vring_current
 let headroom = dc1.line_p
+let tuning_p = dc1.ring_p
+let tuning_n = dc1.ring_n
 destroy all
 
 * transfer figures
@@ -170,8 +186,10 @@ setplot new
 let fine_code = vector(256)
 setscale fine_code
 let current_ua = const.current*1e6
+let ring_p_ua = const.tuning_p*1e6
+let ring_n_ua = const.tuning_n*1e6
 set wr_vecnames
-wrdata fine_dac_sweep.txt current_ua
+wrdata fine_dac_sweep.txt current_ua ring_p_ua ring_n_ua
 setplot const
 
 * code steps, each from its own operating point
@@ -229,6 +247,76 @@ while case < 4
   echo "result step $&from_code -> $&to_code: $&before_ua -> $&final_ua uA, settle_ns $&settle_ns, glitch_lsb $&glitch_lsb, nbias_pp_mv $&nbias_mv, off_dc_lsb_at_300ns $&residue_lsb"
   setplot const
   let case = case + 1
+end
+
+* noise of the ring's tuning currents, relative to their DC value
+echo "fine_dac: noise of the tuning currents"
+* Save every node again, because noise and ac write nothing under the narrow save lists above.
+save all
+setplot const
+compose noise_codes values 0 255
+let case = 0
+while case < 2
+  setplot const
+  let at_code = noise_codes[case]
+  alter vcode dc = $&at_code
+  op
+  let dc_p = abs(i(vring_load))
+  let dc_n = abs(i(vring_mid_n))
+  set dc_p_text = "$&dc_p"
+  set dc_n_text = "$&dc_n"
+  set code_text = "$&at_code"
+  noise v(ring_p_out) vnoise_in dec 10 1k 100meg
+  setplot previous
+  let relative = db(onoise_spectrum/$dc_p_text)
+  let at_100k = relative[20]
+  let at_1meg = relative[30]
+  let at_10meg = relative[40]
+  echo "result noise code $code_text ring_p: dBc_per_hz $&at_100k at 100 kHz, $&at_1meg at 1 MHz, $&at_10meg at 10 MHz"
+  noise v(ring_n_out) vnoise_in dec 10 1k 100meg
+  setplot previous
+  let relative = db(onoise_spectrum/$dc_n_text)
+  let at_100k = relative[20]
+  let at_1meg = relative[30]
+  let at_10meg = relative[40]
+  echo "result noise code $code_text ring_n: dBc_per_hz $&at_100k at 100 kHz, $&at_1meg at 1 MHz, $&at_10meg at 10 MHz"
+  setplot const
+  let case = case + 1
+end
+
+* pole of the nbias filter with the DAC's gates on it, at the code the filter was first measured at
+echo "fine_dac: nbias filter"
+alter vcode dc = 74
+op
+ac dec 40 1k 10meg
+let filter_db = db(v(nbias)/v(nref))
+meas ac nbias_pole_hz when filter_db=-3
+let nbias_pole_khz = nbias_pole_hz/1e3
+echo "result nbias_pole_khz $&nbias_pole_khz"
+
+* start-up from enable at code 128, read at the end of the 2 us bias wait and later
+echo "fine_dac: start-up"
+setplot const
+let bit = 0
+while bit < 8
+  alter etoggle$&bit gain = 0
+  let bit = bit + 1
+end
+alter vcode dc = 128
+let dc_p = tuning_p[128]
+let dc_n = tuning_n[128]
+set dc_p_text = "$&dc_p"
+set dc_n_text = "$&dc_n"
+alter @venable[pwl] = [ 0 $&vsupply 100n $&vsupply 101n 0 ]
+tran 1n 12u 0 5n
+let start_p = -i(vring_load)
+let start_n = -i(vring_mid_n)
+foreach wait 2.1u 4.1u 8.1u
+  meas tran p_now find start_p at=$wait
+  meas tran n_now find start_n at=$wait
+  let p_off = (p_now/$dc_p_text - 1)*100
+  let n_off = (n_now/$dc_n_text - 1)*100
+  echo "result start at $wait after enable: ring_p off DC by $&p_off %, ring_n by $&n_off %"
 end
 .endc
 .end

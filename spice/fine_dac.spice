@@ -83,23 +83,31 @@ xbleed3 vdda vssa nbias ncasc vssa bias_p dump dac_unary
 xbleed4 vdda vssa nbias ncasc vssa bias_p dump dac_unary
 
 * output diodes and the mirror between them
-* L=0.5 matches the ring's tuning devices, so the copy ratio holds at every corner, and W=32 at 64 to
-* 319 uA is the density the ring was sized against.
-xpdiode bias_p bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
-xpmirror bias_n bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
-xndiode bias_n bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 mult=1 m=1
+* Units of 2 uA (two 1 uA devices) and diode fingers of 32 um (16 um for the bias_n diode) keep the current
+* density that the ring's copy was measured at, and give the diodes the gm to drive the ring's 96/48 um gates.
+* Flicker: 32 um2 of gate. L and the density belong to the copy, so area comes only with current, and 2 uA units
+* buy twice the area of 1 uA units. White noise: 0.17 V of overdrive at code 0 to 0.40 V at code 255 (tt), set by
+* the same density.
+xpdiode bias_p bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=2 ad=9.28 as=18.56 pd=64.58 ps=129.16 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 mult=1 m=1
+* The copy matches xpdiode, so bias_n takes exactly the bias_p current.
+xpmirror bias_n bias_p vring vring sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=2 ad=9.28 as=18.56 pd=64.58 ps=129.16 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 mult=1 m=1
+* Flicker: 16 um2 of gate, for the same reason as xpdiode. White noise: 0.11 V of overdrive at code 0 to 0.26 V
+* at code 255 (tt), the tuning nfets' density at L=0.5.
+xndiode bias_n bias_n vssa vssa sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 nrd=0.0090625 nrs=0.0090625 sa=0 sb=0 sd=0 mult=1 m=1
 
 * Dump into a copy of the bias_p diode, so a cascode drain sits in bias_p's range in both states.
-xdump dump dump vring vring sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0.00906 nrs=0.00906 sa=0 sb=0 sd=0 mult=1 m=1
+xdump dump dump vring vring sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5 nf=2 ad=9.28 as=18.56 pd=64.58 ps=129.16 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 mult=1 m=1
 
 * cascode gate
-* Two units through a pfet mirror into a W=0.42 L=6 diode set ncasc. That keeps the mirror drains 0.33 V
-* up at ff_cold, their lowest, and leaves a cascode 0.12 V at ss_cold, where bias_p is lowest. The W=10
-* L=10 gate holds ncasc while the cells switch.
-xcasc_sink casc_ref nbias vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=5.75 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xcasc_ref casc_ref casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcasc_source ncasc casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xcasc_diode ncasc ncasc vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 mult=1 m=1
+* Four 2 uA branches, each a W=2 L=5.75 sink through a pfet mirror into a W=0.42 L=6 diode, set ncasc. That keeps
+* the mirror drains 0.33 V up at ff_cold, their lowest, and leaves a cascode 0.12 V at ss_cold, where bias_p is
+* lowest. The 8 uA charges ncasc and its 766 cascode gates while the bias generator's bypass is still on, so the
+* cells start before nbias goes behind its filter. Cells that start later lift nbias through their mirrors' gates.
+* The W=10 L=10 gate holds ncasc while the cells switch.
+xcasc_sink casc_ref nbias vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=5.75 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=4 m=4
+xcasc_ref casc_ref casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=4 m=4
+xcasc_source ncasc casc_ref vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=4 m=4
+xcasc_diode ncasc ncasc vssa vssa sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69048 nrs=0.69048 sa=0 sb=0 sd=0 mult=4 m=4
 xcasc_hold vssa ncasc vssa vssa sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wire estimate, summing lines across 38 cells

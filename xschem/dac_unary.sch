@@ -13,32 +13,32 @@ C {ipin.sym} -300 -310 0 0 {name=p4 lab=on}
 C {opin.sym} -300 -280 0 0 {name=p5 lab=out}
 C {iopin.sym} -300 -250 0 0 {name=p6 lab=dump}
 T {current source} -100 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=5.75 W=1 nf=1 mult=16 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=5.75 W=1 nf=1 mult=32 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vssa}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vssa}
-T {sixteen unit devices in parallel, so a cell equals 16 unit cells} 40 40 0 0 0.2 0.2 {}
+T {32 devices in parallel, two a unit, so a cell equals 16 unit cells, sized for noise as in dac_binary} 40 40 0 0 0.2 0.2 {}
 T {cascode} -100 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN5 L=0.5 W=1 nf=1 mult=16 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MN5 L=0.5 W=1 nf=1 mult=32 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l21 lab=steer}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=ncasc}
 C {lab_pin.sym} 20 -170 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 20 -200 0 0 {name=l24 lab=vssa}
-T {weak inversion at 1 uA a unit, so it needs about 0.1 V} 40 -160 0 0 0.2 0.2 {}
+T {weak inversion at 1 uA a device, so it needs about 0.1 V} 40 -160 0 0 0.2 0.2 {}
 T {steering pair} 200 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=16 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -200 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=32 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -230 0 0 {name=l5 lab=out}
 C {lab_pin.sym} 230 -200 0 0 {name=l6 lab=on}
 C {lab_pin.sym} 270 -170 0 0 {name=l7 lab=steer}
 C {lab_pin.sym} 270 -200 0 0 {name=l8 lab=vssa}
-T {sixteen unit switches} 290 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=16 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two switches a unit} 290 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=32 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 0 {name=l9 lab=dump}
 C {lab_pin.sym} 480 -200 0 0 {name=l10 lab=on_b}
 C {lab_pin.sym} 520 -170 0 0 {name=l11 lab=steer}
 C {lab_pin.sym} 520 -200 0 0 {name=l12 lab=vssa}
-T {sixteen unit dump switches} 540 -160 0 0 0.2 0.2 {}
+T {two dump switches a unit} 540 -160 0 0 0.2 0.2 {}
 T {local inverter} 700 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -200 0 0 {name=MP1 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -230 0 0 {name=l13 lab=vdda}
