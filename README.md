@@ -7,7 +7,11 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 ```
  ref ──┬──────────────────────────────────────────► phase_sampler ─ code[15:0], count_early/late[5:0] ─► pll_ctrl
        │                                             ▲ phase[15:0]   ▲ count[5:0]                     │ band[3:0], fine[7:0]
-       │  bias_gen ─► fine_dac ─ bias_p, bias_n ─► dco_ring ─ ring[15:0] ─► phase_buffer ×16 ─► phase[15:0]
+       │  bandgap ─► ring_regulator ─ vring ─────────┐  ring, bank and the DAC's output diodes on vring
+       │  bias_gen ─► fine_dac ─ bias_p/n ───────────┤
+       │  bias_gen ─► ring_bias ─ bias_pf/nf ────────┤  fixed current, filtered near 10 kHz
+       │                                             ▼
+       │                                         dco_ring ─ ring[15:0] ─► phase_buffer ×16 ─► phase[15:0]
        │                                             ▲ band[3:0]    │ one tap on every node (3 used, 13 dummy)
        │                                             └── pll_ctrl   ├─ tap 0 ─► div16 + 2 stages ─► count[5:0]
        │                                                            ├─ tap 0 ─► div2 ─► out_buffer ─► clk320
