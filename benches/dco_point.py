@@ -3,7 +3,7 @@ import math
 import os
 
 from simulation import (BenchError, bus, digital_driver, figures, half_supply, header, progress,
-                        parked_ring, ring_start_source, run_parallel, REF_HZ)
+                        parked_ring, ring_start_source, run_parallel, supply_nodesets, REF_HZ)
 
 TRAN_STEP = "25p"
 PHASE_LOAD = "56f"
@@ -120,9 +120,7 @@ def dco_lines(band, code, dac_outputs="bias_p bias_n", sense=(), ring_start=RING
 
 
 def nodesets():
-    """Guesses for the supplies at the operating point"""
-    guesses = {"vref": 1.235, "vring": 1.49}
-    return ".nodeset " + " ".join(f"v({node})={value:g}" for node, value in guesses.items())
+    return supply_nodesets()
 
 
 # DCO tuning at the corner

@@ -138,6 +138,18 @@ def ring_start_source(release_ns):
     return f"vring_start_in ring_start_in 0 pwl(0 {{vdd}} {release_ns - 0.05:g}n {{vdd}} {release_ns:g}n 0)"
 
 
+def supply_nodesets(prefix=""):
+    """Guesses for the supplies and the fixed-current mirror at the operating point
+
+    Without them the mirror's operating point at ss_hot put its degenerated branch's source at
+    684 kV and both fixed lines off, a solution of the models alone that the DC solver reached
+    with no stepping at all.
+    """
+    guesses = {"vref": 1.235, "vring": 1.49, "xfixed.pc": 1.0, "xfixed.pm": 1.0, "xfixed.ns": 0.1,
+               "xfixed.nm": 0.74, "xfixed.nd": 1.1, "xfixed.pd": 0.42, "bias_pf": 0.42, "bias_nf": 1.1}
+    return ".nodeset " + " ".join(f"v({prefix}{node})={value:g}" for node, value in guesses.items())
+
+
 def parked_ring(prefix=""):
     """Initial conditions of the ring held by start, ring2 to ring8 high
 
