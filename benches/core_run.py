@@ -35,6 +35,7 @@ FIT_TOLERANCE = 0.05
 
 # vring may move by at most this much over the checked references (design review DR-38)
 VRING_DEPARTURE_V = 2e-3
+VRING_GRID_S = 10e-12
 
 # The measured response may differ from the fitted gain by the DAC's settling and the
 # fit's error, but not by a factor of two, and never in sign
@@ -222,7 +223,11 @@ def judge_core(run_dir, window, fit):
 
 
 def vring_departure(run_dir, from_s):
-    """Largest move of vring from its mean after the placed reference"""
+    """Largest move of vring's mean over a DCO period from its mean after the placed reference
+
+    The ring's own ripple at 640 MHz repeats every cycle and moves no phase from one reference
+    to the next, so vring is averaged over one period before its departure is taken.
+    """
     try:
         table = np.loadtxt(run_dir / "vring.dat", skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
@@ -233,7 +238,14 @@ def vring_departure(run_dir, from_s):
     window = time >= from_s
     if window.sum() < 10:
         raise BenchError(f"vring.dat holds {window.sum()} points after {from_s * 1e9:.1f} ns")
-    held = values[window]
+
+    # Average over one DCO period on a uniform grid
+    grid = np.arange(from_s, time[-1], VRING_GRID_S)
+    uniform = np.interp(grid, time, values)
+    span = max(1, round(1 / (16 * REF_HZ) / VRING_GRID_S))
+    if len(uniform) <= span:
+        raise BenchError(f"vring.dat spans less than a DCO period after {from_s * 1e9:.1f} ns")
+    held = np.convolve(uniform, np.ones(span) / span, mode="valid")
     return float(np.max(np.abs(held - held.mean())))
 
 

@@ -14,9 +14,11 @@ MIDDLE_CODE = 128
 MEASURED_PERIODS = 4
 
 # The ring's start kicks bias_p, bias_n and the bank's plates, and band 0 at code 0
-# takes about 30 ns to come within 0.05% of its settled frequency. A band switch in
-# the running ring disturbs the plates less, and a switch of one bit settles with a
-# time constant of about 6 ns. Ranking bands needs far less.
+# takes about 30 ns to come within 0.05% of its settled frequency. The held ring draws
+# more than the running one, so vring also overshoots at the start, by 37 mV at ss_hot,
+# and 30 ns later the ring still runs 0.15% fast (note "Ring on vring: the start's
+# overshoot"). A band switch in the running ring disturbs the plates less, and a switch
+# of one bit settles with a time constant of about 6 ns. Ranking bands needs far less.
 SETTLE_NS = 30
 SWITCH_SETTLE_NS = 6
 RANKING_SETTLE_NS = 10

@@ -164,7 +164,8 @@ def ngspice_measure(env, run_dir, tag):
         points, cpu = {}, 0.0
         for start in range(0, len(names), DECKS_AT_ONCE):
             group = {name: decks[name] for name in names[start:start + DECKS_AT_ONCE]}
-            measured, seconds = dco_point.band_sweeps(env, run_dir, group, dco_point.RANKING_SETTLE_NS)
+            # The logic's DCO interpolates these points with the DAC step's, so they wait as long
+            measured, seconds = dco_point.band_sweeps(env, run_dir, group, dco_point.SETTLE_NS)
             points.update(measured)
             cpu += seconds
         return points, cpu

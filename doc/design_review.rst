@@ -287,14 +287,22 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        cannot move onto vring, and on vdda it takes the cascode's room.
      - Serious
      - Starving pfets and the bias_p diode widened until 0.45 V is left for cascoded unit cells.
-     - Not built yet (the ring and its DAC on vring).
+     - Built. The ring's tuning pfets are pfet_01v8_lvt 96 µm by 0.5 µm, the DAC's bias_p diode an
+       lvt pfet of two 32 µm fingers on vring, and the unit cells are cascoded. bias_p at code 255
+       is at least 0.52 V at every corner and crossing (0.658 V at tt, 0.679 at ss_hot, 0.663 at
+       ff_cold, 0.522 at ss_cold), and the INL is 2.4 to 5.7 LSB, monotonic at every corner
+       (``benches/fine_dac.sp`` through ``benches/run_block.py``, ``doc/notes/fine-dac.md``,
+       schematic).
    * - DR-32
      - The settling run's behavioural DCO takes its frequency straight from the code, so the DAC's
        settling, nonlinearity and kicks never reach the loop that ``loop.locked`` judges.
      - Serious
      - The settling run carries the transistor DAC, bias generator, bandgap and regulator, and its
        ring is fitted to the bias voltages and vring.
-     - Not built yet (the ring and its DAC on vring).
+     - Waits for the settling run's ring fitted to the bias lines and vring, which comes after the
+       ring's layout and the logic's flow and is listed in ``signoff/pending`` as
+       ``settling_run_dac``. The ``model`` bench carries the DAC's measured step with the ring
+       running meanwhile.
    * - DR-33
      - The ``bank`` bench takes each bit's step at one small-signal point, where the switch
        junctions do not swing as they do in the ring.
@@ -335,8 +343,11 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        reference-clocked logic sees the count unchanged over four references.
      - Built in ``sequencer``. Logic case ``ring_latched``: one start pulse, then lock. A ring that
        stays stopped after three pulses ends in ``band_fail`` (``no_band_ring_stopped``,
-       ``doc/notes/logic-dead-ring.md``). The transistor start-up in the ``supply`` and ``dco``
-       benches is not built yet.
+       ``doc/notes/logic-dead-ring.md``). On transistors, every DCO, model, power and loop deck
+       holds the ring by start at its operating point with vring and the bias lines settled, and
+       releases it in the first nanosecond. The hold on vring leaves a static ring at every corner
+       tried, though not in its intended pattern (``doc/notes/dco_ring-held-operating-point.md``). A
+       ring start from a cold enable on transistors is not run.
    * - DR-37
      - Keeping the band nearer the target at code 128 can leave 0.3 to 0.5% of f on the short side,
        less than the drift the fine range must follow.
@@ -359,10 +370,11 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - The model carries the DAC's measured step response, and the DAC keeps its time constant at
        5 ns or less.
-     - The ``model`` bench measures the ring's frequency after a 64-code step with the ring running
-       and carries it as taps in both loop forms. The DAC takes 6.5 to 10.0 ns to 63% of the step,
-       over the 5 ns, so ``dac_time_constant`` is pending until the cascoded DAC
-       (``doc/notes/fine-dac-step-lag.md``).
+     - The ``dac`` bench steps ``fine_dac`` by 64 codes up and down at codes 0, 128 and 255 into the
+       ring's own tuning gates, and row ``dac_time_constant`` (at most 5 ns) reads 2.82 ns at tt,
+       3.27 at ss_hot and 2.44 at ff_cold, with 2.55 to 3.20 ns at the crossings (schematic,
+       ``doc/notes/fine-dac.md``). The ``model`` bench measures the ring's own step after a 64-code
+       step at the lock code and carries it as taps in both loop forms.
    * - DR-40
      - A reference gap during band search is summed into the measurement in progress, and the loss
        is never acted on. With a 1 µs gap in a code-0 or code-255 window, the search kept band 3
@@ -449,17 +461,21 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - A standing current of about 64 units in the DAC's output diodes, and the DAC's time
        constant of at most 5 ns judged at codes 0 and 255 and at the lock code at every corner.
-     - Not built yet. It comes with the ring's current on vring, the second step of the DCO's
-       second cut, and is listed in ``signoff/pending`` under ``dac_time_constant``.
+     - Built. 64 standing units of 2 µA flow in the bias_p diode at every code, so the diodes carry
+       140 to 163 µA at code 0. The ``dac`` bench judges the time constant at codes 0, 128 and 255,
+       and the worst step is 64 to 0 at every corner (``doc/notes/fine-dac.md``, schematic).
    * - DR-46
      - A mirror filtered near 100 kHz has a time constant of 1.6 µs and no start-up bypass, so the
        ring is some 24% slow at the end of the 2 µs wait and still drifting during calibration.
      - Serious
      - The filter is bypassed for the first microsecond after enable, and its node is within 0.1%
        of its final value at the end of the wait at every corner and crossing.
-     - Not built yet. It comes with the ring's supply and fixed-current mirror (the first two steps
-       of the DCO's second cut), whose ``supply`` bench gives the start-up figures, and is listed in
-       ``signoff/pending`` under ``fixed_current_startup``.
+     - Built in ``ring_bias``. The mirror copies both branches of the bias generator's core, 2.5
+       degenerated branches less 1.5 reference diodes, so that the shortfall of nref while nbias
+       charges cancels, and its 10 kHz filter is bypassed until 0.13 to 0.26 µs after the bias
+       generator's own bypass ends. The ``supply`` bench prints the fixed current's error at the end
+       of the 2 µs wait: −0.019% at tt, 0.038% at ss_hot, 0.002% at ff_cold and at most −0.057% at
+       the crossings, within 0.1% everywhere (``doc/notes/ring-bias.md``, schematic).
    * - R-1
      - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
        reference. One good sample on each wrap of the phase word clears the bad count, so lock

@@ -25,7 +25,7 @@ JITTER_LIMIT_S = {"tdc": 15e-12, "bang_bang": 25e-12}
 JITTER_MARGIN = 0.9
 
 # Candidates in eighths of the acquisition unit, up to the acquisition gains
-CANDIDATES = {"tdc": (range(24, 49, 4), range(8, 49, 4)), "bang_bang": (range(16, 65, 4), range(8, 65, 4))}
+CANDIDATES = {"tdc": (range(8, 49, 4), range(4, 49, 4)), "bang_bang": (range(8, 65, 4), range(4, 65, 4))}
 
 
 def progress(message):

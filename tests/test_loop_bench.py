@@ -115,6 +115,17 @@ def test_vring_dip_within_two_millivolts_passes(tmp_path, capsys):
     assert 1.2 < departure < 1.5
 
 
+def test_vring_ripple_at_the_ring_frequency_is_not_a_departure(tmp_path, capsys):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines)
+    time = np.arange(0, 400e-9, 20e-12)
+    ripple = 1.49 + 3e-3 * np.sin(2 * np.pi * 640e6 * time)
+    (tmp_path / "vring.dat").write_text("time v(xcore.vring)\n" +
+                                        "\n".join(f"{t:e} {v:.6f}" for t, v in zip(time, ripple)) + "\n")
+    assert core_run.judge_core(tmp_path, window=10, fit=FIT)
+    assert simulation.figures(capsys.readouterr().out)["core_vring_departure_mv"] < 0.2
+
+
 def test_vring_dip_over_two_millivolts_fails(tmp_path, capsys):
     fines = acting(145, 142)
     write_run(tmp_path, ramp(fines), fines, vring_dip_v=3e-3)
