@@ -80,10 +80,10 @@ module registers (
             tdc_integral           <= 8'd6;
             bang_proportional      <= 8'd8;
             bang_integral          <= 8'd16;
-            tdc_proportional_lock  <= 8'd36;
-            tdc_integral_lock      <= 8'd48;
-            bang_proportional_lock <= 8'd24;
-            bang_integral_lock     <= 8'd52;
+            tdc_proportional_lock  <= 8'd16;
+            tdc_integral_lock      <= 8'd24;
+            bang_proportional_lock <= 8'd16;
+            bang_integral_lock     <= 8'd24;
             start_wait             <= 8'd80;
         end else if (write)
             case (address)

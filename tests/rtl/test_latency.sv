@@ -23,7 +23,7 @@ module test_latency;
 
     // Reset gains at addresses 5 to 8, first address in the low byte
     localparam logic [31:0] ACQUISITION_RESET = {8'd16, 8'd8, 8'd6, 8'd6};
-    localparam logic [31:0] LOCK_RESET        = {8'd52, 8'd24, 8'd48, 8'd36};
+    localparam logic [31:0] LOCK_RESET        = {8'd24, 8'd16, 8'd24, 8'd16};
 
     logic        ref_clock      = 1'b0;
     logic        reset_n;
@@ -328,8 +328,8 @@ module test_latency;
             check($sformatf("in-lock gain %0d written", k), data == 8'(8'hA1 + k));
             register_write(4'(TDC_PROPORTIONAL + k), LOCK_RESET[8 * k +: 8]);
         end
-        check("in-lock gains reach the filter", dut.filter.tdc_proportional_lock == 8'd36 &&
-              dut.filter.bang_integral_lock == 8'd52 && dut.filter.tdc_proportional == 8'd6);
+        check("in-lock gains reach the filter", dut.filter.tdc_proportional_lock == 8'd16 &&
+              dut.filter.bang_integral_lock == 8'd24 && dut.filter.tdc_proportional == 8'd6);
         register_write(CONTROL, 8'h00);
 
         // Configure manual mode with an integer gain

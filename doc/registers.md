@@ -53,10 +53,10 @@ Both sets share addresses 0x5 to 0x8, and the gain page bit in control picks the
 
 | address | page 0 (acquisition) | page 1 (in lock) | page 1 reset value |
 |---|---|---|---|
-| 0x5 | TDC Kp, units of 1/16 | TDC Kp, units of 1/128 | 0x24 (3/4 of the acquisition reset value) |
-| 0x6 | TDC Ki, units of 1/1024 | TDC Ki, units of 1/8192 | 0x30 (the acquisition reset value) |
-| 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x18 (3/8 of the acquisition reset value) |
-| 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x34 (about 2/5 of the acquisition reset value) |
+| 0x5 | TDC Kp, units of 1/16 | TDC Kp, units of 1/128 | 0x10 (1/3 of the acquisition reset value) |
+| 0x6 | TDC Ki, units of 1/1024 | TDC Ki, units of 1/8192 | 0x18 (1/2 of the acquisition reset value) |
+| 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x10 (1/4 of the acquisition reset value) |
+| 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x18 (3/16 of the acquisition reset value) |
 
 The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 4 (the sampled phase more than 2 LSB from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
 
@@ -121,7 +121,7 @@ The gain scale s is unsigned with 1.0 = 64, which covers the calibration range o
 | integrator | clamp(integrator − I) |
 | output level | clamp(integrator − P), using the new integrator |
 
-clamp limits a value to 0..0x7F80000, so the output code stays within 0..255 and the integrator cannot wind up. With the acquisition reset gains and s = 64, P is 3e/8 code and I is 3e/512 code. With the in-lock reset gains, P is e/8 code and I is 5e/8192 code in TDC mode. The integrator steps by exactly the same amount for e = +1 and −1 in both gain sets at every gain scale.
+clamp limits a value to 0..0x7F80000, so the output code stays within 0..255 and the integrator cannot wind up. With the acquisition reset gains and s = 64, P is 3e/8 code and I is 3e/512 code. With the in-lock reset gains, P is e/8 code and I is 3e/1024 code in TDC mode. The integrator steps by exactly the same amount for e = +1 and −1 in both gain sets at every gain scale.
 
 A first-order sigma-delta adds the carry of a 4-bit accumulator, fed with bits [18:15] of the output level, to bits [26:19], and the result drives fine. In TDC mode an invalid code leaves the integrator and the output level unchanged, while the sigma-delta keeps running. In bang-bang mode every reference updates the filter.
 
