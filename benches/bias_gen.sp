@@ -40,22 +40,22 @@ cload_p bias_p 0 1p
 cload_n bias_n 0 1p
 vring ring_mid 0 0.745
 vring_supply ring_supply 0 1.49
-xstarve_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=64 L=0.5
-xstarve_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
-xstarve_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5
+xstarve_p1 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_p2 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_p3 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_p4 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_p5 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_p6 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_p7 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_p8 ring_mid bias_p ring_supply ring_supply sky130_fd_pr__pfet_01v8_lvt W=96 nf=12 L=0.5
+xstarve_n1 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xstarve_n2 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xstarve_n3 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xstarve_n4 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xstarve_n5 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xstarve_n6 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xstarve_n7 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
+xstarve_n8 ring_mid bias_n 0 0 sky130_fd_pr__nfet_01v8 W=48 nf=6 L=0.5
 
 .control
 set num_threads=1

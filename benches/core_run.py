@@ -75,7 +75,7 @@ def core_deck(env, run_dir, fit, scale, offset_lsb, stop_ns):
     # independent of the logic.
     lines += ["vbias_enable_in bias_enable_in 0 0",
               "xbias_enable bias_enable_in vssd vssd vddd vddd bias_enable sky130_fd_sc_hd__inv_2",
-              ring_start_source(RING_START_NS), parked_ring("xcore."), supply_nodesets("xcore."),
+              ring_start_source(RING_START_NS), parked_ring("xcore.", loose=()), supply_nodesets("xcore."),
               "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2",
               f"vdivider_in divider_in 0 pwl(0 {{vdd}} {DIVIDER_RELEASE_NS}n {{vdd}} {DIVIDER_RELEASE_NS + 0.05:g}n 0)",
               "xdivider_release divider_in vssd vssd vddd vddd divider_reset_n sky130_fd_sc_hd__inv_2",

@@ -155,7 +155,7 @@ def power_deck(env, fit, split_text, rails, port_count):
     lines += [on_bench_supply(digital_driver("bias_enable", True)),
               on_bench_supply(f"{ring_start_source(RING_START_NS)}\n"
                               "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2"),
-              parked_ring("xcore."), supply_nodesets("xcore."),
+              parked_ring("xcore.", loose=()), supply_nodesets("xcore."),
               release_driver("divider_reset_n", DIVIDER_RELEASE_NS)]
 
     lines += [f".save {vectors}", f".tran {TRAN_STEP} {stop_ns():.3f}n",

@@ -150,19 +150,24 @@ def supply_nodesets(prefix=""):
     return ".nodeset " + " ".join(f"v({prefix}{node})={value:g}" for node, value in guesses.items())
 
 
-def parked_ring(prefix=""):
-    """Initial conditions of the ring held by start, ring2 to ring8 high
+def parked_ring(prefix="", loose=None):
+    """Initial conditions of the ring held by start, ring1 to ring8 high
 
     Without them the held ring, its keepers fighting the hold, sent ngspice through every
-    stepping method to a pseudo-transient operating point with vring above vdda. The hold on
-    vring leaves ring1, ring9 and ring10 between the rails (0.3 to 0.5 V at tt and ff_cold), so
-    those get guesses only. Forced to the rails, they flipped at the first step and stopped the
-    transient at ff_cold.
+    stepping method to a pseudo-transient operating point with vring above vdda. In the DCO
+    decks the hold on vring leaves ring1, ring9 and ring10 between the rails (0.3 to 0.5 V at
+    tt and ff_cold), and forced to the rails they flipped at the first step and stopped the
+    transient at ff_cold, so those decks only guess them. In pll_core the same guesses left
+    the mixed-mode operating point failing every stepping method again at each of its
+    iterations, while every node forced converged at once at tt, ss_hot and ff_cold.
     """
+    loose = PARKED_LOOSE if loose is None else loose
     levels = {node: PARKED_HIGH_V if 1 <= node <= 8 else 0.0 for node in range(16)}
-    held = " ".join(f"v({prefix}ring{node})={level:g}" for node, level in levels.items() if node not in PARKED_LOOSE)
-    loose = " ".join(f"v({prefix}ring{node})={levels[node]:g}" for node in PARKED_LOOSE)
-    return f".ic {held}\n.nodeset {loose}"
+    held = " ".join(f"v({prefix}ring{node})={level:g}" for node, level in levels.items() if node not in loose)
+    lines = [f".ic {held}"]
+    if loose:
+        lines.append(".nodeset " + " ".join(f"v({prefix}ring{node})={levels[node]:g}" for node in loose))
+    return "\n".join(lines)
 
 
 # The ring's high level on vring, and the nodes the hold leaves between the rails

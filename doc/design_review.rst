@@ -280,8 +280,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        most 3.40 mV over the supply range and 4.08 mV over the corner's 40 °C span (rows
        ``vring_supply`` and ``vring_temperature``; ``make crossings`` adds 1.483 to 1.502 V, 3.95
        and 6.68 mV at the crossings; ``doc/notes/ring-regulator.md``, schematic). The bias
-       generator's mirrors are cascoded (``doc/notes/bias-gen.md``). The ring and its DAC are not on
-       vring yet, which stays on the pending list as ``ring_regulator``.
+       generator's mirrors are cascoded (``doc/notes/bias-gen.md``). The ring, its bank and the
+       DAC's output diodes run on vring in ``pll_core`` and in every bench that holds the ring.
    * - DR-31
      - The DAC's bias_p diode needs more source-gate voltage at code 255 than vring leaves, so it
        cannot move onto vring, and on vdda it takes the cascode's room.
@@ -333,8 +333,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        The ``supply`` bench prints vring's noise density at 100 kHz, 1 MHz and 10 MHz, at most
        18.2 nV/√Hz at the corners and 18.5 at the crossings, and vring's error 2 µs after a cold
        enable, at most 0.035%, with the bandgap's filter bypassed for its first microsecond
-       (``doc/notes/bandgap.md``, ``doc/notes/ring-regulator.md``, schematic). vring's noise joins
-       the jitter estimate once the ring runs on vring.
+       (``doc/notes/bandgap.md``, ``doc/notes/ring-regulator.md``, schematic). The ``model``
+       bench now carries vring's noise into the ring with the other four lines.
    * - DR-36
      - A ring latched at power-up stops count[3] and with it the watchdog that should restart it, so
        band search fails and no clock leaves the chip.
@@ -404,12 +404,17 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        ``model`` bench measures the ring's noise at every corner and prints the detector's gain, the
        in-lock bandwidth and peaking in both modes at 0.8, 1 and 1.2 times the gain.
      - Logic cases ``lock_gain_step_tdc`` and ``lock_gain_step_bang_bang`` (exact steps of both
-       sets), ``lock_gain_phase_tdc`` and ``lock_gain_phase_bang_bang`` (mean phase moved by 1.7
-       and 1.5 ps at lock), ``gain_return_loss_of_lock``, ``gain_return_mode_change`` and
-       ``locked_10k_noise`` (10⁴ references at the in-lock gains), with the planted fault
-       ``fault_gain_shift``. ``tests/test_model.py`` runs the model against the RTL bit for bit
-       across the gain steps. The rows ``loop_peaking_in_lock_tdc`` and ``loop_peaking_in_lock_bb``
-       are not met and are pending (DR-43).
+       sets), ``lock_gain_phase_tdc`` and ``lock_gain_phase_bang_bang``,
+       ``gain_return_loss_of_lock``, ``gain_return_mode_change`` and ``locked_10k_noise`` (10⁴
+       references at the in-lock gains), with the planted fault ``fault_gain_shift``.
+       ``tests/test_model.py`` runs the model against the RTL bit for bit across the gain steps. The
+       DCO part: with the ring on vring, the filtered fixed mirror and the doubled DAC, the
+       ``model`` bench gives L(1 MHz) of −102.5 dBc/Hz at tt, −101.6 at ss_hot and −103.1 at
+       ff_cold, with the 1/f³ corner at 0.2 to 0.6 MHz (row ``dco_phase_noise``, at most −100 dBc/Hz
+       at tt), and prints each block's share of the lines' noise; the regulator gives about half of
+       it. The in-lock bandwidth is about 3 MHz at the gains that meet the peaking rows, and
+       bringing it to the specification's 1 MHz waits for the band plan (``loop_bandwidth_in_lock``
+       on the pending list).
    * - DR-42
      - One count of count[3] periods gave two verdicts, too fast (more than three at an edge) and
        missing (five with no edge). A reference below about 7 MHz trips both on every reference, so
@@ -436,12 +441,15 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        With the measured noise, the lower gains let the phase spread over several LSB and the loop
        falls back to the TDC's linear gain: a third of Kp with a ninth of Ki gave 78 ps in TDC mode
        at tt, and every pair that peaks at most 1.5 dB at every corner leaves over 40 ps. The
-       jitter rows therefore come first. The reset values, TDC 36/48 and bang-bang 24/52 eighths,
-       are the pairs of least peaking that keep the jitter at tt within 90% of its row
-       (``doc/notes/loop-in-lock-gains.md``).
-     - ``loop_peaking_in_lock_tdc`` and ``loop_peaking_in_lock_bb`` in the ``model`` bench, on the
-       pending list with three recorded attempts. They wait for the quieter DCO of the DCO's second
-       cut, after which the gains are chosen again.
+       jitter rows came first on the first-cut ring (TDC 36/48, bang-bang 24/52 eighths). On the
+       quieter ring on vring, the reset values are the pair of least jitter among those that meet
+       both rows, 16/24 eighths in both modes (``doc/notes/loop-in-lock-gains.md``).
+     - ``loop_peaking_in_lock_tdc`` and ``loop_peaking_in_lock_bb`` in the ``model`` bench are met
+       on the ring on vring: with the in-lock gains 16/24 eighths in both modes the loop peaks 1.20
+       dB at tt and 1.11 dB at ss_hot at the calibrated gain, and at most 1.48 dB at 0.8 to 1.2
+       times it at every corner, with 6.85 ps of jitter at tt in both modes (``make in-lock-gains``,
+       ``doc/notes/loop-in-lock-gains.md``, model on schematic blocks). The three earlier attempts
+       on the first-cut ring are kept in that note.
    * - DR-44
      - Lower gains in lock turn a DCO step of 1.35 MHz in TDC mode or 0.35 MHz in bang-bang mode,
        or a 4.9 ns reference phase step, into a loss of lock.

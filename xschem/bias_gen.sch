@@ -158,7 +158,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2550 0 0 0 {name=R2 L=17.5 model=res_xhig
 C {lab_pin.sym} 2550 -30 0 0 {name=l44 lab=nref}
 C {lab_pin.sym} 2550 30 0 0 {name=l45 lab=nbias}
 C {lab_pin.sym} 2530 0 0 0 {name=l46 lab=vssa}
-T {100 kOhm, with the DAC gates a pole near 80 kHz at tt, filters the mirror diode's flicker ahead of the loop band} 2570 40 0 0 0.2 0.2 {}
+T {100 kOhm, with the DAC gates a pole near 50 kHz at tt, filters the mirror diode's flicker ahead of the loop band} 2570 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 0 {name=l47 lab=nbias}
 C {lab_pin.sym} 2800 30 0 0 {name=l48 lab=vssa}

@@ -9,3 +9,5 @@ First fix: initial conditions that park every ring node at the rails, ring1 to r
 Fix: initial conditions on the ring's nodes that the hold does hold (ring0, ring2 to ring8 and ring11 to ring15), and node sets only on ring1, ring9 and ring10 (`parked_ring` in `benches/simulation.py`). Every stepping method then converges at the first try at tt and ff_cold, vring comes out at its own value (1.4986 V at tt, 1.4911 V at ff_cold), and the ring runs after release. Decks whose ring runs from the first instant take none of this.
 
 The held state is static at every corner tried, so the ring is stopped while start is low, as the start-up sequence needs. It is not the intended pattern with ring1 high and ring9 low. A stronger hold belongs to the ring's band plan, whose layout redraws the stage.
+
+In `pll_core`, under the loop bench's mixed-mode transient, the same guesses did not serve. The operating point failed every stepping method and fell back to a pseudo-transient solution at each of the event loop's iterations, 27 times in 43 CPU minutes before the run was stopped (loop bench at tt, commit e25db05). With every ring node forced, ring1 to ring8 high, the operating point converged at the first try at tt, ss_hot and ff_cold, so the `pll_core` decks of the loop and power benches force all sixteen. At tt the forced ring1 then falls to its held level within 0.3 ns and vring sags by 12 mV before the ring is released.
