@@ -239,7 +239,7 @@ def test_invalid_placed_code_raises(tmp_path):
 
 
 def test_placement_reads_the_period_and_shift(capsys):
-    log = "clock_rise = 5.45e-09\nring_period = 1.5625e-09\nref_shift = -2.5e-10\n"
+    log = f"clock_rise = {core_run.PROBE_REF_NS * 1e-9 + 0.45e-9:e}\nring_period = 1.5625e-09\nref_shift = -2.5e-10\n"
     core_run.placement(FIT, log)
     values = simulation.figures(capsys.readouterr().out)
     assert values["core_start_period_ps"] == pytest.approx(1562.5)
@@ -267,7 +267,7 @@ def test_placed_reference_lands_offset_past_phase2(tmp_path, ring_delay_ns):
     deck = ["Placement of the second reference", ".param vdd=1.8", simulation.reference_source(core_run.PROBE_REF_NS),
             "cref ref 0 1p", "eclock ref_clock 0 ref 0 1",
             f"vphase phase2 0 pulse(0 1.8 {ring_delay_ns}n 20p 20p {period_ns / 2 - 0.02}n {period_ns}n)",
-            ".save v(ref_clock) v(phase2)", ".tran 10p 60n 0 20p",
+            ".save v(ref_clock) v(phase2)", ".tran 10p 90n 0 20p",
             *core_run.placement_control(env, core_run.CORE_START_LSB), ".end"]
     (tmp_path / "placement.cir").write_text("\n".join(deck) + "\n")
     print("running ngspice on the placement deck")
