@@ -460,8 +460,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        0.5 MHz bang-bang step slip a cycle (``doc/notes/logic-bang-bang-step-in-lock.md``).
      - Logic cases ``gain_return_large_error_tdc`` and ``gain_return_large_error_bang_bang`` (the
        exact edges), ``lock_frequency_step_tdc_1p5mhz``, ``lock_frequency_step_bang_bang_0p5mhz``
-       and ``lock_reference_step_5ns``, each with no loss of lock (worst phase 4.9, 6.7 and
-       51.3 LSB).
+       and ``lock_reference_step_5ns``, each with no loss of lock (worst phase 4.9, 7.4 and
+       51.4 LSB with the in-lock gains 16/24, logic bench of the sign-off run).
    * - DR-45
      - With the ring's fixed current moved to a filtered mirror, the DAC's output diodes carry only
        the code's current, so the DAC's time constant grows as the code falls (about 22 ns at code

@@ -21,7 +21,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit d129568 with an empty HOME (`signoff run signoff/pll.toml`, which ended `SIGNOFF OPEN`), unless a row names another run. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. `.ci/run` took 65.5 minutes on eight cores (45.5 in the sign-off rows, 18.7 in the planted faults), with nothing else running on the machine for all but its first two minutes.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 27300ab with an empty HOME (`signoff run signoff/pll.toml`), unless a row names another run. That run ended `SIGNOFF FAIL`: `lock_every_corner` missed at ss_hot and the planted `fault_dac_unit` was not caught (both now on the pending list, not yet run again). The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. The closed-loop table below still holds the figures of the run on commit d129568 except where noted.
 
 ### Closed loop
 
@@ -47,7 +47,7 @@ The plot is from the settling run at tt of the same sign-off run (`python3 -m me
 
 ### Logic
 
-The `logic` bench runs `pll_ctrl` in Icarus under cocotb, closed around a Python DCO, counter and sampler (`benches/logic/`). The DCO takes its frequency from a tuning table of the corner, five fine codes in every band measured on the schematic ring with its bank, DAC, bias generator and loaded buffers (`tests/cases/tuning_*.csv`, made by `make tuning-tables` on commit 1276946, whose ring is the one in `pll_core`). Its DAC answers a code step with a 5 ns lag and a 300 ns tail of 3% of the step, and the sampler gives the code and both count captures with the timing of the transistor sampler. Every case runs with fixed seeds. The figures below are from the `logic` bench in the same sign-off run, and they are model figures, since the DCO is the Python one.
+The `logic` bench runs `pll_ctrl` in Icarus under cocotb, closed around a Python DCO, counter and sampler (`benches/logic/`). The DCO takes its frequency from a tuning table of the corner, five fine codes in every band measured on the schematic ring with its bank, DAC, bias generator and loaded buffers (`tests/cases/tuning_*.csv`, made by `make tuning-tables` on commit 1276946 from the first-cut ring on vdda). The tables are made again from the ring on vring with its band plan, so until then the logic runs against the older ring's tuning curves. Its DAC answers a code step with a 5 ns lag and a 300 ns tail of 3% of the step, and the sampler gives the code and both count captures with the timing of the transistor sampler. Every case runs with fixed seeds. The figures below are from the `logic` bench in the same sign-off run, and they are model figures, since the DCO is the Python one.
 
 | cold start, reset to lock (µs) | tt, 40.000 MHz | tt, 40.079 MHz | ss_hot, 40.000 MHz | ss_hot, 40.079 MHz |
 |---|---|---|---|---|
@@ -75,15 +75,15 @@ Band search kept band 6 at tt and band 2 at ss_hot, and calibration wrote a gain
 | fine code clamped by a 2% slip | loss of lock 2.16 µs into the slip, band search again, lock after 12.2 µs |
 | reference stopped for 2 µs in lock | lock falls after 0.22 µs, lock again 10.7 µs after the reference returns |
 | ring latched after start | one start pulse, then lock |
-| 10⁴ locked references with 0.2 LSB of sampler noise | all at the in-lock gains, no loss of lock, no mode change, worst phase 0.34 LSB |
+| 10⁴ locked references with 0.2 LSB of sampler noise | all at the in-lock gains, no loss of lock, no mode change, worst phase 0.28 LSB |
 | integrator step for e = ±1 at gain scales 62, 84 and 55 (acquisition gains) | ∓2976, ∓4032 and ∓2640 in 2⁻¹⁹ of a code, exactly 8·ki·s |
 | integrator step before and after lock, TDC and bang-bang mode (scale 61, in-lock gains written as 11/3 and 19/7) | exactly the acquisition and the in-lock gains times the scale in both modes (2928 and 183, 7808 and 427) |
 | mean phase across the gain step at lock, TDC / bang-bang | moved by −1.7 / +1.5 ps |
 | loss of lock, and a forced mode change, in lock | acquisition gains from the same edge, in-lock gains again when lock returns |
 | one reference 2.5 LSB off, two 1.5 LSB off, then two 2.5 LSB off, TDC and bang-bang | in-lock gains kept, then the acquisition gains at the edge of the second, and the in-lock gains again after exactly 128 references, lock held |
 | DCO step of 1.5 MHz in lock, TDC mode | acquisition gains after 6 references, in-lock gains again after 6.6 µs, worst phase 4.9 LSB, no loss of lock |
-| DCO step of 0.5 MHz in lock, bang-bang mode | acquisition gains after 15 references, in-lock gains again after 7.5 µs, worst phase 6.7 LSB, no loss of lock |
-| reference phase step of 5 ns in lock, TDC mode | acquisition gains after 3 references, in-lock gains again after 7.2 µs, no loss of lock |
+| DCO step of 0.5 MHz in lock, bang-bang mode | acquisition gains after 14 references, in-lock gains again after 8.1 µs, worst phase 7.4 LSB, no loss of lock |
+| reference phase step of 5 ns in lock, TDC mode | acquisition gains after 3 references, in-lock gains again after 6.6 µs, worst phase 51.4 LSB, no loss of lock |
 
 The one failing case stays in and is listed in `signoff/pending` under `logic_bench`. The planted fault `fault_lock_window` (a lock window of 16 references) is caught by the 110 ppm case, and `fault_gain_shift` (acquisition gains left in use in lock) by the integrator-step cases at lock. The gain sets and their return rule are in `doc/registers.md`, and the reference-gap handling in the note "A reference gap spoiled a band search window". The faults met in the first runs of the bench are in the notes "Band search let go of its band", "Watchdog read a slow ring as too fast" and "A ring that never ran got start pulses forever".
 
@@ -91,29 +91,30 @@ The one failing case stays in and is listed in `signoff/pending` under `logic_be
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| DCO lowest, band 15 at code 0 (MHz), row `dco_low` (at most 576) | 385.30 | 280.62 | 573.31 | schematic |
-| DCO highest, band 0 at code 255 (MHz), row `dco_high` (at least 704) | 1018.91 | 789.53 | 1333.38 | schematic |
-| worst overlap of adjacent bands, share of the wider span (%), row `band_overlap` (at least 25) | 38.7 | 25.3 | 46.6 | schematic |
+| DCO lowest, band 15 at code 0 (MHz), row `dco_low` (at most 576) | 381.23 | 316.25 | 512.81 | schematic |
+| DCO highest, band 0 at code 255 (MHz), row `dco_high` (at least 704) | 907.60 | 787.99 | 1105.67 | schematic |
+| worst overlap of adjacent bands, share of the wider span (%), row `band_overlap` (at least 25) | 55.8 | 41.2 | 62.3 | schematic |
+| fine DAC time constant, worst 64-code step at codes 0, 128 and 255 (ns), row `dac_time_constant` (at most 5) | 2.823 | 3.270 | 2.435 | schematic |
 | band bank: largest departure of a bit's step from its binary weight (%), row `bank_weights` (at most 5) | 24.38 | 30.36 | 36.84 | schematic |
 | count[5:0] settled after the tap 0 edge at 640 MHz (ns), row `count_settle` (at most 0.977) | 0.705 | 0.923 | 0.560 | schematic |
 | counts out of sequence at 640 MHz, row `count_sequence` | 0 | 0 | 0 | schematic |
 | count errors at 1400 MHz, row `count_rate` | 0 | 0 | 0 | schematic |
 | wrong phase words at 640 / 775 MHz, 64 ref positions each, row `count_capture` (total) | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | schematic |
-| tap 6 capture setup / hold at 640 MHz (ps) | 443 / 623 | 419 / 506 | 464 / 698 | schematic |
-| tap 10 capture setup / hold at 640 MHz (ps) | 617 / 455 | 521 / 406 | 687 / 482 | schematic |
-| tap 6 capture setup / hold at 775 MHz (ps) | 341 / 454 | 316 / 337 | 363 / 529 | schematic |
-| tap 10 capture setup / hold at 775 MHz (ps) | 446 / 352 | 349 / 306 | 517 / 381 | schematic |
-| capture in use to its race, tap 6 / tap 10, at 640 MHz (LSB) | 2.00 / 2.00 | 1.50 / 2.50 | 2.00 / 2.00 | schematic |
-| capture in use to its race, tap 6 / tap 10, at 775 MHz (LSB) | 1.75 / 2.25 | 1.25 / 2.75 | 2.00 / 2.00 | schematic |
+| tap 6 capture setup / hold at 640 MHz (ps) | 443 / 622 | 420 / 506 | 464 / 700 | schematic |
+| tap 10 capture setup / hold at 640 MHz (ps) | 617 / 454 | 521 / 407 | 688 / 482 | schematic |
+| tap 6 capture setup / hold at 775 MHz (ps) | 341 / 453 | 316 / 336 | 361 / 528 | schematic |
+| tap 10 capture setup / hold at 775 MHz (ps) | 447 / 352 | 350 / 306 | 517 / 381 | schematic |
+| capture in use to its race, tap 6 / tap 10, at 640 MHz (LSB) | 1.50 / 2.50 | 1.25 / 2.75 | 1.75 / 2.25 | schematic |
+| capture in use to its race, tap 6 / tap 10, at 775 MHz (LSB) | 1.50 / 2.50 | 1.00 / 3.00 | 1.75 / 2.25 | schematic |
 
 The DCO points end four measured periods after the ring has settled: each run starts the ring once, waits 30 ns, and visits every band in Gray-code order with 6 ns after each switch (`doc/notes/dco-bench-run-time.md`). The older 46 ns points read up to 0.69% fast, which is why `band_overlap` at ss_hot moved from 23.9% to 25.2%. It read 25.1% once the bias generator's filter resistor went to 100 kOhm, most likely through the slower settling of the bias lines after the ring's start, and 25.3% with the cascoded bias generator.
 
 | figure | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|
 | stage delay, band 0, code 255 (ps) | 57.4 | 76.4 | 43.9 | `benches/stage_delay.sp` | schematic |
-| fine DAC current, code 0 to 255 (µA) | 64.9 to 126.5 | 59.8 to 115.1 | 80.6 to 157.4 | `benches/fine_dac.sp` | schematic |
-| fine DAC worst DNL / INL (LSB) | −0.03 / 1.82 | −0.07 / 3.34 | −0.03 / 1.49 | `benches/fine_dac.sp` | schematic |
-| fine DAC settling, code 127 to 128 (ns) | 7.3 | 13.0 | 11.6 | `benches/fine_dac.sp` | schematic |
+| fine DAC current, code 0 to 255 (µA) | 140.3 to 617.6 | 142.0 to 615.2 | 160.4 to 706.2 | `benches/fine_dac.sp` | schematic |
+| fine DAC worst DNL / INL (LSB), bias_p at code 255 (V) | 0.07 / 3.30, 0.658 | 0.08 / 4.57, 0.679 | 0.07 / 3.26, 0.663 | `benches/fine_dac.sp` | schematic |
+| fixed mirror: error 2 µs after enable (%), pole (kHz), bias_pf / bias_nf noise at 1 MHz (nV/√Hz) | −0.017, 9.7, 1.32 / 1.17 | 0.037, 8.5, 1.26 / 1.15 | −0.027, 11.3, 1.45 / 1.27 | `supply` bench | schematic |
 | bias current / start-up to 1% (µA / µs) | 20.03 / 0.66 | 21.56 / 0.97 | 21.62 / 0.46 | `benches/bias_gen.sp` | schematic |
 | bias current's move over 1.71 to 1.89 V (%) | 0.090 | 0.072 | 0.104 | `benches/bias_gen.sp` | schematic |
 | bandgap: vref (V), its move over 40 °C / over 1.71 to 1.89 V (mV) | 1.2404, 1.10 / 1.64 | 1.2389, 3.67 / 2.95 | 1.2345, 2.93 / 1.24 | `benches/bandgap.sp` | schematic |
@@ -121,17 +122,17 @@ The DCO points end four measured periods after the ring has settled: each run st
 | sa_flop aperture after the clock midpoint (ps) | 79 | 110 | 63 | `benches/sa_flop.sp` | schematic |
 | highest clock div16 counts (MHz) | 2600 | 2000 | ≥ 3000 | `make divider-sweep` | schematic |
 | clk320 into 200 fF, rise / fall (ps) | 138 / 92 | 160 / 124 | 117 / 75 | `benches/out_buffer.sp` | schematic |
-| ring supply: vring (V), dropout margin at 3 mA and 1.71 V (mV) | 1.4986, 150 | 1.4978, 171 | 1.4912, 132 | `supply` bench | schematic |
-| ring supply: vring's move over 1.71 to 1.89 V / over 40 °C (mV) | 2.13 / 1.69 | 3.40 / 4.08 | 1.89 / 3.89 | `supply` bench | schematic |
+| ring supply: vring (V), dropout margin at 3 mA and 1.71 V (mV) | 1.4986, 147 | 1.4978, 168 | 1.4912, 128 | `supply` bench | schematic |
+| ring supply: vring's move over 1.71 to 1.89 V / over 40 °C (mV) | 2.15 / 1.69 | 3.41 / 4.09 | 1.92 / 3.89 | `supply` bench | schematic |
 | ring supply: vring's noise at 100 kHz / 1 MHz / 10 MHz (nV/√Hz) | 15.1 / 10.5 / 9.7 | 18.2 / 13.7 / 11.8 | 13.9 / 8.9 / 8.4 | `supply` bench | schematic |
-| ring supply: rejection at DC / 1 MHz (dB), phase margin at 3 mA / 0.3 mA (°) | 38.5 / 21.6, 77 / 64 | 34.5 / 19.1, 83 / 71 | 39.6 / 23.9, 72 / 58 | `supply` bench | schematic |
-| ring supply: vring's error 2 µs after enable (%), bandgap and regulator power (mW) | 0.015, 1.91 | −0.033, 1.51 | 0.011, 2.39 | `supply` bench | schematic |
+| ring supply: rejection at DC / 1 MHz (dB), phase margin at 3 mA / 0.3 mA (°) | 38.5 / 21.6, 77 / 64 | 34.5 / 19.1, 83 / 71 | 39.4 / 23.9, 72 / 58 | `supply` bench | schematic |
+| ring supply: vring's error 2 µs after enable (%), bandgap and regulator power without the ring (mW) | 0.015, 1.98 | −0.033, 1.55 | 0.011, 2.48 | `supply` bench | schematic |
 
-The stage, DAC, flop, divider and buffer rows above were run with `make block-bench` before the bias generator's filter resistor went from 20 to 100 kOhm. Run again at tt after the change, `fine_dac` gives the same 7.3 ns for the 127 to 128 step, while full-scale code steps now leave the current 4.2 and 2.3 LSB off after 300 ns (note "Fine DAC: code steps kicked nbias"). ss_hot and ff_cold were not run again, and the DAC was not run again after the bias generator's mirrors were cascoded, which moved its current by under 0.6% at the three corners (note "Bias generator"). The bias generator and bandgap rows come from `make block-bench` on the final design, the ring supply rows from `signoff sim signoff/pll.toml supply` at each corner.
+The stage, flop, divider and buffer rows above were run with `make block-bench` on the first-cut ring on vdda and were not run again on vring. The fine DAC rows come from `make block-bench BENCH=fine_dac` on the doubled DAC of commit 1824cee (note "Fine DAC"), where every code step settles within 0.001 LSB in 300 ns. The bias generator and bandgap rows come from `make block-bench` on the final design, the ring supply and fixed mirror rows from `signoff sim signoff/pll.toml supply` at each corner, and the DAC's time constant from the `dac` bench of the sign-off run.
 
-count3 reaches the logic's watchdog through a sky130_fd_sc_hd__clkbuf_1 in `pll_core`, which drives an estimate of the watchdog's 19 clock pins and 200 µm of wire, so the counter's settling above is measured with it (note "count3: buffer for the reference watchdog"). Both races of the count captures fall 0 to 0.75 LSB after their own phase flops, so the switch between the captures stays at fraction 8 (note "Phase sampler: logic clock and retiming point"). At ss_hot the capture in use comes within 1.25 LSB of its race at 775 MHz, with no wrong word read.
+count3 reaches the logic's watchdog through a sky130_fd_sc_hd__clkbuf_1 in `pll_core`, which drives an estimate of the watchdog's 19 clock pins and 200 µm of wire, so the counter's settling above is measured with it (note "count3: buffer for the reference watchdog"). Both races of the count captures fall 0 to 0.75 LSB after their own phase flops, so the switch between the captures stays at fraction 8 (note "Phase sampler: logic clock and retiming point"). At ss_hot the capture in use comes within 1.00 LSB of its race at 775 MHz, with no wrong word read. The stand-in ring of the `count` bench now swings within vring, which moved the races by a quarter LSB.
 
-The ring regulator holds vring near 1.5 V from the bandgap (notes "Bandgap" and "Ring regulator"), but it is not yet in `pll_core`, so every other figure is for the ring on vdda. The band bank's bits are weighted by unit count, and their steps depart from binary by 24 to 37% (note "Band bank bit steps"), which the ring's second cut corrects.
+The ring, its band bank and the DAC's output diodes run on vring from the ring regulator and the bandgap (notes "Bandgap" and "Ring regulator"), and the ring's fixed starving current comes from the filtered mirror `ring_bias` (note "Ring bias"). Each stage's rails have a tuning part of 96 and 48 µm on the DAC and a fixed part of 48 and 24 µm on the mirror (note "DCO: the fine span on vring"). The band bank's bits are weighted by unit count, and their steps depart from binary by 24 to 37% (note "Band bank bit steps"), which the band plan corrects.
 
 ### Power
 
@@ -139,13 +140,15 @@ The ring regulator holds vring near 1.5 V from the bandgap (notes "Bandgap" and 
 
 | figure | tt | budget | source |
 |---|---|---|---|
-| ring, DAC and bias (mW) | 3.706 | 10 | schematic |
-| phase buffers and taps (mW) | 4.145 | 8 | schematic |
-| counter, output dividers, their buffers and the count3 buffer (mW) | 0.687 | 3 | schematic |
-| sampler and ref tree (mW) | 0.219 | 1 | schematic |
-| total, row `power` (mW) | 8.754 | 35 (limit) | schematic |
+| bandgap and regulator, with the ring and the DAC's output diodes that vring feeds (mW) | 6.570 | – | schematic |
+| bias generator, fixed mirror and the DAC's cells and decode on vdda (mW) | 0.662 | – | schematic |
+| ring, DAC and bias together (mW) | 7.232 | 10 | schematic |
+| phase buffers and taps (mW) | 4.117 | 8 | schematic |
+| counter, output dividers, their buffers and the count3 buffer (mW) | 0.684 | 3 | schematic |
+| sampler and ref tree (mW) | 0.220 | 1 | schematic |
+| total, row `power` (mW) | 12.254 | 35 (limit) | schematic |
 
-The four kit flops that stand for the watchdog's load draw 0.003 mW, which belongs to the logic and is left out of the total.
+The ring has no supply pin of its own, so its power is drawn through the regulator and shows in the regulator's group. The doubled DAC and the regulator's own 2 mW took the total from 8.75 to 12.25 mW. The four kit flops that stand for the watchdog's load draw 0.003 mW, which belongs to the logic and is left out of the total.
 
 ### CPU time of each bench
 
@@ -171,41 +174,41 @@ The `model` bench (`benches/loop_model.py`, described in `model/README.md`) meas
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band and lock code found by the logic on the measured points | 6, 73 | 2, 74 | 14, 90 |
-| DCO gain at the lock step / over calibration's 64-code chord (kHz a code) | 449.09 / 448.60 | 374.74 / 373.98 | 462.22 / 461.78 |
-| DAC step with the ring running, 63% / 90% of a 64-code step (ns) | 8.00 / 16.61 | 10.17 / 21.52 | 6.64 / 13.54 |
-| gain scale set by calibration | 49 | 59 | 50 |
-| lock time from reset, TDC mode, row `lock_time_tdc` (at most 25 µs) | 12.11 | 12.11 | 11.59 |
-| lock time from reset, count-only bang-bang start, row `lock_time_bb` (at most 25 µs) | 20.59 | 16.46 | 16.49 |
-| lock time from reset, forced bang-bang with valid codes (µs) | 18.81 | 19.21 | 18.29 |
-| DCO phase noise at 1 MHz (dBc/Hz) and its 1/f³ corner (MHz) | −97.8, 1.91 | −98.1, 1.83 | −99.2, 1.58 |
-| ring frequency per volt of vdda at the lock code (MHz/V) | 543.7 | 543.8 | 491.4 |
-| jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 6226 | 6293 | 5538 |
-| DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −7.60, yes / +7.52, no | – / +15.21, no | −13.73, no / – |
-| DCO moved by the 40 °C span's ends from the lock code (%), lock held | −0.85, yes (7 °C) / +0.81, yes (47 °C) | −1.30, yes (85 °C) | +1.55, yes (20 °C) |
+| band and lock code found by the logic on the measured points | 5, 95 | 2, 58 | 11, 91 |
+| DCO gain at the lock step / over calibration's 64-code chord (kHz a code) | 456.66 / 455.60 | 452.42 / 449.86 | 504.80 / 503.41 |
+| DAC step with the ring running, 63% / 90% of a 64-code step (ns) | 3.50 / 7.17 | 4.04 / 8.76 | 3.11 / 6.48 |
+| gain scale set by calibration | 54 | 49 | 49 |
+| lock time from reset, TDC mode, row `lock_time_tdc` (at most 25 µs) | 13.44 | 11.24 | 12.89 |
+| lock time from reset, count-only bang-bang start, row `lock_time_bb` (at most 25 µs) | 17.41 | 16.04 | 19.79 |
+| lock time from reset, forced bang-bang with valid codes (µs) | 18.99 | 16.76 | 18.74 |
+| DCO phase noise at 1 MHz (dBc/Hz), row `dco_phase_noise` at tt (at most −100), and its 1/f³ corner (MHz) | −102.5, 0.40 | −101.6, 0.23 | −103.1, 0.51 |
+| ring frequency per volt of vdda at the lock code (MHz/V) | 10.3 | 16.8 | 9.9 |
+| jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 118.0 | 197.9 | 109.7 |
+| DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −0.14, yes / +0.17, yes | – / +0.46, yes | −0.28, yes / – |
+| DCO moved by the 40 °C span's ends from the lock code (%), lock held | −3.13, yes (7 °C) / +2.44, yes (47 °C) | −2.98, yes (85 °C) | +5.96, yes (20 °C) |
 
 The loop runs with two gain sets in each mode (`doc/registers.md`). The acquisition gains hold until lock is asserted, and they are what gain calibration sets and the bandwidth rows judge, with the loop linearised at the TDC's 2 per LSB. In lock the phase at the detector is a fraction of an LSB, so both detectors act as two-level detectors whose gain the jitter sets, and the in-lock figures take the loop linearised at that gain, with the DAC's measured step. The random jitter comes from the time-domain run, which closes the loop at the acquisition gains, steps to the in-lock gains when the lock window completes, and is judged once they are in use.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| acquisition, TDC mode: bandwidth, row `loop_bandwidth` (0.7 to 1.3 MHz) | 1.121 | 1.145 | 1.191 |
-| acquisition, TDC mode: peaking, row `loop_peaking` (at most 1.5 dB) | 1.02 | 1.02 | 0.98 |
-| acquisition, TDC mode: bandwidth / peaking at 0.8 times the gain (MHz, dB) | 0.836 / 1.18 | 0.851 / 1.19 | 0.883 / 1.14 |
-| acquisition, TDC mode: bandwidth / peaking at 1.2 times the gain (MHz, dB) | 1.467 / 0.90 | 1.504 / 0.91 | 1.567 / 0.87 |
-| in lock, TDC mode: detector gain (per LSB) | 7.62 | 8.42 | 7.58 |
-| in lock, TDC mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_tdc` (at most 1.5 dB) | 4.261 / 4.70 | 4.456 / 6.86 | 4.433 / 5.10 |
-| in lock, TDC mode: at 0.8 / 1.2 times the gain (MHz, dB) | 3.613, 2.29 / 4.513, 6.12 | 4.124, 4.79 / 4.613, 8.12 | 3.784, 2.54 / 4.661, 6.45 |
-| in lock, bang-bang mode: detector gain (per LSB) | 7.42 | 9.11 | 7.56 |
-| in lock, bang-bang mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_bb` (at most 1.5 dB) | 2.903 / 1.75 | 3.565 / 3.09 | 3.137 / 1.84 |
-| in lock, bang-bang mode: at 0.8 / 1.2 times the gain (MHz, dB) | 1.357, 1.98 / 3.549, 2.65 | 2.728, 1.77 / 3.933, 4.43 | 1.124, 2.13 / 3.754, 2.96 |
-| random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` at tt (at most 15 ps, stretch 12) | 13.31 | 10.26 | 14.67 |
-| random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` at tt (at most 25 ps) | 19.11 | 9.96 | 23.15 |
+| acquisition, TDC mode: bandwidth, row `loop_bandwidth` (0.7 to 1.3 MHz) | 1.281 | 1.108 | 1.282 |
+| acquisition, TDC mode: peaking, row `loop_peaking` (at most 1.5 dB) | 0.93 | 1.00 | 0.93 |
+| acquisition, TDC mode: bandwidth / peaking at 0.8 times the gain (MHz, dB) | 0.944 / 1.08 | 0.831 / 1.17 | 0.946 / 1.08 |
+| acquisition, TDC mode: bandwidth / peaking at 1.2 times the gain (MHz, dB) | 1.696 / 0.83 | 1.445 / 0.89 | 1.698 / 0.82 |
+| in lock, TDC mode: detector gain (per LSB) | 10.78 | 11.00 | 9.97 |
+| in lock, TDC mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_tdc` (at most 1.5 dB) | 3.167 / 1.20 | 2.836 / 1.11 | 2.874 / 1.08 |
+| in lock, TDC mode: at 0.8 / 1.2 times the gain (MHz, dB) | 2.649, 1.09 / 3.432, 1.48 | 2.320, 1.12 / 3.126, 1.23 | 2.325, 1.11 / 3.152, 1.17 |
+| in lock, bang-bang mode: detector gain (per LSB) | 10.78 | 11.00 | 9.97 |
+| in lock, bang-bang mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_bb` (at most 1.5 dB) | 3.167 / 1.20 | 2.836 / 1.11 | 2.874 / 1.08 |
+| in lock, bang-bang mode: at 0.8 / 1.2 times the gain (MHz, dB) | 2.649, 1.09 / 3.432, 1.48 | 2.320, 1.12 / 3.126, 1.23 | 2.325, 1.11 / 3.152, 1.17 |
+| random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` at tt (at most 15 ps, stretch 12) | 6.85 | 7.53 | 8.98 |
+| random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` at tt (at most 25 ps) | 6.85 | 7.53 | 8.98 |
 
-Both tables are from the sign-off run of `.ci/run` on a clean clone of commit d129568. The count-only start at tt took 29.46 µs on the run before it (commit c9d0283), over the 25 µs of `lock_time_bb`, after the cascoded bias generator moved the DCO points by a few hundred kHz. Calibration's last bang-bang correction now sums 128 references rather than 64, which brought it to 20.59 µs and costs the forced bang-bang start about 1.6 µs (note "Logic: the count-only start pulls in slowly"). The in-lock peaking rows are not met and are on the pending list. With the DCO's present noise, mostly the bias lines' flicker, a locked loop narrow enough to peak little lets the phase spread over several LSB, the detector falls back to its linear gain and the jitter rises past the rows (over 40 ps in TDC mode at tt for every pair of in-lock gains that peaks at most 1.5 dB). The in-lock gains were therefore chosen with the jitter rows first, TDC 36/48 and bang-bang 24/52 eighths, the pairs of least peaking that keep the jitter at tt within 90% of its row (`make in-lock-gains`, note "Loop: in-lock gains"). They are chosen again once the DCO's second cut quiets the ring. Before the gain sets, the acquisition gains ran in lock and gave 12.67 and 14.08 ps at tt, with 5.7 dB of peaking in TDC mode and about 11 dB in bang-bang mode.
+Both tables are from the sign-off run of `.ci/run` on a clean clone of commit 27300ab. With the ring on vring, the filtered fixed mirror and the doubled DAC, the DCO's noise fell by 3 to 4 dB and its 1/f³ corner from about 1.9 to 0.2 to 0.6 MHz, and the regulator now gives about half of the lines' noise. The in-lock gains were chosen again on that DCO (`make in-lock-gains`, note "Loop: in-lock gains"): 16/24 eighths in both modes, the pair of least jitter among those that peak at most 1.5 dB at every corner and at 0.8 to 1.2 times the gain. In lock both detectors read the sign of a phase within an LSB, so both modes give the same figures. The in-lock bandwidth of about 3 MHz is still above the specification's 1 MHz, which the band plan brings in (`loop_bandwidth_in_lock` on the pending list). The ring's temperature drift of 2.4 to 6.0% over the 40 °C spans is followed by the locked loop within the fine range at each corner, and vdda now moves the ring by under 0.5% over 1.71 to 1.89 V.
 
 `fault_dac_unit` (unary DAC cells of 8 units) is caught by `loop_bandwidth` at every corner. The half-weight cells halve the DAC's mean step over the 64 codes that calibration measures, so calibration scales the loop for that chord, while the loop dithers across a step of the binary cells, which keep their full weight and are twice as steep.
 
-The DAC settles slower than the 5 ns the plan allows at every corner, so at 1.2 times the calibrated gain the acquisition bandwidth passes 1.3 MHz (note "Fine DAC: the step is slower than the loop allows", `dac_time_constant` on the pending list). The count-only start takes up to 22.7 µs against the plan's 17.3 µs, because calibration leaves the DCO up to 1000 ppm off and the bang-bang loop pulls that in slowly (note "Logic: the count-only start pulls in slowly"). The ring still runs on vdda, so the supply ripple and a supply drift across the range move it far more than the loop can follow. These figures wait for the regulator. In manual mode at the gain scale measured, the model settles within 160 references at 0.7 to 1.4 times the measured gain and not at 0.5 times, which is why the `loop` bench takes the scale from its own DCO measurement (design review DR-17).
+The DAC now settles within the 5 ns the plan allows at every corner (row `dac_time_constant` in the Blocks table, note "Fine DAC"), and the ring's own step follows it with 3.1 to 4.0 ns to 63%. The count-only start takes up to 19.8 µs, because calibration leaves the DCO up to 1000 ppm off and the bang-bang loop pulls that in slowly (note "Logic: the count-only start pulls in slowly"). The ring still moves with vdda by 10 to 17 MHz a volt at the lock code, against 490 to 540 MHz a volt on vdda before, and a 20 mV ripple at 1 MHz still gives 110 to 198 ps peak to peak against the stretch row's 60 ps, since the regulator's rejection at 1 MHz is 19 to 24 dB. In manual mode at the gain scale measured, the model settles within 160 references at 0.7 to 1.4 times the measured gain and not at 0.5 times, which is why the `loop` bench takes the scale from its own DCO measurement (design review DR-17).
 
 ![Output phase noise at tt by source](doc/plots/phase_noise_tt.png)
 

@@ -90,14 +90,14 @@ One 30 ns transient of `benches/dco_ring.sp` takes 58 to 117 s of CPU on one thr
 
 The ring, its bank and the DAC's output diodes now run on vring (1.49 to 1.50 V). Each stage's top rail is a tuning pfet_01v8_lvt of 96 µm by 0.5 µm on bias_p, from the DAC, in parallel with a fixed pfet_01v8_lvt of 48 µm on bias_pf, from the filtered mirror `ring_bias`. The bottom rail is the same on the n side (nfet_01v8 48 µm on bias_n, 24 µm on bias_nf). The inverters are pfet_01v8 14 µm and nfet_01v8_lvt 7 µm at minimum length, which at ss_hot on 1.49 V still reach 830 MHz. The bank's off plates follow vring/2.
 
-Every band at codes 0 and 255, from the `dco` bench (`signoff sim signoff/pll.toml dco --corner C`, schematic, the ring of commit e01a8fa with the DAC of commit 29f0243):
+Every band at codes 0 and 255, from the `dco` bench of the sign-off run of `.ci/run` on commit 27300ab (schematic):
 
-| corner | band 0, code 0 (MHz) | band 0, code 255 (MHz) | band 15, code 0 (MHz) | band 15, code 255 (MHz) | least overlap of adjacent bands | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 784.3 | 908.1 | 382.0 | 456.3 | 55.5% | 840 |
-| ss_hot | 735.7 | 830.5 | 323.3 | – | 37.9% | – |
-| ff_cold | 954.2 | 1106.9 | 515.1 | 614.7 | 62.1% | 1070 |
+| corner | band 0, code 255 (MHz) | band 15, code 0 (MHz) | least overlap of adjacent bands | CPU (s) |
+|---|---|---|---|---|
+| tt | 907.6 | 381.2 | 55.8% | 709 |
+| ss_hot | 788.0 | 316.3 | 41.2% | 565 |
+| ff_cold | 1105.7 | 512.8 | 62.3% | 935 |
 
-Band 0 spans 14.6% of f at tt, 12.1% at ss_hot and 14.8% at ff_cold. The ss_hot run printed its figures only in part (the dashes). The band bank's start-up stress is 1.84 V at ff_cold, below the 1.95 V rating, and 1.52 V in steady running (`make block-bench BENCH=dco_ring CORNER=ff_cold`, schematic, commit c1c1d40), since every node now swings within vring.
+The CPU figures are from the run on commit 6743ec8, whose DCO decks are the same. The band bank's start-up stress is 1.84 V at ff_cold, below the 1.95 V rating, and 1.52 V in steady running (`make block-bench BENCH=dco_ring CORNER=ff_cold`, schematic, commit c1c1d40), since every node now swings within vring.
 
 The split between the tuning and the fixed part was found in three tries, each a `dco` bench run (note "DCO: the fine span on vring").
