@@ -24,7 +24,7 @@ DIVIDER_RELEASE_NS = 0.5
 # The ring starts 30 ns before the first reference, so that vring's overshoot at the start has
 # mostly decayed before the ring's period is measured for the placement (note "Ring on vring:
 # the start's overshoot"). At 5 ns the ring slowed after the measurement and the placed
-# reference found it a whole LSB off its plan at ss_hot.
+# reference found it a whole LSB off its plan at tt and ss_hot.
 PROBE_REF_NS = 30.0
 RING_SETTLE_NS = 4.0
 RING_PERIODS = 8

@@ -21,29 +21,30 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 27300ab with an empty HOME (`signoff run signoff/pll.toml`), unless a row names another run. That run ended `SIGNOFF FAIL`: `lock_every_corner` missed at ss_hot and the planted `fault_dac_unit` was not caught (both now on the pending list, not yet run again). The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`. The closed-loop table below still holds the figures of the run on commit d129568 except where noted.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 27300ab with an empty HOME (`signoff run signoff/pll.toml`), unless a row names another run. That run ended `SIGNOFF FAIL`: `lock_every_corner` missed at ss_hot and the planted `fault_dac_unit` was not caught (both now on the pending list, not yet run again). The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`.
 
 ### Closed loop
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| `loop.locked`, the sign-off figure | 1 | 1 | 1 | schematic |
-| band and lock code chosen by the DCO fit | 7, 145 | 3, 198 | 15, 130 | schematic |
-| DCO gain near the lock code (kHz per code) and gain scale written | 333.90, 61 | 243.67, 84 | 374.63, 55 | schematic |
-| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 1.039, 16.1 | 1, 1.041, 7.1 | 1, 1.023, 4.5 | schematic sampler, behavioural DCO and counter |
+| `loop.locked`, the sign-off figure | 1 | 0 | 1 | schematic |
+| band and lock code chosen by the DCO fit | 6, 178 | 3, 131 | 12, 148 | schematic |
+| DCO gain near the lock code (kHz per code) and gain scale written | 297.64, 69 | 305.14, 67 | 371.30, 55 | schematic |
+| settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 0.966, 13.8 | 1, 1.064, 28.7 | 1, 1.050, 12.3 | schematic sampler, behavioural DCO and counter |
 | settling run: references whose code, counts, fine code and ring start differ from the behavioural DCO's state, of those checked | 0 of 172 | 0 of 172 | 0 of 172 | schematic sampler, behavioural DCO |
-| sampling instant after ref_clock (ps) | 105.0 | 127.4 | 86.9 | schematic |
-| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 1.1 | 0.9 | 0.6 | model against the settling run |
-| transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 9, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
-| transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 9, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
-| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1065 / 0.1336 | 0.0792 / 0.0975 | 0.1417 / 0.1499 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 361, 545, 1176, 2085 | 277, 469, 993, 1742 | 411, 725, 1445, 2585 | eight cores shared by every bench |
+| sampling instant after ref_clock (ps) | 105.0 | 128.9 | 85.0 | schematic |
+| largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 0.5 | 1.1 | 0.7 | model against the settling run |
+| transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 11, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
+| transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 11, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
+| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1067 / 0.1191 | 0.1189 / 0.1221 | 0.1398 / 0.1485 | schematic, whole `pll_core` |
+| transistor run: vring's largest departure from its mean over the checked references, averaged over a DCO period (mV, at most 2) | 0.398 | 0.490 | 0.266 | schematic, whole `pll_core` |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 401, 198, 884, 1485 | 176, 165, 620, 963 | 447, 318, 1165, 1932 | eight cores shared by every bench |
 
-`loop.locked` is 1 at every corner: both runs pass at tt (row `lock_typical`), ss_hot and ff_cold (row `lock_every_corner`). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run skips the sampler's devices while they idle (device bypass, `doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`). The loop filter's integrator now carries 16 fraction bits, so its steps are exact and the model follows it bit for bit (`tests/test_model.py` runs both on the same start).
+`loop.locked` is 1 at tt (row `lock_typical`) and ff_cold, and 0 at ss_hot, where the transistor run found the ring at error 11 at the placed reference, outside the 7 to 9 that the start check accepts, while every later check of that run passed (row `lock_every_corner`, on the pending list). The transistor run now starts the ring 30 ns before its first reference, so that vring's overshoot at the ring's start has mostly decayed when the placement measures the ring's period (note "Ring on vring: the start's overshoot"). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run skips the sampler's devices while they idle (device bypass, `doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`). The loop filter's integrator carries 16 fraction bits, so its steps are exact and the model follows it bit for bit (`tests/test_model.py` runs both on the same start).
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
-The plot is from the settling run at tt of the same sign-off run (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
+The plot is from the settling run at tt of the sign-off run on commit d129568, not drawn again (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
 
 ### Logic
 
@@ -156,17 +157,18 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 1002 | 850 | 1284 | 52 | 60 |
-| `bank` | 1 | 1 | 1 | 0.1 | 1 |
-| `loop` | 2085 | 1742 | 2585 | 107 | 130 |
-| `divider` | 211 | 208 | 227 | 11 | 15 |
-| `count` | 611 | 512 | 787 | 32 | 25 |
-| `power` | 439 | – | – | 7.3 | 5 |
-| `model` | 983 | 740 | 1226 | 49 | 35 |
-| `supply` | 14 | 11 | 20 | 0.8 | 1 |
-| `logic` (no corner) | 151 | – | – | 2.5 | 20, with the flow |
+| `dco` | 786 | 635 | 994 | 40 | 60 |
+| `bank` | 0 | 0 | 1 | 0.0 | 1 |
+| `loop` | 1485 | 963 | 1932 | 73 | 130 |
+| `divider` | 83 | 85 | 93 | 4.4 | 15 |
+| `count` | 318 | 290 | 421 | 17 | 25 |
+| `power` | 473 | – | – | 7.9 | 5 |
+| `model` | 1056 | 766 | 1601 | 57 | 35 |
+| `supply` | 17 | 13 | 22 | 0.9 | 1 |
+| `dac` | 25 | 26 | 25 | 1.3 | 5 |
+| `logic` (no corner) | 73 | – | – | 1.2 | 20, with the flow |
 
-The same decks take different CPU time from run to run with the load on the machine. In earlier sign-off runs of `.ci/run` with nothing else running, the `loop` bench took 131, 140, 159, 112, 96, 64 and 81 CPU minutes (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45, a4359af and 82f896d), and `count` 33, 37, 44, 29, 26, 18 and 19. In the run on d75fd10 the `loop` bench took 113. The `dco` bench now sweeps each code in two runs side by side and the `model` bench measures the ring's noise beside the DAC step, which shortens either bench run alone but not CI, whose cores are full for most of the run (note "Model bench: CPU with the ring's noise at every corner"). The `model` bench, whose budget is 35 CPU minutes with the noise at every corner, took 49 here. `model`, `count` and `power` are over their budgets, and `bench_cpu_budget` stays on the pending list with every run's figures.
+The figures above are from the sign-off run on commit 27300ab. The `model` bench, at 57 CPU minutes against 35, and `power` are over their budgets. The same decks take different CPU time from run to run with the load on the machine. In earlier sign-off runs of `.ci/run` with nothing else running, the `loop` bench took 131, 140, 159, 112, 96, 64 and 81 CPU minutes (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45, a4359af and 82f896d), and `count` 33, 37, 44, 29, 26, 18 and 19. In the run on d75fd10 the `loop` bench took 113. The `dco` bench now sweeps each code in two runs side by side and the `model` bench measures the ring's noise beside the DAC step, which shortens either bench run alone but not CI, whose cores are full for most of the run (note "Model bench: CPU with the ring's noise at every corner"). The `model` bench, whose budget is 35 CPU minutes with the noise at every corner, took 49 here. `model`, `count` and `power` are over their budgets, and `bench_cpu_budget` stays on the pending list with every run's figures.
 
 ### Loop model
 
