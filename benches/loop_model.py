@@ -19,7 +19,6 @@ from model import noise as noise_model  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.registers import TDC_INTEGRAL, TDC_PROPORTIONAL  # noqa: E402
 
-CHORD_SPAN = 32
 LOCK_WINDOW = 16
 TARGET = 2
 RATIO = 16
@@ -45,17 +44,12 @@ def figure(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
-# Calibration measures its gain over 64 codes about its first correction, so the table gets the points
-# at those codes and the logic reads the measured chord. The loop itself settles where the DCO crosses
-# the target with a rising step and dithers across that one step, which can differ from the chord's
-# mean step. The ring's frequency is smooth in the DAC's current, so near the lock code the DCO follows
-# the DAC's DC current, scaled by the chord's gain per unit of current.
-def chord_codes(lock_code):
-    """Two codes CHORD_SPAN either side of the lock code, kept inside 0 to 255"""
-    low = min(max(lock_code - CHORD_SPAN, 0), 255 - 2 * CHORD_SPAN)
-    return low, low + 2 * CHORD_SPAN
-
-
+# Calibration measures its gain over the 64 codes about its first correction, so the DAC's step is
+# taken between those two codes and the table gets its ends, which calibration then reads as measured.
+# The loop itself settles where the DCO crosses the target with a rising step and dithers across
+# that one step, which can differ from the chord's mean step. The ring's frequency is smooth in the
+# DAC's current, so near the lock code the DCO follows the DAC's DC current, scaled by the chord's
+# gain per unit of current.
 def window_codes(lock_code):
     return range(max(lock_code - LOCK_WINDOW, 0), min(lock_code + LOCK_WINDOW, 255) + 1)
 
@@ -117,7 +111,7 @@ def main():
 
     # The DAC's step over the calibration's chord with the ring running, its DC currents, the
     # supply and temperature points, and the ring's noise at the lock code, all side by side
-    code_low, code_high = chord_codes(lock_code)
+    code_low, code_high = search.cal_codes
     codes = sorted({code_low, code_high, *window_codes(lock_code)})
     ring_pool = ThreadPoolExecutor(1)
     ring = ring_pool.submit(ring_noise.measure, env, run_dir / "noise", band, lock_code)

@@ -50,9 +50,15 @@ class MeasuredTable:
         row = {known: value for (other, known), value in self.points.items() if other == band}
         row[code] = hz
         codes = sorted(row)
-        if any(row[high] <= row[low] for low, high in zip(codes, codes[1:])):
-            listing = ", ".join(f"{known}: {row[known] / 1e6:.2f}" for known in codes)
-            raise TableError(f"band {band}: frequency does not rise with the code (MHz {listing})")
+        listing = ", ".join(f"{known}: {row[known] / 1e6:.2f}" for known in codes)
+        if len(codes) > 1 and row[codes[-1]] <= row[codes[0]]:
+            raise TableError(f"band {band}: frequency does not rise over the fine range (MHz {listing})")
+
+        # A DAC can fall at a carry, so a dip between measured codes is kept as measured
+        falls = [(low, high) for low, high in zip(codes, codes[1:]) if row[high] <= row[low]]
+        if falls:
+            progress(f"band {band}: frequency falls from code " + ", ".join(f"{low} to {high}" for low, high in falls)
+                     + f" (MHz {listing})")
 
         # Check the band order at the same code, band 0 being the fastest
         for other in (band - 1, band + 1):
@@ -304,6 +310,16 @@ def read_entries(path, number):
     return entries
 
 
+def calibration_codes(entry):
+    """The two codes 64 apart that calibration measured, from a case's entry"""
+    codes = entry.get("cal_codes")
+    if (not isinstance(codes, list) or len(codes) != 2 or any(isinstance(code, bool) or not isinstance(code, int)
+                                                             for code in codes)
+            or not CODE_LOW <= codes[0] < codes[1] <= CODE_HIGH or codes[1] - codes[0] != 64):
+        raise BenchError(f"{entry.get('mode', 'case')}: no calibration codes in its result ({codes!r})")
+    return tuple(codes)
+
+
 # Interface for the model bench
 @dataclass
 class Search:
@@ -311,6 +327,7 @@ class Search:
     band: int
     lock_code: int
     gain_scale: int
+    cal_codes: tuple
     cpu_s: float
     rounds: int
     ngspice_cpu_s: float
@@ -349,10 +366,11 @@ def search(env, run_dir, simulate=None, measure=None):
     entry = loop.entries["tdc"]
     if entry.get("failed"):
         raise BenchError(f"the TDC cold start on the measured points failed: {entry['failed']}")
+    cal_codes = calibration_codes(entry)
     progress(f"search: band {entry['band']}, lock code {entry['fine']}, gain scale {entry['gain_scale']}, "
-             f"{len(table)} points in {loop.rounds} rounds, {loop.ngspice_cpu_s:.0f} CPU s in ngspice, "
+             f"calibration at codes {cal_codes[0]} and {cal_codes[1]}, {len(table)} points in {loop.rounds} rounds, {loop.ngspice_cpu_s:.0f} CPU s in ngspice, "
              f"{loop.cocotb_cpu_s:.1f} in cocotb")
-    return Search(table, entry["band"], entry["fine"], entry["gain_scale"],
+    return Search(table, entry["band"], entry["fine"], entry["gain_scale"], cal_codes,
                   loop.ngspice_cpu_s + loop.cocotb_cpu_s, loop.rounds, loop.ngspice_cpu_s,
                   loop.cocotb_cpu_s, loop.measured)
 

@@ -16,6 +16,8 @@ module band_search (
     output logic               done,
     output logic               band_fail,
     output logic signed [16:0] low_sum,
+    output logic signed [16:0] middle_sum,
+    output logic               middle_valid,
     output logic signed [16:0] high_sum
 );
 
@@ -46,6 +48,11 @@ module band_search (
     logic signed [16:0] fast_high;
     logic signed [16:0] slow_low;
     logic signed [16:0] slow_high;
+    logic signed [16:0] fast_middle;
+    logic signed [16:0] slow_middle;
+    logic               fast_seen;
+    logic               slow_seen;
+    logic [3:0]         slow_band;
     logic signed [16:0] fast_room;
     logic signed [16:0] slow_room;
     logic               measuring;
@@ -100,7 +107,14 @@ module band_search (
             fast_high   <= '0;
             slow_low    <= '0;
             slow_high   <= '0;
+            fast_middle <= '0;
+            slow_middle <= '0;
+            fast_seen   <= 1'b0;
+            slow_seen   <= 1'b0;
+            slow_band   <= '0;
             low_sum     <= '0;
+            middle_sum  <= '0;
+            middle_valid <= 1'b0;
             high_sum    <= '0;
             meter_start <= 1'b0;
             meter_wait  <= BAND_WAIT;
@@ -124,6 +138,9 @@ module band_search (
                         discarded   <= 1'b0;
                         step        <= 2'd3;
                         settled     <= '0;
+                        fast_seen   <= 1'b0;
+                        slow_seen   <= 1'b0;
+                        middle_valid <= 1'b0;
                         band        <= BAND_START;
                         code        <= CODE_MIDDLE;
                         meter_wait  <= BAND_WAIT;
@@ -131,8 +148,19 @@ module band_search (
                     end
                     BISECT:
                         if (meter_done) begin
-                            if (meter_sum >= 0)
-                                settled <= band;
+                            // Keep the code-128 sums of the slowest fast band and the fastest
+                            // slow band, one of which the search keeps, for calibration's first
+                            // correction. In bang-bang mode the ends are summed over twice as
+                            // many references, so these are doubled to match.
+                            if (meter_sum >= 0) begin
+                                settled     <= band;
+                                fast_seen   <= 1'b1;
+                                fast_middle <= bang_bang ? meter_sum <<< 1 : meter_sum;
+                            end else if (!slow_seen || band < slow_band) begin
+                                slow_seen   <= 1'b1;
+                                slow_band   <= band;
+                                slow_middle <= bang_bang ? meter_sum <<< 1 : meter_sum;
+                            end
                             if (step == 2'd0) begin
                                 fast_band   <= (meter_sum >= 0) ? ((band == 4'd15) ? 4'd14 : band)
                                                                 : ((settled == 4'd15) ? 4'd14 : settled);
@@ -181,15 +209,19 @@ module band_search (
                         if (fast_room < 0 && slow_room < 0)
                             state <= FAILED;
                         else if (slow_room > fast_room) begin
-                            state    <= FOUND;
-                            band     <= fast_band + 4'd1;
-                            low_sum  <= slow_low;
-                            high_sum <= slow_high;
+                            state        <= FOUND;
+                            band         <= fast_band + 4'd1;
+                            low_sum      <= slow_low;
+                            high_sum     <= slow_high;
+                            middle_sum   <= slow_middle;
+                            middle_valid <= slow_seen && slow_band == fast_band + 4'd1;
                         end else begin
-                            state    <= FOUND;
-                            band     <= fast_band;
-                            low_sum  <= fast_low;
-                            high_sum <= fast_high;
+                            state        <= FOUND;
+                            band         <= fast_band;
+                            low_sum      <= fast_low;
+                            high_sum     <= fast_high;
+                            middle_sum   <= fast_middle;
+                            middle_valid <= fast_seen && settled == fast_band;
                         end
                     default: ;
                 endcase

@@ -7,6 +7,8 @@ module gain_cal (
     input  logic               run,
     input  logic               bang_bang,
     input  logic signed [16:0] low_sum,
+    input  logic signed [16:0] middle_sum,
+    input  logic               middle_valid,
     input  logic signed [16:0] high_sum,
     input  logic signed [9:0]  frequency_word,
     input  logic               frequency_valid,
@@ -49,6 +51,8 @@ module gain_cal (
     logic               span_good;
     logic               negative;
     logic signed [10:0] corrected;
+    logic               lower_half;
+    logic               upper_half;
 
     logic               meter_start;
     logic [7:0]         meter_length;
@@ -107,6 +111,13 @@ module gain_cal (
 
     assign done = state == FOUND;
 
+    // Halves of the band's range that hold the target, from the sums at codes 0, 128 and 255
+    // A ring's frequency bends over the fine range (its slope halves from code 0 to 255 on
+    // the ring on vring), so a line through the ends alone put the first correction, and
+    // with it the 64 codes that calibration measures, some 40 codes from the lock code.
+    assign lower_half = middle_valid && low_sum < 0 && middle_sum >= 0;
+    assign upper_half = middle_valid && middle_sum < 0 && high_sum > middle_sum;
+
     // Correct, measure 64 codes about the correction, scale, correct again
     // Count-only words in bang-bang mode resolve 16 LSB at each end of a window, so the
     // windows are twice as long and a last correction is taken over 128 references.
@@ -141,12 +152,22 @@ module gain_cal (
                         gain_scale   <= SCALE_NOMINAL;
                         long_windows <= bang_bang;
                         meter_length <= bang_bang ? 8'd32 : 8'd16;
-                        base         <= 8'd0;
                         negative     <= 1'b0;
-                        numerator    <= (low_sum >= 0) ? 24'd0
-                                        : 24'd255 * magnitude(low_sum) + (magnitude(high_sum - low_sum) >> 1);
-                        denominator  <= 17'(high_sum - low_sum);
                         divide_start <= 1'b1;
+                        if (lower_half) begin
+                            base        <= 8'd0;
+                            numerator   <= 24'd128 * magnitude(low_sum) + (magnitude(middle_sum - low_sum) >> 1);
+                            denominator <= 17'(middle_sum - low_sum);
+                        end else if (upper_half) begin
+                            base        <= 8'd128;
+                            numerator   <= 24'd127 * magnitude(middle_sum) + (magnitude(high_sum - middle_sum) >> 1);
+                            denominator <= 17'(high_sum - middle_sum);
+                        end else begin
+                            base        <= 8'd0;
+                            numerator   <= (low_sum >= 0) ? 24'd0
+                                           : 24'd255 * magnitude(low_sum) + (magnitude(high_sum - low_sum) >> 1);
+                            denominator <= 17'(high_sum - low_sum);
+                        end
                     end
                     FIRST:
                         if (divide_done) begin

@@ -62,6 +62,8 @@ module pll_ctrl (
     logic              search_fail;
     logic              ring_dead;
     logic signed [16:0] low_sum;
+    logic signed [16:0] middle_sum;
+    logic               middle_valid;
     logic signed [16:0] high_sum;
     logic [7:0]        cal_code;
     logic [7:0]        calibrated_scale;
@@ -220,6 +222,8 @@ module pll_ctrl (
         .done            (search_done),
         .band_fail       (search_fail),
         .low_sum         (low_sum),
+        .middle_sum      (middle_sum),
+        .middle_valid    (middle_valid),
         .high_sum        (high_sum)
     );
 
@@ -229,6 +233,8 @@ module pll_ctrl (
         .run             (cal_run),
         .bang_bang       (bang_bang),
         .low_sum         (low_sum),
+        .middle_sum      (middle_sum),
+        .middle_valid    (middle_valid),
         .high_sum        (high_sum),
         .frequency_word  (frequency_word),
         .frequency_valid (frequency_valid),

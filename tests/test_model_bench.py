@@ -49,9 +49,3 @@ def test_falling_current_is_refused():
     currents = {code: 100e-6 - 1e-7 * code for code in range(256)}
     with pytest.raises(BenchError, match="does not rise"):
         loop_model.lock_step(step, currents, 84, TARGET_HZ)
-
-
-def test_chord_stays_inside_the_code_range():
-    assert loop_model.chord_codes(10) == (0, 64)
-    assert loop_model.chord_codes(250) == (191, 255)
-    assert loop_model.chord_codes(128) == (96, 160)

@@ -85,13 +85,23 @@ def test_dac_step_on_the_logic_dco_asks_for_its_target():
     assert (point.band, point.code) == (8, 0)
 
 
-def test_non_rising_band_is_refused():
+def test_falling_band_is_refused():
     table = MeasuredTable(band_row(4))
     with pytest.raises(TableError, match="does not rise"):
-        table.add(4, 64, 700 * MHZ)
-    assert (4, 64) not in table.points
-    with pytest.raises(TableError, match="does not rise"):
         MeasuredTable({(2, 0): 600 * MHZ, (2, 255): 600 * MHZ})
+    with pytest.raises(TableError, match="does not rise"):
+        MeasuredTable({(2, 255): 600 * MHZ, (2, 0): 610 * MHZ})
+    assert len(table) == len(band_row(4))
+
+
+def test_dip_at_a_carry_is_kept():
+    table = MeasuredTable(band_row(4))
+    above = table.frequency(4, 128) + 1 * MHZ
+    table.add(4, 127, above)
+    assert table.points[(4, 127)] == above
+    assert table.frequency(4, 127) == pytest.approx(above)
+    assert table.frequency(4, 127.5) == pytest.approx(above - 0.5 * MHZ)
+    assert table.frequency(4, 126) < above
 
 
 def test_band_order_is_checked():

@@ -71,6 +71,7 @@ async def cold_start(dut, mode):
         await bench.run_for(WATCH_S, lambda b: b.last.lock)
         rise = lock_rise(bench)
         scale = await bench.read(GAIN_SCALE_READ)
+        cal_low = int(dut.calibration.low_code.value)
     except MissingPoint as missing:
         entry["missing"] = [missing.band, missing.code]
         at_us = (bench.dco.time - bench.reset_time) * 1e6 if bench.reset_time is not None else math.nan
@@ -83,7 +84,8 @@ async def cold_start(dut, mode):
     entry.update(lock_us=None if rise is None else bench.since_reset_us(rise), ppm=ppm,
                  band=bench.last.band if rise is None else bench.records[rise].band,
                  fine=bench.last.fine if rise is None else bench.records[rise].fine,
-                 gain_scale=scale, bang_bang_seen=status_seen(bench, BANG_BANG_BIT),
+                 gain_scale=scale, cal_codes=[cal_low, cal_low + 64],
+                 bang_bang_seen=status_seen(bench, BANG_BANG_BIT),
                  failed=failures(bench, mode, rise, ppm))
     if rise is None:
         entry["line"] = f"{mode}: no lock, band {entry['band']}, fine {entry['fine']}, scale {scale}"
