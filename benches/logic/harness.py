@@ -143,6 +143,16 @@ class Bench:
         """Delay every later reference edge by seconds"""
         self.edge += seconds
 
+    def scale_gain(self, factor, references=64):
+        """Scale the DCO's gain about the mean code of the last references, as a calibration error would"""
+        dco = self.dco
+        options = dco.options
+        code = sum(record.fine for record in self.records[-references:]) / references
+        before = dco.frequency_of(code, self.time)
+        options.gain *= factor
+        after = dco.frequency_of(code, self.time)
+        options.ppm = ((1 + 1e-6 * options.ppm) * before / after - 1) * 1e6
+
     # One reference period
     async def _period(self):
         dut = self.dut

@@ -1119,11 +1119,14 @@ register("gain_return_mode_change", return_on_mode_case)
 
 
 # Steps in lock held by the return to acquisition gains
-RETURN_WATCH_S = 30e-6
+RETURN_WATCH_REFS = 1200
 
 
-async def step_in_lock_case(dut, case, control, seed, hertz=0.0, seconds=0.0):
-    bench = Bench(dut, table("tt"), options=noisy(seed))
+async def step_in_lock_case(dut, case, control, seed, hertz=0.0, seconds=0.0, count_only=False, gain=1.0):
+    options = noisy(seed)
+    if count_only:
+        options.stuck_high, options.stuck_low = STUCK_HIGH, STUCK_LOW
+    bench = Bench(dut, table("tt"), options=options)
     gains = watch_gains(bench)
     await bench.reset()
     await bench.start(control)
@@ -1131,6 +1134,11 @@ async def step_in_lock_case(dut, case, control, seed, hertz=0.0, seconds=0.0):
     rise = lock_rise(bench)
     if not check_lock(case, bench, rise):
         return
+
+    # Move the loop's gain off the calibrated one, then let it settle at the in-lock gains
+    if gain != 1.0:
+        bench.scale_gain(gain)
+        case["gain"] = gain
     await bench.run(256)
     mode = bit(bench.last.status, BANG_BANG_BIT)
     target = known(dut.target)
@@ -1143,11 +1151,14 @@ async def step_in_lock_case(dut, case, control, seed, hertz=0.0, seconds=0.0):
         index = len(b.records) - 1
         return gains[index] and not all(gains[k] for k in range(start, index))
 
-    await bench.run_for(RETURN_WATCH_S, returned)
+    await bench.run(RETURN_WATCH_REFS, returned)
     await bench.run(64)
     dropped = next((k for k in range(start, len(bench.records)) if not gains[k]), None)
     back = None if dropped is None else next((k for k in range(dropped, len(bench.records)) if gains[k]), None)
     case["gains_before"] = gains[start - 1]
+    if count_only:
+        case["bang_bang"] = mode
+        case.check(mode, "not in bang-bang mode before the step")
     case["acquisition_refs"] = None if dropped is None else dropped - start
     case["acquisition_us"] = None if dropped is None else (bench.records[dropped].time - step_time) * 1e6
     case["lock_gains_us"] = None if back is None else (bench.records[back].time - step_time) * 1e6
@@ -1169,3 +1180,15 @@ register("lock_frequency_step_tdc_1p5mhz", step_in_lock_case, control=ENABLE | T
 register("lock_frequency_step_bang_bang_0p5mhz", step_in_lock_case, control=ENABLE | BANG_BANG, seed=122,
          hertz=0.5e6)
 register("lock_reference_step_5ns", step_in_lock_case, control=ENABLE | TDC, seed=123, seconds=5e-9)
+
+
+# A 0.5 MHz step in bang-bang mode, with every code invalid and with valid codes, off the calibrated gain
+seed = 140
+for count_only in (True, False):
+    for hertz in (0.5e6, -0.5e6):
+        for gain in (0.8, 1.2):
+            seed += 1
+            name = (f"lock_frequency_step_{'count_only' if count_only else 'bang_bang'}_"
+                    f"{'plus' if hertz > 0 else 'minus'}_0p5mhz_gain_{gain:.1f}".replace(".", "p"))
+            register(name, step_in_lock_case, control=ENABLE if count_only else ENABLE | BANG_BANG, seed=seed,
+                     hertz=hertz, count_only=count_only, gain=gain)
