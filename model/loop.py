@@ -30,6 +30,7 @@ BAD_REFS = 64
 GOOD_REFS = 16
 LARGE_ERROR = 4
 RETURN_REFS = 128
+RUN_REFS = 12
 
 
 def clamp(value):
@@ -110,6 +111,8 @@ class LockDetect:
         slip = signed_word(word - self.word_before)
         bad = abs(offset) > BAD_PHASE_LSB or abs(slip) >= SLIP_LSB
         large = abs(phase_error) > LARGE_ERROR
+        held = (self.bang_bang and not valid and phase2 == self.phase2_before
+                and self.since_toggle >= RUN_REFS - 2)
         loss = False
 
         if not self.lock:
@@ -132,10 +135,11 @@ class LockDetect:
             else:
                 self.good_run += 1
 
-            # Step back to the acquisition gains on two large references, and on after 128 good ones
+            # Step back to the acquisition gains on two large references or a long run of the phase 2 flop,
+            # and on after 128 good ones
             if self.lock:
                 if self.lock_gains:
-                    if large and self.large_before:
+                    if (large and self.large_before) or held:
                         self.lock_gains = False
                     self.return_count = 0
                 elif window_good:
@@ -164,6 +168,15 @@ def detector(error_lsb, target=TARGET_RESET):
     """Return the phase word p and the filter input e for a phase error in LSB."""
     word = math.floor(target + error_lsb) % CYCLE_LSB
     return word, 2 * signed_word(word - target) + 1
+
+
+def count_word(word):
+    """Return the phase word that the decoder forms from the count alone, for an invalid code.
+
+    The late count steps at fraction 10 of the word p, so the count-only
+    word is p rounded to a multiple of 16, with fractions 10 to 15 going up.
+    """
+    return 16 * ((word + 6) // 16) % CYCLE_LSB
 
 
 def phase2(word):

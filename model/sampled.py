@@ -12,7 +12,7 @@ from scipy import signal, stats
 from .errors import ModelError
 from .linear import (CYCLE_LSB, IDEAL_TAPS, RATIO, REF_HZ, checked_taps, closed_loop, figures_at,
                      frequency_response, register_value, tdc_gain)
-from .loop import CODE_MAX, FRACTION_BITS, LockDetect, LoopFilter, detector, phase2
+from .loop import CODE_MAX, FRACTION_BITS, LockDetect, LoopFilter, count_word, detector, phase2, signed_word
 from .registers import mode_gains
 
 MODES = ("tdc", "bang_bang")
@@ -166,7 +166,7 @@ def mode_lock_point(mode, f_code0_hz, gain_hz, scale, **options):
                      ki_lock=ki_lock, **options)
 
 
-def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
+def run(mode, lock, refs, noise_lsb=None, offset_lsb=None, count_only=False):
     """Run the loop closed at the lock point, one step a reference, bit for bit with the logic.
 
     noise_lsb is the free-running DCO's phase at each reference edge and
@@ -176,6 +176,9 @@ def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
     The filter starts at the lock code with its fraction, and fine[0] and
     fine[1] hold that code rounded. lock_detect starts as the loop closes, so
     the acquisition gains are in use until its lock window completes.
+    count_only gives lock_detect the count-only word of an invalid code at
+    every reference, as in bang-bang mode with every code invalid, while the
+    filter still reads the phase 2 flop.
     """
     checked_mode(mode)
     checked_lock(lock)
@@ -194,7 +197,8 @@ def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
     loop_filter.integrator = loop_filter.level = exact
     bang_bang = mode == "bang_bang"
     first_word = detector(noise[0], lock.target)[0]
-    detect = LockDetect(lock.target, bang_bang, first_word, phase2(first_word))
+    detect = LockDetect(lock.target, bang_bang, count_word(first_word) if count_only else first_word,
+                        phase2(first_word))
 
     # Phase gained a reference: DCO at code 0, and K for each code through the DAC taps
     base = CYCLE_LSB * (lock.f_code0_hz - RATIO * lock.ref_hz) / (RATIO * lock.ref_hz)
@@ -227,7 +231,11 @@ def run(mode, lock, refs, noise_lsb=None, offset_lsb=None):
         gains[n] = detect.lock_gains
         fine[n + 2] = loop_filter.step(e, lock_gains=gains[n])
         clamped[n] = loop_filter.level in (0, CODE_MAX)
-        losses[n] = detect.step(phase_error, True, word, flop)
+        if count_only:
+            counted = count_word(word)
+            losses[n] = detect.step(2 * signed_word(counted - lock.target) + 1, False, counted, flop)
+        else:
+            losses[n] = detect.step(phase_error, True, word, flop)
         locked[n] = detect.lock
 
         # Advance the DCO on the codes the DAC has passed so far
@@ -479,7 +487,7 @@ def dco_sources(lock, noise, detector_gain):
     return figures
 
 
-def jitter(mode, lock, noise, seed, refs=REFS):
+def jitter(mode, lock, noise, seed, refs=REFS, count_only=False):
     """Return the rms jitter, 10 kHz to 20 MHz, of the locked loop with the DCO's noise.
 
     The run's figure is an estimate from the simulated free-running noise, the
@@ -500,8 +508,9 @@ def jitter(mode, lock, noise, seed, refs=REFS):
     free -= free[0]
 
     # Run the loop, and refuse a run that never reached its in-lock gains, lost lock or clamped
-    progress(f"{mode}: {refs} references after {SETTLE_REFS} to settle, seed {seed}")
-    result = run(mode, lock, total, noise_lsb=free)
+    progress(f"{mode}{', count only' if count_only else ''}: {refs} references after {SETTLE_REFS} to settle, "
+             f"seed {seed}")
+    result = run(mode, lock, total, noise_lsb=free, count_only=count_only)
     first = settled_in_lock(mode, result)
     acquisition = int(np.count_nonzero(~result.lock_gains[SETTLE_REFS:]))
     progress(f"{mode}: in-lock gains from reference {first}, acquisition gains on {acquisition} of the "

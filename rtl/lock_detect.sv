@@ -24,6 +24,7 @@ module lock_detect (
     localparam logic [7:0] SLIP        = 8'd16;
     localparam logic [8:0] FAR_ERROR   = 9'd4;
     localparam logic [7:0] REGAIN_REFS = 8'd128;
+    localparam logic [4:0] RUN_REFS    = 5'd12;
 
     logic       started;
     logic       mode_before;
@@ -43,6 +44,7 @@ module lock_detect (
     logic [7:0] step;
     logic       bad;
     logic       far_off;
+    logic       long_run;
 
     // Judge each reference for acquisition
     // TDC mode takes e on the two levels either side of the lock point, bang-bang mode the
@@ -57,8 +59,12 @@ module lock_detect (
     assign bad    = ($signed(offset) > $signed(BAD_PHASE)) || ($signed(offset) < -$signed(BAD_PHASE)) ||
                     ($signed(step) >= $signed(SLIP)) || ($signed(step) <= -$signed(SLIP));
 
-    // Judge each reference for the gain set, on e alone
-    assign far_off = (phase_error > $signed(FAR_ERROR)) || (phase_error < -$signed(FAR_ERROR));
+    // Judge each reference for the gain set, on e or on the phase 2 flop's run
+    // Where the code is invalid, e moves in half-period steps and cannot see a DCO step before the
+    // phase is 8 LSB off, so bang-bang mode also watches the phase 2 flop hold one level. A loop in
+    // lock makes runs of 12 and more from its own jitter, so valid codes leave this to e.
+    assign far_off  = (phase_error > $signed(FAR_ERROR)) || (phase_error < -$signed(FAR_ERROR));
+    assign long_run = bang_bang && !valid && phase2 == phase2_before && since_toggle >= RUN_REFS - 5'd2;
 
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
@@ -114,8 +120,9 @@ module lock_detect (
         end
 
     // Choose the gain set while lock is held
-    // Two references more than 2 LSB off in a row bring back the acquisition gains without touching
-    // lock or its loss count, and 128 references that would pass the lock window restore the in-lock gains.
+    // Two references more than 2 LSB off in a row, or a long run of the phase 2 flop, bring back the
+    // acquisition gains without touching lock or its loss count, and 128 references that would pass the
+    // lock window restore the in-lock gains.
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
             lock_gains  <= 1'b0;
@@ -136,7 +143,7 @@ module lock_detect (
         end else begin
             far_before  <= far_off;
             if (lock_gains) begin
-                if (far_off && far_before)
+                if ((far_off && far_before) || long_run)
                     lock_gains <= 1'b0;
                 settled_run <= '0;
             end else if (!window_good)

@@ -192,6 +192,34 @@ def test_run_against_linearised_loop(mode, kp, ki):
     assert result.cpu_s < 30
 
 
+def test_count_word():
+    # The late count steps at fraction 10, so words 250 to 9 read as count 0
+    assert [loop.count_word(word) for word in (249, 250, 0, 9, 10, 25, 26)] == [240, 0, 0, 0, 16, 16, 32]
+
+
+@pytest.mark.parametrize("count_only, holds", [(True, True), (False, True), (True, False)])
+def test_bang_bang_step_in_lock(monkeypatch, count_only, holds):
+    # A 0.5 MHz step is 0.2 LSB a reference. With every code invalid, e stays at -3 until the phase is
+    # 8 LSB off, so only the flop's run brings back the acquisition gains in time.
+    if not holds:
+        monkeypatch.setattr(loop, "RUN_REFS", 32)
+    lock = lock_point(code=65.3, kp=8, ki=16, kp_lock=16, ki_lock=24)
+    settle, refs = 1024, 2048
+    offset = np.zeros(refs)
+    offset[settle:] = 0.5e6 / REF_HZ * 16
+    result = sampled.run("bang_bang", lock, refs, offset_lsb=offset, count_only=count_only)
+    cleared = settle + int(np.flatnonzero(~result.lock_gains[settle:])[0])
+    peak = float(np.max(np.abs(result.phase_lsb[settle:])))
+    print(f"count only {count_only}: acquisition gains {cleared - settle} references after the step, "
+          f"phase peaks at {peak:.2f} LSB")
+    assert result.lock_gains[settle - 1]
+    if holds:
+        assert cleared - settle <= loop.RUN_REFS + 4
+        assert peak < 8 and result.lost_after(settle) is None and result.lock_gains[-1]
+    else:
+        assert peak > 8 and result.lost_after(settle) is not None
+
+
 def test_phase2_flop():
     # Bit 2 of the thermometer code is set for p mod 16 from 2 to 9
     assert [sampled.phase2(word) for word in range(16)] == [False] * 2 + [True] * 8 + [False] * 6

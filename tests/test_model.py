@@ -1,5 +1,6 @@
 """Loop model checks with known answers."""
 
+import math
 import shutil
 import subprocess
 from pathlib import Path
@@ -15,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "loop_filter_bench.sv"
 FILTER = ROOT / "rtl" / "loop_filter.sv"
 CLOSURE_BENCH = ROOT / "tests" / "cases" / "loop_closure_bench.sv"
+DETECT_BENCH = ROOT / "tests" / "cases" / "lock_detect_bench.sv"
+DETECT = ROOT / "rtl" / "lock_detect.sv"
 
 REF_HZ = 40e6
 NOMINAL_GAIN_HZ = 320e3
@@ -396,3 +399,135 @@ def test_bang_bang_window_needs_the_flop_to_toggle():
     assert not detect.lock
     detect.step(-1, True, 1, False)
     assert detect.lock and detect.lock_gains
+
+
+def count_only_reference(detect, phase_lsb):
+    """Step a detector with the count-only word and the true phase 2 flop of a phase in LSB"""
+    word = math.floor(detect.target + phase_lsb) % 256
+    counted = loop.count_word(word)
+    return detect.step(2 * loop.signed_word(counted - detect.target) + 1, False, counted, loop.phase2(word))
+
+
+def count_only_locked_detector():
+    detect = loop.LockDetect(2, bang_bang=True, word=0, phase2=False)
+    for count in range(loop.LOCK_REFS + 2):
+        count_only_reference(detect, -0.5 if count % 2 else 0.5)
+    assert detect.lock and detect.lock_gains
+    return detect
+
+
+def test_flop_run_with_invalid_codes_brings_back_acquisition():
+    # The flop held for RUN_REFS references, with e at the count's -3 throughout
+    detect = count_only_locked_detector()
+    for _ in range(loop.RUN_REFS - 1):
+        count_only_reference(detect, 0.5)
+    assert detect.lock_gains
+    count_only_reference(detect, 0.5)
+    assert detect.lock and not detect.lock_gains
+
+
+def test_flop_run_with_valid_codes_keeps_the_gains():
+    detect = loop.LockDetect(2, bang_bang=True, word=2, phase2=True)
+    for count in range(loop.LOCK_REFS + 1):
+        word = 2 if count % 2 else 1
+        detect.step(1 if word == 2 else -1, True, word, loop.phase2(word))
+    assert detect.lock and detect.lock_gains
+    for _ in range(2 * loop.RUN_REFS):
+        detect.step(1, True, 2, True)
+    assert detect.lock and detect.lock_gains
+
+
+def test_gains_return_after_a_flop_run():
+    detect = count_only_locked_detector()
+    for _ in range(loop.RUN_REFS):
+        count_only_reference(detect, 0.5)
+    assert not detect.lock_gains
+    for count in range(loop.RETURN_REFS - 1):
+        count_only_reference(detect, -0.5 if count % 2 == 0 else 0.5)
+    assert not detect.lock_gains
+    count_only_reference(detect, -0.5)
+    assert detect.lock and detect.lock_gains
+
+
+def detect_vectors(bang_bang, count=8000, seed=11):
+    """e, validity, phase word and phase 2 flop for each reference, with locks, flop runs and large errors"""
+    generator = np.random.default_rng(seed)
+    phases, valid = [], []
+    while len(phases) < count:
+        # Toggle the flop about the lock point for long enough to lock or to return to the in-lock gains
+        block = int(generator.integers(1, 9))
+        codes = generator.choice(["valid", "invalid", "mixed"])
+        settle = [0.5 if k // block % 2 == 0 else -0.5 for k in range(int(generator.integers(130, 200)))]
+        phases += settle
+        valid += [codes == "valid" or (codes == "mixed" and generator.random() < 0.5) for _ in settle]
+
+        # Then hold the flop, step the phase far off, or stay off long enough to lose lock
+        kind = generator.choice(["run", "far", "bad"], p=[0.5, 0.35, 0.15])
+        if kind == "run":
+            segment = [generator.choice([-1, 1]) * generator.uniform(0.2, 1.8)] * int(generator.integers(6, 20))
+        elif kind == "far":
+            segment = list(generator.choice([-1, 1]) * generator.uniform(2.5, 12.0, int(generator.integers(1, 4))))
+        else:
+            segment = [generator.choice([-1, 1]) * generator.uniform(9.0, 14.0)] * int(generator.integers(60, 90))
+        codes = generator.choice(["valid", "invalid", "mixed"])
+        phases += segment
+        valid += [codes == "valid" or (codes == "mixed" and generator.random() < 0.5) for _ in segment]
+
+    # Form the decoder's outputs, the count alone where the code is invalid
+    vectors = []
+    for phase, code_valid in zip(phases[:count], valid[:count]):
+        word = math.floor(2 + phase) % 256
+        flop = loop.phase2(word)
+        if not code_valid:
+            word = loop.count_word(word)
+        vectors.append((2 * loop.signed_word(word - 2) + 1, int(code_valid), word, int(flop)))
+    return vectors
+
+
+@pytest.mark.parametrize("bang_bang", [True, False])
+def test_lock_detect_against_rtl(tmp_path, bang_bang):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog or vvp not found on PATH")
+
+    # Write the vectors and build the bench
+    vectors = detect_vectors(bang_bang)
+    (tmp_path / "vectors.txt").write_text("".join(" ".join(map(str, vector)) + "\n" for vector in vectors))
+    image = tmp_path / "bench"
+    print("building the lock detector bench", flush=True)
+    built = subprocess.run([iverilog, "-g2012", "-o", str(image), str(DETECT_BENCH), str(DETECT)],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+
+    # Replay in Icarus
+    print(f"replaying {len(vectors)} references, bang-bang {int(bang_bang)}", flush=True)
+    result = subprocess.run([vvp, "-n", str(image), f"+vectors={tmp_path / 'vectors.txt'}",
+                             f"+bang_bang={int(bang_bang)}"], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = [list(map(int, line.split()[2:])) for line in result.stdout.splitlines() if line.startswith("step ")]
+    assert len(rows) == len(vectors), result.stdout[-2000:]
+
+    # Compare every edge with the model's detector, and note what cleared the in-lock gains
+    e, code_valid, word, flop = vectors[0]
+    detect = loop.LockDetect(2, bang_bang, word, bool(flop))
+    causes = {"run": 0, "large": 0, "loss": 0, "return": 0}
+    run = 0
+    previous = None
+    for step, ((e, code_valid, word, flop), row) in enumerate(zip(vectors, rows)):
+        run = run + 1 if flop == previous else 1
+        previous = flop
+        before = detect.lock_gains
+        loss = detect.step(e, bool(code_valid), word, bool(flop))
+        expected = [int(detect.lock), int(detect.lock_gains), int(loss)]
+        assert row == expected, f"step {step}, e = {e}, valid = {code_valid}, word = {word}, flop = {flop}"
+        if loss:
+            causes["loss"] += 1
+        elif before and not detect.lock_gains:
+            causes["run" if run >= loop.RUN_REFS and not code_valid else "large"] += 1
+        elif detect.lock and detect.lock_gains and not before:
+            causes["return"] += 1
+    print(f"in-lock gains cleared by {causes['run']} runs and {causes['large']} large errors, "
+          f"returned {causes['return']} times, {causes['loss']} losses of lock")
+    assert causes["large"] and causes["return"] and causes["loss"]
+    assert bool(causes["run"]) == bang_bang

@@ -773,11 +773,28 @@ register("ring_latched", ring_latch_case)
 
 
 # Long lock with sampler noise
-async def long_lock_case(dut, case):
-    bench, rise = await locked_bench(dut, "tt", ENABLE, options=noisy(101))
+def flop_runs(flops):
+    """Lengths of the runs of one phase 2 level, in references"""
+    runs = []
+    for index, flop in enumerate(flops):
+        if index and flop == flops[index - 1]:
+            runs[-1] += 1
+        else:
+            runs.append(1)
+    return runs
+
+
+async def long_lock_case(dut, case, control=ENABLE, seed=101, count_only=False):
+    options = noisy(seed)
+    if count_only:
+        options.stuck_high, options.stuck_low = STUCK_HIGH, STUCK_LOW
+    bench, rise = await locked_bench(dut, "tt", control, options=options)
     if not check_lock(case, bench, rise):
         return
     gains = watch_gains(bench)
+    flops = []
+    bench.hooks.append(lambda b: flops.append(known(b.dut.phase2)))
+    mode = bit(bench.last.status, BANG_BANG_BIT)
     start = len(bench.records)
     await bench.run(10000)
     records = bench.records[start:]
@@ -789,13 +806,18 @@ async def long_lock_case(dut, case):
     case["invalid_codes"] = await bench.read(INVALID_COUNT)
     worst = max(abs(bench.phase_lsb(k)) for k in range(start, len(bench.records)))
     case["worst_phase_lsb"] = worst
+    runs = flop_runs(flops)
+    case["longest_flop_run"] = max(runs)
+    progress(case, "phase 2 runs " + " ".join(f"{length}:{runs.count(length)}" for length in sorted(set(runs))))
     case.check(not case.figures["unlocked_refs"], "lock fell")
     case.check(not case.figures["loss_of_lock"], "loss of lock set")
-    case.check(not case.figures["bang_bang"], "mode changed to bang-bang")
+    case.check(not any(bit(record.status, BANG_BANG_BIT) != mode for record in records), "mode changed")
     case.check(case.figures["lock_gain_refs"] == len(records), "acquisition gains in use in lock")
 
 
 register("locked_10k_noise", long_lock_case)
+register("locked_10k_noise_count_only", long_lock_case, seed=102, count_only=True)
+register("locked_10k_noise_bang_bang", long_lock_case, control=ENABLE | BANG_BANG, seed=103)
 
 
 # Integrator step for e = +1 and -1
@@ -921,18 +943,19 @@ def set_phase(bench, lsb, target=2):
     bench.dco.shift_phase((lsb - offset) / 16)
 
 
-async def frozen_manual_start(dut, case, control):
+async def frozen_manual_start(dut, case, control, count_only=False):
     band, code, _ = lock_point("tt")
-    bench = Bench(dut, table("tt"), options=frozen_at(40e6, 0))
+    stuck = {"stuck_high": STUCK_HIGH, "stuck_low": STUCK_LOW} if count_only else {}
+    bench = Bench(dut, table("tt"), options=frozen_at(40e6, 0, **stuck))
     await manual_start(bench, control, band, round(code), STEP_SCALE)
     case.check(await gain_page_writes(bench, control), "gain pages did not read back as written")
     return bench
 
 
-async def alternate(bench, references, block=8):
+async def alternate(bench, references, block=8, first=0.5):
     """Hold the phase half an LSB either side of the lock point, changing side every block references"""
     for count in range(0, references, block):
-        set_phase(bench, 0.5 if count // block % 2 == 0 else -0.5)
+        set_phase(bench, first if count // block % 2 == 0 else -first)
         await bench.run(min(block, references - count))
 
 
@@ -1118,6 +1141,142 @@ register("gain_return_large_error_bang_bang", return_on_error_case, bang_bang=Tr
 register("gain_return_mode_change", return_on_mode_case)
 
 
+# With every code invalid, the phase 2 flop held for 12 references also brings back the acquisition gains
+RUN_REFS = 12
+HELD_LSB = 0.5
+COUNT_FAR_LSB = -9.5
+RETURN_REFS = 128
+
+
+class RuleWatch:
+    """Gain set, e, phase 2 flop and lock window as lock_detect takes them at each later edge"""
+
+    def __init__(self, bench):
+        self.gains = {}
+        self.errors = {}
+        self.flops = {}
+        self.windows = {}
+        bench.hooks.append(self)
+
+    def __call__(self, bench):
+        dut = bench.dut
+        index = len(bench.records) - 1
+        self.gains[index] = known(dut.lock_gains)
+        self.errors[index + 1] = dut.phase_error.value.to_signed()
+        self.flops[index + 1] = known(dut.phase2)
+        self.windows[index + 1] = known(dut.lock_detector.window_good)
+
+    def run_before(self, index):
+        """References in the run of one flop level that lock_detect has seen at edge index"""
+        length = 1
+        while index - length in self.flops and self.flops[index - length] == self.flops[index]:
+            length += 1
+        return length
+
+
+async def hold_run(bench, references, side=HELD_LSB):
+    for _ in range(references):
+        set_phase(bench, side)
+        await bench.run(1)
+
+
+async def far_pair(bench, lsb=COUNT_FAR_LSB):
+    for _ in range(2):
+        set_phase(bench, lsb)
+        await bench.run(1)
+
+
+def judge_return(case, watch, since, rule):
+    """Where the rule cleared the in-lock gains, and whether they came back on the lock window"""
+    gains = watch.gains
+    end = max(gains) + 1
+    cleared = next((k for k in range(since, end) if not gains[k]), None)
+    if not case.check(cleared is not None, f"{rule} rule left the in-lock gains"):
+        return None
+    case[f"{rule}_cleared_ref"] = cleared - since
+    if rule == "run":
+        run = watch.run_before(cleared)
+        case["run_at_clear"] = run
+        case.check(run == RUN_REFS, f"acquisition gains back on a run of {run}, not {RUN_REFS}")
+        case.check(all(abs(watch.errors[k]) <= LARGE_ERROR for k in range(cleared - run + 1, cleared + 1)),
+                   "e over 4 during the run")
+    else:
+        case["far_errors"] = f"{watch.errors[cleared - 1]}/{watch.errors[cleared]}"
+        case.check(abs(watch.errors[cleared - 1]) > LARGE_ERROR and abs(watch.errors[cleared]) > LARGE_ERROR
+                   and abs(watch.errors[cleared - 2]) <= LARGE_ERROR and watch.run_before(cleared) < RUN_REFS,
+                   "acquisition gains not back at the edge of the second large error")
+
+    # The in-lock gains return on the 128th edge in a row that passes the lock window
+    back = next((k for k in range(cleared, end) if gains[k]), None)
+    if not case.check(back is not None, f"in-lock gains did not return after the {rule} rule"):
+        return None
+    broken = [k for k in range(cleared + 1, back) if not watch.windows[k]]
+    start = broken[-1] if broken else cleared
+    case[f"{rule}_regain_refs"] = back - cleared
+    case.check(back - start == RETURN_REFS and all(watch.windows[k] for k in range(start + 1, back + 1)),
+               f"in-lock gains back {back - start} references after the {rule} rule's window, not {RETURN_REFS}")
+    return back
+
+
+async def return_order_case(dut, case, order):
+    bench = await frozen_manual_start(dut, case, ENABLE | MANUAL | BANG_BANG, count_only=True)
+    watch = RuleWatch(bench)
+    start = len(bench.records)
+    await alternate(bench, 160)
+    locked = lock_rise(bench, start)
+    if not case.check(locked is not None, "no lock"):
+        return
+    case["lock_ref"] = locked - start
+
+    # Fire each rule in turn from the in-lock gains, leaving the flop toggling in between
+    # Each rule starts with the flop low, and both stimuli read it high, so no run is longer than the rule's.
+    since = len(bench.records)
+    for rule in order:
+        case.check(all(watch.gains[k] for k in range(max(locked, since - 64), since)),
+                   f"in-lock gains not in use before the {rule} rule")
+        if rule == "run":
+            await hold_run(bench, RUN_REFS + 2)
+        else:
+            await far_pair(bench)
+        await alternate(bench, 200, first=-HELD_LSB)
+        if judge_return(case, watch, since, rule) is None:
+            return
+        since = len(bench.records)
+
+    case["invalid_codes"] = await bench.read(INVALID_COUNT)
+    case["unlocked_refs"] = sum(1 for record in bench.records[locked:] if not record.lock)
+    case["loss_flag"] = int(status_seen(bench, LOSS_BIT, start))
+    case.check(case.figures["invalid_codes"] == 255, "codes not all invalid")
+    case.check(not case.figures["unlocked_refs"], "lock fell")
+    case.check(not case.figures["loss_flag"], "loss of lock set")
+
+
+async def run_valid_codes_case(dut, case):
+    bench = await frozen_manual_start(dut, case, ENABLE | MANUAL | BANG_BANG)
+    watch = RuleWatch(bench)
+    start = len(bench.records)
+    await alternate(bench, 160)
+    locked = lock_rise(bench, start)
+    if not case.check(locked is not None, "no lock"):
+        return
+
+    # A run twice the rule's length leaves the in-lock gains alone where the codes are valid
+    held = len(bench.records)
+    await hold_run(bench, 2 * RUN_REFS)
+    await alternate(bench, 32, first=-HELD_LSB)
+    case["longest_run"] = max(watch.run_before(k) for k in range(held, len(bench.records)))
+    case["acquisition_refs"] = sum(1 for k in range(held, len(bench.records)) if not watch.gains[k])
+    case["unlocked_refs"] = sum(1 for record in bench.records[locked:] if not record.lock)
+    case.check(case.figures["longest_run"] >= 2 * RUN_REFS, "flop did not hold its level")
+    case.check(not case.figures["acquisition_refs"], "a run with valid codes brought back the acquisition gains")
+    case.check(not case.figures["unlocked_refs"], "lock fell")
+
+
+register("gain_return_run_then_large_error", return_order_case, order=("run", "far"))
+register("gain_return_large_error_then_run", return_order_case, order=("far", "run"))
+register("gain_return_run_valid_codes", run_valid_codes_case)
+
+
 # Steps in lock held by the return to acquisition gains
 RETURN_WATCH_REFS = 1200
 
@@ -1192,3 +1351,7 @@ for count_only in (True, False):
                     f"{'plus' if hertz > 0 else 'minus'}_0p5mhz_gain_{gain:.1f}".replace(".", "p"))
             register(name, step_in_lock_case, control=ENABLE if count_only else ENABLE | BANG_BANG, seed=seed,
                      hertz=hertz, count_only=count_only, gain=gain)
+register("lock_frequency_step_count_only_plus_0p5mhz", step_in_lock_case, control=ENABLE, seed=149, hertz=0.5e6,
+         count_only=True)
+register("lock_frequency_step_count_only_minus_0p5mhz", step_in_lock_case, control=ENABLE, seed=150, hertz=-0.5e6,
+         count_only=True)
