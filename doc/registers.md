@@ -58,7 +58,7 @@ Both sets share addresses 0x5 to 0x8, and the gain page bit in control picks the
 | 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x10 (1/4 of the acquisition reset value) |
 | 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x18 (3/16 of the acquisition reset value) |
 
-The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 4 (the sampled phase more than 2 LSB from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
+The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 4 (the sampled phase more than 2 LSB from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). In bang-bang mode a reference with an invalid code also brings them back when the phase 2 flop has read one level for 12 or more references in a row, because the count-only word keeps e at −3 until the phase is 8 LSB off (DR-52). With valid codes this is left to e, since a loop in lock holds the flop at one level for 12 references or more from its own jitter. Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
 
 A change of gain set leaves the integrator, the output level and the sigma-delta as they are, and changes only the terms of the next update.
 
@@ -87,7 +87,7 @@ Calibration scales the loop gains by 64 times the nominal DCO gain (0.128 LSB a 
 | lock, bang-bang mode | 128 consecutive references with p[7:4] unchanged and the phase 2 flop toggling at least every 16 references |
 | bad reference | \|p − target\| above 8 LSB, or p moving by 16 LSB or more from one reference to the next |
 | loss of lock | 64 bad references, the count cleared only by 16 consecutive good ones |
-| acquisition gains back in lock | two consecutive references with \|e\| > 4 |
+| acquisition gains back in lock | two consecutive references with \|e\| > 4, or in bang-bang mode an invalid code with the phase 2 flop at one level for 12 references or more |
 | in-lock gains again | 128 consecutive references on the lock criterion of the mode in use |
 | fallback to bang-bang | more than 4 invalid codes in a window of 64 references, automatic mode only |
 | ring stopped | the tap 10 count unchanged over four references |
