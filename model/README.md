@@ -44,6 +44,7 @@ Index 0 is the first sample the closed loop acts on, which is the reference edge
 |---|---|
 | 128 references in a row pass the lock window (TDC mode: e = ±1 on a valid code; bang-bang mode: the count part of p held and the phase 2 flop toggling within 16 references) | lock and `lock_gains` set at the 128th |
 | two references in a row with \|e\| > 4 (more than 2 LSB off), while lock is held | `lock_gains` cleared at the second, lock held |
+| in bang-bang mode, a reference with an invalid code at which the phase 2 flop has held one level for 12 references or more, while lock is held | `lock_gains` cleared at that reference, lock held |
 | 128 references in a row that pass the lock window, while lock is held and `lock_gains` is clear | `lock_gains` set at the 128th |
 | 64 bad references (\|p − target\| > 8 or a step of 16 LSB), cleared only by 16 good ones in a row | lock and `lock_gains` cleared |
 
@@ -106,7 +107,7 @@ A `LockPoint` describes the loop at the lock point:
 
 `sampled.mode_lock_point(mode, f_code0_hz, gain_hz, scale)` fills the gain registers from `model/registers.py`.
 
-The run starts as the logic would after closing the loop at the lock code with its fraction, so `LockDetect` starts with the acquisition gains and steps to the in-lock gains once its lock window completes, and at every later edge as its rules say (`Run.lock`, `Run.lock_gains`, `Run.losses`). Every figure discards the first 4096 references. A jitter or drift run in which the in-lock gains are not in use before then, or that then loses lock or clamps its code, raises an error.
+The run starts as the logic would after closing the loop at the lock code with its fraction, so `LockDetect` starts with the acquisition gains and steps to the in-lock gains once its lock window completes, and at every later edge as its rules say (`Run.lock`, `Run.lock_gains`, `Run.losses`). With `count_only`, `LockDetect` gets the count-only word of an invalid code at every reference, as in bang-bang mode with every code invalid, while the filter still reads the phase 2 flop. Every figure discards the first 4096 references. A jitter or drift run in which the in-lock gains are not in use before then, or that then loses lock or clamps its code, raises an error.
 
 ### Random jitter
 
