@@ -6,7 +6,7 @@ from .errors import ModelError
 TDC_PROPORTIONAL = 6
 TDC_INTEGRAL = 6
 BANG_PROPORTIONAL = 8
-BANG_INTEGRAL = 16
+BANG_INTEGRAL = 24
 
 # In-lock gains, in eighths of the acquisition unit
 TDC_PROPORTIONAL_LOCK = 16

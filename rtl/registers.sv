@@ -79,7 +79,7 @@ module registers (
             tdc_proportional       <= 8'd6;
             tdc_integral           <= 8'd6;
             bang_proportional      <= 8'd8;
-            bang_integral          <= 8'd16;
+            bang_integral          <= 8'd24;
             tdc_proportional_lock  <= 8'd16;
             tdc_integral_lock      <= 8'd24;
             bang_proportional_lock <= 8'd16;

@@ -855,7 +855,7 @@ register("integrator_step_ff_cold", integrator_case, corner="ff_cold", scale=55)
 
 
 # Gain sets before and after lock
-ACQUISITION_GAINS = {False: (6, 6), True: (8, 16)}
+ACQUISITION_GAINS = {False: (6, 6), True: (8, 24)}
 WRITTEN_LOCK_GAINS = {False: (11, 3), True: (19, 7)}
 MODE_NAMES = {False: "tdc", True: "bang_bang"}
 STEP_SCALE = 61

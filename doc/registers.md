@@ -16,7 +16,7 @@ reset_n clears every register to the reset value below at once. Its release is s
 | 0x5 | TDC proportional gain | read/write | 0x06 | acquisition gain on e in units of 1/16; e moves by 2 for each LSB, so 0x06 is Kp = 3/4 per LSB. The in-lock Kp with the gain page set |
 | 0x6 | TDC integral gain | read/write | 0x06 | acquisition gain on e in units of 1/1024; 0x06 is Ki = 3/256 per LSB. The in-lock Ki with the gain page set |
 | 0x7 | bang-bang proportional gain | read/write | 0x08 | acquisition Kp in units of 1/16 (0x08 is 1/2). The in-lock Kp with the gain page set |
-| 0x8 | bang-bang integral gain | read/write | 0x10 | acquisition Ki in units of 1/1024 (0x10 is 1/64). The in-lock Ki with the gain page set |
+| 0x8 | bang-bang integral gain | read/write | 0x18 | acquisition Ki in units of 1/1024 (0x18 is 3/128). The in-lock Ki with the gain page set |
 | 0x9 | start wait | read/write | 0x50 | references between bias enable and ring start (0x50 is 2 µs at 40 MHz) |
 | 0xA | status | read, write 1 to clear bits 1, 6 and 7 | 0x00 | loop state (below) |
 | 0xB | invalid-code count | read, any write clears | 0x00 | invalid TDC codes while the loop is closed, saturating at 255 |
@@ -56,7 +56,7 @@ Both sets share addresses 0x5 to 0x8, and the gain page bit in control picks the
 | 0x5 | TDC Kp, units of 1/16 | TDC Kp, units of 1/128 | 0x10 (1/3 of the acquisition reset value) |
 | 0x6 | TDC Ki, units of 1/1024 | TDC Ki, units of 1/8192 | 0x18 (1/2 of the acquisition reset value) |
 | 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x10 (1/4 of the acquisition reset value) |
-| 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x18 (3/16 of the acquisition reset value) |
+| 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x18 (1/8 of the acquisition reset value) |
 
 The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 4 (the sampled phase more than 2 LSB from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). In bang-bang mode a reference with an invalid code also brings them back when the phase 2 flop has read one level for 12 or more references in a row, because the count-only word keeps e at −3 until the phase is 8 LSB off (DR-52). With valid codes this is left to e, since a loop in lock holds the flop at one level for 12 references or more from its own jitter. Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
 
