@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(1, str(ROOT))
 
 import dac_step  # noqa: E402
+import dco_point  # noqa: E402
 import loop_model  # noqa: E402
 import tuning_points  # noqa: E402
 from loop_model import CALIBRATION_SPREAD, NOMINAL_GAIN_HZ, RATIO, SCALE_ONE, figure, lock_step, suffix  # noqa: E402
@@ -15,6 +16,11 @@ from simulation import REF_HZ, BenchError, environment, progress, run_main  # no
 from model import linear  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.registers import TDC_INTEGRAL, TDC_PROPORTIONAL  # noqa: E402
+
+# Band search's points only choose the band and place calibration's chord, which the DAC step then
+# measures, so they wait only as long as the loop bench's band ranking: at 10 ns after the ring's
+# start vring's overshoot still reads 0.5 to 0.8% fast, a few codes of the first correction.
+SEARCH_SETTLE_NS = dco_point.RANKING_SETTLE_NS
 
 # The calibration run after the chord is measured must read the same two codes; the DAC's
 # settling during band search can move its first correction by a code
@@ -26,6 +32,11 @@ def calibration_error_pct(gain_scale, chord_hz):
     if not chord_hz > 0 or not gain_scale > 0:
         raise BenchError(f"no calibration error from a scale of {gain_scale} on a chord of {chord_hz} Hz a code")
     return 100 * (gain_scale * chord_hz / (SCALE_ONE * NOMINAL_GAIN_HZ) - 1)
+
+
+def lock_estimate(step, f_lock):
+    """Code at which the chord reaches the lock frequency, kept inside the fine range"""
+    return min(max(round(step.code_low + (f_lock - step.f_low_hz) / step.gain_hz), 0), 255)
 
 
 def current_codes(step, lock_code):
@@ -42,7 +53,7 @@ def main():
         (run_dir / folder).mkdir(exist_ok=True)
 
     # Band search and a first calibration on the points the logic visits
-    search = tuning_points.search(env, run_dir / "search")
+    search = tuning_points.search(env, run_dir / "search", settle_ns=SEARCH_SETTLE_NS)
     band = search.band
     code_low, code_high = search.cal_codes
     figure("band", band)
@@ -59,7 +70,7 @@ def main():
     search.table.add(band, code_low, step.f_low_hz)
     search.table.add(band, code_high, step.f_high_hz)
     runs = tuning_points.converge(search.table, ["tdc"], tuning_points.cocotb_runs(run_dir / "search", "calibrate"),
-                                  tuning_points.ngspice_measure(env, run_dir / "search", "calibrate"))
+                                  tuning_points.ngspice_measure(env, run_dir / "search", "calibrate", SEARCH_SETTLE_NS))
     entry = runs.entries["tdc"]
     if entry.get("failed"):
         raise BenchError(f"the TDC cold start on the measured chord failed: {entry['failed']}")
@@ -77,8 +88,10 @@ def main():
              f"{step.gain_hz / 1e3:.2f} kHz a code, {error_pct:+.2f}%, lock at code {entry['fine']}")
 
     # The acquisition loop on the step it dithers across, at the calibrated scale
-    currents, _ = dac_step.dac_currents(env, run_dir / "step", current_codes(step, entry["fine"]))
-    lock_point, gain_hz = lock_step(step, currents, entry["fine"], f_lock)
+    # The search's points read a little fast, so the window is placed by the measured chord
+    estimate = lock_estimate(step, f_lock)
+    currents, _ = dac_step.dac_currents(env, run_dir / "step", current_codes(step, estimate))
+    lock_point, gain_hz = lock_step(step, currents, estimate, f_lock)
     taps = linear.dac_taps(step, REF_HZ)
     figure("lock_point_code", lock_point, 2)
     figure("gain_khz_per_code", gain_hz / 1e3, 2)

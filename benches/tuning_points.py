@@ -159,9 +159,12 @@ def plan(table, wanted):
     return {code: sorted(bands) for code, bands in sorted(sweeps.items())}
 
 
-def ngspice_measure(env, run_dir, tag):
+def ngspice_measure(env, run_dir, tag, settle_ns=None):
     """Measurement function on ngspice, at most DECKS_AT_ONCE decks at a time"""
     import dco_point
+
+    # The logic's DCO interpolates these points with the DAC step's, so by default they wait as long
+    settle_ns = dco_point.SETTLE_NS if settle_ns is None else settle_ns
 
     def measure(sweeps, number):
         decks = {f"{tag}{number:02d}_code{code}_bands{'_'.join(map(str, bands))}": (code, bands)
@@ -170,8 +173,7 @@ def ngspice_measure(env, run_dir, tag):
         points, cpu = {}, 0.0
         for start in range(0, len(names), DECKS_AT_ONCE):
             group = {name: decks[name] for name in names[start:start + DECKS_AT_ONCE]}
-            # The logic's DCO interpolates these points with the DAC step's, so they wait as long
-            measured, seconds = dco_point.band_sweeps(env, run_dir, group, dco_point.SETTLE_NS)
+            measured, seconds = dco_point.band_sweeps(env, run_dir, group, settle_ns)
             points.update(measured)
             cpu += seconds
         return points, cpu
@@ -356,12 +358,12 @@ class LockTimes(dict):
         self.measured = loop.measured
 
 
-def search(env, run_dir, simulate=None, measure=None):
+def search(env, run_dir, simulate=None, measure=None, settle_ns=None):
     """Band, lock code and gain scale from a TDC cold start, measuring the points it visits"""
     run_dir = Path(run_dir)
     table = MeasuredTable()
     simulate = simulate or cocotb_runs(run_dir, "search")
-    measure = measure or ngspice_measure(env, run_dir, "search")
+    measure = measure or ngspice_measure(env, run_dir, "search", settle_ns)
     loop = converge(table, ["tdc"], simulate, measure)
     entry = loop.entries["tdc"]
     if entry.get("failed"):

@@ -53,3 +53,11 @@ def test_garbled_calibration_codes_are_refused(codes):
     entry = json.loads(json.dumps({"mode": "tdc", "cal_codes": codes}))
     with pytest.raises(BenchError, match="calibration codes"):
         tuning_points.calibration_codes(entry)
+
+
+def test_lock_estimate_follows_the_chord():
+    step = SimpleNamespace(code_low=62, code_high=126, f_low_hz=628.0e6, gain_hz=458e3)
+    assert gain.lock_estimate(step, 640e6) == 88
+    assert gain.lock_estimate(step, 700e6) == 219
+    assert gain.lock_estimate(step, 500e6) == 0
+    assert gain.lock_estimate(step, 900e6) == 255

@@ -198,7 +198,7 @@ class FakeRun:
             except MissingPoint as point:
                 entry["missing"] = [point.band, point.code]
                 continue
-            entry.update(lock_us=12.0, ppm=5.0, fine=72, gain_scale=50, bang_bang_seen=mode != "tdc", failed=None)
+            entry.update(lock_us=12.0, ppm=5.0, fine=72, gain_scale=50, cal_codes=[40, 104], bang_bang_seen=mode != "tdc", failed=None)
         return entries, 0.5
 
 
@@ -216,7 +216,7 @@ def test_search_converges_in_six_rounds(tmp_path):
     assert found.rounds == 6
     assert len(found.table) == 8
     assert log == [{128: [8]}, {128: [12]}, {128: [14]}, {128: [13]}, {0: [13, 14], 255: [13, 14]}]
-    assert (found.band, found.lock_code, found.gain_scale) == (13, 72, 50)
+    assert (found.band, found.lock_code, found.gain_scale, found.cal_codes) == (13, 72, 50, (40, 104))
     assert found.ngspice_cpu_s == 100.0 and found.cocotb_cpu_s == 3.0
     assert found.cpu_s == 103.0
 
