@@ -47,3 +47,20 @@ A run of 12 keeps 0.8 LSB of margin at the calibrated gain, where 14 keeps 0.5 L
 ## Order of the two rules
 
 `gain_return_run_then_large_error` and `gain_return_large_error_then_run` hold the DCO at 16 times the reference in forced bang-bang mode with every code invalid and set the phase by hand. In either order each rule brings back the acquisition gains from the in-lock gains at its own edge, the run rule at the 12th reference of a run with e at −3 throughout and the other at the second reference 9.5 LSB early (e = −35). The in-lock gains return 128 references after the last reference that broke the lock window, and lock holds with no loss of lock (logic bench on d904de4). A count-only word 9.5 LSB early is a count away from the lock point, so the window restarts one reference after the large errors and the gains return 129 references after they left. `gain_return_run_valid_codes` holds the flop for 24 references with valid codes and keeps the in-lock gains.
+
+## With calibration true to its chord
+
+Calibration's first correction now interpolates on the half of the band that holds the target (note "Gain calibration's chord"), so on the tt tuning table it writes a scale of 46 in place of 50 to 51, and the loop runs at its nominal gain where it ran about 10% fast. At the acquisition Ki of 16 that took the margin the step cases had. The existing forced bang-bang case at 0.5 MHz slipped, as did the count-only steps at the calibrated gain and at 1.2 times it (nine of 73 cases failed, logic bench on be6e54f). The bang-bang acquisition Ki is therefore 24 (0x18, 3/128 of a code a reference at a scale of 1.0), which the loop model above had shown to hold the count-only step. The in-lock gains are registers of their own, so the jitter in lock does not move.
+
+| case | gain | Ki 16 | Ki 24 |
+|---|---|---|---|
+| forced bang-bang, +0.5 MHz | 1.0 | slip | 13, 6.56 LSB |
+| count only, +0.5 MHz | 1.0 | | 8, 5.67 LSB |
+| count only, −0.5 MHz | 1.0 | slip | 13, 6.56 LSB |
+| count only, +0.5 MHz | 0.8 | slip | 13, 7.82 LSB |
+| count only, −0.5 MHz | 0.8 | slip | in-lock gains not yet back when the step came; peak 5.98 LSB, lock held |
+| count only, ±0.5 MHz | 1.2 | +0.5 MHz: in-lock gains not yet back | 14, 5.35 and 5.27 LSB |
+| forced bang-bang, ±0.5 MHz | 0.8 | slip | slip |
+| forced bang-bang, ±0.5 MHz | 1.2 | | 13, 4.93 and 4.81 LSB |
+
+Both columns are the logic bench with the new calibration, the Ki 24 column on dabcf8a. Five cases fail there: `no_band_ss_hot_18mhz` (the ring's range), `locked_10k_noise_count_only` (acquisition gains on 1309 of 10 000 references), `lock_frequency_step_count_only_minus_0p5mhz_gain_0p8` (its quiet lock had the acquisition gains in use when the step came, so the case's precondition fails, though lock held), and the forced bang-bang steps at 0.8 times the gain, which slip in both directions. Cold starts in bang-bang mode lock within 16.7 to 19.0 µs on the tt and ss_hot tables.
