@@ -69,8 +69,9 @@ def main():
     # Calibrate again on the measured chord
     search.table.add(band, code_low, step.f_low_hz)
     search.table.add(band, code_high, step.f_high_hz)
-    runs = tuning_points.converge(search.table, ["tdc"], tuning_points.cocotb_runs(run_dir / "search", "calibrate"),
-                                  tuning_points.ngspice_measure(env, run_dir / "search", "calibrate", SEARCH_SETTLE_NS))
+    simulate = tuning_points.cocotb_runs(run_dir / "search", "calibrate", calibration_points=True)
+    measure = tuning_points.ngspice_measure(env, run_dir / "search", "calibrate", SEARCH_SETTLE_NS)
+    runs = tuning_points.converge(search.table, ["tdc"], simulate, measure)
     entry = runs.entries["tdc"]
     if entry.get("failed"):
         raise BenchError(f"the TDC cold start on the measured chord failed: {entry['failed']}")

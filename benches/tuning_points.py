@@ -246,8 +246,12 @@ def converge(table, modes, simulate, measure, max_rounds=MAX_ROUNDS, max_points=
 
 
 # Cold starts in cocotb
-def cocotb_runs(run_dir, tag):
-    """Simulation function that runs the lock cases in Icarus, building the RTL once"""
+def cocotb_runs(run_dir, tag, calibration_points=False):
+    """Simulation function that runs the lock cases in Icarus, building the RTL once
+
+    With calibration_points, a case also stops where calibration measures a code that the table
+    holds no point near, so that the chord it reads is measured.
+    """
     try:
         from cocotb_tools.runner import get_runner
     except ImportError:
@@ -278,7 +282,7 @@ def cocotb_runs(run_dir, tag):
         write_points(table_file, table)
         environment = {"LOCK_TABLE": str(table_file), "LOCK_RESULTS": str(results),
                        "COCOTB_TEST_FILTER": "|".join(f"cold_{mode}$" for mode in modes),
-                       "PYTHONHASHSEED": "0"}
+                       "LOCK_CALIBRATION_POINTS": "1" if calibration_points else "0", "PYTHONHASHSEED": "0"}
         progress(f"round {number}: cocotb cold starts in {', '.join(modes)} on {len(table)} points")
         begin = children_cpu_s()
         try:
@@ -380,7 +384,7 @@ def search(env, run_dir, simulate=None, measure=None, settle_ns=None):
 def lock_times(env, run_dir, table, simulate=None, measure=None):
     """Lock time from reset in each mode on the final table, measuring any new point a mode visits"""
     run_dir = Path(run_dir)
-    simulate = simulate or cocotb_runs(run_dir, "lock")
+    simulate = simulate or cocotb_runs(run_dir, "lock", calibration_points=True)
     measure = measure or ngspice_measure(env, run_dir, "lock")
     loop = converge(table, list(MODES), simulate, measure)
     times = LockTimes(loop)

@@ -9,7 +9,8 @@ R-1 to R-5, found by reading only, with nothing simulated. The first closed loop
 reviewed in the same way (DR-19 to DR-24), and so was the plan as it changed after that review
 (DR-25 to DR-29), the regulator and the plan of the ring's second cut (DR-30 to DR-34), the
 plan as it changed after that (DR-35 to DR-39), and the loop in lock with the band search's
-handling of a lost reference (DR-40 to DR-46).
+handling of a lost reference (DR-40 to DR-46), and the landed ring on vring with the plan of its
+gain calibration (DR-47 to DR-52).
 
 The logic cases named below run in the ``logic`` sign-off bench (``benches/logic.py``), which drives
 ``pll_ctrl`` in Icarus under cocotb against a Python DCO with the tuning table of the corner that
@@ -484,6 +485,74 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        generator's own bypass ends. The ``supply`` bench prints the fixed current's error at the end
        of the 2 µs wait: −0.019% at tt, 0.038% at ss_hot, 0.002% at ff_cold and at most −0.057% at
        the crossings, within 0.1% everywhere (``doc/notes/ring-bias.md``, schematic).
+   * - DR-47
+     - The transistor run's placement misses at ss_hot: the waveform shows the ring 2.82 LSB past a
+       phase 2 rise at ref_clock, on target, yet the detector reads e = 11 where the start check
+       takes 7 or 9, so ``lock_every_corner``, met before, fails.
+     - Serious
+     - The transistor run finds its own decision instant from the sampler's decisions, as the
+       settling run does, and places the reference from it. The start window stays.
+     - DR47COVER
+   * - DR-48
+     - The planted half-weight unary cells make the DAC fall by 7 units at every carry into the
+       unary cells, and the ``model`` bench refused the curve ("band 2: frequency does not rise
+       with the code"), so ``loop_bandwidth`` had no value and the fault was not caught. The fault
+       also reran the whole ``model`` bench, about 57 CPU minutes.
+     - Serious
+     - The tuning table keeps a dip between measured codes as measured and refuses only a band
+       that does not rise from its lowest to its highest measured code. A short ``gain`` bench
+       measures the DCO at band search's points, steps the DAC over calibration's own codes, runs
+       calibration in the RTL on them and linearises the loop at the scale it writes. The locked
+       rows read the ``model`` bench, which a fault reruns whole, so the ``gain`` bench judges the
+       same limits as own rows ``calibrated_bandwidth`` and ``calibrated_peaking``, and the fault
+       is aimed at the first.
+     - ``fault_dac_unit`` on ``calibrated_bandwidth``. DR48COVER
+   * - DR-49
+     - Calibration read the gain 20% low at tt and ff_cold and 8% low at ss_hot (scales 54, 49 and
+       49 against 45.0, 45.5 and 40.7 from the chord about the lock code), so ``loop_bandwidth``
+       read 1.281 MHz at tt against its 1.3 MHz limit.
+     - Serious
+     - The first correction drew a line through codes 0 and 255 of a band whose slope halves over
+       the range, so calibration measured 64 codes centred some 38 codes above the lock code, and
+       the bench's table gave it those codes by interpolation. Band search now hands calibration
+       the kept band's code-128 sum, the first correction interpolates on the half that holds the
+       target, and both benches step the DAC over calibration's own codes
+       (``doc/notes/gain-cal-chord.md``).
+     - Own row ``gain_cal_error`` (at most 5%) in the ``gain`` bench. DR49COVER
+   * - DR-50
+     - The DCO's lines, not its ring, keep the loop at about 3 MHz in lock: in-lock gains that
+       bring the TDC-mode loop to 1.0 to 1.3 MHz give 10 to 18 ps on the ring on vring.
+     - Serious
+     - The DCO's line becomes −107 dBc/Hz at 1 MHz with its corner at 0.3 MHz or below, reached on
+       the lines (vref held at low impedance, nbias filtered with a bypass at enable, the DAC's
+       devices sized within its 5 ns time constant), and then the in-lock gains bring the in-lock
+       bandwidth to 0.7 to 1.3 MHz.
+     - Not built yet (the DCO's supply and bias noise). ``loop_bandwidth_in_lock`` is on the
+       pending list. DR50COVER
+   * - DR-51
+     - The README said the phase-noise plot came from the sign-off run on 27300ab, while the
+       committed plot was the one of the run on d129568.
+     - Minor
+     - Every plot is drawn again from the last sign-off run, and its caption names that run.
+     - DR51COVER
+   * - DR-52
+     - In automatic mode with every code invalid the detector reads the count and the phase 2
+       flop, so the rule of two references more than 2 LSB off cannot fire before the phase has
+       slipped 8 LSB, and a 0.5 MHz DCO step in lock would slip a period.
+     - Serious
+     - In bang-bang mode a reference with an invalid code at which the phase 2 flop has held one
+       level for 12 references brings back the acquisition gains. A quiet lock holds the flop for
+       up to 18 references, so the rule leaves valid codes alone. Once calibration stopped reading
+       the gain high, the bang-bang acquisition Ki went from 16 to 24 so that the acquisition
+       gains follow the step (``doc/notes/logic-count-only-step-in-lock.md``).
+     - Logic cases ``lock_frequency_step_count_only_*`` and ``lock_frequency_step_bang_bang_*``
+       (±0.5 MHz at 0.8, 1 and 1.2 times the calibrated gain), ``gain_return_run_then_large_error``,
+       ``gain_return_large_error_then_run`` and ``gain_return_run_valid_codes``. Both count-only
+       steps and the forced bang-bang steps hold lock at 1 and 1.2 times the gain. The forced
+       bang-bang steps at 0.8 times slip, ``lock_frequency_step_count_only_minus_0p5mhz_gain_0p8``
+       finds the acquisition gains already in use when its step comes, and
+       ``locked_10k_noise_count_only`` runs on the acquisition gains for 1309 of 10 000 references;
+       those four stay listed misses of ``logic_bench`` (logic bench on dabcf8a).
    * - R-1
      - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
        reference. One good sample on each wrap of the phase word clears the bad count, so lock

@@ -19,6 +19,11 @@ from tuning_points import MissingPoint, read_points, requested  # noqa: E402
 
 REF_HZ = 40e6
 WATCH_S = 40e-6
+
+# Calibration's windows must read the DCO at measured codes, within this many, or the chord it
+# measures is only an interpolation between the table's points
+CAL_CODE_SLACK = 2
+CAL_MEASURING = (2, 3)
 SEEDS = {"tdc": 201, "count_only": 202, "bang_bang": 203}
 
 
@@ -30,6 +35,14 @@ class MeasuredDco(Dco):
         except MissingPoint as missing:
             raise requested(self.table, self.band, round(self.code), missing) from None
         return hz * (1 + 1e-6 * self.offset_ppm(time))
+
+
+def calibration_points(bench):
+    """Stop where calibration measures a code that the table holds no point near"""
+    if int(bench.dut.calibration.state.value) in CAL_MEASURING:
+        record = bench.records[-1]
+        if not any(abs(record.fine - code) <= CAL_CODE_SLACK for code in bench.table.codes(record.band)):
+            raise MissingPoint(record.band, record.fine)
 
 
 def write(entry):
@@ -62,6 +75,8 @@ async def cold_start(dut, mode):
     bench = Bench(dut, table, REF_HZ, options)
     bench.dco = MeasuredDco(table, options)
     bench.dco.time = bench.time
+    if os.environ.get("LOCK_CALIBRATION_POINTS") == "1":
+        bench.hooks.append(calibration_points)
     entry = {"mode": mode, "missing": None}
 
     # Run from reset to lock, stopping where the table has no point
