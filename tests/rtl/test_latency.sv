@@ -22,7 +22,7 @@ module test_latency;
     localparam logic [7:0] GAIN_PAGE        = 8'h10;
 
     // Reset gains at addresses 5 to 8, first address in the low byte
-    localparam logic [31:0] ACQUISITION_RESET = {8'd16, 8'd8, 8'd6, 8'd6};
+    localparam logic [31:0] ACQUISITION_RESET = {8'd24, 8'd8, 8'd6, 8'd6};
     localparam logic [31:0] LOCK_RESET        = {8'd24, 8'd16, 8'd24, 8'd16};
 
     logic        ref_clock      = 1'b0;
