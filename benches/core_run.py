@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from dco_point import TRAN_STEP
-from loop_logs import STEP_LSB, measure_loop, phase_word, read_reference_log, wrap
+from loop_logs import STEP_LSB, agreed_offset, fraction, measure_loop, phase_word, read_reference_log, wrap
 from simulation import (BenchError, BRIDGES, REF_HZ, ROOT, bus_msb, compile_cosim, core_instance, cosim_model,
                         figures, header, output_loads, progress, reference_source, parked_ring, ring_start_source,
                         run_ngspice, supply_nodesets)
@@ -32,10 +32,13 @@ PLACE_AT_NS = 20.0
 LAST_CAPTURE_NS = 14.5
 PLACED = 1
 
-# The sampler decides about 1.1 LSB after ref_clock at tt and 1.4 LSB at ss_hot
-# (settling runs of the loop bench), and the placement aims between the two.
-SAMPLING_LAG_LSB = 1.2
+# The first reference's code is read this long after its ref_clock edge, once every flop has decided
+PROBE_READ_NS = 5.0
 FIT_TOLERANCE = 0.05
+
+# The sampler's decision instant is looked for within this many LSB of ref_clock
+SAMPLING_SPAN_LSB = 8
+LSB_S = 1 / (256 * REF_HZ)
 
 # vring may move by at most this much over the checked references (design review DR-38)
 VRING_DEPARTURE_V = 2e-3
@@ -83,7 +86,8 @@ def core_deck(env, run_dir, fit, scale, offset_lsb, stop_ns):
               "xring_start ring_start_in vssd vssd vddd vddd ring_start sky130_fd_sc_hd__inv_2",
               f"vdivider_in divider_in 0 pwl(0 {{vdd}} {DIVIDER_RELEASE_NS}n {{vdd}} {DIVIDER_RELEASE_NS + 0.05:g}n 0)",
               "xdivider_release divider_in vssd vssd vddd vddd divider_reset_n sky130_fd_sc_hd__inv_2",
-              ".save v(ref_clock) v(phase2) v(xcore.vring)", f".tran {TRAN_STEP} {stop_ns:.3f}n 0 {IDLE_STEP}"]
+              f".save v(ref_clock) v(phase2) v(xcore.vring) {' '.join(f'v(code{bit})' for bit in range(16))}",
+              f".tran {TRAN_STEP} {stop_ns:.3f}n 0 {IDLE_STEP}"]
     lines += placement_control(env, offset_lsb)
     lines.append(".end")
     return "\n".join(lines)
@@ -92,35 +96,64 @@ def core_deck(env, run_dir, fit, scale, offset_lsb, stop_ns):
 def placement_control(env, offset_lsb):
     """Run to the first reference, then move the later ones so the sampler decides offset_lsb past phase 2
 
-    The first reference gives the delay from the source to ref_clock and the ring's period
-    over eight cycles. The source's delay is altered while it is low, so the first period
-    of the reference is longer or shorter by up to half a DCO period.
+    The first reference gives the delay from the source to ref_clock, the ring's period
+    over eight cycles, and the sampler's own decision instant. Its code puts the ring
+    within one LSB at that instant, and phase 2's edges give the ring's phase at
+    ref_clock, so the instant is taken as the middle of that LSB. The source's delay is
+    altered while it is low, so the first period of the reference is longer or shorter
+    by up to half a DCO period.
     """
     threshold = float(env["SIGNOFF_VDD"]) / 2
     fields = re.search(r"pulse\(([^)]*)\)", reference_source(PROBE_REF_NS)).group(1).split()
     fields = [field.replace("{vdd}", env["SIGNOFF_VDD"]) for field in fields]
     fields[2] = "$&ref_delay"
     ring_from = PROBE_REF_NS + RING_SETTLE_NS
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"stop when time > {PROBE_REF_NS + PLACE_AT_NS}n", "run",
-            f"meas tran clock_rise when v(ref_clock)={threshold} rise=1",
-            f"meas tran ring_first when v(phase2)={threshold} rise=1 td={ring_from}n",
-            f"meas tran ring_last when v(phase2)={threshold} rise={RING_PERIODS + 1} td={ring_from}n",
-            f"let ring_period = (ring_last - ring_first) / {RING_PERIODS}",
-            f"let lead = {(offset_lsb - SAMPLING_LAG_LSB) / 16} * ring_period",
-            f"let clock_next = clock_rise + {REF_NS}e-9",
-            "let turns = floor((clock_next - ring_last - lead) / ring_period + 0.5)",
-            "let ref_shift = ring_last + lead + turns * ring_period - clock_next",
-            f"let ref_delay = {PROBE_REF_NS}e-9 + ref_shift",
-            f"alter @vref[pulse] = [ {' '.join(fields)} ]",
-            "print clock_rise ring_period ref_shift",
-            "delete all", "resume",
-            "wrdata core.dat v(ref_clock) v(phase2)", "wrdata vring.dat v(xcore.vring)", ".endc"]
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"stop when time > {PROBE_REF_NS + PLACE_AT_NS}n", "run",
+             f"meas tran clock_rise when v(ref_clock)={threshold} rise=1",
+             f"meas tran ring_first when v(phase2)={threshold} rise=1 td={ring_from}n",
+             f"meas tran ring_last when v(phase2)={threshold} rise={RING_PERIODS + 1} td={ring_from}n",
+             f"let ring_period = (ring_last - ring_first) / {RING_PERIODS}"]
+
+    # Read the first reference's code and find its boundary
+    lines.append(f"let probe_read = clock_rise + {PROBE_READ_NS}e-9")
+    lines += [f"meas tran probe_level{bit} find v(code{bit}) at=$&probe_read" for bit in range(16)]
+    lines += [f"let probe_bit{bit} = probe_level{bit} gt {threshold}" for bit in range(16)]
+    ends = [f"probe_bit{bit} * (1 - probe_bit{(bit + 1) % 16})" for bit in range(16)]
+    lines += ["let probe_ends = " + " + ".join(ends),
+              "let probe_last = " + " + ".join(f"{bit} * {end}" for bit, end in enumerate(ends))]
+
+    # Phase 2's phase at the first ref_clock edge
+    lines += [f"meas tran probe_rise when v(phase2)={threshold} rise=1 td=$&clock_rise",
+              f"meas tran probe_next when v(phase2)={threshold} rise=2 td=$&clock_rise",
+              "let probe_phase = 16 * (1 - (probe_rise - clock_rise) / (probe_next - probe_rise))",
+              "let probe_lag = probe_last - 1.5 - probe_phase",
+              "let probe_offset = probe_lag - 16 * floor(probe_lag / 16 + 0.5)",
+              "print probe_ends probe_last probe_phase probe_offset"]
+
+    # Stop here without a single boundary, since nothing can be placed
+    lines += ["if probe_ends <> 1", "echo placement: the first reference has no single boundary", "quit", "end"]
+
+    # Move the second reference
+    lines += [f"let lead = ({offset_lsb} - probe_offset) / 16 * ring_period",
+              f"let clock_next = clock_rise + {REF_NS}e-9",
+              "let turns = floor((clock_next - ring_last - lead) / ring_period + 0.5)",
+              "let ref_shift = ring_last + lead + turns * ring_period - clock_next",
+              f"let ref_delay = {PROBE_REF_NS}e-9 + ref_shift",
+              f"alter @vref[pulse] = [ {' '.join(fields)} ]",
+              "print clock_rise ring_period ref_shift",
+              "delete all", "resume",
+              "wrdata core.dat v(ref_clock) v(phase2)", "wrdata vring.dat v(xcore.vring)", ".endc"]
+    return lines
 
 
 def placement(fit, log_text):
     values = figures(log_text)
-    missing = [name for name in ("clock_rise", "ring_period", "ref_shift") if name not in values]
+    if "probe_ends" in values and values["probe_ends"] != 1:
+        raise BenchError(f"the first reference's code has {values['probe_ends']:.0f} boundaries, "
+                         "so the sampler's decision instant is unknown and nothing was placed")
+    names = ("clock_rise", "ring_period", "ref_shift", "probe_last", "probe_phase", "probe_offset")
+    missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"the run did not place its references ({', '.join(missing)} missing)")
     period = values["ring_period"]
@@ -129,8 +162,39 @@ def placement(fit, log_text):
     print(f"core_start_fit_err_pct = {100 * (expected / period - 1):.2f}")
     print(f"core_ref_clock_delay_ps = {(values['clock_rise'] - PROBE_REF_NS * 1e-9) * 1e12:.1f}")
     print(f"core_ref_shift_ps = {values['ref_shift'] * 1e12:.1f}")
+    print(f"core_probe_fraction = {values['probe_last']:.0f}")
+    print(f"core_probe_phase_lsb = {values['probe_phase']:.2f}")
+    print(f"core_probe_offset_lsb = {values['probe_offset']:.2f}")
     if abs(period / expected - 1) > FIT_TOLERANCE:
         raise BenchError(f"the ring ran at {period * 1e12:.1f} ps, the fit gives {expected * 1e12:.1f} ps")
+
+
+def sampling_offset(run_dir, window):
+    """The sampler's decision instant after ref_clock in this run, in LSB, found as in the settling run
+
+    A valid code puts the ring at the decision within LSB m of the code, m - 2
+    past phase 2's rise, and the waveform gives its phase at ref_clock. The offset
+    is the one that the most references hold. Returns it with the spread of the
+    offsets they all hold, the references pinned and those that agree.
+    """
+    rows = read_reference_log(run_dir)
+    measured = {}
+    with open(run_dir / "core_errors.csv") as handle:
+        for row in csv.DictReader(handle):
+            measured[int(row["index"])] = float(row["err_lsb"])
+    pins = []
+    for index, row in enumerate(rows):
+        last = fraction(row["code"])
+        if last is None or index not in measured:
+            continue
+        low = wrap(last - 2 - measured[index], 16)
+        pins.append((low, low + 1))
+    if len(pins) < window:
+        raise BenchError(f"only {len(pins)} valid codes to find the sampling instant, {window} needed")
+    offset, agreeing, spread = agreed_offset(pins, SAMPLING_SPAN_LSB)
+    if agreeing < 0.8 * len(pins):
+        raise BenchError(f"no sampling instant agrees with 80% of {len(pins)} references (best {agreeing})")
+    return offset, spread, len(pins), agreeing
 
 
 def preset_log(run_dir):
@@ -274,4 +338,12 @@ def run_core(env, core_dir, fit, scale):
     print(f"core_cpu_s = {cpu:.0f}")
     placement(fit, text)
     measure_loop(core_dir, "core.dat", "core_errors.csv", window=CORE_REFS)
+
+    # Where the sampler decided over the whole run
+    offset, spread, pinned, agreeing = sampling_offset(core_dir, CORE_REFS)
+    print(f"core_sampling_offset_lsb = {offset:.2f}")
+    print(f"core_sampling_offset_ps = {offset * LSB_S * 1e12:.1f}")
+    print(f"core_sampling_spread_lsb = {spread:.2f}")
+    print(f"core_sampling_refs_pinned = {pinned}")
+    print(f"core_sampling_refs_agreeing = {agreeing}")
     return judge_core(core_dir, CORE_REFS, fit)

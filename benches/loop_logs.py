@@ -34,6 +34,20 @@ def measure_loop(run_dir, wrdata, errors_csv, model_csv=None, skip_refs=0, windo
     return figures(result.stdout)
 
 
+def agreed_offset(pins, span_lsb):
+    """Offset that the most pins (low, high) hold, in steps of 0.01 LSB within span_lsb of zero
+
+    Returns the middle of the offsets tied for the most pins, that number of pins,
+    and the width of the tied range.
+    """
+    steps = round(span_lsb * 100)
+    candidates = [step / 100 for step in range(-steps, steps + 1)]
+    agree = [sum(low <= offset < high for low, high in pins) for offset in candidates]
+    best = max(agree)
+    chosen = [offset for offset, count in zip(candidates, agree) if count == best]
+    return (chosen[0] + chosen[-1]) / 2, best, chosen[-1] - chosen[0]
+
+
 def read_reference_log(run_dir):
     rows = []
     with open(run_dir / "reference.log") as handle:

@@ -9,7 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dco_point import TRAN_STEP  # noqa: E402
-from loop_logs import STEP_LSB, fraction, measure_loop, phase_word, read_reference_log, wrap, writer_log  # noqa: E402
+from loop_logs import (STEP_LSB, agreed_offset, fraction, measure_loop, phase_word, read_reference_log,  # noqa: E402
+                       wrap, writer_log)
 from measure.edges import edge_times  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
@@ -283,15 +284,12 @@ def sampling_offset_lsb(run_dir, errors_csv):
     if len(pins) < 40:
         raise BenchError(f"only {len(pins)} references near lock to find the sampling instant")
 
-    # Count the references each candidate offset agrees with
-    candidates = [step / 100 for step in range(-300, 301)]
-    agree = [sum(low <= offset < high for low, high in pins) for offset in candidates]
-    best = max(agree)
-    # References that disagree are detector errors, which the bench prints rather than hides
+    # Take the offset that the most references agree with
+    # References that disagree are detector errors, which the bench prints rather than hides.
+    offset, best, _ = agreed_offset(pins, 3)
     if best < 0.8 * len(pins):
         raise BenchError(f"no sampling instant agrees with 80% of {len(pins)} references (best {best})")
-    chosen = [offset for offset, count in zip(candidates, agree) if count == best]
-    return (chosen[0] + chosen[-1]) / 2, len(pins), best
+    return offset, len(pins), best
 
 
 def first_acted_sample(rows, writer):

@@ -1,5 +1,6 @@
 # Loop bench judgement tests
 
+import math
 import shutil
 import subprocess
 import sys
@@ -27,15 +28,16 @@ def thermometer(last):
     return sum(1 << ((last - k) % 16) for k in range(8))
 
 
-def write_run(folder, phases, fines, count_slip=None, target=TARGET, vring_dip_v=0.0):
-    """Write the logs of a transistor run whose DCO phase (LSB) at each reference is given
+def write_run(folder, phases, fines, count_slip=None, target=TARGET, vring_dip_v=0.0, lag=0.0):
+    """Write the logs of a transistor run whose DCO phase (LSB) at each ref_clock edge is given
 
-    vring sits at 1.49 V with a dip of vring_dip_v over the third reference.
+    The sampler decides lag LSB after ref_clock. vring sits at 1.49 V with a dip of
+    vring_dip_v over the third reference.
     """
     rows = ["time_s code count_early count_late fine"]
     errors = ["index,time_s,err_lsb,err_unwrapped_lsb"]
     for index, (phase, fine) in enumerate(zip(phases, fines)):
-        p = int(phase // 1)
+        p = int((phase + lag) // 1)
         fraction = p % 16
         early = (p // 16 + (fraction >= 6)) % 64
         late = (p // 16 + (fraction >= 10)) % 64
@@ -238,19 +240,30 @@ def test_invalid_placed_code_raises(tmp_path):
         core_run.judge_core(tmp_path, window=10, fit=FIT)
 
 
+PROBE_LOG = "probe_ends = 1\nprobe_last = 7\nprobe_phase = 3.64\nprobe_offset = 1.86\n"
+
+
 def test_placement_reads_the_period_and_shift(capsys):
     log = f"clock_rise = {core_run.PROBE_REF_NS * 1e-9 + 0.45e-9:e}\nring_period = 1.5625e-09\nref_shift = -2.5e-10\n"
-    core_run.placement(FIT, log)
+    core_run.placement(FIT, PROBE_LOG + log)
     values = simulation.figures(capsys.readouterr().out)
     assert values["core_start_period_ps"] == pytest.approx(1562.5)
     assert values["core_start_fit_err_pct"] == pytest.approx(0.0, abs=0.01)
     assert values["core_ref_clock_delay_ps"] == pytest.approx(450.0)
     assert values["core_ref_shift_ps"] == pytest.approx(-250.0)
+    assert values["core_probe_fraction"] == 7
+    assert values["core_probe_offset_lsb"] == pytest.approx(1.86)
 
 
 def test_placement_rejects_a_ring_far_from_the_fit():
     with pytest.raises(simulation.BenchError):
-        core_run.placement(FIT, "clock_rise = 5.45e-09\nring_period = 3.125e-09\nref_shift = 0\n")
+        core_run.placement(FIT, PROBE_LOG + "clock_rise = 5.45e-09\nring_period = 3.125e-09\nref_shift = 0\n")
+
+
+def test_placement_without_a_single_boundary_raises():
+    log = "probe_ends = 2\nprobe_last = 10\nprobe_phase = 3.64\nprobe_offset = 4.86\n"
+    with pytest.raises(simulation.BenchError, match="boundaries"):
+        core_run.placement(FIT, log)
 
 
 def test_placement_without_its_figures_raises():
@@ -258,30 +271,97 @@ def test_placement_without_its_figures_raises():
         core_run.placement(FIT, "clock_rise = 5.45e-09\nError: measure ring_last failed\n")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-@pytest.mark.parametrize("ring_delay_ns", [0.3, 1.1])
-def test_placed_reference_lands_offset_past_phase2(tmp_path, ring_delay_ns):
-    """An ideal ring and a delayed ref_clock: the second reference must find phase 2 where aimed"""
-    period_ns = 1.5625
+PERIOD_NS = 1.5625
+
+
+def placement_deck(ring_delay_ns, code):
+    """An ideal ring, ref_clock following ref, and the sampler's code held at code"""
     env = {"SIGNOFF_VDD": "1.8"}
-    deck = ["Placement of the second reference", ".param vdd=1.8", simulation.reference_source(core_run.PROBE_REF_NS),
-            "cref ref 0 1p", "eclock ref_clock 0 ref 0 1",
-            f"vphase phase2 0 pulse(0 1.8 {ring_delay_ns}n 20p 20p {period_ns / 2 - 0.02}n {period_ns}n)",
-            ".save v(ref_clock) v(phase2)", ".tran 10p 90n 0 20p",
-            *core_run.placement_control(env, core_run.CORE_START_LSB), ".end"]
-    (tmp_path / "placement.cir").write_text("\n".join(deck) + "\n")
-    print("running ngspice on the placement deck")
-    result = subprocess.run(["ngspice", "-b", "placement.cir"], cwd=tmp_path, capture_output=True, text=True)
+    lines = ["Placement of the second reference", ".param vdd=1.8",
+             simulation.reference_source(core_run.PROBE_REF_NS), "cref ref 0 1p", "eclock ref_clock 0 ref 0 1",
+             f"vphase phase2 0 pulse(0 1.8 {ring_delay_ns}n 20p 20p {PERIOD_NS / 2 - 0.02}n {PERIOD_NS}n)"]
+    lines += [f"vcode{bit} code{bit} 0 {1.8 * (code >> bit & 1)}" for bit in range(16)]
+    lines += [".save v(ref_clock) v(phase2) " + " ".join(f"v(code{bit})" for bit in range(16)),
+              ".tran 10p 90n 0 20p", *core_run.placement_control(env, core_run.CORE_START_LSB), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_placement(folder, ring_delay_ns, code):
+    (folder / "placement.cir").write_text(placement_deck(ring_delay_ns, code))
+    print(f"running ngspice on the placement deck, ring {ring_delay_ns} ns late, code {code:04x}")
+    result = subprocess.run(["ngspice", "-b", "placement.cir"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+@pytest.mark.parametrize("ring_delay_ns, lag_lsb", [(0.3, 1.3), (1.1, 2.2), (0.7, 0.6)])
+def test_placed_reference_lands_offset_past_phase2(tmp_path, capsys, ring_delay_ns, lag_lsb):
+    """The sampler decides lag_lsb after ref_clock: the second reference must find the ring 3 to 4 LSB past phase 2"""
+    # ref_clock lags the source's midpoint by about 91 ps through 100 ohms and 1 pF
+    clock_s = core_run.PROBE_REF_NS * 1e-9 + 241.05e-12
+    period_s = PERIOD_NS * 1e-9
+    probe_phase = 16 * ((clock_s - ring_delay_ns * 1e-9 - 10e-12) % period_s) / period_s
+    last = math.floor(2 + probe_phase + lag_lsb) % 16
+    log = run_placement(tmp_path, ring_delay_ns, thermometer(last))
+    assert simulation.figures(log)["clock_rise"] == pytest.approx(clock_s, abs=0.5e-12)
+    core_run.placement(FIT | {"f_code0_hz": 1 / period_s - FIT["gain_hz"] * FIT["lock_code"]}, log)
+    values = simulation.figures(capsys.readouterr().out)
+    assert values["core_probe_fraction"] == last
+    assert values["core_probe_phase_lsb"] == pytest.approx(probe_phase, abs=0.02)
+
     time, columns = read_wrdata(str(tmp_path / "core.dat"), ["v(ref_clock)", "v(phase2)"])
     clock = edge_times(time, columns["v(ref_clock)"], vdd=1.8)
     ring = edge_times(time, columns["v(phase2)"], vdd=1.8)
     assert len(clock) == 3
-    assert abs(clock[1] - clock[0] - 25e-9) <= period_ns * 1e-9 / 2 + 1e-12
-    last = ring[ring <= clock[1]][-1]
-    phase_lsb = 16 * (clock[1] - last) / (period_ns * 1e-9)
-    assert phase_lsb == pytest.approx(core_run.CORE_START_LSB - core_run.SAMPLING_LAG_LSB, abs=0.1)
+    assert abs(clock[1] - clock[0] - 25e-9) <= period_s / 2 + 1e-12
+    last_rise = ring[ring <= clock[1]][-1]
+    phase_lsb = 16 * (clock[1] - last_rise) / period_s
+    print(f"placed {phase_lsb:.2f} LSB past phase 2, decided {phase_lsb + lag_lsb:.2f} LSB past it")
+    assert phase_lsb == pytest.approx(core_run.CORE_START_LSB - values["core_probe_offset_lsb"], abs=0.05)
+    assert core_run.CORE_START_LSB - 1 <= phase_lsb + lag_lsb < core_run.CORE_START_LSB + 1
     assert np.diff(clock)[1] == pytest.approx(25e-9, abs=1e-12)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_probe_code_without_a_single_boundary_stops_the_run(tmp_path):
+    log = run_placement(tmp_path, 0.3, 0x0F0F)
+    assert not (tmp_path / "core.dat").exists()
+    with pytest.raises(simulation.BenchError, match="boundaries"):
+        core_run.placement(FIT, log)
+
+
+def test_sampling_offset_known_answer(tmp_path, capsys):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines, placed=TARGET + 1.8), fines, lag=2.2)
+    offset, spread, pinned, agreeing = core_run.sampling_offset(tmp_path, window=10)
+    print(f"offset {offset:.2f} LSB, spread {spread:.2f} LSB, {agreeing} of {pinned} references")
+    assert pinned == agreeing == 11
+    assert spread < 0.5
+    assert abs(offset - 2.2) <= spread / 2 + 0.02
+
+
+def test_sampling_offset_of_broken_codes_fails(tmp_path):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines, lag=2.2)
+    lines = (tmp_path / "reference.log").read_text().splitlines()
+    lines[2:] = [line.replace(line.split()[1], "0f0f", 1) for line in lines[2:]]
+    (tmp_path / "reference.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(simulation.BenchError, match="valid codes"):
+        core_run.sampling_offset(tmp_path, window=10)
+
+
+def test_sampling_offset_of_scattered_codes_fails(tmp_path):
+    fines = acting(145, 142)
+    write_run(tmp_path, ramp(fines), fines, lag=2.2)
+    lines = (tmp_path / "reference.log").read_text().splitlines()
+    for index in range(1, len(lines), 2):
+        fields = lines[index].split()
+        fields[1] = f"{thermometer((int(fields[1], 16).bit_length() + 5) % 16):04x}"
+        lines[index] = " ".join(fields)
+    (tmp_path / "reference.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(simulation.BenchError, match="agrees"):
+        core_run.sampling_offset(tmp_path, window=10)
 
 
 def test_phase_word_takes_the_capture_away_from_its_race():
