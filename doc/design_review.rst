@@ -492,7 +492,14 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - The transistor run finds its own decision instant from the sampler's decisions, as the
        settling run does, and places the reference from it. The start window stays.
-     - DR47COVER
+     - ``lock_every_corner``. The buffered phases run at 45 to 46% duty, so each flop's pair
+       crosses 34 ps before phase k's rise at about 0.43 V, where the flop decides some 50 ps
+       later than on the settling run's ideal phases: 2.17 LSB after ref_clock at ss_hot. The
+       transistor run now reads the first reference's code and phase 2's phase at its ref_clock
+       edge, places the second reference from that instant, and prints its own decision instant
+       over the run: 1.94, 2.25 and 1.80 LSB at tt, ss_hot and ff_cold, start errors 7, 9 and 7,
+       and ``loop.locked`` 1 at every corner (``signoff sim`` runs of the ``loop`` bench on
+       c8f62a3, schematic, ``doc/notes/loop-transistor-decision-instant.md``).
    * - DR-48
      - The planted half-weight unary cells make the DAC fall by 7 units at every carry into the
        unary cells, and the ``model`` bench refused the curve ("band 2: frequency does not rise
@@ -506,7 +513,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        rows read the ``model`` bench, which a fault reruns whole, so the ``gain`` bench judges the
        same limits as own rows ``calibrated_bandwidth`` and ``calibrated_peaking``, and the fault
        is aimed at the first.
-     - ``fault_dac_unit`` on ``calibrated_bandwidth``. DR48COVER
+     - ``fault_dac_unit`` on ``calibrated_bandwidth``. Planted in a copy, the ``gain`` bench
+       runs on the faulted curve and reads 2.93 MHz at tt and 2.88 MHz at ss_hot, with the scale at
+       65 and 86, against 1.025 and 1.033 MHz on the real DAC (``signoff sim`` runs of the ``gain``
+       bench on 4eba8e1, model on the schematic DCO).
    * - DR-49
      - Calibration read the gain 20% low at tt and ff_cold and 8% low at ss_hot (scales 54, 49 and
        49 against 45.0, 45.5 and 40.7 from the chord about the lock code), so ``loop_bandwidth``
@@ -518,7 +528,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        the kept band's code-128 sum, the first correction interpolates on the half that holds the
        target, and both benches step the DAC over calibration's own codes
        (``doc/notes/gain-cal-chord.md``).
-     - Own row ``gain_cal_error`` (at most 5%) in the ``gain`` bench. DR49COVER
+     - Own row ``gain_cal_error`` (at most 5%) in the ``gain`` bench: +2.60% at tt, +2.16% at
+       ss_hot and +1.84% at ff_cold, with ``calibrated_bandwidth`` at 1.025, 1.033 and 1.014 MHz
+       (``signoff sim`` runs of the ``gain`` bench on 4eba8e1 and 4a14256, model on the
+       schematic DCO). Most of the remaining error is the Python DCO's 3% DAC tail.
    * - DR-50
      - The DCO's lines, not its ring, keep the loop at about 3 MHz in lock: in-lock gains that
        bring the TDC-mode loop to 1.0 to 1.3 MHz give 10 to 18 ps on the ring on vring.
@@ -528,13 +541,15 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        devices sized within its 5 ns time constant), and then the in-lock gains bring the in-lock
        bandwidth to 0.7 to 1.3 MHz.
      - Not built yet (the DCO's supply and bias noise). ``loop_bandwidth_in_lock`` is on the
-       pending list. DR50COVER
+       pending list. With calibration true to its chord the in-lock TDC loop runs at 2.5 to
+       2.6 MHz at tt and ss_hot (``model`` bench, ``signoff sim`` runs).
    * - DR-51
      - The README said the phase-noise plot came from the sign-off run on 27300ab, while the
        committed plot was the one of the run on d129568.
      - Minor
      - Every plot is drawn again from the last sign-off run, and its caption names that run.
-     - DR51COVER
+     - Read at each landing: the lock-transient and phase-noise plots are drawn again from the
+       last sign-off run of ``.ci/run``, whose commit their captions in the README name.
    * - DR-52
      - In automatic mode with every code invalid the detector reads the count and the phase 2
        flop, so the rule of two references more than 2 LSB off cannot fire before the phase has
