@@ -21,30 +21,32 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 27300ab with an empty HOME (`signoff run signoff/pll.toml`), unless a row names another run. That run ended `SIGNOFF FAIL`: `lock_every_corner` missed at ss_hot and the planted `fault_dac_unit` was not caught (both now on the pending list, not yet run again). The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 731a527 with an empty HOME (`signoff run signoff/pll.toml`), unless a row names another run. That run ended `SIGNOFF OPEN` after 68.9 minutes (53.4 in the rows, 14.6 in the planted faults): 27 of 33 rows met, and 3 of 4 planted faults caught, with every miss on the pending list. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`.
 
 ### Closed loop
 
 | figure | tt | ss_hot | ff_cold | source |
 |---|---|---|---|---|
-| `loop.locked`, the sign-off figure | 1 | 0 | 1 | schematic |
+| `loop.locked`, the sign-off figure | 1 | 1 | 1 | schematic |
 | band and lock code chosen by the DCO fit | 6, 178 | 3, 131 | 12, 148 | schematic |
 | DCO gain near the lock code (kHz per code) and gain scale written | 297.64, 69 | 305.14, 67 | 371.30, 55 | schematic |
 | settling run: locked, worst phase error over the last 40 references (LSB), frequency error (ppm) | 1, 0.966, 13.8 | 1, 1.064, 28.7 | 1, 1.050, 12.3 | schematic sampler, behavioural DCO and counter |
 | settling run: references whose code, counts, fine code and ring start differ from the behavioural DCO's state, of those checked | 0 of 172 | 0 of 172 | 0 of 172 | schematic sampler, behavioural DCO |
-| sampling instant after ref_clock (ps) | 105.0 | 128.9 | 85.0 | schematic |
+| settling run: sampling instant after ref_clock (ps) | 105.0 | 128.9 | 85.0 | schematic sampler |
 | largest model difference over the 24 LSB step (% of the step), row `model_agreement` | 0.5 | 1.1 | 0.7 | model against the settling run |
-| transistor run: error at the placed reference, steps checked, count errors | 9, 10, 0 | 11, 10, 0 | 9, 10, 0 | schematic, whole `pll_core` |
-| transistor run: first error acted on, first correction (codes), sign and response right | 9, -4, 1, 1 | 11, -5, 1, 1 | 9, -3, 1, 1 | schematic, whole `pll_core` |
-| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1067 / 0.1191 | 0.1189 / 0.1221 | 0.1398 / 0.1485 | schematic, whole `pll_core` |
-| transistor run: vring's largest departure from its mean over the checked references, averaged over a DCO period (mV, at most 2) | 0.398 | 0.490 | 0.266 | schematic, whole `pll_core` |
-| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 401, 198, 884, 1485 | 176, 165, 620, 963 | 447, 318, 1165, 1932 | eight cores shared by every bench |
+| transistor run: sampling instant from the first reference's code / over the run (LSB after ref_clock) | 2.16 / 1.94 | 1.86 / 2.25 | 2.15 / 1.80 | schematic, whole `pll_core` |
+| transistor run: sampling instant over the run (ps), its spread (LSB) | 189.0, 0.09 | 219.2, 0.21 | 175.8, 0.20 | schematic, whole `pll_core` |
+| transistor run: error at the placed reference, steps checked, count errors | 7, 10, 0 | 9, 10, 0 | 7, 10, 0 | schematic, whole `pll_core` |
+| transistor run: first error acted on, first correction (codes), sign and response right | 7, -3, 1, 1 | 9, -4, 1, 1 | 7, -3, 1, 1 | schematic, whole `pll_core` |
+| transistor run: ring's phase step against the fine code, measured / from the fit (LSB a code) | 0.1211 / 0.1191 | 0.1184 / 0.1221 | 0.1379 / 0.1485 | schematic, whole `pll_core` |
+| transistor run: vring's largest departure from its mean over the checked references, averaged over a DCO period (mV, at most 2) | 0.315 | 0.400 | 0.256 | schematic, whole `pll_core` |
+| CPU time: DCO fit, settling run, transistor run, whole bench (s) | 468, 296, 1228, 1994 | 224, 266, 831, 1324 | 640, 468, 1767, 2877 | eight cores shared by every bench |
 
-`loop.locked` is 1 at tt (row `lock_typical`) and ff_cold, and 0 at ss_hot, where the transistor run found the ring at error 11 at the placed reference, outside the 7 to 9 that the start check accepts, while every later check of that run passed (row `lock_every_corner`, on the pending list). The transistor run now starts the ring 30 ns before its first reference, so that vring's overshoot at the ring's start has mostly decayed when the placement measures the ring's period (note "Ring on vring: the start's overshoot"). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run skips the sampler's devices while they idle (device bypass, `doc/notes/loop-run-time.md`). The transistor run's response check fits the ring's phase step against the fine code (`doc/notes/loop-transistor-start.md`). The loop filter's integrator carries 16 fraction bits, so its steps are exact and the model follows it bit for bit (`tests/test_model.py` runs both on the same start).
+`loop.locked` is 1 at every corner (rows `lock_typical` and `lock_every_corner`). The buffered phases run at 45 to 46% duty, so each flop's pair crosses low and early, and on the whole core the sampler decides about 190 to 220 ps after ref_clock, twice as late as on the settling run's ideal phases. The transistor run therefore reads the first reference's code and phase 2's phase at its ref_clock edge, takes the sampler's decision instant from them, and places the second reference so that the sampler decides 3 to 4 LSB past the phase 2 boundary (note "Loop transistor run: the placed reference read 5 LSB at ss_hot"). Before, it assumed 1.2 LSB and started at error 11 at ss_hot. The ring starts 30 ns before its first reference, so that vring's overshoot at the ring's start has mostly decayed (note "Ring on vring: the start's overshoot"). In every settling run all 172 references agreed with the behavioural DCO's state. The settling run skips the sampler's devices while they idle (device bypass, `doc/notes/loop-run-time.md`). The loop filter's integrator carries 19 fraction bits, so its steps are exact and the model follows it bit for bit (`tests/test_model.py` runs both on the same start).
 
 ![Phase error at each reference in the settling run at tt](doc/plots/lock_transient_tt.png)
 
-The plot is from the settling run at tt of the sign-off run on commit d129568, not drawn again (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
+The plot is from the settling run at tt of the sign-off run on commit 731a527 (`python3 -m measure.plot` on its `settle_errors.csv`), taken at the sampler's own sampling instant.
 
 ### Logic
 
@@ -52,41 +54,45 @@ The `logic` bench runs `pll_ctrl` in Icarus under cocotb, closed around a Python
 
 | cold start, reset to lock (µs) | tt, 40.000 MHz | tt, 40.079 MHz | ss_hot, 40.000 MHz | ss_hot, 40.079 MHz |
 |---|---|---|---|---|
-| TDC mode | 13.06 | 12.79 | 12.41 | 11.37 |
-| forced bang-bang mode | 16.04 | 19.42 | 18.34 | 18.83 |
-| automatic mode with every code invalid (count only) | 18.74 | 19.22 | 18.76 | 19.70 |
+| TDC mode | 14.81 | 14.88 | 14.59 | 13.96 |
+| forced bang-bang mode | 16.66 | 18.95 | 16.96 | 17.23 |
+| automatic mode with every code invalid (count only) | 17.96 | 18.45 | 17.91 | 17.30 |
 
-Band search kept band 6 at tt and band 2 at ss_hot, and calibration wrote a gain scale of 50 to 51 at tt and 61 to 66 at ss_hot. At lock the DCO was within 22 ppm of 16 times the reference in every case.
+Band search kept band 6 at tt and band 2 at ss_hot, and calibration wrote a gain scale of 46 to 48 at tt and 55 to 58 at ss_hot. At lock the DCO was within 22 ppm of 16 times the reference in every case.
 
 | case | result |
 |---|---|
-| every case, row `logic_bench` | 57 of 58 pass (`logic.failures` = 1) |
+| every case, row `logic_bench` | 68 of 73 pass (`logic.failures` = 5) |
 | every output known after reset, row `logic_reset` | 0 bits X or Z |
 | target stepped from band 2 to band 0 in sixteenths of a band step (tt, 61 targets; ss_hot, 58) | no `band_fail`, and the band of most room in the table kept every time |
-| reference stopped for 1 µs from each of 64 samples in the eight windows of band search (tt, ss_hot) | the band of most room kept every time (band 6, 5.59%; band 2, 4.46%), window measured again in 63 of 64, lock at most 13.9 and 14.2 µs after the reference returns |
-| reference stopped for 1 µs in calibration's windows (tt, 32 placements) | restart, band 6 kept, lock at most 11.9 µs after the reference returns |
+| reference stopped for 1 µs from each of 64 samples in the eight windows of band search (tt, ss_hot) | the band of most room kept every time (band 6, 5.59%; band 2, 4.46%), window measured again in 63 of 64, lock at most 15.7 and 16.0 µs after the reference returns |
+| reference stopped for 1 µs in calibration's windows (tt, 32 placements) | restart, band 6 kept, lock at most 13.2 µs after the reference returns |
 | reference of 20 MHz (tt, ff_cold), 15 MHz (ff_cold), 10, 5 and 2 MHz (tt), ring stopped | `band_fail` held to the end of the watch, no restart after it and no lock, ended by no band with room, too fast, a second gap or the stopped ring |
 | reference of 18 MHz on the ss_hot table | fails: locks at 288.0 MHz in band 15, code 25, because the first-cut ring reaches down to 281.15 MHz there |
-| codes garbled in lock | bang-bang mode after 21 references, lock again after 3.7 µs, no loss of lock |
-| mode forced from TDC to bang-bang in lock | mean phase moved by 0.34 ps |
+| codes garbled in lock | bang-bang mode after 31 references, lock again after 4.0 µs, no loss of lock |
+| mode forced from TDC to bang-bang in lock | mean phase moved by 2.26 ps |
 | DCO gain 0.3 and 3 times the table's | `cal_fail` and the gain scale kept at 64 |
 | DCO held 110 ppm off, phase ramping through the lock point | no lock (71 references in the window) |
-| bang-bang mode, DCO held 1000 ppm off / started 150 ppm off | no lock / lock 5.3 µs after the loop closed |
-| count-only calibration at ±3, ±5 and ±10 LSB a reference | right sign, gain within −3.6% to +2.3% |
-| fine code clamped by a 2% slip | loss of lock 2.16 µs into the slip, band search again, lock after 12.2 µs |
-| reference stopped for 2 µs in lock | lock falls after 0.22 µs, lock again 10.7 µs after the reference returns |
+| bang-bang mode, DCO held 1000 ppm off / started 150 ppm off | no lock / lock 5.1 µs after the loop closed |
+| count-only calibration at ±3, ±5 and ±10 LSB a reference | right sign, gain within −6.4% to +0.2% |
+| fine code clamped by a 2% slip | loss of lock 2.16 µs into the slip, band search again, lock after 9.7 µs |
+| reference stopped for 2 µs in lock | lock falls after 0.22 µs, lock again 12.9 µs after the reference returns |
 | ring latched after start | one start pulse, then lock |
 | 10⁴ locked references with 0.2 LSB of sampler noise | all at the in-lock gains, no loss of lock, no mode change, worst phase 0.28 LSB |
 | integrator step for e = ±1 at gain scales 62, 84 and 55 (acquisition gains) | ∓2976, ∓4032 and ∓2640 in 2⁻¹⁹ of a code, exactly 8·ki·s |
-| integrator step before and after lock, TDC and bang-bang mode (scale 61, in-lock gains written as 11/3 and 19/7) | exactly the acquisition and the in-lock gains times the scale in both modes (2928 and 183, 7808 and 427) |
-| mean phase across the gain step at lock, TDC / bang-bang | moved by −1.7 / +1.5 ps |
+| integrator step before and after lock, TDC and bang-bang mode (scale 61, in-lock gains written as 11/3 and 19/7) | exactly the acquisition and the in-lock gains times the scale in both modes (2928 and 183, 11712 and 427) |
+| mean phase across the gain step at lock, TDC / bang-bang | moved by −1.7 / +1.8 ps |
 | loss of lock, and a forced mode change, in lock | acquisition gains from the same edge, in-lock gains again when lock returns |
 | one reference 2.5 LSB off, two 1.5 LSB off, then two 2.5 LSB off, TDC and bang-bang | in-lock gains kept, then the acquisition gains at the edge of the second, and the in-lock gains again after exactly 128 references, lock held |
-| DCO step of 1.5 MHz in lock, TDC mode | acquisition gains after 6 references, in-lock gains again after 6.6 µs, worst phase 4.9 LSB, no loss of lock |
-| DCO step of 0.5 MHz in lock, bang-bang mode | acquisition gains after 14 references, in-lock gains again after 8.1 µs, worst phase 7.4 LSB, no loss of lock |
-| reference phase step of 5 ns in lock, TDC mode | acquisition gains after 3 references, in-lock gains again after 6.6 µs, worst phase 51.4 LSB, no loss of lock |
+| DCO step of 1.5 MHz in lock, TDC mode | acquisition gains after 7 references, in-lock gains again after 6.9 µs, worst phase 5.1 LSB, no loss of lock |
+| DCO step of 0.5 MHz in lock, forced bang-bang mode | acquisition gains after 13 references, in-lock gains again after 7.7 µs, worst phase 6.6 LSB, no loss of lock |
+| DCO step of ±0.5 MHz in lock, every code invalid (count only), at 1.0 / 1.2 / 0.8 times the calibrated gain | acquisition gains after 8 to 14 references, worst phase 5.7 and 6.6 / 5.3 and 5.3 / 7.8 LSB, no loss of lock; at 0.8 times and −0.5 MHz the case fails because its quiet lock was already on the acquisition gains when the step came, though lock held (5.98 LSB) |
+| DCO step of ±0.5 MHz in lock, forced bang-bang mode, at 1.2 / 0.8 times the calibrated gain | acquisition gains after 13 references, worst phase 4.9 and 4.8 LSB, no loss of lock / fails: slips a cycle and loses lock in both directions |
+| phase 2 flop held one level for 12 references with every code invalid, before and after two references more than 2 LSB off | acquisition gains at each rule's own edge, in-lock gains again 128 references after the last bad reference, lock held; with valid codes a run of 24 keeps the in-lock gains |
+| 10⁴ locked references with every code invalid (count only) / forced bang-bang | fails: acquisition gains in use on 1309 of them, since a quiet lock holds the flop up to 18 references / all at the in-lock gains |
+| reference phase step of 5 ns in lock, TDC mode | acquisition gains after 3 references, in-lock gains again after 7.1 µs, worst phase 51.4 LSB, no loss of lock |
 
-The one failing case stays in and is listed in `signoff/pending` under `logic_bench`. The planted fault `fault_lock_window` (a lock window of 16 references) is caught by the 110 ppm case, and `fault_gain_shift` (acquisition gains left in use in lock) by the integrator-step cases at lock. The gain sets and their return rule are in `doc/registers.md`, and the reference-gap handling in the note "A reference gap spoiled a band search window". The faults met in the first runs of the bench are in the notes "Band search let go of its band", "Watchdog read a slow ring as too fast" and "A ring that never ran got start pulses forever".
+The five failing cases stay in and are listed in `signoff/pending` under `logic_bench`, with their reasons. The planted fault `fault_lock_window` (a lock window of 16 references) is caught by the 110 ppm case, and `fault_gain_shift` (acquisition gains left in use in lock) by the integrator-step cases at lock. The gain sets and their return rule are in `doc/registers.md`, and the reference-gap handling in the note "A reference gap spoiled a band search window". The faults met in the first runs of the bench are in the notes "Band search let go of its band", "Watchdog read a slow ring as too fast" and "A ring that never ran got start pulses forever".
 
 ### Blocks
 
@@ -157,68 +163,87 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 786 | 635 | 994 | 40 | 60 |
-| `bank` | 0 | 0 | 1 | 0.0 | 1 |
-| `loop` | 1485 | 963 | 1932 | 73 | 130 |
-| `divider` | 83 | 85 | 93 | 4.4 | 15 |
-| `count` | 318 | 290 | 421 | 17 | 25 |
-| `power` | 473 | – | – | 7.9 | 5 |
-| `model` | 1056 | 766 | 1601 | 57 | 35 |
-| `supply` | 17 | 13 | 22 | 0.9 | 1 |
-| `dac` | 25 | 26 | 25 | 1.3 | 5 |
-| `logic` (no corner) | 73 | – | – | 1.2 | 20, with the flow |
+| `dco` | 916 | 744 | 1200 | 48 | 60 |
+| `bank` | 1 | 1 | 1 | 0.1 | 1 |
+| `loop` | 1994 | 1324 | 2877 | 103 | 130 |
+| `divider` | 135 | 125 | 139 | 6.7 | 15 |
+| `count` | 425 | 371 | 552 | 22 | 25 |
+| `power` | 551 | – | – | 9.2 | 5 |
+| `model` | 1602 | 1103 | 2344 | 84 | 45 |
+| `gain` | 554 | 321 | 805 | 28 | 24 |
+| `supply` | 27 | 20 | 28 | 1.3 | 1 |
+| `dac` | 45 | 46 | 40 | 2.2 | 5 |
+| `logic` (no corner) | 129 | – | – | 2.2 | 20, with the flow |
 
-The figures above are from the sign-off run on commit 27300ab. The `model` bench, at 57 CPU minutes against 35, and `power` are over their budgets. The same decks take different CPU time from run to run with the load on the machine. In earlier sign-off runs of `.ci/run` with nothing else running, the `loop` bench took 131, 140, 159, 112, 96, 64 and 81 CPU minutes (commits 0540953, 2ad5906, 859999e, f6c1413, 194cb45, a4359af and 82f896d), and `count` 33, 37, 44, 29, 26, 18 and 19. In the run on d75fd10 the `loop` bench took 113. The `dco` bench now sweeps each code in two runs side by side and the `model` bench measures the ring's noise beside the DAC step, which shortens either bench run alone but not CI, whose cores are full for most of the run (note "Model bench: CPU with the ring's noise at every corner"). The `model` bench, whose budget is 35 CPU minutes with the noise at every corner, took 49 here. `model`, `count` and `power` are over their budgets, and `bench_cpu_budget` stays on the pending list with every run's figures.
+The figures above are from the sign-off run on commit 731a527, whose benches all ran at once on eight cores. The same decks take more CPU time under that load: in `signoff sim` runs of one corner each, with a few other runs beside them, the `model` bench took 1063, 839 and 1468 CPU s at tt, ss_hot and ff_cold, and the `gain` bench 335 and 543 CPU s at tt and ff_cold, against 1602, 1103, 2344, 554 and 805 here. `model`, `gain`, `power` and `supply` are over their budgets in this run. The `model` bench also measures more points than before, because each mode's calibration now reads measured codes. `bench_cpu_budget` stays on the pending list with this run's figures and one line a recorded attempt.
 
 ### Loop model
 
-The `model` bench (`benches/loop_model.py`, described in `model/README.md`) measures the blocks at each corner and runs the loop model on them. Band search and calibration run in the RTL under cocotb against the DCO points that the logic asks for, each measured in ngspice on the schematic ring with its bank, DAC, bias generator and loaded buffers. The bench then measures the DAC's step with the ring running, the DAC's DC currents near the lock code, the supply and temperature points, and the ring's impulse sensitivity and device noise at every corner. Every figure in these tables is a model figure on those measured points. The random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and no noisy transient was run.
+The `model` bench (`benches/loop_model.py`, described in `model/README.md`) measures the blocks at each corner and runs the loop model on them. Band search and calibration run in the RTL under cocotb against the DCO points that the logic asks for, each measured in ngspice on the schematic ring with its bank, DAC, bias generator and loaded buffers. The bench then measures the DAC's step over calibration's two codes with the ring running, the DAC's DC currents near the lock code, the supply and temperature points, and the ring's impulse sensitivity and device noise at every corner. Every figure in these tables is a model figure on those measured points. The random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and no noisy transient was run.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band and lock code found by the logic on the measured points | 5, 95 | 2, 58 | 11, 91 |
-| DCO gain at the lock step / over calibration's 64-code chord (kHz a code) | 456.66 / 455.60 | 452.42 / 449.86 | 504.80 / 503.41 |
-| DAC step with the ring running, 63% / 90% of a 64-code step (ns) | 3.50 / 7.17 | 4.04 / 8.76 | 3.11 / 6.48 |
-| gain scale set by calibration | 54 | 49 | 49 |
-| lock time from reset, TDC mode, row `lock_time_tdc` (at most 25 µs) | 13.44 | 11.24 | 12.89 |
-| lock time from reset, count-only bang-bang start, row `lock_time_bb` (at most 25 µs) | 17.41 | 16.04 | 19.79 |
-| lock time from reset, forced bang-bang with valid codes (µs) | 18.99 | 16.76 | 18.74 |
-| DCO phase noise at 1 MHz (dBc/Hz), row `dco_phase_noise` at tt (at most −100), and its 1/f³ corner (MHz) | −102.5, 0.40 | −101.6, 0.23 | −103.1, 0.51 |
-| ring frequency per volt of vdda at the lock code (MHz/V) | 10.3 | 16.8 | 9.9 |
-| jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 118.0 | 197.9 | 109.7 |
-| DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −0.14, yes / +0.17, yes | – / +0.46, yes | −0.28, yes / – |
-| DCO moved by the 40 °C span's ends from the lock code (%), lock held | −3.13, yes (7 °C) / +2.44, yes (47 °C) | −2.98, yes (85 °C) | +5.96, yes (20 °C) |
+| band and lock code found by the logic on band search's points | 5, 95 | 2, 57 | 11, 90 |
+| DCO gain at the lock step / over calibration's 64-code chord (kHz a code) | 458.94 / 458.06 | 457.16 / 454.85 | 507.60 / 506.42 |
+| DAC step with the ring running, 63% / 90% of a 64-code step (ns) | 3.63 / 7.24 | 4.00 / 8.97 | 3.11 / 6.47 |
+| gain scale set by calibration | 46 | 46 | 42 |
+| lock time from reset, TDC mode, row `lock_time_tdc` (at most 25 µs) | 11.11 | 11.29 | 13.59 |
+| lock time from reset, count-only bang-bang start, row `lock_time_bb` (at most 25 µs) | 16.39 | 20.04 | 18.39 |
+| lock time from reset, forced bang-bang with valid codes (µs) | 17.24 | 17.84 | 17.99 |
+| DCO phase noise at 1 MHz (dBc/Hz), row `dco_phase_noise` at tt (at most −100), and its 1/f³ corner (MHz) | −102.5, 0.40 | −101.7, 0.23 | −103.4, 0.53 |
+| ring frequency per volt of vdda at the lock code (MHz/V) | 10.3 | 16.4 | 10.7 |
+| jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 116.8 | 193.6 | 118.1 |
+| DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −0.14, yes / +0.17, yes | – / +0.45, yes | −0.30, yes / – |
+| DCO moved by the 40 °C span's ends from the lock code (%), lock held | −3.13, yes (7 °C) / +2.44, yes (47 °C) | −3.01, yes (85 °C) | +5.97, yes (20 °C) |
 
 The loop runs with two gain sets in each mode (`doc/registers.md`). The acquisition gains hold until lock is asserted, and they are what gain calibration sets and the bandwidth rows judge, with the loop linearised at the TDC's 2 per LSB. In lock the phase at the detector is a fraction of an LSB, so both detectors act as two-level detectors whose gain the jitter sets, and the in-lock figures take the loop linearised at that gain, with the DAC's measured step. The random jitter comes from the time-domain run, which closes the loop at the acquisition gains, steps to the in-lock gains when the lock window completes, and is judged once they are in use.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| acquisition, TDC mode: bandwidth, row `loop_bandwidth` (0.7 to 1.3 MHz) | 1.281 | 1.108 | 1.282 |
-| acquisition, TDC mode: peaking, row `loop_peaking` (at most 1.5 dB) | 0.93 | 1.00 | 0.93 |
-| acquisition, TDC mode: bandwidth / peaking at 0.8 times the gain (MHz, dB) | 0.944 / 1.08 | 0.831 / 1.17 | 0.946 / 1.08 |
-| acquisition, TDC mode: bandwidth / peaking at 1.2 times the gain (MHz, dB) | 1.696 / 0.83 | 1.445 / 0.89 | 1.698 / 0.82 |
-| in lock, TDC mode: detector gain (per LSB) | 10.78 | 11.00 | 9.97 |
-| in lock, TDC mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_tdc` (at most 1.5 dB) | 3.167 / 1.20 | 2.836 / 1.11 | 2.874 / 1.08 |
-| in lock, TDC mode: at 0.8 / 1.2 times the gain (MHz, dB) | 2.649, 1.09 / 3.432, 1.48 | 2.320, 1.12 / 3.126, 1.23 | 2.325, 1.11 / 3.152, 1.17 |
-| in lock, bang-bang mode: detector gain (per LSB) | 10.78 | 11.00 | 9.97 |
-| in lock, bang-bang mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_bb` (at most 1.5 dB) | 3.167 / 1.20 | 2.836 / 1.11 | 2.874 / 1.08 |
-| in lock, bang-bang mode: at 0.8 / 1.2 times the gain (MHz, dB) | 2.649, 1.09 / 3.432, 1.48 | 2.320, 1.12 / 3.126, 1.23 | 2.325, 1.11 / 3.152, 1.17 |
-| random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` at tt (at most 15 ps, stretch 12) | 6.85 | 7.53 | 8.98 |
-| random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` at tt (at most 25 ps) | 6.85 | 7.53 | 8.98 |
+| acquisition, TDC mode: bandwidth, row `loop_bandwidth` (0.7 to 1.3 MHz) | 1.032 | 1.033 | 1.042 |
+| acquisition, TDC mode: peaking, row `loop_peaking` (at most 1.5 dB) | 1.03 | 1.04 | 1.02 |
+| acquisition, TDC mode: bandwidth / peaking at 0.8 times the gain (MHz, dB) | 0.781 / 1.20 | 0.781 / 1.21 | 0.788 / 1.19 |
+| acquisition, TDC mode: bandwidth / peaking at 1.2 times the gain (MHz, dB) | 1.334 / 0.91 | 1.336 / 0.92 | 1.348 / 0.90 |
+| in lock, TDC mode: detector gain (per LSB) | 10.57 | 10.99 | 9.70 |
+| in lock, TDC mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_tdc` (at most 1.5 dB) | 2.498 / 1.10 | 2.634 / 1.10 | 2.217 / 1.12 |
+| in lock, TDC mode: at 0.8 / 1.2 times the gain (MHz, dB) | 1.883, 1.18 / 2.842, 1.09 | 2.115, 1.15 / 2.934, 1.14 | 1.609, 1.25 / 2.558, 1.09 |
+| in lock, bang-bang mode: detector gain (per LSB) | 10.57 | 10.99 | 9.70 |
+| in lock, bang-bang mode: bandwidth (MHz) / peaking, row `loop_peaking_in_lock_bb` (at most 1.5 dB) | 2.498 / 1.10 | 2.634 / 1.10 | 2.217 / 1.12 |
+| in lock, bang-bang mode: at 0.8 / 1.2 times the gain (MHz, dB) | 1.883, 1.18 / 2.842, 1.09 | 2.115, 1.15 / 2.934, 1.14 | 1.609, 1.25 / 2.558, 1.09 |
+| random jitter 10 kHz to 20 MHz, TDC mode, row `jitter_tdc` at tt (at most 15 ps, stretch 12) | 7.67 | 7.37 | 8.85 |
+| random jitter 10 kHz to 20 MHz, bang-bang mode, row `jitter_bb` at tt (at most 25 ps) | 7.67 | 7.37 | 8.85 |
 
-Both tables are from the sign-off run of `.ci/run` on a clean clone of commit 27300ab. With the ring on vring, the filtered fixed mirror and the doubled DAC, the DCO's noise fell by 3 to 4 dB and its 1/f³ corner from about 1.9 to 0.2 to 0.6 MHz, and the regulator now gives about half of the lines' noise. The in-lock gains were chosen again on that DCO (`make in-lock-gains`, note "Loop: in-lock gains"): 16/24 eighths in both modes, the pair of least jitter among those that peak at most 1.5 dB at every corner and at 0.8 to 1.2 times the gain. In lock both detectors read the sign of a phase within an LSB, so both modes give the same figures. The in-lock bandwidth of about 3 MHz is still above the specification's 1 MHz, which the band plan brings in (`loop_bandwidth_in_lock` on the pending list). The ring's temperature drift of 2.4 to 6.0% over the 40 °C spans is followed by the locked loop within the fine range at each corner, and vdda now moves the ring by under 0.5% over 1.71 to 1.89 V.
+Both tables are from the sign-off run of `.ci/run` on a clean clone of commit 731a527. Calibration now measures its 64 codes about the lock code (section "Gain calibration" below), so it writes 46, 46 and 42 where it wrote 54, 49 and 49 on the chord that a line through the band's ends placed some 38 codes too high, and the acquisition loop sits at 1.03 to 1.04 MHz at every corner with the ±20% of the plan inside the row. The loop in lock runs at that lower scale too, so its bandwidth fell from about 3 MHz to 2.2 to 2.6 MHz and the jitter at tt rose from 6.85 to 7.67 ps. The in-lock gains are still 16/24 eighths in both modes (`make in-lock-gains`, note "Loop: in-lock gains"), and in lock both detectors read the sign of a phase within an LSB, so both modes give the same figures. The in-lock bandwidth is still above the specification's 1 MHz, which the DCO's quieter lines bring in (`loop_bandwidth_in_lock` on the pending list, design review DR-50). The ring's temperature drift of 2.4 to 6.0% over the 40 °C spans is followed by the locked loop within the fine range at each corner, and vdda moves the ring by under 0.5% over 1.71 to 1.89 V.
 
-`fault_dac_unit` (unary DAC cells of 8 units) is caught by `loop_bandwidth` at every corner. The half-weight cells halve the DAC's mean step over the 64 codes that calibration measures, so calibration scales the loop for that chord, while the loop dithers across a step of the binary cells, which keep their full weight and are twice as steep.
+The lock-time runs stop wherever calibration would read a code that the table holds no point near and have it measured, so every mode's calibration reads a measured chord. Without that, the count-only start at ss_hot kept band 3, whose table then held codes 0, 128 and 255 alone with the lock code just past the kink at 128, and it did not lock within 40 µs.
 
-The DAC now settles within the 5 ns the plan allows at every corner (row `dac_time_constant` in the Blocks table, note "Fine DAC"), and the ring's own step follows it with 3.1 to 4.0 ns to 63%. The count-only start takes up to 19.8 µs, because calibration leaves the DCO up to 1000 ppm off and the bang-bang loop pulls that in slowly (note "Logic: the count-only start pulls in slowly"). The ring still moves with vdda by 10 to 17 MHz a volt at the lock code, against 490 to 540 MHz a volt on vdda before, and a 20 mV ripple at 1 MHz still gives 110 to 198 ps peak to peak against the stretch row's 60 ps, since the regulator's rejection at 1 MHz is 19 to 24 dB. In manual mode at the gain scale measured, the model settles within 160 references at 0.7 to 1.4 times the measured gain and not at 0.5 times, which is why the `loop` bench takes the scale from its own DCO measurement (design review DR-17).
+The DAC now settles within the 5 ns the plan allows at every corner (row `dac_time_constant` in the Blocks table, note "Fine DAC"), and the ring's own step follows it with 3.1 to 4.0 ns to 63%. The count-only start takes up to 20.0 µs, because calibration leaves the DCO up to 1000 ppm off and the bang-bang loop pulls that in slowly (note "Logic: the count-only start pulls in slowly"). The ring still moves with vdda by 10 to 17 MHz a volt at the lock code, against 490 to 540 MHz a volt on vdda before, and a 20 mV ripple at 1 MHz still gives 110 to 198 ps peak to peak against the stretch row's 60 ps, since the regulator's rejection at 1 MHz is 19 to 24 dB. In manual mode at the gain scale measured, the model settles within 160 references at 0.7 to 1.4 times the measured gain and not at 0.5 times, which is why the `loop` bench takes the scale from its own DCO measurement (design review DR-17).
 
 ![Output phase noise at tt by source](doc/plots/phase_noise_tt.png)
 
-The plot is from the `model` bench at tt in the same sign-off run, written by `model/plots.py` into the bench's run folder and copied here. It is drawn at the in-lock gains. Each source is drawn through the loop linearised at the detector's gain where it runs, beside the time-domain run's spectrum.
+The plot is from the `model` bench at tt in the sign-off run on commit 731a527, written by `model/plots.py` into the bench's run folder and copied here. It is drawn at the in-lock gains. Each source is drawn through the loop linearised at the detector's gain where it runs, beside the time-domain run's spectrum.
+
+### Gain calibration
+
+The `gain` bench (`benches/gain.py`) holds calibration to the chord it measures and judges the acquisition loop at the scale it writes, in under ten CPU minutes a corner. Band search runs in the RTL under cocotb on DCO points measured as the logic asks for them, each after 10 ns of settling, since those points only choose the band and place calibration's chord. The DAC is then stepped between calibration's own two codes with the ring running, which gives the chord and the DAC's step response, calibration runs again on those two points, and the DAC's DC currents about the lock code give the step that the loop dithers across. Row `gain_cal_error` judges calibration's scale against 64 times 320 kHz over that chord (at most 5%), and rows `calibrated_bandwidth` and `calibrated_peaking` hold the loop linearised at the written scale to the specification's limits. They judge the same loop as `loop_bandwidth` and `loop_peaking`, which the locked limits read from the `model` bench, on the `gain` bench's own measurement.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, calibration's codes | 5, 58 and 122 | 3, 90 and 154 | 11, 57 and 121 |
+| chord / step at the lock point (kHz a code), lock point (code) | 466.96 / 467.09, 88.52 | 282.89 / 280.85, 136.32 | 508.68 / 509.45, 84.02 |
+| gain scale written / exact for the chord | 45 / 43.86 | 74 / 72.40 | 41 / 40.26 |
+| calibration's error, row `gain_cal_error` (at most 5%) | +2.60% | +2.22% | +1.84% |
+| bandwidth, row `calibrated_bandwidth` (0.7 to 1.3 MHz) / peaking, row `calibrated_peaking` (at most 1.5 dB) | 1.025 / 1.03 | 1.019 / 1.05 | 1.014 / 1.04 |
+| bandwidth at 0.8 / 1.2 times the gain (MHz) | 0.777 / 1.324 | 0.772 / 1.317 | 0.769 / 1.308 |
+| CPU time (s) | 554 | 321 | 805 |
+
+The figures are model figures on the schematic DCO, from the same sign-off run on 731a527. Band search's first correction used to draw a line through the band's sums at codes 0 and 255. The band bends, its slope halving from code 0 to 255, so calibration measured 64 codes centred some 38 codes above the lock code and read the gain up to 20% low. Band search now hands calibration its code-128 sum as well, and the first correction interpolates on the half of the band that holds the target (note "Gain calibration's chord"). The remaining 2 to 3% is mostly the Python DCO's 3% DAC tail of 300 ns, which is still settling when calibration's first window starts. At ss_hot the bench's quick points read the ring a little fast, so band search kept band 3 with the target at code 136, where the band is flatter, and calibration followed it.
+
+`fault_dac_unit` (unary DAC cells of 8 units instead of 16) is judged on `calibrated_bandwidth`, because a planted fault reruns its row's whole bench at every corner and the `gain` bench is the short one. The half-weight cells halve the chord that calibration measures, so calibration doubles the scale, while the loop dithers across a step of the binary cells, which keep their full weight. The bench runs on the faulted curve as measured (the tuning table keeps a dip at a carry and refuses only a band that does not rise from end to end). In the sign-off run on 731a527 the faulted copy wrote scales of 65, 86 and 53 and read 2.93, 2.88 and 2.92 MHz at tt, ss_hot and ff_cold, so the fault is caught at every corner, and its rerun of the `gain` bench took 14.6 minutes of CI with the other faults beside it.
 
 ### How the loop is judged
 
-The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) in three parallel steps: the fastest, middle and slowest bands at code 128, then the band that the period, nearly linear in the bank's capacitance, predicts for 640 MHz and its neighbours, then two codes in the chosen band, from which it takes the gain and the lock code and sets the gain scale to 320 kHz over that gain. Two runs then go side by side. The settling run closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The behavioural DCO (`benches/loop/behavioural_dco.spice`) runs in ngspice itself: a capacitor integrates its frequency into its phase, and its phases, taps and count are smooth functions of that phase, so a step that ngspice rejects cannot lose one of its edges. Only the fine code and the ring start cross d_cosim. It stands for the ring and its buffers, so its phases drive the sampler's inputs directly. Before the loop is judged, every reference's code, counts, phase word, fine code and ring start are compared with the DCO's own state at the sampling instant, and a mismatch fails the run as a tool fault (`doc/notes/loop-settle-lost-edge.md`). The transistor run closes the same controller around the whole `pll_core` on transistors for eleven references. Its registers, band, fine code and gain scale are preset at the first instant with no reset sequence or register writes, the ring and counter start within the first nanosecond, and the second reference is placed so that the ring stands 3 to 4 LSB past the phase 2 boundary, which is the target (`doc/notes/loop-transistor-start.md`). The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run starts at the planned error, shows the count that its waveform shows at every reference, corrects against the sign of the phase error, and moves the ring's phase step with the fine code at between half and twice the gain of the fit.
+The `loop` bench runs in three steps at each corner. It first measures the transistor DCO (ring, band bank, DAC, bias generator and loaded buffers) in three parallel steps: the fastest, middle and slowest bands at code 128, then the band that the period, nearly linear in the bank's capacitance, predicts for 640 MHz and its neighbours, then two codes in the chosen band, from which it takes the gain and the lock code and sets the gain scale to 320 kHz over that gain. Two runs then go side by side. The settling run closes the loop in manual mode through the SystemVerilog controller in ngspice's d_cosim, with a behavioural DCO and counter fitted to those points, the transistor phase sampler, and a 24 LSB phase step. The behavioural DCO (`benches/loop/behavioural_dco.spice`) runs in ngspice itself: a capacitor integrates its frequency into its phase, and its phases, taps and count are smooth functions of that phase, so a step that ngspice rejects cannot lose one of its edges. Only the fine code and the ring start cross d_cosim. It stands for the ring and its buffers, so its phases drive the sampler's inputs directly. Before the loop is judged, every reference's code, counts, phase word, fine code and ring start are compared with the DCO's own state at the sampling instant, and a mismatch fails the run as a tool fault (`doc/notes/loop-settle-lost-edge.md`). The transistor run closes the same controller around the whole `pll_core` on transistors for eleven references. Its registers, band, fine code and gain scale are preset at the first instant with no reset sequence or register writes, the ring and counter start within the first nanosecond, and the second reference is placed so that the sampler decides 3 to 4 LSB past the phase 2 boundary, which is the target. The run takes the sampler's decision instant from the first reference's code and phase 2's phase at its ref_clock edge (`doc/notes/loop-transistor-start.md`). The phase error is taken at the sampler's own sampling instant, which the bench finds from the sampler's decisions (`doc/notes/loop-phase-reference.md`). `loop.locked` is 1 only when the settling run keeps every phase error within ±2 LSB and the mean DCO frequency within 100 ppm over its last 40 references, and the transistor run starts at the planned error, shows the count that its waveform shows at every reference, corrects against the sign of the phase error, and moves the ring's phase step with the fine code at between half and twice the gain of the fit.
 
 The whole loop on transistors for the full settling time takes hours of CPU at typical (see `doc/notes/loop-run-time.md`), so sign-off uses the two-run form and `make loop-full` runs the whole deck on its own.
 

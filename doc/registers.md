@@ -71,7 +71,7 @@ With enable set and manual clear, the sequencer brings the PLL to lock by itself
 | bias | bias_enable high, the ring held by ring_start low while the bias and supply settle | start wait (80) |
 | ring and divider | ring_start high, then divider_reset_n high | 3 |
 | band search | four bisection steps at code 128, band 0 being the fastest, then both candidate bands at codes 0 and 255 | about 100 (TDC), 130 (bang-bang) |
-| calibration | the code interpolated from the chosen band's ends, the gain over 64 codes about it, the gain scale, a second correction, and in bang-bang mode a third over 128 references | about 80 (TDC), 270 (bang-bang) |
+| calibration | the code interpolated on the half of the chosen band that holds the target, from its sums at codes 0, 128 and 255 (from the ends alone where band search has no code-128 sum of that band), the gain over 64 codes about it, the gain scale, a second correction, and in bang-bang mode a third over 128 references | about 80 (TDC), 270 (bang-bang) |
 | loop closed | the target is the phase 2 boundary nearest the phase word, the integrator starts at the corrected code | |
 | lock | 128 references on the lock criterion of the mode in use | 128 or more |
 
