@@ -347,8 +347,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        ``doc/notes/logic-dead-ring.md``). On transistors, every DCO, model, power and loop deck
        holds the ring by start at its operating point with vring and the bias lines settled, and
        releases it in the first nanosecond. The hold on vring leaves a static ring at every corner
-       tried, though not in its intended pattern (``doc/notes/dco_ring-held-operating-point.md``). A
-       ring start from a cold enable on transistors is not run.
+       tried, though not in its intended pattern (``doc/notes/dco_ring-held-operating-point.md``). On
+       the ring on vring the transistor run of the ``loop`` bench starts the ring within the first
+       nanosecond and locks at every corner (sign-off run on 731a527). A ring start from a cold
+       enable on transistors is not run.
    * - DR-37
      - Keeping the band nearer the target at code 128 can leave 0.3 to 0.5% of f on the short side,
        less than the drift the fine range must follow.
@@ -364,7 +366,12 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - Serious
      - The behavioural ring draws its measured current and loads the bias lines, its fit spans
        vring ± 50 mV, and the transistor run starts with vring at its loaded operating point.
-     - Not built yet (the ring and its DAC on vring).
+     - Partly built. The ring and its DAC run on vring, and the transistor run starts with vring
+       at its loaded operating point, the ring 30 ns before the first reference. vring's largest
+       departure over the checked references, averaged over a DCO period, is 0.315, 0.400 and
+       0.256 mV at tt, ss_hot and ff_cold (at most 2 mV, ``loop`` bench in the sign-off run on
+       731a527, schematic). The behavioural ring fitted to the bias lines and vring waits, listed
+       in ``signoff/pending`` as ``settling_run_dac``.
    * - DR-39
      - A DAC lag of 10 to 20 ns in the z\ :sup:`-3` loop takes the bandwidth at +20% gain to 1.33 to
        1.42 MHz.
@@ -374,8 +381,10 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
      - The ``dac`` bench steps ``fine_dac`` by 64 codes up and down at codes 0, 128 and 255 into the
        ring's own tuning gates, and row ``dac_time_constant`` (at most 5 ns) reads 2.82 ns at tt,
        3.27 at ss_hot and 2.44 at ff_cold, with 2.55 to 3.20 ns at the crossings (schematic,
-       ``doc/notes/fine-dac.md``). The ``model`` bench measures the ring's own step after a 64-code
-       step at the lock code and carries it as taps in both loop forms.
+       ``doc/notes/fine-dac.md``). The ``model`` and ``gain`` benches measure the ring's own step over
+       calibration's two codes and carry it as taps: 63% after 3.63, 4.00 and 3.11 ns at tt, ss_hot
+       and ff_cold (``model`` bench in the sign-off run on 731a527), and the acquisition loop at
+       1.2 times the gain reaches 1.33 to 1.35 MHz there.
    * - DR-40
      - A reference gap during band search is summed into the measurement in progress, and the loss
        is never acted on. With a 1 µs gap in a code-0 or code-255 window, the search kept band 3
@@ -472,7 +481,8 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        constant of at most 5 ns judged at codes 0 and 255 and at the lock code at every corner.
      - Built. 64 standing units of 2 µA flow in the bias_p diode at every code, so the diodes carry
        140 to 163 µA at code 0. The ``dac`` bench judges the time constant at codes 0, 128 and 255,
-       and the worst step is 64 to 0 at every corner (``doc/notes/fine-dac.md``, schematic).
+       and the worst step is 64 to 0 at every corner (``doc/notes/fine-dac.md``, schematic): 2.82,
+       3.27 and 2.44 ns at tt, ss_hot and ff_cold in the sign-off run on 731a527.
    * - DR-46
      - A mirror filtered near 100 kHz has a time constant of 1.6 µs and no start-up bypass, so the
        ring is some 24% slow at the end of the 2 µs wait and still drifting during calibration.
