@@ -386,10 +386,11 @@ def noise_deck(env, band, code, volts, state, sensitivities=None):
     lines += [".control", "set num_threads=1", "set filetype=binary"]
     outputs = []
 
-    # Each analysis adds a density plot and an integrated one, so the densities are the odd plots
+    # Each analysis adds a density plot and an integrated one, which are dropped once the density is
+    # written, because kept plots with every device's contribution grew one deck past 6.6 GB at ss_hot
+    # and it was killed for memory. A new analysis then names its density plot noise1 again.
     def analysis(output, raw):
-        lines.extend([f"noise {output} vhold0 {NOISE_SWEEP} 1", f"setplot noise{2 * len(outputs) + 1}",
-                      f"write {raw}"])
+        lines.extend([f"noise {output} vhold0 {NOISE_SWEEP} 1", "setplot noise1", f"write {raw}", "destroy all"])
         outputs.append(raw)
 
     for node in range(NODES):
