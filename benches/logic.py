@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "benches" / "logic"
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 MODULE = "test_pll_ctrl"
+HELD_PREFIX = "held_"
 
 
 def progress(message):
@@ -128,6 +129,17 @@ def main():
     failures = sum(1 for passed in outcome.values() if not passed)
     print(f"failures = {failures}")
     print(f"reset_unknown = {reset}")
+
+    # Held-lock starts in bang-bang mode, judged on their own
+    held = {name: passed for name, passed in outcome.items() if name.startswith(HELD_PREFIX)}
+    if held:
+        times = [figures.get(name, {}).get("figures", {}).get("held_lock_us") for name in held]
+        print(f"held_lock_starts = {len(held)}")
+        print(f"held_lock_misses = {sum(1 for passed in held.values() if not passed)}")
+        if all(time is not None for time in times):
+            print(f"held_lock_worst_us = {max(times):.2f}")
+        else:
+            progress(f"{sum(1 for time in times if time is None)} held-lock starts held no lock to the end")
     print(f"cases = {len(outcome)}")
     for name, passed in outcome.items():
         print(f"case_{name} = {int(passed)}")

@@ -31,6 +31,7 @@ GOOD_REFS = 16
 LARGE_ERROR = 4
 RETURN_REFS = 128
 RUN_REFS = 12
+FLOP_EDGE = 2
 
 
 def clamp(value):
@@ -83,7 +84,8 @@ class LockDetect:
     The loop closes at the first call, so started is clear there. The phase 2
     flop is taken as having held its level for TOGGLE_SATURATED references
     before the close. lock_gains is the gain set the filter uses at the next
-    call.
+    call. In lock, p is judged against the lock point: the target in TDC
+    mode, and in bang-bang mode the phase 2 boundary nearest p as lock rose.
     """
 
     def __init__(self, target, bang_bang=False, word=None, phase2=False):
@@ -100,6 +102,7 @@ class LockDetect:
         self.return_count = 0
         self.lock = False
         self.lock_gains = False
+        self.lock_point = target
 
     def step(self, phase_error, valid, word, phase2):
         """Register one reference and return 1 at a loss of lock."""
@@ -107,10 +110,10 @@ class LockDetect:
         bang_good = (self.started and word >> 4 == self.word_before >> 4
                      and self.since_toggle < TOGGLE_REFS)
         window_good = bang_good if self.bang_bang else tdc_good
-        offset = signed_word(word - self.target)
+        offset = signed_word(word - self.lock_point)
         slip = signed_word(word - self.word_before)
         bad = abs(offset) > BAD_PHASE_LSB or abs(slip) >= SLIP_LSB
-        large = abs(phase_error) > LARGE_ERROR
+        large = abs(2 * offset + 1) > LARGE_ERROR
         held = (self.bang_bang and not valid and phase2 == self.phase2_before
                 and self.since_toggle >= RUN_REFS - 2)
         loss = False
@@ -120,6 +123,7 @@ class LockDetect:
             if window_good and self.in_window >= LOCK_REFS:
                 self.lock = self.lock_gains = True
                 self.return_count = 0
+                self.lock_point = nearest_boundary(word) if self.bang_bang else self.target
         else:
             # Count bad references, cleared only by a run of good ones
             if bad:
@@ -162,6 +166,11 @@ class LockDetect:
         self.phase2_before = phase2
         self.started = True
         return loss
+
+
+def nearest_boundary(word):
+    """Return the phase 2 boundary nearest the phase word p."""
+    return (FLOP_EDGE + 16 * ((word - FLOP_EDGE + 8) // 16)) % CYCLE_LSB
 
 
 def detector(error_lsb, target=TARGET_RESET):

@@ -25,6 +25,7 @@ module lock_detect (
     localparam logic [8:0] FAR_ERROR   = 9'd4;
     localparam logic [7:0] REGAIN_REFS = 8'd128;
     localparam logic [4:0] RUN_REFS    = 5'd12;
+    localparam logic [7:0] FLOP_EDGE   = 8'd2;
 
     logic       started;
     logic       mode_before;
@@ -36,11 +37,15 @@ module lock_detect (
     logic [4:0] good_run;
     logic       far_before;
     logic [7:0] settled_run;
+    logic [7:0] lock_point;
 
     logic       tdc_good;
     logic       bang_good;
     logic       window_good;
+    logic       lock_now;
+    logic [7:0] boundary;
     logic [7:0] offset;
+    logic signed [8:0] lock_error;
     logic [7:0] step;
     logic       bad;
     logic       far_off;
@@ -52,9 +57,16 @@ module lock_detect (
     assign tdc_good    = valid && (phase_error == 9'sd1 || phase_error == -9'sd1);
     assign bang_good   = started && phase_word[7:4] == word_before[7:4] && since_toggle < TOGGLE_REFS;
     assign window_good = bang_bang ? bang_good : tdc_good;
+    assign lock_now    = window_good && in_window + 8'd1 >= LOCK_REFS;
+
+    // Judge each reference in lock against the point the window locked on
+    // A bang-bang loop settles on whichever phase 2 boundary it reaches, which can be 16 LSB or more
+    // from the target, so its lock point is the boundary nearest p as lock rises. The TDC window
+    // closes only at the target.
+    assign boundary = ((phase_word - FLOP_EDGE + 8'd8) & 8'hF0) + FLOP_EDGE;
 
     // Judge each reference for loss of lock, on p alone
-    assign offset = phase_word - target;
+    assign offset = phase_word - lock_point;
     assign step   = phase_word - word_before;
     assign bad    = ($signed(offset) > $signed(BAD_PHASE)) || ($signed(offset) < -$signed(BAD_PHASE)) ||
                     ($signed(step) >= $signed(SLIP)) || ($signed(step) <= -$signed(SLIP));
@@ -63,8 +75,9 @@ module lock_detect (
     // Where the code is invalid, e moves in half-period steps and cannot see a DCO step before the
     // phase is 8 LSB off, so bang-bang mode also watches the phase 2 flop hold one level. A loop in
     // lock makes runs of 12 and more from its own jitter, so valid codes leave this to e.
-    assign far_off  = (phase_error > $signed(FAR_ERROR)) || (phase_error < -$signed(FAR_ERROR));
-    assign long_run = bang_bang && !valid && phase2 == phase2_before && since_toggle >= RUN_REFS - 5'd2;
+    assign lock_error = $signed({offset, 1'b1});
+    assign far_off    = (lock_error > $signed(FAR_ERROR)) || (lock_error < -$signed(FAR_ERROR));
+    assign long_run   = bang_bang && !valid && phase2 == phase2_before && since_toggle >= RUN_REFS - 5'd2;
 
     always_ff @(posedge ref_clock or negedge reset_n)
         if (!reset_n) begin
@@ -97,7 +110,7 @@ module lock_detect (
                 lock      <= 1'b0;
             end else if (!lock) begin
                 in_window <= window_good ? in_window + 8'd1 : 8'd0;
-                if (window_good && in_window + 8'd1 >= LOCK_REFS)
+                if (lock_now)
                     lock <= 1'b1;
                 bad_count <= '0;
                 good_run  <= '0;
@@ -119,6 +132,13 @@ module lock_detect (
                 good_run <= good_run + 5'd1;
         end
 
+    // Take the lock point as lock rises
+    always_ff @(posedge ref_clock or negedge reset_n)
+        if (!reset_n)
+            lock_point <= '0;
+        else if (closed && bang_bang == mode_before && !lock && lock_now)
+            lock_point <= bang_bang ? boundary : target;
+
     // Choose the gain set while lock is held
     // Two references more than 2 LSB off in a row, or a long run of the phase 2 flop, bring back the
     // acquisition gains without touching lock or its loss count, and 128 references that would pass the
@@ -133,7 +153,7 @@ module lock_detect (
             far_before  <= 1'b0;
             settled_run <= '0;
         end else if (!lock) begin
-            lock_gains  <= window_good && in_window + 8'd1 >= LOCK_REFS;
+            lock_gains  <= lock_now;
             far_before  <= 1'b0;
             settled_run <= '0;
         end else if (bad && bad_count + 7'd1 >= BAD_REFS) begin

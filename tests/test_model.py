@@ -401,6 +401,33 @@ def test_bang_bang_window_needs_the_flop_to_toggle():
     assert detect.lock and detect.lock_gains
 
 
+def bang_bang_locked_detector(boundary):
+    """A bang-bang detector locked with its flop toggling about the target's boundary plus boundary LSB"""
+    detect = loop.LockDetect(2, bang_bang=True, word=2 + boundary, phase2=True)
+    for count in range(loop.LOCK_REFS + 2):
+        word = (2 + boundary - count % 2) % 256
+        detect.step(2 * loop.signed_word(word - 2) + 1, True, word, loop.phase2(word))
+    assert detect.lock and detect.lock_gains
+    return detect
+
+
+@pytest.mark.parametrize("boundary", [16, -16, 32])
+def test_bang_bang_lock_holds_on_another_boundary(boundary):
+    detect = bang_bang_locked_detector(boundary)
+    assert detect.lock_point == (2 + boundary) % 256
+    for count in range(4 * loop.BAD_REFS):
+        word = (2 + boundary - count % 2) % 256
+        assert not detect.step(2 * loop.signed_word(word - 2) + 1, True, word, loop.phase2(word))
+    assert detect.lock and detect.lock_gains
+
+
+def test_bang_bang_lock_is_lost_off_its_boundary():
+    # The target's own boundary is 16 LSB from the one the window locked on
+    detect = bang_bang_locked_detector(16)
+    losses = [detect.step(1, True, 2, True) for _ in range(loop.BAD_REFS)]
+    assert losses == [False] * (loop.BAD_REFS - 1) + [True]
+
+
 def count_only_reference(detect, phase_lsb):
     """Step a detector with the count-only word and the true phase 2 flop of a phase in LSB"""
     word = math.floor(detect.target + phase_lsb) % 256
@@ -454,10 +481,12 @@ def detect_vectors(bang_bang, count=8000, seed=11):
     generator = np.random.default_rng(seed)
     phases, valid = [], []
     while len(phases) < count:
-        # Toggle the flop about the lock point for long enough to lock or to return to the in-lock gains
+        # Toggle the flop about the target's boundary or a neighbour for long enough to lock or to return to
+        # the in-lock gains
+        boundary = 16 * int(generator.choice([0, 0, 1, -1]))
         block = int(generator.integers(1, 9))
         codes = generator.choice(["valid", "invalid", "mixed"])
-        settle = [0.5 if k // block % 2 == 0 else -0.5 for k in range(int(generator.integers(130, 200)))]
+        settle = [boundary + (0.5 if k // block % 2 == 0 else -0.5) for k in range(int(generator.integers(130, 200)))]
         phases += settle
         valid += [codes == "valid" or (codes == "mixed" and generator.random() < 0.5) for _ in settle]
 
@@ -469,6 +498,7 @@ def detect_vectors(bang_bang, count=8000, seed=11):
             segment = list(generator.choice([-1, 1]) * generator.uniform(2.5, 12.0, int(generator.integers(1, 4))))
         else:
             segment = [generator.choice([-1, 1]) * generator.uniform(9.0, 14.0)] * int(generator.integers(60, 90))
+        segment = [boundary + phase for phase in segment]
         codes = generator.choice(["valid", "invalid", "mixed"])
         phases += segment
         valid += [codes == "valid" or (codes == "mixed" and generator.random() < 0.5) for _ in segment]
@@ -512,6 +542,7 @@ def test_lock_detect_against_rtl(tmp_path, bang_bang):
     e, code_valid, word, flop = vectors[0]
     detect = loop.LockDetect(2, bang_bang, word, bool(flop))
     causes = {"run": 0, "large": 0, "loss": 0, "return": 0}
+    lock_points = set()
     run = 0
     previous = None
     for step, ((e, code_valid, word, flop), row) in enumerate(zip(vectors, rows)):
@@ -521,6 +552,8 @@ def test_lock_detect_against_rtl(tmp_path, bang_bang):
         loss = detect.step(e, bool(code_valid), word, bool(flop))
         expected = [int(detect.lock), int(detect.lock_gains), int(loss)]
         assert row == expected, f"step {step}, e = {e}, valid = {code_valid}, word = {word}, flop = {flop}"
+        if detect.lock:
+            lock_points.add(detect.lock_point)
         if loss:
             causes["loss"] += 1
         elif before and not detect.lock_gains:
@@ -528,6 +561,8 @@ def test_lock_detect_against_rtl(tmp_path, bang_bang):
         elif detect.lock and detect.lock_gains and not before:
             causes["return"] += 1
     print(f"in-lock gains cleared by {causes['run']} runs and {causes['large']} large errors, "
-          f"returned {causes['return']} times, {causes['loss']} losses of lock")
+          f"returned {causes['return']} times, {causes['loss']} losses of lock, "
+          f"{len(lock_points)} lock points")
     assert causes["large"] and causes["return"] and causes["loss"]
+    assert len(lock_points) == (3 if bang_bang else 1)
     assert bool(causes["run"]) == bang_bang

@@ -12,9 +12,9 @@ BENCHES = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(BENCHES / "logic"), str(BENCHES)]
 
 from dco_model import Dco  # noqa: E402
-from harness import BAND_FAIL_BIT, BANG_BANG_BIT, CAL_FAIL_BIT, GAIN_SCALE_READ, Bench  # noqa: E402
-from test_pll_ctrl import (COLD_CONTROLS, PPM_LIMIT, STUCK_HIGH, STUCK_LOW, lock_rise, noisy,  # noqa: E402
-                           status_seen)
+from harness import BAND_FAIL_BIT, BANG_BANG_BIT, CAL_FAIL_BIT, GAIN_SCALE_READ, LOSS_BIT, Bench  # noqa: E402
+from test_pll_ctrl import (COLD_CONTROLS, PPM_LIMIT, STUCK_HIGH, STUCK_LOW, held_rise, lock_rise,  # noqa: E402
+                           noisy, status_seen)
 from tuning_points import MissingPoint, read_points, requested  # noqa: E402
 
 REF_HZ = 40e6
@@ -53,9 +53,11 @@ def write(entry):
 def failures(bench, mode, rise, ppm):
     reasons = []
     if rise is None:
-        reasons.append(f"no lock within {WATCH_S * 1e6:.0f} us")
+        reasons.append(f"no lock held at {WATCH_S * 1e6:.0f} us")
     elif not abs(ppm) < PPM_LIMIT:
         reasons.append(f"DCO {ppm:.0f} ppm off over the lock window")
+    if status_seen(bench, LOSS_BIT):
+        reasons.append("loss of lock")
     if status_seen(bench, BAND_FAIL_BIT):
         reasons.append("band_fail")
     if status_seen(bench, CAL_FAIL_BIT):
@@ -79,12 +81,14 @@ async def cold_start(dut, mode):
         bench.hooks.append(calibration_points)
     entry = {"mode": mode, "missing": None}
 
-    # Run from reset to lock, stopping where the table has no point
+    # Run from reset to the end of the watch, stopping where the table has no point
+    # Lock counts only where it holds to the end, since a bang-bang loop can lock on a boundary and lose it.
     try:
         await bench.reset()
         await bench.start(COLD_CONTROLS[mode])
-        await bench.run_for(WATCH_S, lambda b: b.last.lock)
-        rise = lock_rise(bench)
+        await bench.run_for(WATCH_S - (bench.time - bench.reset_time))
+        rise = held_rise(bench)
+        first = lock_rise(bench)
         scale = await bench.read(GAIN_SCALE_READ)
         cal_low = int(dut.calibration.low_code.value)
     except MissingPoint as missing:
@@ -97,6 +101,7 @@ async def cold_start(dut, mode):
     # Take the figures at the lock rise
     ppm = bench.mean_ppm(rise) if rise is not None else None
     entry.update(lock_us=None if rise is None else bench.since_reset_us(rise), ppm=ppm,
+                 first_lock_us=None if first is None else bench.since_reset_us(first),
                  band=bench.last.band if rise is None else bench.records[rise].band,
                  fine=bench.last.fine if rise is None else bench.records[rise].fine,
                  gain_scale=scale, cal_codes=[cal_low, cal_low + 64],
@@ -105,8 +110,12 @@ async def cold_start(dut, mode):
     if rise is None:
         entry["line"] = f"{mode}: no lock, band {entry['band']}, fine {entry['fine']}, scale {scale}"
     else:
-        entry["line"] = (f"{mode}: lock at {entry['lock_us']:.2f} us, band {entry['band']}, fine {entry['fine']}, "
-                         f"scale {scale}, {ppm:.1f} ppm, bang-bang {int(entry['bang_bang_seen'])}")
+        entry["line"] = (f"{mode}: lock at {entry['lock_us']:.2f} us held to {WATCH_S * 1e6:.0f} us, "
+                         f"band {entry['band']}, fine {entry['fine']}, scale {scale}, {ppm:.1f} ppm, "
+                         f"bang-bang {int(entry['bang_bang_seen'])}")
+        if first != rise:
+            entry["line"] += f", first lock at {entry['first_lock_us']:.2f} us"
+
     if entry["failed"]:
         entry["line"] += f", FAILED: {entry['failed']}"
     write(entry)

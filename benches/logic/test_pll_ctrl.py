@@ -1,4 +1,5 @@
 # Logic cases for pll_ctrl
+import itertools
 import json
 import math
 import os
@@ -300,6 +301,69 @@ for mode in COLD_CONTROLS:
             seed += 1
             register(f"cold_{mode}_{corner}_{ref_hz / 1e6:.3f}".replace(".", "p"), cold_start_case,
                      mode=mode, corner=corner, ref_hz=ref_hz, seed=seed)
+
+
+# Cold start whose lock must hold to the end of the watch
+# A bang-bang loop can settle on any phase 2 boundary, so a lock that falls again some 64 references
+# later is caught only by watching past the first assertion.
+HELD_WATCH_S = 40e-6
+HELD_REF_PPM = (-60, 0, 60)
+HELD_SHIFT_PCT = (-0.4, -0.2, 0.0, 0.2, 0.4)
+
+
+def held_rise(bench):
+    """Record index of the lock rise that holds to the last record, or None"""
+    if not bench.records or not bench.last.lock:
+        return None
+    index = len(bench.records) - 1
+    while index > 0 and bench.records[index - 1].lock:
+        index -= 1
+    return index
+
+
+async def held_lock_case(dut, case, mode, corner, ref_ppm, shift_pct, seed):
+    options = noisy(seed, ppm=shift_pct * 1e4)
+    if mode == "count_only":
+        options.stuck_high, options.stuck_low = STUCK_HIGH, STUCK_LOW
+    bench = Bench(dut, table(corner), 40e6 * (1 + 1e-6 * ref_ppm), options)
+    closing = []
+
+    def watch_closing(b):
+        if known(b.dut.closed) and not closing:
+            offset = (known(b.dut.phase_word) - known(b.dut.target) + 128) % 256 - 128
+            closing.append((len(b.records) - 1, offset))
+
+    bench.hooks.append(watch_closing)
+    await bench.reset()
+    await bench.start(COLD_CONTROLS[mode])
+    await bench.run_for(HELD_WATCH_S - bench.time + bench.reset_time)
+
+    # Judge the lock that holds, and every lock before it
+    rises = [k for k in range(1, len(bench.records)) if bench.records[k].lock and not bench.records[k - 1].lock]
+    rise = held_rise(bench)
+    case["locks"] = len(rises)
+    case["first_lock_us"] = bench.since_reset_us(rises[0]) if rises else math.nan
+    case["closing_offset_lsb"] = closing[0][1] if closing else math.nan
+    case["loss_of_lock"] = int(status_seen(bench, LOSS_BIT))
+    case.check(rise is not None, "no lock held at the end of the watch")
+    if rise is not None:
+        case["held_lock_us"] = bench.since_reset_us(rise)
+        case["ppm"] = bench.mean_ppm(rise)
+        case.check(case.figures["held_lock_us"] <= LOCK_LIMIT_S * 1e6, "held lock after 25.0 us")
+        case.check(abs(case.figures["ppm"]) < PPM_LIMIT, "DCO more than 100 ppm off when the held lock rose")
+    case.check(not case.figures["loss_of_lock"], "loss of lock set")
+    case.check(status_seen(bench, BANG_BANG_BIT), "bang-bang never in use")
+    case.check(not faults(bench), "fault raised")
+
+
+seed = 200
+for mode in ("bang_bang", "count_only"):
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for ref_ppm, shift_pct in itertools.product(HELD_REF_PPM, HELD_SHIFT_PCT):
+            seed += 1
+            name = f"held_{mode}_{corner}_ref_{ref_ppm:+d}ppm_dco_{shift_pct:+.1f}pct"
+            register(name.replace("+", "plus").replace("-", "minus").replace(".", "p"), held_lock_case,
+                     mode=mode, corner=corner, ref_ppm=ref_ppm, shift_pct=shift_pct, seed=seed)
 
 
 # Band choice across bands 0 to 2
