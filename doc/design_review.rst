@@ -578,6 +578,11 @@ whose part is not built yet says so and is also listed in ``signoff/pending``.
        finds the acquisition gains already in use when its step comes, and
        ``locked_10k_noise_count_only`` runs on the acquisition gains for 1309 of 10 000 references;
        those four stay listed misses of ``logic_bench`` (logic bench on dabcf8a).
+   * - DR-56
+     - A bang-bang loop locks on a boundary 16 LSB past the target and loses lock 64 references later.
+     - Serious
+     - Judge lock against the boundary it locked on.
+     - Row ``lock_held_bb``, 90 cold starts.
    * - R-1
      - The fine code clamps with the reference 2% high and the phase slips 5 to 8 LSB a
        reference. One good sample on each wrap of the phase word clears the bad count, so lock

@@ -50,7 +50,7 @@ The plot is from the settling run at tt of the sign-off run on commit 731a527 (`
 
 ### Logic
 
-The `logic` bench runs `pll_ctrl` in Icarus under cocotb, closed around a Python DCO, counter and sampler (`benches/logic/`). The DCO takes its frequency from a tuning table of the corner, five fine codes in every band measured on the schematic ring with its bank, DAC, bias generator and loaded buffers (`tests/cases/tuning_*.csv`, made by `make tuning-tables` on commit 1276946 from the first-cut ring on vdda). The tables are made again from the ring on vring with its band plan, so until then the logic runs against the older ring's tuning curves. Its DAC answers a code step with a 5 ns lag and a 300 ns tail of 3% of the step, and the sampler gives the code and both count captures with the timing of the transistor sampler. Every case runs with fixed seeds. The figures below are from the `logic` bench in the same sign-off run, and they are model figures, since the DCO is the Python one.
+The `logic` bench runs `pll_ctrl` in Icarus under cocotb, closed around a Python DCO, counter and sampler (`benches/logic/`). The DCO takes its frequency from a tuning table of the corner, five fine codes in every band measured on the schematic ring with its bank, DAC, bias generator and loaded buffers (`tests/cases/tuning_*.csv`, made by `make tuning-tables` on commit 1276946 from the first-cut ring on vdda). The tables are made again from the ring on vring with its band plan, so until then the logic runs against the older ring's tuning curves. Its DAC answers a code step with a 5 ns lag and a 300 ns tail of 3% of the step, and the sampler gives the code and both count captures with the timing of the transistor sampler. Every case runs with fixed seeds. The figures below are from the `logic` bench run alone on commit c918ee3 (`python3 benches/logic.py`, 191 CPU s), and they are model figures, since the DCO is the Python one.
 
 | cold start, reset to lock (µs) | tt, 40.000 MHz | tt, 40.079 MHz | ss_hot, 40.000 MHz | ss_hot, 40.079 MHz |
 |---|---|---|---|---|
@@ -62,8 +62,9 @@ Band search kept band 6 at tt and band 2 at ss_hot, and calibration wrote a gain
 
 | case | result |
 |---|---|
-| every case, row `logic_bench` | 68 of 73 pass (`logic.failures` = 5) |
+| every case, row `logic_bench` | 158 of 163 pass (`logic.failures` = 5) |
 | every output known after reset, row `logic_reset` | 0 bits X or Z |
+| 90 cold starts in forced bang-bang mode and with every code invalid, on the tt, ss_hot and ff_cold tables, references of −60, 0 and +60 ppm, DCO shifted by −0.4 to +0.4% in 0.2% steps, each watched for 40 µs, row `lock_held_bb` | 0 miss (`logic.held_lock_misses`), the lock that held rose 16.04 to 22.89 µs after reset, one lock each and no loss of lock |
 | target stepped from band 2 to band 0 in sixteenths of a band step (tt, 61 targets; ss_hot, 58) | no `band_fail`, and the band of most room in the table kept every time |
 | reference stopped for 1 µs from each of 64 samples in the eight windows of band search (tt, ss_hot) | the band of most room kept every time (band 6, 5.59%; band 2, 4.46%), window measured again in 63 of 64, lock at most 15.7 and 16.0 µs after the reference returns |
 | reference stopped for 1 µs in calibration's windows (tt, 32 placements) | restart, band 6 kept, lock at most 13.2 µs after the reference returns |
@@ -89,7 +90,7 @@ Band search kept band 6 at tt and band 2 at ss_hot, and calibration wrote a gain
 | DCO step of ±0.5 MHz in lock, every code invalid (count only), at 1.0 / 1.2 / 0.8 times the calibrated gain | acquisition gains after 8 to 14 references, worst phase 5.7 and 6.6 / 5.3 and 5.3 / 7.8 LSB, no loss of lock; at 0.8 times and −0.5 MHz the case fails because its quiet lock was already on the acquisition gains when the step came, though lock held (5.98 LSB) |
 | DCO step of ±0.5 MHz in lock, forced bang-bang mode, at 1.2 / 0.8 times the calibrated gain | acquisition gains after 13 references, worst phase 4.9 and 4.8 LSB, no loss of lock / fails: slips a cycle and loses lock in both directions |
 | phase 2 flop held one level for 12 references with every code invalid, before and after two references more than 2 LSB off | acquisition gains at each rule's own edge, in-lock gains again 128 references after the last bad reference, lock held; with valid codes a run of 24 keeps the in-lock gains |
-| 10⁴ locked references with every code invalid (count only) / forced bang-bang | fails: acquisition gains in use on 1309 of them, since a quiet lock holds the flop up to 18 references / all at the in-lock gains |
+| 10⁴ locked references with every code invalid (count only) / forced bang-bang | fails: acquisition gains in use on 1280 of them, since a quiet lock holds the flop at one level for 12 references or more / all at the in-lock gains |
 | reference phase step of 5 ns in lock, TDC mode | acquisition gains after 3 references, in-lock gains again after 7.1 µs, worst phase 51.4 LSB, no loss of lock |
 
 The five failing cases stay in and are listed in `signoff/pending` under `logic_bench`, with their reasons. The planted fault `fault_lock_window` (a lock window of 16 references) is caught by the 110 ppm case, and `fault_gain_shift` (acquisition gains left in use in lock) by the integrator-step cases at lock. The gain sets and their return rule are in `doc/registers.md`, and the reference-gap handling in the note "A reference gap spoiled a band search window". The faults met in the first runs of the bench are in the notes "Band search let go of its band", "Watchdog read a slow ring as too fast" and "A ring that never ran got start pulses forever".
@@ -195,6 +196,8 @@ The `model` bench (`benches/loop_model.py`, described in `model/README.md`) meas
 | jitter from 20 mV at 1 MHz on vdda, row `supply_jitter` (stretch, at most 60 ps peak to peak) | 116.8 | 193.6 | 118.1 |
 | DCO moved by vdda at 1.71 / 1.89 V from the lock code (%), lock held | −0.14, yes / +0.17, yes | – / +0.45, yes | −0.30, yes / – |
 | DCO moved by the 40 °C span's ends from the lock code (%), lock held | −3.13, yes (7 °C) / +2.44, yes (47 °C) | −3.01, yes (85 °C) | +5.97, yes (20 °C) |
+
+Each lock time is that of the lock that holds: the cold starts run to 40 µs after reset, and a lock that falls again before then does not count. At tt the three figures are the same as those of the bench's run on commit c918ee3 (`signoff sim signoff/pll.toml model --corner tt`), in which every lock held to the end.
 
 The loop runs with two gain sets in each mode (`doc/registers.md`). The acquisition gains hold until lock is asserted, and they are what gain calibration sets and the bandwidth rows judge, with the loop linearised at the TDC's 2 per LSB. In lock the phase at the detector is a fraction of an LSB, so both detectors act as two-level detectors whose gain the jitter sets, and the in-lock figures take the loop linearised at that gain, with the DAC's measured step. The random jitter comes from the time-domain run, which closes the loop at the acquisition gains, steps to the in-lock gains when the lock window completes, and is judged once they are in use.
 

@@ -27,7 +27,7 @@ reset_n clears every register to the reset value below at once. Its release is s
 
 | control bit | name | use |
 |---|---|---|
-| 0 | enable | starts the sequence when set, and returns every analog control to its reset state when cleared |
+| 0 | enable | starts the sequence when set, and returns every analog control to its reset state when cleared. Set it only once vdda has settled within its range (below) |
 | 2:1 | mode | 0 automatic, 1 TDC, 2 bang-bang, 3 reserved (acts as automatic) |
 | 3 | manual | takes band, fine, target and gain scale from the registers and closes the loop without band search or calibration |
 | 4 | gain page | selects which gain set addresses 0x5 to 0x8 reach: the acquisition gains when clear, the in-lock gains when set |
@@ -58,13 +58,15 @@ Both sets share addresses 0x5 to 0x8, and the gain page bit in control picks the
 | 0x7 | bang-bang Kp, units of 1/16 | bang-bang Kp, units of 1/128 | 0x10 (1/4 of the acquisition reset value) |
 | 0x8 | bang-bang Ki, units of 1/1024 | bang-bang Ki, units of 1/8192 | 0x18 (1/8 of the acquisition reset value) |
 
-The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with |e| > 4 (the sampled phase more than 2 LSB from the lock point) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). In bang-bang mode a reference with an invalid code also brings them back when the phase 2 flop has read one level for 12 or more references in a row, because the count-only word keeps e at −3 until the phase is 8 LSB off (DR-52). With valid codes this is left to e, since a loop in lock holds the flop at one level for 12 references or more from its own jitter. Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
+The filter returns to the acquisition gains whenever lock falls, that is when the loop opens, the mode changes or lock is lost. While lock is held, two consecutive references with the sampled phase more than 2 LSB from the lock point (|e| > 4 measured from it) bring the acquisition gains back at the edge of the second one, so that a sudden step of the DCO's frequency or of the reference's phase is pulled in at the faster gains (DR-44). In bang-bang mode a reference with an invalid code also brings them back when the phase 2 flop has read one level for 12 or more references in a row, because the count-only word keeps e at −3 until the phase is 8 LSB off (DR-52). With valid codes this is left to e, since a loop in lock holds the flop at one level for 12 references or more from its own jitter. Lock stays asserted, and the loss-of-lock count runs on as before. The in-lock gains return after 128 consecutive references that pass the lock criterion of the mode in use (below), counted from the reference after the acquisition gains came back. No status bit shows the gain set in use.
 
 A change of gain set leaves the integrator, the output level and the sigma-delta as they are, and changes only the terms of the next update.
 
 ## Automatic start
 
-With enable set and manual clear, the sequencer brings the PLL to lock by itself. You only need to write the control register (0x01 for automatic mode, 0x03 to force TDC mode, 0x05 to force bang-bang mode). At 40 MHz the whole sequence took 11.4 to 13.1 µs in TDC mode and 17.2 to 18.1 µs in forced bang-bang mode in the logic bench's cold starts on the tt and ss_hot tuning tables (Python DCO, README, Logic).
+With enable set and manual clear, the sequencer brings the PLL to lock by itself. You only need to write the control register (0x01 for automatic mode, 0x03 to force TDC mode, 0x05 to force bang-bang mode). At 40 MHz the whole sequence took 13.96 to 14.88 µs in TDC mode and 16.66 to 18.95 µs in forced bang-bang mode in the logic bench's cold starts on the tt and ss_hot tuning tables. Over 90 cold starts in forced bang-bang mode and with every code invalid, on the tt, ss_hot and ff_cold tables with the reference up to 60 ppm off and the DCO shifted by up to 0.4%, the lock that held took 16.04 to 22.89 µs, with no loss of lock (Python DCO, README, Logic).
+
+Set enable only once vdda has settled within its range. bias_enable follows it at the next reference edge, and the bandgap's output filter is bypassed only for the first 1.07 to 2.15 µs after that (note "Bandgap"). A reference voltage that is still following a ramping vdda when the bypass ends then settles through the filter, which takes about 0.3 ms, so band search and calibration would run on a low and drifting ring supply. Where the logic's supply comes up before the analog one, hold enable clear until vdda is up.
 
 | step | what happens | references |
 |---|---|---|
@@ -85,9 +87,10 @@ Calibration scales the loop gains by 64 times the nominal DCO gain (0.128 LSB a 
 |---|---|
 | lock, TDC mode | 128 consecutive references with a valid code and e = +1 or −1 (within 65 ppm) |
 | lock, bang-bang mode | 128 consecutive references with p[7:4] unchanged and the phase 2 flop toggling at least every 16 references |
-| bad reference | \|p − target\| above 8 LSB, or p moving by 16 LSB or more from one reference to the next |
+| lock point | taken as lock rises: the target in TDC mode, and in bang-bang mode the phase 2 boundary nearest p, which can lie a whole DCO period or more from the target |
+| bad reference | \|p − lock point\| above 8 LSB, or p moving by 16 LSB or more from one reference to the next |
 | loss of lock | 64 bad references, the count cleared only by 16 consecutive good ones |
-| acquisition gains back in lock | two consecutive references with \|e\| > 4, or in bang-bang mode an invalid code with the phase 2 flop at one level for 12 references or more |
+| acquisition gains back in lock | two consecutive references more than 2 LSB from the lock point, or in bang-bang mode an invalid code with the phase 2 flop at one level for 12 references or more |
 | in-lock gains again | 128 consecutive references on the lock criterion of the mode in use |
 | fallback to bang-bang | more than 4 invalid codes in a window of 64 references, automatic mode only |
 | ring stopped | the tap 10 count unchanged over four references |

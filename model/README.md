@@ -42,11 +42,11 @@ Index 0 is the first sample the closed loop acts on, which is the reference edge
 
 | rule | effect |
 |---|---|
-| 128 references in a row pass the lock window (TDC mode: e = ±1 on a valid code; bang-bang mode: the count part of p held and the phase 2 flop toggling within 16 references) | lock and `lock_gains` set at the 128th |
-| two references in a row with \|e\| > 4 (more than 2 LSB off), while lock is held | `lock_gains` cleared at the second, lock held |
+| 128 references in a row pass the lock window (TDC mode: e = ±1 on a valid code; bang-bang mode: the count part of p held and the phase 2 flop toggling within 16 references) | lock and `lock_gains` set at the 128th, and the lock point taken: the target in TDC mode, the phase 2 boundary nearest p in bang-bang mode |
+| two references in a row more than 2 LSB from the lock point (\|2(p − lock point) + 1\| > 4), while lock is held | `lock_gains` cleared at the second, lock held |
 | in bang-bang mode, a reference with an invalid code at which the phase 2 flop has held one level for 12 references or more, while lock is held | `lock_gains` cleared at that reference, lock held |
 | 128 references in a row that pass the lock window, while lock is held and `lock_gains` is clear | `lock_gains` set at the 128th |
-| 64 bad references (\|p − target\| > 8 or a step of 16 LSB), cleared only by 16 good ones in a row | lock and `lock_gains` cleared |
+| 64 bad references (\|p − lock point\| > 8 or a step of 16 LSB), cleared only by 16 good ones in a row | lock and `lock_gains` cleared |
 
 `loop.simulate` runs the gain sets (`--kp-lock` and `--ki-lock` on the command line, the CSV's `lock_gains` column) and prints `lock_refs`, the first index with lock asserted. Its `phase_steps` adds a phase jump before chosen edges, which is how the closure test brings back the acquisition gains.
 
