@@ -21,7 +21,7 @@ It is an all-digital PLL whose phase detector is the oscillator itself. At each 
 
 ## Results
 
-Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 731a527 with an empty HOME (`signoff run signoff/pll.toml`), unless a row names another run. That run ended `SIGNOFF OPEN` after 68.9 minutes (53.4 in the rows, 14.6 in the planted faults): 27 of 33 rows met, and 3 of 4 planted faults caught, with every miss on the pending list. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`.
+Every figure below is from the schematic (the ring is not drawn yet), from the sign-off run of `.ci/run` on a clean clone of commit 731a527 with an empty HOME (`signoff run signoff/pll.toml`), unless a row names another run. That run ended `SIGNOFF OPEN` after 68.9 minutes (53.4 in the rows, 14.6 in the planted faults): 27 of 33 rows met, and 3 of 4 planted faults caught, with every miss on the pending list. The sign-off run on a clean clone of commit d74d8f3 ended `SIGNOFF OPEN` after 61.0 minutes (47.7 in the rows, 12.2 in the planted faults), with 28 of 34 rows met (the new row `lock_held_bb` among them) and 3 of 4 faults caught. It gave the same value as the run on 731a527 for every row at every corner that this README lists, and its CPU times are in the table of CPU time below. The sign-off rows and their limits are in `signoff/pll.limits.toml`, the project's own rows in `signoff/pll.toml`, and what is not met or not built yet is listed in `signoff/pending`.
 
 ### Closed loop
 
@@ -164,19 +164,19 @@ The CPU seconds each bench printed (`bench_cpu_s`), against the budgets of the a
 
 | bench | tt | ss_hot | ff_cold | total (CPU min) | budget (CPU min) |
 |---|---|---|---|---|---|
-| `dco` | 916 | 744 | 1200 | 48 | 60 |
+| `dco` | 922 | 707 | 1243 | 48 | 60 |
 | `bank` | 1 | 1 | 1 | 0.1 | 1 |
-| `loop` | 1994 | 1324 | 2877 | 103 | 130 |
-| `divider` | 135 | 125 | 139 | 6.7 | 15 |
-| `count` | 425 | 371 | 552 | 22 | 25 |
-| `power` | 551 | – | – | 9.2 | 5 |
-| `model` | 1602 | 1103 | 2344 | 84 | 45 |
-| `gain` | 554 | 321 | 805 | 28 | 24 |
-| `supply` | 27 | 20 | 28 | 1.3 | 1 |
-| `dac` | 45 | 46 | 40 | 2.2 | 5 |
-| `logic` (no corner) | 129 | – | – | 2.2 | 20, with the flow |
+| `loop` | 1877 | 1324 | 2512 | 95 | 130 |
+| `divider` | 91 | 90 | 99 | 4.7 | 15 |
+| `count` | 338 | 303 | 419 | 18 | 25 |
+| `power` | 534 | – | – | 8.9 | 5 |
+| `model` | 1615 | 1172 | 2115 | 82 | 45 |
+| `gain` | 560 | 312 | 680 | 26 | 24 |
+| `supply` | 19 | 15 | 22 | 0.9 | 1 |
+| `dac` | 40 | 34 | 30 | 1.7 | 5 |
+| `logic` (no corner) | 227 | – | – | 3.8 | 20, with the flow |
 
-The figures above are from the sign-off run on commit 731a527, whose benches all ran at once on eight cores. The same decks take more CPU time under that load: in `signoff sim` runs of one corner each, with a few other runs beside them, the `model` bench took 1063, 839 and 1468 CPU s at tt, ss_hot and ff_cold, and the `gain` bench 335 and 543 CPU s at tt and ff_cold, against 1602, 1103, 2344, 554 and 805 here. `model`, `gain`, `power` and `supply` are over their budgets in this run. The `model` bench also measures more points than before, because each mode's calibration now reads measured codes. `bench_cpu_budget` stays on the pending list with this run's figures and one line a recorded attempt.
+The figures above are from the sign-off run on commit d74d8f3, whose benches all ran at once on eight cores. The same decks take more CPU time under that load: in a `signoff sim` run of the `model` bench at tt alone, on commit c918ee3, it took 1231 CPU s, against 1615 here. `model`, `gain` and `power` are over their budgets in this run. The `logic` bench grew from 129 to 227 CPU s with the 90 held-lock starts. The `model` bench also measures more points than before, because each mode's calibration now reads measured codes. `bench_cpu_budget` stays on the pending list with this run's figures and one line a recorded attempt.
 
 ### Loop model
 
