@@ -31,7 +31,7 @@ GOOD_REFS = 16
 LARGE_ERROR = 4
 RETURN_REFS = 128
 RUN_REFS = 12
-FLOP_EDGE = 2
+LOCK_PHASE = 2
 
 
 def clamp(value):
@@ -170,7 +170,7 @@ class LockDetect:
 
 def nearest_boundary(word):
     """Return the phase 2 boundary nearest the phase word p."""
-    return (FLOP_EDGE + 16 * ((word - FLOP_EDGE + 8) // 16)) % CYCLE_LSB
+    return (LOCK_PHASE + 16 * ((word - LOCK_PHASE + 8) // 16)) % CYCLE_LSB
 
 
 def detector(error_lsb, target=TARGET_RESET):
@@ -194,7 +194,7 @@ def phase2(word):
     The code's run of eight ones ends at p mod 16, so bit 2 is set for
     p mod 16 from 2 to 9, and its edge is the p = 2 boundary of the TDC.
     """
-    return (word - 2) % 16 < 8
+    return (word - LOCK_PHASE) % 16 < 8
 
 
 @dataclass

@@ -25,7 +25,7 @@ module lock_detect (
     localparam logic [8:0] FAR_ERROR   = 9'd4;
     localparam logic [7:0] REGAIN_REFS = 8'd128;
     localparam logic [4:0] RUN_REFS    = 5'd12;
-    localparam logic [7:0] FLOP_EDGE   = 8'd2;
+    localparam logic [7:0] LOCK_PHASE  = 8'd2;
 
     logic       started;
     logic       mode_before;
@@ -63,7 +63,7 @@ module lock_detect (
     // A bang-bang loop settles on whichever phase 2 boundary it reaches, which can be 16 LSB or more
     // from the target, so its lock point is the boundary nearest p as lock rises. The TDC window
     // closes only at the target.
-    assign boundary = ((phase_word - FLOP_EDGE + 8'd8) & 8'hF0) + FLOP_EDGE;
+    assign boundary = ((phase_word - LOCK_PHASE + 8'd8) & 8'hF0) + LOCK_PHASE;
 
     // Judge each reference for loss of lock, on p alone
     assign offset = phase_word - lock_point;
@@ -90,6 +90,7 @@ module lock_detect (
             bad_count     <= '0;
             good_run      <= '0;
             lock          <= 1'b0;
+            lock_point    <= '0;
             loss_of_lock  <= 1'b0;
         end else begin
             loss_of_lock  <= 1'b0;
@@ -110,8 +111,10 @@ module lock_detect (
                 lock      <= 1'b0;
             end else if (!lock) begin
                 in_window <= window_good ? in_window + 8'd1 : 8'd0;
-                if (lock_now)
-                    lock <= 1'b1;
+                if (lock_now) begin
+                    lock       <= 1'b1;
+                    lock_point <= bang_bang ? boundary : target;
+                end
                 bad_count <= '0;
                 good_run  <= '0;
 
@@ -131,13 +134,6 @@ module lock_detect (
             end else
                 good_run <= good_run + 5'd1;
         end
-
-    // Take the lock point as lock rises
-    always_ff @(posedge ref_clock or negedge reset_n)
-        if (!reset_n)
-            lock_point <= '0;
-        else if (closed && bang_bang == mode_before && !lock && lock_now)
-            lock_point <= bang_bang ? boundary : target;
 
     // Choose the gain set while lock is held
     // Two references more than 2 LSB off in a row, or a long run of the phase 2 flop, bring back the
